@@ -1,0 +1,451 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import lockcheck  # noqa: E402
+from capture import CaptureError, capture  # noqa: E402
+from waveform import WaveformError, crossings, read_columns  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+LEVELS = {name: ROOT / "spice" / f"{name}.spice" for name in ("vco_core", "divider", "sensor", "atrevo_pll")}
+INTEGRATOR = ROOT / "benches" / "phase_integrator.spice"
+
+FREF = 78.125e6
+TREF = 1 / FREF
+RATIO = 32
+EDGE = 100e-12
+CLOCK_OHMS = 100
+LOGIC_OHMS = 1e3
+BIAS_ON = 1e-9  # ptat_bias enabled after t = 0, since its operating point fails with EN high
+RING_KICK = 0.15  # volts of imbalance on the ring tap at t = 0, so the ring starts at once
+
+# FIT
+FIT_VCTRL = [1.0, 1.25, 1.5, 1.75]
+FIT_START = 80e-9
+FIT_HOLD = 25e-9
+FIT_WINDOW = 12e-9
+FIT_STEP = 5e-12
+
+# SETTLING RUN
+PRESET_CYCLES = 24
+SETTLE_CYCLES = 400
+SETTLE_LAG = 2e-9  # FB behind REF at loop close
+SETTLE_STEP = 200e-12
+FINAL_CYCLES = 16
+
+# TEN CYCLES
+XTOR_START = 100e-9  # ring and divider running by then
+XTOR_CYCLES = 10
+XTOR_STEP = 5e-12
+PHASE_STEP = 200e-12  # REF late from its first edge on
+EN_LEAD = 2e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECKS
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {', '.join(missing)}")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path}: missing")
+    return header, netlist, folder, header_param(header, "vdd"), header_param(header, "vdd_lv")
+
+
+def header_param(header, name):
+    for line in header.read_text().splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 3 and words[0].lower() == ".param" and words[1] == name:
+            return float(words[2])
+    raise BenchError(f"{header}: no .param {name}")
+
+
+def sensed_vco_core(text):
+    """vco_core with the v2i output brought out, so that the bench can sense the tail current."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    out, inside, found = [], False, 0
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() == "vco_core":
+            inside = True
+            opening = words
+            out.append(None)
+            continue
+        if inside and words and words[0].lower().startswith(".ends"):
+            inside = False
+        if inside and words and words[0][0].lower() == "x":
+            nodes = [w for w in words[1:] if "=" not in w]
+            if nodes and nodes[-1].lower() == "v2i":
+                if len(nodes) != 9:
+                    raise BenchError(f"v2i instance has {len(nodes) - 1} nodes: {line}")
+                ring_node = nodes[5]
+                nodes[5] = "ITAIL_SENSE"
+                out.append(" ".join([words[0]] + nodes + [w for w in words[1:] if "=" in w]))
+                found += 1
+                continue
+        out.append(line)
+    if found != 1:
+        raise BenchError(f"vco_core holds {found} v2i instances, expected one")
+    if ring_node in opening[2:]:
+        raise BenchError(f"v2i output {ring_node} is a port of vco_core")
+    out[out.index(None)] = " ".join([".subckt", "vco_core_sensed"] + opening[2:] + ["ITAIL_SENSE", ring_node])
+    return "\n".join(out) + "\n"
+
+
+def preamble(title, header, netlist, levels=(), extra=()):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    lines += [f".include {LEVELS[name]}" for name in levels]
+    lines += [f".include {path}" for path in extra]
+    lines += [".option method=trap", "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd_lv}"]
+    return lines
+
+
+def logic(name, node, high, supply):
+    level = f"{{{supply}}}" if high else "0"
+    return [f"v{name} {node}_src 0 {level}", f"r{name} {node}_src {node} {LOGIC_OHMS:g}"]
+
+
+def logic_step(name, node, at, rising, supply):
+    low, high = ("0", f"{{{supply}}}") if rising else (f"{{{supply}}}", "0")
+    return [f"v{name} {node}_src 0 pwl(0 {low} {at:.6g} {low} {at + EDGE:.6g} {high})",
+            f"r{name} {node}_src {node} {LOGIC_OHMS:g}"]
+
+
+def reference(first, supply="vdd_lv"):
+    """REF rising through its mid level at first, then every TREF."""
+    width = TREF / 2 - EDGE
+    return [f"vref ref_src 0 pulse(0 {{{supply}}} {first - EDGE / 2:.6g} {EDGE:g} {EDGE:g} {width:.6g} {TREF:.6g})",
+            f"rref ref_src ref_in {CLOCK_OHMS:g}"]
+
+
+def code_bits(code):
+    if not 0 <= code <= 7:
+        raise BenchError(f"code {code} out of range")
+    return [(code >> bit) & 1 for bit in range(3)]
+
+
+def run(decks, folder):
+    """Run decks (name, text) two at a time; return each one's CPU seconds."""
+    cpu = {}
+    pending = list(decks)
+    while pending:
+        batch, pending = pending[:2], pending[2:]
+        started = []
+        for name, text in batch:
+            (folder / f"{name}.cir").write_text(text)
+            log = open(folder / f"{name}.log", "w")
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.cir"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            started.append((name, process, log))
+        for name, process, log in started:
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            log.close()
+            cpu[name] = usage.ru_utime + usage.ru_stime
+            check_log(folder, name, process.returncode)
+    return cpu
+
+
+def check_log(folder, name, code):
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if code != 0:
+        raise BenchError(f"{name}: ngspice exit {code}, see {folder / name}.log")
+    for word in ("Error", "error:", "aborted", "Timestep too small", "singular matrix"):
+        if word in text:
+            raise BenchError(f"{name}: ngspice reported '{word}', see {folder / name}.log")
+    if f"{name}_done" not in text.split():
+        raise BenchError(f"{name}: run stopped early, see {folder / name}.log")
+
+
+def control(name, tran, vectors, ics=(), nodesets=()):
+    lines = [f".ic {ic}" for ic in ics] + [f".nodeset {n}" for n in nodesets]
+    lines += [".control", "set wr_vecnames", "set wr_singlescale", tran,
+              f"wrdata {name}.dat {' '.join(vectors)}", f"echo {name}_done", ".endc", ".end"]
+    return lines
+
+
+def columns(folder, name, stop):
+    data = read_columns(folder / f"{name}.dat")
+    if data["time"][-1] < stop * 0.999:
+        raise BenchError(f"{name}: ended at {data['time'][-1]:.4g} s, short of {stop:.4g} s")
+    return data
+
+
+def v2i_nodesets(v2i, itail, vbn, vbp=None):
+    """Starting guesses without which the V2I loop's operating point fails."""
+    guesses = [f"v({v2i}.gate)=1.5", f"v({v2i}.x)=1.2", f"v({itail})=1.9", f"v({vbn})=1.1"]
+    return guesses + ([f"v({vbp})=1.3"] if vbp else [])
+
+
+# FIT OF THE RING AGAINST ITS TAIL CURRENT
+def fit_deck(header, netlist, folder, code):
+    sensed = folder / "vco_core_sensed.spice"
+    sensed.write_text(sensed_vco_core(LEVELS["vco_core"].read_text()))
+    lines = preamble("ring frequency against tail current", header, netlist, extra=[sensed])
+    lines += logic_step("en", "en_hv", BIAS_ON, True, "vdd")
+    for bit, value in enumerate(code_bits(code)):
+        lines += logic(f"code{bit}", f"code{bit}", value, "vdd")
+    points = ["0", f"{FIT_VCTRL[0]}"]
+    for index, volts in enumerate(FIT_VCTRL):
+        start = FIT_START + index * FIT_HOLD
+        if index:
+            points += [f"{start:.6g}", f"{FIT_VCTRL[index - 1]}", f"{start + 1e-9:.6g}", f"{volts}"]
+    lines += [
+        f"vctrl vctrl 0 pwl({' '.join(points)})",
+        "xbias en_hv iptat iztc vdda 0 ptat_bias",
+        "xvco vctrl code0 code1 code2 iztc tapp tapn vbn clkv vdda vddd 0 itail_v2i itail_ring vco_core_sensed",
+        "vitail itail_v2i itail_ring 0",
+        "xload tapp tapn loadp loadn vbn vdda 0 div2_hbt",
+    ]
+    stop = FIT_START + len(FIT_VCTRL) * FIT_HOLD
+    lines += control("fit", f"tran {FIT_STEP:g} {stop:.6g} 0 {FIT_STEP:g}",
+                     ["v(tapp)", "v(tapn)", "i(vitail)", "v(vctrl)"],
+                     [f"v(tapp)={{vdd-{RING_KICK}}} v(tapn)={{vdd}}"],
+                     v2i_nodesets("xvco.xv2i", "itail_ring", "vbn", "xvco.vbp"))
+    return "\n".join(lines) + "\n", stop
+
+
+def fit_points(data):
+    """(tail current, ring frequency) over the end of each VCTRL hold."""
+    time = data["time"]
+    tap = data["v(tapp)"] - data["v(tapn)"]
+    edges = crossings(time, tap, 0.0, "rise")
+    points = []
+    for index, volts in enumerate(FIT_VCTRL):
+        end = FIT_START + (index + 1) * FIT_HOLD
+        inside = edges[(edges >= end - FIT_WINDOW) & (edges <= end)]
+        if len(inside) < 5:
+            raise BenchError(f"ring gave {len(inside)} edges at VCTRL {volts} V")
+        frequency = (len(inside) - 1) / (inside[-1] - inside[0])
+        window = (time >= inside[0]) & (time <= inside[-1])
+        current = np.trapezoid(data["i(vitail)"][window], time[window]) / (inside[-1] - inside[0])
+        points.append((current, frequency))
+    return points
+
+
+def fit_ring(points):
+    """Coefficients (GHz, per mA, per mA^2) of ring frequency against tail current."""
+    if len(points) < 3:
+        raise BenchError("fewer than three fit points")
+    currents = np.array([c for c, _ in points]) * 1e3
+    ghz = np.array([f for _, f in points]) * 1e-9
+    if not np.all(np.isfinite(currents)) or not np.all(np.isfinite(ghz)):
+        raise BenchError("fit point is not a number")
+    order = np.argsort(currents)
+    if np.any(np.diff(currents[order]) <= 0) or np.any(np.diff(ghz[order]) <= 0):
+        raise BenchError("ring frequency does not rise with tail current")
+    f2, f1, f0 = np.polyfit(currents, ghz, 2)
+    return f0, f1, f2
+
+
+# BEHAVIOURAL LOOP
+def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vctrl=None, ref_delay=0.0):
+    f0, f1, f2 = ring
+    lines = preamble(f"loop with behavioural ring and dividers ({name})", header, netlist, extra=[INTEGRATOR])
+    lines += logic_step("en_bias", "en_hv", BIAS_ON, True, "vdd")
+    for bit, value in enumerate(code_bits(code)):
+        lines += logic(f"code{bit}", f"code{bit}", value, "vdd")
+    lines += logic("clr", "clr", False, "vdd_lv")
+    if preset:
+        lines += logic_step("en", "en", tclose - TREF / 2, True, "vdd_lv")
+        lines += logic_step("preset", "preset", tclose - TREF / 2, False, "vdd")
+        first = tclose - PRESET_CYCLES * TREF
+    else:
+        lines += logic_step("en", "en", tclose - EN_LEAD, True, "vdd_lv")
+        lines += logic("preset", "preset", False, "vdd")
+        first = tclose
+    lines += reference(first + ref_delay)
+    lines += [
+        "xbias en_hv iptat iztc vdda 0 ptat_bias",
+        "xpfd ref_in fb_in en clr up upb dn dnb pherr vddd 0 pfd",
+        "xshift_up up upb up_hv upb_hv vddd vdda 0 lvlshift",
+        "xshift_dn dn dnb dn_hv dnb_hv vddd vdda 0 lvlshift",
+        "xcp up_hv upb_hv dn_hv dnb_hv iztc preset vpre vctrl vdda 0 cp",
+        "xlpf vctrl 0 lpf",
+        "xv2i vctrl code0 code1 code2 iztc itail vdda 0 v2i",
+        f"xring itail itail_ring fb_in vddd 0 phase_integrator f0={f0:.9g} f1={f1:.9g} f2={f2:.9g} "
+        f"ratio={RATIO} fref={FREF:.9g} tclose={tclose:.9g} lag={lag:.6g} edge={EDGE:g} rout={CLOCK_OHMS:g}",
+        "xring_bias itail_ring vbn vdda 0 ring_bias",
+    ]
+    ics = [f"v(vctrl)={vctrl:.6g}"] if vctrl is not None else []
+    lines += control(name, f"tran {SETTLE_STEP / 10:g} {stop:.6g} 0 {SETTLE_STEP:g}",
+                     ["v(ref_in)", "v(fb_in)", "v(vctrl)"], ics, v2i_nodesets("xv2i", "itail_ring", "vbn"))
+    return "\n".join(lines) + "\n"
+
+
+def edges(data, node, vdd_lv, after=0.0):
+    times = crossings(data["time"], data[node], vdd_lv / 2, "rise")
+    return times[times >= after]
+
+
+# WHOLE LOOP ON TRANSISTORS
+def xtor_deck(name, header, netlist, code, vctrl, stop, first_ref=None, ref_delay=0.0):
+    lines = preamble(f"atrevo_pll on transistors ({name})", header, netlist, levels=list(LEVELS))
+    bits = code_bits(code)
+    statics = {"rstn": 1, "clr": 0, "preset": 0, "strobe": 0, "outen": 1, "byp": 0}
+    statics.update({f"code{bit}": value for bit, value in enumerate(bits)})
+    for node, value in statics.items():
+        lines += logic(node, node, value, "vdd_lv")
+    for node in ("code0", "code1", "code2", "preset", "strobe"):
+        lines += logic(f"{node}b", f"{node}b", 1 - statics[node], "vdd_lv")
+    lines += logic_step("sen", "sen", BIAS_ON, True, "vdd_lv")
+    lines += logic_step("senb", "senb", BIAS_ON, False, "vdd_lv")
+    if first_ref is None:
+        lines += logic("en", "en", False, "vdd_lv")
+        lines += ["vref ref_in 0 0"]
+    else:
+        lines += logic_step("en", "en", first_ref - EN_LEAD, True, "vdd_lv")
+        lines += reference(first_ref + ref_delay)
+    lines += [
+        "xpll ref_in rstn en clr pherr code0 code1 code2 preset strobe sen outen byp "
+        "therm1 therm2 therm3 therm4 therm5 therm6 therm7 vctrl fb clkout q8p q8n vdda vddd 0 "
+        "code0b code1b code2b presetb strobeb senb atrevo_pll",
+    ]
+    ics = [f"v(vctrl)={vctrl:.6g}", f"v(xpll.tapp)={{vdd-{RING_KICK}}} v(xpll.tapn)={{vdd}}"]
+    lines += control(name, f"tran {XTOR_STEP:g} {stop:.6g} 0 {XTOR_STEP:g}",
+                     ["v(ref_in)", "v(fb)", "v(xpll.clkv)", "i(vdda)", "i(vddd)", "v(vctrl)"], ics,
+                     v2i_nodesets("xpll.xvco.xv2i", "xpll.xvco.itail", "xpll.vbn", "xpll.xvco.vbp"))
+    return "\n".join(lines) + "\n"
+
+
+def mean_power(data, start, end, vdd, vdd_lv):
+    time = data["time"]
+    window = (time >= start) & (time <= end)
+    if time[0] > start or time[-1] < end or window.sum() < 10:
+        raise BenchError("power window lies outside the run")
+    power = -(vdd * data["i(vdda)"] + vdd_lv * data["i(vddd)"])
+    return np.trapezoid(power[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+# BENCH
+def main():
+    header, netlist, folder, vdd, vdd_lv = environment()
+    figures = {}
+    temp = os.environ.get("SIGNOFF_TEMP")
+
+    try:
+        sensed = capture(header, netlist, folder / "capture", float(temp) if temp else None)
+    except CaptureError as error:
+        raise BenchError(f"capture: {error}") from None
+    code = sensed.code
+    print(f"settle_code = {code}", flush=True)
+
+    # ring fit
+    text, stop = fit_deck(header, netlist, folder, code)
+    cpu = run([("fit", text)], folder)
+    points = fit_points(columns(folder, "fit", stop))
+    ring = fit_ring(points)
+    for current, frequency in points:
+        print(f"# fit {current * 1e3:.4f} mA {frequency * 1e-9:.4f} GHz", file=sys.stderr)
+
+    # settling run
+    tclose = PRESET_CYCLES * TREF + TREF / 4
+    stop = tclose + SETTLE_CYCLES * TREF + TREF / 4
+    text = model_deck("settle", header, netlist, code, ring, tclose, SETTLE_LAG, stop, preset=True)
+    cpu.update(run([("settle", text)], folder))
+    data = columns(folder, "settle", stop)
+    ref = edges(data, "v(ref_in)", vdd_lv, tclose - TREF / 4)
+    fb = edges(data, "v(fb_in)", vdd_lv, tclose - TREF / 4)
+    errors = lockcheck.phase_errors(ref, fb)
+    locked, settled = lockcheck.lock_verdict(errors)
+    tail = data["time"] >= stop - FINAL_CYCLES * TREF
+    vctrl = float(np.mean(data["v(vctrl)"][tail]))
+    figures["settle_locked"] = int(locked)
+    if settled is not None:
+        figures["settle_time_us"] = (settled - tclose) * 1e6
+    figures["settle_vctrl_v"] = vctrl
+    figures["settle_phase_ps"] = np.mean([e for _, e in errors[-FINAL_CYCLES:]]) * 1e12
+    report(figures)
+
+    # FB phase of the whole loop
+    stop = XTOR_START + 3 * TREF
+    cpu.update(run([("xtor_phase", xtor_deck("xtor_phase", header, netlist, code, vctrl, stop))], folder))
+    data = columns(folder, "xtor_phase", stop)
+    fb = edges(data, "v(fb)", vdd_lv, XTOR_START)
+    if len(fb) < 2:
+        raise BenchError("no FB edges after the start-up of the whole loop")
+    first = float(fb[0])
+
+    # ten cycles with and without the step, transistors and model
+    stop = first + XTOR_CYCLES * TREF + TREF / 4
+    model_close = 8 * TREF
+    model_stop = model_close + XTOR_CYCLES * TREF + TREF / 4
+    decks = [
+        ("xtor_plain", xtor_deck("xtor_plain", header, netlist, code, vctrl, stop, first)),
+        ("xtor_step", xtor_deck("xtor_step", header, netlist, code, vctrl, stop, first, PHASE_STEP)),
+        ("model_plain", model_deck("model_plain", header, netlist, code, ring, model_close, 0.0, model_stop,
+                                   preset=False, vctrl=vctrl)),
+        ("model_step", model_deck("model_step", header, netlist, code, ring, model_close, 0.0, model_stop,
+                                  preset=False, vctrl=vctrl, ref_delay=PHASE_STEP)),
+    ]
+    cpu.update(run(decks, folder))
+    runs = {name: columns(folder, name, stop if name.startswith("xtor") else model_stop) for name, _ in decks}
+
+    plain, step = runs["xtor_plain"], runs["xtor_step"]
+    fb_plain = edges(plain, "v(fb)", vdd_lv, first - TREF / 4)[: XTOR_CYCLES + 1]
+    ring_edges = edges(plain, "v(xpll.clkv)", vdd_lv)
+    counts = lockcheck.ring_counts(fb_plain, ring_edges)
+    count_step = lockcheck.ring_counts(edges(step, "v(fb)", vdd_lv, first - TREF / 4)[: XTOR_CYCLES + 1],
+                                       edges(step, "v(xpll.clkv)", vdd_lv))
+    print(f"# ring counts {counts} {count_step}", file=sys.stderr)
+    figures["xtor_count_ok"] = int(lockcheck.count_ok(counts) and lockcheck.count_ok(count_step))
+
+    xtor = lockcheck.step_response(
+        edges(plain, "v(ref_in)", vdd_lv), edges(plain, "v(fb)", vdd_lv, first - TREF / 4),
+        edges(step, "v(ref_in)", vdd_lv), edges(step, "v(fb)", vdd_lv, first - TREF / 4), XTOR_CYCLES + 1)
+    model = lockcheck.step_response(
+        edges(runs["model_plain"], "v(ref_in)", vdd_lv), edges(runs["model_plain"], "v(fb_in)", vdd_lv, model_close - TREF / 4),
+        edges(runs["model_step"], "v(ref_in)", vdd_lv), edges(runs["model_step"], "v(fb_in)", vdd_lv, model_close - TREF / 4),
+        XTOR_CYCLES + 1)
+    print("# response ps xtor " + " ".join(f"{r * 1e12:.1f}" for r in xtor), file=sys.stderr)
+    print("# response ps model " + " ".join(f"{r * 1e12:.1f}" for r in model), file=sys.stderr)
+    figures["xtor_sign_ok"] = int(lockcheck.sign_ok(xtor, PHASE_STEP))
+    figures["xtor_power_mw"] = mean_power(plain, first, first + XTOR_CYCLES * TREF, vdd, vdd_lv) * 1e3
+    figures["step_err_pct"] = lockcheck.step_err_pct(model, xtor)
+
+    ring_cycles = len(ring_edges)
+    figures["xtor_cpu_ms_per_ring_cycle"] = cpu["xtor_plain"] / ring_cycles * 1e3
+    report(figures)
+    for name, seconds in cpu.items():
+        print(f"# cpu {name} {seconds:.1f} s", file=sys.stderr)
+    if not locked:
+        raise BenchError("the settling run did not lock, so settle_time_us is missing")
+
+
+PRINTED = set()
+
+
+def report(figures):
+    for name, value in figures.items():
+        if name not in PRINTED:
+            print(f"{name} = {value:.6g}", flush=True)
+            PRINTED.add(name)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, WaveformError, ValueError, KeyError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,430 @@
+#!/usr/bin/env python3
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import capture
+from waveform import WaveformError, crossings, read_columns
+
+ROOT = Path(__file__).resolve().parents[1]
+LEVELS = [ROOT / "spice" / "vco_core.spice"]
+
+WINDOW = (0.6, 1.8)
+MIDDLE = 1.2
+TARGETS = {"kvco_ghz_v": 2.5e9, "kvco_1g6_ghz_v": 1.6e9, "kvco_2g8_ghz_v": 2.8e9}
+SLOPE_STEP = 0.05  # VCTRL either side of a target point
+TYPICAL_CODE = 4
+CORNER_TEMPS = {"tt": 27, "slow": 125, "fast": -40}
+DRIFT_PAIRS = {  # capture temperature, use temperature
+    "tt": [(27, 77), (27, -23)],
+    "slow": [(75, 125), (125, 75)],
+    "fast": [(10, -40), (-40, 10)],
+}
+
+# TRANSIENT
+SKIP_TIME = 2.5e-9
+MEASURE_TIME = 6e-9
+MAX_STEP = 5e-12  # 50 steps a cycle up to 4 GHz
+MIN_STEPS_PER_CYCLE = 50
+MIN_CYCLES = 5
+MIN_SWING = 0.1  # differential peak to peak at the tap, V
+SETTLE_TOLERANCE = 0.01  # first against second half of the measured cycles
+KICK_AMPS = 100e-6
+
+# The outgate's flip-flops stall the operating point with CLKV at mid-rail,
+# so CLKV carries their pin capacitance instead: CKV reaches two dfrbp CLK,
+# one dllrq GATE_N and one nand2 A, 10.7 fF in the typical 1.2 V Liberty.
+CLKV_LOAD = 10.7e-15
+
+# Without a starting guess on the bias lines, the operating point of the ring
+# and its V2I fails at -40 C (NaN in the HBT self-heating). A nodeset on a net
+# that a later netlist renames is only warned about and ignored.
+NODESETS = {
+    "iptat": 1.0, "iztc": 1.0, "vbn": 1.1,
+    "xvco.itail": 1.9, "xvco.vbp": 1.3, "xvco.xv2i.gate": 1.5, "xvco.xv2i.x": 1.2,
+}
+
+# SEARCH
+FREQUENCY_TOLERANCE = 0.004
+REFINEMENTS = 3
+ROUNDS = 8
+
+
+class BenchError(RuntimeError):
+    """A point or figure that could not be measured."""
+
+
+# MEASUREMENTS
+def ring_frequency(time, positive, negative, skip=SKIP_TIME):
+    """Mean frequency of the differential tap over whole cycles after skip."""
+    time, positive, negative = (np.asarray(x, float) for x in (time, positive, negative))
+    if not time.shape == positive.shape == negative.shape:
+        raise BenchError("tap waveforms and time scale differ in length")
+    difference = positive - negative
+    keep = time >= skip
+    time, difference = time[keep], difference[keep]
+    if len(time) < 2:
+        raise BenchError(f"no waveform after {skip:.3g} s")
+    swing = float(np.ptp(difference))
+    if swing < MIN_SWING:
+        raise BenchError(f"tap swing {swing * 1e3:.1f} mV: the ring does not oscillate")
+    edges = crossings(time, difference, 0.0, "rise")
+    if len(edges) < MIN_CYCLES + 1:
+        raise BenchError(f"{max(len(edges) - 1, 0)} cycles measured, {MIN_CYCLES} needed")
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    longest = float(np.max(np.diff(time[inside])))
+    if longest > period / MIN_STEPS_PER_CYCLE * 1.001:
+        raise BenchError(f"time step {longest * 1e12:.2f} ps is over a 50th of the period")
+    half = (len(edges) - 1) // 2
+    first = (edges[half] - edges[0]) / half
+    second = (edges[-1] - edges[half]) / (len(edges) - 1 - half)
+    if abs(first - second) > SETTLE_TOLERANCE * period:
+        raise BenchError(f"period still moving: {first * 1e12:.1f} ps then {second * 1e12:.1f} ps")
+    return 1.0 / period
+
+
+def control_for(points, target):
+    """VCTRL at which the tuning curve reaches target, by linear interpolation.
+
+    points maps VCTRL to frequency. The curve must rise through every point.
+    """
+    if len(points) < 2:
+        raise BenchError("two points at least are needed to interpolate")
+    controls = sorted(points)
+    frequencies = [points[v] for v in controls]
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise BenchError("tuning curve does not rise with VCTRL")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise BenchError(f"{target / 1e9:.3g} GHz lies outside {frequencies[0] / 1e9:.3f}"
+                         f" to {frequencies[-1] / 1e9:.3f} GHz")
+    return float(np.interp(target, frequencies, controls))
+
+
+def slope(points, control, step=SLOPE_STEP):
+    """Gain in Hz/V from the points step below and above control."""
+    lower, upper = round(control - step, 6), round(control + step, 6)
+    if lower not in points or upper not in points:
+        raise BenchError(f"slope points around {control:.4f} V are missing")
+    return (points[upper] - points[lower]) / (upper - lower)
+
+
+def drift_worst(results):
+    """Highest f(0.6 V) and lowest f(1.8 V) over the drift pairs."""
+    if not results:
+        raise BenchError("no drift pair was measured")
+    return max(low for low, _ in results), min(high for _, high in results)
+
+
+# SWEEP RUNS
+def point_key(code, temp, control):
+    return (int(code), temp, round(float(control), 6))
+
+
+class Sweep:
+    """Ring frequencies at (code, temperature, VCTRL), each run at most once."""
+
+    def __init__(self, header, netlist, folder):
+        self.header, self.netlist = header, netlist
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.results = {}
+        self.sessions = 0
+
+    def deck(self, keys):
+        code, _, control = keys[0]
+        lines = ["* vco bench sweep"]
+        lines += capture.includes(self.header, self.netlist, LEVELS)
+        lines += [capture.OPTIONS]
+        lines += [f".param vctrl={control:g}"]
+        lines += [f".param code{bit}={(code >> bit) & 1}" for bit in range(3)]
+        lines += capture.sensor_lines([], [], en_high=True, bias_only=True)
+        for bit in range(3):
+            lines += [
+                f"Vcode{bit} code{bit}_src 0 {{vdd_lv*code{bit}}}",
+                f"Rcode{bit} code{bit}_src code{bit}_lv {capture.SOURCE_OHMS:g}",
+                f"Vcode{bit}b code{bit}b_src 0 {{vdd_lv*(1-code{bit})}}",
+                f"Rcode{bit}b code{bit}b_src code{bit}_lvb {capture.SOURCE_OHMS:g}",
+                f"Xshift_code{bit} code{bit}_lv code{bit}_lvb code{bit} code{bit}_unused vddd vdda 0 lvlshift",
+            ]
+        lines += [
+            "Vctrl vctrl 0 {vctrl}",
+            "Xvco vctrl code0 code1 code2 iztc tapp tapn vbn clkv vdda vddd 0 vco_core",
+            "Xdivider tapp tapn divider_qp divider_qn vbn vdda 0 div2_hbt",
+            f"Cgate clkv 0 {CLKV_LOAD:g}",
+            # A short differential kick starts the ring from its balanced operating point.
+            f"Ikick tapp tapn PWL(0 0 20p {KICK_AMPS:g} 120p {KICK_AMPS:g} 140p 0)",
+            ".nodeset " + " ".join(f"v({net})={volts:g}" for net, volts in NODESETS.items()),
+            ".save v(tapp) v(tapn)",
+            ".control",
+            "set wr_vecnames",
+            "set wr_singlescale",
+        ]
+        stop = SKIP_TIME + MEASURE_TIME
+        for index, (code, temp, control) in enumerate(keys):
+            lines.append(f"alterparam vctrl={control:g}")
+            lines += [f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(3)]
+            lines.append("reset")
+            # reset brings back the header's temperature, so a drift point sets its own after it
+            if temp is not None:
+                lines.append(f"option temp={temp:g}")
+            lines += [
+                f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}",
+                f"wrdata point{self.sessions}_{index}.dat v(tapp) v(tapn)",
+                f"echo sweep_done_{index}",
+            ]
+        lines += [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def run(self, wanted):
+        keys = []
+        for key in wanted:
+            if key not in self.results and key not in keys:
+                keys.append(key)
+        if not keys:
+            return
+        deck = self.folder / f"sweep{self.sessions}.cir"
+        deck.write_text(self.deck(keys))
+        markers = [f"sweep_done_{index}" for index in range(len(keys))]
+        exit_code, text = capture.run_ngspice(deck, self.folder)
+        errors = capture.segment_errors(text, markers)
+        if exit_code != 0 and not any(errors.values()):
+            raise BenchError(f"ngspice exit {exit_code}, see {deck.with_suffix('.log')}")
+        stop = SKIP_TIME + MEASURE_TIME
+        for index, key in enumerate(keys):
+            try:
+                if errors[markers[index]]:
+                    raise BenchError(errors[markers[index]] + f", see {deck.with_suffix('.log')}")
+                columns = read_columns(self.folder / f"point{self.sessions}_{index}.dat")
+                time = columns["time"]
+                if time[-1] < stop * 0.999:
+                    raise BenchError(f"transient ended at {time[-1]:.4g} s")
+                self.results[key] = ring_frequency(time, columns["v(tapp)"], columns["v(tapn)"])
+            except (WaveformError, KeyError, BenchError) as error:
+                self.results[key] = BenchError(f"code {key[0]}, {describe(key[1])}, "
+                                               f"VCTRL {key[2]:g} V: {error}")
+        self.sessions += 1
+
+    def frequency(self, key):
+        result = self.results[key]
+        if isinstance(result, Exception):
+            raise result
+        return result
+
+    def curve(self, code, temp):
+        """Measured points of one tuning curve, VCTRL to frequency."""
+        return {key[2]: value for key, value in self.results.items()
+                if key[:2] == (code, temp) and not isinstance(value, Exception)}
+
+
+def describe(temp):
+    return "corner temperature" if temp is None else f"{temp:g} C"
+
+
+class Target:
+    """Search for the VCTRL of one frequency on one curve, then its slope."""
+
+    def __init__(self, code, temp, frequency):
+        self.code, self.temp, self.frequency = code, temp, frequency
+        self.last = None
+        self.refinements = 0
+        self.control = None
+        self.error = None
+
+    def needs(self, sweep):
+        """Points still to run, or an empty list once done."""
+        if self.error or self.control is not None and self.ready(sweep):
+            return []
+        try:
+            if self.control is not None:
+                return self.slope_keys()
+            points = sweep.curve(self.code, self.temp)
+            if self.last is not None:
+                found = sweep.frequency(self.last)
+                if abs(found - self.frequency) <= FREQUENCY_TOLERANCE * self.frequency:
+                    self.control = self.last[2]
+                    return [] if self.ready(sweep) else self.slope_keys()
+                if self.refinements >= REFINEMENTS:
+                    raise BenchError(f"{self.frequency / 1e9:g} GHz not found within "
+                                     f"{REFINEMENTS} refinements")
+                self.refinements += 1
+            self.last = point_key(self.code, self.temp, control_for(points, self.frequency))
+            if self.last in sweep.results:
+                return self.needs(sweep)
+            return [self.last]
+        except BenchError as error:
+            self.error = error
+            return []
+
+    def slope_keys(self):
+        return [point_key(self.code, self.temp, self.control + sign * SLOPE_STEP)
+                for sign in (-1, 1)]
+
+    def ready(self, sweep):
+        return all(key in sweep.results for key in self.slope_keys())
+
+    def located(self, sweep):
+        self.gain(sweep)
+        return self.control
+
+    def gain(self, sweep):
+        if self.error:
+            raise self.error
+        if self.control is None:
+            raise BenchError(f"{self.frequency / 1e9:g} GHz search did not finish")
+        for key in self.slope_keys():
+            sweep.frequency(key)
+        return slope(sweep.curve(self.code, self.temp), self.control)
+
+
+# REPORT
+class Report:
+    def __init__(self):
+        self.missing = []
+
+    def figure(self, name, measure, scale=1.0, digits=4):
+        try:
+            value = measure() * scale
+        except (BenchError, WaveformError, capture.CaptureError) as error:
+            print(f"{name} not measured: {error}")
+            self.missing.append(name)
+            return None
+        print(f"{name} = {value:.{digits}g}")
+        return value
+
+    @staticmethod
+    def note(text):
+        print(text)
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"vco bench: {', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def held_codes(report, temps, captured):
+    """Codes of the captures that found one, by temperature."""
+    codes = {}
+    for temp, result in zip(temps, captured):
+        if isinstance(result, capture.CalibrationError):
+            bits = "".join(map(str, result.capture.bits))
+            report.note(f"capture at {describe(temp)}: count {result.capture.count}, "
+                        f"THERM1..7 {bits}, calibration failure")
+        else:
+            codes[temp] = result.code
+    return codes
+
+
+def report_drift(report, sweep, pairs, codes, own):
+    worst = []
+    for capture_temp, use_temp in pairs:
+        label = f"drift captured at {capture_temp:g} C"
+        held = codes.get(own(capture_temp))
+        try:
+            if held is None:
+                raise BenchError("no code was captured")
+            low, high = (sweep.frequency(point_key(held, own(use_temp), v)) for v in WINDOW)
+        except BenchError as error:
+            report.note(f"{label}, used at {use_temp:g} C: {error}")
+            continue
+        report.note(f"{label} with code {held}, used at {use_temp:g} C:"
+                    f" f(0.6 V) {low / 1e9:.4f} GHz, f(1.8 V) {high / 1e9:.4f} GHz")
+        worst.append((low, high))
+    if len(worst) < len(pairs):
+        worst = []
+    report.figure("drift_fmin_ghz", lambda: drift_worst(worst)[0], 1e-9)
+    report.figure("drift_fmax_ghz", lambda: drift_worst(worst)[1], 1e-9)
+
+
+def main():
+    env = environment()
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    folder = Path(env["SIGNOFF_DIR"])
+    corner, corner_temp = env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"])
+    if corner not in CORNER_TEMPS:
+        raise SystemExit(f"vco bench: unknown corner {corner}")
+    for level in LEVELS + [capture.SENSOR_LEVEL]:
+        if not level.is_file():
+            raise SystemExit(f"vco bench: {level} is missing")
+    report = Report()
+
+    # A mismatch sample is judged on kvco_ghz_v alone, so it skips the curvature,
+    # the forced code and the drift.
+    sample = os.environ.get("SIGNOFF_SEED")
+    drift = corner_temp == CORNER_TEMPS[corner] and not sample
+    pairs = DRIFT_PAIRS[corner] if drift else []
+
+    def own(temp):
+        return None if temp == corner_temp else temp
+
+    # CAPTURE
+    capture_temps = [None] + sorted({own(first) for first, _ in pairs} - {None})
+    try:
+        captured = capture.captures(header, netlist, folder / "capture", capture_temps, strict=False)
+    except capture.CaptureError as error:
+        print(f"capture failed: {error}")
+        return 1
+    codes = held_codes(report, capture_temps, captured)
+    print(f"capture_temp_c = {corner_temp:g}")
+    if None not in codes:
+        print(f"count = {captured[0].capture.count}")
+        print("calibration failure at the corner: counts 0 and 7 have no code")
+        return 1
+    code = codes[None]
+    print(f"count = {captured[0].count}")
+    print(f"code = {code}")
+    if not captured[0].monotonic:
+        report.note("THERM1..7 " + "".join(map(str, captured[0].bits)) + " is not a thermometer")
+
+    # SWEEP ROUNDS
+    sweep = Sweep(header, netlist, folder / "sweep")
+    first = [point_key(code, None, v) for v in (WINDOW[0], MIDDLE, WINDOW[1])]
+    names = ["kvco_ghz_v"] if sample else list(TARGETS)
+    targets = {name: Target(code, None, TARGETS[name]) for name in names}
+    if not sample:
+        first += [point_key(TYPICAL_CODE, None, v) for v in (WINDOW[0], MIDDLE, WINDOW[1])]
+        targets["kvco_uncomp_ghz_v"] = Target(TYPICAL_CODE, None, TARGETS["kvco_ghz_v"])
+    for capture_temp, use_temp in pairs:
+        if own(capture_temp) in codes:
+            first += [point_key(codes[own(capture_temp)], own(use_temp), v) for v in WINDOW]
+    try:
+        sweep.run(first)
+        for _ in range(ROUNDS):
+            wanted = [key for target in targets.values() for key in target.needs(sweep)]
+            if not wanted:
+                break
+            sweep.run(wanted)
+    except BenchError as error:
+        print(f"sweep failed: {error}")
+        return 1
+
+    # FIGURES
+    report.figure("fmin_ghz", lambda: sweep.frequency(first[0]), 1e-9)
+    report.figure("fmax_ghz", lambda: sweep.frequency(first[2]), 1e-9)
+    report.figure("f_1v2_ghz", lambda: sweep.frequency(first[1]), 1e-9)
+    for name, target in targets.items():
+        report.figure(name, lambda target=target: target.gain(sweep), 1e-9)
+    report.figure("vctrl_2g5_v", lambda: targets["kvco_ghz_v"].located(sweep))
+    if sample:
+        report.note(f"mismatch sample {sample}: curvature, forced code and drift are run without mismatch")
+    elif drift:
+        report_drift(report, sweep, pairs, codes, own)
+    else:
+        report.note(f"drift is run at the corner temperature only ({CORNER_TEMPS[corner]:g} C at {corner})")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report.note(f"ngspice sessions {sweep.sessions + 1}, cpu time {used.ru_utime + used.ru_stime:.0f} s")
+    if report.missing:
+        report.note("missing: " + ", ".join(report.missing))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,45 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 160 {}
+T {@symname} -60 165 0 0 0.3 0.3 {}
+T {@name} -60 -40 0 0 0.3 0.3 {}
+L 4 -80 0 -100 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=REF dir=in}
+T {REF} -75 -6 0 0 0.2 0.2 {}
+L 4 -80 20 -100 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=FB dir=in}
+T {FB} -75 14 0 0 0.2 0.2 {}
+L 4 -80 40 -100 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=EN dir=in}
+T {EN} -75 34 0 0 0.2 0.2 {}
+L 4 -80 60 -100 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=CLR dir=in}
+T {CLR} -75 54 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=UP dir=out}
+T {UP} 75 -6 0 1 0.2 0.2 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=UPB dir=out}
+T {UPB} 75 14 0 1 0.2 0.2 {}
+L 4 80 40 100 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=DN dir=out}
+T {DN} 75 34 0 1 0.2 0.2 {}
+L 4 80 60 100 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=DNB dir=out}
+T {DNB} 75 54 0 1 0.2 0.2 {}
+L 4 80 80 100 80 {}
+B 5 97.5 77.5 102.5 82.5 {name=PHERR dir=out}
+T {PHERR} 75 74 0 1 0.2 0.2 {}
+L 4 80 100 100 100 {}
+B 5 97.5 97.5 102.5 102.5 {name=VDDD dir=inout}
+T {VDDD} 75 94 0 1 0.2 0.2 {}
+L 4 80 120 100 120 {}
+B 5 97.5 117.5 102.5 122.5 {name=VSS dir=inout}
+T {VSS} 75 114 0 1 0.2 0.2 {}

@@ -1,0 +1,16 @@
+* Atrevo feedback divider, ring tap to FB at f_ring/32
+.subckt divider CKP CKN IB FB Q8P Q8N VDDA VDDD VSS
+
+* HBT FIRST STAGE
+xfirst CKP CKN Q2P Q2N IB VDDA VSS div2_hbt
+
+* CML STAGES
+xsecond Q2P Q2N Q4P Q4N IB VDDA VSS div2_cml
+xthird Q4P Q4N Q8P Q8N IB VDDA VSS div2_cml
+xfourth Q8P Q8N Q16P Q16N IB VDDA VSS div2_cml
+xfifth Q16P Q16N Q32P Q32N IB VDDA VSS div2_cml
+
+* TO 1.2 V LOGIC
+xlevel Q32P Q32N FB VDDA VDDD VSS cml2cmos
+
+.ends

@@ -1,0 +1,3 @@
+* slow without the logic supply
+.temp 125
+.param vdd=2.375

@@ -1,0 +1,159 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lockcheck  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def case(name):
+    return json.loads((CASES / name).read_text())
+
+
+# SETTLING RUN
+def settling_edges(c, offset=None):
+    offset = c["offset_s"] if offset is None else offset
+    ref = [k * c["ref_period_s"] for k in range(c["cycles"])]
+    fb = [t + offset + c["amplitude_s"] * math.exp(-t / c["tau_s"]) * math.cos(2 * math.pi * t / c["ring_period_s"])
+          for t in ref]
+    return ref, fb
+
+
+def test_phase_error_sign_and_size():
+    ref = [k * 12.8e-9 for k in range(5)]
+    fb = [t + 0.3e-9 for t in ref]
+    errors = lockcheck.phase_errors(ref, fb)
+    assert [round(e * 1e12) for _, e in errors] == [300] * 5
+    early = lockcheck.phase_errors(ref, [t - 0.3e-9 for t in ref])
+    assert all(round(e * 1e12) == -300 for _, e in early)
+
+
+def test_settling_locks_at_known_time():
+    c = case("loop_settling.json")
+    ref, fb = settling_edges(c)
+    locked, settle = lockcheck.lock_verdict(lockcheck.phase_errors(ref, fb))
+    assert locked
+    # error envelope 2 ns * exp(-t/0.4 us) falls under 0.17 ns near 0.99 us; the cosine sets the last crossing
+    envelope = c["tau_s"] * math.log(c["amplitude_s"] / (lockcheck.LOCK_WINDOW_S - c["offset_s"]))
+    assert 0.5 * envelope < settle <= envelope + c["ref_period_s"]
+
+
+def test_settling_not_locked_when_short_or_offset():
+    c = case("loop_settling.json")
+    ref, fb = settling_edges(c, offset=0.25e-9)
+    assert lockcheck.lock_verdict(lockcheck.phase_errors(ref, fb)) == (False, None)
+    ref, fb = settling_edges(c)
+    assert not lockcheck.lock_verdict(lockcheck.phase_errors(ref[:150], fb[:150]))[0]
+    with pytest.raises(ValueError):
+        lockcheck.lock_verdict(lockcheck.phase_errors(ref[:100], fb[:100]))
+
+
+def test_drift_inside_window_fails():
+    ref = [k * 12.8e-9 for k in range(200)]
+    fb = [t - 0.15e-9 + 0.3e-9 * k / 200 for k, t in enumerate(ref)]
+    assert lockcheck.lock_verdict(lockcheck.phase_errors(ref, fb))[0] is False
+
+
+def test_garbled_edges_raise():
+    with pytest.raises(ValueError):
+        lockcheck.phase_errors([0, 12.8e-9, 12.0e-9], [0, 12.8e-9])
+    with pytest.raises(ValueError):
+        lockcheck.phase_errors([0, float("nan")], [0])
+    with pytest.raises(ValueError):
+        lockcheck.phase_errors([0, 12.8e-9], [])
+    with pytest.raises(ValueError):
+        lockcheck.phase_errors([0, 12.8e-9, 25.6e-9], [6.4e-9])
+
+
+# TEN-CYCLE COUNT
+def count_edges(c, intervals):
+    fb = [c["first_fb_s"]]
+    ring = [c["first_fb_s"] - c["ring_period_s"] / 3]
+    for n in intervals:
+        ring += [ring[-1] + c["ring_period_s"] * (k + 1) for k in range(n)]
+        fb.append(ring[-1] + c["ring_period_s"] / 3)
+    ring.append(ring[-1] + c["ring_period_s"])
+    return fb, ring
+
+
+def test_ring_count():
+    c = case("loop_counts.json")
+    fb, ring = count_edges(c, c["good"])
+    counts = lockcheck.ring_counts(fb, ring)
+    assert counts == c["good"]
+    assert lockcheck.count_ok(counts)
+    fb, ring = count_edges(c, c["short"])
+    counts = lockcheck.ring_counts(fb, ring)
+    assert counts == c["short"]
+    assert not lockcheck.count_ok(counts)
+    doubled = [t for k in range(len(ring) - 1) for t in (ring[k], (ring[k] + ring[k + 1]) / 2)]
+    assert not lockcheck.count_ok(lockcheck.ring_counts(fb, doubled))
+
+
+def test_ring_count_needs_coverage():
+    c = case("loop_counts.json")
+    fb, ring = count_edges(c, c["good"])
+    with pytest.raises(ValueError):
+        lockcheck.ring_counts(fb, ring[: len(ring) // 2])
+    with pytest.raises(ValueError):
+        lockcheck.count_ok(lockcheck.ring_counts(fb[:5], ring))
+
+
+# STEP RESPONSE AND SIGN
+def step_runs(c, shift_key="fb_shift_s", sign=1):
+    step = c["step_s"]
+    ref = [k * c["ref_period_s"] for k in range(11)]
+    fb_plain = [t + 10e-12 for t in ref]
+    ref_step = [t + sign * step for t in ref]
+    fb_step = [f + sign * s for f, s in zip(fb_plain, c[shift_key])]
+    return ref, fb_plain, ref_step, fb_step
+
+
+def test_step_response_and_sign():
+    c = case("loop_step.json")
+    response = lockcheck.step_response(*step_runs(c))
+    assert round(response[0] * 1e12) == -200
+    assert round(response[9] * 1e12) == round((c["fb_shift_s"][9] - c["step_s"]) * 1e12)
+    assert lockcheck.sign_ok(response, c["step_s"])
+    early = lockcheck.step_response(*step_runs(c, sign=-1))
+    assert lockcheck.sign_ok(early, -c["step_s"])
+    assert not lockcheck.sign_ok(early, c["step_s"])
+
+
+def test_wrong_sign_fails():
+    c = case("loop_step.json")
+    ref, fb_plain, ref_step, _ = step_runs(c)
+    wrong = [f - s for f, s in zip(fb_plain, c["fb_shift_s"])]
+    response = lockcheck.step_response(ref, fb_plain, ref_step, wrong)
+    assert not lockcheck.sign_ok(response, c["step_s"])
+    flat = lockcheck.step_response(ref, fb_plain, ref_step, fb_plain)
+    assert not lockcheck.sign_ok(flat, c["step_s"])
+
+
+def test_step_error_percent():
+    c = case("loop_step.json")
+    transistor = lockcheck.step_response(*step_runs(c))
+    model = lockcheck.step_response(*step_runs(c, "model_shift_s"))
+    assert lockcheck.step_err_pct(model, transistor) == pytest.approx(100 * 2e-12 / 200e-12, rel=1e-6)
+    doubled = [2 * x for x in transistor]
+    assert lockcheck.step_err_pct(doubled, transistor) == pytest.approx(100, rel=1e-9)
+    assert lockcheck.step_err_pct(transistor, doubled) == pytest.approx(50, rel=1e-9)
+    assert lockcheck.step_err_pct([0, 0, 3], [0, 0, -1]) == pytest.approx(400)
+
+
+def test_step_error_rejects_bad_input():
+    with pytest.raises(ValueError):
+        lockcheck.step_err_pct([1, 2], [1, 2, 3])
+    with pytest.raises(ValueError):
+        lockcheck.step_err_pct([1, 2], [0, 0])
+    with pytest.raises(ValueError):
+        lockcheck.step_err_pct([1, float("nan")], [1, 2])
+    with pytest.raises(ValueError):
+        lockcheck.sign_ok([-200e-12, -190e-12], 200e-12)

@@ -1,0 +1,188 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import vco  # noqa: E402
+from vco import BenchError  # noqa: E402
+
+PDK_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def ring(frequency, stop=vco.SKIP_TIME + vco.MEASURE_TIME, step=2e-12, start_frequency=None, swing=0.4, chirp=0.0):
+    """Differential tap pair: start_frequency up to the skip time, then frequency."""
+    time = np.arange(0.0, stop + step / 2, step)
+    rate = np.where(time < vco.SKIP_TIME, start_frequency or frequency, frequency)
+    rate = rate * (1 + chirp * time / stop)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(rate[:-1] * np.diff(time))])
+    half = swing / 4 * np.sin(phase)
+    return time, 2.3 + half, 2.3 - half
+
+
+# RING FREQUENCY
+def test_ring_frequency_known_answer():
+    time, positive, negative = ring(2.5e9, start_frequency=1.0e9)
+    assert vco.ring_frequency(time, positive, negative) == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_ring_frequency_ignores_tap_order():
+    time, positive, negative = ring(1.7e9)
+    assert vco.ring_frequency(time, negative, positive) == pytest.approx(1.7e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("kwargs, words", [
+    (dict(frequency=2.5e9, step=9e-12), "time step"),  # 44 steps a cycle
+    (dict(frequency=2.5e9, swing=0.05), "does not oscillate"),
+    (dict(frequency=0.6e9), "cycles"),
+    (dict(frequency=2.5e9, chirp=0.1), "moving"),
+])
+def test_ring_frequency_refuses_bad_runs(kwargs, words):
+    time, positive, negative = ring(**kwargs)
+    with pytest.raises(BenchError, match=words):
+        vco.ring_frequency(time, positive, negative)
+
+
+def test_ring_frequency_short_run_fails():
+    time, positive, negative = ring(2.5e9, stop=3e-9)
+    with pytest.raises(BenchError):
+        vco.ring_frequency(time, positive, negative)
+
+
+def test_ring_frequency_unequal_lengths_fail():
+    time, positive, negative = ring(2.5e9)
+    with pytest.raises(BenchError):
+        vco.ring_frequency(time, positive, negative[:-3])
+
+
+# TUNING CURVE
+CURVE = {0.6: 1.5e9, 1.2: 2.2e9, 1.8: 3.0e9}
+
+
+def test_control_for_interpolates():
+    assert vco.control_for(CURVE, 2.5e9) == pytest.approx(1.2 + 0.6 * 0.3 / 0.8)
+    assert vco.control_for(CURVE, 1.6e9) == pytest.approx(0.6 + 0.6 * 0.1 / 0.7)
+
+
+@pytest.mark.parametrize("points, target", [
+    (CURVE, 1.4e9), (CURVE, 3.1e9), ({1.2: 2.2e9}, 2.2e9),
+    ({0.6: 1.5e9, 1.2: 2.6e9, 1.8: 2.4e9}, 2.5e9),
+])
+def test_control_for_refuses(points, target):
+    with pytest.raises(BenchError):
+        vco.control_for(points, target)
+
+
+def test_slope_sign_and_size():
+    points = {1.375: 2.425e9, 1.475: 2.575e9}
+    assert vco.slope(points, 1.425) == pytest.approx(1.5e9)
+    with pytest.raises(BenchError):
+        vco.slope(points, 1.5)
+
+
+def test_drift_worst_either_order():
+    pairs = [(2.1e9, 3.1e9), (1.9e9, 2.9e9)]
+    assert vco.drift_worst(pairs) == (2.1e9, 2.9e9)
+    assert vco.drift_worst(pairs[::-1]) == (2.1e9, 2.9e9)
+    pairs = [(1.9e9, 3.1e9), (2.1e9, 2.9e9)]
+    assert vco.drift_worst(pairs) == (2.1e9, 2.9e9)
+    assert vco.drift_worst(pairs[::-1]) == (2.1e9, 2.9e9)
+    with pytest.raises(BenchError):
+        vco.drift_worst([])
+
+
+def test_drift_pairs_hold_corner_temperature():
+    for corner, temp in vco.CORNER_TEMPS.items():
+        for first, second in vco.DRIFT_PAIRS[corner]:
+            assert temp in (first, second)
+            assert abs(first - second) == 50
+            assert -40 <= min(first, second) and max(first, second) <= 125
+
+
+# TARGET SEARCH
+class CurveSweep(vco.Sweep):
+    """A sweep that answers from a formula in place of ngspice."""
+
+    def __init__(self, folder, law, broken=()):
+        super().__init__("header", "netlist", folder)
+        self.law, self.broken = law, broken
+
+    def run(self, wanted):
+        for key in wanted:
+            if key in self.broken:
+                self.results[key] = BenchError("point failed")
+            else:
+                self.results.setdefault(key, self.law(key[0], key[2]))
+        self.sessions += 1
+
+
+def law(code, control):
+    return (0.8e9 + 1.5e9 * control - 0.2e9 * (control - 1.4) ** 2) * (1 + 0.05 * (code - 4))
+
+
+def search(sweep, code, frequency):
+    sweep.run([vco.point_key(code, None, v) for v in (0.6, 1.2, 1.8)])
+    target = vco.Target(code, None, frequency)
+    for _ in range(vco.ROUNDS):
+        wanted = target.needs(sweep)
+        if not wanted:
+            break
+        sweep.run(wanted)
+    return target
+
+
+@pytest.mark.parametrize("code, frequency", [(4, 2.5e9), (4, 1.6e9), (2, 2.8e9)])
+def test_target_search_finds_point_and_slope(tmp_path, code, frequency):
+    sweep = CurveSweep(tmp_path, law)
+    target = search(sweep, code, frequency)
+    control = target.located(sweep)
+    assert law(code, control) == pytest.approx(frequency, rel=vco.FREQUENCY_TOLERANCE)
+    step = vco.SLOPE_STEP
+    expected = (law(code, round(control + step, 6)) - law(code, round(control - step, 6))) / (2 * step)
+    assert target.gain(sweep) == pytest.approx(expected, rel=1e-9)
+    assert sweep.sessions <= 6
+
+
+def test_target_outside_curve_fails(tmp_path):
+    sweep = CurveSweep(tmp_path, law)
+    target = search(sweep, 4, 4.5e9)
+    with pytest.raises(BenchError):
+        target.gain(sweep)
+
+
+def test_target_with_failed_slope_point_fails(tmp_path):
+    sweep = CurveSweep(tmp_path, law)
+    target = search(sweep, 4, 2.5e9)
+    key = target.slope_keys()[1]
+    sweep.results[key] = BenchError("point failed")
+    with pytest.raises(BenchError):
+        target.gain(sweep)
+
+
+# TEMPERATURE CHANGE IN ONE SESSION
+@pytest.mark.skipif(shutil.which("ngspice") is None or not PDK_MODELS.is_dir(),
+                    reason="needs ngspice and the SG13G2 models")
+def test_option_temp_after_reset_matches_deck_temp(tmp_path):
+    """The bench moves temperature by 'option temp' after each reset; a deck .temp must agree."""
+    body = [f".lib {PDK_MODELS}/cornerHBT.lib hbt_typ", "I1 0 c 10u", "XQ1 c c 0 0 npn13G2 Nx=1"]
+    session = ["* session", *body, ".temp 27", ".param dummy=1", ".control", "op",
+               "echo vbe_first $&v(c)", "alterparam dummy=2", "reset", "option temp=77", "op",
+               "echo vbe_moved $&v(c)", ".endc", ".end"]
+    fixed = ["* fixed", *body, ".temp 77", ".control", "op", "echo vbe_fixed $&v(c)", ".endc", ".end"]
+    values = {}
+    for name, lines in (("session", session), ("fixed", fixed)):
+        (tmp_path / f"{name}.cir").write_text("\n".join(lines) + "\n")
+        out = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=tmp_path, capture_output=True,
+                             text=True, timeout=120).stdout
+        for line in out.splitlines():
+            words = line.split()
+            if len(words) == 2 and words[0].startswith("vbe_"):
+                values[words[0]] = float(words[1])
+    assert values["vbe_moved"] == pytest.approx(values["vbe_fixed"], abs=1e-6)
+    assert values["vbe_first"] - values["vbe_moved"] > 0.05
