@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -23,12 +22,15 @@ RATIO = 32
 EDGE = 100e-12
 CLOCK_OHMS = 100
 LOGIC_OHMS = 1e3
-BIAS_ON = 1e-9  # ptat_bias enabled after t = 0, since its operating point fails with EN high
 RING_KICK = 0.15  # volts of imbalance on the ring tap at t = 0, so the ring starts at once
+
+# The operating point of ptat_bias fails outside the whole loop, so the fit and the behavioural loop
+# take IZTC from a 10 uA source into the contract's unit diode.
+IZTC_LINE = ["iiztc iztc 0 10u", "xiztc iztc iztc vdda vdda sg13_hv_pmos w=2u l=2u ng=1 m=1"]
 
 # FIT
 FIT_VCTRL = [1.0, 1.25, 1.5, 1.75]
-FIT_START = 80e-9
+FIT_START = 20e-9
 FIT_HOLD = 25e-9
 FIT_WINDOW = 12e-9
 FIT_STEP = 5e-12
@@ -192,10 +194,15 @@ def columns(folder, name, stop):
     return data
 
 
-def v2i_nodesets(v2i, itail, vbn, vbp=None):
-    """Starting guesses without which the V2I loop's operating point fails."""
+def bias_nodesets(v2i, itail, vbn, vbp=None, bias=None):
+    """Starting guesses without which the operating points of the V2I loop and ptat_bias fail."""
     guesses = [f"v({v2i}.gate)=1.5", f"v({v2i}.x)=1.2", f"v({itail})=1.9", f"v({vbn})=1.1"]
-    return guesses + ([f"v({vbp})=1.3"] if vbp else [])
+    guesses += [f"v({vbp})=1.3"] if vbp else []
+    if not bias:
+        return guesses
+    core = {"ngate": 1.59, "ema": 0.73, "emb": 0.73, "qb": 0.67, "qc": 1.7, "vbez": 0.73, "npt": 0.98}
+    guesses += [f"v({bias}.{node})={volts}" for node, volts in core.items()]
+    return guesses
 
 
 # FIT OF THE RING AGAINST ITS TAIL CURRENT
@@ -203,7 +210,6 @@ def fit_deck(header, netlist, folder, code):
     sensed = folder / "vco_core_sensed.spice"
     sensed.write_text(sensed_vco_core(LEVELS["vco_core"].read_text()))
     lines = preamble("ring frequency against tail current", header, netlist, extra=[sensed])
-    lines += logic_step("en", "en_hv", BIAS_ON, True, "vdd")
     for bit, value in enumerate(code_bits(code)):
         lines += logic(f"code{bit}", f"code{bit}", value, "vdd")
     points = ["0", f"{FIT_VCTRL[0]}"]
@@ -213,7 +219,7 @@ def fit_deck(header, netlist, folder, code):
             points += [f"{start:.6g}", f"{FIT_VCTRL[index - 1]}", f"{start + 1e-9:.6g}", f"{volts}"]
     lines += [
         f"vctrl vctrl 0 pwl({' '.join(points)})",
-        "xbias en_hv iptat iztc vdda 0 ptat_bias",
+        *IZTC_LINE,
         "xvco vctrl code0 code1 code2 iztc tapp tapn vbn clkv vdda vddd 0 itail_v2i itail_ring vco_core_sensed",
         "vitail itail_v2i itail_ring 0",
         "xload tapp tapn loadp loadn vbn vdda 0 div2_hbt",
@@ -222,7 +228,7 @@ def fit_deck(header, netlist, folder, code):
     lines += control("fit", f"tran {FIT_STEP:g} {stop:.6g} 0 {FIT_STEP:g}",
                      ["v(tapp)", "v(tapn)", "i(vitail)", "v(vctrl)"],
                      [f"v(tapp)={{vdd-{RING_KICK}}} v(tapn)={{vdd}}"],
-                     v2i_nodesets("xvco.xv2i", "itail_ring", "vbn", "xvco.vbp"))
+                     bias_nodesets("xvco.xv2i", "itail_ring", "vbn", "xvco.vbp"))
     return "\n".join(lines) + "\n", stop
 
 
@@ -263,7 +269,6 @@ def fit_ring(points):
 def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vctrl=None, ref_delay=0.0):
     f0, f1, f2 = ring
     lines = preamble(f"loop with behavioural ring and dividers ({name})", header, netlist, extra=[INTEGRATOR])
-    lines += logic_step("en_bias", "en_hv", BIAS_ON, True, "vdd")
     for bit, value in enumerate(code_bits(code)):
         lines += logic(f"code{bit}", f"code{bit}", value, "vdd")
     lines += logic("clr", "clr", False, "vdd_lv")
@@ -277,7 +282,7 @@ def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vct
         first = tclose
     lines += reference(first + ref_delay)
     lines += [
-        "xbias en_hv iptat iztc vdda 0 ptat_bias",
+        *IZTC_LINE,
         "xpfd ref_in fb_in en clr up upb dn dnb pherr vddd 0 pfd",
         "xshift_up up upb up_hv upb_hv vddd vdda 0 lvlshift",
         "xshift_dn dn dnb dn_hv dnb_hv vddd vdda 0 lvlshift",
@@ -290,7 +295,7 @@ def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vct
     ]
     ics = [f"v(vctrl)={vctrl:.6g}"] if vctrl is not None else []
     lines += control(name, f"tran {SETTLE_STEP / 10:g} {stop:.6g} 0 {SETTLE_STEP:g}",
-                     ["v(ref_in)", "v(fb_in)", "v(vctrl)"], ics, v2i_nodesets("xv2i", "itail_ring", "vbn"))
+                     ["v(ref_in)", "v(fb_in)", "v(vctrl)"], ics, bias_nodesets("xv2i", "itail_ring", "vbn"))
     return "\n".join(lines) + "\n"
 
 
@@ -303,14 +308,12 @@ def edges(data, node, vdd_lv, after=0.0):
 def xtor_deck(name, header, netlist, code, vctrl, stop, first_ref=None, ref_delay=0.0):
     lines = preamble(f"atrevo_pll on transistors ({name})", header, netlist, levels=list(LEVELS))
     bits = code_bits(code)
-    statics = {"rstn": 1, "clr": 0, "preset": 0, "strobe": 0, "outen": 1, "byp": 0}
+    statics = {"rstn": 1, "clr": 0, "preset": 0, "strobe": 0, "sen": 1, "outen": 1, "byp": 0}
     statics.update({f"code{bit}": value for bit, value in enumerate(bits)})
     for node, value in statics.items():
         lines += logic(node, node, value, "vdd_lv")
-    for node in ("code0", "code1", "code2", "preset", "strobe"):
+    for node in ("code0", "code1", "code2", "preset", "strobe", "sen"):
         lines += logic(f"{node}b", f"{node}b", 1 - statics[node], "vdd_lv")
-    lines += logic_step("sen", "sen", BIAS_ON, True, "vdd_lv")
-    lines += logic_step("senb", "senb", BIAS_ON, False, "vdd_lv")
     if first_ref is None:
         lines += logic("en", "en", False, "vdd_lv")
         lines += ["vref ref_in 0 0"]
@@ -325,7 +328,8 @@ def xtor_deck(name, header, netlist, code, vctrl, stop, first_ref=None, ref_dela
     ics = [f"v(vctrl)={vctrl:.6g}", f"v(xpll.tapp)={{vdd-{RING_KICK}}} v(xpll.tapn)={{vdd}}"]
     lines += control(name, f"tran {XTOR_STEP:g} {stop:.6g} 0 {XTOR_STEP:g}",
                      ["v(ref_in)", "v(fb)", "v(xpll.clkv)", "i(vdda)", "i(vddd)", "v(vctrl)"], ics,
-                     v2i_nodesets("xpll.xvco.xv2i", "xpll.xvco.itail", "xpll.vbn", "xpll.xvco.vbp"))
+                     bias_nodesets("xpll.xvco.xv2i", "xpll.xvco.itail", "xpll.vbn", "xpll.xvco.vbp",
+                                   "xpll.xsensor.xbias") + ["v(xpll.iptat)=1.0", "v(xpll.iztc)=1.0"])
     return "\n".join(lines) + "\n"
 
 

@@ -157,3 +157,28 @@ def test_step_error_rejects_bad_input():
         lockcheck.step_err_pct([1, float("nan")], [1, 2])
     with pytest.raises(ValueError):
         lockcheck.sign_ok([-200e-12, -190e-12], 200e-12)
+
+
+# RING FIT AND SENSED CORE
+def test_fit_ring_recovers_quadratic():
+    import loop
+    points = [(i * 1e-3, (0.4 + 9.0 * i - 4.0 * i * i) * 1e9) for i in (0.15, 0.2, 0.25, 0.3)]
+    f0, f1, f2 = loop.fit_ring(points)
+    assert (f0, f1, f2) == (pytest.approx(0.4, abs=1e-6), pytest.approx(9.0, rel=1e-6), pytest.approx(-4.0, rel=1e-6))
+    assert loop.fit_ring(list(reversed(points))) == pytest.approx((f0, f1, f2))
+    with pytest.raises(loop.BenchError):
+        loop.fit_ring([(c, -f) for c, f in points])
+    with pytest.raises(loop.BenchError):
+        loop.fit_ring(points[:2])
+
+
+def test_sensed_core_brings_out_the_tail():
+    import loop
+    text = loop.sensed_vco_core((CASES / "loop_vco_core.spice").read_text())
+    lines = text.splitlines()
+    assert lines[0].split()[-2:] == ["ITAIL_SENSE", "ITAIL"]
+    v2i = next(line for line in lines if line.startswith("xv2i"))
+    assert v2i.split()[6] == "ITAIL_SENSE"
+    assert "xbias ITAIL VBN VDDA VSS ring_bias" in lines
+    with pytest.raises(loop.BenchError):
+        loop.sensed_vco_core(text.replace("v2i\n", "other\n"))

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before circuit work by reviewers who had only the requirements and the plan,
+and was fixed as below. A second review of the plan added cases C1 to C5. The last column names the
+test or run that covers each case, and says plainly where the part that would cover it is not built
+yet. Figures come from the schematic runs named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - Leaving the sampling delay and the V2I pole out of the bandwidth put the fast corner at
+       1.6 GHz at 3.6 MHz and the slow corner at 54 degrees.
+     - ICP 33 uA, curvature bounds on KVCO at 1.6 and 2.8 GHz shaped in the V2I, bandwidth defined
+       with the sampling delay and the V2I pole.
+     - vco bench prints kvco_1g6_ghz_v and kvco_2g8_ghz_v at every corner and at -40 and 125 C.
+       The model bench (bw_1g6, pm_1g6, bw_2g8) is not built yet and is pending.
+   * - R2
+     - high
+     - 2.5 GHz at 1.2 V left f(0.6 V) at exactly 1.6 GHz, so a corner with low KVCO missed
+       range_low.
+     - 2.2 GHz at 1.2 V and 2.5 GHz near 1.4 V, held by the code at every corner and temperature.
+     - vco bench range_low and range_high at every corner at -40 and 125 C.
+   * - R3
+     - high
+     - A 3.3 GHz schematic target left 15 % for extraction, against a possible 20 to 55 %.
+     - Wire loads on every inter-cell net, 3.5 GHz at 1.8 V at slow and 125 C on the loaded
+       schematic, 1.35 times the typical tail current allowed.
+     - vco bench fmax_ghz at slow, held by the row ring_top_slow. The extracted vco_core is not
+       drawn yet and is pending.
+   * - R4
+     - high
+     - With REF stopped, LOCK stayed high and VCTRL ran to ground, since every REF register
+       stopped.
+     - FB-domain watchdog for LOR, acting without REF, with PRESET and the default code from reset.
+     - Logic not built yet (pending). The rules are in doc/atrevo_ctrl.rst.
+   * - R5
+     - high
+     - The lock counter sampled a wide-pulse flag before a 0.6 ns pulse could raise it, so a
+       +2 ns step in lock went unseen.
+     - A sticky PHERR flag in the pfd cell, set by an UP or DN pulse over 0.6 ns.
+     - pfd bench at +-0.5 and +-0.7 ns at every corner, held by the rows pherr_quiet,
+       pherr_quiet_negative, pherr_set and pherr_set_negative. The logic's phase-step cases are
+       pending with the logic.
+   * - R6
+     - medium
+     - A stuck DN and a two-flop synchronizer in the FB domain put LOR at 7.6 to 8.0 REF periods.
+     - Four FB edges, REF synchronizer clocked by the VCO/8 tap (brought out of the divider).
+     - Logic and model not built yet (pending).
+   * - R7
+     - medium
+     - A code override or restart written in lock changed the code with LOCK still high.
+     - Such a write clears LOCK in its own cycle, and preset and loop close run again.
+     - Logic not built yet (pending). The rule is in doc/atrevo_ctrl.rst.
+   * - R8
+     - medium
+     - The drift pairs went outside -40 to 125 C and missed the worst pairs inside it.
+     - Every pair of capture and use temperatures 50 C apart inside the range that includes the
+       corner temperature, worst printed.
+     - vco bench drift_fmin_ghz and drift_fmax_ghz (tt 27 to 77 and -23, slow 75 and 125 both
+       ways, fast 10 and -40 both ways).
+   * - R9
+     - medium
+     - A whole transistor settling run of about 3 us would take 25 to 60 minutes a corner.
+     - Settling run with a fitted phase integrator, ten REF cycles on transistors.
+     - loop bench, whose CPU time per ring cycle is recorded in doc/notes/loop.md.
+   * - C1
+     - high
+     - REF late at reset release, or pausing during calibration, sets LOR, and the return from LOR
+       skips calibration, so the unmeasured default code stays.
+     - After LOR the logic restarts from preset only if cal_done is set, else from bias settle.
+     - Not built yet. The rule is in doc/atrevo_ctrl.rst and the cases are on the pending list.
+   * - C2
+     - high
+     - After a long REF loss VCTRL leaks to ground, VCO/8 can no longer sample REF and LOR never
+       clears.
+     - PRESET is asserted asynchronously while LOR is set, and the restart runs preset again.
+     - Not built yet. The rule is in doc/atrevo_ctrl.rst, and relock from a discharged filter is
+       a pending logic case.
+   * - C3
+     - high
+     - A detector whose sense voltage and ladder are both resistor ratios cancels rppd, so a
+       typical-MOS chip with high rppd keeps the typical code.
+     - The detector senses rppd through a threshold-cancelled VGS difference at IPTAT.
+     - Sensor runs with only resistors and only MOS moved (doc/notes/sensor.md). The vco bench on
+       the same split corners is a crossing run, not in CI yet.
+   * - C4
+     - medium
+     - The logic rejected the end codes that the detector could give, so a good extreme chip would
+       flag cal_fail and run on an untested code.
+     - One table everywhere: counts 1 to 6 give codes 1 to 6. Counts 0 and 7 fail.
+     - The capture used by the vco and loop benches raises on counts 0 and 7, so the bench fails.
+       The logic rule is in doc/atrevo_ctrl.rst.
+   * - C5
+     - medium
+     - A millivolt of starting error in VCTRL swamps the ten-cycle phase-step response.
+     - The ten cycles run twice from the same state, with and without the step, and the figures
+       come from the difference.
+     - loop bench xtor_sign_ok and step_err_pct.
