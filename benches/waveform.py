@@ -21,9 +21,10 @@ def read_columns(path):
     names = lines[0]
     try:
         float(names[0])
-        raise WaveformError(f"{path}: no header line; write it with 'set wr_vecnames'")
     except ValueError:
         pass
+    else:
+        raise WaveformError(f"{path}: no header line; write it with 'set wr_vecnames'")
     if len(set(names)) != len(names):
         raise WaveformError(f"{path}: a vector name repeats; write it with 'set wr_singlescale'")
     rows = []

@@ -21,3 +21,7 @@ Failures met while building ptat_bias, detector and comparator on the schematic 
   the oscillator's need follows the RC product of rppd and the ring's MIM and hardly temperature.
   At -40 C the three corners all gave count 2, though they need codes 2 to 5. The detector was
   reweighted toward rppd (see below).
+- **ptat_bias operating point.** With EN high, ptat_bias has no reliable operating point at slow
+  125 C and fast 10 C (NaN in the HBT self-heating node of the core transistor), and the whole
+  vco sweep deck failed there. `.option rshunt=1e9` and nodesets on the bias lines fixed tt at
+  -40 C but not those two conditions.
