@@ -24,9 +24,7 @@ CLOCK_OHMS = 100
 LOGIC_OHMS = 1e3
 RING_KICK = 0.15  # volts of imbalance on the ring tap at t = 0, so the ring starts at once
 
-# The operating point of ptat_bias fails outside the whole loop, so the fit and the behavioural loop
-# take IZTC from a 10 uA source into the contract's unit diode.
-IZTC_LINE = ["iiztc iztc 0 10u", "xiztc iztc iztc vdda vdda sg13_hv_pmos w=2u l=2u ng=1 m=1"]
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # FIT
 FIT_VCTRL = [1.0, 1.25, 1.5, 1.75]
@@ -42,12 +40,19 @@ SETTLE_LAG = 2e-9  # FB behind REF at loop close
 SETTLE_STEP = 200e-12
 FINAL_CYCLES = 16
 
-# TEN CYCLES
-XTOR_START = 100e-9  # ring and divider running by then
+# WHOLE LOOP ON TRANSISTORS
+START_RAMP = 5e-9
+START_STOP = 300e-9  # ptat_bias takes about 200 ns to start from a supply ramp
+START_STEP = 50e-12
+START_CHECK = 40e-9  # ring and FB judged over the end of the start pass
+PRESET_RELEASE = 0.5e-9
+FIRST_FB_AFTER = 3e-9  # room for PRESET to fall and EN to rise before the first REF edge
+PHASE_STOP = FIRST_FB_AFTER + 1.25 * TREF
 XTOR_CYCLES = 10
-XTOR_STEP = 5e-12
+XTOR_STEP = 8e-12  # 50 steps per ring cycle at 2.5 GHz
 PHASE_STEP = 200e-12  # REF late from its first edge on
 EN_LEAD = 2e-9
+RATIO_SLACK = 0.5
 
 
 class BenchError(RuntimeError):
@@ -116,7 +121,7 @@ def sensed_vco_core(text):
 
 
 def preamble(title, header, netlist, levels=(), extra=()):
-    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    lines = [f"* {title}", f".include {header}", f".include {STDCELLS}", f".include {netlist}"]
     lines += [f".include {LEVELS[name]}" for name in levels]
     lines += [f".include {path}" for path in extra]
     lines += [".option method=trap", "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd_lv}"]
@@ -139,6 +144,11 @@ def reference(first, supply="vdd_lv"):
     width = TREF / 2 - EDGE
     return [f"vref ref_src 0 pulse(0 {{{supply}}} {first - EDGE / 2:.6g} {EDGE:g} {EDGE:g} {width:.6g} {TREF:.6g})",
             f"rref ref_src ref_in {CLOCK_OHMS:g}"]
+
+
+def ptat_bias():
+    """The sensor's own bias, enabled, as the IZTC source of the fit and the behavioural loop."""
+    return logic("en_bias", "en_bias", True, "vdd") + ["xbias en_bias iptat iztc vdda 0 ptat_bias"]
 
 
 def code_bits(code):
@@ -200,7 +210,7 @@ def bias_nodesets(v2i, itail, vbn, vbp=None, bias=None):
     guesses += [f"v({vbp})=1.3"] if vbp else []
     if not bias:
         return guesses
-    core = {"ngate": 1.59, "ema": 0.73, "emb": 0.73, "qb": 0.67, "qc": 1.7, "vbez": 0.73, "npt": 0.98}
+    core = {"ngate": 1.55, "pcore": 1.46, "ema": 0.70, "emb": 0.70, "qb": 0.62, "qc": 1.7, "vbez": 0.73, "npt": 0.97}
     guesses += [f"v({bias}.{node})={volts}" for node, volts in core.items()]
     return guesses
 
@@ -219,7 +229,7 @@ def fit_deck(header, netlist, folder, code):
             points += [f"{start:.6g}", f"{FIT_VCTRL[index - 1]}", f"{start + 1e-9:.6g}", f"{volts}"]
     lines += [
         f"vctrl vctrl 0 pwl({' '.join(points)})",
-        *IZTC_LINE,
+        *ptat_bias(),
         "xvco vctrl code0 code1 code2 iztc tapp tapn vbn clkv vdda vddd 0 itail_v2i itail_ring vco_core_sensed",
         "vitail itail_v2i itail_ring 0",
         "xload tapp tapn loadp loadn vbn vdda 0 div2_hbt",
@@ -228,7 +238,7 @@ def fit_deck(header, netlist, folder, code):
     lines += control("fit", f"tran {FIT_STEP:g} {stop:.6g} 0 {FIT_STEP:g}",
                      ["v(tapp)", "v(tapn)", "i(vitail)", "v(vctrl)"],
                      [f"v(tapp)={{vdd-{RING_KICK}}} v(tapn)={{vdd}}"],
-                     bias_nodesets("xvco.xv2i", "itail_ring", "vbn", "xvco.vbp"))
+                     bias_nodesets("xvco.xv2i", "itail_ring", "vbn", "xvco.vbp", "xbias"))
     return "\n".join(lines) + "\n", stop
 
 
@@ -281,8 +291,8 @@ def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vct
         lines += logic("preset", "preset", False, "vdd")
         first = tclose
     lines += reference(first + ref_delay)
+    lines += ptat_bias()
     lines += [
-        *IZTC_LINE,
         "xpfd ref_in fb_in en clr up upb dn dnb pherr vddd 0 pfd",
         "xshift_up up upb up_hv upb_hv vddd vdda 0 lvlshift",
         "xshift_dn dn dnb dn_hv dnb_hv vddd vdda 0 lvlshift",
@@ -295,7 +305,8 @@ def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vct
     ]
     ics = [f"v(vctrl)={vctrl:.6g}"] if vctrl is not None else []
     lines += control(name, f"tran {SETTLE_STEP / 10:g} {stop:.6g} 0 {SETTLE_STEP:g}",
-                     ["v(ref_in)", "v(fb_in)", "v(vctrl)"], ics, bias_nodesets("xv2i", "itail_ring", "vbn"))
+                     ["v(ref_in)", "v(fb_in)", "v(vctrl)"], ics,
+                     bias_nodesets("xv2i", "itail_ring", "vbn", bias="xbias"))
     return "\n".join(lines) + "\n"
 
 
@@ -305,32 +316,82 @@ def edges(data, node, vdd_lv, after=0.0):
 
 
 # WHOLE LOOP ON TRANSISTORS
-def xtor_deck(name, header, netlist, code, vctrl, stop, first_ref=None, ref_delay=0.0):
+def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref_delay=0.0):
+    """The start pass when state is None, else a run from the saved state.
+
+    The start pass ramps the supplies with the PFD disabled and PRESET high and saves every node.
+    A run from the state releases PRESET at once and, given first_ref, enables the PFD and drives REF.
+    """
     lines = preamble(f"atrevo_pll on transistors ({name})", header, netlist, levels=list(LEVELS))
     bits = code_bits(code)
-    statics = {"rstn": 1, "clr": 0, "preset": 0, "strobe": 0, "sen": 1, "outen": 1, "byp": 0}
+    statics = {"rstn": 1, "clr": 0, "preset": 1, "strobe": 0, "sen": 1, "outen": 1, "byp": 0}
     statics.update({f"code{bit}": value for bit, value in enumerate(bits)})
-    for node, value in statics.items():
-        lines += logic(node, node, value, "vdd_lv")
-    for node in ("code0", "code1", "code2", "preset", "strobe", "sen"):
-        lines += logic(f"{node}b", f"{node}b", 1 - statics[node], "vdd_lv")
-    if first_ref is None:
-        lines += logic("en", "en", False, "vdd_lv")
-        lines += ["vref ref_in 0 0"]
+    statics.update({f"{node}b": 1 - statics[node] for node in ("code0", "code1", "code2", "preset", "strobe", "sen")})
+    if state is None:
+        ramp = f"pwl(0 0 {START_RAMP:g} {{{{{{}}}}}})"
+        lines = [line.replace(" {vdd}", " " + ramp.format("vdd")).replace(" {vdd_lv}", " " + ramp.format("vdd_lv"))
+                 if line.startswith(("vdda ", "vddd ")) else line for line in lines]
+        for node, value in statics.items():
+            level = ramp.format("vdd_lv") if value else "0"
+            lines += [f"v{node} {node}_src 0 {level}", f"r{node} {node}_src {node} {LOGIC_OHMS:g}"]
+        lines += logic("en", "en", False, "vdd_lv") + ["vref ref_in 0 0"]
     else:
-        lines += logic_step("en", "en", first_ref - EN_LEAD, True, "vdd_lv")
-        lines += reference(first_ref + ref_delay)
+        for node, value in statics.items():
+            if node in ("preset", "presetb"):
+                lines += logic_step(node, node, PRESET_RELEASE, node == "presetb", "vdd_lv")
+            else:
+                lines += logic(node, node, value, "vdd_lv")
+        if first_ref is None:
+            lines += logic("en", "en", False, "vdd_lv") + ["vref ref_in 0 0"]
+        else:
+            lines += logic_step("en", "en", first_ref - EN_LEAD, True, "vdd_lv")
+            lines += reference(first_ref + ref_delay)
+        lines += [f".include {state}"]
     lines += [
         "xpll ref_in rstn en clr pherr code0 code1 code2 preset strobe sen outen byp "
         "therm1 therm2 therm3 therm4 therm5 therm6 therm7 vctrl fb clkout q8p q8n vdda vddd 0 "
         "code0b code1b code2b presetb strobeb senb atrevo_pll",
     ]
-    ics = [f"v(vctrl)={vctrl:.6g}", f"v(xpll.tapp)={{vdd-{RING_KICK}}} v(xpll.tapn)={{vdd}}"]
-    lines += control(name, f"tran {XTOR_STEP:g} {stop:.6g} 0 {XTOR_STEP:g}",
-                     ["v(ref_in)", "v(fb)", "v(xpll.clkv)", "i(vdda)", "i(vddd)", "v(vctrl)"], ics,
-                     bias_nodesets("xpll.xvco.xv2i", "xpll.xvco.itail", "xpll.vbn", "xpll.xvco.vbp",
-                                   "xpll.xsensor.xbias") + ["v(xpll.iptat)=1.0", "v(xpll.iztc)=1.0"])
+    if state is None:
+        tran = f"tran {START_STEP / 5:g} {stop:.6g} 0 {START_STEP:g} uic\nwrnodev {name}.ic"
+        vectors = ["v(fb)", "v(xpll.clkv)", "v(vctrl)", "v(xpll.iztc)"]
+    else:
+        tran = f"tran {XTOR_STEP:g} {stop:.6g} 0 {XTOR_STEP:g}"
+        vectors = ["v(ref_in)", "v(fb)", "v(xpll.clkv)", "i(vdda)", "i(vddd)", "v(vctrl)"]
+    lines += control(name, tran, vectors)
     return "\n".join(lines) + "\n"
+
+
+def saved_state(folder, name):
+    """The .ic lines that wrnodev wrote, as a file to include.
+
+    They are used without uic, so that the operating point holds every node at its saved value.
+    With uic, npn13G2 gives NaN at the first time point.
+    """
+    path = folder / f"{name}.ic"
+    if not path.is_file():
+        raise BenchError(f"{name}: no saved state")
+    lines = [line for line in path.read_text().splitlines() if line.startswith(".ic ")]
+    if len(lines) < 100 or any("nan" in line.lower() for line in lines):
+        raise BenchError(f"{path}: saved state is short or not a number")
+    state = folder / f"{name}_state.spice"
+    state.write_text("\n".join(lines) + "\n")
+    return state
+
+
+def start_check(data, vdd_lv, stop):
+    """(ring frequency, FB frequency) over the end of the start pass; raises unless FB runs at ring/32."""
+    after = stop - START_CHECK
+    ring = edges(data, "v(xpll.clkv)", vdd_lv, after)
+    fb = edges(data, "v(fb)", vdd_lv, after)
+    if len(ring) < 2 * RATIO or len(fb) < 3:
+        raise BenchError(f"start pass: {len(ring)} ring and {len(fb)} FB edges in the last {START_CHECK * 1e9:g} ns")
+    ring_frequency = (len(ring) - 1) / (ring[-1] - ring[0])
+    fb_frequency = (len(fb) - 1) / (fb[-1] - fb[0])
+    if abs(ring_frequency / fb_frequency - RATIO) > RATIO_SLACK:
+        raise BenchError(f"start pass: ring {ring_frequency * 1e-9:.4f} GHz over FB {fb_frequency * 1e-6:.3f} MHz "
+                         f"is not {RATIO}")
+    return ring_frequency, fb_frequency
 
 
 def mean_power(data, start, end, vdd, vdd_lv):
@@ -355,19 +416,23 @@ def main():
     code = sensed.code
     print(f"settle_code = {code}", flush=True)
 
-    # ring fit
-    text, stop = fit_deck(header, netlist, folder, code)
-    cpu = run([("fit", text)], folder)
-    points = fit_points(columns(folder, "fit", stop))
+    # ring fit, and the start pass of the whole loop beside it
+    text, fit_stop = fit_deck(header, netlist, folder, code)
+    cpu = run([("fit", text), ("xtor_start", xtor_deck("xtor_start", header, netlist, code, START_STOP))], folder)
+    points = fit_points(columns(folder, "fit", fit_stop))
     ring = fit_ring(points)
     for current, frequency in points:
         print(f"# fit {current * 1e3:.4f} mA {frequency * 1e-9:.4f} GHz", file=sys.stderr)
+    ring_frequency, fb_frequency = start_check(columns(folder, "xtor_start", START_STOP), vdd_lv, START_STOP)
+    print(f"# start ring {ring_frequency * 1e-9:.4f} GHz FB {fb_frequency * 1e-6:.3f} MHz", file=sys.stderr)
+    state = saved_state(folder, "xtor_start")
 
-    # settling run
+    # settling run, and the FB phase of the whole loop beside it
     tclose = PRESET_CYCLES * TREF + TREF / 4
     stop = tclose + SETTLE_CYCLES * TREF + TREF / 4
-    text = model_deck("settle", header, netlist, code, ring, tclose, SETTLE_LAG, stop, preset=True)
-    cpu.update(run([("settle", text)], folder))
+    decks = [("settle", model_deck("settle", header, netlist, code, ring, tclose, SETTLE_LAG, stop, preset=True)),
+             ("xtor_phase", xtor_deck("xtor_phase", header, netlist, code, PHASE_STOP, state))]
+    cpu.update(run(decks, folder))
     data = columns(folder, "settle", stop)
     ref = edges(data, "v(ref_in)", vdd_lv, tclose - TREF / 4)
     fb = edges(data, "v(fb_in)", vdd_lv, tclose - TREF / 4)
@@ -382,22 +447,19 @@ def main():
     figures["settle_phase_ps"] = np.mean([e for _, e in errors[-FINAL_CYCLES:]]) * 1e12
     report(figures)
 
-    # FB phase of the whole loop
-    stop = XTOR_START + 3 * TREF
-    cpu.update(run([("xtor_phase", xtor_deck("xtor_phase", header, netlist, code, vctrl, stop))], folder))
-    data = columns(folder, "xtor_phase", stop)
-    fb = edges(data, "v(fb)", vdd_lv, XTOR_START)
-    if len(fb) < 2:
-        raise BenchError("no FB edges after the start-up of the whole loop")
+    fb = edges(columns(folder, "xtor_phase", PHASE_STOP), "v(fb)", vdd_lv, FIRST_FB_AFTER)
+    if len(fb) < 1:
+        raise BenchError("no FB edge after the restart of the whole loop")
     first = float(fb[0])
+    print(f"# first FB edge {first * 1e9:.4f} ns", file=sys.stderr)
 
     # ten cycles with and without the step, transistors and model
     stop = first + XTOR_CYCLES * TREF + TREF / 4
     model_close = 8 * TREF
     model_stop = model_close + XTOR_CYCLES * TREF + TREF / 4
     decks = [
-        ("xtor_plain", xtor_deck("xtor_plain", header, netlist, code, vctrl, stop, first)),
-        ("xtor_step", xtor_deck("xtor_step", header, netlist, code, vctrl, stop, first, PHASE_STEP)),
+        ("xtor_plain", xtor_deck("xtor_plain", header, netlist, code, stop, state, first)),
+        ("xtor_step", xtor_deck("xtor_step", header, netlist, code, stop, state, first, PHASE_STEP)),
         ("model_plain", model_deck("model_plain", header, netlist, code, ring, model_close, 0.0, model_stop,
                                    preset=False, vctrl=vctrl)),
         ("model_step", model_deck("model_step", header, netlist, code, ring, model_close, 0.0, model_stop,
@@ -407,29 +469,28 @@ def main():
     runs = {name: columns(folder, name, stop if name.startswith("xtor") else model_stop) for name, _ in decks}
 
     plain, step = runs["xtor_plain"], runs["xtor_step"]
-    fb_plain = edges(plain, "v(fb)", vdd_lv, first - TREF / 4)[: XTOR_CYCLES + 1]
+    after = first - TREF / 4
     ring_edges = edges(plain, "v(xpll.clkv)", vdd_lv)
-    counts = lockcheck.ring_counts(fb_plain, ring_edges)
-    count_step = lockcheck.ring_counts(edges(step, "v(fb)", vdd_lv, first - TREF / 4)[: XTOR_CYCLES + 1],
+    counts = lockcheck.ring_counts(edges(plain, "v(fb)", vdd_lv, after)[: XTOR_CYCLES + 1], ring_edges)
+    count_step = lockcheck.ring_counts(edges(step, "v(fb)", vdd_lv, after)[: XTOR_CYCLES + 1],
                                        edges(step, "v(xpll.clkv)", vdd_lv))
     print(f"# ring counts {counts} {count_step}", file=sys.stderr)
     figures["xtor_count_ok"] = int(lockcheck.count_ok(counts) and lockcheck.count_ok(count_step))
 
     xtor = lockcheck.step_response(
-        edges(plain, "v(ref_in)", vdd_lv), edges(plain, "v(fb)", vdd_lv, first - TREF / 4),
-        edges(step, "v(ref_in)", vdd_lv), edges(step, "v(fb)", vdd_lv, first - TREF / 4), XTOR_CYCLES + 1)
+        edges(plain, "v(ref_in)", vdd_lv), edges(plain, "v(fb)", vdd_lv, after),
+        edges(step, "v(ref_in)", vdd_lv), edges(step, "v(fb)", vdd_lv, after), XTOR_CYCLES + 1)
+    model_after = model_close - TREF / 4
     model = lockcheck.step_response(
-        edges(runs["model_plain"], "v(ref_in)", vdd_lv), edges(runs["model_plain"], "v(fb_in)", vdd_lv, model_close - TREF / 4),
-        edges(runs["model_step"], "v(ref_in)", vdd_lv), edges(runs["model_step"], "v(fb_in)", vdd_lv, model_close - TREF / 4),
+        edges(runs["model_plain"], "v(ref_in)", vdd_lv), edges(runs["model_plain"], "v(fb_in)", vdd_lv, model_after),
+        edges(runs["model_step"], "v(ref_in)", vdd_lv), edges(runs["model_step"], "v(fb_in)", vdd_lv, model_after),
         XTOR_CYCLES + 1)
     print("# response ps xtor " + " ".join(f"{r * 1e12:.1f}" for r in xtor), file=sys.stderr)
     print("# response ps model " + " ".join(f"{r * 1e12:.1f}" for r in model), file=sys.stderr)
     figures["xtor_sign_ok"] = int(lockcheck.sign_ok(xtor, PHASE_STEP))
     figures["xtor_power_mw"] = mean_power(plain, first, first + XTOR_CYCLES * TREF, vdd, vdd_lv) * 1e3
     figures["step_err_pct"] = lockcheck.step_err_pct(model, xtor)
-
-    ring_cycles = len(ring_edges)
-    figures["xtor_cpu_ms_per_ring_cycle"] = cpu["xtor_plain"] / ring_cycles * 1e3
+    figures["xtor_cpu_ms_per_ring_cycle"] = cpu["xtor_plain"] / len(ring_edges) * 1e3
     report(figures)
     for name, seconds in cpu.items():
         print(f"# cpu {name} {seconds:.1f} s", file=sys.stderr)

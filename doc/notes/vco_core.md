@@ -23,3 +23,26 @@ Failures met while building ecl_stage, swing_replica, ring_bias, d2s and v2i on 
   KVCO fell from 1.685 GHz/V (tt -40 C) to 1.26 GHz/V (tt 125 C) while f(1.2 V) was held. VBP reached
   the replica amplifier's floor (about 0.95 V), so the swing grew with current and the frequency
   flattened. The ring and replica were reworked (see below).
+
+Second cut (ring, replica and V2I reworked, schematic, IZTC from a bench reference):
+
+- **Replica floor.** VBP could not fall below 0.75 to 0.95 V because the amplifier's nMOS pair sat
+  near VREFSW minus VGS. Its inputs now go through npn followers into a 20/2 um pair with a
+  3.5 kohm rppd tail, so VBP can reach 0.45 V. The swing error stays within -5.2 to +6.7 mV at
+  every corner up to 1.2 times the current that gives 3.5 GHz at slow 125 C.
+- **Replica gain.** With 0.5 and 1 um lengths the swing error grew to 21 mV at 500 uA. Lengths of
+  2 um give a gain near 60.
+- **Switching pair size.** Nx=2 gave no speed at 1.3 mA and Nx=4 was slower and worse over
+  temperature, so the pair stays at Nx=1.
+- **Swing size.** 0.48 V improved the temperature ratio only from 1.117 to 1.082 and cost 15 % of
+  the gain, 0.30 V was worse. The swing stays at 0.38 V.
+- **Temperature-falling swing reference.** A VBE/R current through the divider's top resistor
+  improved the -40/125 C frequency ratio from 1.062 to 1.024, but the operating point failed at
+  125 C (NaN in the ring_bias HBT self-heating), so it was reverted.
+- **One scale cannot hold both slope and offset.** The KVCO scale over the f(1.2 V) scale runs from
+  0.85 (fast -40 C) to about 1.24 (slow 125 C), because the ring's local gain at 2.5 GHz moves more
+  than its mean f/I (10.8 GHz/mA at tt -40 C against 8.2 at tt 125 C). The code step was raised to
+  19 % so that KVCO stays within +-15 %, at the cost of f(1.2 V) reaching 2.39 GHz at some codes.
+- **Top frequency at slow 125 C.** The ring alone reaches 3.55 GHz at 450 uA, but with f(1.2 V)
+  near 2.2 GHz and KVCO within its window, f(1.8 V) is 3.10 GHz at code 6, below the 3.5 GHz aim
+  for the loaded schematic. This stays open.
