@@ -25,3 +25,22 @@ Failures met while building ptat_bias, detector and comparator on the schematic 
   125 C and fast 10 C (NaN in the HBT self-heating node of the core transistor), and the whole
   vco sweep deck failed there. `.option rshunt=1e9` and nodesets on the bias lines fixed tt at
   -40 C but not those two conditions.
+
+Second cut (detector reweighted toward rppd, schematic):
+
+- **Slope changed with rppd.** With the sensing nMOS at its zero-TC point, the temperature slope
+  moved 0.7 code between res wcs and bcs and the curve bowed by 0.9 code, because the overdrive's
+  mobility drift scales with the overdrive. A sink now takes the PTAT share out, so the device
+  carries VBE/R alone and its overdrive stays flat over temperature.
+- **HBT area spread in mismatch.** The kit gives every HBT instance a 10 % area spread, which put
+  1.2 codes of sigma on the delta-VBE core once the mismatch runs swapped the resistor, HBT and
+  capacitor libraries as well as the MOS ones. The core now has 8 + 8 separate HBTs and a 6:1
+  current ratio, and the sigma at tt 27 C is 0.31 code (8 seeds).
+- **Supply sensitivity.** IPTAT moved +-1.35 % for +-5 % of VDDA through channel-length modulation
+  in the core. Longer core devices brought it to +-0.5 %.
+- **Slow start-up at slow 125 C.** The position was still moving 3 us after EN because of the gate
+  area on the core's pMOS line. Halving the mirror widths fixed it. The first strobe must still
+  come at least 2 us after EN.
+- **Hysteresis against a smaller step.** 8.9 mV of hysteresis against the new 10.25 mV step was too
+  much. A cross pair of 1.02 times the diode and a 20/4 um input pair give about 2.5 mV.
+- With rshunt=1e12 the operating point failed with EN low; the sensor benches use 1e10.
