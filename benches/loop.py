@@ -22,7 +22,9 @@ RATIO = 32
 EDGE = 100e-12
 CLOCK_OHMS = 100
 LOGIC_OHMS = 1e3
-RING_KICK = 0.15  # volts of imbalance on the ring tap at t = 0, so the ring starts at once
+# A short current pulse out of one ring tap starts the ring at once. An .ic on the taps would do it too,
+# but the operating point then fails with ptat_bias in the deck.
+RING_KICK = "pulse(0 0.3m 0.1n 50p 50p 0.3n 1)"
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -38,12 +40,13 @@ PRESET_CYCLES = 24
 SETTLE_CYCLES = 400
 SETTLE_LAG = 2e-9  # FB behind REF at loop close
 SETTLE_STEP = 200e-12
+MODEL_STEP = 20e-12  # at 200 ps the FB edges of the ten-cycle model runs moved by 36 ps between runs
 FINAL_CYCLES = 16
 
 # WHOLE LOOP ON TRANSISTORS
 START_RAMP = 5e-9
 START_STOP = 300e-9  # ptat_bias takes about 200 ns to start from a supply ramp
-START_STEP = 50e-12
+START_STEP = 20e-12  # at 50 ps cml2cmos gave NaN once the ring ran
 START_CHECK = 40e-9  # ring and FB judged over the end of the start pass
 PRESET_RELEASE = 0.5e-9
 FIRST_FB_AFTER = 3e-9  # room for PRESET to fall and EN to rise before the first REF edge
@@ -53,6 +56,7 @@ XTOR_STEP = 8e-12  # 50 steps per ring cycle at 2.5 GHz
 PHASE_STEP = 200e-12  # REF late from its first edge on
 EN_LEAD = 2e-9
 RATIO_SLACK = 0.5
+PRESET_FRACTION = 216 / 386  # VPRE of cp, from its divider lengths
 
 
 class BenchError(RuntimeError):
@@ -73,6 +77,13 @@ def environment():
         if not path.is_file():
             raise BenchError(f"{path}: missing")
     return header, netlist, folder, header_param(header, "vdd"), header_param(header, "vdd_lv")
+
+
+def with_stdcells(folder, netlist):
+    """The cells behind the kit's standard cells, which lvlshift, pfd, cml2cmos and the comparator use."""
+    path = folder / "loop_cells.spice"
+    path.write_text(f".include {STDCELLS}\n.include {netlist}\n")
+    return path
 
 
 def header_param(header, name):
@@ -121,7 +132,7 @@ def sensed_vco_core(text):
 
 
 def preamble(title, header, netlist, levels=(), extra=()):
-    lines = [f"* {title}", f".include {header}", f".include {STDCELLS}", f".include {netlist}"]
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {LEVELS[name]}" for name in levels]
     lines += [f".include {path}" for path in extra]
     lines += [".option method=trap", "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd_lv}"]
@@ -144,6 +155,24 @@ def reference(first, supply="vdd_lv"):
     width = TREF / 2 - EDGE
     return [f"vref ref_src 0 pulse(0 {{{supply}}} {first - EDGE / 2:.6g} {EDGE:g} {EDGE:g} {width:.6g} {TREF:.6g})",
             f"rref ref_src ref_in {CLOCK_OHMS:g}"]
+
+
+def ramped(lines):
+    """Supplies and steady high inputs rising over START_RAMP, for a start with uic."""
+    ramp = f"pwl(0 0 {START_RAMP:g} {{{{{{}}}}}})"
+    out = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 4 and words[0][0] == "v" and words[2] == "0" and words[3] in ("{vdd}", "{vdd_lv}"):
+            line = " ".join(words[:3] + [ramp.format(words[3][1:-1])])
+        out.append(line)
+    return out
+
+
+def filter_ics(vctrl, prefix=""):
+    """VCTRL and the filter's inner nodes, which the pump would take microseconds to charge."""
+    nodes = ["vctrl"] + [f"{prefix}xlpf.{node}" for node in ("zero", "xc1.1", "xc2.1")]
+    return [".ic " + " ".join(f"v({node})={vctrl:.6g}" for node in nodes)]
 
 
 def ptat_bias():
@@ -198,7 +227,19 @@ def control(name, tran, vectors, ics=(), nodesets=()):
 
 
 def columns(folder, name, stop):
-    data = read_columns(folder / f"{name}.dat")
+    """The run's waveforms. ngspice repeats a time point at some breakpoints, and the repeat is dropped."""
+    path = folder / f"{name}.dat"
+    if not path.is_file():
+        raise BenchError(f"{name}: no waveform file")
+    lines = path.read_text().splitlines()
+    kept, last = lines[:1], None
+    for line in lines[1:]:
+        words = line.split()
+        if words and (last is None or float(words[0]) > last):
+            kept.append(line)
+            last = float(words[0])
+    (folder / f"{name}_clean.dat").write_text("\n".join(kept) + "\n")
+    data = read_columns(folder / f"{name}_clean.dat")
     if data["time"][-1] < stop * 0.999:
         raise BenchError(f"{name}: ended at {data['time'][-1]:.4g} s, short of {stop:.4g} s")
     return data
@@ -233,11 +274,12 @@ def fit_deck(header, netlist, folder, code):
         "xvco vctrl code0 code1 code2 iztc tapp tapn vbn clkv vdda vddd 0 itail_v2i itail_ring vco_core_sensed",
         "vitail itail_v2i itail_ring 0",
         "xload tapp tapn loadp loadn vbn vdda 0 div2_hbt",
+        f"ikick tapp 0 {RING_KICK}",
     ]
     stop = FIT_START + len(FIT_VCTRL) * FIT_HOLD
     lines += control("fit", f"tran {FIT_STEP:g} {stop:.6g} 0 {FIT_STEP:g}",
                      ["v(tapp)", "v(tapn)", "i(vitail)", "v(vctrl)"],
-                     [f"v(tapp)={{vdd-{RING_KICK}}} v(tapn)={{vdd}}"],
+                     [],
                      bias_nodesets("xvco.xv2i", "itail_ring", "vbn", "xvco.vbp", "xbias"))
     return "\n".join(lines) + "\n", stop
 
@@ -276,7 +318,7 @@ def fit_ring(points):
 
 
 # BEHAVIOURAL LOOP
-def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vctrl=None, ref_delay=0.0):
+def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vctrl, ref_delay=0.0):
     f0, f1, f2 = ring
     lines = preamble(f"loop with behavioural ring and dividers ({name})", header, netlist, extra=[INTEGRATOR])
     for bit, value in enumerate(code_bits(code)):
@@ -303,10 +345,12 @@ def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vct
         f"ratio={RATIO} fref={FREF:.9g} tclose={tclose:.9g} lag={lag:.6g} edge={EDGE:g} rout={CLOCK_OHMS:g}",
         "xring_bias itail_ring vbn vdda 0 ring_bias",
     ]
-    ics = [f"v(vctrl)={vctrl:.6g}"] if vctrl is not None else []
-    lines += control(name, f"tran {SETTLE_STEP / 10:g} {stop:.6g} 0 {SETTLE_STEP:g}",
-                     ["v(ref_in)", "v(fb_in)", "v(vctrl)"], ics,
-                     bias_nodesets("xv2i", "itail_ring", "vbn", bias="xbias"))
+    # The operating point fails once ptat_bias feeds cp, so the run starts from a supply ramp and
+    # ptat_bias must be running by tclose.
+    lines = ramped(lines) + filter_ics(vctrl)
+    step = SETTLE_STEP if preset else MODEL_STEP
+    lines += control(name, f"tran {step / 10:g} {stop:.6g} 0 {step:g} uic",
+                     ["v(ref_in)", "v(fb_in)", "v(vctrl)", "v(iztc)"])
     return "\n".join(lines) + "\n"
 
 
@@ -316,7 +360,7 @@ def edges(data, node, vdd_lv, after=0.0):
 
 
 # WHOLE LOOP ON TRANSISTORS
-def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref_delay=0.0):
+def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref_delay=0.0, vctrl=None):
     """The start pass when state is None, else a run from the saved state.
 
     The start pass ramps the supplies with the PFD disabled and PRESET high and saves every node.
@@ -328,13 +372,10 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     statics.update({f"code{bit}": value for bit, value in enumerate(bits)})
     statics.update({f"{node}b": 1 - statics[node] for node in ("code0", "code1", "code2", "preset", "strobe", "sen")})
     if state is None:
-        ramp = f"pwl(0 0 {START_RAMP:g} {{{{{{}}}}}})"
-        lines = [line.replace(" {vdd}", " " + ramp.format("vdd")).replace(" {vdd_lv}", " " + ramp.format("vdd_lv"))
-                 if line.startswith(("vdda ", "vddd ")) else line for line in lines]
         for node, value in statics.items():
-            level = ramp.format("vdd_lv") if value else "0"
-            lines += [f"v{node} {node}_src 0 {level}", f"r{node} {node}_src {node} {LOGIC_OHMS:g}"]
+            lines += logic(node, node, value, "vdd_lv")
         lines += logic("en", "en", False, "vdd_lv") + ["vref ref_in 0 0"]
+        lines = ramped(lines) + filter_ics(vctrl, "xpll.")
     else:
         for node, value in statics.items():
             if node in ("preset", "presetb"):
@@ -362,8 +403,8 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     return "\n".join(lines) + "\n"
 
 
-def saved_state(folder, name):
-    """The .ic lines that wrnodev wrote, as a file to include.
+def saved_state(folder, name, vctrl=None):
+    """The .ic lines that wrnodev wrote, as a file to include, with the filter moved to vctrl if given.
 
     They are used without uic, so that the operating point holds every node at its saved value.
     With uic, npn13G2 gives NaN at the first time point.
@@ -374,6 +415,9 @@ def saved_state(folder, name):
     lines = [line for line in path.read_text().splitlines() if line.startswith(".ic ")]
     if len(lines) < 100 or any("nan" in line.lower() for line in lines):
         raise BenchError(f"{path}: saved state is short or not a number")
+    if vctrl is not None:
+        moved = {word.split("=")[0] for word in filter_ics(vctrl, "xpll.")[0].split()[1:]}
+        lines = [line for line in lines if line.split()[1] not in moved] + filter_ics(vctrl, "xpll.")
     state = folder / f"{name}_state.spice"
     state.write_text("\n".join(lines) + "\n")
     return state
@@ -406,6 +450,7 @@ def mean_power(data, start, end, vdd, vdd_lv):
 # BENCH
 def main():
     header, netlist, folder, vdd, vdd_lv = environment()
+    netlist = with_stdcells(folder, netlist)
     figures = {}
     temp = os.environ.get("SIGNOFF_TEMP")
 
@@ -418,21 +463,20 @@ def main():
 
     # ring fit, and the start pass of the whole loop beside it
     text, fit_stop = fit_deck(header, netlist, folder, code)
-    cpu = run([("fit", text), ("xtor_start", xtor_deck("xtor_start", header, netlist, code, START_STOP))], folder)
+    start = xtor_deck("xtor_start", header, netlist, code, START_STOP, vctrl=PRESET_FRACTION * vdd)
+    cpu = run([("fit", text), ("xtor_start", start)], folder)
     points = fit_points(columns(folder, "fit", fit_stop))
     ring = fit_ring(points)
     for current, frequency in points:
         print(f"# fit {current * 1e3:.4f} mA {frequency * 1e-9:.4f} GHz", file=sys.stderr)
     ring_frequency, fb_frequency = start_check(columns(folder, "xtor_start", START_STOP), vdd_lv, START_STOP)
     print(f"# start ring {ring_frequency * 1e-9:.4f} GHz FB {fb_frequency * 1e-6:.3f} MHz", file=sys.stderr)
-    state = saved_state(folder, "xtor_start")
 
-    # settling run, and the FB phase of the whole loop beside it
+    # settling run
     tclose = PRESET_CYCLES * TREF + TREF / 4
     stop = tclose + SETTLE_CYCLES * TREF + TREF / 4
-    decks = [("settle", model_deck("settle", header, netlist, code, ring, tclose, SETTLE_LAG, stop, preset=True)),
-             ("xtor_phase", xtor_deck("xtor_phase", header, netlist, code, PHASE_STOP, state))]
-    cpu.update(run(decks, folder))
+    settle = model_deck("settle", header, netlist, code, ring, tclose, SETTLE_LAG, stop, True, PRESET_FRACTION * vdd)
+    cpu.update(run([("settle", settle)], folder))
     data = columns(folder, "settle", stop)
     ref = edges(data, "v(ref_in)", vdd_lv, tclose - TREF / 4)
     fb = edges(data, "v(fb_in)", vdd_lv, tclose - TREF / 4)
@@ -447,26 +491,34 @@ def main():
     figures["settle_phase_ps"] = np.mean([e for _, e in errors[-FINAL_CYCLES:]]) * 1e12
     report(figures)
 
+    # FB phase of the whole loop from the saved state, VCTRL moved to the settled value, and the
+    # ten-cycle model runs beside it
+    state = saved_state(folder, "xtor_start", vctrl)
+    model_close = PRESET_CYCLES * TREF
+    model_stop = model_close + XTOR_CYCLES * TREF + TREF / 4
+    decks = [
+        ("xtor_phase", xtor_deck("xtor_phase", header, netlist, code, PHASE_STOP, state)),
+        ("model_plain", model_deck("model_plain", header, netlist, code, ring, model_close, 0.0, model_stop,
+                                   False, vctrl)),
+        ("model_step", model_deck("model_step", header, netlist, code, ring, model_close, 0.0, model_stop,
+                                  False, vctrl, PHASE_STEP)),
+    ]
+    cpu.update(run(decks, folder))
     fb = edges(columns(folder, "xtor_phase", PHASE_STOP), "v(fb)", vdd_lv, FIRST_FB_AFTER)
     if len(fb) < 1:
         raise BenchError("no FB edge after the restart of the whole loop")
     first = float(fb[0])
     print(f"# first FB edge {first * 1e9:.4f} ns", file=sys.stderr)
 
-    # ten cycles with and without the step, transistors and model
+    # ten cycles on transistors with and without the step
     stop = first + XTOR_CYCLES * TREF + TREF / 4
-    model_close = 8 * TREF
-    model_stop = model_close + XTOR_CYCLES * TREF + TREF / 4
     decks = [
         ("xtor_plain", xtor_deck("xtor_plain", header, netlist, code, stop, state, first)),
         ("xtor_step", xtor_deck("xtor_step", header, netlist, code, stop, state, first, PHASE_STEP)),
-        ("model_plain", model_deck("model_plain", header, netlist, code, ring, model_close, 0.0, model_stop,
-                                   preset=False, vctrl=vctrl)),
-        ("model_step", model_deck("model_step", header, netlist, code, ring, model_close, 0.0, model_stop,
-                                  preset=False, vctrl=vctrl, ref_delay=PHASE_STEP)),
     ]
     cpu.update(run(decks, folder))
-    runs = {name: columns(folder, name, stop if name.startswith("xtor") else model_stop) for name, _ in decks}
+    runs = {name: columns(folder, name, stop) for name, _ in decks}
+    runs.update({name: columns(folder, name, model_stop) for name in ("model_plain", "model_step")})
 
     plain, step = runs["xtor_plain"], runs["xtor_step"]
     after = first - TREF / 4

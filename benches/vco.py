@@ -16,7 +16,7 @@ WINDOW = (0.6, 1.8)
 MIDDLE = 1.2
 TARGETS = {"kvco_ghz_v": 2.5e9, "kvco_1g6_ghz_v": 1.6e9, "kvco_2g8_ghz_v": 2.8e9}
 SLOPE_STEP = 0.05  # VCTRL either side of a target point
-TYPICAL_CODE = 4
+TYPICAL_CODE = 3
 CORNER_TEMPS = {"tt": 27, "slow": 125, "fast": -40}
 DRIFT_PAIRS = {  # capture temperature, use temperature
     "tt": [(27, 77), (27, -23)],

@@ -3,6 +3,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -182,3 +183,82 @@ def test_sensed_core_brings_out_the_tail():
     assert "xbias ITAIL VBN VDDA VSS ring_bias" in lines
     with pytest.raises(loop.BenchError):
         loop.sensed_vco_core(text.replace("v2i\n", "other\n"))
+
+
+# WHOLE-LOOP START
+def square(time, frequency, vdd_lv=1.2):
+    return vdd_lv * (np.sin(2 * np.pi * frequency * time) > 0)
+
+
+def start_data(ring_frequency, divide, stop=300e-9):
+    time = np.arange(0, stop, 5e-12)
+    return {"time": time, "v(xpll.clkv)": square(time, ring_frequency),
+            "v(fb)": square(time, ring_frequency / divide)}
+
+
+def test_start_check_reads_ring_and_fb():
+    import loop
+    ring, fb = loop.start_check(start_data(2.5e9, 32), 1.2, 300e-9)
+    assert ring == pytest.approx(2.5e9, rel=1e-3)
+    assert fb == pytest.approx(78.125e6, rel=1e-2)
+    with pytest.raises(loop.BenchError):
+        loop.start_check(start_data(2.5e9, 16), 1.2, 300e-9)
+    with pytest.raises(loop.BenchError):
+        loop.start_check(start_data(2.5e9, 64), 1.2, 300e-9)
+    stalled = start_data(2.5e9, 32)
+    stalled["v(fb)"] = np.zeros_like(stalled["time"])
+    with pytest.raises(loop.BenchError):
+        loop.start_check(stalled, 1.2, 300e-9)
+
+
+def test_saved_state(tmp_path):
+    import loop
+    nodes = [f".ic v(xpll.n{k}) = {k * 1e-3:g}" for k in range(150)]
+    (tmp_path / "start.ic").write_text("* Intermediate Transient Solution\n" + "\n".join(nodes) + "\n")
+    state = loop.saved_state(tmp_path, "start")
+    assert state.read_text().splitlines() == nodes
+    (tmp_path / "short.ic").write_text("\n".join(nodes[:20]) + "\n")
+    with pytest.raises(loop.BenchError):
+        loop.saved_state(tmp_path, "short")
+    (tmp_path / "broken.ic").write_text("\n".join(nodes + [".ic v(xpll.bad) = nan"]) + "\n")
+    with pytest.raises(loop.BenchError):
+        loop.saved_state(tmp_path, "broken")
+    with pytest.raises(loop.BenchError):
+        loop.saved_state(tmp_path, "missing")
+    filter_nodes = [".ic v(vctrl) = 1.39", ".ic v(xpll.xlpf.zero) = 1.39", ".ic v(xpll.xlpf.xc1.1) = 1.39"]
+    (tmp_path / "held.ic").write_text("\n".join(nodes + filter_nodes) + "\n")
+    moved = loop.saved_state(tmp_path, "held", 1.338).read_text().splitlines()
+    assert moved[:-1] == nodes
+    assert moved[-1] == ".ic v(vctrl)=1.338 v(xpll.xlpf.zero)=1.338 v(xpll.xlpf.xc1.1)=1.338 v(xpll.xlpf.xc2.1)=1.338"
+
+
+def test_ramped_supplies_and_filter_ics():
+    import loop
+    lines = ["vdda vdda 0 {vdd}", "vsen sen_src 0 {vdd_lv}", "vclr clr_src 0 0",
+             "ven en_src 0 pwl(0 0 1n 0 1.1n {vdd_lv})", "rsen sen_src sen 1000"]
+    out = loop.ramped(lines)
+    assert out[0] == f"vdda vdda 0 pwl(0 0 {loop.START_RAMP:g} {{vdd}})"
+    assert out[1] == f"vsen sen_src 0 pwl(0 0 {loop.START_RAMP:g} {{vdd_lv}})"
+    assert out[2:] == lines[2:]
+    ics = loop.filter_ics(1.4, "xpll.")
+    assert ics == [".ic v(vctrl)=1.4 v(xpll.xlpf.zero)=1.4 v(xpll.xlpf.xc1.1)=1.4 v(xpll.xlpf.xc2.1)=1.4"]
+
+
+def test_whole_loop_decks(tmp_path):
+    import loop
+    header, netlist, state = tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "s.spice"
+    start = loop.xtor_deck("xtor_start", header, netlist, 4, 300e-9, vctrl=1.4).splitlines()
+    assert any(line.startswith("tran ") and line.endswith(" uic") for line in start)
+    assert "wrnodev xtor_start.ic" in start
+    assert f"vpreset preset_src 0 pwl(0 0 {loop.START_RAMP:g} {{vdd_lv}})" in start
+    assert "ven en_src 0 0" in start and "vref ref_in 0 0" in start
+    assert "vcode2 code2_src 0 pwl(0 0 5e-09 {vdd_lv})" in start and "vcode0 code0_src 0 0" in start
+    run = loop.xtor_deck("xtor_step", header, netlist, 4, 150e-9, state, 10e-9, 200e-12).splitlines()
+    assert f".include {state}" in run
+    assert not any(line.endswith(" uic") for line in run)
+    preset = next(line for line in run if line.startswith("vpreset "))
+    assert preset.endswith(f"pwl(0 {{vdd_lv}} {loop.PRESET_RELEASE:.6g} {{vdd_lv}} {loop.PRESET_RELEASE + loop.EDGE:.6g} 0)")
+    ref = next(line for line in run if line.startswith("vref "))
+    assert ref.split()[5] == f"{10e-9 + 200e-12 - loop.EDGE / 2:.6g}"
+    en = next(line for line in run if line.startswith("ven "))
+    assert f" {10e-9 - loop.EN_LEAD:.6g} 0 " in en

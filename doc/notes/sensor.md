@@ -44,3 +44,32 @@ Second cut (detector reweighted toward rppd, schematic):
 - **Hysteresis against a smaller step.** 8.9 mV of hysteresis against the new 10.25 mV step was too
   much. A cross pair of 1.02 times the diode and a 20/4 um input pair give about 2.5 mV.
 - With rshunt=1e12 the operating point failed with EN low; the sensor benches use 1e10.
+
+Third cut (reconciled with the switched V2I, schematic, vco bench capture):
+
+- **Bin plan.** The V2I now steps by a factor of 1.2 a code with the typical code at 3, so the count
+  should follow ln of the V2I scale that the ring needs, 3.5 + ln(scale/1.005)/0.182. The step
+  resistors R5 to R10 went from 3.7 to 4.84 um (13.2 mV step), which brings the process weight down
+  to about 0.7 of the old one in codes. In DC operating points this placed tt at 2.83/3.50/4.61,
+  slow at 4.20/4.85/5.74 and fast at 1.27/1.92/3.15 for -40/27/125 C, within 0.3 code of the target
+  except slow and fast at 75 to 125 C.
+- **The bench strobes before the detector has settled.** The vco bench strobes 64 REF cycles
+  (0.82 us) after EN. With the second cut, its own capture gave count 7 at tt 125 C and at slow
+  125 C (positions 50 and 140), because the core, the IPTAT copy and the detector's ladder and sink
+  mirrors carried about 8 pF of gate between them. Those devices now have a quarter of the gate area
+  at the same W/L (core pMOS 10/4 um, IPTAT copy 8/8 um, ladder pMOS 20/4 um, M11 16/4 um, sinks
+  4/8 um). The core then settles by 0.8 us. At tt 27 C the position is 0.2 code above its final
+  value at the first strobe, and at tt 125 C it is 0.66 code above, because the ladder foot (NARROW)
+  still charges the comparator inputs.
+- **Counts read above the position.** In the bench's capture, every count came out between 0.5
+  and 1.5 code above (VSENSE - VTH1)/step + 1 at the first strobe (tt 27 C: position 2.53, count 3;
+  tt -40 C: 2.26, count 3; tt 125 C: 3.28, count 4; an earlier cut gave 5.06 and count 6 at 125 C).
+  This was not traced to a cause in the comparator. The slope and offset were therefore fitted to
+  the captured counts, not to DC, which ended at R1 45.7 um, R12 42.1 um and R11 10.25 um, close to
+  the second cut's slope.
+- Captured counts with that detector (bench capture deck, schematic): tt 3/3/4 at -40/27/125 C,
+  slow 4 at -40 C and 5 at 75 C, fast 1 at -40 and 10 C and 2 at 125 C. Slow 125 C gave no count,
+  because the capture's operating point with EN low failed (NaN in the HBT self-heating).
+- **Mismatch.** With the bench's mismatch headers, seed 1 also failed its operating point, as it
+  did with the second-cut cells, and seeds 2 and 3 captured count 2 (positions 1.53 and 1.83
+  against 2.53 without mismatch). The typical code therefore does not survive the mismatch run yet.

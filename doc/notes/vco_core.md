@@ -46,3 +46,21 @@ Second cut (ring, replica and V2I reworked, schematic, IZTC from a bench referen
 - **Top frequency at slow 125 C.** The ring alone reaches 3.55 GHz at 450 uA, but with f(1.2 V)
   near 2.2 GHz and KVCO within its window, f(1.8 V) is 3.10 GHz at code 6, below the 3.5 GHz aim
   for the loaded schematic. This stays open.
+
+Third cut (code matrix reconciled with the sensor, schematic):
+
+- **Geometric codes.** The ring's need for V2I scale is close to exponential in process and
+  temperature (ln scale about 0.26 per process step and 0.0018 per degree), so equal linear steps
+  either leave gaps at code 1 or overshoot at code 6. The matrix now gives 0.65, 0.833, 1, 1.2, 1.44
+  and 1.728 times the code 3 conductance and offset for codes 1 to 6. Code 3 is the typical code
+  and carries 1.005 times the former code 4 (12.8 kohm, 31.2 uA). Binary branches alone cannot make
+  these ratios, so two extra branches, each behind two series switches, add 0.073 at codes 5 and 7
+  and 0.222 at codes 6 and 7. The vco bench's typical code is 3.
+- **Code 1.** With code 1 at 0.694, the vco bench at fast -40 C gave count 1, fmin 1.632 GHz (over
+  the 1.6 GHz limit), fmax 2.866 GHz, KVCO 1.582 GHz/V and 2.249 GHz/V with code 3 forced. Code 1
+  was lowered to 0.65, which should bring KVCO near 1.48 GHz/V and f(0.6 V) under 1.6 GHz. This
+  has not been rerun.
+- **Operating point at 125 C.** The sweep deck's operating point fails at tt 125 C (NaN in the HBT
+  self-heating) with the new matrix, and also with the second cut's V2I and bias core in its place,
+  so range_low and range_high at 125 C are not measured. The same failure stopped the fast drift
+  pair captured at -40 C and used at 10 C.
