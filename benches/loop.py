@@ -2,6 +2,7 @@
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -26,8 +27,6 @@ LOGIC_OHMS = 1e3
 # but the operating point then fails with ptat_bias in the deck.
 RING_KICK = "pulse(0 0.3m 0.1n 50p 50p 0.3n 1)"
 
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
 # FIT
 FIT_VCTRL = [1.0, 1.25, 1.5, 1.75]
 FIT_START = 20e-9
@@ -45,7 +44,11 @@ FINAL_CYCLES = 16
 
 # WHOLE LOOP ON TRANSISTORS
 START_RAMP = 5e-9
-START_STOP = 300e-9  # ptat_bias takes about 200 ns to start from a supply ramp
+COARSE_STOP = 150e-9
+COARSE_STEP = 500e-12
+COARSE_HOLD = 20e-9
+START_DROP = 0.4  # IZTC below VDDA by this much once ptat_bias starts
+START_STOP = 160e-9  # fine part, from the coarse state
 START_STEP = 20e-12  # at 50 ps cml2cmos gave NaN once the ring ran
 START_CHECK = 40e-9  # ring and FB judged over the end of the start pass
 PRESET_RELEASE = 0.5e-9
@@ -77,13 +80,6 @@ def environment():
         if not path.is_file():
             raise BenchError(f"{path}: missing")
     return header, netlist, folder, header_param(header, "vdd"), header_param(header, "vdd_lv")
-
-
-def with_stdcells(folder, netlist):
-    """The cells behind the kit's standard cells, which lvlshift, pfd, cml2cmos and the comparator use."""
-    path = folder / "loop_cells.spice"
-    path.write_text(f".include {STDCELLS}\n.include {netlist}\n")
-    return path
 
 
 def header_param(header, name):
@@ -186,26 +182,47 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(3)]
 
 
-def run(decks, folder):
-    """Run decks (name, text) two at a time; return each one's CPU seconds."""
-    cpu = {}
-    pending = list(decks)
-    while pending:
-        batch, pending = pending[:2], pending[2:]
-        started = []
-        for name, text in batch:
-            (folder / f"{name}.cir").write_text(text)
-            log = open(folder / f"{name}.log", "w")
-            process = subprocess.Popen(["ngspice", "-b", f"{name}.cir"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT)
-            started.append((name, process, log))
-        for name, process, log in started:
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-            log.close()
-            cpu[name] = usage.ru_utime + usage.ru_stime
-            check_log(folder, name, process.returncode)
-    return cpu
+class Pass:
+    """One deck, built once every pass it needs has finished and been checked."""
+
+    def __init__(self, name, needs, build, done=None):
+        self.name, self.needs, self.build, self.done = name, set(needs), build, done
+
+
+def run(passes, folder, slots=2):
+    """Run passes as single-threaded ngspice processes, at most slots at once, earliest listed first.
+
+    Returns each pass's CPU and wall seconds.
+    """
+    cpu, wall = {}, {}
+    pending, running, finished = list(passes), {}, set()
+    while pending or running:
+        for item in list(pending):
+            if len(running) >= slots:
+                break
+            if item.needs <= finished:
+                pending.remove(item)
+                (folder / f"{item.name}.cir").write_text(item.build())
+                log = open(folder / f"{item.name}.log", "w")
+                process = subprocess.Popen(["ngspice", "-b", f"{item.name}.cir"], cwd=folder, stdout=log,
+                                           stderr=subprocess.STDOUT)
+                running[process.pid] = (item, process, log, time.monotonic())
+        if not running:
+            raise BenchError("passes wait on one another: " + ", ".join(item.name for item in pending))
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        item, process, log, began = running.pop(pid)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.close()
+        cpu[item.name] = usage.ru_utime + usage.ru_stime
+        wall[item.name] = time.monotonic() - began
+        print(f"# pass {item.name} cpu {cpu[item.name]:.1f} s wall {wall[item.name]:.1f} s", file=sys.stderr, flush=True)
+        check_log(folder, item.name, process.returncode)
+        if item.done:
+            item.done()
+        finished.add(item.name)
+    return cpu, wall
 
 
 def check_log(folder, name, code):
@@ -360,11 +377,15 @@ def edges(data, node, vdd_lv, after=0.0):
 
 
 # WHOLE LOOP ON TRANSISTORS
-def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref_delay=0.0, vctrl=None):
-    """The start pass when state is None, else a run from the saved state.
+def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref_delay=0.0, vctrl=None,
+              release=True, trigger=None):
+    """The coarse start pass when state is None, else a run from a saved state.
 
-    The start pass ramps the supplies with the PFD disabled and PRESET high and saves every node.
-    A run from the state releases PRESET at once and, given first_ref, enables the PFD and drives REF.
+    The coarse pass stops once IZTC falls below trigger, before the ring runs, because a state saved
+    with the ring running at the coarse step failed with NaN in the divider 8 ns into the fine pass.
+    The start passes ramp the supplies with the PFD disabled and PRESET high and save every node.
+    With release False the run from the state continues the start at the fine step, else it
+    releases PRESET at once and, given first_ref, enables the PFD and drives REF.
     """
     lines = preamble(f"atrevo_pll on transistors ({name})", header, netlist, levels=list(LEVELS))
     bits = code_bits(code)
@@ -378,7 +399,7 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
         lines = ramped(lines) + filter_ics(vctrl, "xpll.")
     else:
         for node, value in statics.items():
-            if node in ("preset", "presetb"):
+            if release and node in ("preset", "presetb"):
                 lines += logic_step(node, node, PRESET_RELEASE, node == "presetb", "vdd_lv")
             else:
                 lines += logic(node, node, value, "vdd_lv")
@@ -393,9 +414,12 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
         "therm1 therm2 therm3 therm4 therm5 therm6 therm7 vctrl fb clkout q8p q8n vdda vddd 0 "
         "code0b code1b code2b presetb strobeb senb atrevo_pll",
     ]
+    vectors = ["v(fb)", "v(xpll.clkv)", "v(vctrl)", "v(xpll.iztc)"]
     if state is None:
-        tran = f"tran {START_STEP / 5:g} {stop:.6g} 0 {START_STEP:g} uic\nwrnodev {name}.ic"
-        vectors = ["v(fb)", "v(xpll.clkv)", "v(vctrl)", "v(xpll.iztc)"]
+        tran = (f"stop when time gt {COARSE_HOLD:g} when v(xpll.iztc) lt {trigger:.4g}\n"
+                f"tran {COARSE_STEP / 5:g} {stop:.6g} 0 {COARSE_STEP:g} uic\nwrnodev {name}.ic")
+    elif not release:
+        tran = f"tran {START_STEP / 5:g} {stop:.6g} 0 {START_STEP:g}\nwrnodev {name}.ic"
     else:
         tran = f"tran {XTOR_STEP:g} {stop:.6g} 0 {XTOR_STEP:g}"
         vectors = ["v(ref_in)", "v(fb)", "v(xpll.clkv)", "i(vdda)", "i(vddd)", "v(vctrl)"]
@@ -450,74 +474,96 @@ def mean_power(data, start, end, vdd, vdd_lv):
 # BENCH
 def main():
     header, netlist, folder, vdd, vdd_lv = environment()
-    netlist = with_stdcells(folder, netlist)
     figures = {}
     temp = os.environ.get("SIGNOFF_TEMP")
 
+    began = time.monotonic()
     try:
         sensed = capture(header, netlist, folder / "capture", float(temp) if temp else None)
     except CaptureError as error:
         raise BenchError(f"capture: {error}") from None
     code = sensed.code
     print(f"settle_code = {code}", flush=True)
+    print(f"# pass capture wall {time.monotonic() - began:.1f} s", file=sys.stderr, flush=True)
 
-    # ring fit, and the start pass of the whole loop beside it
-    text, fit_stop = fit_deck(header, netlist, folder, code)
-    start = xtor_deck("xtor_start", header, netlist, code, START_STOP, vctrl=PRESET_FRACTION * vdd)
-    cpu = run([("fit", text), ("xtor_start", start)], folder)
-    points = fit_points(columns(folder, "fit", fit_stop))
-    ring = fit_ring(points)
-    for current, frequency in points:
-        print(f"# fit {current * 1e3:.4f} mA {frequency * 1e-9:.4f} GHz", file=sys.stderr)
-    ring_frequency, fb_frequency = start_check(columns(folder, "xtor_start", START_STOP), vdd_lv, START_STOP)
-    print(f"# start ring {ring_frequency * 1e-9:.4f} GHz FB {fb_frequency * 1e-6:.3f} MHz", file=sys.stderr)
-
-    # settling run
+    found = {}
+    fit_stop = FIT_START + len(FIT_VCTRL) * FIT_HOLD
     tclose = PRESET_CYCLES * TREF + TREF / 4
-    stop = tclose + SETTLE_CYCLES * TREF + TREF / 4
-    settle = model_deck("settle", header, netlist, code, ring, tclose, SETTLE_LAG, stop, True, PRESET_FRACTION * vdd)
-    cpu.update(run([("settle", settle)], folder))
-    data = columns(folder, "settle", stop)
-    ref = edges(data, "v(ref_in)", vdd_lv, tclose - TREF / 4)
-    fb = edges(data, "v(fb_in)", vdd_lv, tclose - TREF / 4)
-    errors = lockcheck.phase_errors(ref, fb)
-    locked, settled = lockcheck.lock_verdict(errors)
-    tail = data["time"] >= stop - FINAL_CYCLES * TREF
-    vctrl = float(np.mean(data["v(vctrl)"][tail]))
-    figures["settle_locked"] = int(locked)
-    if settled is not None:
-        figures["settle_time_us"] = (settled - tclose) * 1e6
-    figures["settle_vctrl_v"] = vctrl
-    figures["settle_phase_ps"] = np.mean([e for _, e in errors[-FINAL_CYCLES:]]) * 1e12
-    report(figures)
-
-    # FB phase of the whole loop from the saved state, VCTRL moved to the settled value, and the
-    # ten-cycle model runs beside it
-    state = saved_state(folder, "xtor_start", vctrl)
+    settle_stop = tclose + SETTLE_CYCLES * TREF + TREF / 4
     model_close = PRESET_CYCLES * TREF
     model_stop = model_close + XTOR_CYCLES * TREF + TREF / 4
-    decks = [
-        ("xtor_phase", xtor_deck("xtor_phase", header, netlist, code, PHASE_STOP, state)),
-        ("model_plain", model_deck("model_plain", header, netlist, code, ring, model_close, 0.0, model_stop,
-                                   False, vctrl)),
-        ("model_step", model_deck("model_step", header, netlist, code, ring, model_close, 0.0, model_stop,
-                                  False, vctrl, PHASE_STEP)),
-    ]
-    cpu.update(run(decks, folder))
-    fb = edges(columns(folder, "xtor_phase", PHASE_STOP), "v(fb)", vdd_lv, FIRST_FB_AFTER)
-    if len(fb) < 1:
-        raise BenchError("no FB edge after the restart of the whole loop")
-    first = float(fb[0])
-    print(f"# first FB edge {first * 1e9:.4f} ns", file=sys.stderr)
 
-    # ten cycles on transistors with and without the step
-    stop = first + XTOR_CYCLES * TREF + TREF / 4
-    decks = [
-        ("xtor_plain", xtor_deck("xtor_plain", header, netlist, code, stop, state, first)),
-        ("xtor_step", xtor_deck("xtor_step", header, netlist, code, stop, state, first, PHASE_STEP)),
+    # ring fit
+    def fit_done():
+        points = fit_points(columns(folder, "fit", fit_stop))
+        for current, frequency in points:
+            print(f"# fit {current * 1e3:.4f} mA {frequency * 1e-9:.4f} GHz", file=sys.stderr)
+        found["ring"] = fit_ring(points)
+
+    # start of the whole loop, coarse while ptat_bias starts, then fine once the ring may run
+    def start_done():
+        data = columns(folder, "xtor_start", START_STOP)
+        ring_frequency, fb_frequency = start_check(data, vdd_lv, START_STOP)
+        print(f"# start ring {ring_frequency * 1e-9:.4f} GHz FB {fb_frequency * 1e-6:.3f} MHz", file=sys.stderr)
+
+    # settling run
+    def settle_done():
+        data = columns(folder, "settle", settle_stop)
+        ref = edges(data, "v(ref_in)", vdd_lv, tclose - TREF / 4)
+        fb = edges(data, "v(fb_in)", vdd_lv, tclose - TREF / 4)
+        errors = lockcheck.phase_errors(ref, fb)
+        locked, settled = lockcheck.lock_verdict(errors)
+        tail = data["time"] >= settle_stop - FINAL_CYCLES * TREF
+        found["locked"] = locked
+        found["vctrl"] = float(np.mean(data["v(vctrl)"][tail]))
+        figures["settle_locked"] = int(locked)
+        if settled is not None:
+            figures["settle_time_us"] = (settled - tclose) * 1e6
+        figures["settle_vctrl_v"] = found["vctrl"]
+        figures["settle_phase_ps"] = np.mean([e for _, e in errors[-FINAL_CYCLES:]]) * 1e12
+        report(figures)
+
+    # FB phase of the whole loop from the saved state, with the filter moved to the settled VCTRL
+    def state_file():
+        if "state" not in found:
+            found["state"] = saved_state(folder, "xtor_start", found["vctrl"])
+        return found["state"]
+
+    def phase_done():
+        fb = edges(columns(folder, "xtor_phase", PHASE_STOP), "v(fb)", vdd_lv, FIRST_FB_AFTER)
+        if len(fb) < 1:
+            raise BenchError("no FB edge after the restart of the whole loop")
+        found["first"] = float(fb[0])
+        found["stop"] = found["first"] + XTOR_CYCLES * TREF + TREF / 4
+        print(f"# first FB edge {found['first'] * 1e9:.4f} ns", file=sys.stderr)
+
+    def model(name, delay):
+        return model_deck(name, header, netlist, code, found["ring"], model_close, 0.0, model_stop, False,
+                          found["vctrl"], delay)
+
+    def ten(name, delay):
+        return xtor_deck(name, header, netlist, code, found["stop"], state_file(), found["first"], delay)
+
+    passes = [
+        Pass("fit", [], lambda: fit_deck(header, netlist, folder, code)[0], fit_done),
+        Pass("xtor_coarse", [], lambda: xtor_deck("xtor_coarse", header, netlist, code, COARSE_STOP,
+                                                  vctrl=PRESET_FRACTION * vdd, trigger=vdd - START_DROP)),
+        Pass("settle", ["fit"], lambda: model_deck("settle", header, netlist, code, found["ring"], tclose,
+                                                   SETTLE_LAG, settle_stop, True, PRESET_FRACTION * vdd),
+             settle_done),
+        Pass("xtor_start", ["xtor_coarse"], lambda: xtor_deck("xtor_start", header, netlist, code, START_STOP,
+                                                              saved_state(folder, "xtor_coarse"), release=False),
+             start_done),
+        Pass("xtor_phase", ["xtor_start", "settle"],
+             lambda: xtor_deck("xtor_phase", header, netlist, code, PHASE_STOP, state_file()), phase_done),
+        Pass("xtor_plain", ["xtor_phase"], lambda: ten("xtor_plain", 0.0)),
+        Pass("xtor_step", ["xtor_phase"], lambda: ten("xtor_step", PHASE_STEP)),
+        Pass("model_plain", ["settle"], lambda: model("model_plain", 0.0)),
+        Pass("model_step", ["settle"], lambda: model("model_step", PHASE_STEP)),
     ]
-    cpu.update(run(decks, folder))
-    runs = {name: columns(folder, name, stop) for name, _ in decks}
+    cpu, wall = run(passes, folder)
+    first, stop = found["first"], found["stop"]
+    runs = {name: columns(folder, name, stop) for name in ("xtor_plain", "xtor_step")}
     runs.update({name: columns(folder, name, model_stop) for name in ("model_plain", "model_step")})
 
     plain, step = runs["xtor_plain"], runs["xtor_step"]
@@ -544,9 +590,8 @@ def main():
     figures["step_err_pct"] = lockcheck.step_err_pct(model, xtor)
     figures["xtor_cpu_ms_per_ring_cycle"] = cpu["xtor_plain"] / len(ring_edges) * 1e3
     report(figures)
-    for name, seconds in cpu.items():
-        print(f"# cpu {name} {seconds:.1f} s", file=sys.stderr)
-    if not locked:
+    print(f"# total cpu {sum(cpu.values()):.1f} s wall {time.monotonic() - began:.1f} s", file=sys.stderr)
+    if not found["locked"]:
         raise BenchError("the settling run did not lock, so settle_time_us is missing")
 
 

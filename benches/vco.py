@@ -144,11 +144,8 @@ class Sweep:
         lines += capture.sensor_lines([], [], en_high=True, bias_only=True)
         for bit in range(3):
             lines += [
-                f"Vcode{bit} code{bit}_src 0 {{vdd_lv*code{bit}}}",
-                f"Rcode{bit} code{bit}_src code{bit}_lv {capture.SOURCE_OHMS:g}",
-                f"Vcode{bit}b code{bit}b_src 0 {{vdd_lv*(1-code{bit})}}",
-                f"Rcode{bit}b code{bit}b_src code{bit}_lvb {capture.SOURCE_OHMS:g}",
-                f"Xshift_code{bit} code{bit}_lv code{bit}_lvb code{bit} code{bit}_unused vddd vdda 0 lvlshift",
+                f"Vcode{bit} code{bit}_src 0 {{vdd*code{bit}}}",
+                f"Rcode{bit} code{bit}_src code{bit} {capture.SOURCE_OHMS:g}",
             ]
         lines += [
             "Vctrl vctrl 0 {vctrl}",

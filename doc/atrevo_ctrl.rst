@@ -8,7 +8,7 @@ follow, so that the RTL, the RNM bench and the reset test start from them.
 Sequence
 --------
 
-The logic runs on REF. From reset PRESET is high and the default code (4) is applied, so the ring and
+The logic runs on REF. From reset PRESET is high and the default code (3, the typical one) is applied, so the ring and
 FB run before the first REF edge.
 
 .. list-table::
@@ -18,8 +18,8 @@ FB run before the first REF edge.
      - REF cycles
      - action
    * - bias settle
-     - 64
-     - sensor enabled (SEN high)
+     - 256
+     - sensor enabled (SEN high); the detector needs up to 2 us to settle
    * - detector sample
      - 4 strobes
      - each THERM bit is the majority of four decisions

@@ -68,7 +68,7 @@ def test_thermometer_order():
 def test_samples_fall_inside_strobe():
     starts = capture.strobe_times()
     assert len(starts) == 4
-    assert starts[0] == pytest.approx(capture.EN_TIME + 64 * 12.8e-9)
+    assert starts[0] == pytest.approx(capture.EN_TIME + 256 * 12.8e-9)
     assert np.diff(starts) == pytest.approx([12.8e-9] * 3)
     for start, sample in zip(starts, capture.sample_times(starts)):
         assert start < sample < start + capture.REF_PERIOD / 2

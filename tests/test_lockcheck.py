@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -247,12 +248,18 @@ def test_ramped_supplies_and_filter_ics():
 def test_whole_loop_decks(tmp_path):
     import loop
     header, netlist, state = tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "s.spice"
-    start = loop.xtor_deck("xtor_start", header, netlist, 4, 300e-9, vctrl=1.4).splitlines()
+    start = loop.xtor_deck("xtor_coarse", header, netlist, 4, 150e-9, vctrl=1.4, trigger=2.1).splitlines()
     assert any(line.startswith("tran ") and line.endswith(" uic") for line in start)
-    assert "wrnodev xtor_start.ic" in start
+    assert f"stop when time gt {loop.COARSE_HOLD:g} when v(xpll.iztc) lt 2.1" in start
+    assert "wrnodev xtor_coarse.ic" in start
     assert f"vpreset preset_src 0 pwl(0 0 {loop.START_RAMP:g} {{vdd_lv}})" in start
     assert "ven en_src 0 0" in start and "vref ref_in 0 0" in start
     assert "vcode2 code2_src 0 pwl(0 0 5e-09 {vdd_lv})" in start and "vcode0 code0_src 0 0" in start
+    fine = loop.xtor_deck("xtor_start", header, netlist, 4, 160e-9, state, release=False).splitlines()
+    assert f".include {state}" in fine and "wrnodev xtor_start.ic" in fine
+    assert not any(line.endswith(" uic") for line in fine)
+    assert "vpreset preset_src 0 {vdd_lv}" in fine and "ven en_src 0 0" in fine
+    assert any(line.startswith("tran ") and line.endswith(f" {loop.START_STEP:g}") for line in fine)
     run = loop.xtor_deck("xtor_step", header, netlist, 4, 150e-9, state, 10e-9, 200e-12).splitlines()
     assert f".include {state}" in run
     assert not any(line.endswith(" uic") for line in run)
@@ -262,3 +269,40 @@ def test_whole_loop_decks(tmp_path):
     assert ref.split()[5] == f"{10e-9 + 200e-12 - loop.EDGE / 2:.6g}"
     en = next(line for line in run if line.startswith("ven "))
     assert f" {10e-9 - loop.EN_LEAD:.6g} 0 " in en
+
+
+def test_pass_schedule(tmp_path, monkeypatch):
+    import loop
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text('#!/bin/sh\nname=${2%.cir}\necho "start $name" >> ../order\nsleep 0.2\n'
+                    'echo "end $name" >> ../order\necho "${name}_done"\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    finished = []
+    passes = [
+        loop.Pass("a", [], lambda: "* a\n", lambda: finished.append("a")),
+        loop.Pass("b", [], lambda: "* b\n"),
+        loop.Pass("c", ["a"], lambda: "* c\n"),
+        loop.Pass("d", ["c", "b"], lambda: "* d\n"),
+        loop.Pass("e", [], lambda: "* e\n"),
+    ]
+    cpu, wall = loop.run(passes, folder)
+    assert set(cpu) == set(wall) == {"a", "b", "c", "d", "e"} and finished == ["a"]
+    order = (tmp_path / "order").read_text().split("\n")[:-1]
+    running, most = set(), 0
+    for line in order:
+        event, name = line.split()
+        if event == "start":
+            running.add(name)
+            most = max(most, len(running))
+        else:
+            running.discard(name)
+    assert most == 2
+    assert order.index("end a") < order.index("start c")
+    assert order.index("end c") < order.index("start d") and order.index("end b") < order.index("start d")
+    with pytest.raises(loop.BenchError):
+        loop.run([loop.Pass("f", ["g"], lambda: "* f\n")], folder)

@@ -8,21 +8,40 @@ without a 200 ps reference phase step. Every deck takes IZTC from the real ptat_
 ## Whole loop on transistors
 
 The operating point of the whole atrevo_pll does not converge, so the transistor runs start in
-three passes.
+four passes.
 
 | pass | start | stimulus | maximum step |
 |---|---|---|---|
-| xtor_start | 5 ns supply ramp, uic, filter nodes at VPRE | PRESET high, EN low, REF low, 300 ns | 20 ps |
-| xtor_phase | saved state as .ic, no uic, filter at the settled VCTRL | PRESET falls at 0.5 ns, EN low | 8 ps |
+| xtor_coarse | 5 ns supply ramp, uic, filter nodes at VPRE | PRESET high, EN low, REF low, until ptat_bias starts (150 ns at most) | 500 ps |
+| xtor_start | coarse state as .ic, no uic | the same, 160 ns | 20 ps |
+| xtor_phase | start state as .ic, no uic, filter at the settled VCTRL | PRESET falls at 0.5 ns, EN low | 8 ps |
 | xtor_plain, xtor_step | the same state | REF edges on FB's, EN 2 ns ahead | 8 ps |
 
-The start pass must show the ring running and FB at ring/32 over its last 40 ns, and it saves
-every node with `wrnodev`. The phase pass finds the first FB edge after 3 ns, on which REF's first
-edge is placed in both ten-cycle runs, so both runs share one state and one phase.
+The coarse pass covers the wait for ptat_bias, which took some 8000 of the 15023 points of the
+former single 300 ns start pass at 20 ps. It stops once IZTC has fallen 0.4 V below VDDA, which
+marks the start of ptat_bias and comes before the ring runs. The start pass must show the ring running and FB at
+ring/32 over its last 40 ns, and both start passes save every node with `wrnodev`. The phase pass
+finds the first FB edge after 3 ns, on which REF's first edge is placed in both ten-cycle runs, so
+both runs share one state and one phase.
 
-In the start pass at tt, ptat_bias starts about 150 ns after the ramp, the ring at 166 ns, and
-over the last 40 ns the ring ran at 2.595 GHz with FB at 81.07 MHz (ring/32) at VCTRL = VPRE
-(1.392 V). The pass took 871 s of CPU for 15023 time points.
+## Schedule
+
+Every deck is its own single-threaded ngspice process, and the bench keeps at most two running.
+A pass starts as soon as the passes it needs have finished and been checked, in this order of
+preference:
+
+| pass | needs |
+|---|---|
+| fit, xtor_coarse | sensor code |
+| settle | fit |
+| xtor_start | xtor_coarse |
+| xtor_phase | xtor_start, settle |
+| xtor_plain, xtor_step | xtor_phase |
+| model_plain, model_step | settle |
+
+The fit and settling run therefore run beside the two start passes, and the model runs fill the
+slot that the phase pass leaves free. The bench prints the CPU and wall time of every pass to
+stderr (`# pass`).
 
 ## Bring-up failures
 
@@ -46,10 +65,17 @@ over the last 40 ns the ring ran at 2.595 GHz with FB at 81.07 MHz (ring/32) at 
   120 pF filter takes microseconds to charge. The filter now starts charged to VPRE.
 - **Start pass step.** At a 50 ps maximum step the start pass stopped at 242 ns with NaN in an
   npn13G2 of cml2cmos, once the ring had started. It now runs at 20 ps.
-- **Standard cells.** lvlshift, pfd, cml2cmos, outgate and the comparator use kit standard cells,
-  which neither the header nor the cell netlist includes. The bench writes loop_cells.spice, which
-  includes the kit's standard-cell netlist and then the cells, and passes it to every deck and to
-  the capture.
+- **Coarse start with the ring running.** A coarse pass to a fixed 120 ns at 500 ps saw ptat_bias
+  start near 70 ns and the ring by 96 ns (tt, code 3). The fine pass from that state stopped 8 ns
+  in with "Timestep too small" and NaN in an npn13G2 of the divider's level shifter. The coarse
+  pass now ends on a `stop when` as soon as IZTC falls 0.4 V below VDDA after the first 20 ns,
+  which is before the ring runs, with 150 ns as its bound.
+- **Standard cells.** lvlshift, pfd, cml2cmos, outgate and the comparator use kit standard cells.
+  Under sign-off, $SIGNOFF_NETLIST already holds every kit subcircuit that a cell needs, so the
+  former loop_cells.spice, which included the kit's whole standard-cell netlist ahead of it,
+  defined them twice. It is gone, and every deck includes $SIGNOFF_NETLIST alone. The netlist
+  itself repeats a kit subcircuit once per cell that uses it, which ngspice reports as
+  "redefinition of .subckt" and ignores, the copies being identical.
 - **Repeated time points.** wrdata of the ten-cycle runs holds 68 time points written twice at
   breakpoints, which read_columns rejects. The bench drops the repeats before reading.
 - **Model edge timing.** At a 200 ps maximum step the first FB edge of the model runs moved by
@@ -59,16 +85,28 @@ over the last 40 ns the ring ran at 2.595 GHz with FB at 81.07 MHz (ring/32) at 
 
 One run from the saved state at tt (build/work/loop2/r2, xtor_plain, 8 ps maximum step,
 17295 time points, 352 ring cycles) took 1265 s of CPU, so the whole transistor loop costs
-3.59 s of CPU per ring cycle, about 73 ms a time point. The stepped run took 1236 s.
+3.59 s of CPU per ring cycle, about 73 ms a time point. The stepped run took 1236 s. These staged
+runs (code 4, before the split start and the schedule) give:
 
-| run (tt) | CPU s |
+| run (tt, staged) | CPU s |
 |---|---|
 | fit (vco_core, real ptat_bias) | 164 |
-| xtor_start | 871 |
+| xtor_start, 300 ns at 20 ps | 871 |
 | settle | 455 |
 | xtor_phase (of which about 90 s gmin stepping) | 255 |
 | xtor_plain, xtor_step | 1265, 1236 |
 | model_plain, model_step at 200 ps | 25, 23 |
 
-This is about 72 minutes of CPU before the capture, well over the 40-minute aim. The start pass
-spends some 8000 of its 15023 points waiting for ptat_bias at 20 ps.
+That is about 72 minutes of CPU a corner. With the schedule above, the critical path is the fit
+and the settling run (beside the start passes), then the phase pass (beside the model runs), then
+the two ten-cycle runs together, about 2000 s of wall time from these figures.
+
+The passes that the bench has run under `signoff sim` at tt so far (code 3):
+
+| pass | CPU s | wall s |
+|---|---|---|
+| capture | | 29, 46 |
+| xtor_coarse, fixed 120 ns | 26 | 26 |
+| xtor_coarse, stopped at 129.75 ns by IZTC | 20 | 20 |
+| fit | 150, 152 | 150, 152 |
+| xtor_start, failed at 76.7 ns | 342 | 343 |

@@ -70,6 +70,19 @@ Third cut (reconciled with the switched V2I, schematic, vco bench capture):
 - Captured counts with that detector (bench capture deck, schematic): tt 3/3/4 at -40/27/125 C,
   slow 4 at -40 C and 5 at 75 C, fast 1 at -40 and 10 C and 2 at 125 C. Slow 125 C gave no count,
   because the capture's operating point with EN low failed (NaN in the HBT self-heating).
-- **Mismatch.** With the bench's mismatch headers, seed 1 also failed its operating point, as it
-  did with the second-cut cells, and seeds 2 and 3 captured count 2 (positions 1.53 and 1.83
-  against 2.53 without mismatch). The typical code therefore does not survive the mismatch run yet.
+- **Mismatch.** With the bench's mismatch headers (capture deck only, tt 27 C), seed 1 failed its
+  operating point, as it did with the second-cut cells. Seeds 2 to 8 gave positions 1.53, 1.83,
+  2.66, 1.90, 3.72, 3.23 and 2.87 (counts 2, 2, 3, 3, 4, 4, 3) against 2.53 and count 3 without
+  mismatch, a spread of about 0.75 code. The quarter-area mirrors roughly doubled the sigma of the
+  second cut (0.31 code), so settling and matching now pull against each other and the typical
+  code does not survive the mismatch run yet.
+- **Back to the second cut, with a later strobe.** The quarter-area mirrors traded matching for
+  speed, and the early strobe was the real cause. The detector and bias core were returned to the
+  second cut, the ladder foot R11 was lengthened from 3.2 to 4.8 um (about -0.4 code, so that tt
+  27 C sits in the middle of code 3, the V2I's typical code), and the bias settle before the first
+  strobe became 256 REF cycles (3.3 us), which covers the 2 us that the detector needs. The capture
+  drives EN and STROBE at 2.5 V through its source resistance and leaves the level shifters out,
+  since with the new lvlshift in the deck the operating point of the sensor and ring fails (a
+  one-point deck at tt 27 C converged once the shifters were replaced by driven 2.5 V sources).
+  The temperature slope that the ring needs (about +1.6 codes from -40 to 125 C) is not in this
+  detector, so the hot and cold ends of each corner are expected to miss the KVCO window.

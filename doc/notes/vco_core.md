@@ -60,7 +60,15 @@ Third cut (code matrix reconciled with the sensor, schematic):
   the 1.6 GHz limit), fmax 2.866 GHz, KVCO 1.582 GHz/V and 2.249 GHz/V with code 3 forced. Code 1
   was lowered to 0.65, which should bring KVCO near 1.48 GHz/V and f(0.6 V) under 1.6 GHz. This
   has not been rerun.
-- **Operating point at 125 C.** The sweep deck's operating point fails at tt 125 C (NaN in the HBT
-  self-heating) with the new matrix, and also with the second cut's V2I and bias core in its place,
-  so range_low and range_high at 125 C are not measured. The same failure stopped the fast drift
-  pair captured at -40 C and used at 10 C.
+- **Operating point of the sweep deck.** The vco bench's sweep deck fails its operating point
+  (NaN in the HBT self-heating) at tt 27 C and tt 125 C and at fast 125 C. A one-point deck at tt
+  27 C and VCTRL 0.6 V fails the same way with the second cut's V2I and bias core in place of the new
+  ones, so the failure does not come from the code matrix. Until it is mended, kvco, kvco_typical,
+  the 125 C range rows and the drift pairs that use 77 C or 10 C are not measured.
+- Figures from the runs that did complete (vco bench, schematic): tt -40 C captured code 3 and gave
+  fmin 1.422 GHz, fmax 3.462 GHz, f(1.2 V) 2.462 GHz and KVCO 1.838 GHz/V. The tt drift pair
+  captured at 27 C with code 3 and used at -23 C gave f(0.6 V) 1.413 GHz and f(1.8 V) 3.412 GHz.
+- **Level shifters in the vco bench.** The sweep deck's operating point failures above came with
+  the new lvlshift in the deck. The bench now drives CODE0 to CODE2 and EN at 2.5 V through its
+  source resistance, as the shifters deliver them, and a one-point deck at tt 27 C and 0.6 V then
+  converged. The level shifters stay in the loop bench's whole atrevo_pll.
