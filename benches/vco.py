@@ -402,12 +402,22 @@ def main():
         return 1
 
     # FIGURES
-    report.figure("fmin_ghz", lambda: sweep.frequency(first[0]), 1e-9)
-    report.figure("fmax_ghz", lambda: sweep.frequency(first[2]), 1e-9)
+    low = report.figure("fmin_ghz", lambda: sweep.frequency(first[0]), 1e-9)
+    high = report.figure("fmax_ghz", lambda: sweep.frequency(first[2]), 1e-9)
     report.figure("f_1v2_ghz", lambda: sweep.frequency(first[1]), 1e-9)
+
+    # A target outside the window is the circuit's miss, which the rows on fmin and fmax
+    # already judge, so it is reported and does not void the other figures.
+    outside = [name for name, target in targets.items()
+               if low is not None and high is not None and not low <= target.frequency * 1e-9 <= high]
     for name, target in targets.items():
+        if name in outside:
+            report.note(f"{name} not measured: {target.frequency * 1e-9:g} GHz lies outside "
+                        f"the window, {low:.4g} to {high:.4g} GHz")
+            continue
         report.figure(name, lambda target=target: target.gain(sweep), 1e-9)
-    report.figure("vctrl_2g5_v", lambda: targets["kvco_ghz_v"].located(sweep))
+    if "kvco_ghz_v" not in outside:
+        report.figure("vctrl_2g5_v", lambda: targets["kvco_ghz_v"].located(sweep))
     if sample:
         report.note(f"mismatch sample {sample}: curvature, forced code and drift are run without mismatch")
     elif drift:

@@ -260,6 +260,7 @@ def test_whole_loop_decks(tmp_path):
     assert not any(line.endswith(" uic") for line in fine)
     assert "vpreset preset_src 0 {vdd_lv}" in fine and "ven en_src 0 0" in fine
     assert any(line.startswith("tran ") and line.endswith(f" {loop.START_STEP:g}") for line in fine)
+    assert ".option method=gear" in fine and ".option method=trap" in start
     run = loop.xtor_deck("xtor_step", header, netlist, 4, 150e-9, state, 10e-9, 200e-12).splitlines()
     assert f".include {state}" in run
     assert not any(line.endswith(" uic") for line in run)

@@ -70,6 +70,13 @@ stderr (`# pass`).
   in with "Timestep too small" and NaN in an npn13G2 of the divider's level shifter. The coarse
   pass now ends on a `stop when` as soon as IZTC falls 0.4 V below VDDA after the first 20 ns,
   which is before the ring runs, with 150 ns as its bound.
+- **Fine start with trap.** From a coarse state taken before the ring ran (tt, code 3), the fine
+  pass at 20 ps with trap stopped at 76.7 ns with "Timestep too small" and NaN in an npn13G2 of
+  cml2cmos, just after FB first rose. From the same state, 10 ps with trap (662 s of CPU for
+  100 ns) and 20 ps with gear (482 s for 100 ns) both ran through. The fine start pass now uses
+  gear at 20 ps, and every other deck keeps trap. The former single 300 ns pass at 20 ps with
+  trap, from the ramp with uic and the same cells, ran through (886 s of CPU, 15023 points), so
+  the failure comes with the restart and not with the cells alone.
 - **Standard cells.** lvlshift, pfd, cml2cmos, outgate and the comparator use kit standard cells.
   Under sign-off, $SIGNOFF_NETLIST already holds every kit subcircuit that a cell needs, so the
   former loop_cells.spice, which included the kit's whole standard-cell netlist ahead of it,
@@ -109,4 +116,18 @@ The passes that the bench has run under `signoff sim` at tt so far (code 3):
 | xtor_coarse, fixed 120 ns | 26 | 26 |
 | xtor_coarse, stopped at 129.75 ns by IZTC | 20 | 20 |
 | fit | 150, 152 | 150, 152 |
-| xtor_start, failed at 76.7 ns | 342 | 343 |
+| xtor_start, trap, failed at 76.7 ns | 342 | 343 |
+| xtor_start, gear, 160 ns | 655 | 656 |
+| settle | 400 | 401 |
+| model_plain at 20 ps | 115 | 115 |
+
+The last of these runs (gear) was stopped during xtor_phase and model_step. Its start pass ended
+with the ring at 2.3915 GHz and FB at 74.768 MHz (ring/32), and its settling run locked after
+1.165 us at VCTRL 1.414 V with a mean phase error of -6.7 ps.
+
+In the gear run to 100 ns above (build/work/loop3/diag/finegear), the ring was still speeding up
+at VCTRL = VPRE (1.392 V), from 1.30 GHz over 60 to 70 ns to 1.54 GHz over 90 to 100 ns, against
+2.595 GHz at the end of the staged start pass at code 4. In the single 300 ns pass the ring took
+about 60 ns from its start (near 175 ns) to reach 2.62 GHz, with FB at 82.0 MHz over the last
+40 ns. The gear run under sign-off saw 2.39 GHz in its check window, but v2i had changed between
+the two, so whether the 160 ns fine pass ends at full speed is not yet known.
