@@ -23,7 +23,51 @@ comparator outputs, divider output and output gate run on 1.2 V (sg13_lv and sg1
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/atrevo.toml` in CI (`.ci/run` on a clean
+clone), on the schematic with the estimated wire loads. Nothing here is from the model or from an
+extracted layout yet. The code is the one that the sensor captured on transistors in the same run.
+
+**vco bench** (sensor, v2i and vco_core on transistors, ring tap loaded by div2_hbt)
+
+| figure | tt 27 C | slow 125 C | fast -40 C | limit |
+|---|---|---|---|---|
+| captured count and code | 3 | 5 | 1 | counts 1 to 6 |
+| KVCO at 2.5 GHz, GHz/V | 1.504 | 1.362 | 1.512 | 1.301 to 1.690 (tt 1.47 to 1.53) |
+| KVCO at 2.5 GHz with code 3 forced, GHz/V | 1.504 | 1.286 at -40 C | 2.076 | reported |
+| f(0.6 V), GHz | 1.347 | 1.455 | **1.627** | at most 1.6 |
+| f(1.2 V), GHz | 2.187 | 2.401 | 1.890 | 2.2 +-0.15 (plan) |
+| f(1.8 V), GHz | 3.065 | 3.166 | **2.751** | at least 2.8 (3.5 at slow for the schematic ring) |
+| KVCO at 1.6 and 2.8 GHz, GHz/V | 1.439, 1.416 | 1.704, 1.264 | outside the window | curvature bounds (plan) |
+| drift, worst f(0.6 V) and f(1.8 V), GHz | 1.377, 2.929 | 1.505, 3.166 | 1.627, 2.663 | at most 2.5, at least 2.5 |
+
+| range rows at the temperature ends | tt -40 C | tt 125 C | slow -40 C | slow 125 C | fast -40 C | fast 125 C |
+|---|---|---|---|---|---|---|
+| code | 3 | 4 | 5 | 5 | 1 | 2 |
+| f(0.6 V), GHz | 1.386 | 1.421 | 1.600 | 1.455 | **1.627** | not measured |
+| f(1.8 V), GHz | 3.249 | 3.216 | 3.555 | 3.166 | **2.751** | not measured |
+| KVCO at 2.5 GHz, GHz/V | 1.697 | 1.479 | 1.788 | 1.362 | 1.512 | not measured |
+
+At fast 125 C the sweep's operating point fails (NaN in an npn13G2 self-heating node). In the eight
+fixed-seed mismatch samples at tt, six captured code 4 instead of 3 and gave KVCO 1.72 to 1.81 GHz/V,
+so kvco_mismatch is missed.
+
+**pfd bench** (pfd driving two lvlshift into the pump)
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| PHERR at +-0.5 ns | 0, 0 | 0, 0 | 0, 0 | 0 |
+| PHERR at +-0.7 ns | 1, 1 | 1, 1 | 1, 1 | 1 |
+| reset pulse, ps | 199 | 264 | 151 | 150 to 300 (plan) |
+| UP and DN skew, ps | 1.1 | 2.6 | 0.4 | under 20 (plan) |
+
+**loop bench**
+
+LOOP_TABLE
+
+The open rows, with their figures, are in signoff/pending, which CI prints. The logic, the RNM and
+Python models, the spur and output-path benches, the vco_core layout, the flow, the four faults and
+the datasheet are not built yet.
+
 
 ## Running it
 
