@@ -423,8 +423,9 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     else:
         tran = f"tran {XTOR_STEP:g} {stop:.6g} 0 {XTOR_STEP:g}"
         vectors = ["v(ref_in)", "v(fb)", "v(xpll.clkv)", "i(vdda)", "i(vddd)", "v(vctrl)"]
-    if state is not None and not release:
-        # At 20 ps with trap the fine start stopped with NaN in cml2cmos as FB began, while gear ran through.
+    if state is not None:
+        # Restarted from a saved state, trap stopped with "timestep too small" at an npn13G2 (cml2cmos
+        # in the start pass at 20 ps, the swing replica in the ten-cycle run at 8 ps), so these use gear.
         lines = [".option method=gear" if line == ".option method=trap" else line for line in lines]
     lines += control(name, tran, vectors)
     return "\n".join(lines) + "\n"

@@ -282,12 +282,13 @@ class Report:
     def __init__(self):
         self.missing = []
 
-    def figure(self, name, measure, scale=1.0, digits=4):
+    def figure(self, name, measure, scale=1.0, digits=4, required=True):
         try:
             value = measure() * scale
         except (BenchError, WaveformError, capture.CaptureError) as error:
             print(f"{name} not measured: {error}")
-            self.missing.append(name)
+            if required:
+                self.missing.append(name)
             return None
         print(f"{name} = {value:.{digits}g}")
         return value
@@ -415,7 +416,9 @@ def main():
             report.note(f"{name} not measured: {target.frequency * 1e-9:g} GHz lies outside "
                         f"the window, {low:.4g} to {high:.4g} GHz")
             continue
-        report.figure(name, lambda target=target: target.gain(sweep), 1e-9)
+        # The forced typical code is reported only, so its miss leaves the corner's figures standing.
+        report.figure(name, lambda target=target: target.gain(sweep), 1e-9,
+                      required=name != "kvco_uncomp_ghz_v")
     if "kvco_ghz_v" not in outside:
         report.figure("vctrl_2g5_v", lambda: targets["kvco_ghz_v"].located(sweep))
     if sample:

@@ -34,8 +34,8 @@ yet. Figures come from the schematic runs named in the README's results table.
      - A 3.3 GHz schematic target left 15 % for extraction, against a possible 20 to 55 %.
      - Wire loads on every inter-cell net, 3.5 GHz at 1.8 V at slow and 125 C on the loaded
        schematic, 1.35 times the typical tail current allowed.
-     - vco bench fmax_ghz at slow, held by the row ring_top_slow. The extracted vco_core is not
-       drawn yet and is pending.
+     - vco bench fmax_ghz at slow, held by the row ring_top_slow, which is missed (3.166 GHz at
+       code 5) and listed. The extracted vco_core is not drawn yet and is pending.
    * - R4
      - high
      - With REF stopped, LOCK stayed high and VCTRL ran to ground, since every REF register
@@ -90,8 +90,10 @@ yet. Figures come from the schematic runs named in the README's results table.
      - A detector whose sense voltage and ladder are both resistor ratios cancels rppd, so a
        typical-MOS chip with high rppd keeps the typical code.
      - The detector senses rppd through a threshold-cancelled VGS difference at IPTAT.
-     - Sensor runs with only resistors and only MOS moved (doc/notes/sensor.md). The vco bench on
-       the same split corners is a crossing run, not in CI yet.
+     - Sensor runs with only resistors moved (position 6.03 at res wcs, 1.71 at res bcs) and only
+       MOS moved (+0.07 and -0.12 code), made on the second-cut detector before its ladder foot
+       moved every position by about -0.4 code (doc/notes/sensor.md). The vco bench on the same split
+       corners has not been run and is listed under crossing_runs.
    * - C4
      - medium
      - The logic rejected the end codes that the detector could give, so a good extreme chip would

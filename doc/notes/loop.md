@@ -131,3 +131,20 @@ at VCTRL = VPRE (1.392 V), from 1.30 GHz over 60 to 70 ns to 1.54 GHz over 90 to
 about 60 ns from its start (near 175 ns) to reach 2.62 GHz, with FB at 82.0 MHz over the last
 40 ns. The gear run under sign-off saw 2.39 GHz in its check window, but v2i had changed between
 the two, so whether the 160 ns fine pass ends at full speed is not yet known.
+
+## First whole run in CI
+
+The first `signoff run` in CI (clean clone) ran the loop bench at all three corners.
+
+- **tt.** Capture (code 3), fit, settling run (locked, 1.19 us, VCTRL 1.416 V, -6.7 ps), both start
+  passes (ring 2.39 GHz, FB = ring/32), the phase pass and both model runs ran through. The
+  ten-cycle run without the step stopped at 25.8 ns with "timestep too small" at the swing
+  replica's npn13G2 (trap, 8 ps), so no xtor figure was printed. The ten-cycle runs now use gear,
+  like the start pass.
+- **slow.** The coarse start pass stopped at 3.5 ns with "timestep too small" at an npn13G2 of
+  cml2cmos, after "temperature limiting function received NaN".
+- **fast.** The fit's operating point failed (NaN in an npn13G2 self-heating node, then gmin and
+  source stepping failed).
+
+Every failure so far is the same kit-model symptom: NaN from the temperature limiting of an
+npn13G2's self-heating node, first seen in ptat_bias and later in cml2cmos and the swing replica.
