@@ -62,7 +62,39 @@ so kvco_mismatch is missed.
 
 **loop bench**
 
-LOOP_TABLE
+The settling run keeps pfd, the two lvlshift, cp, lpf, v2i and ring_bias on transistors and
+replaces the ring and dividers by a phase integrator fitted at the same corner to a vco_core
+transient (tt: 1.870, 2.264, 2.651 and 3.007 GHz at 0.176, 0.214, 0.251 and 0.287 mA of tail
+current). It starts from the captured code and the preset VCTRL with a 2 ns phase error.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| settle_code | 3 | 5 | 1 | |
+| settle_locked | 1 | not reached | not reached | 1 |
+| settle_time_us | 1.19 | | | |
+| settle_vctrl_v | 1.416 | | | |
+| settle_phase_ps | -6.7 | | | |
+
+At slow the whole-loop start pass and at fast the ring fit stop on an npn13G2 operating point
+(NaN in its self-heating node), so neither corner reaches the settling run's figures. At tt the
+ten-cycle run on transistors stopped at 25.8 ns with trap in this run, so xtor_count_ok,
+xtor_sign_ok, xtor_power_mw and step_err_pct were not printed and lock_typical is still open.
+The ten-cycle decks now use gear. Rerun
+with gear from the same saved state (the CI run's own decks, tt, schematic), both ten-cycle runs went
+through:
+
+| figure (gear rerun of the CI decks, tt) | value | limit |
+|---|---|---|
+| xtor_count_ok (32 ring cycles in each of ten REF cycles, both runs) | 1 | 1 |
+| xtor_sign_ok (step minus no step: -200, -195, -182, ... -48 ps) | 1 | 1 |
+| xtor_power_mw | 19.0 | at most 30 |
+| step_err_pct (model against transistors over the ten cycles) | 5.6 | at most 20 |
+
+These have not yet come out of a whole CI run, so lock_typical, power, count, correction_sign and
+model_agreement stay on the pending list until one confirms them. Each ten-cycle run took about
+22 minutes of CPU for 361 ring cycles (about 3.7 s a ring cycle, read from the process times), so
+the whole loop on transistors cannot settle within 30 minutes a corner, and the two-run scheme
+stands.
 
 The open rows, with their figures, are in signoff/pending, which CI prints. The logic, the RNM and
 Python models, the spur and output-path benches, the vco_core layout, the flow, the four faults and

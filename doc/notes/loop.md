@@ -148,3 +148,11 @@ The first `signoff run` in CI (clean clone) ran the loop bench at all three corn
 
 Every failure so far is the same kit-model symptom: NaN from the temperature limiting of an
 npn13G2's self-heating node, first seen in ptat_bias and later in cml2cmos and the swing replica.
+
+The ten-cycle decks of that run were rerun by hand with gear from the same saved state (tt). Both
+ran through (18438 time points each, about 22 minutes of CPU each by the process times, 361 ring
+cycles). Evaluated with the bench's own code: 32 ring cycles in each of the ten REF cycles in both
+runs; step response -200.1, -195.2, -181.8, -164.0, -142.6, -121.8, -100.7, -84.3, -71.0, -59.0,
+-48.0 ps (sign right); model response -200.0, -190.4, -173.3, -152.8, -131.6, -111.8, -94.8, -79.8,
+-66.6, -55.1, -45.3 ps, so step_err_pct 5.6; power 19.0 mW. A whole CI run has not yet confirmed
+these.
