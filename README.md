@@ -26,6 +26,10 @@ comparator outputs, divider output and output gate run on 1.2 V (sg13_lv and sg1
 Every figure below comes from one `signoff run signoff/atrevo.toml` in CI (`.ci/run` on a clean
 clone), on the schematic with the estimated wire loads. Nothing here is from the model or from an
 extracted layout yet. The code is the one that the sensor captured on transistors in the same run.
+At slow that run's vco bench printed the figures below but exited non-zero because the forced-code
+slope was missing, so the run judged none of them. The bench now reports that slope without voiding
+the corner, and `signoff sim signoff/atrevo.toml vco --corner slow` after the change printed the same
+slow figures with the rows met. The ten-cycle loop figures come from a rerun, named where they stand.
 
 **vco bench** (sensor, v2i and vco_core on transistors, ring tap loaded by div2_hbt)
 
