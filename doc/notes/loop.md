@@ -151,8 +151,42 @@ npn13G2's self-heating node, first seen in ptat_bias and later in cml2cmos and t
 
 The ten-cycle decks of that run were rerun by hand with gear from the same saved state (tt). Both
 ran through (18438 time points each, about 22 minutes of CPU each by the process times, 361 ring
-cycles). Evaluated with the bench's own code: 32 ring cycles in each of the ten REF cycles in both
-runs; step response -200.1, -195.2, -181.8, -164.0, -142.6, -121.8, -100.7, -84.3, -71.0, -59.0,
--48.0 ps (sign right); model response -200.0, -190.4, -173.3, -152.8, -131.6, -111.8, -94.8, -79.8,
--66.6, -55.1, -45.3 ps, so step_err_pct 5.6; power 19.0 mW. A whole CI run has not yet confirmed
-these.
+cycles), with 32 ring cycles in each REF cycle, the right sign and 19.0 mW. That rerun gave a
+step_err_pct of 5.6, which the bench does not reproduce (next section). The hand rerun took REF's
+first edge from that CI run's phase pass, which still ran with trap, while the bench now runs the
+phase pass with gear as well. Whether that alone accounts for the difference has not been run.
+
+## Ten cycles with gear under sign-off
+
+`signoff sim signoff/atrevo.toml loop --corner tt` with the ten-cycle and phase passes on gear ran
+every pass through in 1546 s of wall time (2855 s of CPU).
+
+| figure (tt, schematic) | value |
+|---|---|
+| settle_code | 3 |
+| settle_locked, settle_time_us | 1, 1.190 |
+| settle_vctrl_v, settle_phase_ps | 1.416, -6.7 |
+| ring and FB at the end of the start pass | 2.3912 GHz, 74.758 MHz |
+| first FB edge after the restart | 13.139 ns |
+| ring cycles in each REF cycle, both runs | 32 |
+| transistor step response, ps | -200.1, -196.2, -184.4, -171.2, -156.7, -140.3, -123.0, -105.8, -91.1, -79.2, -67.1 |
+| model response, ps | -200.0, -190.4, -173.3, -152.8, -131.6, -111.8, -94.8, -79.8, -66.6, -55.1, -45.3 |
+| xtor_power_mw | 19.01 |
+| step_err_pct | 14.2 |
+
+The transistor loop corrects more slowly than the fitted deck, which keeps the pfd, shifters, pump,
+filter and V2I on transistors and replaces only the ring and dividers. Each ten-cycle run took about
+850 s of CPU for 361 ring cycles, 2.37 s a ring cycle. Settling on transistors from the preset
+(about 1.5 us, or 3750 ring cycles at 2.5 GHz) would thus take about 2.5 hours of CPU a corner, so
+the two-run scheme stands.
+
+| pass (tt) | CPU s |
+|---|---|
+| capture | 40 (wall) |
+| xtor_coarse | 19 |
+| fit | 104 |
+| settle | 249 |
+| xtor_start | 444 |
+| xtor_phase | 185 |
+| xtor_plain, xtor_step | 855, 848 |
+| model_plain, model_step | 82, 69 |
