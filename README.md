@@ -23,13 +23,10 @@ comparator outputs, divider output and output gate run on 1.2 V (sg13_lv and sg1
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/atrevo.toml` in CI (`.ci/run` on a clean
-clone), on the schematic with the estimated wire loads. Nothing here is from the model or from an
-extracted layout yet. The code is the one that the sensor captured on transistors in the same run.
-At slow that run's vco bench printed the figures below but exited non-zero because the forced-code
-slope was missing, so the run judged none of them. The bench now reports that slope without voiding
-the corner, and `signoff sim signoff/atrevo.toml vco --corner slow` after the change printed the same
-slow figures with the rows met. The ten-cycle loop figures come from a rerun, named where they stand.
+Every figure below comes from one `.ci/run` on a clean clone of commit 63a68e8 (a whole
+`signoff run signoff/atrevo.toml`, 31.5 minutes on 8 cores, verdict SIGNOFF OPEN), on the schematic
+with the estimated wire loads. Nothing here is from the model or from an extracted layout yet. The
+code is the one that the sensor captured on transistors in the same run.
 
 **vco bench** (sensor, v2i and vco_core on transistors, ring tap loaded by div2_hbt)
 
@@ -52,8 +49,9 @@ slow figures with the rows met. The ten-cycle loop figures come from a rerun, na
 | KVCO at 2.5 GHz, GHz/V | 1.697 | 1.479 | 1.788 | 1.362 | 1.512 | not measured |
 
 At fast 125 C the sweep's operating point fails (NaN in an npn13G2 self-heating node). In the eight
-fixed-seed mismatch samples at tt, six captured code 4 instead of 3 and gave KVCO 1.72 to 1.81 GHz/V,
-so kvco_mismatch is missed.
+fixed-seed mismatch samples at tt, six captured code 4 instead of 3 and gave KVCO 1.72 to 1.81 GHz/V
+where measured (the sweeps of samples 2 and 8 failed their operating point), so kvco_mismatch is
+missed.
 
 **pfd bench** (pfd driving two lvlshift into the pump)
 
@@ -69,7 +67,9 @@ so kvco_mismatch is missed.
 The settling run keeps pfd, the two lvlshift, cp, lpf, v2i and ring_bias on transistors and
 replaces the ring and dividers by a phase integrator fitted at the same corner to a vco_core
 transient (tt: 1.870, 2.264, 2.651 and 3.007 GHz at 0.176, 0.214, 0.251 and 0.287 mA of tail
-current). It starts from the captured code and the preset VCTRL with a 2 ns phase error.
+current). It starts from the captured code and the preset VCTRL with a 2 ns phase error. The
+ten-cycle runs hold the whole atrevo_pll on transistors, start in lock from one saved state, and
+run with and without a 200 ps reference phase step.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -78,27 +78,20 @@ current). It starts from the captured code and the preset VCTRL with a 2 ns phas
 | settle_time_us | 1.19 | | | |
 | settle_vctrl_v | 1.416 | | | |
 | settle_phase_ps | -6.7 | | | |
+| xtor_count_ok (32 ring cycles in each of ten REF cycles, both runs) | 1 | | | 1 |
+| xtor_sign_ok (step minus no step: -200, -196, -184, ... -67 ps) | 1 | | | 1 |
+| xtor_power_mw | 19.0 | | | at most 30 |
+| step_err_pct | 14.2 | | | at most 20 |
 
-At slow the whole-loop start pass and at fast the ring fit stop on an npn13G2 operating point
-(NaN in its self-heating node), so neither corner reaches the settling run's figures. At tt the
-ten-cycle run on transistors stopped at 25.8 ns with trap in this run, so xtor_count_ok,
-xtor_sign_ok, xtor_power_mw and step_err_pct were not printed and lock_typical is still open.
-The ten-cycle decks now use gear. Rerun
-with gear from the same saved state (the CI run's own decks, tt, schematic), both ten-cycle runs went
-through:
-
-| figure (gear rerun of the CI decks, tt) | value | limit |
-|---|---|---|
-| xtor_count_ok (32 ring cycles in each of ten REF cycles, both runs) | 1 | 1 |
-| xtor_sign_ok (step minus no step: -200, -195, -182, ... -48 ps) | 1 | 1 |
-| xtor_power_mw | 19.0 | at most 30 |
-| step_err_pct (model against transistors over the ten cycles) | 5.6 | at most 20 |
-
-These have not yet come out of a whole CI run, so lock_typical, power, count, correction_sign and
-model_agreement stay on the pending list until one confirms them. Each ten-cycle run took about
-22 minutes of CPU for 361 ring cycles (about 3.7 s a ring cycle, read from the process times), so
-the whole loop on transistors cannot settle within 30 minutes a corner, and the two-run scheme
-stands.
+step_err_pct compares the ten-cycle transistor runs with the same step applied to a deck built
+like the settling run's (the fitted phase integrator in place of the ring and dividers, the rest on
+transistors), not yet with the loop model, which is not written. At slow the whole-loop coarse
+start stops at 3.5 ns ("timestep too small" at an npn13G2 of cml2cmos) and at fast the ring fit's
+operating point fails (NaN in an npn13G2 self-heating node, then gmin and source stepping fail), so
+neither corner reaches the settling run. Each ten-cycle run took about 880 s of CPU for 361 ring
+cycles (2.4 s a ring cycle), so the whole loop on transistors cannot settle within 30 minutes a
+corner, and the two-run scheme stands (doc/notes/loop.md). The loop bench took 27 minutes of wall
+time at tt.
 
 The open rows, with their figures, are in signoff/pending, which CI prints. The logic, the RNM and
 Python models, the spur and output-path benches, the vco_core layout, the flow, the four faults and

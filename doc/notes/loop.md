@@ -190,3 +190,9 @@ the two-run scheme stands.
 | xtor_phase | 185 |
 | xtor_plain, xtor_step | 855, 848 |
 | model_plain, model_step | 82, 69 |
+
+The clean-clone `.ci/run` of commit 63a68e8 printed the same figures at tt, with 882 and 874 s of
+CPU for the two ten-cycle runs (2.44 s a ring cycle) while the vco bench ran beside them, and the
+loop bench took 1607 s of wall time there. At slow the coarse start stopped at 3.53 ns
+("timestep too small" at an npn13G2 of cml2cmos) and at fast the fit's operating
+point failed, as in the first CI run.
