@@ -127,11 +127,11 @@ def sensed_vco_core(text):
     return "\n".join(out) + "\n"
 
 
-def preamble(title, header, netlist, levels=(), extra=()):
+def preamble(title, header, netlist, levels=(), extra=(), method="trap"):
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {LEVELS[name]}" for name in levels]
     lines += [f".include {path}" for path in extra]
-    lines += [".option method=trap", "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd_lv}"]
+    lines += [f".option method={method}", "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd_lv}"]
     return lines
 
 
@@ -387,7 +387,10 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     With release False the run from the state continues the start at the fine step, else it
     releases PRESET at once and, given first_ref, enables the PFD and drives REF.
     """
-    lines = preamble(f"atrevo_pll on transistors ({name})", header, netlist, levels=list(LEVELS))
+    # Restarted from a saved state, trap stopped with "timestep too small" at an npn13G2 (cml2cmos
+    # in the start pass at 20 ps, the swing replica in the ten-cycle run at 8 ps), so these use gear.
+    lines = preamble(f"atrevo_pll on transistors ({name})", header, netlist, levels=list(LEVELS),
+                     method="trap" if state is None else "gear")
     bits = code_bits(code)
     statics = {"rstn": 1, "clr": 0, "preset": 1, "strobe": 0, "sen": 1, "outen": 1, "byp": 0}
     statics.update({f"code{bit}": value for bit, value in enumerate(bits)})
@@ -423,10 +426,6 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     else:
         tran = f"tran {XTOR_STEP:g} {stop:.6g} 0 {XTOR_STEP:g}"
         vectors = ["v(ref_in)", "v(fb)", "v(xpll.clkv)", "i(vdda)", "i(vddd)", "v(vctrl)"]
-    if state is not None:
-        # Restarted from a saved state, trap stopped with "timestep too small" at an npn13G2 (cml2cmos
-        # in the start pass at 20 ps, the swing replica in the ten-cycle run at 8 ps), so these use gear.
-        lines = [".option method=gear" if line == ".option method=trap" else line for line in lines]
     lines += control(name, tran, vectors)
     return "\n".join(lines) + "\n"
 
