@@ -12,7 +12,7 @@ SCHEMATICS := $(addprefix cells/,$(CELLS:=.sch))
 NETLISTS := $(addprefix build/cells/,$(CELLS:=.spice))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cells schematics main test signoff clean setup
+.PHONY: all cells schematics main test signoff clean setup lint synth
 .SECONDARY:
 
 all: cells
@@ -43,6 +43,25 @@ main: setup cells
 # OWN TESTS
 test: setup
 	$(PYTHON) -m pytest -q tests
+
+# LOGIC
+RTL := rtl/atrevo_ctrl.sv
+LIBERTY ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+lint:
+	@command -v verilator > /dev/null || { echo "lint: verilator not found"; exit 1; }
+	verilator --lint-only -Wall $(RTL)
+
+synth:
+	@command -v yosys > /dev/null || { echo "synth: yosys not found"; exit 1; }
+	@test -f $(LIBERTY) || { echo "synth: no Liberty file $(LIBERTY)"; exit 1; }
+	@mkdir -p build/logic
+	@rm -f build/logic/atrevo_ctrl.syn.v build/logic/atrevo_ctrl.stat
+	RTL=$(RTL) LIBERTY=$(LIBERTY) BUILD=build/logic yosys -q -l build/logic/synth.log -c rtl/synth.tcl
+	@test -s build/logic/atrevo_ctrl.syn.v || { echo "synth: no netlist written"; exit 1; }
+	@cells=$$(awk '$$NF == "cells" && $$1 ~ /^[0-9]+$$/ {print $$1}' build/logic/atrevo_ctrl.stat); \
+	  [[ "$$cells" =~ ^[0-9]+$$ && "$$cells" -gt 0 ]] || { echo "synth: no cell count in build/logic/atrevo_ctrl.stat"; exit 1; }; \
+	  echo "atrevo_ctrl: $$cells cells (sg13g2_stdcell, build/logic/atrevo_ctrl.syn.v)"
 
 # SIGN-OFF
 signoff: cells
