@@ -141,7 +141,7 @@ module atrevo_ctrl #(
 
   assign lost_seen = lost_sync[1];
 
-  // REGISTER WRITES
+  // REF DOMAIN STATE
   logic                  out_en_reg;
   logic                  out_byp_reg;
   logic                  override;
@@ -162,60 +162,18 @@ module atrevo_ctrl #(
   logic       restart;
   logic       override_next;
   logic [3:0] code_override_next;
+  logic [3:0] cal_code_next;
   logic [3:0] applied_next;
+  logic [3:0] code_next;
   logic       code_write;
+  logic       sample_done;
 
-  function automatic logic [3:0] limit_code(input logic [3:0] value);
-    if (value == 4'd0) return 4'd1;
-    if (int'(value) > CODE_MAX) return 4'(CODE_MAX);
-    return value;
-  endfunction
-
-  assign write_ctrl   = reg_we && reg_addr == ADDR_CTRL;
-  assign write_code   = reg_we && reg_addr == ADDR_CODE_OVR;
-  assign write_status = reg_we && reg_addr == ADDR_STATUS;
-  assign write_therm  = reg_we && reg_addr == ADDR_THERM;
-  assign restart      = write_ctrl && reg_wdata[3];
-
-  assign override_next      = write_ctrl ? reg_wdata[2] : override;
-  assign code_override_next = write_code ? reg_wdata[3:0] : code_override;
-  assign applied_next       = override_next ? limit_code(code_override_next) : cal_code;
-  assign code_write         = (write_ctrl || write_code) && applied_next != code_reg;
-
-  // SEQUENCE
   state_t                state;
   state_t                state_next;
   logic [TIMER_BITS-1:0] timer;
   logic [TIMER_BITS-1:0] elapsed;
   logic                  timer_restart;
 
-  assign elapsed = timer + 1'b1;
-
-  always_comb begin
-    state_next = state;
-    case (state)
-      RECOVER: if (!lost_seen) begin
-        if (cal_done && !restart) state_next = PRESET;
-        else                      state_next = BIAS;
-      end
-      BIAS:    if (int'(elapsed) == SETTLE_CYCLES) state_next = SAMPLE;
-      SAMPLE:  if (int'(elapsed) == SAMPLE_CYCLES) state_next = APPLY;
-      APPLY:   if (int'(elapsed) == APPLY_CYCLES) state_next = PRESET;
-      PRESET:  if (int'(elapsed) == PRESET_CYCLES) state_next = LOOP;
-      default: ;
-    endcase
-
-    if (code_write && (state == APPLY || state == PRESET || state == LOOP)) state_next = PRESET;
-    if (restart && state != RECOVER) state_next = BIAS;
-    if (lost_seen && state != RECOVER) state_next = RECOVER;
-  end
-
-  assign lost_release  = state == RECOVER && !lor_sync[0] && !lor_sync[1];
-  assign timer_restart = state_next != state || restart || (code_pending && state == PRESET);
-
-  // DETECTOR VOTE
-  // Each bit counts its zero decisions up to two. A bit is one when at most one
-  // of the four decisions was zero, so a tie of two against two gives zero.
   logic [1:0]            zeros [THERM_BITS];
   logic [THERM_BITS-1:0] voted;
   logic [COUNT_BITS-1:0] ones;
@@ -225,6 +183,9 @@ module atrevo_ctrl #(
   logic                  vote_now;
   logic                  strobe_now;
 
+  // DETECTOR VOTE
+  // Each bit counts its zero decisions up to two. A bit is one when at most one
+  // of the four decisions was zero, so a tie of two against two gives zero.
   always_comb begin
     ones = '0;
     for (int i = 0; i < THERM_BITS; i++) begin
@@ -250,6 +211,59 @@ module atrevo_ctrl #(
 
   assign vote_now   = state == SAMPLE && int'(elapsed) % STROBE_GAP == STROBE_GAP - 1;
   assign strobe_now = state_next == SAMPLE && (state != SAMPLE || int'(elapsed) % STROBE_GAP == 0);
+
+  // REGISTER WRITES
+  function automatic logic [3:0] limit_code(input logic [3:0] value);
+    if (value == 4'd0) return 4'd1;
+    if (int'(value) > CODE_MAX) return 4'(CODE_MAX);
+    return value;
+  endfunction
+
+  assign write_ctrl   = reg_we && reg_addr == ADDR_CTRL;
+  assign write_code   = reg_we && reg_addr == ADDR_CODE_OVR;
+  assign write_status = reg_we && reg_addr == ADDR_STATUS;
+  assign write_therm  = reg_we && reg_addr == ADDR_THERM;
+  assign restart      = write_ctrl && reg_wdata[3];
+
+  assign override_next      = write_ctrl ? reg_wdata[2] : override;
+  assign code_override_next = write_code ? reg_wdata[3:0] : code_override;
+  assign cal_code_next      = sample_done ? measured : cal_code;
+  assign applied_next       = override_next ? limit_code(code_override_next) : cal_code_next;
+
+  // The comparison is with the code that this edge applies, so a second write
+  // that undoes a pending change is not missed.
+  always_comb
+    if (sample_done)       code_next = applied_next;
+    else if (code_pending) code_next = override ? limit_code(code_override) : cal_code;
+    else                   code_next = code_reg;
+
+  assign code_write = (write_ctrl || write_code) && applied_next != code_next;
+
+  // SEQUENCE
+  assign elapsed     = timer + 1'b1;
+  assign sample_done = state == SAMPLE && int'(elapsed) == SAMPLE_CYCLES;
+
+  always_comb begin
+    state_next = state;
+    case (state)
+      RECOVER: if (!lost_seen) begin
+        if (cal_done && !restart) state_next = PRESET;
+        else                      state_next = BIAS;
+      end
+      BIAS:    if (int'(elapsed) == SETTLE_CYCLES) state_next = SAMPLE;
+      SAMPLE:  if (sample_done) state_next = APPLY;
+      APPLY:   if (int'(elapsed) == APPLY_CYCLES) state_next = PRESET;
+      PRESET:  if (int'(elapsed) == PRESET_CYCLES) state_next = LOOP;
+      default: ;
+    endcase
+
+    if (code_write && (state == APPLY || state == PRESET || state == LOOP)) state_next = PRESET;
+    if (restart && state != RECOVER) state_next = BIAS;
+    if (lost_seen && state != RECOVER) state_next = RECOVER;
+  end
+
+  assign lost_release  = state == RECOVER && !lor_sync[0] && !lor_sync[1];
+  assign timer_restart = state_next != state || restart || (code_pending && state == PRESET);
 
   // SEQUENCE REGISTERS
   logic strobe_reg;
@@ -284,18 +298,15 @@ module atrevo_ctrl #(
           if (!therm[i] && zeros[i] != 2'd2) zeros[i] <= zeros[i] + 1'b1;
 
       code_pending <= code_write;
-      if (state == SAMPLE && state_next == APPLY) begin
-        therm_voted <= voted;
-        cal_code    <= measured;
-        cal_done    <= 1'b1;
-        cal_fail    <= measure_fail;
-        code_reg    <= override_next ? limit_code(code_override_next) : measured;
-      end else begin
-        if (restart) begin
-          cal_done <= 1'b0;
-          cal_fail <= 1'b0;
-        end
-        if (code_pending) code_reg <= override ? limit_code(code_override) : cal_code;
+      code_reg     <= code_next;
+      cal_code     <= cal_code_next;
+      if (sample_done) therm_voted <= voted;
+      if (restart) begin
+        cal_done <= 1'b0;
+        cal_fail <= 1'b0;
+      end else if (sample_done) begin
+        cal_done <= 1'b1;
+        cal_fail <= measure_fail;
       end
     end
 
