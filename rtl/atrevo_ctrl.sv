@@ -34,13 +34,13 @@ module atrevo_ctrl #(
   output logic                  lor
 );
 
-  localparam int STROBES     = 4;
+  localparam int STROBES       = 4;
   localparam int SAMPLE_CYCLES = STROBES * STROBE_GAP;
-  localparam int CODE_MAX    = THERM_BITS - 1;
-  localparam int COUNT_BITS  = $clog2(THERM_BITS + 1);
-  localparam int TIMER_LIMIT = SETTLE_CYCLES > PRESET_CYCLES ? SETTLE_CYCLES : PRESET_CYCLES;
-  localparam int TIMER_BITS  = $clog2((TIMER_LIMIT > SAMPLE_CYCLES ? TIMER_LIMIT : SAMPLE_CYCLES) + 1);
-  localparam int LOCK_BITS   = $clog2(LOCK_CYCLES + 1);
+  localparam int CODE_MAX      = THERM_BITS - 1;
+  localparam int COUNT_BITS    = $clog2(THERM_BITS + 1);
+  localparam int TIMER_LIMIT   = SETTLE_CYCLES > PRESET_CYCLES ? SETTLE_CYCLES : PRESET_CYCLES;
+  localparam int TIMER_BITS    = $clog2((TIMER_LIMIT > SAMPLE_CYCLES ? TIMER_LIMIT : SAMPLE_CYCLES) + 1);
+  localparam int LOCK_BITS     = $clog2(LOCK_CYCLES + 1);
 
   localparam logic [1:0] ADDR_CTRL     = 2'd0;
   localparam logic [1:0] ADDR_CODE_OVR = 2'd1;
@@ -109,12 +109,11 @@ module atrevo_ctrl #(
   assign lor = fb_count[LOR_EDGES-1];
 
   // LOSS HELD IN THE REF DOMAIN
-  // ref_lost is set at once by LOR, without a REF edge, and holds PRESET, the
-  // PFD enable, LOCK and the lock counter. It is cleared only in RECOVER, after
-  // both LOR synchronizer stages read low, so LOR can no longer fall near the
-  // REF edge that clears it.
-  // ref_lost clears the lock registers asynchronously and is also the input of
-  // its own synchronizer, which the lint reports as a mixed use.
+  // ref_lost is set by LOR without a REF edge and holds PRESET, the PFD enable,
+  // LOCK and the lock counter. It is cleared only in RECOVER once both LOR
+  // synchronizer stages read low, so that LOR cannot fall near the clearing edge.
+  // It is an asynchronous clear and also the input of its own synchronizer,
+  // which the lint reports as a mixed use.
   /* verilator lint_off SYNCASYNCNET */
   logic       ref_lost;
   /* verilator lint_on SYNCASYNCNET */
@@ -142,6 +141,14 @@ module atrevo_ctrl #(
   assign lost_seen = lost_sync[1];
 
   // REF DOMAIN STATE
+  state_t                state;
+  state_t                state_next;
+  logic [TIMER_BITS-1:0] timer;
+  logic [TIMER_BITS-1:0] elapsed;
+  logic                  timer_restart;
+  logic                  strobe_reg;
+  logic                  preset_reg;
+  logic                  pfd_en_reg;
   logic                  out_en_reg;
   logic                  out_byp_reg;
   logic                  override;
@@ -155,24 +162,18 @@ module atrevo_ctrl #(
   logic [3:0]            code_reg;
   logic                  code_pending;
 
-  logic       write_ctrl;
-  logic       write_code;
-  logic       write_status;
-  logic       write_therm;
-  logic       restart;
-  logic       override_next;
-  logic [3:0] code_override_next;
-  logic [3:0] cal_code_next;
-  logic [3:0] applied_next;
-  logic [3:0] code_next;
-  logic       code_write;
-  logic       sample_done;
-
-  state_t                state;
-  state_t                state_next;
-  logic [TIMER_BITS-1:0] timer;
-  logic [TIMER_BITS-1:0] elapsed;
-  logic                  timer_restart;
+  logic                  write_ctrl;
+  logic                  write_code;
+  logic                  write_status;
+  logic                  write_therm;
+  logic                  restart;
+  logic                  override_next;
+  logic [3:0]            code_override_next;
+  logic [3:0]            cal_code_next;
+  logic [3:0]            applied_next;
+  logic [3:0]            code_next;
+  logic                  code_write;
+  logic                  sample_done;
 
   logic [1:0]            zeros [THERM_BITS];
   logic [THERM_BITS-1:0] voted;
@@ -266,10 +267,6 @@ module atrevo_ctrl #(
   assign timer_restart = state_next != state || restart || (code_pending && state == PRESET);
 
   // SEQUENCE REGISTERS
-  logic strobe_reg;
-  logic preset_reg;
-  logic pfd_en_reg;
-
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       state        <= RECOVER;
