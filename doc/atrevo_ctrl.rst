@@ -9,7 +9,7 @@ the loop without waiting for REF.
 We check it with ``make lint`` (Verilator ``--lint-only -Wall``) and ``make synth`` (Yosys with
 read_slang, mapped to the typical sg13g2_stdcell Liberty, netlist in build/logic). The synthesis
 fails on any cell that is not a library cell. On the current RTL the lint is clean and the synthesis
-gives 604 cells, 119 of them flip-flops.
+gives 587 cells, 119 of them flip-flops.
 
 Ports
 -----

@@ -56,36 +56,41 @@ module atrevo_ctrl #(
   assign sen = 1'b1;
 
   // RESET SYNCHRONIZERS
-  logic [1:0] ref_reset;
-  logic [1:0] vco8_reset;
-  logic [1:0] fb_reset;
-  logic       ref_rst_n;
-  logic       vco8_rst_n;
-  logic       fb_rst_n;
+  // Every domain is reset by an active-high level that RST_N asserts directly
+  // and that each domain's own two flops release.
+  logic       reset_pin;
+  logic [1:0] ref_release;
+  logic [1:0] vco8_release;
+  logic [1:0] fb_release;
+  logic       ref_reset;
+  logic       vco8_reset;
+  logic       fb_reset;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) ref_reset <= '0;
-    else        ref_reset <= {ref_reset[0], 1'b1};
+  assign reset_pin = ~rst_n;
 
-  always_ff @(posedge vco8_clk or negedge rst_n)
-    if (!rst_n) vco8_reset <= '0;
-    else        vco8_reset <= {vco8_reset[0], 1'b1};
+  always_ff @(posedge ref_clk or posedge reset_pin)
+    if (reset_pin) ref_release <= '0;
+    else           ref_release <= {ref_release[0], 1'b1};
 
-  always_ff @(posedge fb_clk or negedge rst_n)
-    if (!rst_n) fb_reset <= '0;
-    else        fb_reset <= {fb_reset[0], 1'b1};
+  always_ff @(posedge vco8_clk or posedge reset_pin)
+    if (reset_pin) vco8_release <= '0;
+    else           vco8_release <= {vco8_release[0], 1'b1};
 
-  assign ref_rst_n  = ref_reset[1];
-  assign vco8_rst_n = vco8_reset[1];
-  assign fb_rst_n   = fb_reset[1];
-  assign out_rstn   = ref_rst_n;
+  always_ff @(posedge fb_clk or posedge reset_pin)
+    if (reset_pin) fb_release <= '0;
+    else           fb_release <= {fb_release[0], 1'b1};
+
+  assign ref_reset  = reset_pin | ~ref_release[1];
+  assign vco8_reset = reset_pin | ~vco8_release[1];
+  assign fb_reset   = reset_pin | ~fb_release[1];
+  assign out_rstn   = ~ref_reset;
 
   // REF EDGES ON THE VCO/8 TAP
   logic [2:0] ref_sample;  // two synchronizer stages and the previous level
   logic       ref_edge;
 
-  always_ff @(posedge vco8_clk or negedge vco8_rst_n)
-    if (!vco8_rst_n) begin
+  always_ff @(posedge vco8_clk or posedge vco8_reset)
+    if (vco8_reset) begin
       ref_sample <= '0;
       ref_edge   <= 1'b0;
     end else begin
@@ -98,12 +103,12 @@ module atrevo_ctrl #(
   // releases near an FB edge only the first stage can change, and it has a whole
   // FB period to settle before the next stage takes it.
   logic [LOR_EDGES-1:0] fb_count;
-  logic                 watch_clear_n;
+  logic                 watch_clear;
 
-  assign watch_clear_n = fb_rst_n & ~ref_edge;
+  assign watch_clear = fb_reset | ref_edge;
 
-  always_ff @(posedge fb_clk or negedge watch_clear_n)
-    if (!watch_clear_n) fb_count <= '0;
+  always_ff @(posedge fb_clk or posedge watch_clear)
+    if (watch_clear) fb_count <= '0;
     else                fb_count <= {fb_count[LOR_EDGES-2:0], 1'b1};
 
   assign lor = fb_count[LOR_EDGES-1];
@@ -123,14 +128,14 @@ module atrevo_ctrl #(
   logic       lost_seen;
   logic       lost_release;
 
-  assign lost_force = lor | ~ref_rst_n;
+  assign lost_force = lor | ref_reset;
 
   always_ff @(posedge ref_clk or posedge lost_force)
     if (lost_force)        ref_lost <= 1'b1;
     else if (lost_release) ref_lost <= 1'b0;
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
+  always_ff @(posedge ref_clk or posedge ref_reset)
+    if (ref_reset) begin
       lost_sync <= '1;
       lor_sync  <= '1;
     end else begin
@@ -175,7 +180,7 @@ module atrevo_ctrl #(
   logic                  code_write;
   logic                  sample_done;
 
-  logic [1:0]            zeros [THERM_BITS];
+  logic [THERM_BITS-1:0][1:0] zeros;
   logic [THERM_BITS-1:0] voted;
   logic [COUNT_BITS-1:0] ones;
   logic                  monotonic;
@@ -201,7 +206,7 @@ module atrevo_ctrl #(
     if (ones == '0) begin
       measured     = 4'd1;
       measure_fail = 1'b1;
-    end else if (int'(ones) == THERM_BITS) begin
+    end else if (ones == COUNT_BITS'(THERM_BITS)) begin
       measured     = 4'(CODE_MAX);
       measure_fail = 1'b1;
     end else begin
@@ -210,14 +215,14 @@ module atrevo_ctrl #(
     end
   end
 
-  assign vote_now   = state == SAMPLE && int'(elapsed) % STROBE_GAP == STROBE_GAP - 1;
-  assign strobe_now = state_next == SAMPLE && (state != SAMPLE || int'(elapsed) % STROBE_GAP == 0);
+  assign vote_now   = state == SAMPLE && elapsed % TIMER_BITS'(STROBE_GAP) == TIMER_BITS'(STROBE_GAP - 1);
+  assign strobe_now = state_next == SAMPLE && (state != SAMPLE || elapsed % TIMER_BITS'(STROBE_GAP) == '0);
 
   // REGISTER WRITES
   function automatic logic [3:0] limit_code(input logic [3:0] value);
-    if (value == 4'd0) return 4'd1;
-    if (int'(value) > CODE_MAX) return 4'(CODE_MAX);
-    return value;
+    if (value == 4'd0)             limit_code = 4'd1;
+    else if (value > 4'(CODE_MAX)) limit_code = 4'(CODE_MAX);
+    else                           limit_code = value;
   endfunction
 
   assign write_ctrl   = reg_we && reg_addr == ADDR_CTRL;
@@ -242,7 +247,7 @@ module atrevo_ctrl #(
 
   // SEQUENCE
   assign elapsed     = timer + 1'b1;
-  assign sample_done = state == SAMPLE && int'(elapsed) == SAMPLE_CYCLES;
+  assign sample_done = state == SAMPLE && elapsed == TIMER_BITS'(SAMPLE_CYCLES);
 
   always_comb begin
     state_next = state;
@@ -251,10 +256,10 @@ module atrevo_ctrl #(
         if (cal_done && !restart) state_next = PRESET;
         else                      state_next = BIAS;
       end
-      BIAS:    if (int'(elapsed) == SETTLE_CYCLES) state_next = SAMPLE;
+      BIAS:    if (elapsed == TIMER_BITS'(SETTLE_CYCLES)) state_next = SAMPLE;
       SAMPLE:  if (sample_done) state_next = APPLY;
-      APPLY:   if (int'(elapsed) == APPLY_CYCLES) state_next = PRESET;
-      PRESET:  if (int'(elapsed) == PRESET_CYCLES) state_next = LOOP;
+      APPLY:   if (elapsed == TIMER_BITS'(APPLY_CYCLES)) state_next = PRESET;
+      PRESET:  if (elapsed == TIMER_BITS'(PRESET_CYCLES)) state_next = LOOP;
       default: ;
     endcase
 
@@ -267,8 +272,8 @@ module atrevo_ctrl #(
   assign timer_restart = state_next != state || restart || (code_pending && state == PRESET);
 
   // SEQUENCE REGISTERS
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
+  always_ff @(posedge ref_clk or posedge ref_reset)
+    if (ref_reset) begin
       state        <= RECOVER;
       timer        <= '0;
       strobe_reg   <= 1'b0;
@@ -318,8 +323,8 @@ module atrevo_ctrl #(
   logic [LOCK_BITS-1:0] lock_count;
   logic                 in_loop;
 
-  always_ff @(negedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) pherr_seen <= 1'b0;
+  always_ff @(negedge ref_clk or posedge ref_reset)
+    if (ref_reset) pherr_seen <= 1'b0;
     else            pherr_seen <= pherr;
 
   assign in_loop = state == LOOP && state_next == LOOP;
@@ -338,8 +343,8 @@ module atrevo_ctrl #(
         lock_reg   <= 1'b0;
         lock_count <= '0;
       end else begin
-        if (int'(lock_count) != LOCK_CYCLES) lock_count <= lock_count + 1'b1;
-        lock_reg <= int'(lock_count) >= LOCK_CYCLES - 1;
+        if (lock_count != LOCK_BITS'(LOCK_CYCLES)) lock_count <= lock_count + 1'b1;
+        lock_reg <= lock_count >= LOCK_BITS'(LOCK_CYCLES - 1);
       end
     end
 
@@ -363,8 +368,8 @@ module atrevo_ctrl #(
       default:       read_data = therm_byte;
     endcase
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
+  always_ff @(posedge ref_clk or posedge ref_reset)
+    if (ref_reset) begin
       out_en_reg    <= 1'b0;
       out_byp_reg   <= 1'b0;
       override      <= 1'b0;
@@ -410,16 +415,16 @@ module atrevo_ctrl #(
   logic [3:0] code_last;
   logic       lock_last;
 
-  always @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
+  always @(posedge ref_clk or posedge ref_reset)
+    if (ref_reset) begin
       code_last <= 4'(DEFAULT_CODE);
       lock_last <= 1'b0;
-    end else if (ref_rst_n) begin  // skips the unknown reset before the first REF edge
+    end else if (!ref_reset) begin  // skips an unknown reset
       if (code != code_last && (lock_last || lock))
         $error("atrevo_ctrl: code changed from %0d to %0d while LOCK was high", code_last, code);
       if (lock && (state != LOOP || !pfd_en || preset))
         $error("atrevo_ctrl: LOCK high outside loop close");
-      if (int'(code) < 1 || int'(code) > CODE_MAX)
+      if (code == 4'd0 || code > 4'(CODE_MAX))
         $error("atrevo_ctrl: code %0d is not a valid code", code);
       if (strobe && state != SAMPLE)
         $error("atrevo_ctrl: STROBE high outside detector sample");
@@ -432,8 +437,8 @@ module atrevo_ctrl #(
     end
 
   // LOR acts without REF, so it is checked half an FB period after each FB edge.
-  always @(negedge fb_clk or negedge fb_rst_n)
-    if (!fb_rst_n) begin
+  always @(negedge fb_clk or posedge fb_reset)
+    if (fb_reset) begin
     end else if (lor && (lock || !preset || pfd_en || (out_en && !out_byp)))
       $error("atrevo_ctrl: LOR high with LOCK, PFD enable or output on, or with PRESET low");
 `endif

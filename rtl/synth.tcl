@@ -12,6 +12,7 @@ hierarchy -check -top atrevo_ctrl
 # MAP
 synth -top atrevo_ctrl -flatten
 dfflibmap -liberty $liberty
+opt
 abc -liberty $liberty
 opt_clean -purge
 hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
