@@ -174,9 +174,9 @@ and acts on it at the next rising edge, which gives the sample half a period to 
   edges to time it a clear would have to end at a rising REF edge, where the DN pulse of an early
   FB is still raising the flag. The flag stays sticky between clears instead, so every sample
   covers all the cycles since the last clear.
-- Each clear sample counts one, and LOCK rises on the edge after the 128th. A set sample clears
-  LOCK and the counter on that edge, so LOCK falls one REF edge after the cycle of the error pulse,
-  and the cycle of the clear counts as an error cycle.
+- Each clear sample counts one, and LOCK rises on the rising edge that reads the 128th. A set
+  sample clears LOCK and the counter on the rising edge that reads it, so LOCK falls one REF period
+  after the edge whose pulse set the flag. The cycle of the clear counts as an error cycle.
 
 Registers
 ---------

@@ -109,7 +109,7 @@ module atrevo_ctrl #(
 
   always_ff @(posedge fb_clk or posedge watch_clear)
     if (watch_clear) fb_count <= '0;
-    else                fb_count <= {fb_count[LOR_EDGES-2:0], 1'b1};
+    else             fb_count <= {fb_count[LOR_EDGES-2:0], 1'b1};
 
   assign lor = fb_count[LOR_EDGES-1];
 
