@@ -119,21 +119,22 @@ done, so it enters bias settle on the eighth REF edge.
      - 0
      - cp buffer drives VCTRL to VPRE
    * - loop close
-     - until lock is lost or the code changes
+     - until a loss of reference, a code change or a restart
      - 0
      - 1
      - LOCK after 128 samples with PHERR clear
 
-The sensor needs at least 2 us from EN to the first strobe (sensor bring-up notes, second and third
-cut). 256 cycles are 2.93 us at 87.5 MHz, the highest REF, and 5.12 us at 50 MHz. They are also the
+The sensor needs at least 2 us from EN to the first strobe (Sensor bring-up, second and third
+cut). SEN is high from reset, so the first strobe comes at least the 256 cycles of bias settle after
+EN. They are 2.93 us at 87.5 MHz, the highest REF, and 5.12 us at 50 MHz. They are also the
 settle that the vco bench's capture uses, so the RTL and the bench strobe at the same point. From
 reset the whole sequence takes 488 REF edges to LOCK when the loop locks at once, 6.2 us at
 78.125 MHz.
 
 THERM is read three cycles after each strobe rises, on the edge before the next strobe. Each bit is
 the majority of its four decisions, and a tie of two against two gives 0, the rule that the vco
-bench's capture uses too. Every decision that a comparator holds comes from a monotonic
-thermometer, so the vote keeps a monotonic thermometer monotonic.
+bench's capture uses too. When every strobe gives a monotonic thermometer, the voted one is
+monotonic as well, because no bit can have more ones among its decisions than the bit below it.
 
 Code
 ----
