@@ -180,7 +180,7 @@ module atrevo_ctrl #(
   logic                  code_write;
   logic                  sample_done;
 
-  logic [THERM_BITS-1:0][1:0] zeros;
+  logic [THERM_BITS-1:0][1:0] zeros;  // zero decisions of each bit
   logic [THERM_BITS-1:0] voted;
   logic [COUNT_BITS-1:0] ones;
   logic                  monotonic;
@@ -325,7 +325,7 @@ module atrevo_ctrl #(
 
   always_ff @(negedge ref_clk or posedge ref_reset)
     if (ref_reset) pherr_seen <= 1'b0;
-    else            pherr_seen <= pherr;
+    else           pherr_seen <= pherr;
 
   assign in_loop = state == LOOP && state_next == LOOP;
 
