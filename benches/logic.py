@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from logiclog import LogError, parse_case, parse_models, parse_reset  # noqa: E402
+from logiclog import LogError, parse_case, parse_models, parse_reset, tally  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "model" / "rnm"
@@ -167,9 +167,8 @@ def main():
 
     # CLOSED-LOOP CASES
     binary = verilate("tb_logic", MODEL_SOURCES + [RTL, MODELS / "tb_logic.sv"], work, "loop build")
-    failures = 0
-    all_cases = cases()
-    for name, scenario, ref_mhz, expect_code, chip, extra, word in all_cases:
+    results = []
+    for name, scenario, ref_mhz, expect_code, chip, extra, word in cases():
         params = work / f"params_{name}.txt"
         write_params(params, chip, float(chip), word)
         plusargs = {"name": name, "scenario": scenario, "ref_mhz": ref_mhz, "expect_code": expect_code,
@@ -179,11 +178,9 @@ def main():
         passed, reason, info = parse_case(log, name)
         for line in info:
             print(line)
-        if passed:
-            print(f"PASS {name}")
-        else:
-            failures += 1
-            print(f"FAIL {name}: {reason}")
+        results.append((name, passed))
+        print(f"PASS {name}" if passed else f"FAIL {name}: {reason}")
+    failures, count = tally(results)
 
     # RESET TEST
     vvp = work / "reset.vvp"
@@ -194,7 +191,7 @@ def main():
         print(f"reset test: {name} unknown after reset")
 
     print(f"failures = {failures}")
-    print(f"cases = {len(all_cases)}")
+    print(f"cases = {count}")
     print(f"reset_unknown_outputs = {unknown}")
 
 

@@ -114,3 +114,13 @@ def parse_reset(text):
     if count != len(names):
         raise LogError(f"reset test: summary says {count}, {len(names)} outputs listed")
     return count, names
+
+
+def tally(results):
+    """(failures, cases) from (name, passed) pairs; every case must appear once."""
+    names = [name for name, _ in results]
+    if not names:
+        raise LogError("no cases ran")
+    if len(set(names)) != len(names):
+        raise LogError("a case ran twice")
+    return sum(1 for _, passed in results if not passed), len(names)

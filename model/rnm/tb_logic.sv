@@ -282,7 +282,13 @@ module tb_logic;
   endtask
 
   task automatic enable_output();
-    wait (out_rstn);
+    real limit;
+    limit = $realtime + LOCK_LIMIT_US * 1e3;
+    while (!out_rstn && $realtime < limit) #(1.0);
+    if (!out_rstn) begin
+      fail("out_rstn still low, the register port cannot be written");
+      return;
+    end
     repeat (2) @(posedge ref_clk);
     set_ctrl(CTRL_OUT_EN, 1);
   endtask
@@ -371,8 +377,13 @@ module tb_logic;
     reset_and_start(0.0);
     enable_output();
     if (stage == "settle") repeat (100) @(posedge ref_clk);
-    else if (stage == "sample") wait (strobes == 2);
-    else $fatal(1, "tb_logic: unknown stage %s", stage);
+    else if (stage == "sample") begin
+      while (strobes < 2 && $realtime < RESET_NS + LOCK_LIMIT_US * 1e3) #(1.0);
+      if (strobes < 2) begin
+        fail("no second strobe within the lock time");
+        return;
+      end
+    end else $fatal(1, "tb_logic: unknown stage %s", stage);
     ref_stop(0);
     expect_lor("pause");
     ref_return(away_us * 1e3, fraction);
