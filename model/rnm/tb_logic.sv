@@ -10,7 +10,7 @@ module tb_logic;
   localparam real LOR_LIMIT_PERIODS = 8.0; // from the last REF edge
   localparam real HOLD_US = 3.0;           // LOCK must stay this long once flagged
   localparam real SETTLE_NS = 1.0;         // outputs are read this long after a REF edge
-  localparam real RESET_NS = 5000.0;       // PRESET charges the filter from 0 V meanwhile
+  localparam real RESET_NS = 200.0;        // the filter starts at 0 V, so PRESET charges it after release
 
   // REGISTER MAP
   localparam logic [1:0] CTRL = 2'd0;
