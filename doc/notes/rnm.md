@@ -1,0 +1,148 @@
+# Real-number loop models and the logic bench
+
+The logic bench closes the loop around atrevo_ctrl with event-driven SystemVerilog models of the
+PFD, pump and filter, ring, divider, sensor and output gate (model/rnm/). Every model reads its
+values from a parameter file that the bench writes (one `key value` a line, SI units), so nothing
+fitted is built into the models. The bench now writes design values. The per-corner fits from the
+block benches are not written yet.
+
+## Equations
+
+**Pump and filter.** VCTRL sits on C2, and RZ in series with C1 hangs from VCTRL to ground. The
+pump injects I = ICP_up·UP − ICP_dn·DN. PRESET connects the cp buffer (VPRE behind its output
+resistance R_out), and a leak conductance G_leak can be set for tests. With x = (VCTRL, V_C1):
+
+- C2·dVCTRL/dt = I + G_p·(VPRE − VCTRL) − G_leak·VCTRL − (VCTRL − V_C1)/RZ, with G_p = 1/R_out while PRESET is high
+- C1·dV_C1/dt = (VCTRL − V_C1)/RZ
+
+The inputs are constant between events, so each interval is solved exactly. With no conductance
+to ground the charge Q = C1·V_C1 + C2·VCTRL ramps at I, and the RZ drop relaxes to
+I·RZ·C1/(C1+C2) with τ = RZ·C1·C2/(C1+C2). Otherwise VCTRL(s) = V∞ + k1·e^(λ1·s) + k2·e^(λ2·s),
+from the eigenvalues of the 2×2 system (e^(As) = αI + βA). The filter publishes each interval as
+these coefficients, and the ring integrates its phase from them.
+
+**Ring.** f = F(code, VCTRL), linear between table points, clamped at the ends, and never
+negative. The phase in cycles is ∫f dt, done by Simpson's rule over pieces that hold no filter or
+code change, so the integral is exact to far below a femtosecond. Each half cycle gives an edge,
+found by Newton steps inside a bracket of at most 1 ns. A stopped ring wakes every 1 ns to see
+VCTRL return. Edge times are kept as reals and are rounded only when they are scheduled (1 fs).
+
+**Divider.** FB is the ring divided by 32 (/2, then /16) and the VCO/8 tap is the third stage.
+Each output follows the ring edge by its own delay.
+
+**PFD.** UP rises t_clk_out after a REF edge and DN after an FB edge, while EN is high. Both high
+resets both after t_reset. EN low clears both. The phase error of a comparison is
+t(DN) − t(UP), positive when REF leads. PHERR is set once exactly one of UP and DN has been high
+for t_pherr, holds until CLR is high with no such interval in progress, and a set wins over CLR.
+
+**Sensor.** Comparator i decides position > i + 0.5 at each STROBE rising edge (count 0 to N), or
+a forced word where a case asks for one. A strobe less than the settle time after SEN rises reads
+the position plus an early offset. THERM holds between strobes.
+
+**Output gate.** The cell's own rules, behaviourally: the VCO branch asks for the gate when EN is
+high, BYP low and the REF branch shut, through three flops on CKV whose output gates CKV delayed
+by t_delay. The REF branch asks with BYP high and the VCO branch shut, through two flops on CKR and
+a latch open while CKR is low. RSTN clears both, and LOR clears the REF branch asynchronously.
+
+## Design values
+
+| quantity | value |
+|---|---|
+| KVCO | 1.5 GHz/V at 1.4 V, f(1.2 V) = 2.196 GHz, f = 2.5 GHz + 1.5 GHz/V·d − 0.1 GHz/V²·d², d = VCTRL − 1.4 V |
+| table | VCTRL 0 to 2.4 V in 0.2 V steps and 2.5 V, 0 Hz at 0 V |
+| code step | 1.08, higher codes faster, the chip's typical curve at its measured code |
+| ICP up, down | 33 µA, 33 µA |
+| RZ, C1, C2 | 4.7 kΩ, 120 pF, 4.8 pF |
+| VPRE, R_out | 1.4 V, 5 kΩ (the buffer's output resistance is an estimate until a cp run gives it) |
+| N | 32, FB 300 ps and VCO/8 150 ps behind the ring |
+| PFD | t_clk_out 100 ps, t_reset 200 ps, t_pherr 0.6 ns |
+| sensor | settle 2 µs, early offset 1.5 codes, 1 ns decision |
+| outgate | t_delay 170 ps, flop delay 100 ps |
+| VCTRL at power-up | 0 V, with RST_N released after 200 ns, so PRESET charges the filter while the logic runs |
+
+## Bench
+
+benches/logic.py builds the models, atrevo_ctrl and model/rnm/tb_logic.sv with Verilator
+(`--binary --timing`, one job), and runs one case a run with fixed phases (seed 2026). Model checks
+(model/rnm/tb_models.sv) run first: VCTRL at VPRE after preset, the ring against its table to
+1 ppm, the divide ratios, the charge of a 10 ns UP pulse against ICP·10 ns/(C1+C2), the RZ step
+and the PHERR window at ±0.5 and ±0.7 ns. A failed model check stops the bench with no figure.
+
+Every case runs three checks throughout, besides atrevo_ctrl's own assertions (an RTL `$error`
+fails the case):
+
+- the code never changes while LOCK is high or in the time step in which it falls,
+- after a comparison whose phase error exceeds 0.7 ns, LOCK is low 1 ns after the next rising
+  REF edge (PHERR is read on the falling edge and acted on at the rising one),
+- no CLKOUT pulse is shorter than 0.4 of the shorter of the REF period and the ring's shortest
+  period over that pulse. CLKOUT comes from the behavioural output gate above, so this checks the
+  enable, bypass, reset and LOR sequence that the logic drives into the gate's rules.
+
+| case | what it checks |
+|---|---|
+| lock_50m, lock_78m125, lock_87m5 | LOCK within 40 µs of reset release, code equal to the count, STATUS, no LOR, LOCK held 3 µs, CLKOUT carries the ring |
+| cal_count_0, cal_count_15, cal_not_monotonic | cal_fail set, code 1, 14 and the count of ones, and the loop still locks |
+| ref_late | REF first 10 µs after reset release: one calibration, the measured code at LOCK |
+| ref_pause_settle, ref_pause_sample | REF stopped for 3 µs in bias settle or after the second strobe: LOR, a fresh calibration of four strobes, the measured code at LOCK |
+| ref_stop_50m, ref_stop_87m5 | REF stopped in lock: LOR within 8 REF periods of the last REF edge, with LOCK low, PRESET high and the PFD and output disabled; REF back after 2 µs at another phase: LOCK within 20 µs, the held code, no calibration, STATUS.lor set |
+| ref_long_loss | REF stopped in lock, the filter discharged to 0 V after LOR, REF back after 40 µs: VCTRL at VPRE on return, LOCK within 20 µs |
+| phase_step_late, phase_step_early | a 0.3 ns step keeps LOCK for 3 µs; a 2 ns step drops it; LOCK again within 20 µs |
+| acquire_50m_fast_chip | a chip whose code is 1 acquires at 50 MHz from the default code 4 with no LOR |
+| override_in_lock, code_ovr_in_lock, restart_in_lock | a CODE_OVR write with override clear changes nothing; override set, a new CODE_OVR, override clear and restart each drop LOCK on the write edge, change the code on the next edge (restart at code apply), and relock |
+| bypass_ref_stop | in bypass CLKOUT carries REF; REF stopped high: LOR, out_en and out_byp held, CLKOUT low rather than frozen high; REF back: CLKOUT carries REF; bypass cleared: CLKOUT carries the ring |
+
+The register port runs on REF, so bypass can be cleared only after REF is back.
+
+The reset test (model/rnm/tb_reset.sv, Icarus, `-DSYNTHESIS` so only the synthesized code runs)
+drives random clocks and inputs from fixed seeds through two resets over 40 µs and lists every
+output bit that was ever X or Z from 1 ns after the first reset.
+
+## Results
+
+From `signoff sim signoff/atrevo.toml logic --corner tt` on commit 4d3cb45 (atrevo_ctrl as of
+cefcefa), 54 s of wall time: all 19 cases passed and no output was unknown in the reset test
+(failures 0, cases 19, reset_unknown_outputs 0).
+
+| case | LOCK after reset release or the event, µs | LOR after the last REF edge, REF periods |
+|---|---|---|
+| lock_50m, lock_78m125, lock_87m5 | 14.06, 7.35, 7.62 | |
+| cal_count_0, cal_count_15, cal_not_monotonic | 7.44, 7.83, 7.28 | |
+| ref_late | 7.31 from REF's first edge | |
+| ref_pause_settle, ref_pause_sample | 7.34, 7.36 from REF's return | 5.88, 5.56 |
+| ref_stop_50m, ref_stop_87m5 | 8.08, 4.05 from REF's return | 4.37, 4.13 |
+| ref_long_loss | 3.58 from REF's return (VCTRL 1.400 V on return) | 4.16 |
+| phase_step_late, phase_step_early | 1.79, 1.79 from the 2 ns step | |
+| acquire_50m_fast_chip | 14.06 | no LOR |
+| override_in_lock | 4.58 from the write | |
+| code_ovr_in_lock | 3.92, 4.28, 3.26 from the three writes | |
+| restart_in_lock | 7.31 from the restart | |
+| bypass_ref_stop | 3.62 from REF's return | 4.16 |
+
+## Problems met
+
+- **Runt check against the wrong period.** The first runt check compared each CLKOUT pulse with
+  the ring's period at the pulse's end. In acquire_50m_fast_chip the code step from 4 to 1 took the
+  ring from 3.15 to 2.5 GHz, so a 159 ps half period made at 3.15 GHz was judged against 400 ps and
+  failed. The check now takes the shortest ring period in force over the pulse.
+- **Ring edge search ran past half a cycle.** The first ring model chose between an edge and a
+  1 ns wake-up from the rate at the start of the step. As VCTRL rose the phase passed half a cycle
+  inside the step and no edge was ever scheduled again. The search now brackets the crossing with
+  the integrated phase over the whole step.
+- **A pause case that hung.** With a slip that skips calibration the sample-stage pause waited
+  for a second strobe that never came, and the case ran into its time limit. Waits on the logic
+  now end at a deadline and fail the case instead.
+
+## Bench checked against slips in the logic
+
+Each slip below was made by hand in a copy of the RTL and the bench rerun on it (not committed):
+
+| slip | result |
+|---|---|
+| a set PHERR ignored while LOCK is high (the committed fault, rerun on 1cf07df) | failures 2: phase_step_late and phase_step_early, on the window check |
+| PRESET not held by LOR | failures 4: ref_stop_50m, ref_stop_87m5, ref_long_loss and bypass_ref_stop, with the RTL's own LOR assertion |
+| recovery to preset whatever cal_done says | lock and calibration cases fail on their code, and the sample-stage pause hung (the bench then stopped with no figure, before its waits were bounded) |
+| LOR_EDGES of 8 | failures 6: every case that stops REF misses LOR within 8 periods |
+| a code write in loop close that keeps the state | failures 2: override_in_lock and code_ovr_in_lock, LOCK high after the write edge |
+| reg_rdata left out of reset | reset_unknown_outputs 8 |
+
+All but the fault were run on 9476d58 with the 5 µs reset of that commit.
