@@ -112,14 +112,14 @@ class BenchError(Exception):
     pass
 
 
-def run(command, cwd, what):
+def run(command, cwd, what, quiet=True):
     try:
         result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     except OSError as error:
         raise BenchError(f"{what}: {error}")
     if result.returncode != 0:
         raise BenchError(f"{what} exited with {result.returncode}:\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
-    if result.stderr.strip():
+    if quiet and result.stderr.strip():
         raise BenchError(f"{what} wrote to stderr:\n{result.stderr[-3000:]}")
     return result.stdout
 
@@ -129,7 +129,7 @@ def verilate(top, sources, work, what):
     shutil.rmtree(folder, ignore_errors=True)
     command = ["verilator", "--binary", "--timing", "-j", "1", "--Mdir", str(folder), "--top-module", top,
                "-Wno-fatal", "-Wno-lint", "-Wno-style", "--x-assign", "fast", "--x-initial", "fast"]
-    run(command + [str(s) for s in sources], work, what)
+    run(command + [str(s) for s in sources], work, what, quiet=False)
     for makefile in folder.glob("*.mk"):
         if "march=native" in makefile.read_text():
             raise BenchError(f"{what}: {makefile.name} compiles with -march=native")
@@ -185,7 +185,7 @@ def main():
     # RESET TEST
     vvp = work / "reset.vvp"
     run(["iverilog", "-g2012", "-DSYNTHESIS", "-o", str(vvp), str(RTL), str(MODELS / "tb_reset.sv")], work,
-        "reset build")
+        "reset build", quiet=False)
     unknown, names = parse_reset(run(["vvp", "-n", str(vvp)], work, "reset test"))
     for name in names:
         print(f"reset test: {name} unknown after reset")

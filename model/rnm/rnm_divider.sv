@@ -27,15 +27,15 @@ module rnm_divider (
     if (next_vco8 != vco8_pending) begin
       vco8_pending = next_vco8;
       fork
-        automatic logic value = next_vco8;
-        begin #(vco8_delay); vco8 = value; end
+        automatic logic vco8_value = next_vco8;
+        begin #(vco8_delay); vco8 = vco8_value; end
       join_none
     end
     if (next_fb != fb_pending) begin
       fb_pending = next_fb;
       fork
-        automatic logic value = next_fb;
-        begin #(fb_delay); fb = value; end
+        automatic logic fb_value = next_fb;
+        begin #(fb_delay); fb = fb_value; end
       join_none
     end
   end

@@ -54,8 +54,8 @@ module rnm_pfd (
     compare_id++;
     reset_generation++;
     fork
-      automatic int mine = reset_generation;
-      begin #(t_reset); if (mine == reset_generation) begin up = 0; dn = 0; end end
+      automatic int reset_mine = reset_generation;
+      begin #(t_reset); if (reset_mine == reset_generation) begin up = 0; dn = 0; end end
     join_none
   end
 
@@ -65,8 +65,8 @@ module rnm_pfd (
     window_generation++;
     detect = 0;
     if (up != dn) fork
-      automatic int mine = window_generation;
-      begin #(t_window); if (mine == window_generation) detect = 1; end
+      automatic int window_mine = window_generation;
+      begin #(t_window); if (window_mine == window_generation) detect = 1; end
     join_none
   end
 
