@@ -194,30 +194,27 @@ module tb_logic;
   // A completed comparison outside the window must see LOCK low just after the first rising
   // REF edge that follows it, since PHERR is read on the falling edge and acted on at the next
   // rising edge.
-  real window_deadline = -1.0;
+  bit window_pending = 0;
   real window_error;
 
   always @(compare_id) if (checks_on && (error_ns > WINDOW_NS || error_ns < -WINDOW_NS)) begin
-    if (window_deadline < 0.0) begin
-      window_deadline = 0.0;
-      window_error = error_ns;
-    end
+    window_pending = 1;
+    window_error = error_ns;
   end
 
-  always @(posedge ref_clk) if (window_deadline == 0.0) begin
-    window_deadline = $realtime + SETTLE_NS;
+  always @(posedge ref_clk) if (window_pending) begin
+    window_pending = 0;
     fork
+      automatic real seen = window_error;
       begin
         #(SETTLE_NS);
-        if (lock) fail($sformatf("LOCK high after a phase error of %0.3f ns", window_error));
-        window_deadline = -1.0;
+        if (lock) fail($sformatf("LOCK high after a phase error of %0.3f ns", seen));
       end
     join_none
   end
 
   // no output pulse under 0.4 of the shorter period
   real clkout_last = -1.0;
-  int clkout_edges = 0;
 
   // The ring's period is the shortest one in force over the pulse, since the code can step it.
   real ring_freq_top = 0.0;
@@ -226,7 +223,6 @@ module tb_logic;
 
   always @(clkout) begin
     real width, shorter;
-    clkout_edges++;
     shorter = ref_period;
     if (ring_freq_top > 0.0 && 1e9 / ring_freq_top < shorter) shorter = 1e9 / ring_freq_top;
     width = $realtime - clkout_last;
