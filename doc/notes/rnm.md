@@ -101,7 +101,8 @@ output bit that was ever X or Z from 1 ns after the first reset.
 
 From `signoff sim signoff/atrevo.toml logic --corner tt` on commit 4d3cb45 (atrevo_ctrl as of
 cefcefa), 54 s of wall time: all 19 cases passed and no output was unknown in the reset test
-(failures 0, cases 19, reset_unknown_outputs 0).
+(failures 0, cases 19, reset_unknown_outputs 0). The runs on 3a60d02 and 7881cd7 printed the same
+lines, in 73 s.
 
 | case | LOCK after reset release or the event, µs | LOR after the last REF edge, REF periods |
 |---|---|---|
@@ -131,6 +132,8 @@ cefcefa), 54 s of wall time: all 19 cases passed and no output was unknown in th
 - **A pause case that hung.** With a slip that skips calibration the sample-stage pause waited
   for a second strobe that never came, and the case ran into its time limit. Waits on the logic
   now end at a deadline and fail the case instead.
+- **Older Verilator.** The Verilator 5.032 in /usr/bin rejects the fork-local copies of the models
+  (LIFETIME), so the bench needs the 5.046 that comes first on the PATH here.
 
 ## Bench checked against slips in the logic
 
@@ -138,7 +141,7 @@ Each slip below was made by hand in a copy of the RTL and the bench rerun on it 
 
 | slip | result |
 |---|---|
-| a set PHERR ignored while LOCK is high (the committed fault, rerun on 1cf07df) | failures 2: phase_step_late and phase_step_early, on the window check |
+| a set PHERR ignored while LOCK is high (the committed fault, rerun on 1cf07df and 7881cd7) | failures 2: phase_step_late and phase_step_early, on the window check |
 | PRESET not held by LOR | failures 4: ref_stop_50m, ref_stop_87m5, ref_long_loss and bypass_ref_stop, with the RTL's own LOR assertion |
 | recovery to preset whatever cal_done says | lock and calibration cases fail on their code, and the sample-stage pause hung (the bench then stopped with no figure, before its waits were bounded) |
 | LOR_EDGES of 8 | failures 6: every case that stops REF misses LOR within 8 periods |
