@@ -87,6 +87,7 @@ def cases():
         ("cal_count_0", "cal_fail", 78.125, 1, 0, {}, -1),
         ("cal_count_15", "cal_fail", 78.125, 14, 15, {}, -1),
         ("cal_not_monotonic", "cal_fail", 78.125, 7, 7, {}, NOT_MONOTONIC),
+        ("cal_count_14", "lock", 78.125, 14, 14, {}, -1),
         ("ref_late", "ref_late", 78.125, CHIP_CODE, CHIP_CODE, {"late_us": 10}, -1),
         ("ref_pause_settle", "ref_pause", 78.125, CHIP_CODE, CHIP_CODE,
          {"stage": "settle", "away_us": 3, "return_phase": phase()}, -1),

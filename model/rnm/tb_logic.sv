@@ -492,6 +492,7 @@ module tb_logic;
     expect_lock("reset release", start, LOCK_LIMIT_US);
     if (failed) return;
     expect_code_now(expect_code, "lock");
+    expect_status(1, 0, expect_code, "lock");
     expect_steady("lock");
     if (lor_rises != 0) fail($sformatf("false LOR during acquisition (%0d rises)", lor_rises));
   endtask
