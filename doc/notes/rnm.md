@@ -82,12 +82,13 @@ fails the case):
 |---|---|
 | lock_50m, lock_78m125, lock_87m5 | LOCK within 40 µs of reset release, code equal to the count, STATUS, no LOR, LOCK held 3 µs, CLKOUT carries the ring |
 | cal_count_0, cal_count_15, cal_not_monotonic | cal_fail set, code 1, 14 and the count of ones, and the loop still locks |
+| cal_count_14 | the highest valid count is a code like any other: cal_fail clear, code 14, as in lock_78m125 |
 | ref_late | REF first 10 µs after reset release: one calibration, the measured code at LOCK |
 | ref_pause_settle, ref_pause_sample | REF stopped for 3 µs in bias settle or after the second strobe: LOR, a fresh calibration of four strobes, the measured code at LOCK |
 | ref_stop_50m, ref_stop_87m5 | REF stopped in lock: LOR within 8 REF periods of the last REF edge, with LOCK low, PRESET high and the PFD and output disabled; REF back after 2 µs at another phase: LOCK within 20 µs, the held code, no calibration, STATUS.lor set |
 | ref_long_loss | REF stopped in lock, the filter discharged to 0 V after LOR, REF back after 40 µs: VCTRL at VPRE on return, LOCK within 20 µs |
 | phase_step_late, phase_step_early | a 0.3 ns step keeps LOCK for 3 µs; a 2 ns step drops it; LOCK again within 20 µs |
-| acquire_50m_fast_chip | a chip whose code is 1 acquires at 50 MHz from the default code 4 with no LOR |
+| acquire_50m_fast_chip | a chip whose code is 1 acquires at 50 MHz from the default code 4 with no LOR, and count 1 gives code 1 with cal_fail clear |
 | override_in_lock, code_ovr_in_lock, restart_in_lock | a CODE_OVR write with override clear changes nothing; override set, a new CODE_OVR, override clear and restart each drop LOCK on the write edge, change the code on the next edge (restart at code apply), and relock |
 | bypass_ref_stop | in bypass CLKOUT carries REF; REF stopped high: LOR, out_en and out_byp held, CLKOUT low rather than frozen high; REF back: CLKOUT carries REF; bypass cleared: CLKOUT carries the ring |
 
@@ -99,15 +100,15 @@ output bit that was ever X or Z from 1 ns after the first reset.
 
 ## Results
 
-From `signoff sim signoff/atrevo.toml logic --corner tt` on commit 4d3cb45 (atrevo_ctrl as of
-cefcefa), 54 s of wall time: all 19 cases passed and no output was unknown in the reset test
-(failures 0, cases 19, reset_unknown_outputs 0). The runs on 3a60d02 and 7881cd7 printed the same
-lines, in 73 s.
+From `signoff sim signoff/atrevo.toml logic --corner tt` on commit 621eb3e (atrevo_ctrl as of
+cefcefa): all 20 cases passed and no output was unknown in the reset test (failures 0, cases 20,
+reset_unknown_outputs 0). The bench takes 45 to 75 s of wall time on this shared machine. The 19
+cases that were already there printed the same lines on 4d3cb45, 3a60d02 and 7881cd7.
 
 | case | LOCK after reset release or the event, µs | LOR after the last REF edge, REF periods |
 |---|---|---|
 | lock_50m, lock_78m125, lock_87m5 | 14.06, 7.35, 7.62 | |
-| cal_count_0, cal_count_15, cal_not_monotonic | 7.44, 7.83, 7.28 | |
+| cal_count_0, cal_count_15, cal_not_monotonic, cal_count_14 | 7.44, 7.83, 7.28, 7.25 | |
 | ref_late | 7.31 from REF's first edge | |
 | ref_pause_settle, ref_pause_sample | 7.34, 7.36 from REF's return | 5.88, 5.56 |
 | ref_stop_50m, ref_stop_87m5 | 8.08, 4.05 from REF's return | 4.37, 4.13 |
