@@ -60,13 +60,17 @@ def vco_table(chip_code):
             for code in range(CODES)}
 
 
-def write_params(path, chip_code, position, word=-1):
-    lines = [f"{key} {value!r}" for key, value in DESIGN.items()]
-    lines += [f"sensor.position {position!r}", f"sensor.word {word}", f"vco.points {len(VCTRL_POINTS)}"]
-    lines += [f"vco.vctrl.{i} {v!r}" for i, v in enumerate(VCTRL_POINTS)]
-    for code, row in vco_table(chip_code).items():
+def write_param_file(path, values, vctrl_points, table, position, word=-1):
+    lines = [f"{key} {value!r}" for key, value in values.items()]
+    lines += [f"sensor.position {position!r}", f"sensor.word {word}", f"vco.points {len(vctrl_points)}"]
+    lines += [f"vco.vctrl.{i} {v!r}" for i, v in enumerate(vctrl_points)]
+    for code, row in table.items():
         lines += [f"vco.f.{code}.{i} {f!r}" for i, f in enumerate(row)]
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_params(path, chip_code, position, word=-1):
+    write_param_file(path, DESIGN, VCTRL_POINTS, vco_table(chip_code), position, word)
 
 
 # CASES
