@@ -3,8 +3,8 @@
 The logic bench closes the loop around atrevo_ctrl with event-driven SystemVerilog models of the
 PFD, pump and filter, ring, divider, sensor and output gate (model/rnm/). Every model reads its
 values from a parameter file that the bench writes (one `key value` a line, SI units), so nothing
-fitted is built into the models. The bench now writes design values. The per-corner fits from the
-block benches are not written yet.
+fitted is built into the models. The logic bench writes design values, and the loop figures at a
+corner are run with that corner's fits (see below).
 
 ## Equations
 
@@ -119,6 +119,47 @@ cases that were already there printed the same lines on 4d3cb45, 3a60d02 and 788
 | code_ovr_in_lock | 3.92, 4.28, 3.26 from the three writes | |
 | restart_in_lock | 7.31 from the restart | |
 | bypass_ref_stop | 3.62 from REF's return | 4.16 |
+
+## Loop figures at a corner
+
+The model bench measures every block at a corner and keeps its fits as one record (the captured
+code, the ring's curve at that code, and the pump and filter values at the 1.6 and 2.8 GHz
+points). `loop_figures(record, folder)` in benches/rnm_loop.py turns the record into the models'
+parameter file, builds tb_logic once in the folder and runs three cases from fixed phases (seed
+2026). It returns lock_us, lor_periods and relock_us and prints no figure lines of its own.
+
+| parameter | from the record |
+|---|---|
+| VCO table, captured code | the measured curve, linear between its points; below the lowest point the line through the two lowest, stopped at 0 Hz and taken down to 0 V; above the highest the line through the two highest, up to 2.5 V (VDDA) and held above |
+| VCO table, other codes | the captured code's table times 1.2 to the power of the code difference, the V2I's conductance ratio between neighbouring codes |
+| ICP up and down, RZ, C1, C2 | the mean over the measured points that carry no error |
+| sensor position | the captured code, so the calibration gives that code with cal_fail clear |
+| everything else | the design values above (VPRE, R_out, divider, PFD, sensor timing, output gate) |
+
+The code step of 1.2 is the V2I's, while the design values keep the step near 1.08 of the loop
+budget in the Atrevo architecture. In these three cases the step only sets the ring's frequency at
+the default code 4 before the calibration. Curve points that the sweep lacks (absent, null or NaN)
+are left out. A record raises if its code is not an integer from 1 to 14, its ratio is not 32, its
+curve has fewer than two measured points or an end slope that is not positive, or no point carries
+one of the five fitted values.
+
+| figure | case | scenario | read from |
+|---|---|---|---|
+| lock_us | rnm_lock_78m125 | lock at 78.125 MHz | LOCK after reset release, calibration included |
+| lor_periods | rnm_ref_stop_50m | ref_stop at 50 MHz, REF away 2 µs | LOR in REF periods after the last REF edge |
+| relock_us | rnm_long_loss | long_loss at 78.125 MHz, filter discharged after LOR, REF away 40 µs | LOCK after REF's return |
+
+Every check of tb_logic runs in these cases as in the logic bench. A case that fails, reaches its
+200 µs of simulated time or lacks its INFO line raises, and so does a garbled INFO line.
+
+We ran `loop_figures` on commit 109cdbc with tests/cases/rnm_design_record.json, written by its
+generator from the design curve (2.5 GHz at 1.4 V, 1.5 GHz/V) at 0.6, 0.8223, 1.2, 1.4, 1.6027 and
+1.8 V, with code 3, ICP 33.03 µA up and 33.05 µA down, RZ 4687 Ω, C1 120.52 pF and C2 4.83 pF.
+It gave lock_us 7.28, lor_periods 4.37 and relock_us 3.67 (VCTRL 1.400 V on REF's return) in 24 s
+of wall time, the Verilator build included.
+The logic bench shares its parameter writer with this function since f242302, and it printed
+the same lines with that change as on 4ba4e6a (`signoff sim signoff/atrevo.toml logic --corner tt`),
+with the same parameter files byte for byte.
 
 ## Problems met
 
