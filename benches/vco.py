@@ -16,6 +16,7 @@ WINDOW = (0.6, 1.8)
 MIDDLE = 1.2
 TARGETS = {"kvco_ghz_v": 2.5e9, "kvco_1g6_ghz_v": 1.6e9, "kvco_2g8_ghz_v": 2.8e9}
 SLOPE_STEP = 0.05  # VCTRL either side of a target point
+PUSH_STEP = 0.05  # VDDA either side of the corner's, V
 TYPICAL_CODE = 3
 CORNER_TEMPS = {"tt": 27, "slow": 125, "fast": -40}
 DRIFT_PAIRS = {  # capture temperature, use temperature
@@ -112,6 +113,17 @@ def slope(points, control, step=SLOPE_STEP):
     return (points[upper] - points[lower]) / (upper - lower)
 
 
+def pushing(points, step=PUSH_STEP):
+    """Magnitude of df/dVDDA in Hz/V from the points at VDDA offsets -step and +step."""
+    lower, upper = round(-step, 6), round(step, 6)
+    if lower not in points or upper not in points:
+        raise BenchError(f"pushing points at {lower:+g} V and {upper:+g} V are missing")
+    low, high = points[lower], points[upper]
+    if not (np.isfinite(low) and np.isfinite(high) and low > 0 and high > 0):
+        raise BenchError("a pushing point is not a frequency")
+    return abs(high - low) / (upper - lower)
+
+
 def drift_worst(results):
     """Highest f(0.6 V) and lowest f(1.8 V) over the drift pairs."""
     if not results:
@@ -120,8 +132,9 @@ def drift_worst(results):
 
 
 # SWEEP RUNS
-def point_key(code, temp, control):
-    return (int(code), temp, round(float(control), 6))
+def point_key(code, temp, control, supply=0.0):
+    """supply is the VDDA offset from the corner's, in V."""
+    return (int(code), temp, round(float(control), 6), round(float(supply), 6))
 
 
 class Sweep:
@@ -135,7 +148,9 @@ class Sweep:
         self.sessions = 0
 
     def deck(self, keys):
-        code, _, control = keys[0]
+        code, _, control, _ = keys[0]
+        supplies = any(key[3] for key in keys)
+        vdd = capture.param(self.header, "vdd") if supplies else None
         lines = ["* vco bench sweep"]
         lines += capture.includes(self.header, self.netlist, LEVELS)
         lines += [capture.OPTIONS]
@@ -161,8 +176,10 @@ class Sweep:
             "set wr_singlescale",
         ]
         stop = SKIP_TIME + MEASURE_TIME
-        for index, (code, temp, control) in enumerate(keys):
+        for index, (code, temp, control, supply) in enumerate(keys):
             lines.append(f"alterparam vctrl={control:g}")
+            if supplies:
+                lines.append(f"alterparam vdd={vdd + supply:.6g}")
             lines += [f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(3)]
             lines.append("reset")
             # reset brings back the header's temperature, so a drift point sets its own after it
@@ -201,8 +218,9 @@ class Sweep:
                     raise BenchError(f"transient ended at {time[-1]:.4g} s")
                 self.results[key] = ring_frequency(time, columns["v(tapp)"], columns["v(tapn)"])
             except (WaveformError, KeyError, BenchError) as error:
+                supply = f", VDDA {key[3]:+g} V" if key[3] else ""
                 self.results[key] = BenchError(f"code {key[0]}, {describe(key[1])}, "
-                                               f"VCTRL {key[2]:g} V: {error}")
+                                               f"VCTRL {key[2]:g} V{supply}: {error}")
         self.sessions += 1
 
     def frequency(self, key):
@@ -214,7 +232,12 @@ class Sweep:
     def curve(self, code, temp):
         """Measured points of one tuning curve, VCTRL to frequency."""
         return {key[2]: value for key, value in self.results.items()
-                if key[:2] == (code, temp) and not isinstance(value, Exception)}
+                if key[:2] == (code, temp) and not key[3] and not isinstance(value, Exception)}
+
+    def supply_points(self, code, temp, control):
+        """Frequencies at one VCTRL by VDDA offset."""
+        return {key[3]: value for key, value in self.results.items()
+                if key[:3] == point_key(code, temp, control)[:3] and not isinstance(value, Exception)}
 
 
 def describe(temp):
@@ -319,6 +342,24 @@ def held_codes(report, temps, captured):
     return codes
 
 
+def report_pushing(report, sweep, code, target):
+    """VDDA moved either side with the code and the 2.5 GHz VCTRL held."""
+    try:
+        control = target.located(sweep)
+        keys = [point_key(code, None, control, sign * PUSH_STEP) for sign in (-1, 1)]
+        sweep.run(keys)
+        for key in keys:
+            sweep.frequency(key)
+    except (BenchError, capture.CaptureError) as error:
+        report.note(f"pushing not measured: {error}")
+        report.missing.append("pushing_ghz_v")
+        return
+    points = sweep.supply_points(code, None, control)
+    report.note(f"pushing at VCTRL {control:.4g} V: {points[-PUSH_STEP] / 1e9:.4f} GHz at VDDA "
+                f"-{PUSH_STEP * 1e3:g} mV, {points[PUSH_STEP] / 1e9:.4f} GHz at +{PUSH_STEP * 1e3:g} mV")
+    report.figure("pushing_ghz_v", lambda: pushing(points), 1e-9)
+
+
 def report_drift(report, sweep, pairs, codes, own):
     worst = []
     for capture_temp, use_temp in pairs:
@@ -421,6 +462,8 @@ def main():
                       required=name != "kvco_uncomp_ghz_v")
     if "kvco_ghz_v" not in outside:
         report.figure("vctrl_2g5_v", lambda: targets["kvco_ghz_v"].located(sweep))
+        if not sample:
+            report_pushing(report, sweep, code, targets["kvco_ghz_v"])
     if sample:
         report.note(f"mismatch sample {sample}: curvature, forced code and drift are run without mismatch")
     elif drift:

@@ -186,3 +186,57 @@ def test_option_temp_after_reset_matches_deck_temp(tmp_path):
                 values[words[0]] = float(words[1])
     assert values["vbe_moved"] == pytest.approx(values["vbe_fixed"], abs=1e-6)
     assert values["vbe_first"] - values["vbe_moved"] > 0.05
+
+
+# SUPPLY PUSHING
+def test_pushing_known_answer():
+    points = {-0.05: 2.5033e9, 0.05: 2.4967e9}
+    assert vco.pushing(points) * 1e-9 == pytest.approx(0.066, rel=1e-6)
+
+
+def test_pushing_is_a_magnitude_either_sign():
+    falling = {-0.05: 2.5033e9, 0.05: 2.4967e9}
+    rising = {-0.05: 2.4967e9, 0.05: 2.5033e9}
+    assert vco.pushing(falling) == pytest.approx(vco.pushing(rising))
+    assert vco.pushing(rising) > 0
+    assert vco.pushing({-0.05: 2.4e9, 0.05: 2.6e9, 0.0: 9e9}) == pytest.approx(2e9)
+
+
+@pytest.mark.parametrize("points", [
+    {0.05: 2.5e9},
+    {-0.05: 2.5e9, 0.1: 2.6e9},
+    {-0.05: float("nan"), 0.05: 2.5e9},
+    {-0.05: 0.0, 0.05: 2.5e9},
+    {},
+])
+def test_pushing_refuses_garbled_points(points):
+    with pytest.raises(BenchError):
+        vco.pushing(points)
+
+
+def test_pushing_deck_moves_vdda_about_the_corner(tmp_path):
+    header = ROOT / "tests" / "cases" / "vco_header_slow.spice"
+    sweep = vco.Sweep(header, "netlist", tmp_path)
+    deck = sweep.deck([vco.point_key(5, None, 1.4, -0.05), vco.point_key(5, None, 1.4, 0.05)])
+    lines = deck.splitlines()
+    moves = [line for line in lines if line.startswith("alterparam vdd=")]
+    assert moves == ["alterparam vdd=2.325", "alterparam vdd=2.425"]
+    assert lines.index(moves[0]) < lines.index("reset")
+    plain = sweep.deck([vco.point_key(5, None, 1.4)])
+    assert "alterparam vdd" not in plain
+
+
+def test_pushing_deck_without_vdd_in_header_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no supply\n.temp 27\n")
+    sweep = vco.Sweep(header, "netlist", tmp_path)
+    with pytest.raises(vco.capture.CaptureError, match="vdd"):
+        sweep.deck([vco.point_key(5, None, 1.4, 0.05)])
+
+
+def test_supply_points_stay_off_the_tuning_curve(tmp_path):
+    sweep = CurveSweep(tmp_path, law)
+    sweep.results[vco.point_key(3, None, 1.4, 0.05)] = 9e9
+    sweep.results[vco.point_key(3, None, 1.4)] = 2.5e9
+    assert sweep.curve(3, None) == {1.4: 2.5e9}
+    assert sweep.supply_points(3, None, 1.4) == {0.0: 2.5e9, 0.05: 9e9}
