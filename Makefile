@@ -12,7 +12,7 @@ SCHEMATICS := $(addprefix cells/,$(CELLS:=.sch))
 NETLISTS := $(addprefix build/cells/,$(CELLS:=.spice))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cells schematics main test signoff clean setup
+.PHONY: all cells schematics main test signoff clean setup sensitivity
 .SECONDARY:
 
 all: cells
@@ -51,3 +51,9 @@ signoff: cells
 
 clean:
 	rm -rf build
+
+# ONE CAUSE AT A TIME (outside CI)
+SENSITIVITY := build/sensitivity
+sensitivity: setup cells
+	signoff sim signoff/atrevo.toml vco --corner tt --at temp=27 --samples 0 -j 1 --out $(SENSITIVITY)/reference
+	$(PYTHON) benches/sensitivity.py $(SENSITIVITY)/reference/spec/vco/tt_temp_27 --out $(SENSITIVITY)/cases --jobs 2
