@@ -444,18 +444,25 @@ def main():
         return 1
 
     # FIGURES
-    low = report.figure("fmin_ghz", lambda: sweep.frequency(first[0]), 1e-9)
-    high = report.figure("fmax_ghz", lambda: sweep.frequency(first[2]), 1e-9)
+    report.figure("fmin_ghz", lambda: sweep.frequency(first[0]), 1e-9)
+    report.figure("fmax_ghz", lambda: sweep.frequency(first[2]), 1e-9)
     report.figure("f_1v2_ghz", lambda: sweep.frequency(first[1]), 1e-9)
 
     # A target outside the window is the circuit's miss, which the rows on fmin and fmax
     # already judge, so it is reported and does not void the other figures.
-    outside = [name for name, target in targets.items()
-               if low is not None and high is not None and not low <= target.frequency * 1e-9 <= high]
+    # Each target is judged against the window of its own code.
+    outside = []
+    for name, target in targets.items():
+        try:
+            edges = [sweep.frequency(point_key(target.code, None, v)) for v in WINDOW]
+        except BenchError:
+            continue
+        if not edges[0] <= target.frequency <= edges[1]:
+            outside.append(name)
+            report.note(f"{name} not measured: {target.frequency * 1e-9:g} GHz lies outside the window"
+                        f" of code {target.code}, {edges[0] * 1e-9:.4g} to {edges[1] * 1e-9:.4g} GHz")
     for name, target in targets.items():
         if name in outside:
-            report.note(f"{name} not measured: {target.frequency * 1e-9:g} GHz lies outside "
-                        f"the window, {low:.4g} to {high:.4g} GHz")
             continue
         # The forced typical code is reported only, so its miss leaves the corner's figures standing.
         report.figure(name, lambda target=target: target.gain(sweep), 1e-9,
