@@ -56,4 +56,4 @@ clean:
 SENSITIVITY := build/sensitivity
 sensitivity: setup cells
 	signoff sim signoff/atrevo.toml vco --corner tt --at temp=27 --samples 0 -j 1 --out $(SENSITIVITY)/reference
-	$(PYTHON) benches/sensitivity.py $(SENSITIVITY)/reference/spec/vco/tt_temp_27 --out $(SENSITIVITY)/cases --jobs 2
+	$(PYTHON) benches/sensitivity.py $(SENSITIVITY)/reference/spec/vco/tt_temp_27.0 --out $(SENSITIVITY)/cases --jobs 2

@@ -89,11 +89,17 @@ def figures(text):
     return values
 
 
-def needed_code(kvco_typical_code, target):
-    """Fractional code whose V2I scale brings the code 3 KVCO to target."""
-    if not (kvco_typical_code > 0 and target > 0):
+def needed_code(kvco, code, target):
+    """Fractional code whose V2I scale brings KVCO, measured at code, to target.
+
+    KVCO is taken as proportional to the V2I scale, so the estimate is best
+    from the measured code nearest to the answer.
+    """
+    if not (kvco > 0 and target > 0):
         raise SensitivityError("KVCO figures must be positive")
-    wanted = math.log(target / kvco_typical_code)
+    if code not in CODE_SCALES:
+        raise SensitivityError(f"code {code} has no V2I scale")
+    wanted = math.log(CODE_SCALES[code] * target / kvco)
     codes = sorted(CODE_SCALES)
     logs = [math.log(CODE_SCALES[code]) for code in codes]
     if wanted <= logs[0]:
@@ -151,13 +157,33 @@ def reference_env(reference):
             "SIGNOFF_VDD_LV": values["vdd_lv"], "SPICE_USERINIT_DIR": str(spiceinit)}
 
 
-def row(name, values, reference):
-    kvco3 = values.get("kvco_uncomp_ghz_v")
-    need = f"{needed_code(kvco3, reference['kvco_ghz_v']):.2f}" if kvco3 else "not measured"
-    cells = [name, f"{values.get('count', float('nan')):.0f} / {values.get('code', float('nan')):.0f}"]
-    cells += [f"{values[key]:.3f}" if key in values else "not measured"
+def needs(values, target):
+    """Code needed, estimated from the captured code and from code 3."""
+    estimates = []
+    for key, code in (("kvco_ghz_v", values.get("code")), ("kvco_uncomp_ghz_v", TYPICAL_CODE)):
+        if key in values and code is not None:
+            estimates.append(f"{needed_code(values[key], int(code), target):.2f}")
+        else:
+            estimates.append("-")
+    return " / ".join(estimates)
+
+
+def row(name, values, reference, note=""):
+    code = "/".join(f"{values[key]:.0f}" if key in values else "-" for key in ("count", "code"))
+    cells = [name, code]
+    cells += [f"{values[key]:.3f}" if key in values else "-"
               for key in ("kvco_ghz_v", "kvco_uncomp_ghz_v", "fmin_ghz", "fmax_ghz", "f_1v2_ghz")]
-    return "| " + " | ".join(cells + [need]) + " |"
+    return "| " + " | ".join(cells + [needs(values, reference["kvco_ghz_v"]), note]) + " |"
+
+
+def verdict(exit_code, values, reference):
+    """Why a case cannot stand in the table, or None."""
+    missing = [key for key in ("count", "code", "fmin_ghz", "fmax_ghz") if key not in values]
+    if missing:
+        return f"vco bench exit {exit_code} without {', '.join(missing)}"
+    if not moved(values, reference):
+        return f"no frequency moved by {MOVED:.1%}, so its header was not used"
+    return None
 
 
 def main():
@@ -166,6 +192,7 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sensitivity" / "cases")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--only", nargs="*", help="run these cases alone")
+    parser.add_argument("--table", action="store_true", help="read the case logs already in --out, run nothing")
     args = parser.parse_args()
 
     reference = args.reference.resolve()
@@ -184,8 +211,14 @@ def main():
         raise SystemExit("sensitivity: no case chosen")
     args.out.mkdir(parents=True, exist_ok=True)
     netlist = reference / "cells.spice"
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        runs = list(pool.map(lambda case: run_case(*case, netlist, args.out, corner_env), chosen))
+    if args.table:
+        runs = [(case[0], None, (args.out / case[0] / "command.log").read_text(errors="replace"))
+                for case in chosen if (args.out / case[0] / "command.log").is_file()]
+    else:
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            runs = list(pool.map(lambda case: run_case(*case, netlist, args.out, corner_env), chosen))
+    if len(runs) != len(chosen):
+        raise SystemExit(f"sensitivity: {len(chosen) - len(runs)} case logs are missing")
 
     # The reference is read last, so that it may still be running while the cases start.
     base = figures((reference / "command.log").read_text())
@@ -193,16 +226,17 @@ def main():
     if missing:
         raise SystemExit(f"sensitivity: reference run lacks {', '.join(missing)}")
     failed = []
-    lines = ["| cause | count / code | KVCO captured | KVCO code 3 | f(0.6 V) | f(1.8 V) | f(1.2 V) | code needed |",
-             "|---|---|---|---|---|---|---|---|",
-             row("none (tt 27 C)", base, base)]
+    lines = ["| cause | count/code | KVCO captured | KVCO code 3 | f(0.6 V) | f(1.8 V) | f(1.2 V) "
+             "| code needed (from captured / code 3) | bench |",
+             "|---|---|---|---|---|---|---|---|---|",
+             row("none", base, base, "reference")]
     for name, exit_code, text in runs:
         values = figures(text)
-        if exit_code != 0:
-            failed.append(f"{name}: vco bench exit {exit_code}, see {args.out / name / 'command.log'}")
-        elif not moved(values, base):
-            failed.append(f"{name}: no frequency moved by {MOVED:.1%}, so its header was not used")
-        lines.append(row(name, values, base))
+        problem = verdict(exit_code, values, base)
+        if problem:
+            failed.append(f"{name}: {problem}, see {args.out / name / 'command.log'}")
+        missing = re.search(r"(?m)^missing: (.*)$", text)
+        lines.append(row(name, values, base, f"missing {missing[1]}" if missing else "complete"))
     table = "\n".join(lines) + "\n"
     (args.out / "table.md").write_text(table)
     print(table)
