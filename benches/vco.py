@@ -176,20 +176,30 @@ class Sweep:
             "set wr_singlescale",
         ]
         stop = SKIP_TIME + MEASURE_TIME
+        run = [f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}"]
+        previous = None
         for index, (code, temp, control, supply) in enumerate(keys):
-            lines.append(f"alterparam vctrl={control:g}")
-            if supplies:
-                lines.append(f"alterparam vdd={vdd + supply:.6g}")
-            lines += [f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(3)]
-            lines.append("reset")
-            # reset brings back the header's temperature, so a drift point sets its own after it
-            if temp is not None:
-                lines.append(f"option temp={temp:g}")
-            lines += [
-                f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}",
+            # A moved supply is set with alter and no reset, so that the operating point starts
+            # from the solved state at the same VCTRL, code and corner VDDA; a fresh operating
+            # point at a moved VDDA often fails in the bias core's HBTs.
+            if not supply or previous is None or previous[:3] != (code, temp, control):
+                if previous is not None and previous[3]:
+                    lines.append(f"alter vdda dc={vdd:.6g}")
+                lines.append(f"alterparam vctrl={control:g}")
+                lines += [f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(3)]
+                lines.append("reset")
+                # reset brings back the header's temperature, so a drift point sets its own after it
+                if temp is not None:
+                    lines.append(f"option temp={temp:g}")
+                if supply:
+                    lines += run
+            if supply:
+                lines.append(f"alter vdda dc={vdd + supply:.6g}")
+            lines += run + [
                 f"wrdata point{self.sessions}_{index}.dat v(tapp) v(tapn)",
                 f"echo sweep_done_{index}",
             ]
+            previous = (code, temp, control, supply)
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 

@@ -217,13 +217,18 @@ def test_pushing_refuses_garbled_points(points):
 def test_pushing_deck_moves_vdda_about_the_corner(tmp_path):
     header = ROOT / "tests" / "cases" / "vco_header_slow.spice"
     sweep = vco.Sweep(header, "netlist", tmp_path)
-    deck = sweep.deck([vco.point_key(5, None, 1.4, -0.05), vco.point_key(5, None, 1.4, 0.05)])
-    lines = deck.splitlines()
-    moves = [line for line in lines if line.startswith("alterparam vdd=")]
-    assert moves == ["alterparam vdd=2.325", "alterparam vdd=2.425"]
-    assert lines.index(moves[0]) < lines.index("reset")
-    plain = sweep.deck([vco.point_key(5, None, 1.4)])
-    assert "alterparam vdd" not in plain
+    keys = [vco.point_key(5, None, 1.4, -0.05), vco.point_key(5, None, 1.4, 0.05), vco.point_key(5, None, 1.5)]
+    lines = sweep.deck(keys).splitlines()
+    control = lines[lines.index(".control"):]
+    moves = [line for line in control if line.startswith("alter vdda")]
+    assert moves == ["alter vdda dc=2.325", "alter vdda dc=2.425", "alter vdda dc=2.375"]
+    # one solve at the corner VDDA, then both moved points without a reset between them
+    first, second, back = (control.index(line) for line in moves)
+    assert control[:first].count("reset") == 1 and control[:first].count(control[first + 1]) == 1
+    assert "reset" not in control[first:second]
+    assert control.index("reset", second) > back
+    assert control.count("wrdata point0_0.dat v(tapp) v(tapn)") == 1
+    assert "alter vdda" not in sweep.deck([vco.point_key(5, None, 1.4)])
 
 
 def test_pushing_deck_without_vdd_in_header_fails(tmp_path):
