@@ -147,9 +147,10 @@ class Sweep:
         self.results = {}
         self.sessions = 0
 
-    def deck(self, keys):
+    def deck(self, keys, anchor=None):
+        """A session over keys; with an anchor, each key continues from the anchor's solved state."""
         code, _, control, _ = keys[0]
-        supplies = any(key[3] for key in keys)
+        supplies = anchor is not None or any(key[3] for key in keys)
         vdd = capture.param(self.header, "vdd") if supplies else None
         lines = ["* vco bench sweep"]
         lines += capture.includes(self.header, self.netlist, LEVELS)
@@ -177,6 +178,8 @@ class Sweep:
         ]
         stop = SKIP_TIME + MEASURE_TIME
         run = [f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}"]
+        if anchor is not None:
+            return "\n".join(lines + self.continued(keys, anchor, vdd, run) + [".endc", ".end"]) + "\n"
         previous = None
         for index, (code, temp, control, supply) in enumerate(keys):
             # A moved supply is set with alter and no reset, so that the operating point starts
@@ -203,6 +206,35 @@ class Sweep:
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
+    def continued(self, keys, anchor, vdd, run):
+        """Control lines that solve the anchor, then reach each key by alter without a reset."""
+        code, temp, control, _ = anchor
+        if any(key[1] != temp for key in keys):
+            raise BenchError("a continued session holds one temperature")
+        lines = [f"alterparam vctrl={control:g}"]
+        lines += [f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(3)]
+        lines.append("reset")
+        if temp is not None:
+            lines.append(f"option temp={temp:g}")
+        lines += run
+        for index, (code, _, control, supply) in enumerate(keys):
+            lines.append(f"alter vctrl dc={control:g}")
+            lines += [f"alter vcode{bit} dc={vdd * ((code >> bit) & 1):.6g}" for bit in range(3)]
+            lines.append(f"alter vdda dc={vdd + supply:.6g}")
+            lines += run + [
+                f"wrdata point{self.sessions}_{index}.dat v(tapp) v(tapn)",
+                f"echo sweep_done_{index}",
+            ]
+        return lines
+
+    def anchor(self, key):
+        """A solved point at the temperature of key and the corner VDDA, nearest in code and VCTRL."""
+        solved = [other for other, value in self.results.items()
+                  if other[1] == key[1] and not other[3] and not isinstance(value, Exception)]
+        if not solved:
+            return None
+        return min(solved, key=lambda other: (other[0] != key[0], abs(other[2] - key[2])))
+
     def run(self, wanted):
         keys = []
         for key in wanted:
@@ -210,8 +242,19 @@ class Sweep:
                 keys.append(key)
         if not keys:
             return
+        self.session(keys)
+        # The operating point from the nodesets fails at some points in the bias core's HBTs,
+        # so a failed point is tried once more from the solved state of a point that passed.
+        retries = {}
+        for key in keys:
+            if isinstance(self.results[key], Exception) and (anchor := self.anchor(key)) is not None:
+                retries.setdefault(anchor, []).append(key)
+        for anchor, group in retries.items():
+            self.session(group, anchor)
+
+    def session(self, keys, anchor=None):
         deck = self.folder / f"sweep{self.sessions}.cir"
-        deck.write_text(self.deck(keys))
+        deck.write_text(self.deck(keys, anchor))
         markers = [f"sweep_done_{index}" for index in range(len(keys))]
         exit_code, text = capture.run_ngspice(deck, self.folder)
         errors = capture.segment_errors(text, markers)

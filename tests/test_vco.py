@@ -245,3 +245,57 @@ def test_supply_points_stay_off_the_tuning_curve(tmp_path):
     sweep.results[vco.point_key(3, None, 1.4)] = 2.5e9
     assert sweep.curve(3, None) == {1.4: 2.5e9}
     assert sweep.supply_points(3, None, 1.4) == {0.0: 2.5e9, 0.05: 9e9}
+
+
+# RETRY FROM A SOLVED POINT
+def test_anchor_is_a_solved_point_at_the_same_temperature(tmp_path):
+    sweep = vco.Sweep("header", "netlist", tmp_path)
+    sweep.results = {
+        vco.point_key(3, None, 0.6): 1.3e9,
+        vco.point_key(4, None, 1.2): 2.2e9,
+        vco.point_key(4, None, 1.8): BenchError("failed"),
+        vco.point_key(4, None, 1.4, 0.05): 2.5e9,
+        vco.point_key(4, 77, 1.6): 2.6e9,
+    }
+    assert sweep.anchor(vco.point_key(4, None, 1.7)) == vco.point_key(4, None, 1.2)
+    assert sweep.anchor(vco.point_key(5, None, 0.7)) == vco.point_key(3, None, 0.6)
+    assert sweep.anchor(vco.point_key(4, 77, 0.6)) == vco.point_key(4, 77, 1.6)
+    assert sweep.anchor(vco.point_key(4, -23, 0.6)) is None
+
+
+def test_continued_deck_solves_the_anchor_once(tmp_path):
+    header = ROOT / "tests" / "cases" / "vco_header_slow.spice"
+    sweep = vco.Sweep(header, "netlist", tmp_path)
+    deck = sweep.deck([vco.point_key(5, None, 0.6), vco.point_key(2, None, 1.8)], anchor=vco.point_key(5, None, 1.2))
+    control = deck.splitlines()[deck.splitlines().index(".control"):]
+    assert control.count("reset") == 1
+    assert "alterparam vctrl=1.2" in control
+    assert [line for line in control if line.startswith("alter vcode")] == [
+        "alter vcode0 dc=2.375", "alter vcode1 dc=0", "alter vcode2 dc=2.375",
+        "alter vcode0 dc=0", "alter vcode1 dc=2.375", "alter vcode2 dc=0"]
+    assert control.count("alter vdda dc=2.375") == 2
+    with pytest.raises(BenchError):
+        sweep.deck([vco.point_key(5, 77, 0.6)], anchor=vco.point_key(5, None, 1.2))
+
+
+class FlakySweep(vco.Sweep):
+    """Fails every fresh solve at 0.6 V; a continued one passes."""
+
+    def session(self, keys, anchor=None):
+        for key in keys:
+            if anchor is None and key[2] == 0.6:
+                self.results[key] = BenchError("operating point failed")
+            else:
+                self.results[key] = law(key[0], key[2])
+        self.sessions += 1
+
+
+def test_failed_point_is_retried_from_a_solved_one(tmp_path):
+    sweep = FlakySweep("header", "netlist", tmp_path)
+    sweep.run([vco.point_key(3, None, v) for v in (0.6, 1.2, 1.8)])
+    assert sweep.frequency(vco.point_key(3, None, 0.6)) == pytest.approx(law(3, 0.6))
+    assert sweep.sessions == 2
+    alone = FlakySweep("header", "netlist", tmp_path)
+    alone.run([vco.point_key(3, None, 0.6)])
+    with pytest.raises(BenchError):
+        alone.frequency(vco.point_key(3, None, 0.6))
