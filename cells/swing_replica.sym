@@ -11,8 +11,11 @@ B 4 -80 -20 80 100 {}
 T {@symname} -60 105 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.3 0.3 {}
 L 4 -80 0 -100 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VBN dir=in}
-T {VBN} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=IREF dir=in}
+T {IREF} -75 -6 0 0 0.2 0.2 {}
+L 4 -80 20 -100 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VBN dir=in}
+T {VBN} -75 14 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=VREFSW dir=out}
 T {VREFSW} 75 -6 0 1 0.2 0.2 {}

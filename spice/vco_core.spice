@@ -5,7 +5,7 @@
 * TUNING AND BIAS
 xv2i VCTRL CODE0 CODE1 CODE2 IZTC ITAIL VDDA VSS v2i
 xbias ITAIL VBN VDDA VSS ring_bias
-xreplica VBN VREFSW VBP VDDA VSS swing_replica
+xreplica IZTC VBN VREFSW VBP VDDA VSS swing_replica
 
 * RING
 * Stage 1 takes stage 4 crossed, which gives the inversion of the loop.
