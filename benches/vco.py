@@ -209,14 +209,20 @@ class Sweep:
     def continued(self, keys, anchor, vdd, run):
         """Control lines that solve the anchor, then reach each key by alter without a reset."""
         code, temp, control, _ = anchor
-        if any(key[1] != temp for key in keys):
+        target = keys[0][1]
+        if any(key[1] != target for key in keys):
             raise BenchError("a continued session holds one temperature")
+        if target != temp and target is None:
+            raise BenchError("a point at the corner temperature continues from one at that temperature")
         lines = [f"alterparam vctrl={control:g}"]
         lines += [f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(3)]
         lines.append("reset")
         if temp is not None:
             lines.append(f"option temp={temp:g}")
         lines += run
+        # option temp without a reset moves the temperature from the solved state
+        if target != temp:
+            lines.append(f"option temp={target:g}")
         for index, (code, _, control, supply) in enumerate(keys):
             lines.append(f"alter vctrl dc={control:g}")
             lines += [f"alter vcode{bit} dc={vdd * ((code >> bit) & 1):.6g}" for bit in range(3)]
@@ -228,12 +234,14 @@ class Sweep:
         return lines
 
     def anchor(self, key):
-        """A solved point at the temperature of key and the corner VDDA, nearest in code and VCTRL."""
+        """A solved point at the corner VDDA, at the temperature of key if there is one there,
+        then nearest in code and VCTRL; a point at the corner temperature needs one there."""
         solved = [other for other, value in self.results.items()
-                  if other[1] == key[1] and not other[3] and not isinstance(value, Exception)]
+                  if not other[3] and not isinstance(value, Exception)
+                  and (other[1] == key[1] or key[1] is not None)]
         if not solved:
             return None
-        return min(solved, key=lambda other: (other[0] != key[0], abs(other[2] - key[2])))
+        return min(solved, key=lambda other: (other[1] != key[1], other[0] != key[0], abs(other[2] - key[2])))
 
     def run(self, wanted):
         keys = []

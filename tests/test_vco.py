@@ -260,7 +260,9 @@ def test_anchor_is_a_solved_point_at_the_same_temperature(tmp_path):
     assert sweep.anchor(vco.point_key(4, None, 1.7)) == vco.point_key(4, None, 1.2)
     assert sweep.anchor(vco.point_key(5, None, 0.7)) == vco.point_key(3, None, 0.6)
     assert sweep.anchor(vco.point_key(4, 77, 0.6)) == vco.point_key(4, 77, 1.6)
-    assert sweep.anchor(vco.point_key(4, -23, 0.6)) is None
+    assert sweep.anchor(vco.point_key(4, -23, 0.6)) == vco.point_key(4, None, 1.2)
+    del sweep.results[vco.point_key(3, None, 0.6)], sweep.results[vco.point_key(4, None, 1.2)]
+    assert sweep.anchor(vco.point_key(4, None, 0.6)) is None
 
 
 def test_continued_deck_solves_the_anchor_once(tmp_path):
@@ -275,7 +277,12 @@ def test_continued_deck_solves_the_anchor_once(tmp_path):
         "alter vcode0 dc=0", "alter vcode1 dc=2.375", "alter vcode2 dc=0"]
     assert control.count("alter vdda dc=2.375") == 2
     with pytest.raises(BenchError):
-        sweep.deck([vco.point_key(5, 77, 0.6)], anchor=vco.point_key(5, None, 1.2))
+        sweep.deck([vco.point_key(5, None, 0.6)], anchor=vco.point_key(5, 77, 1.2))
+    with pytest.raises(BenchError):
+        sweep.deck([vco.point_key(5, 77, 0.6), vco.point_key(5, 27, 0.6)], anchor=vco.point_key(5, 77, 1.2))
+    moved = sweep.deck([vco.point_key(5, -23, 0.6)], anchor=vco.point_key(5, None, 1.2)).splitlines()
+    assert moved.index("option temp=-23") > moved.index("reset")
+    assert moved.index("option temp=-23") < moved.index("alter vctrl dc=0.6")
 
 
 class FlakySweep(vco.Sweep):
