@@ -46,6 +46,7 @@ CLKV_LOAD = 10.7e-15
 NODESETS = {
     "iptat": 1.0, "iztc": 1.0, "vbn": 1.1,
     "xvco.itail": 1.9, "xvco.vbp": 1.3, "xvco.xv2i.gate": 1.5, "xvco.xv2i.x": 1.2,
+    "xvco.vrefsw": 2.1, "xvco.xreplica.nref": 0.8,  # without these tt at -23 C fails
 }
 
 # SEARCH
