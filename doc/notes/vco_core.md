@@ -72,3 +72,98 @@ Third cut (code matrix reconciled with the sensor, schematic):
   the new lvlshift in the deck. The bench now drives CODE0 to CODE2 and EN at 2.5 V through its
   source resistance, as the shifters deliver them, and a one-point deck at tt 27 C and 0.6 V then
   converged. The level shifters stay in the loop bench's whole atrevo_pll.
+
+Fourth cut (swing reference from a 1/rppd current, schematic):
+
+The swing reference was a divider from VDDA (VREFSW = 0.84 VDDA), so the swing grew with the supply.
+It is now a copy of IZTC, which follows 1/rppd, through rppd below VDDA. M6 (half an IZTC unit,
+about 5.2 uA) feeds the sink M7 and M8, which pulls 0.4 V across R1 (77 kohm). C2 holds VREFSW to
+VDDA. Q5's base current drops about 5 mV across R1, so R12 of the same value sits in series with
+Q4's base and the two drops cancel. swing_replica gains the port IREF, which vco_core ties to IZTC.
+
+Replica swing (VDDA minus the replica low level) at the operating point, VCTRL 1.4 V with the
+corner's code, before and after:
+
+| | tt, code 3 | slow, code 5 | fast, code 1 |
+|---|---|---|---|
+| swing, divider reference, mV | 400.3 | 382.5 | 419.4 |
+| swing, IZTC reference, mV | 400.4 | 402.1 | 402.1 |
+| dswing/dVDDA, divider reference, mV/V | 157 | 156 | 157 |
+| dswing/dVDDA, IZTC reference, mV/V | 10 | 13 | 9 |
+
+- **Pushing left by the V2I.** With the swing flat, the bench's sweep deck at slow 125 C, code 5
+  and the 2.5 GHz VCTRL, run by hand at VDDA 50 mV either side, gave +0.152 GHz/V of pushing. At
+  the operating point the V2I's output current rose 8.8 %/V with VDDA at slow
+  (2.6 %/V at tt, 1.3 %/V at fast) while VCTRL across Rm stayed put, because the output pMOS M14
+  has only 0.6 V across it at 2.375 V (ITAIL sits at VBN plus the helper's VBE, 1.74 V). The
+  ring_bias helper Q2 now has eight emitters, which lowers ITAIL by 73 mV at slow and brought the
+  V2I's share to 6.5 %/V and the pushing at slow to 0.104 GHz/V. The rest can only be removed in
+  the V2I (a longer or cascoded M14, or M13 and M14 at equal drain voltages).
+- **A 100 kHz filter breaks the start.** With C2 at 20 pF (a 100 kHz pole with R1) the loop bench's
+  start pass stopped at 95 ns with "timestep too small" at an npn13G2 of the divider's level stage.
+  The coarse pass ends once IZTC is up, with VREFSW still 3 mV below VDDA, and with a 1.5 us time
+  constant the ring ran on a few tens of millivolts of swing through the whole start. C2 is now
+  0.4 pF, a 5 MHz pole that settles within 160 ns. A pole near 100 kHz needs a start-up path that
+  pulls VREFSW down while the reference settles, which is not built. At high frequency C2 against
+  the 15 fF wire estimate leaves about 4 % of a VDDA ripple on the swing.
+- **Short reference resistors.** One or two IZTC units (10 or 20 uA) through 38 or 19 kohm gave a
+  swing 1.9 % high at slow and 1.0 % low at fast, because rppd's end resistance is a larger share
+  of a short resistor than of ptat_bias's R2. R1 stays at 148.8 um.
+- **Moved supply in the vco bench.** A fresh operating point at VDDA 50 mV off failed in the bias
+  core's HBTs at slow and in three of the one-cause cases, so the bench reaches the moved supply
+  with alter from the solved point at the corner's VDDA. Any point whose operating point fails is
+  tried once more the same way from a solved point at the same temperature.
+
+vco bench before and after (schematic; before: cells of 58467bf, after: cells of d65cb95):
+
+| figure | tt 27 C | slow 125 C | fast -40 C | limit |
+|---|---|---|---|---|
+| captured code | 3, 3 | 5, 5 | 1, 1 | |
+| KVCO at 2.5 GHz, GHz/V | 1.504, 1.510 | 1.362, 1.336 | 1.512, 1.553 | 1.301 to 1.690 (tt 1.47 to 1.53) |
+| pushing, GHz/V | 0.655, 0.026 | not run, 0.104 | not run, 0.015 | at most 0.15 |
+| f(0.6 V), GHz | 1.347, 1.348 | 1.455, 1.403 | 1.627, 1.628 | at most 1.6 |
+| f(1.8 V), GHz | 3.065, 3.072 | 3.166, 3.103 | 2.751, 2.864 | at least 2.8 (3.5 at slow) |
+| drift, worst f(0.6 V) and f(1.8 V), GHz | 1.377, 2.929; 1.377, 2.936 | 1.505, 3.166; 1.450, 3.103 | 1.627, 2.663; 1.628, 2.772 | at most 2.5, at least 2.5 |
+
+| KVCO at the temperature ends, GHz/V | tt -40 C | tt 125 C | slow -40 C | slow 125 C | fast -40 C | fast 125 C |
+|---|---|---|---|---|---|---|
+| before | 1.697 | 1.479 | 1.788 | 1.362 | 1.512 | not measured |
+| after | 1.702 | 1.487 | 1.771 | 1.336 | 1.553 | 1.380 |
+| code after | 3 | 4 | 5 | 5 | 1 | 2 |
+| pushing after | 0.036 | 0.064 | 0.318 | 0.104 | 0.015 | 0.073 |
+
+Each cell gives the figure before, then after. Before is the vco bench at tt on the cells of
+58467bf (`signoff sim ... vco --corner tt --at temp=27`, with the pushing figure added) and, for
+slow, fast and the temperature ends, the clean-clone CI run of 63a68e8 (the same cells). After is
+`signoff sim signoff/atrevo.toml vco --corner tt,slow,fast --samples 0` on the cells of d65cb95
+with the vco bench of 89c4c47, and the tt drift pair from the same run at tt alone with the vco bench of 8703d22 (the -23 C point needed the nodesets on the swing reference).
+
+The loop bench at tt on the cells of d65cb95 (`signoff sim signoff/atrevo.toml loop --corner tt`,
+27 minutes of wall time) settled with code 3 and locked (settle_locked 1, 0.243 us, VCTRL 1.395 V,
+-6.9 ps), counted 32 ring cycles in each of the ten REF cycles of both runs, gave the right sign of
+correction (-200 to -66 ps), xtor_power_mw 18.90 and step_err_pct 11.99.
+
+At slow -40 C the pushing is 0.318 GHz/V. That is not a condition of the pushing row, and it was
+not traced further, but it fits the V2I output losing headroom as it cools, since ITAIL sits two
+VBEs up and both grow at -40 C.
+
+Ring top at slow (open):
+
+The row ring_top_slow asks for 3.5 GHz at VCTRL 1.8 V with the code captured at slow 125 C. After
+the swing change that code (5) gives 3.103 GHz (3.166 before, with the divider's smaller swing at
+2.375 V). The tuning curve there is concave: KVCO is 1.665 GHz/V at 1.6 GHz, 1.336 at 2.5 GHz and
+1.242 at 2.8 GHz, and 2.5 GHz lies at VCTRL 1.317 V. To reach 3.5 GHz at 1.8 V the curve would need
+a mean slope of 2.07 GHz/V over the last 0.48 V, 1.55 times its KVCO at 2.5 GHz. Even a straight
+curve at the top of the KVCO window (1.69 GHz/V) through the highest f(1.2 V) of the plan
+(2.35 GHz) only reaches 3.36 GHz at 1.8 V. So the figure is not limited by the ring's speed but by
+the tuning law: with the KVCO window and the 2.2 +-0.15 GHz point at 1.2 V, 3.5 GHz at 1.8 V needs a
+curve that steepens above 2.5 GHz, which an ECL ring fed by a linear V2I does not give (it
+compresses, 0.93 of the KVCO at 2.8 GHz). More ring speed alone therefore cannot meet the row as
+written. The ring's own reserve would be shown by the same corner with the highest code or VCTRL
+above 1.8 V, which is what the extraction margin needs, so the row is better restated on that;
+meeting it as it stands needs the V2I to steepen the curve above 2.5 GHz within the KVCO window.
+The ring and the tail do reach it with more current. Points run with the vco bench's sweep on the
+header and netlist of the slow run above (cells of d65cb95, slow 125 C) gave 3.103 GHz with code 5
+at 1.8 V, 3.522 GHz with code 6 at 1.8 V, 3.817 GHz with code 6 at 2.0 V, and above 4 GHz with code 6
+at 2.2 V (the 5 ps step is then over a 50th of the period, so no figure). Neither the ring's speed
+nor the tail's headroom is the limit at this corner.
