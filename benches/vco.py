@@ -214,7 +214,7 @@ class Sweep:
         if any(key[1] != target for key in keys):
             raise BenchError("a continued session holds one temperature")
         if target != temp and target is None:
-            raise BenchError("a point at the corner temperature continues from one at that temperature")
+            target = header_temperature(self.header)
         lines = [f"alterparam vctrl={control:g}"]
         lines += [f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(3)]
         lines.append("reset")
@@ -236,10 +236,9 @@ class Sweep:
 
     def anchor(self, key):
         """A solved point at the corner VDDA, at the temperature of key if there is one there,
-        then nearest in code and VCTRL; a point at the corner temperature needs one there."""
+        then nearest in code and VCTRL."""
         solved = [other for other, value in self.results.items()
-                  if not other[3] and not isinstance(value, Exception)
-                  and (other[1] == key[1] or key[1] is not None)]
+                  if not other[3] and not isinstance(value, Exception)]
         if not solved:
             return None
         return min(solved, key=lambda other: (other[1] != key[1], other[0] != key[0], abs(other[2] - key[2])))
@@ -300,6 +299,15 @@ class Sweep:
         """Frequencies at one VCTRL by VDDA offset."""
         return {key[3]: value for key, value in self.results.items()
                 if key[:3] == point_key(code, temp, control)[:3] and not isinstance(value, Exception)}
+
+
+def header_temperature(header):
+    """The corner temperature that the header's .temp line sets."""
+    found = [line.split()[1] for line in Path(header).read_text().splitlines()
+             if line.lower().startswith(".temp") and len(line.split()) == 2]
+    if len(found) != 1:
+        raise BenchError(f"{header}: {len(found)} .temp lines, expected one")
+    return float(found[0])
 
 
 def describe(temp):

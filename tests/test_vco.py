@@ -262,6 +262,8 @@ def test_anchor_is_a_solved_point_at_the_same_temperature(tmp_path):
     assert sweep.anchor(vco.point_key(4, 77, 0.6)) == vco.point_key(4, 77, 1.6)
     assert sweep.anchor(vco.point_key(4, -23, 0.6)) == vco.point_key(4, None, 1.2)
     del sweep.results[vco.point_key(3, None, 0.6)], sweep.results[vco.point_key(4, None, 1.2)]
+    assert sweep.anchor(vco.point_key(4, None, 0.6)) == vco.point_key(4, 77, 1.6)
+    del sweep.results[vco.point_key(4, 77, 1.6)]
     assert sweep.anchor(vco.point_key(4, None, 0.6)) is None
 
 
@@ -276,8 +278,8 @@ def test_continued_deck_solves_the_anchor_once(tmp_path):
         "alter vcode0 dc=2.375", "alter vcode1 dc=0", "alter vcode2 dc=2.375",
         "alter vcode0 dc=0", "alter vcode1 dc=2.375", "alter vcode2 dc=0"]
     assert control.count("alter vdda dc=2.375") == 2
-    with pytest.raises(BenchError):
-        sweep.deck([vco.point_key(5, None, 0.6)], anchor=vco.point_key(5, 77, 1.2))
+    back = sweep.deck([vco.point_key(5, None, 0.6)], anchor=vco.point_key(5, 77, 1.2)).splitlines()
+    assert back.index("reset") < back.index("option temp=77") < back.index("option temp=125")
     with pytest.raises(BenchError):
         sweep.deck([vco.point_key(5, 77, 0.6), vco.point_key(5, 27, 0.6)], anchor=vco.point_key(5, 77, 1.2))
     moved = sweep.deck([vco.point_key(5, -23, 0.6)], anchor=vco.point_key(5, None, 1.2)).splitlines()
