@@ -180,7 +180,8 @@ def verdict(exit_code, values, reference):
     """Why a case cannot stand in the table, or None."""
     missing = [key for key in ("count", "code", "fmin_ghz", "fmax_ghz") if key not in values]
     if missing:
-        return f"vco bench exit {exit_code} without {', '.join(missing)}"
+        run = "vco bench" if exit_code is None else f"vco bench exit {exit_code}"
+        return f"{run} without {', '.join(missing)}"
     if not moved(values, reference):
         return f"no frequency moved by {MOVED:.1%}, so its header was not used"
     return None
