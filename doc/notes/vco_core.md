@@ -112,7 +112,12 @@ corner's code, before and after:
 - **Moved supply in the vco bench.** A fresh operating point at VDDA 50 mV off failed in the bias
   core's HBTs at slow and in three of the one-cause cases, so the bench reaches the moved supply
   with alter from the solved point at the corner's VDDA. Any point whose operating point fails is
-  tried once more the same way from a solved point at the same temperature.
+  tried once more the same way from a solved point, at the same temperature where there is one,
+  else moved there by `option temp` without a reset (which matched a deck at that temperature
+  exactly in a one-transistor check).
+- **Drift point at -23 C.** With the new reference, the tt drift point at -23 C failed its operating
+  point from the nodesets, and also when continued from 27 C. Nodesets on VREFSW (2.1 V) and NREF
+  (0.8 V) fixed it, and the tt drift pair is measured again (1.377 and 2.936 GHz).
 
 vco bench before and after (schematic; before: cells of 58467bf, after: cells of d65cb95):
 
