@@ -16,6 +16,7 @@ WINDOW = (0.6, 1.8)
 MIDDLE = 1.2
 TARGETS = {"kvco_ghz_v": 2.5e9, "kvco_1g6_ghz_v": 1.6e9, "kvco_2g8_ghz_v": 2.8e9}
 SLOPE_STEP = 0.05  # VCTRL either side of a target point
+PUSH_STEP = 0.05  # VDDA either side of the corner's, V
 TYPICAL_CODE = 3
 CORNER_TEMPS = {"tt": 27, "slow": 125, "fast": -40}
 DRIFT_PAIRS = {  # capture temperature, use temperature
@@ -45,6 +46,7 @@ CLKV_LOAD = 10.7e-15
 NODESETS = {
     "iptat": 1.0, "iztc": 1.0, "vbn": 1.1,
     "xvco.itail": 1.9, "xvco.vbp": 1.3, "xvco.xv2i.gate": 1.5, "xvco.xv2i.x": 1.2,
+    "xvco.vrefsw": 2.1, "xvco.xreplica.nref": 0.8,  # without these tt at -23 C fails
 }
 
 # SEARCH
@@ -112,6 +114,17 @@ def slope(points, control, step=SLOPE_STEP):
     return (points[upper] - points[lower]) / (upper - lower)
 
 
+def pushing(points, step=PUSH_STEP):
+    """Magnitude of df/dVDDA in Hz/V from the points at VDDA offsets -step and +step."""
+    lower, upper = round(-step, 6), round(step, 6)
+    if lower not in points or upper not in points:
+        raise BenchError(f"pushing points at {lower:+g} V and {upper:+g} V are missing")
+    low, high = points[lower], points[upper]
+    if not (np.isfinite(low) and np.isfinite(high) and low > 0 and high > 0):
+        raise BenchError("a pushing point is not a frequency")
+    return abs(high - low) / (upper - lower)
+
+
 def drift_worst(results):
     """Highest f(0.6 V) and lowest f(1.8 V) over the drift pairs."""
     if not results:
@@ -120,8 +133,9 @@ def drift_worst(results):
 
 
 # SWEEP RUNS
-def point_key(code, temp, control):
-    return (int(code), temp, round(float(control), 6))
+def point_key(code, temp, control, supply=0.0):
+    """supply is the VDDA offset from the corner's, in V."""
+    return (int(code), temp, round(float(control), 6), round(float(supply), 6))
 
 
 class Sweep:
@@ -134,8 +148,11 @@ class Sweep:
         self.results = {}
         self.sessions = 0
 
-    def deck(self, keys):
-        code, _, control = keys[0]
+    def deck(self, keys, anchor=None):
+        """A session over keys; with an anchor, each key continues from the anchor's solved state."""
+        code, _, control, _ = keys[0]
+        supplies = anchor is not None or any(key[3] for key in keys)
+        vdd = capture.param(self.header, "vdd") if supplies else None
         lines = ["* vco bench sweep"]
         lines += capture.includes(self.header, self.netlist, LEVELS)
         lines += [capture.OPTIONS]
@@ -161,20 +178,70 @@ class Sweep:
             "set wr_singlescale",
         ]
         stop = SKIP_TIME + MEASURE_TIME
-        for index, (code, temp, control) in enumerate(keys):
-            lines.append(f"alterparam vctrl={control:g}")
-            lines += [f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(3)]
-            lines.append("reset")
-            # reset brings back the header's temperature, so a drift point sets its own after it
-            if temp is not None:
-                lines.append(f"option temp={temp:g}")
-            lines += [
-                f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}",
+        run = [f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}"]
+        if anchor is not None:
+            return "\n".join(lines + self.continued(keys, anchor, vdd, run) + [".endc", ".end"]) + "\n"
+        previous = None
+        for index, (code, temp, control, supply) in enumerate(keys):
+            # A moved supply is set with alter and no reset, so that the operating point starts
+            # from the solved state at the same VCTRL, code and corner VDDA; a fresh operating
+            # point at a moved VDDA often fails in the bias core's HBTs.
+            if not supply or previous is None or previous[:3] != (code, temp, control):
+                if previous is not None and previous[3]:
+                    lines.append(f"alter vdda dc={vdd:.6g}")
+                lines.append(f"alterparam vctrl={control:g}")
+                lines += [f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(3)]
+                lines.append("reset")
+                # reset brings back the header's temperature, so a drift point sets its own after it
+                if temp is not None:
+                    lines.append(f"option temp={temp:g}")
+                if supply:
+                    lines += run
+            if supply:
+                lines.append(f"alter vdda dc={vdd + supply:.6g}")
+            lines += run + [
                 f"wrdata point{self.sessions}_{index}.dat v(tapp) v(tapn)",
                 f"echo sweep_done_{index}",
             ]
+            previous = (code, temp, control, supply)
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
+
+    def continued(self, keys, anchor, vdd, run):
+        """Control lines that solve the anchor, then reach each key by alter without a reset."""
+        code, temp, control, _ = anchor
+        target = keys[0][1]
+        if any(key[1] != target for key in keys):
+            raise BenchError("a continued session holds one temperature")
+        if target != temp and target is None:
+            target = header_temperature(self.header)
+        lines = [f"alterparam vctrl={control:g}"]
+        lines += [f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(3)]
+        lines.append("reset")
+        if temp is not None:
+            lines.append(f"option temp={temp:g}")
+        lines += run
+        # option temp without a reset moves the temperature from the solved state
+        if target != temp:
+            lines.append(f"option temp={target:g}")
+        for index, (code, _, control, supply) in enumerate(keys):
+            lines.append(f"alter vctrl dc={control:g}")
+            lines += [f"alter vcode{bit} dc={vdd * ((code >> bit) & 1):.6g}" for bit in range(3)]
+            lines.append(f"alter vdda dc={vdd + supply:.6g}")
+            lines += run + [
+                f"wrdata point{self.sessions}_{index}.dat v(tapp) v(tapn)",
+                f"echo sweep_done_{index}",
+            ]
+        return lines
+
+    def anchor(self, key):
+        """A solved point at the corner VDDA, at the temperature of key if there is one there,
+        then nearest in code and VCTRL."""
+        solved = [other for other, value in self.results.items()
+                  if not other[3] and not isinstance(value, Exception)]
+        if not solved:
+            return None
+        return min(solved, key=lambda other: (other[1] != key[1], other[0] != key[0], abs(other[2] - key[2])))
 
     def run(self, wanted):
         keys = []
@@ -183,8 +250,19 @@ class Sweep:
                 keys.append(key)
         if not keys:
             return
+        self.session(keys)
+        # The operating point from the nodesets fails at some points in the bias core's HBTs,
+        # so a failed point is tried once more from the solved state of a point that passed.
+        retries = {}
+        for key in keys:
+            if isinstance(self.results[key], Exception) and (anchor := self.anchor(key)) is not None:
+                retries.setdefault(anchor, []).append(key)
+        for anchor, group in retries.items():
+            self.session(group, anchor)
+
+    def session(self, keys, anchor=None):
         deck = self.folder / f"sweep{self.sessions}.cir"
-        deck.write_text(self.deck(keys))
+        deck.write_text(self.deck(keys, anchor))
         markers = [f"sweep_done_{index}" for index in range(len(keys))]
         exit_code, text = capture.run_ngspice(deck, self.folder)
         errors = capture.segment_errors(text, markers)
@@ -201,8 +279,9 @@ class Sweep:
                     raise BenchError(f"transient ended at {time[-1]:.4g} s")
                 self.results[key] = ring_frequency(time, columns["v(tapp)"], columns["v(tapn)"])
             except (WaveformError, KeyError, BenchError) as error:
+                supply = f", VDDA {key[3]:+g} V" if key[3] else ""
                 self.results[key] = BenchError(f"code {key[0]}, {describe(key[1])}, "
-                                               f"VCTRL {key[2]:g} V: {error}")
+                                               f"VCTRL {key[2]:g} V{supply}: {error}")
         self.sessions += 1
 
     def frequency(self, key):
@@ -214,7 +293,21 @@ class Sweep:
     def curve(self, code, temp):
         """Measured points of one tuning curve, VCTRL to frequency."""
         return {key[2]: value for key, value in self.results.items()
-                if key[:2] == (code, temp) and not isinstance(value, Exception)}
+                if key[:2] == (code, temp) and not key[3] and not isinstance(value, Exception)}
+
+    def supply_points(self, code, temp, control):
+        """Frequencies at one VCTRL by VDDA offset."""
+        return {key[3]: value for key, value in self.results.items()
+                if key[:3] == point_key(code, temp, control)[:3] and not isinstance(value, Exception)}
+
+
+def header_temperature(header):
+    """The corner temperature that the header's .temp line sets."""
+    found = [line.split()[1] for line in Path(header).read_text().splitlines()
+             if line.lower().startswith(".temp") and len(line.split()) == 2]
+    if len(found) != 1:
+        raise BenchError(f"{header}: {len(found)} .temp lines, expected one")
+    return float(found[0])
 
 
 def describe(temp):
@@ -319,6 +412,24 @@ def held_codes(report, temps, captured):
     return codes
 
 
+def report_pushing(report, sweep, code, target):
+    """VDDA moved either side with the code and the 2.5 GHz VCTRL held."""
+    try:
+        control = target.located(sweep)
+        keys = [point_key(code, None, control, sign * PUSH_STEP) for sign in (-1, 1)]
+        sweep.run(keys)
+        for key in keys:
+            sweep.frequency(key)
+    except (BenchError, capture.CaptureError) as error:
+        report.note(f"pushing not measured: {error}")
+        report.missing.append("pushing_ghz_v")
+        return
+    points = sweep.supply_points(code, None, control)
+    report.note(f"pushing at VCTRL {control:.4g} V: {points[-PUSH_STEP] / 1e9:.4f} GHz at VDDA "
+                f"-{PUSH_STEP * 1e3:g} mV, {points[PUSH_STEP] / 1e9:.4f} GHz at +{PUSH_STEP * 1e3:g} mV")
+    report.figure("pushing_ghz_v", lambda: pushing(points), 1e-9)
+
+
 def report_drift(report, sweep, pairs, codes, own):
     worst = []
     for capture_temp, use_temp in pairs:
@@ -403,24 +514,33 @@ def main():
         return 1
 
     # FIGURES
-    low = report.figure("fmin_ghz", lambda: sweep.frequency(first[0]), 1e-9)
-    high = report.figure("fmax_ghz", lambda: sweep.frequency(first[2]), 1e-9)
+    report.figure("fmin_ghz", lambda: sweep.frequency(first[0]), 1e-9)
+    report.figure("fmax_ghz", lambda: sweep.frequency(first[2]), 1e-9)
     report.figure("f_1v2_ghz", lambda: sweep.frequency(first[1]), 1e-9)
 
     # A target outside the window is the circuit's miss, which the rows on fmin and fmax
     # already judge, so it is reported and does not void the other figures.
-    outside = [name for name, target in targets.items()
-               if low is not None and high is not None and not low <= target.frequency * 1e-9 <= high]
+    # Each target is judged against the window of its own code.
+    outside = []
+    for name, target in targets.items():
+        try:
+            edges = [sweep.frequency(point_key(target.code, None, v)) for v in WINDOW]
+        except BenchError:
+            continue
+        if not edges[0] <= target.frequency <= edges[1]:
+            outside.append(name)
+            report.note(f"{name} not measured: {target.frequency * 1e-9:g} GHz lies outside the window"
+                        f" of code {target.code}, {edges[0] * 1e-9:.4g} to {edges[1] * 1e-9:.4g} GHz")
     for name, target in targets.items():
         if name in outside:
-            report.note(f"{name} not measured: {target.frequency * 1e-9:g} GHz lies outside "
-                        f"the window, {low:.4g} to {high:.4g} GHz")
             continue
         # The forced typical code is reported only, so its miss leaves the corner's figures standing.
         report.figure(name, lambda target=target: target.gain(sweep), 1e-9,
                       required=name != "kvco_uncomp_ghz_v")
     if "kvco_ghz_v" not in outside:
         report.figure("vctrl_2g5_v", lambda: targets["kvco_ghz_v"].located(sweep))
+        if not sample:
+            report_pushing(report, sweep, code, targets["kvco_ghz_v"])
     if sample:
         report.note(f"mismatch sample {sample}: curvature, forced code and drift are run without mismatch")
     elif drift:

@@ -186,3 +186,125 @@ def test_option_temp_after_reset_matches_deck_temp(tmp_path):
                 values[words[0]] = float(words[1])
     assert values["vbe_moved"] == pytest.approx(values["vbe_fixed"], abs=1e-6)
     assert values["vbe_first"] - values["vbe_moved"] > 0.05
+
+
+# SUPPLY PUSHING
+def test_pushing_known_answer():
+    points = {-0.05: 2.5033e9, 0.05: 2.4967e9}
+    assert vco.pushing(points) * 1e-9 == pytest.approx(0.066, rel=1e-6)
+
+
+def test_pushing_is_a_magnitude_either_sign():
+    falling = {-0.05: 2.5033e9, 0.05: 2.4967e9}
+    rising = {-0.05: 2.4967e9, 0.05: 2.5033e9}
+    assert vco.pushing(falling) == pytest.approx(vco.pushing(rising))
+    assert vco.pushing(rising) > 0
+    assert vco.pushing({-0.05: 2.4e9, 0.05: 2.6e9, 0.0: 9e9}) == pytest.approx(2e9)
+
+
+@pytest.mark.parametrize("points", [
+    {0.05: 2.5e9},
+    {-0.05: 2.5e9, 0.1: 2.6e9},
+    {-0.05: float("nan"), 0.05: 2.5e9},
+    {-0.05: 0.0, 0.05: 2.5e9},
+    {},
+])
+def test_pushing_refuses_garbled_points(points):
+    with pytest.raises(BenchError):
+        vco.pushing(points)
+
+
+def test_pushing_deck_moves_vdda_about_the_corner(tmp_path):
+    header = ROOT / "tests" / "cases" / "vco_header_slow.spice"
+    sweep = vco.Sweep(header, "netlist", tmp_path)
+    keys = [vco.point_key(5, None, 1.4, -0.05), vco.point_key(5, None, 1.4, 0.05), vco.point_key(5, None, 1.5)]
+    lines = sweep.deck(keys).splitlines()
+    control = lines[lines.index(".control"):]
+    moves = [line for line in control if line.startswith("alter vdda")]
+    assert moves == ["alter vdda dc=2.325", "alter vdda dc=2.425", "alter vdda dc=2.375"]
+    # one solve at the corner VDDA, then both moved points without a reset between them
+    first, second, back = (control.index(line) for line in moves)
+    assert control[:first].count("reset") == 1 and control[:first].count(control[first + 1]) == 1
+    assert "reset" not in control[first:second]
+    assert control.index("reset", second) > back
+    assert control.count("wrdata point0_0.dat v(tapp) v(tapn)") == 1
+    assert "alter vdda" not in sweep.deck([vco.point_key(5, None, 1.4)])
+
+
+def test_pushing_deck_without_vdd_in_header_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no supply\n.temp 27\n")
+    sweep = vco.Sweep(header, "netlist", tmp_path)
+    with pytest.raises(vco.capture.CaptureError, match="vdd"):
+        sweep.deck([vco.point_key(5, None, 1.4, 0.05)])
+
+
+def test_supply_points_stay_off_the_tuning_curve(tmp_path):
+    sweep = CurveSweep(tmp_path, law)
+    sweep.results[vco.point_key(3, None, 1.4, 0.05)] = 9e9
+    sweep.results[vco.point_key(3, None, 1.4)] = 2.5e9
+    assert sweep.curve(3, None) == {1.4: 2.5e9}
+    assert sweep.supply_points(3, None, 1.4) == {0.0: 2.5e9, 0.05: 9e9}
+
+
+# RETRY FROM A SOLVED POINT
+def test_anchor_is_a_solved_point_at_the_same_temperature(tmp_path):
+    sweep = vco.Sweep("header", "netlist", tmp_path)
+    sweep.results = {
+        vco.point_key(3, None, 0.6): 1.3e9,
+        vco.point_key(4, None, 1.2): 2.2e9,
+        vco.point_key(4, None, 1.8): BenchError("failed"),
+        vco.point_key(4, None, 1.4, 0.05): 2.5e9,
+        vco.point_key(4, 77, 1.6): 2.6e9,
+    }
+    assert sweep.anchor(vco.point_key(4, None, 1.7)) == vco.point_key(4, None, 1.2)
+    assert sweep.anchor(vco.point_key(5, None, 0.7)) == vco.point_key(3, None, 0.6)
+    assert sweep.anchor(vco.point_key(4, 77, 0.6)) == vco.point_key(4, 77, 1.6)
+    assert sweep.anchor(vco.point_key(4, -23, 0.6)) == vco.point_key(4, None, 1.2)
+    del sweep.results[vco.point_key(3, None, 0.6)], sweep.results[vco.point_key(4, None, 1.2)]
+    assert sweep.anchor(vco.point_key(4, None, 0.6)) == vco.point_key(4, 77, 1.6)
+    del sweep.results[vco.point_key(4, 77, 1.6)]
+    assert sweep.anchor(vco.point_key(4, None, 0.6)) is None
+
+
+def test_continued_deck_solves_the_anchor_once(tmp_path):
+    header = ROOT / "tests" / "cases" / "vco_header_slow.spice"
+    sweep = vco.Sweep(header, "netlist", tmp_path)
+    deck = sweep.deck([vco.point_key(5, None, 0.6), vco.point_key(2, None, 1.8)], anchor=vco.point_key(5, None, 1.2))
+    control = deck.splitlines()[deck.splitlines().index(".control"):]
+    assert control.count("reset") == 1
+    assert "alterparam vctrl=1.2" in control
+    assert [line for line in control if line.startswith("alter vcode")] == [
+        "alter vcode0 dc=2.375", "alter vcode1 dc=0", "alter vcode2 dc=2.375",
+        "alter vcode0 dc=0", "alter vcode1 dc=2.375", "alter vcode2 dc=0"]
+    assert control.count("alter vdda dc=2.375") == 2
+    back = sweep.deck([vco.point_key(5, None, 0.6)], anchor=vco.point_key(5, 77, 1.2)).splitlines()
+    assert back.index("reset") < back.index("option temp=77") < back.index("option temp=125")
+    with pytest.raises(BenchError):
+        sweep.deck([vco.point_key(5, 77, 0.6), vco.point_key(5, 27, 0.6)], anchor=vco.point_key(5, 77, 1.2))
+    moved = sweep.deck([vco.point_key(5, -23, 0.6)], anchor=vco.point_key(5, None, 1.2)).splitlines()
+    assert moved.index("option temp=-23") > moved.index("reset")
+    assert moved.index("option temp=-23") < moved.index("alter vctrl dc=0.6")
+
+
+class FlakySweep(vco.Sweep):
+    """Fails every fresh solve at 0.6 V; a continued one passes."""
+
+    def session(self, keys, anchor=None):
+        for key in keys:
+            if anchor is None and key[2] == 0.6:
+                self.results[key] = BenchError("operating point failed")
+            else:
+                self.results[key] = law(key[0], key[2])
+        self.sessions += 1
+
+
+def test_failed_point_is_retried_from_a_solved_one(tmp_path):
+    sweep = FlakySweep("header", "netlist", tmp_path)
+    sweep.run([vco.point_key(3, None, v) for v in (0.6, 1.2, 1.8)])
+    assert sweep.frequency(vco.point_key(3, None, 0.6)) == pytest.approx(law(3, 0.6))
+    assert sweep.sessions == 2
+    alone = FlakySweep("header", "netlist", tmp_path)
+    alone.run([vco.point_key(3, None, 0.6)])
+    with pytest.raises(BenchError):
+        alone.frequency(vco.point_key(3, None, 0.6))
