@@ -392,7 +392,7 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     lines = preamble(f"atrevo_pll on transistors ({name})", header, netlist, levels=list(LEVELS),
                      method="trap" if state is None else "gear")
     bits = code_bits(code)
-    statics = {"rstn": 1, "clr": 0, "preset": 1, "strobe": 0, "sen": 1, "outen": 1, "byp": 0}
+    statics = {"rstn": 1, "clr": 0, "preset": 1, "strobe": 0, "sen": 1, "outen": 1, "byp": 0, "lor": 0}
     statics.update({f"code{bit}": value for bit, value in enumerate(bits)})
     statics.update({f"{node}b": 1 - statics[node] for node in ("code0", "code1", "code2", "preset", "strobe", "sen")})
     if state is None:
@@ -413,7 +413,7 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
             lines += reference(first_ref + ref_delay)
         lines += [f".include {state}"]
     lines += [
-        "xpll ref_in rstn en clr pherr code0 code1 code2 preset strobe sen outen byp "
+        "xpll ref_in rstn en clr pherr code0 code1 code2 preset strobe sen outen byp lor "
         "therm1 therm2 therm3 therm4 therm5 therm6 therm7 vctrl fb clkout q8p q8n vdda vddd 0 "
         "code0b code1b code2b presetb strobeb senb atrevo_pll",
     ]

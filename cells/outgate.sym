@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 120 {}
-T {@symname} -60 125 0 0 0.3 0.3 {}
+B 4 -80 -20 80 140 {}
+T {@symname} -60 145 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.3 0.3 {}
 L 4 -80 0 -100 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=CKV dir=in}
@@ -25,6 +25,9 @@ T {BYP} -75 54 0 0 0.2 0.2 {}
 L 4 -80 80 -100 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=RSTN dir=in}
 T {RSTN} -75 74 0 0 0.2 0.2 {}
+L 4 -80 100 -100 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=LOR dir=in}
+T {LOR} -75 94 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=CLKOUT dir=out}
 T {CLKOUT} 75 -6 0 1 0.2 0.2 {}

@@ -1,6 +1,6 @@
 * The 1.2 V controls reach the 2.5 V cells through lvlshift, whose input is a pair, so each control
 * comes in with its complement (CODE0B and so on, after VSS) until a single-ended shifter exists.
-.subckt atrevo_pll REF RSTN EN CLR PHERR CODE0 CODE1 CODE2 PRESET STROBE SEN OUTEN BYP
+.subckt atrevo_pll REF RSTN EN CLR PHERR CODE0 CODE1 CODE2 PRESET STROBE SEN OUTEN BYP LOR
 + THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 VCTRL FB CLKOUT Q8P Q8N VDDA VDDD VSS
 + CODE0B CODE1B CODE2B PRESETB STROBEB SENB
 
@@ -27,5 +27,5 @@ xvco VCTRL code0_hv code1_hv code2_hv iztc tapp tapn vbn clkv VDDA VDDD VSS vco_
 xdiv tapp tapn vbn FB Q8P Q8N VDDA VDDD VSS divider
 
 * OUTPUT GATE
-xout clkv REF OUTEN BYP RSTN CLKOUT VDDD VSS outgate
+xout clkv REF OUTEN BYP RSTN LOR CLKOUT VDDD VSS outgate
 .ends atrevo_pll
