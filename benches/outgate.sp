@@ -30,15 +30,17 @@ VEN en_src 0 pwl(0 0 1n 0 1.05n {vdd_lv})
 REN en_src en 100
 
 * CLOCK SOURCES
-* Each case gets its own kit driver, so both clocks arrive with a real cell's edges. CKV starts as
-* a sine, which sets no breakpoints and keeps the time step near the 5 ps limit.
-VCKV ckv_src 0 sin({vdd_lv/2} {vdd_lv/2} {1/tckv})
+* Each case gets its own kit driver, so both clocks arrive with a real cell's edges. The CKV
+* buf_4 with 15 fF stands for the d2s output stage (4u/2u) and its net estimate. CKV starts as a
+* 50 % pulse, since a sine would set the duty by the buffer's threshold.
+VCKV ckv_src 0 pulse(0 {vdd_lv} 0.2n 20p 20p {tckv/2 - 20p} {tckv})
 VCKR ckr_src 0 pulse(0 {vdd_lv} {tedge0 - 25p} 50p 50p {tref/2 - 50p} {tref})
 
 * CASE H: REF STOPS HIGH
 VHOLD_h hold_h 0 pwl(0 0 {tedge0 + 3.25*tref} 0 {tedge0 + 3.25*tref + 50p} {vdd_lv})
 xckr_h ckr_h ckr_src hold_h vddd 0 sg13g2_or2_1
-xckv_h ckv_h ckv_src vddd 0 sg13g2_buf_1
+xckv_h ckv_h ckv_src vddd 0 sg13g2_buf_4
+CCKV_h ckv_h 0 15f
 VBYP_h byp_h_src 0 pwl(0 0 1n 0 1.05n {vdd_lv} {tbyp_h} {vdd_lv} {tbyp_h + 50p} 0)
 RBYP_h byp_h_src byp_h 100
 VLOR_h lor_h_src 0 pwl(0 0 {tlor} 0 {tlor + 50p} {vdd_lv})
@@ -48,7 +50,8 @@ xgate_h ckv_h ckr_h en byp_h rstn lor_h clkout_h vddd 0 outgate
 * CASE L: REF STOPS LOW
 VRUN_l run_l 0 pwl(0 {vdd_lv} {tedge0 + 2.75*tref} {vdd_lv} {tedge0 + 2.75*tref + 50p} 0)
 xckr_l ckr_l ckr_src run_l vddd 0 sg13g2_and2_1
-xckv_l ckv_l ckv_src vddd 0 sg13g2_buf_1
+xckv_l ckv_l ckv_src vddd 0 sg13g2_buf_4
+CCKV_l ckv_l 0 15f
 VBYP_l byp_l_src 0 pwl(0 0 1n 0 1.05n {vdd_lv} {tbyp_l} {vdd_lv} {tbyp_l + 50p} 0)
 RBYP_l byp_l_src byp_l 100
 VLOR_l lor_l_src 0 pwl(0 0 {tlor} 0 {tlor + 50p} {vdd_lv})
@@ -57,7 +60,8 @@ xgate_l ckv_l ckr_l en byp_l rstn lor_l clkout_l vddd 0 outgate
 
 * CASE R: REF RUNS WHEN LOR RISES
 xckr_r ckr_r ckr_src vddd vddd 0 sg13g2_and2_1
-xckv_r ckv_r ckv_src vddd 0 sg13g2_buf_1
+xckv_r ckv_r ckv_src vddd 0 sg13g2_buf_4
+CCKV_r ckv_r 0 15f
 VBYP_r byp_r_src 0 pwl(0 0 1n 0 1.05n {vdd_lv} {tbyp_r} {vdd_lv} {tbyp_r + 50p} 0)
 RBYP_r byp_r_src byp_r 100
 VLOR_r lor_r_src 0 pwl(0 0 {tlor_r} 0 {tlor_r + 50p} {vdd_lv})
@@ -70,7 +74,8 @@ xgate_r ckv_r ckr_r en byp_r rstn lor_r clkout_r vddd 0 outgate
 * Every CLKOUT crossing from the last REF pulse before the stop to the end is taken in turn. A failed
 * measure keeps its old value, so a time that does not rise voids the run and no figure is printed.
 * A case runs when the crossings from 10 CKV periods after BYP clears to the end number two per CKV
-* period, within one period.
+* period, within one period. The shortest pulse of the last 10 CKV periods is printed as well, to
+* tell the handover from the steady VCO path.
 .control
 set num_threads=1
 run
@@ -92,6 +97,7 @@ foreach case h l r
   end
   let count = 0
   let narrow = tend
+  let steady = tend
   let edge = -1
   let k = 1
   while valid = 1
@@ -105,6 +111,11 @@ foreach case h l r
     if k > 1
       if edge - edge_old < narrow
         let narrow = edge - edge_old
+      end
+      if edge_old > tend - 10*tckv
+        if edge - edge_old < steady
+          let steady = edge - edge_old
+        end
       end
     end
     if edge > window
@@ -127,11 +138,13 @@ foreach case h l r
     let worst = narrow
   end
   let case_ratio = narrow/period
+  let steady_ratio = steady/period
   if valid = 1
     echo "ref_lost_runs_$case = $&case_runs"
     echo "ref_lost_crossings_$case = $&count"
     echo "ref_lost_expected_$case = $&expected"
     echo "ref_lost_min_pulse_ratio_$case = $&case_ratio"
+    echo "steady_min_pulse_ratio_$case = $&steady_ratio"
   end
 end
 let ratio = worst/period
