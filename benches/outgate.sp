@@ -73,6 +73,7 @@ xgate_r ckv_r ckr_r en byp_r rstn lor_r clkout_r vddd 0 outgate
 * PULSES AND HANDOVER
 * Every CLKOUT crossing from the last REF pulse before the stop to the end is taken in turn. A failed
 * measure keeps its old value, so a time that does not rise voids the run and no figure is printed.
+* A case with no whole pulse after the stop prints no pulse figure.
 * A case runs when the crossings from 10 CKV periods after BYP clears to the end number two per CKV
 * period, within one period. The shortest pulse of the last 10 CKV periods is printed as well, to
 * tell the handover from the steady VCO path.
@@ -84,6 +85,7 @@ if tref < tckv
   let period = tref
 end
 let valid = 1
+let measured = 1
 let runs = 1
 let worst = tend
 foreach case h l r
@@ -98,6 +100,8 @@ foreach case h l r
   let count = 0
   let narrow = tend
   let steady = tend
+  let pulses = 0
+  let steady_pulses = 0
   let edge = -1
   let k = 1
   while valid = 1
@@ -109,10 +113,12 @@ foreach case h l r
       break
     end
     if k > 1
+      let pulses = pulses + 1
       if edge - edge_old < narrow
         let narrow = edge - edge_old
       end
       if edge_old > tend - 10*tckv
+        let steady_pulses = steady_pulses + 1
         if edge - edge_old < steady
           let steady = edge - edge_old
         end
@@ -139,18 +145,28 @@ foreach case h l r
   end
   let case_ratio = narrow/period
   let steady_ratio = steady/period
+  if pulses = 0
+    echo "error: case $case has no whole CLKOUT pulse after the stop"
+    let measured = 0
+  end
   if valid = 1
     echo "ref_lost_runs_$case = $&case_runs"
     echo "ref_lost_crossings_$case = $&count"
     echo "ref_lost_expected_$case = $&expected"
-    echo "ref_lost_min_pulse_ratio_$case = $&case_ratio"
-    echo "steady_min_pulse_ratio_$case = $&steady_ratio"
+    if pulses > 0
+      echo "ref_lost_min_pulse_ratio_$case = $&case_ratio"
+    end
+    if steady_pulses > 0
+      echo "steady_min_pulse_ratio_$case = $&steady_ratio"
+    end
   end
 end
 let ratio = worst/period
 if valid = 1
   echo "ref_lost_runs = $&runs"
-  echo "ref_lost_min_pulse_ratio = $&ratio"
+  if measured = 1
+    echo "ref_lost_min_pulse_ratio = $&ratio"
+  end
 end
 .endc
 
