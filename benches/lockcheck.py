@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 LOCK_WINDOW_S = 0.2e-9  # tighter than the 0.6 ns PHERR window
 LOCK_CYCLES = 128  # as many as the logic counts before LOCK
 LOCK_DRIFT_S = 20e-12  # over those cycles, first quarter to last quarter
@@ -116,3 +118,40 @@ def step_err_pct(model, transistor):
     if scale == 0:
         raise ValueError("transistor response is zero")
     return 100 * max(abs(m - x) for m, x in zip(model, transistor)) / scale
+
+
+def settled_point(edges, time, current, start, end, tolerance):
+    """(mean current, frequency, spread) of a ring held at one bias from start to end.
+
+    The spread is the larger relative difference, in frequency or in mean current, between the first
+    and second half of the window. A point whose spread exceeds tolerance has not settled.
+    """
+    times = _edges("ring", edges)
+    middle = (start + end) / 2
+    halves = []
+    for low, high in ((start, middle), (middle, end)):
+        inside = [t for t in times if low <= t <= high]
+        if len(inside) < 5:
+            raise ValueError(f"{len(inside)} ring edges from {low:.4g} to {high:.4g} s")
+        halves.append((inside[0], inside[-1], (len(inside) - 1) / (inside[-1] - inside[0])))
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or not np.all(np.isfinite(current)):
+        raise ValueError("tail current is missing or not a number")
+
+    def mean_current(low, high):
+        window = (time >= low) & (time <= high)
+        if window.sum() < 10:
+            raise ValueError(f"too few time points from {low:.4g} to {high:.4g} s")
+        return np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+
+    currents = [mean_current(low, high) for low, high, _ in halves]
+    frequencies = [f for _, _, f in halves]
+    first, last = halves[0][0], halves[1][1]
+    frequency = sum(1 for t in times if first <= t <= last) - 1
+    frequency /= last - first
+    whole = mean_current(first, last)
+    spread = max(abs(frequencies[1] - frequencies[0]) / frequency, abs(currents[1] - currents[0]) / abs(whole))
+    if not math.isfinite(spread):
+        raise ValueError("fit point is not a number")
+    return float(whole), float(frequency), float(spread)

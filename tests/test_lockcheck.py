@@ -252,9 +252,9 @@ def test_whole_loop_decks(tmp_path):
     assert any(line.startswith("tran ") and line.endswith(" uic") for line in start)
     assert f"stop when time gt {loop.COARSE_HOLD:g} when v(xpll.iztc) lt 2.1" in start
     assert "wrnodev xtor_coarse.ic" in start
-    assert f"vpreset preset_src 0 pwl(0 0 {loop.START_RAMP:g} {{vdd_lv}})" in start
+    assert f"vpreset preset_src 0 pwl(0 0 {loop.XTOR_RAMP:g} {{vdd_lv}})" in start
     assert "ven en_src 0 0" in start and "vref ref_in 0 0" in start
-    assert "vcode2 code2_src 0 pwl(0 0 5e-09 {vdd_lv})" in start and "vcode0 code0_src 0 0" in start
+    assert "vcode2 code2_src 0 pwl(0 0 2e-08 {vdd_lv})" in start and "vcode0 code0_src 0 0" in start
     fine = loop.xtor_deck("xtor_start", header, netlist, 4, 160e-9, state, release=False).splitlines()
     assert f".include {state}" in fine and "wrnodev xtor_start.ic" in fine
     assert not any(line.endswith(" uic") for line in fine)
@@ -307,3 +307,80 @@ def test_pass_schedule(tmp_path, monkeypatch):
     assert order.index("end c") < order.index("start d") and order.index("end b") < order.index("start d")
     with pytest.raises(loop.BenchError):
         loop.run([loop.Pass("f", ["g"], lambda: "* f\n")], folder)
+
+
+# SETTLED FIT POINTS
+def ring_record(c, ghz, ma, ghz_from=None, ma_from=None, tau_s=None):
+    """Ring edges and tail current, each approaching its final value exponentially when a start is given."""
+    time = np.arange(0, c["stop_s"] + c["step_s"] / 2, c["step_s"])
+    decay = np.exp(-time / tau_s) if tau_s else np.zeros_like(time)
+    frequency = ghz * 1e9 + ((ghz_from or ghz) - ghz) * 1e9 * decay
+    current = ma * 1e-3 + ((ma_from or ma) - ma) * 1e-3 * decay
+    phase = np.concatenate([[0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, time)
+    return edges, time, current
+
+
+def test_settled_point_reads_frequency_and_current():
+    c = case("loop_fit_settling.json")
+    edges, time, current = ring_record(c, **c["settled"])
+    ma, hz, spread = lockcheck.settled_point(edges, time, current, c["start_s"], c["stop_s"], c["tolerance"])
+    assert hz == pytest.approx(1.870e9, rel=1e-3)
+    assert ma == pytest.approx(0.176e-3, rel=1e-3)
+    assert spread < c["tolerance"] / 10
+
+
+def test_settled_point_flags_an_unsettled_ring():
+    c = case("loop_fit_settling.json")
+    edges, time, current = ring_record(c, **c["unsettled"])
+    spread = lockcheck.settled_point(edges, time, current, c["start_s"], c["stop_s"], c["tolerance"])[2]
+    assert spread > c["tolerance"]
+    falling = dict(c["unsettled"], ghz_from=2.033, ma_from=0.156)
+    edges, time, current = ring_record(c, **falling)
+    assert lockcheck.settled_point(edges, time, current, c["start_s"], c["stop_s"], c["tolerance"])[2] > c["tolerance"]
+
+
+def test_settled_point_flags_a_drifting_current_alone():
+    c = case("loop_fit_settling.json")
+    edges, time, _ = ring_record(c, **c["settled"])
+    current = ring_record(c, **c["unsettled"])[2]
+    assert lockcheck.settled_point(edges, time, current, c["start_s"], c["stop_s"], c["tolerance"])[2] > c["tolerance"]
+
+
+def test_settled_point_rejects_bad_input():
+    c = case("loop_fit_settling.json")
+    edges, time, current = ring_record(c, **c["settled"])
+    window = (c["start_s"], c["stop_s"], c["tolerance"])
+    with pytest.raises(ValueError):
+        lockcheck.settled_point(edges[edges < 35e-9], time, current, *window)
+    with pytest.raises(ValueError):
+        lockcheck.settled_point(edges, time, np.where(time > 40e-9, np.nan, current), *window)
+    with pytest.raises(ValueError):
+        lockcheck.settled_point(edges[::-1], time, current, *window)
+    with pytest.raises(ValueError):
+        lockcheck.settled_point(edges, time, current[:-1], *window)
+
+
+def test_fit_point_uses_the_window_at_the_end():
+    import loop
+    c = case("loop_fit_settling.json")
+    edges, time, current = ring_record(c, **c["settled"])
+    tap = np.sin(2 * np.pi * 1.870e9 * time - np.pi / 2)
+    data = {"time": time, "v(tapp)": tap, "v(tapn)": -tap, "i(vitail)": current}
+    ma, hz, spread = loop.fit_point(data, c["stop_s"])
+    assert hz == pytest.approx(1.870e9, rel=1e-3)
+    assert spread < c["tolerance"]
+
+
+def test_fit_deck_runs_each_point_from_its_own_operating_point(tmp_path):
+    import loop
+    text, stop = loop.fit_deck(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 3, "fit_rerun1",
+                               [(1, 1.25), (3, 1.75)], 60e-9)
+    lines = text.splitlines()
+    assert stop == pytest.approx(60e-9 + loop.FIT_WINDOW)
+    assert not any(line.startswith(".nodeset") or line.startswith(".ic") for line in lines)
+    trans = [i for i, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(trans) == 2 and not any(lines[i].endswith("uic") for i in trans)
+    assert lines[trans[0] - 1] == "alter vctrl = 1.25" and lines[trans[1] - 1] == "alter vctrl = 1.75"
+    assert lines[trans[1] + 1].startswith("wrdata fit_rerun1_3.dat ")
+    assert "echo fit_rerun1_done" in lines
