@@ -29,9 +29,10 @@ RING_KICK = "pulse(0 0.3m 0.1n 50p 50p 0.3n 1)"
 
 # FIT
 FIT_VCTRL = [1.0, 1.25, 1.5, 1.75]
-FIT_START = 20e-9
-FIT_HOLD = 25e-9
-FIT_WINDOW = 12e-9
+FIT_SETTLE = 30e-9  # from the operating point and the kick to the measured window
+FIT_WINDOW = 20e-9  # judged in two halves
+FIT_AGREE = 0.003  # largest difference between the halves, frequency or tail current
+FIT_RERUNS = 2  # each with twice the previous settling time
 FIT_STEP = 5e-12
 
 # SETTLING RUN
@@ -44,9 +45,10 @@ FINAL_CYCLES = 16
 
 # WHOLE LOOP ON TRANSISTORS
 START_RAMP = 5e-9
-COARSE_STOP = 150e-9
+XTOR_RAMP = 20e-9  # at 5 ns the coarse pass stopped at 3.5 ns at slow, in the divider's level shifter
+COARSE_STOP = 400e-9  # ptat_bias starts near 140 ns at tt and 190 ns at slow
 COARSE_STEP = 500e-12
-COARSE_HOLD = 20e-9
+COARSE_HOLD = XTOR_RAMP + 15e-9
 START_DROP = 0.4  # IZTC below VDDA by this much once ptat_bias starts
 START_STOP = 160e-9  # fine part, from the coarse state
 START_STEP = 20e-12  # at 50 ps cml2cmos gave NaN once the ring ran
@@ -153,9 +155,9 @@ def reference(first, supply="vdd_lv"):
             f"rref ref_src ref_in {CLOCK_OHMS:g}"]
 
 
-def ramped(lines):
-    """Supplies and steady high inputs rising over START_RAMP, for a start with uic."""
-    ramp = f"pwl(0 0 {START_RAMP:g} {{{{{{}}}}}})"
+def ramped(lines, ramp_time=START_RAMP):
+    """Supplies and steady high inputs rising over ramp_time, for a start with uic."""
+    ramp = f"pwl(0 0 {ramp_time:g} {{{{{{}}}}}})"
     out = []
     for line in lines:
         words = line.split()
@@ -262,61 +264,76 @@ def columns(folder, name, stop):
     return data
 
 
-def bias_nodesets(v2i, itail, vbn, vbp=None, bias=None):
-    """Starting guesses without which the operating points of the V2I loop and ptat_bias fail."""
-    guesses = [f"v({v2i}.gate)=1.5", f"v({v2i}.x)=1.2", f"v({itail})=1.9", f"v({vbn})=1.1"]
-    guesses += [f"v({vbp})=1.3"] if vbp else []
-    if not bias:
-        return guesses
-    core = {"ngate": 1.55, "pcore": 1.46, "ema": 0.70, "emb": 0.70, "qb": 0.62, "qc": 1.7, "vbez": 0.73, "npt": 0.97}
-    guesses += [f"v({bias}.{node})={volts}" for node, volts in core.items()]
-    return guesses
-
-
 # FIT OF THE RING AGAINST ITS TAIL CURRENT
-def fit_deck(header, netlist, folder, code):
+def fit_deck(header, netlist, folder, code, name, points, settle):
+    """One run from its own operating point at each (index, VCTRL) of points, each written to NAME_INDEX.dat.
+
+    The operating point needs no starting guesses. Guesses taken at tt once sent the one at fast
+    (-40 C) to NaN in ring_bias.
+    """
     sensed = folder / "vco_core_sensed.spice"
     sensed.write_text(sensed_vco_core(LEVELS["vco_core"].read_text()))
     lines = preamble("ring frequency against tail current", header, netlist, extra=[sensed])
     for bit, value in enumerate(code_bits(code)):
         lines += logic(f"code{bit}", f"code{bit}", value, "vdd")
-    points = ["0", f"{FIT_VCTRL[0]}"]
-    for index, volts in enumerate(FIT_VCTRL):
-        start = FIT_START + index * FIT_HOLD
-        if index:
-            points += [f"{start:.6g}", f"{FIT_VCTRL[index - 1]}", f"{start + 1e-9:.6g}", f"{volts}"]
     lines += [
-        f"vctrl vctrl 0 pwl({' '.join(points)})",
+        f"vctrl vctrl 0 {points[0][1]}",
         *ptat_bias(),
         "xvco vctrl code0 code1 code2 iztc tapp tapn vbn clkv vdda vddd 0 itail_v2i itail_ring vco_core_sensed",
         "vitail itail_v2i itail_ring 0",
         "xload tapp tapn loadp loadn vbn vdda 0 div2_hbt",
         f"ikick tapp 0 {RING_KICK}",
     ]
-    stop = FIT_START + len(FIT_VCTRL) * FIT_HOLD
-    lines += control("fit", f"tran {FIT_STEP:g} {stop:.6g} 0 {FIT_STEP:g}",
-                     ["v(tapp)", "v(tapn)", "i(vitail)", "v(vctrl)"],
-                     [],
-                     bias_nodesets("xvco.xv2i", "itail_ring", "vbn", "xvco.vbp", "xbias"))
+    stop = settle + FIT_WINDOW
+    lines += [".control", "set wr_vecnames", "set wr_singlescale"]
+    for index, volts in points:
+        lines += [f"alter vctrl = {volts}", f"tran {FIT_STEP:g} {stop:.6g} 0 {FIT_STEP:g}",
+                  f"wrdata {name}_{index}.dat v(tapp) v(tapn) i(vitail)"]
+    lines += [f"echo {name}_done", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
 
-def fit_points(data):
-    """(tail current, ring frequency) over the end of each VCTRL hold."""
-    time = data["time"]
+def fit_point(data, stop):
+    """(tail current, ring frequency, spread) over the window at the end of one run."""
     tap = data["v(tapp)"] - data["v(tapn)"]
-    edges = crossings(time, tap, 0.0, "rise")
-    points = []
-    for index, volts in enumerate(FIT_VCTRL):
-        end = FIT_START + (index + 1) * FIT_HOLD
-        inside = edges[(edges >= end - FIT_WINDOW) & (edges <= end)]
-        if len(inside) < 5:
-            raise BenchError(f"ring gave {len(inside)} edges at VCTRL {volts} V")
-        frequency = (len(inside) - 1) / (inside[-1] - inside[0])
-        window = (time >= inside[0]) & (time <= inside[-1])
-        current = np.trapezoid(data["i(vitail)"][window], time[window]) / (inside[-1] - inside[0])
-        points.append((current, frequency))
-    return points
+    edges = crossings(data["time"], tap, 0.0, "rise")
+    return lockcheck.settled_point(edges, data["time"], data["i(vitail)"], stop - FIT_WINDOW, stop, FIT_AGREE)
+
+
+def run_now(folder, name, text):
+    """One deck at once, outside the schedule, with its CPU and wall time printed."""
+    (folder / f"{name}.cir").write_text(text)
+    before = os.times()
+    began = time.monotonic()
+    with open(folder / f"{name}.log", "w") as log:
+        code = subprocess.call(["ngspice", "-b", f"{name}.cir"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    after = os.times()
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    print(f"# pass {name} cpu {cpu:.1f} s wall {time.monotonic() - began:.1f} s", file=sys.stderr, flush=True)
+    check_log(folder, name, code)
+
+
+def fit_points(header, netlist, folder, code):
+    """Settled (tail current, ring frequency) at every FIT_VCTRL, rerunning unsettled points longer."""
+    found, settle, name = {}, FIT_SETTLE, "fit"
+    todo = list(enumerate(FIT_VCTRL))
+    for attempt in range(FIT_RERUNS + 1):
+        if attempt:
+            settle *= 2
+            name = f"fit_rerun{attempt}"
+            run_now(folder, name, fit_deck(header, netlist, folder, code, name, todo, settle)[0])
+        stop = settle + FIT_WINDOW
+        for index, volts in todo:
+            current, frequency, spread = fit_point(columns(folder, f"{name}_{index}", stop), stop)
+            print(f"# fit {volts} V settle {settle * 1e9:g} ns {current * 1e3:.4f} mA {frequency * 1e-9:.4f} GHz "
+                  f"halves differ {spread * 100:.3f} %", file=sys.stderr, flush=True)
+            if spread <= FIT_AGREE:
+                found[index] = (current, frequency)
+        todo = [(index, volts) for index, volts in todo if index not in found]
+        if not todo:
+            return [found[index] for index in sorted(found)]
+    raise BenchError("ring not settled at VCTRL " + ", ".join(f"{volts} V" for _, volts in todo)
+                     + f" after {settle * 1e9:g} ns")
 
 
 def fit_ring(points):
@@ -399,7 +416,7 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
         for node, value in statics.items():
             lines += logic(node, node, value, "vdd_lv")
         lines += logic("en", "en", False, "vdd_lv") + ["vref ref_in 0 0"]
-        lines = ramped(lines) + filter_ics(vctrl, "xpll.")
+        lines = ramped(lines, XTOR_RAMP) + filter_ics(vctrl, "xpll.")
     else:
         for node, value in statics.items():
             if release and node in ("preset", "presetb"):
@@ -490,7 +507,6 @@ def main():
     print(f"# pass capture wall {time.monotonic() - began:.1f} s", file=sys.stderr, flush=True)
 
     found = {}
-    fit_stop = FIT_START + len(FIT_VCTRL) * FIT_HOLD
     tclose = PRESET_CYCLES * TREF + TREF / 4
     settle_stop = tclose + SETTLE_CYCLES * TREF + TREF / 4
     model_close = PRESET_CYCLES * TREF
@@ -498,12 +514,15 @@ def main():
 
     # ring fit
     def fit_done():
-        points = fit_points(columns(folder, "fit", fit_stop))
-        for current, frequency in points:
-            print(f"# fit {current * 1e3:.4f} mA {frequency * 1e-9:.4f} GHz", file=sys.stderr)
-        found["ring"] = fit_ring(points)
+        found["ring"] = fit_ring(fit_points(header, netlist, folder, code))
 
     # start of the whole loop, coarse while ptat_bias starts, then fine once the ring may run
+    def coarse_done():
+        data = columns(folder, "xtor_coarse", COARSE_HOLD)
+        if data["v(xpll.iztc)"][-1] >= vdd - START_DROP:
+            raise BenchError(f"coarse start: ptat_bias had not started by {data['time'][-1] * 1e9:.4g} ns")
+        print(f"# coarse start ended at {data['time'][-1] * 1e9:.4g} ns", file=sys.stderr)
+
     def start_done():
         data = columns(folder, "xtor_start", START_STOP)
         ring_frequency, fb_frequency = start_check(data, vdd_lv, START_STOP)
@@ -548,9 +567,11 @@ def main():
         return xtor_deck(name, header, netlist, code, found["stop"], state_file(), found["first"], delay)
 
     passes = [
-        Pass("fit", [], lambda: fit_deck(header, netlist, folder, code)[0], fit_done),
+        Pass("fit", [], lambda: fit_deck(header, netlist, folder, code, "fit", list(enumerate(FIT_VCTRL)),
+                                         FIT_SETTLE)[0], fit_done),
         Pass("xtor_coarse", [], lambda: xtor_deck("xtor_coarse", header, netlist, code, COARSE_STOP,
-                                                  vctrl=PRESET_FRACTION * vdd, trigger=vdd - START_DROP)),
+                                                  vctrl=PRESET_FRACTION * vdd, trigger=vdd - START_DROP),
+             coarse_done),
         Pass("settle", ["fit"], lambda: model_deck("settle", header, netlist, code, found["ring"], tclose,
                                                    SETTLE_LAG, settle_stop, True, PRESET_FRACTION * vdd),
              settle_done),
