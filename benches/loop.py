@@ -29,7 +29,7 @@ RING_KICK = "pulse(0 0.3m 0.1n 50p 50p 0.3n 1)"
 
 # FIT
 FIT_VCTRL = [1.0, 1.25, 1.5, 1.75]
-FIT_SETTLE = 30e-9  # from the operating point and the kick to the measured window
+FIT_SETTLE = 10e-9  # from the operating point and the kick to the measured window; 5 ns sufficed at slow
 FIT_WINDOW = 20e-9  # judged in two halves
 FIT_AGREE = 0.003  # largest difference between the halves, frequency or tail current
 FIT_RERUNS = 2  # each with twice the previous settling time
@@ -53,6 +53,8 @@ START_DROP = 0.4  # IZTC below VDDA by this much once ptat_bias starts
 START_STOP = 160e-9  # fine part, from the coarse state
 START_STEP = 20e-12  # at 50 ps cml2cmos gave NaN once the ring ran
 START_CHECK = 40e-9  # ring and FB judged over the end of the start pass
+START_MORE = 100e-9  # each continuation of the fine part while the ring is still speeding up
+START_CONTINUATIONS = 2
 PRESET_RELEASE = 0.5e-9
 FIRST_FB_AFTER = 3e-9  # room for PRESET to fall and EN to rise before the first REF edge
 PHASE_STOP = FIRST_FB_AFTER + 1.25 * TREF
@@ -354,7 +356,10 @@ def fit_ring(points):
 # BEHAVIOURAL LOOP
 def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vctrl, ref_delay=0.0):
     f0, f1, f2 = ring
-    lines = preamble(f"loop with behavioural ring and dividers ({name})", header, netlist, extra=[INTEGRATOR])
+    # With trap the supply current alternated from step to step at fast, where the tail current carries
+    # a large REF-rate ripple, and the run stopped in ring_bias at 1.08 us. Gear damps that.
+    lines = preamble(f"loop with behavioural ring and dividers ({name})", header, netlist, extra=[INTEGRATOR],
+                     method="gear")
     for bit, value in enumerate(code_bits(code)):
         lines += logic(f"code{bit}", f"code{bit}", value, "vdd")
     lines += logic("clr", "clr", False, "vdd_lv")
@@ -524,9 +529,23 @@ def main():
         print(f"# coarse start ended at {data['time'][-1] * 1e9:.4g} ns", file=sys.stderr)
 
     def start_done():
-        data = columns(folder, "xtor_start", START_STOP)
-        ring_frequency, fb_frequency = start_check(data, vdd_lv, START_STOP)
-        print(f"# start ring {ring_frequency * 1e-9:.4f} GHz FB {fb_frequency * 1e-6:.3f} MHz", file=sys.stderr)
+        name, stop = "xtor_start", START_STOP
+        for more in range(START_CONTINUATIONS + 1):
+            if more:
+                previous, name, stop = name, f"xtor_start{more}", START_MORE
+                run_now(folder, name, xtor_deck(name, header, netlist, code, stop, saved_state(folder, previous),
+                                                release=False))
+            try:
+                ring_frequency, fb_frequency = start_check(columns(folder, name, stop), vdd_lv, stop)
+            except BenchError as error:
+                if more == START_CONTINUATIONS:
+                    raise
+                print(f"# {name}: {error}", file=sys.stderr, flush=True)
+                continue
+            found["start"] = name
+            print(f"# start {name} ring {ring_frequency * 1e-9:.4f} GHz FB {fb_frequency * 1e-6:.3f} MHz",
+                  file=sys.stderr, flush=True)
+            return
 
     # settling run
     def settle_done():
@@ -548,7 +567,7 @@ def main():
     # FB phase of the whole loop from the saved state, with the filter moved to the settled VCTRL
     def state_file():
         if "state" not in found:
-            found["state"] = saved_state(folder, "xtor_start", found["vctrl"])
+            found["state"] = saved_state(folder, found["start"], found["vctrl"])
         return found["state"]
 
     def phase_done():
