@@ -189,8 +189,10 @@ def code_bits(code):
 class Pass:
     """One deck, built once every pass it needs has finished and been checked."""
 
-    def __init__(self, name, needs, build, done=None):
+    def __init__(self, name, needs, build, done=None, finer=()):
         self.name, self.needs, self.build, self.done = name, set(needs), build, done
+        self.finer = list(finer)  # builds at smaller steps, for reruns after "Timestep too small"
+        self.stops = 0
 
 
 def run(passes, folder, slots=2):
@@ -222,6 +224,14 @@ def run(passes, folder, slots=2):
         cpu[item.name] = usage.ru_utime + usage.ru_stime
         wall[item.name] = time.monotonic() - began
         print(f"# pass {item.name} cpu {cpu[item.name]:.1f} s wall {wall[item.name]:.1f} s", file=sys.stderr, flush=True)
+        text = (folder / f"{item.name}.log").read_text(errors="replace")
+        if item.finer and "Timestep too small" in text:
+            item.stops += 1
+            (folder / f"{item.name}.log").rename(folder / f"{item.name}_stopped{item.stops}.log")
+            item.build = item.finer.pop(0)
+            pending.insert(0, item)
+            print(f"# pass {item.name} stopped on its time step, rerun at a smaller step", file=sys.stderr, flush=True)
+            continue
         check_log(folder, item.name, process.returncode)
         if item.done:
             item.done()
@@ -354,7 +364,7 @@ def fit_ring(points):
 
 
 # BEHAVIOURAL LOOP
-def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vctrl, ref_delay=0.0):
+def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vctrl, ref_delay=0.0, step=None):
     f0, f1, f2 = ring
     # With trap the supply current alternated from step to step at fast, where the tail current carries
     # a large REF-rate ripple, and the run stopped in ring_bias at 1.08 us. Gear damps that.
@@ -387,7 +397,7 @@ def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vct
     # The operating point fails once ptat_bias feeds cp, so the run starts from a supply ramp and
     # ptat_bias must be running by tclose.
     lines = ramped(lines) + filter_ics(vctrl)
-    step = SETTLE_STEP if preset else MODEL_STEP
+    step = step or (SETTLE_STEP if preset else MODEL_STEP)
     lines += control(name, f"tran {step / 10:g} {stop:.6g} 0 {step:g} uic",
                      ["v(ref_in)", "v(fb_in)", "v(vctrl)", "v(iztc)"])
     return "\n".join(lines) + "\n"
@@ -578,6 +588,10 @@ def main():
         found["stop"] = found["first"] + XTOR_CYCLES * TREF + TREF / 4
         print(f"# first FB edge {found['first'] * 1e9:.4f} ns", file=sys.stderr)
 
+    def settle(step):
+        return model_deck("settle", header, netlist, code, found["ring"], tclose, SETTLE_LAG, settle_stop, True,
+                          PRESET_FRACTION * vdd, step=step)
+
     def model(name, delay):
         return model_deck(name, header, netlist, code, found["ring"], model_close, 0.0, model_stop, False,
                           found["vctrl"], delay)
@@ -591,9 +605,8 @@ def main():
         Pass("xtor_coarse", [], lambda: xtor_deck("xtor_coarse", header, netlist, code, COARSE_STOP,
                                                   vctrl=PRESET_FRACTION * vdd, trigger=vdd - START_DROP),
              coarse_done),
-        Pass("settle", ["fit"], lambda: model_deck("settle", header, netlist, code, found["ring"], tclose,
-                                                   SETTLE_LAG, settle_stop, True, PRESET_FRACTION * vdd),
-             settle_done),
+        Pass("settle", ["fit"], lambda: settle(SETTLE_STEP), settle_done,
+             [lambda: settle(SETTLE_STEP / 2), lambda: settle(SETTLE_STEP / 4)]),
         Pass("xtor_start", ["xtor_coarse"], lambda: xtor_deck("xtor_start", header, netlist, code, START_STOP,
                                                               saved_state(folder, "xtor_coarse"), release=False),
              start_done),

@@ -384,3 +384,26 @@ def test_fit_deck_runs_each_point_from_its_own_operating_point(tmp_path):
     assert lines[trans[0] - 1] == "alter vctrl = 1.25" and lines[trans[1] - 1] == "alter vctrl = 1.75"
     assert lines[trans[1] + 1].startswith("wrdata fit_rerun1_3.dat ")
     assert "echo fit_rerun1_done" in lines
+
+
+def test_pass_rerun_at_a_smaller_step_after_a_time_step_stop(tmp_path, monkeypatch):
+    import loop
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake = bin_folder / "ngspice"
+    fake.write_text('#!/bin/sh\nif grep -q coarse "$2"; then echo "Timestep too small"; exit 1; fi\n'
+                    'echo "$(basename "$2" .cir)_done"\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    done = []
+    passes = [loop.Pass("settle", [], lambda: "* coarse\n", lambda: done.append("settle"),
+                        [lambda: "* coarse again\n", lambda: "* fine\n"])]
+    loop.run(passes, folder)
+    assert done == ["settle"]
+    assert (folder / "settle.cir").read_text() == "* fine\n"
+    assert (folder / "settle_stopped2.log").is_file()
+    stuck = [loop.Pass("settle", [], lambda: "* coarse\n", None, [lambda: "* coarse again\n"])]
+    with pytest.raises(loop.BenchError):
+        loop.run(stuck, folder)

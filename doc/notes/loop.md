@@ -12,19 +12,33 @@ four passes.
 
 | pass | start | stimulus | maximum step |
 |---|---|---|---|
-| xtor_coarse | 5 ns supply ramp, uic, filter nodes at VPRE | PRESET high, EN low, REF low, until ptat_bias starts (150 ns at most) | 500 ps |
-| xtor_start | coarse state as .ic, no uic | the same, 160 ns | 20 ps |
+| xtor_coarse | 20 ns supply ramp, uic, filter nodes at VPRE | PRESET high, EN low, REF low, until ptat_bias starts (400 ns at most) | 500 ps |
+| xtor_start | coarse state as .ic, no uic | the same, 160 ns, then 100 ns at a time (twice at most) until the ring runs | 20 ps |
 | xtor_phase | start state as .ic, no uic, filter at the settled VCTRL | PRESET falls at 0.5 ns, EN low | 8 ps |
 | xtor_plain, xtor_step | the same state | REF edges on FB's, EN 2 ns ahead | 8 ps |
 
 The coarse pass covers the wait for ptat_bias, which took some 8000 of the 15023 points of the
 former single 300 ns start pass at 20 ps. It stops once IZTC has fallen 0.4 V below VDDA, which
-marks the start of ptat_bias and comes before the ring runs. The start pass must show the ring running and FB at
-ring/32 over its last 40 ns, and both start passes save every node with `wrnodev`. The phase pass
+marks the start of ptat_bias and comes before the ring runs. The bench fails if IZTC has not
+fallen by the 400 ns bound. The start pass must show the ring running and FB at ring/32 over its
+last 40 ns. If it does not, the pass is continued from its own saved state (xtor_start1,
+xtor_start2), and the bench fails if the last continuation still does not show it. Every start
+pass saves every node with `wrnodev`. The phase pass
 finds the first FB edge after 3 ns, on which REF's first edge is placed in both ten-cycle runs, so
 both runs share one state and one phase.
 
-## Schedule
+## Ring fit
+
+The fit runs vco_core with the real ptat_bias and v2i and one div2_hbt as the tap load, at four
+VCTRL values (1.0, 1.25, 1.5 and 1.75 V). Each value gets its own transient from its own
+operating point in one ngspice process (`alter` of the VCTRL source between runs), with no
+starting guesses. The ring is started by a 0.3 mA, 0.3 ns current pulse out of one tap. After
+10 ns, a 20 ns window is judged in two halves: the ring frequency and the mean tail current of
+the halves must agree within 0.3%. A point that does not is rerun with twice the settling time,
+twice at most, and the bench fails if it still does not agree. The fitted point is the frequency
+and mean current over the whole window. The former fit stepped VCTRL every 25 ns in one run and
+measured the last 12 ns of each hold, before the V2I and the ring had settled.
+
 
 Every deck is its own single-threaded ngspice process, and the bench keeps at most two running.
 A pass starts as soon as the passes it needs have finished and been checked, in this order of
@@ -87,6 +101,39 @@ stderr (`# pass`).
   breakpoints, which read_columns rejects. The bench drops the repeats before reading.
 - **Model edge timing.** At a 200 ps maximum step the first FB edge of the model runs moved by
   36 ps between the plain and the stepped run. The ten-cycle model runs now use 20 ps.
+- **Coarse start at slow.** The coarse pass stopped at 3.53 ns with "timestep too small" at Q2 of
+  the divider's cml2cmos, with the NaN notice just before. At that time VDDA was at 1.67 V of
+  2.375 V and the last divider stage and cml2cmos still sat in their balanced state from zero
+  (Q32P = Q32N = 1.636 V, LEFT = RIGHT in cml2cmos). The same deck with a 100 ps maximum step
+  instead of 500 ps, or with the supplies ramped over 20 ns instead of 5 ns at 500 ps, ran
+  through, so the abort comes from the supply moving by up to 240 mV in one coarse step while
+  the divider leaves that state. The coarse pass now ramps over 20 ns (up to 60 mV a step); the settling and
+  model runs, which hold no divider, keep their 5 ns ramp.
+- **Start of ptat_bias at slow.** With the abort out of the way, the coarse pass at slow reached
+  its former 150 ns bound with IZTC still at 2.13 V. In a coarse run with a 20 ns ramp, stopped once NGATE
+  of ptat_bias passed 1 V, IZTC began to fall near 185 ns at slow (near 135 ns at tt) and the ring began near 240 ns (165 ns at
+  tt). The bound is now 400 ns, and the pass checks that IZTC has fallen 0.4 V below VDDA.
+- **Fine start at slow.** From the coarse state taken at 213 ns, the 160 ns fine pass at slow saw
+  the ring only from about 90 ns on, still speeding up (11 to 22 rising edges of CLKV each 10 ns)
+  and 61 ring and 2 FB edges in its last 40 ns. The fine pass is now continued from its own saved
+  state in 100 ns parts until the check passes, as described above.
+- **Fit operating point at fast.** The fit's operating point at fast (-40 C, code 1) went to NaN in
+  ring_bias's Q1 and then failed gmin and source stepping. The cause was its starting guesses
+  (nodesets), taken at tt for an earlier V2I: the solved point at fast has VBP at 1.92 V against a
+  guess of 1.3 V, and GATE of the V2I at 1.78 V against 1.5 V. Without any nodeset the same deck
+  converges at once at tt, slow and fast, so the guesses are gone.
+- **Settling run at fast.** With trap at a 200 ps maximum step, the settling run at fast stopped at
+  1.082 us with "timestep too small" at ring_bias's Q2, at an FB edge. The supply current had
+  alternated between -0.81 and -0.91 mA from one time point to the next, the trapezoidal rule's
+  own oscillation, while the behavioural ring frequency swung between 2.35 and 2.68 GHz with the
+  REF-rate ripple on the tail current (the V2I peaking at code 1). The same deck with gear ran
+  through to 2 us, so the settling and model runs now use gear, like the transistor runs. At
+  100 ps with trap it also passed 1.1 us, at twice the cost.
+- **Whole-loop operating point from the fit's solved state.** The fit's operating point (ptat_bias,
+  v2i, ring_bias, replica and ring) was mapped onto the whole atrevo_pll as nodesets (263 nodes),
+  and the whole loop's operating point was tried at tt and slow with the supplies at their
+  values. Both failed (NaN, then gmin, source stepping and the transient operating point) after
+  about 9 minutes each, so the transistor runs keep the ramp start.
 
 ## Measured cost
 
