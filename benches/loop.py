@@ -410,7 +410,7 @@ def edges(data, node, vdd_lv, after=0.0):
 
 # WHOLE LOOP ON TRANSISTORS
 def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref_delay=0.0, vctrl=None,
-              release=True, trigger=None):
+              release=True, trigger=None, step=XTOR_STEP):
     """The coarse start pass when state is None, else a run from a saved state.
 
     The coarse pass stops once IZTC falls below trigger, before the ring runs, because a state saved
@@ -456,7 +456,7 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     elif not release:
         tran = f"tran {START_STEP / 5:g} {stop:.6g} 0 {START_STEP:g}\nwrnodev {name}.ic"
     else:
-        tran = f"tran {XTOR_STEP:g} {stop:.6g} 0 {XTOR_STEP:g}"
+        tran = f"tran {step:g} {stop:.6g} 0 {step:g}"
         vectors = ["v(ref_in)", "v(fb)", "v(xpll.clkv)", "i(vdda)", "i(vddd)", "v(vctrl)"]
     lines += control(name, tran, vectors)
     return "\n".join(lines) + "\n"
@@ -596,8 +596,8 @@ def main():
         return model_deck(name, header, netlist, code, found["ring"], model_close, 0.0, model_stop, False,
                           found["vctrl"], delay)
 
-    def ten(name, delay):
-        return xtor_deck(name, header, netlist, code, found["stop"], state_file(), found["first"], delay)
+    def ten(name, delay, step=XTOR_STEP):
+        return xtor_deck(name, header, netlist, code, found["stop"], state_file(), found["first"], delay, step=step)
 
     passes = [
         Pass("fit", [], lambda: fit_deck(header, netlist, folder, code, "fit", list(enumerate(FIT_VCTRL)),
@@ -612,8 +612,11 @@ def main():
              start_done),
         Pass("xtor_phase", ["xtor_start", "settle"],
              lambda: xtor_deck("xtor_phase", header, netlist, code, PHASE_STOP, state_file()), phase_done),
-        Pass("xtor_plain", ["xtor_phase"], lambda: ten("xtor_plain", 0.0)),
-        Pass("xtor_step", ["xtor_phase"], lambda: ten("xtor_step", PHASE_STEP)),
+        Pass("xtor_plain", ["xtor_phase"], lambda: ten("xtor_plain", 0.0),
+             finer=[lambda: ten("xtor_plain", 0.0, XTOR_STEP * 3 / 4), lambda: ten("xtor_plain", 0.0, XTOR_STEP / 2)]),
+        Pass("xtor_step", ["xtor_phase"], lambda: ten("xtor_step", PHASE_STEP),
+             finer=[lambda: ten("xtor_step", PHASE_STEP, XTOR_STEP * 3 / 4),
+                    lambda: ten("xtor_step", PHASE_STEP, XTOR_STEP / 2)]),
         Pass("model_plain", ["settle"], lambda: model("model_plain", 0.0)),
         Pass("model_step", ["settle"], lambda: model("model_step", PHASE_STEP)),
     ]

@@ -127,8 +127,13 @@ stderr (`# pass`).
   alternated between -0.81 and -0.91 mA from one time point to the next, the trapezoidal rule's
   own oscillation, while the behavioural ring frequency swung between 2.35 and 2.68 GHz with the
   REF-rate ripple on the tail current (the V2I peaking at code 1). The same deck with gear ran
-  through to 2 us, so the settling and model runs now use gear, like the transistor runs. At
-  100 ps with trap it also passed 1.1 us, at twice the cost.
+  through to 2 us, and at 100 ps with trap it passed 1.1 us. The settling and model runs now use
+  gear, like the transistor runs. With gear and the new fit, the settling run at fast then
+  stopped at 0.532 us, again at ring_bias's Q2 on an FB edge, with no alternation and nothing
+  unusual in ring_bias (Q2 4.1 K above ambient, VBN 1.05 V, ITAIL 1.89 V). The NaN notice is
+  printed once a run and names no device, and where the NaN arose was not found. The settling run is therefore
+  rerun at half and then a quarter of its maximum step after a stop on the time step, at every
+  corner, and the bench keeps the stopped log (settle_stopped1.log).
 - **Whole-loop operating point from the fit's solved state.** The fit's operating point (ptat_bias,
   v2i, ring_bias, replica and ring) was mapped onto the whole atrevo_pll as nodesets (263 nodes),
   and the whole loop's operating point was tried at tt and slow with the supplies at their
