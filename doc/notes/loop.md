@@ -15,7 +15,7 @@ four passes.
 | xtor_coarse | 20 ns supply ramp, uic, filter nodes at VPRE | PRESET high, EN low, REF low, until ptat_bias starts (400 ns at most) | 500 ps |
 | xtor_start | coarse state as .ic, no uic | the same, 160 ns, then 100 ns at a time (twice at most) until the ring runs | 20 ps |
 | xtor_phase | start state as .ic, no uic, filter at the settled VCTRL | PRESET falls at 0.5 ns, EN low | 8 ps |
-| xtor_plain, xtor_step | the same state | REF edges on FB's, EN 2 ns ahead | 8 ps |
+| xtor_plain, xtor_step | the same state | REF edges on FB's, EN 2 ns ahead | 8 ps (6, then 4 ps on a rerun) |
 
 The coarse pass covers the wait for ptat_bias, which took some 8000 of the 15023 points of the
 former single 300 ns start pass at 20 ps. It stops once IZTC has fallen 0.4 V below VDDA, which
@@ -56,6 +56,11 @@ preference:
 The fit and settling run therefore run beside the two start passes, and the model runs fill the
 slot that the phase pass leaves free. The bench prints the CPU and wall time of every pass to
 stderr (`# pass`).
+
+A pass that stops with "timestep too small" is rerun at a smaller maximum step before the bench
+gives up: the settling run at 100 and then 50 ps, the ten-cycle runs at 6 and then 4 ps. The
+stopped log is kept as NAME_stopped1.log (and 2). The fit's reruns and the start's
+continuations run at once, outside the two slots, while their pass's slot is free.
 
 ## Bring-up failures
 
@@ -139,6 +144,17 @@ stderr (`# pass`).
   and the whole loop's operating point was tried at tt and slow with the supplies at their
   values. Both failed (NaN, then gmin, source stepping and the transient operating point) after
   about 9 minutes each, so the transistor runs keep the ramp start.
+- **Ten-cycle runs at slow.** At 8 ps the run without the step stopped at 67.768 ns and the run
+  with the step at 67.968 ns, both with "timestep too small" (last step 1e-23 s) at Q1 of the swing
+  replica, in two separate bench runs. Each time is the start of REF's sixth rising edge in its
+  own run (the stepped run's REF is 200 ps later), while the ring, FB, VCTRL and the supply
+  currents show nothing unusual before it. REF's period is exactly 1600 steps of 8 ps, and the
+  steps after the first REF edge fall on a grid that starts on that edge, so we suspect a step
+  that ends within rounding of REF's breakpoint. This has not been proven. The ten-cycle runs are
+  now rerun at 6 ps (REF's period is then not a whole number of steps) and then at 4 ps after a
+  stop on the time step. The swing replica's Q1 has its base on VDDA and its collector about
+  0.4 V below it (2.10 V at tt in the fit's operating point), so it runs with its base-collector
+  junction forward biased, which may make it the first device to fail on a bad step.
 
 ## Measured cost
 
@@ -248,3 +264,87 @@ CPU for the two ten-cycle runs (2.44 s a ring cycle) while the vco bench ran bes
 loop bench took 1607 s of wall time there. At slow the coarse start stopped at 3.53 ns
 ("timestep too small" at an npn13G2 of cml2cmos) and at fast the fit's operating
 point failed, as in the first CI run.
+
+## Runs at slow and fast with the new start
+
+`signoff sim signoff/atrevo.toml loop --corner fast` of commit a80373e ran every pass through in
+2529 s of wall time (3973 s of CPU). The settling run stopped at 0.532 us at 200 ps (ring_bias's
+Q2, as above) and ran through on its rerun at 100 ps. The start pass needed no continuation.
+
+| figure (fast, schematic) | value |
+|---|---|
+| settle_code | 1 |
+| fit points, mA and GHz | 0.1420 1.7062, 0.1716 1.9552, 0.2012 2.3017, 0.2310 2.6759 |
+| largest difference between the fit's halves | 0.037 % |
+| coarse start ended (IZTC 0.4 V below VDDA) | 99.75 ns |
+| ring and FB at the end of the start pass | 2.2200 GHz, 69.757 MHz |
+| settle_locked, settle_time_us | 1, 1.587 |
+| settle_vctrl_v, settle_phase_ps | 1.637, -16.5 |
+| first FB edge after the restart | 12.371 ns |
+| ring cycles in each REF cycle, both runs | 32 |
+| transistor step response, ps | -200.0, -193.6, -178.4, -159.2, -146.3, -130.0, -111.2, -99.5, -86.4, -63.2, -59.9 |
+| model response, ps | -200.2, -187.0, -167.8, -155.0, -127.0, -118.3, -108.7, -75.5, -82.8, -67.8, -38.7 |
+| xtor_count_ok, xtor_sign_ok | 1, 1 |
+| xtor_power_mw | 19.71 |
+| step_err_pct | 12.0 |
+
+The model response at fast is not monotonic (-75.5 then -82.8 ps), which follows the REF-rate
+ripple that the V2I at code 1 puts on the tail current.
+
+| pass (fast) | CPU s |
+|---|---|
+| capture | 56 (wall) |
+| xtor_coarse | 14 |
+| fit | 142 |
+| settle, stopped at 200 ps and at 100 ps | 34, 479 |
+| xtor_start | 772 |
+| xtor_phase | 165 |
+| xtor_plain, xtor_step | 1101, 1110 |
+| model_plain, model_step | 83, 106 |
+
+The ten-cycle runs at fast cost 3.07 s of CPU per ring cycle.
+
+`signoff sim signoff/atrevo.toml loop --corner slow` of commit 222815f ran every pass through
+(about 4530 s of CPU in the passes), but the bench then failed in step_response, so no xtor figure and
+no row was judged at slow. Both ten-cycle runs stopped at 8 ps as described above and ran through
+at 6 ps. The coarse start ended at 213.2 ns, and the fine start needed one continuation.
+
+| figure (slow, schematic) | value |
+|---|---|
+| settle_code | 5 |
+| fit points, mA and GHz | 0.2231 2.1087, 0.2684 2.4694, 0.3135 2.7989, 0.3586 3.1055 |
+| largest difference between the fit's halves | 0.006 % |
+| ring and FB at the end of xtor_start1 | 2.4233 GHz, 75.720 MHz |
+| settle_locked, settle_time_us | 1, 2.150 |
+| settle_vctrl_v, settle_phase_ps | 1.271, 9.5 |
+| first FB edge after the restart | 3.818 ns |
+| ring cycles in each REF cycle, both runs (read from the run's files) | 32 |
+| transistor phase error without the step, ps | -11, -17, 145, 356, 571, 777, 969, 1142, 1296, 1431, 1546 |
+| transistor step response, ps (read from the run's files) | -200.0, -199.7, -194.5, -184.2, -169.7, -154.2, -138.6, -123.5, -109.5, -96.5, -84.5 |
+| model phase error without the step, ps | 0.2, 1998, 2243, 2454, 2633, 2783, 2905, 3004, 3080, 3135, 3173 |
+
+Two things are wrong at slow, and neither is fixed yet.
+
+- The model runs close the loop after 24 REF cycles (307 ns), as at the other corners. At slow,
+  ptat_bias starts near 190 ns and the ring of the whole loop was still speeding up at 373 ns,
+  the end of the first fine start pass, so the V2I's tail current is still rising when the loop closes. The behavioural FB of
+  the model runs is then 2 ns late at its second edge, and the stepped model run loses a cycle,
+  which is where step_response fails. The preset time of the model runs must cover the bias start
+  at every corner (or the runs must start from the settled bias).
+- The ten-cycle transistor runs do not start in lock at slow. FB runs at a 12.99 ns period (the
+  ring at 2.464 GHz), and the phase error grows by about 200 ps a cycle. The saved state holds
+  the V2I and the ring at the start pass's VCTRL (near VPRE, 1.31 V), while only the filter is
+  moved to the settled 1.271 V, so the tail current settles during the ten cycles. The step
+  response (the difference of the two runs) still has the right sign.
+
+| pass (slow) | CPU s |
+|---|---|
+| capture | 30 (wall) |
+| xtor_coarse | 22 |
+| fit | 113 |
+| xtor_start, xtor_start1 | 373, 373 |
+| settle | 408 |
+| xtor_phase | 185 |
+| xtor_plain, xtor_step at 8 ps, stopped | 445, 456 |
+| xtor_plain, xtor_step at 6 ps | 977, 995 |
+| model_plain, model_step | 92, 88 |
