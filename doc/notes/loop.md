@@ -348,3 +348,31 @@ Two things are wrong at slow, and neither is fixed yet.
 | xtor_plain, xtor_step at 8 ps, stopped | 445, 456 |
 | xtor_plain, xtor_step at 6 ps | 977, 995 |
 | model_plain, model_step | 92, 88 |
+
+`signoff sim signoff/atrevo.toml loop --corner tt` of commit 222815f ran every pass through in
+1851 s of wall time (3055 s of CPU). The settling run stopped at 363 ns at 200 ps (ring_bias's Q2)
+and ran through at 100 ps.
+
+| figure (tt, schematic) | value |
+|---|---|
+| settle_code | 3 |
+| fit points, mA and GHz | 0.1762 1.8694, 0.2126 2.2659, 0.2491 2.6435, 0.2857 2.9954 |
+| coarse start ended | 143.8 ns |
+| ring and FB at the end of the start pass | 2.3880 GHz, 74.596 MHz |
+| settle_locked, settle_time_us | 1, 0.819 |
+| settle_vctrl_v, settle_phase_ps | 1.403, -11.8 |
+| first FB edge after the restart | 4.093 ns |
+| ring cycles in each REF cycle, both runs | 33, then 32 nine times |
+| transistor step response, ps | -200.1, -196.5, -184.0, -167.6, -146.7, -127.1, -109.2, -93.9, -79.7, -67.7, -56.1 |
+| model response, ps | -200.0, -190.5, -173.5, -153.1, -131.8, -112.4, -94.9, -79.9, -66.6, -55.1, -44.7 |
+| xtor_count_ok, xtor_sign_ok | 0, 1 |
+| xtor_power_mw | 18.94 |
+| step_err_pct | 7.5 |
+
+The settled fit puts 1.869 GHz at 0.176 mA, where the former fit had 1.707 GHz, and with it (and
+gear at 100 ps in the settling run) settle_time_us went from 1.190 to 0.819 and step_err_pct from
+14.2 to 7.5. Which of the two changes moved the settling time was not run apart. The count at tt
+is now missed: ring_counts found 33 CLKV rising edges between the first two FB edges of both runs.
+The ring period moved from 408 to 400 ps in that cycle and the FB window held 32.0 periods, so an
+edge near each end of the window was counted. The divider itself divided by 32. The count must
+be made to judge the FB window by whole ring periods, which is not done yet.
