@@ -373,6 +373,7 @@ The settled fit puts 1.869 GHz at 0.176 mA, where the former fit had 1.707 GHz, 
 gear at 100 ps in the settling run) settle_time_us went from 1.190 to 0.819 and step_err_pct from
 14.2 to 7.5. Which of the two changes moved the settling time was not run apart. The count at tt
 is now missed: ring_counts found 33 CLKV rising edges between the first two FB edges of both runs.
-The ring period moved from 408 to 400 ps in that cycle and the FB window held 32.0 periods, so an
-edge near each end of the window was counted. The divider itself divided by 32. The count must
+The ring period moved from 408 to 400 ps in that cycle, and the first FB period (12.905 ns) is
+about 32 of those periods, so we take it that an edge near each end of the window was counted.
+This was not checked further. The count must
 be made to judge the FB window by whole ring periods, which is not done yet.
