@@ -29,9 +29,10 @@ RING_KICK = "pulse(0 0.3m 0.1n 50p 50p 0.3n 1)"
 
 # FIT
 FIT_VCTRL = [1.0, 1.25, 1.5, 1.75]
-FIT_START = 20e-9
-FIT_HOLD = 25e-9
-FIT_WINDOW = 12e-9
+FIT_SETTLE = 10e-9  # from the operating point and the kick to the measured window; 5 ns sufficed at slow
+FIT_WINDOW = 20e-9  # judged in two halves
+FIT_AGREE = 0.003  # largest difference between the halves, frequency or tail current
+FIT_RERUNS = 2  # each with twice the previous settling time
 FIT_STEP = 5e-12
 
 # SETTLING RUN
@@ -44,13 +45,16 @@ FINAL_CYCLES = 16
 
 # WHOLE LOOP ON TRANSISTORS
 START_RAMP = 5e-9
-COARSE_STOP = 150e-9
+XTOR_RAMP = 20e-9  # at 5 ns the coarse pass stopped at 3.5 ns at slow, in the divider's level shifter
+COARSE_STOP = 400e-9  # ptat_bias starts near 140 ns at tt and 190 ns at slow
 COARSE_STEP = 500e-12
-COARSE_HOLD = 20e-9
+COARSE_HOLD = XTOR_RAMP + 15e-9
 START_DROP = 0.4  # IZTC below VDDA by this much once ptat_bias starts
 START_STOP = 160e-9  # fine part, from the coarse state
 START_STEP = 20e-12  # at 50 ps cml2cmos gave NaN once the ring ran
 START_CHECK = 40e-9  # ring and FB judged over the end of the start pass
+START_MORE = 100e-9  # each continuation of the fine part while the ring is still speeding up
+START_CONTINUATIONS = 2
 PRESET_RELEASE = 0.5e-9
 FIRST_FB_AFTER = 3e-9  # room for PRESET to fall and EN to rise before the first REF edge
 PHASE_STOP = FIRST_FB_AFTER + 1.25 * TREF
@@ -153,9 +157,9 @@ def reference(first, supply="vdd_lv"):
             f"rref ref_src ref_in {CLOCK_OHMS:g}"]
 
 
-def ramped(lines):
-    """Supplies and steady high inputs rising over START_RAMP, for a start with uic."""
-    ramp = f"pwl(0 0 {START_RAMP:g} {{{{{{}}}}}})"
+def ramped(lines, ramp_time=START_RAMP):
+    """Supplies and steady high inputs rising over ramp_time, for a start with uic."""
+    ramp = f"pwl(0 0 {ramp_time:g} {{{{{{}}}}}})"
     out = []
     for line in lines:
         words = line.split()
@@ -185,8 +189,10 @@ def code_bits(code):
 class Pass:
     """One deck, built once every pass it needs has finished and been checked."""
 
-    def __init__(self, name, needs, build, done=None):
+    def __init__(self, name, needs, build, done=None, finer=()):
         self.name, self.needs, self.build, self.done = name, set(needs), build, done
+        self.finer = list(finer)  # builds at smaller steps, for reruns after "Timestep too small"
+        self.stops = 0
 
 
 def run(passes, folder, slots=2):
@@ -218,6 +224,14 @@ def run(passes, folder, slots=2):
         cpu[item.name] = usage.ru_utime + usage.ru_stime
         wall[item.name] = time.monotonic() - began
         print(f"# pass {item.name} cpu {cpu[item.name]:.1f} s wall {wall[item.name]:.1f} s", file=sys.stderr, flush=True)
+        text = (folder / f"{item.name}.log").read_text(errors="replace")
+        if item.finer and "Timestep too small" in text:
+            item.stops += 1
+            (folder / f"{item.name}.log").rename(folder / f"{item.name}_stopped{item.stops}.log")
+            item.build = item.finer.pop(0)
+            pending.insert(0, item)
+            print(f"# pass {item.name} stopped on its time step, rerun at a smaller step", file=sys.stderr, flush=True)
+            continue
         check_log(folder, item.name, process.returncode)
         if item.done:
             item.done()
@@ -262,61 +276,76 @@ def columns(folder, name, stop):
     return data
 
 
-def bias_nodesets(v2i, itail, vbn, vbp=None, bias=None):
-    """Starting guesses without which the operating points of the V2I loop and ptat_bias fail."""
-    guesses = [f"v({v2i}.gate)=1.5", f"v({v2i}.x)=1.2", f"v({itail})=1.9", f"v({vbn})=1.1"]
-    guesses += [f"v({vbp})=1.3"] if vbp else []
-    if not bias:
-        return guesses
-    core = {"ngate": 1.55, "pcore": 1.46, "ema": 0.70, "emb": 0.70, "qb": 0.62, "qc": 1.7, "vbez": 0.73, "npt": 0.97}
-    guesses += [f"v({bias}.{node})={volts}" for node, volts in core.items()]
-    return guesses
-
-
 # FIT OF THE RING AGAINST ITS TAIL CURRENT
-def fit_deck(header, netlist, folder, code):
+def fit_deck(header, netlist, folder, code, name, points, settle):
+    """One run from its own operating point at each (index, VCTRL) of points, each written to NAME_INDEX.dat.
+
+    The operating point needs no starting guesses. Guesses taken at tt once sent the one at fast
+    (-40 C) to NaN in ring_bias.
+    """
     sensed = folder / "vco_core_sensed.spice"
     sensed.write_text(sensed_vco_core(LEVELS["vco_core"].read_text()))
     lines = preamble("ring frequency against tail current", header, netlist, extra=[sensed])
     for bit, value in enumerate(code_bits(code)):
         lines += logic(f"code{bit}", f"code{bit}", value, "vdd")
-    points = ["0", f"{FIT_VCTRL[0]}"]
-    for index, volts in enumerate(FIT_VCTRL):
-        start = FIT_START + index * FIT_HOLD
-        if index:
-            points += [f"{start:.6g}", f"{FIT_VCTRL[index - 1]}", f"{start + 1e-9:.6g}", f"{volts}"]
     lines += [
-        f"vctrl vctrl 0 pwl({' '.join(points)})",
+        f"vctrl vctrl 0 {points[0][1]}",
         *ptat_bias(),
         "xvco vctrl code0 code1 code2 iztc tapp tapn vbn clkv vdda vddd 0 itail_v2i itail_ring vco_core_sensed",
         "vitail itail_v2i itail_ring 0",
         "xload tapp tapn loadp loadn vbn vdda 0 div2_hbt",
         f"ikick tapp 0 {RING_KICK}",
     ]
-    stop = FIT_START + len(FIT_VCTRL) * FIT_HOLD
-    lines += control("fit", f"tran {FIT_STEP:g} {stop:.6g} 0 {FIT_STEP:g}",
-                     ["v(tapp)", "v(tapn)", "i(vitail)", "v(vctrl)"],
-                     [],
-                     bias_nodesets("xvco.xv2i", "itail_ring", "vbn", "xvco.vbp", "xbias"))
+    stop = settle + FIT_WINDOW
+    lines += [".control", "set wr_vecnames", "set wr_singlescale"]
+    for index, volts in points:
+        lines += [f"alter vctrl = {volts}", f"tran {FIT_STEP:g} {stop:.6g} 0 {FIT_STEP:g}",
+                  f"wrdata {name}_{index}.dat v(tapp) v(tapn) i(vitail)"]
+    lines += [f"echo {name}_done", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
 
-def fit_points(data):
-    """(tail current, ring frequency) over the end of each VCTRL hold."""
-    time = data["time"]
+def fit_point(data, stop):
+    """(tail current, ring frequency, spread) over the window at the end of one run."""
     tap = data["v(tapp)"] - data["v(tapn)"]
-    edges = crossings(time, tap, 0.0, "rise")
-    points = []
-    for index, volts in enumerate(FIT_VCTRL):
-        end = FIT_START + (index + 1) * FIT_HOLD
-        inside = edges[(edges >= end - FIT_WINDOW) & (edges <= end)]
-        if len(inside) < 5:
-            raise BenchError(f"ring gave {len(inside)} edges at VCTRL {volts} V")
-        frequency = (len(inside) - 1) / (inside[-1] - inside[0])
-        window = (time >= inside[0]) & (time <= inside[-1])
-        current = np.trapezoid(data["i(vitail)"][window], time[window]) / (inside[-1] - inside[0])
-        points.append((current, frequency))
-    return points
+    edges = crossings(data["time"], tap, 0.0, "rise")
+    return lockcheck.settled_point(edges, data["time"], data["i(vitail)"], stop - FIT_WINDOW, stop, FIT_AGREE)
+
+
+def run_now(folder, name, text):
+    """One deck at once, outside the schedule, with its CPU and wall time printed."""
+    (folder / f"{name}.cir").write_text(text)
+    before = os.times()
+    began = time.monotonic()
+    with open(folder / f"{name}.log", "w") as log:
+        code = subprocess.call(["ngspice", "-b", f"{name}.cir"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    after = os.times()
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    print(f"# pass {name} cpu {cpu:.1f} s wall {time.monotonic() - began:.1f} s", file=sys.stderr, flush=True)
+    check_log(folder, name, code)
+
+
+def fit_points(header, netlist, folder, code):
+    """Settled (tail current, ring frequency) at every FIT_VCTRL, rerunning unsettled points longer."""
+    found, settle, name = {}, FIT_SETTLE, "fit"
+    todo = list(enumerate(FIT_VCTRL))
+    for attempt in range(FIT_RERUNS + 1):
+        if attempt:
+            settle *= 2
+            name = f"fit_rerun{attempt}"
+            run_now(folder, name, fit_deck(header, netlist, folder, code, name, todo, settle)[0])
+        stop = settle + FIT_WINDOW
+        for index, volts in todo:
+            current, frequency, spread = fit_point(columns(folder, f"{name}_{index}", stop), stop)
+            print(f"# fit {volts} V settle {settle * 1e9:g} ns {current * 1e3:.4f} mA {frequency * 1e-9:.4f} GHz "
+                  f"halves differ {spread * 100:.3f} %", file=sys.stderr, flush=True)
+            if spread <= FIT_AGREE:
+                found[index] = (current, frequency)
+        todo = [(index, volts) for index, volts in todo if index not in found]
+        if not todo:
+            return [found[index] for index in sorted(found)]
+    raise BenchError("ring not settled at VCTRL " + ", ".join(f"{volts} V" for _, volts in todo)
+                     + f" after {settle * 1e9:g} ns")
 
 
 def fit_ring(points):
@@ -335,9 +364,12 @@ def fit_ring(points):
 
 
 # BEHAVIOURAL LOOP
-def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vctrl, ref_delay=0.0):
+def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vctrl, ref_delay=0.0, step=None):
     f0, f1, f2 = ring
-    lines = preamble(f"loop with behavioural ring and dividers ({name})", header, netlist, extra=[INTEGRATOR])
+    # With trap the supply current alternated from step to step at fast, where the tail current carries
+    # a large REF-rate ripple, and the run stopped in ring_bias at 1.08 us. Gear damps that.
+    lines = preamble(f"loop with behavioural ring and dividers ({name})", header, netlist, extra=[INTEGRATOR],
+                     method="gear")
     for bit, value in enumerate(code_bits(code)):
         lines += logic(f"code{bit}", f"code{bit}", value, "vdd")
     lines += logic("clr", "clr", False, "vdd_lv")
@@ -365,7 +397,7 @@ def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vct
     # The operating point fails once ptat_bias feeds cp, so the run starts from a supply ramp and
     # ptat_bias must be running by tclose.
     lines = ramped(lines) + filter_ics(vctrl)
-    step = SETTLE_STEP if preset else MODEL_STEP
+    step = step or (SETTLE_STEP if preset else MODEL_STEP)
     lines += control(name, f"tran {step / 10:g} {stop:.6g} 0 {step:g} uic",
                      ["v(ref_in)", "v(fb_in)", "v(vctrl)", "v(iztc)"])
     return "\n".join(lines) + "\n"
@@ -378,7 +410,7 @@ def edges(data, node, vdd_lv, after=0.0):
 
 # WHOLE LOOP ON TRANSISTORS
 def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref_delay=0.0, vctrl=None,
-              release=True, trigger=None):
+              release=True, trigger=None, step=XTOR_STEP):
     """The coarse start pass when state is None, else a run from a saved state.
 
     The coarse pass stops once IZTC falls below trigger, before the ring runs, because a state saved
@@ -399,7 +431,7 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
         for node, value in statics.items():
             lines += logic(node, node, value, "vdd_lv")
         lines += logic("en", "en", False, "vdd_lv") + ["vref ref_in 0 0"]
-        lines = ramped(lines) + filter_ics(vctrl, "xpll.")
+        lines = ramped(lines, XTOR_RAMP) + filter_ics(vctrl, "xpll.")
     else:
         for node, value in statics.items():
             if release and node in ("preset", "presetb"):
@@ -424,7 +456,7 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     elif not release:
         tran = f"tran {START_STEP / 5:g} {stop:.6g} 0 {START_STEP:g}\nwrnodev {name}.ic"
     else:
-        tran = f"tran {XTOR_STEP:g} {stop:.6g} 0 {XTOR_STEP:g}"
+        tran = f"tran {step:g} {stop:.6g} 0 {step:g}"
         vectors = ["v(ref_in)", "v(fb)", "v(xpll.clkv)", "i(vdda)", "i(vddd)", "v(vctrl)"]
     lines += control(name, tran, vectors)
     return "\n".join(lines) + "\n"
@@ -490,7 +522,6 @@ def main():
     print(f"# pass capture wall {time.monotonic() - began:.1f} s", file=sys.stderr, flush=True)
 
     found = {}
-    fit_stop = FIT_START + len(FIT_VCTRL) * FIT_HOLD
     tclose = PRESET_CYCLES * TREF + TREF / 4
     settle_stop = tclose + SETTLE_CYCLES * TREF + TREF / 4
     model_close = PRESET_CYCLES * TREF
@@ -498,16 +529,33 @@ def main():
 
     # ring fit
     def fit_done():
-        points = fit_points(columns(folder, "fit", fit_stop))
-        for current, frequency in points:
-            print(f"# fit {current * 1e3:.4f} mA {frequency * 1e-9:.4f} GHz", file=sys.stderr)
-        found["ring"] = fit_ring(points)
+        found["ring"] = fit_ring(fit_points(header, netlist, folder, code))
 
     # start of the whole loop, coarse while ptat_bias starts, then fine once the ring may run
+    def coarse_done():
+        data = columns(folder, "xtor_coarse", COARSE_HOLD)
+        if data["v(xpll.iztc)"][-1] >= vdd - START_DROP:
+            raise BenchError(f"coarse start: ptat_bias had not started by {data['time'][-1] * 1e9:.4g} ns")
+        print(f"# coarse start ended at {data['time'][-1] * 1e9:.4g} ns", file=sys.stderr)
+
     def start_done():
-        data = columns(folder, "xtor_start", START_STOP)
-        ring_frequency, fb_frequency = start_check(data, vdd_lv, START_STOP)
-        print(f"# start ring {ring_frequency * 1e-9:.4f} GHz FB {fb_frequency * 1e-6:.3f} MHz", file=sys.stderr)
+        name, stop = "xtor_start", START_STOP
+        for more in range(START_CONTINUATIONS + 1):
+            if more:
+                previous, name, stop = name, f"xtor_start{more}", START_MORE
+                run_now(folder, name, xtor_deck(name, header, netlist, code, stop, saved_state(folder, previous),
+                                                release=False))
+            try:
+                ring_frequency, fb_frequency = start_check(columns(folder, name, stop), vdd_lv, stop)
+            except BenchError as error:
+                if more == START_CONTINUATIONS:
+                    raise
+                print(f"# {name}: {error}", file=sys.stderr, flush=True)
+                continue
+            found["start"] = name
+            print(f"# start {name} ring {ring_frequency * 1e-9:.4f} GHz FB {fb_frequency * 1e-6:.3f} MHz",
+                  file=sys.stderr, flush=True)
+            return
 
     # settling run
     def settle_done():
@@ -529,7 +577,7 @@ def main():
     # FB phase of the whole loop from the saved state, with the filter moved to the settled VCTRL
     def state_file():
         if "state" not in found:
-            found["state"] = saved_state(folder, "xtor_start", found["vctrl"])
+            found["state"] = saved_state(folder, found["start"], found["vctrl"])
         return found["state"]
 
     def phase_done():
@@ -540,27 +588,35 @@ def main():
         found["stop"] = found["first"] + XTOR_CYCLES * TREF + TREF / 4
         print(f"# first FB edge {found['first'] * 1e9:.4f} ns", file=sys.stderr)
 
+    def settle(step):
+        return model_deck("settle", header, netlist, code, found["ring"], tclose, SETTLE_LAG, settle_stop, True,
+                          PRESET_FRACTION * vdd, step=step)
+
     def model(name, delay):
         return model_deck(name, header, netlist, code, found["ring"], model_close, 0.0, model_stop, False,
                           found["vctrl"], delay)
 
-    def ten(name, delay):
-        return xtor_deck(name, header, netlist, code, found["stop"], state_file(), found["first"], delay)
+    def ten(name, delay, step=XTOR_STEP):
+        return xtor_deck(name, header, netlist, code, found["stop"], state_file(), found["first"], delay, step=step)
 
     passes = [
-        Pass("fit", [], lambda: fit_deck(header, netlist, folder, code)[0], fit_done),
+        Pass("fit", [], lambda: fit_deck(header, netlist, folder, code, "fit", list(enumerate(FIT_VCTRL)),
+                                         FIT_SETTLE)[0], fit_done),
         Pass("xtor_coarse", [], lambda: xtor_deck("xtor_coarse", header, netlist, code, COARSE_STOP,
-                                                  vctrl=PRESET_FRACTION * vdd, trigger=vdd - START_DROP)),
-        Pass("settle", ["fit"], lambda: model_deck("settle", header, netlist, code, found["ring"], tclose,
-                                                   SETTLE_LAG, settle_stop, True, PRESET_FRACTION * vdd),
-             settle_done),
+                                                  vctrl=PRESET_FRACTION * vdd, trigger=vdd - START_DROP),
+             coarse_done),
+        Pass("settle", ["fit"], lambda: settle(SETTLE_STEP), settle_done,
+             [lambda: settle(SETTLE_STEP / 2), lambda: settle(SETTLE_STEP / 4)]),
         Pass("xtor_start", ["xtor_coarse"], lambda: xtor_deck("xtor_start", header, netlist, code, START_STOP,
                                                               saved_state(folder, "xtor_coarse"), release=False),
              start_done),
         Pass("xtor_phase", ["xtor_start", "settle"],
              lambda: xtor_deck("xtor_phase", header, netlist, code, PHASE_STOP, state_file()), phase_done),
-        Pass("xtor_plain", ["xtor_phase"], lambda: ten("xtor_plain", 0.0)),
-        Pass("xtor_step", ["xtor_phase"], lambda: ten("xtor_step", PHASE_STEP)),
+        Pass("xtor_plain", ["xtor_phase"], lambda: ten("xtor_plain", 0.0),
+             finer=[lambda: ten("xtor_plain", 0.0, XTOR_STEP * 3 / 4), lambda: ten("xtor_plain", 0.0, XTOR_STEP / 2)]),
+        Pass("xtor_step", ["xtor_phase"], lambda: ten("xtor_step", PHASE_STEP),
+             finer=[lambda: ten("xtor_step", PHASE_STEP, XTOR_STEP * 3 / 4),
+                    lambda: ten("xtor_step", PHASE_STEP, XTOR_STEP / 2)]),
         Pass("model_plain", ["settle"], lambda: model("model_plain", 0.0)),
         Pass("model_step", ["settle"], lambda: model("model_step", PHASE_STEP)),
     ]

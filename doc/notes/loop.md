@@ -12,19 +12,33 @@ four passes.
 
 | pass | start | stimulus | maximum step |
 |---|---|---|---|
-| xtor_coarse | 5 ns supply ramp, uic, filter nodes at VPRE | PRESET high, EN low, REF low, until ptat_bias starts (150 ns at most) | 500 ps |
-| xtor_start | coarse state as .ic, no uic | the same, 160 ns | 20 ps |
+| xtor_coarse | 20 ns supply ramp, uic, filter nodes at VPRE | PRESET high, EN low, REF low, until ptat_bias starts (400 ns at most) | 500 ps |
+| xtor_start | coarse state as .ic, no uic | the same, 160 ns, then 100 ns at a time (twice at most) until the ring runs | 20 ps |
 | xtor_phase | start state as .ic, no uic, filter at the settled VCTRL | PRESET falls at 0.5 ns, EN low | 8 ps |
-| xtor_plain, xtor_step | the same state | REF edges on FB's, EN 2 ns ahead | 8 ps |
+| xtor_plain, xtor_step | the same state | REF edges on FB's, EN 2 ns ahead | 8 ps (6, then 4 ps on a rerun) |
 
 The coarse pass covers the wait for ptat_bias, which took some 8000 of the 15023 points of the
 former single 300 ns start pass at 20 ps. It stops once IZTC has fallen 0.4 V below VDDA, which
-marks the start of ptat_bias and comes before the ring runs. The start pass must show the ring running and FB at
-ring/32 over its last 40 ns, and both start passes save every node with `wrnodev`. The phase pass
+marks the start of ptat_bias and comes before the ring runs. The bench fails if IZTC has not
+fallen by the 400 ns bound. The start pass must show the ring running and FB at ring/32 over its
+last 40 ns. If it does not, the pass is continued from its own saved state (xtor_start1,
+xtor_start2), and the bench fails if the last continuation still does not show it. Every start
+pass saves every node with `wrnodev`. The phase pass
 finds the first FB edge after 3 ns, on which REF's first edge is placed in both ten-cycle runs, so
 both runs share one state and one phase.
 
-## Schedule
+## Ring fit
+
+The fit runs vco_core with the real ptat_bias and v2i and one div2_hbt as the tap load, at four
+VCTRL values (1.0, 1.25, 1.5 and 1.75 V). Each value gets its own transient from its own
+operating point in one ngspice process (`alter` of the VCTRL source between runs), with no
+starting guesses. The ring is started by a 0.3 mA, 0.3 ns current pulse out of one tap. After
+10 ns, a 20 ns window is judged in two halves: the ring frequency and the mean tail current of
+the halves must agree within 0.3%. A point that does not is rerun with twice the settling time,
+twice at most, and the bench fails if it still does not agree. The fitted point is the frequency
+and mean current over the whole window. The former fit stepped VCTRL every 25 ns in one run and
+measured the last 12 ns of each hold, before the V2I and the ring had settled.
+
 
 Every deck is its own single-threaded ngspice process, and the bench keeps at most two running.
 A pass starts as soon as the passes it needs have finished and been checked, in this order of
@@ -42,6 +56,11 @@ preference:
 The fit and settling run therefore run beside the two start passes, and the model runs fill the
 slot that the phase pass leaves free. The bench prints the CPU and wall time of every pass to
 stderr (`# pass`).
+
+A pass that stops with "timestep too small" is rerun at a smaller maximum step before the bench
+gives up: the settling run at 100 and then 50 ps, the ten-cycle runs at 6 and then 4 ps. The
+stopped log is kept as NAME_stopped1.log (and 2). The fit's reruns and the start's
+continuations run at once, outside the two slots, while their pass's slot is free.
 
 ## Bring-up failures
 
@@ -87,6 +106,55 @@ stderr (`# pass`).
   breakpoints, which read_columns rejects. The bench drops the repeats before reading.
 - **Model edge timing.** At a 200 ps maximum step the first FB edge of the model runs moved by
   36 ps between the plain and the stepped run. The ten-cycle model runs now use 20 ps.
+- **Coarse start at slow.** The coarse pass stopped at 3.53 ns with "timestep too small" at Q2 of
+  the divider's cml2cmos, with the NaN notice just before. At that time VDDA was at 1.67 V of
+  2.375 V and the last divider stage and cml2cmos still sat in their balanced state from zero
+  (Q32P = Q32N = 1.636 V, LEFT = RIGHT in cml2cmos). The same deck with a 100 ps maximum step
+  instead of 500 ps, or with the supplies ramped over 20 ns instead of 5 ns at 500 ps, ran
+  through, so the abort comes from the supply moving by up to 240 mV in one coarse step while
+  the divider leaves that state. The coarse pass now ramps over 20 ns (up to 60 mV a step); the settling and
+  model runs, which hold no divider, keep their 5 ns ramp.
+- **Start of ptat_bias at slow.** With the abort out of the way, the coarse pass at slow reached
+  its former 150 ns bound with IZTC still at 2.13 V. In a coarse run with a 20 ns ramp, stopped once NGATE
+  of ptat_bias passed 1 V, IZTC began to fall near 185 ns at slow (near 135 ns at tt) and the ring began near 240 ns (165 ns at
+  tt). The bound is now 400 ns, and the pass checks that IZTC has fallen 0.4 V below VDDA.
+- **Fine start at slow.** From the coarse state taken at 213 ns, the 160 ns fine pass at slow saw
+  the ring only from about 90 ns on, still speeding up (11 to 22 rising edges of CLKV each 10 ns)
+  and 61 ring and 2 FB edges in its last 40 ns. The fine pass is now continued from its own saved
+  state in 100 ns parts until the check passes, as described above.
+- **Fit operating point at fast.** The fit's operating point at fast (-40 C, code 1) went to NaN in
+  ring_bias's Q1 and then failed gmin and source stepping. The cause was its starting guesses
+  (nodesets), taken at tt for an earlier V2I: the solved point at fast has VBP at 1.92 V against a
+  guess of 1.3 V, and GATE of the V2I at 1.78 V against 1.5 V. Without any nodeset the same deck
+  converges at once at tt, slow and fast, so the guesses are gone.
+- **Settling run at fast.** With trap at a 200 ps maximum step, the settling run at fast stopped at
+  1.082 us with "timestep too small" at ring_bias's Q2, at an FB edge. The supply current had
+  alternated between -0.81 and -0.91 mA from one time point to the next, the trapezoidal rule's
+  own oscillation, while the behavioural ring frequency swung between 2.35 and 2.68 GHz with the
+  REF-rate ripple on the tail current (the V2I peaking at code 1). The same deck with gear ran
+  through to 2 us, and at 100 ps with trap it passed 1.1 us. The settling and model runs now use
+  gear, like the transistor runs. With gear and the new fit, the settling run at fast then
+  stopped at 0.532 us, again at ring_bias's Q2 on an FB edge, with no alternation and nothing
+  unusual in ring_bias (Q2 4.1 K above ambient, VBN 1.05 V, ITAIL 1.89 V). The NaN notice is
+  printed once a run and names no device, and where the NaN arose was not found. The settling run is therefore
+  rerun at half and then a quarter of its maximum step after a stop on the time step, at every
+  corner, and the bench keeps the stopped log (settle_stopped1.log).
+- **Whole-loop operating point from the fit's solved state.** The fit's operating point (ptat_bias,
+  v2i, ring_bias, replica and ring) was mapped onto the whole atrevo_pll as nodesets (263 nodes),
+  and the whole loop's operating point was tried at tt and slow with the supplies at their
+  values. Both failed (NaN, then gmin, source stepping and the transient operating point) after
+  about 9 minutes each, so the transistor runs keep the ramp start.
+- **Ten-cycle runs at slow.** At 8 ps the run without the step stopped at 67.768 ns and the run
+  with the step at 67.968 ns, both with "timestep too small" (last step 1e-23 s) at Q1 of the swing
+  replica, in two separate bench runs. Each time is the start of REF's sixth rising edge in its
+  own run (the stepped run's REF is 200 ps later), while the ring, FB, VCTRL and the supply
+  currents show nothing unusual before it. REF's period is exactly 1600 steps of 8 ps, and the
+  steps after the first REF edge fall on a grid that starts on that edge, so we suspect a step
+  that ends within rounding of REF's breakpoint. This has not been proven. The ten-cycle runs are
+  now rerun at 6 ps (REF's period is then not a whole number of steps) and then at 4 ps after a
+  stop on the time step. The swing replica's Q1 has its base on VDDA and its collector about
+  0.4 V below it (2.10 V at tt in the fit's operating point), so it runs with its base-collector
+  junction forward biased, which may make it the first device to fail on a bad step.
 
 ## Measured cost
 
@@ -196,3 +264,116 @@ CPU for the two ten-cycle runs (2.44 s a ring cycle) while the vco bench ran bes
 loop bench took 1607 s of wall time there. At slow the coarse start stopped at 3.53 ns
 ("timestep too small" at an npn13G2 of cml2cmos) and at fast the fit's operating
 point failed, as in the first CI run.
+
+## Runs at slow and fast with the new start
+
+`signoff sim signoff/atrevo.toml loop --corner fast` of commit a80373e ran every pass through in
+2529 s of wall time (3973 s of CPU). The settling run stopped at 0.532 us at 200 ps (ring_bias's
+Q2, as above) and ran through on its rerun at 100 ps. The start pass needed no continuation.
+
+| figure (fast, schematic) | value |
+|---|---|
+| settle_code | 1 |
+| fit points, mA and GHz | 0.1420 1.7062, 0.1716 1.9552, 0.2012 2.3017, 0.2310 2.6759 |
+| largest difference between the fit's halves | 0.037 % |
+| coarse start ended (IZTC 0.4 V below VDDA) | 99.75 ns |
+| ring and FB at the end of the start pass | 2.2200 GHz, 69.757 MHz |
+| settle_locked, settle_time_us | 1, 1.587 |
+| settle_vctrl_v, settle_phase_ps | 1.637, -16.5 |
+| first FB edge after the restart | 12.371 ns |
+| ring cycles in each REF cycle, both runs | 32 |
+| transistor step response, ps | -200.0, -193.6, -178.4, -159.2, -146.3, -130.0, -111.2, -99.5, -86.4, -63.2, -59.9 |
+| model response, ps | -200.2, -187.0, -167.8, -155.0, -127.0, -118.3, -108.7, -75.5, -82.8, -67.8, -38.7 |
+| xtor_count_ok, xtor_sign_ok | 1, 1 |
+| xtor_power_mw | 19.71 |
+| step_err_pct | 12.0 |
+
+The model response at fast is not monotonic (-75.5 then -82.8 ps), which follows the REF-rate
+ripple that the V2I at code 1 puts on the tail current.
+
+| pass (fast) | CPU s |
+|---|---|
+| capture | 56 (wall) |
+| xtor_coarse | 14 |
+| fit | 142 |
+| settle, stopped at 200 ps and at 100 ps | 34, 479 |
+| xtor_start | 772 |
+| xtor_phase | 165 |
+| xtor_plain, xtor_step | 1101, 1110 |
+| model_plain, model_step | 83, 106 |
+
+The ten-cycle runs at fast cost 3.07 s of CPU per ring cycle.
+
+`signoff sim signoff/atrevo.toml loop --corner slow` of commit 222815f ran every pass through
+(about 4530 s of CPU in the passes), but the bench then failed in step_response, so no xtor figure and
+no row was judged at slow. Both ten-cycle runs stopped at 8 ps as described above and ran through
+at 6 ps. The coarse start ended at 213.2 ns, and the fine start needed one continuation.
+
+| figure (slow, schematic) | value |
+|---|---|
+| settle_code | 5 |
+| fit points, mA and GHz | 0.2231 2.1087, 0.2684 2.4694, 0.3135 2.7989, 0.3586 3.1055 |
+| largest difference between the fit's halves | 0.006 % |
+| ring and FB at the end of xtor_start1 | 2.4233 GHz, 75.720 MHz |
+| settle_locked, settle_time_us | 1, 2.150 |
+| settle_vctrl_v, settle_phase_ps | 1.271, 9.5 |
+| first FB edge after the restart | 3.818 ns |
+| ring cycles in each REF cycle, both runs (read from the run's files) | 32 |
+| transistor phase error without the step, ps | -11, -17, 145, 356, 571, 777, 969, 1142, 1296, 1431, 1546 |
+| transistor step response, ps (read from the run's files) | -200.0, -199.7, -194.5, -184.2, -169.7, -154.2, -138.6, -123.5, -109.5, -96.5, -84.5 |
+| model phase error without the step, ps | 0.2, 1998, 2243, 2454, 2633, 2783, 2905, 3004, 3080, 3135, 3173 |
+
+Two things are wrong at slow, and neither is fixed yet.
+
+- The model runs close the loop after 24 REF cycles (307 ns), as at the other corners. At slow,
+  ptat_bias starts near 190 ns and the ring of the whole loop was still speeding up at 373 ns,
+  the end of the first fine start pass, so the V2I's tail current is still rising when the loop closes. The behavioural FB of
+  the model runs is then 2 ns late at its second edge, and the stepped model run loses a cycle,
+  which is where step_response fails. The preset time of the model runs must cover the bias start
+  at every corner (or the runs must start from the settled bias).
+- The ten-cycle transistor runs do not start in lock at slow. FB runs at a 12.99 ns period (the
+  ring at 2.464 GHz), and the phase error grows by about 200 ps a cycle. The saved state holds
+  the V2I and the ring at the start pass's VCTRL (near VPRE, 1.31 V), while only the filter is
+  moved to the settled 1.271 V, so the tail current settles during the ten cycles. The step
+  response (the difference of the two runs) still has the right sign.
+
+| pass (slow) | CPU s |
+|---|---|
+| capture | 30 (wall) |
+| xtor_coarse | 22 |
+| fit | 113 |
+| xtor_start, xtor_start1 | 373, 373 |
+| settle | 408 |
+| xtor_phase | 185 |
+| xtor_plain, xtor_step at 8 ps, stopped | 445, 456 |
+| xtor_plain, xtor_step at 6 ps | 977, 995 |
+| model_plain, model_step | 92, 88 |
+
+`signoff sim signoff/atrevo.toml loop --corner tt` of commit 222815f ran every pass through in
+1851 s of wall time (3055 s of CPU). The settling run stopped at 363 ns at 200 ps (ring_bias's Q2)
+and ran through at 100 ps.
+
+| figure (tt, schematic) | value |
+|---|---|
+| settle_code | 3 |
+| fit points, mA and GHz | 0.1762 1.8694, 0.2126 2.2659, 0.2491 2.6435, 0.2857 2.9954 |
+| coarse start ended | 143.8 ns |
+| ring and FB at the end of the start pass | 2.3880 GHz, 74.596 MHz |
+| settle_locked, settle_time_us | 1, 0.819 |
+| settle_vctrl_v, settle_phase_ps | 1.403, -11.8 |
+| first FB edge after the restart | 4.093 ns |
+| ring cycles in each REF cycle, both runs | 33, then 32 nine times |
+| transistor step response, ps | -200.1, -196.5, -184.0, -167.6, -146.7, -127.1, -109.2, -93.9, -79.7, -67.7, -56.1 |
+| model response, ps | -200.0, -190.5, -173.5, -153.1, -131.8, -112.4, -94.9, -79.9, -66.6, -55.1, -44.7 |
+| xtor_count_ok, xtor_sign_ok | 0, 1 |
+| xtor_power_mw | 18.94 |
+| step_err_pct | 7.5 |
+
+The settled fit puts 1.869 GHz at 0.176 mA, where the former fit had 1.707 GHz, and with it (and
+gear at 100 ps in the settling run) settle_time_us went from 1.190 to 0.819 and step_err_pct from
+14.2 to 7.5. Which of the two changes moved the settling time was not run apart. The count at tt
+is now missed: ring_counts found 33 CLKV rising edges between the first two FB edges of both runs.
+The ring period moved from 408 to 400 ps in that cycle, and the first FB period (12.905 ns) is
+about 32 of those periods, so we take it that an edge near each end of the window was counted.
+This was not checked further. The count must
+be made to judge the FB window by whole ring periods, which is not done yet.
