@@ -1,0 +1,206 @@
+import math
+from dataclasses import dataclass, fields
+
+import numpy as np
+
+TWO_PI = 2 * math.pi
+
+# SEARCH GRID
+LOWEST = 1e3  # Hz
+HIGHEST = 1e9  # Hz
+POINTS_PER_DECADE = 200
+REFINE_STEPS = 60  # bisection steps in log frequency after the grid
+
+
+class ModelError(ValueError):
+    """A loop whose parameters are missing, not numbers or out of range."""
+
+
+@dataclass(frozen=True)
+class Loop:
+    """The loop's parameters in SI units; frequencies in Hz, KVCO in Hz/V.
+
+    v2i_pole is the V2I pole frequency (math.inf for none) and delay the REF
+    sampling delay in seconds, half a REF period.
+    """
+
+    icp_up: float
+    icp_down: float
+    rz: float
+    c1: float
+    c2: float
+    kvco: float
+    ratio: float
+    v2i_pole: float
+    delay: float
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+                raise ModelError(f"{field.name} is {value!r}, not a number")
+            if math.isnan(value):
+                raise ModelError(f"{field.name} is not a number")
+        for name in ("icp_up", "icp_down", "rz", "c1", "kvco", "ratio", "v2i_pole"):
+            if not getattr(self, name) > 0:
+                raise ModelError(f"{name} must be positive, not {getattr(self, name)!r}")
+        for name in ("c2", "delay"):
+            if not getattr(self, name) >= 0:
+                raise ModelError(f"{name} must not be negative, not {getattr(self, name)!r}")
+        for name in ("icp_up", "icp_down", "rz", "c1", "c2", "kvco", "ratio", "delay"):
+            if math.isinf(getattr(self, name)):
+                raise ModelError(f"{name} must be finite")
+
+    @classmethod
+    def from_fits(cls, fits):
+        """A loop from a mapping that names every parameter, with fref in place of delay."""
+        names = [field.name for field in fields(cls) if field.name != "delay"] + ["fref"]
+        missing = [name for name in names if name not in fits]
+        if missing:
+            raise ModelError("missing " + ", ".join(missing))
+        fref = fits["fref"]
+        if isinstance(fref, bool) or not isinstance(fref, (int, float)) or not fref > 0 or math.isinf(fref):
+            raise ModelError(f"fref must be a positive number, not {fref!r}")
+        values = {name: fits[name] for name in names if name != "fref"}
+        return cls(delay=sampling_delay(fref), **values)
+
+    # CHARGE PUMP
+    @property
+    def icp(self):
+        """Pump current of the model, the mean of up and down."""
+        return (self.icp_up + self.icp_down) / 2
+
+    @property
+    def mismatch(self):
+        """Up minus down over their mean."""
+        return (self.icp_up - self.icp_down) / self.icp
+
+    def pump(self):
+        """Pump gain in A/rad."""
+        return self.icp / TWO_PI
+
+    # FILTER
+    @property
+    def series(self):
+        """C1 and C2 in series, the capacitance that sets the filter's pole with RZ."""
+        return self.c1 * self.c2 / (self.c1 + self.c2)
+
+    def impedance(self, s):
+        """Z(s) = (1 + s RZ C1) / (s (C1 + C2) (1 + s RZ C1 C2 / (C1 + C2)))."""
+        return (1 + s * self.rz * self.c1) / (s * (self.c1 + self.c2) * (1 + s * self.rz * self.series))
+
+    def zero(self):
+        return 1 / (TWO_PI * self.rz * self.c1)
+
+    def pole(self):
+        return math.inf if self.c2 == 0 else 1 / (TWO_PI * self.rz * self.series)
+
+    # OSCILLATOR, DIVIDER AND SAMPLING
+    def v2i(self, s):
+        """H(s) = 1 / (1 + s / wp)."""
+        return 1 / (1 + s / (TWO_PI * self.v2i_pole))
+
+    def vco(self, s):
+        """Output phase per volt of VCTRL, 2 pi KVCO / s."""
+        return TWO_PI * self.kvco / s
+
+    def divider(self):
+        return 1 / self.ratio
+
+    def sampling(self, s):
+        """exp(-s Tref / 2)."""
+        return np.exp(-s * self.delay)
+
+    # LOOP
+    def open_loop(self, s):
+        """G(s) = (ICP / 2 pi) Z(s) (2 pi KVCO) H(s) exp(-s Tref / 2) / (N s)."""
+        return self.pump() * self.impedance(s) * self.vco(s) * self.v2i(s) * self.sampling(s) * self.divider()
+
+    def closed_loop(self, s):
+        """Reference phase to output phase, N G / (1 + G)."""
+        gain = self.open_loop(s)
+        return self.ratio * gain / (1 + gain)
+
+    def open_loop_phase(self, frequency):
+        """Phase of G in degrees, unwrapped: two integrators, the zero, the poles and the delay."""
+        w = TWO_PI * np.asarray(frequency, float)
+        radians = (-math.pi + np.arctan(w * self.rz * self.c1) - np.arctan(w * self.rz * self.series)
+                   - np.arctan(w / (TWO_PI * self.v2i_pole)) - w * self.delay)
+        return np.degrees(radians)
+
+    # NOISE TRANSFERS TO THE OUTPUT PHASE
+    def vco_noise(self, s):
+        """Oscillator phase noise to the output, 1 / (1 + G)."""
+        return 1 / (1 + self.open_loop(s))
+
+    def pump_noise(self, s):
+        """Pump noise current to the output phase, rad/A: Z 2 pi KVCO H / s / (1 + G)."""
+        return self.impedance(s) * self.vco(s) * self.v2i(s) * self.vco_noise(s)
+
+    def rz_noise(self, s):
+        """Noise voltage in series with RZ to the output phase, rad/V.
+
+        The source divides across C2 against RZ and C1 before it reaches VCTRL.
+        """
+        at_control = (self.c1 / (self.c1 + self.c2)) / (1 + s * self.rz * self.series)
+        return at_control * self.vco(s) * self.v2i(s) * self.vco_noise(s)
+
+    # FIGURES
+    def crossover(self):
+        """Frequency at which |G| falls through 1."""
+        return falling_edge(lambda f: abs(self.open_loop(2j * math.pi * f)), 1.0, "|G|")
+
+    def phase_margin(self):
+        return 180 + float(self.open_loop_phase(self.crossover()))
+
+    def bandwidth(self):
+        """First frequency at which the closed loop falls to half power, 1/sqrt(2) of its low-frequency gain N."""
+        return falling_edge(lambda f: abs(self.closed_loop(2j * math.pi * f)) / self.ratio,
+                            1 / math.sqrt(2), "closed loop")
+
+    def peaking_db(self):
+        response = np.abs(self.closed_loop(2j * math.pi * grid())) / self.ratio
+        return 20 * math.log10(float(np.max(response)))
+
+    def figures(self):
+        return {
+            "crossover_mhz": self.crossover() * 1e-6,
+            "phase_margin_deg": self.phase_margin(),
+            "bandwidth_mhz": self.bandwidth() * 1e-6,
+            "peaking_db": self.peaking_db(),
+            "zero_mhz": self.zero() * 1e-6,
+            "pole_mhz": self.pole() * 1e-6,
+            "icp_ua": self.icp * 1e6,
+            "icp_mismatch_pct": self.mismatch * 100,
+        }
+
+
+def sampling_delay(fref):
+    """Half a REF period, the mean delay of a sampling phase detector."""
+    return 1 / (2 * fref)
+
+
+def grid():
+    decades = math.log10(HIGHEST / LOWEST)
+    return np.logspace(math.log10(LOWEST), math.log10(HIGHEST), int(round(decades * POINTS_PER_DECADE)) + 1)
+
+
+def falling_edge(function, level, what):
+    """Lowest grid frequency at which function falls below level, refined by bisection."""
+    frequencies = grid()
+    values = np.array([function(f) for f in frequencies])
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"{what} is not finite on the search grid")
+    if values[0] < level:
+        raise ModelError(f"{what} is already below {level:.4g} at {LOWEST:g} Hz")
+    below = np.nonzero(values < level)[0]
+    if len(below) == 0:
+        raise ModelError(f"{what} stays above {level:.4g} up to {HIGHEST:g} Hz")
+    low, high = math.log(frequencies[below[0] - 1]), math.log(frequencies[below[0]])
+    for _ in range(REFINE_STEPS):
+        middle = (low + high) / 2
+        if function(math.exp(middle)) < level:
+            high = middle
+        else:
+            low = middle
+    return math.exp((low + high) / 2)
