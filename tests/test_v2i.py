@@ -1,0 +1,151 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import v2i  # noqa: E402
+from v2i import BenchError  # noqa: E402
+
+FREQUENCY = np.logspace(4, 10, 6 * 1000 + 1)
+
+
+def first_order(pole, frequency=FREQUENCY):
+    return 1 / (1 + 1j * frequency / pole)
+
+
+def second_order(natural, quality, frequency=FREQUENCY):
+    s = 1j * frequency / natural
+    return 1 / (s * s + s / quality + 1)
+
+
+# FIRST ORDER
+def test_first_order_has_no_peaking_and_its_pole():
+    response = 3.7 * first_order(45e6)
+    assert v2i.peaking_db(FREQUENCY, response) == pytest.approx(0, abs=1e-9)
+    assert v2i.bandwidth(FREQUENCY, response) == pytest.approx(45e6, rel=1e-4)
+    assert v2i.equivalent_pole(FREQUENCY, response) == pytest.approx(45e6, rel=1e-4)
+
+
+def test_measure_in_megahertz_on_the_bench_grid():
+    frequency = np.logspace(4, 10, 6 * v2i.POINTS_PER_DECADE + 1)
+    result = v2i.measure(frequency, first_order(30e6, frequency))
+    assert result["peaking_db"] == pytest.approx(0, abs=1e-9)
+    assert result["bandwidth_mhz"] == pytest.approx(30, rel=2e-3)
+    assert result["pole_mhz"] == pytest.approx(30, rel=1e-3)
+
+
+def test_negative_gain_is_normalized():
+    response = -first_order(80e6)
+    assert v2i.peaking_db(FREQUENCY, response) == pytest.approx(0, abs=1e-9)
+    assert v2i.equivalent_pole(FREQUENCY, response) == pytest.approx(80e6, rel=1e-4)
+
+
+# SECOND ORDER
+@pytest.mark.parametrize("quality", [1.0, 2.0, 5.0])
+def test_second_order_peaking_and_bandwidth(quality):
+    natural = 100e6
+    response = second_order(natural, quality)
+    peak = 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality ** 2)))
+    shape = 1 - 1 / (2 * quality ** 2)
+    half_power = natural * math.sqrt(shape + math.sqrt(shape ** 2 + 1))
+    assert v2i.peaking_db(FREQUENCY, response) == pytest.approx(peak, abs=0.01)
+    assert v2i.bandwidth(FREQUENCY, response) == pytest.approx(half_power, rel=1e-3)
+
+
+def test_second_order_equivalent_pole_is_its_low_frequency_lag():
+    natural, quality = 100e6, 0.5  # two real poles at 100 MHz, lag of a 50 MHz pole
+    reference = v2i.POLE_REFERENCE
+    lag = 2 * math.atan(reference / natural)
+    expected = reference / math.tan(lag)
+    assert v2i.equivalent_pole(FREQUENCY, second_order(natural, quality)) == pytest.approx(expected, rel=1e-4)
+    assert expected == pytest.approx(50e6, rel=2e-3)
+
+
+def test_phase_lead_has_no_pole():
+    response = 1 + 1j * FREQUENCY / 50e6
+    with pytest.raises(BenchError, match="no single-pole"):
+        v2i.equivalent_pole(FREQUENCY, response)
+
+
+def test_response_that_never_falls_fails():
+    with pytest.raises(BenchError, match="within 3 dB"):
+        v2i.bandwidth(FREQUENCY, first_order(1e12))
+
+
+def test_bad_arrays_fail():
+    with pytest.raises(BenchError):
+        v2i.peaking_db(FREQUENCY[::-1], first_order(1e8)[::-1])
+    with pytest.raises(BenchError):
+        v2i.peaking_db(FREQUENCY, first_order(1e8)[:-1])
+    response = first_order(1e8)
+    response[10] = np.nan
+    with pytest.raises(BenchError):
+        v2i.bandwidth(FREQUENCY, response)
+
+
+# WORST OF THE CODES
+@pytest.mark.parametrize("order", [(1, 6), (6, 1)])
+def test_worst_of_two_codes_in_either_order(order):
+    figures = {1: {"peaking_db": 0.8, "bandwidth_mhz": 41.0}, 6: {"peaking_db": 0.2, "bandwidth_mhz": 33.0}}
+    results = {code: figures[code] for code in order}
+    assert v2i.worst(results) == (0.8, 33.0)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(BenchError):
+        v2i.worst({})
+
+
+# OUTPUT FILES
+def test_reads_a_sweep_file():
+    frequency, response = v2i.read_response(CASES / "v2i_ac.dat")
+    assert len(frequency) == 7
+    assert frequency[4] == pytest.approx(1e8)
+    assert response[4] == pytest.approx(0.2 - 0.4j)
+
+
+def test_missing_sweep_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="no such"):
+        v2i.read_response(tmp_path / "code1.dat")
+
+
+def test_garbled_sweep_file_fails():
+    with pytest.raises(BenchError, match="values under"):
+        v2i.read_response(CASES / "v2i_ac_garbled.dat")
+
+
+def test_missing_probe_column_fails():
+    with pytest.raises(BenchError, match="no column"):
+        v2i.read_response(CASES / "v2i_ac.dat", "vbn")
+
+
+def test_short_sweep_fails(tmp_path):
+    lines = (CASES / "v2i_ac.dat").read_text().splitlines()
+    (tmp_path / "short.dat").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(BenchError, match="sweep runs"):
+        v2i.read_response(tmp_path / "short.dat")
+
+
+def test_bench_without_environment_exits_non_zero(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "v2i.py")], cwd=tmp_path, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "not set" in result.stderr
+
+
+def test_failed_run_raises(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=2.5\n.param vdd_lv=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    with pytest.raises(BenchError, match="code 1"):
+        v2i.v2i_response(header, netlist, tmp_path / "run", 1)
