@@ -1,0 +1,252 @@
+#!/usr/bin/env python3
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+# The loop model's package is imported before the benches, which put their own folder first on the
+# path, so that "model" is the package and not this script.
+sys.path[:0] = [str(ROOT), str(BENCHES)]
+from model.fit import FitError, filter_elements, pump_currents  # noqa: E402
+from model.loop import Loop, ModelError  # noqa: E402
+
+import capture  # noqa: E402
+import loop  # noqa: E402
+import v2i  # noqa: E402
+import vco  # noqa: E402
+from waveform import WaveformError, read_columns  # noqa: E402
+
+RATIO = 32
+OUTPUTS = {"1g6": 1.6e9, "2g8": 2.8e9}  # REF at 50 and 87.5 MHz
+
+# PUMP DC SWEEP
+PUMP_SWEEP = (0.4, 2.0, 0.01)  # VCTRL start, stop, step
+PUMP_STATES = {  # UP, DN
+    "idle": (0, 0),
+    "up": (1, 0),
+    "down": (0, 1),
+}
+
+# FILTER AC SWEEP
+FILTER_START = 1e3
+FILTER_STOP = 1e8
+FILTER_POINTS_PER_DECADE = 20
+
+FAILURES = (vco.BenchError, loop.BenchError, capture.CaptureError, WaveformError, FitError, ModelError, KeyError)
+
+
+# PUMP
+def pump_deck(header, netlist):
+    """cp with its IREF from ptat_bias, VCTRL swept by a source, UP and DN at 2.5 V through the source resistance."""
+    lines = ["* pump currents"]
+    lines += capture.includes(header, netlist, [])
+    lines += [capture.OPTIONS, "vdda vdda 0 {vdd}"]
+    lines += capture.control_line("en", "en", [(0, 1)])
+    lines += ["xbias en iptat iztc vdda 0 ptat_bias"]
+    for node in ("up", "upb", "dn", "dnb", "preset"):
+        lines += [f"v{node} {node}_src 0 0", f"r{node} {node}_src {node} {capture.SOURCE_OHMS:g}"]
+    lines += [
+        "vctrl vctrl 0 1.2",
+        "xcp up upb dn dnb iztc preset vpre vctrl vdda 0 cp",
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+    ]
+    vdd = capture.param(header, "vdd")
+    start, stop, step = PUMP_SWEEP
+    for state, (up, down) in PUMP_STATES.items():
+        levels = {"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down}
+        lines += [f"alter v{node} dc={vdd * level:g}" for node, level in levels.items()]
+        lines += [f"dc vctrl {start:g} {stop:g} {step:g}", f"wrdata pump_{state}.dat i(vctrl)", f"echo pump_{state}_done"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_pump(header, netlist, folder, controls):
+    """(up, down) pump currents at each VCTRL in controls."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "pump.cir"
+    deck.write_text(pump_deck(header, netlist))
+    capture.checked_run(deck, folder, [f"pump_{state}_done" for state in PUMP_STATES])
+    currents = {}
+    for state in PUMP_STATES:
+        columns = read_columns(folder / f"pump_{state}.dat")
+        currents[state] = columns["i(vctrl)"]
+        sweep = columns["v-sweep"]
+    # ngspice counts a source's current from its positive node through the source, so what the pump
+    # drives into VCTRL is i(vctrl) itself.
+    return pump_currents(sweep, currents["idle"], currents["up"], currents["down"], controls)
+
+
+# FILTER
+def filter_deck(header, netlist, controls):
+    lines = ["* filter impedance"]
+    lines += capture.includes(header, netlist, [])
+    lines += [f"vz vctrl 0 dc {controls[0]:g} ac 1", "xlpf vctrl 0 lpf", ".control", "set wr_vecnames",
+              "set wr_singlescale"]
+    for index, volts in enumerate(controls):
+        lines += [
+            f"alter vz dc={volts:g}",
+            f"ac dec {FILTER_POINTS_PER_DECADE} {FILTER_START:g} {FILTER_STOP:g}",
+            "let zre = real(-1 / i(vz))",
+            "let zim = imag(-1 / i(vz))",
+            f"wrdata filter{index}.dat zre zim",
+            f"echo filter{index}_done",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_filter(header, netlist, folder, controls):
+    """(RZ, C1, C2, residual) of lpf at each VCTRL in controls, from its impedance at VCTRL."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "filter.cir"
+    deck.write_text(filter_deck(header, netlist, controls))
+    capture.checked_run(deck, folder, [f"filter{index}_done" for index in range(len(controls))])
+    results = []
+    for index in range(len(controls)):
+        columns = read_columns(folder / f"filter{index}.dat")
+        frequency = columns["frequency"]
+        if abs(frequency[0] / FILTER_START - 1) > 1e-6 or abs(frequency[-1] / FILTER_STOP - 1) > 1e-6:
+            raise FitError(f"filter sweep {index} runs {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+        results.append(filter_elements(frequency, columns["zre"] + 1j * columns["zim"]))
+    return results
+
+
+# TUNING CURVE
+def tuning(header, netlist, folder, code):
+    """VCTRL and KVCO at each output frequency, or the error that stopped it."""
+    sweep = vco.Sweep(header, netlist, folder)
+    targets = {name: vco.Target(code, None, frequency) for name, frequency in OUTPUTS.items()}
+    sweep.run([vco.point_key(code, None, volts) for volts in (vco.WINDOW[0], vco.MIDDLE, vco.WINDOW[1])])
+    for _ in range(vco.ROUNDS):
+        wanted = [key for target in targets.values() for key in target.needs(sweep)]
+        if not wanted:
+            break
+        sweep.run(wanted)
+    found = {}
+    for name, target in targets.items():
+        try:
+            found[name] = (target.located(sweep), target.gain(sweep))
+        except vco.BenchError as error:
+            found[name] = error
+    return found, sweep
+
+
+# REPORT
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"model bench: {', '.join(missing)} not set")
+    header, netlist = (Path(os.environ[name]).resolve() for name in names[:2])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SystemExit(f"model bench: {path} is missing")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder, os.environ["SIGNOFF_CORNER"]
+
+
+def show(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main():
+    header, netlist, folder, corner = environment()
+    record = {"corner": corner, "ratio": RATIO, "points": {}}
+    fits_file = folder / "model_fits.json"
+    failed = []
+
+    def failure(what, error):
+        print(f"{what} not measured: {error}", flush=True)
+        failed.append(what)
+
+    # CODE AND TUNING CURVE
+    try:
+        sensed = capture.capture(header, netlist, folder / "capture")
+    except capture.CaptureError as error:
+        print(f"capture failed: {error}")
+        return 1
+    code = sensed.code
+    record["code"] = code
+    show("code", code)
+    try:
+        curve, sweep = tuning(header, netlist, folder / "sweep", code)
+    except vco.BenchError as error:
+        print(f"sweep failed: {error}")
+        return 1
+    record["curve"] = {f"{volts:g}": frequency for volts, frequency in sorted(sweep.curve(code, None).items())}
+    for name, result in curve.items():
+        if isinstance(result, Exception):
+            failure(f"tuning at {name}", result)
+            record["points"][name] = {"error": str(result)}
+            continue
+        volts, gain = result
+        record["points"][name] = {"vctrl": volts, "kvco": gain, "fref": OUTPUTS[name] / RATIO}
+        show(f"vctrl_{name}_v", volts)
+        show(f"kvco_{name}_ghz_v", gain * 1e-9)
+    names = [name for name, point in record["points"].items() if "vctrl" in point]
+    controls = [record["points"][name]["vctrl"] for name in names]
+
+    # PUMP, FILTER AND V2I AT EACH POINT
+    if controls:
+        try:
+            for name, (up, down) in zip(names, measure_pump(header, netlist, folder / "pump", controls)):
+                record["points"][name].update(icp_up=up, icp_down=down)
+                show(f"icp_up_{name}_ua", up * 1e6)
+                show(f"icp_down_{name}_ua", down * 1e6)
+                show(f"icp_mismatch_{name}_pct", (up - down) / ((up + down) / 2) * 100, 3)
+        except FAILURES as error:
+            failure("pump", error)
+        try:
+            for name, (rz, c1, c2, residual) in zip(names, measure_filter(header, netlist, folder / "filter", controls)):
+                record["points"][name].update(rz=rz, c1=c1, c2=c2, filter_residual=residual)
+                show(f"rz_{name}_kohm", rz * 1e-3)
+                show(f"c1_{name}_pf", c1 * 1e12)
+                show(f"c2_{name}_pf", c2 * 1e12)
+        except FAILURES as error:
+            failure("filter", error)
+        for name, volts in zip(names, controls):
+            try:
+                response = v2i.v2i_response(header, netlist, folder / f"v2i_{name}", code, volts)
+                record["points"][name].update(v2i_pole=response["pole_mhz"] * 1e6,
+                                              v2i_peaking_db=response["peaking_db"],
+                                              v2i_bandwidth=response["bandwidth_mhz"] * 1e6)
+                show(f"v2i_pole_{name}_mhz", response["pole_mhz"])
+                show(f"v2i_peaking_{name}_db", response["peaking_db"], 3)
+            except FAILURES as error:
+                failure(f"V2I pole at {name}", error)
+
+    # LOOP MODEL
+    for name, point in record["points"].items():
+        if "vctrl" not in point:
+            continue
+        try:
+            figures = Loop.from_fits({**point, "ratio": RATIO}).figures()
+        except ModelError as error:
+            failure(f"loop at {name}", error)
+            continue
+        point["model"] = figures
+        show(f"crossover_{name}_mhz", figures["crossover_mhz"])
+        show(f"zero_{name}_mhz", figures["zero_mhz"])
+        show(f"filter_pole_{name}_mhz", figures["pole_mhz"])
+        show(f"peaking_{name}_db", figures["peaking_db"], 3)
+        show(f"bw_{name}_mhz", figures["bandwidth_mhz"])
+        show(f"pm_{name}_deg", figures["phase_margin_deg"])
+
+    fits_file.write_text(json.dumps(record, indent=2, default=str) + "\n")
+    print(f"fits written to {fits_file}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu time {used.ru_utime + used.ru_stime:.0f} s")
+    if failed:
+        print("missing: " + ", ".join(failed))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
