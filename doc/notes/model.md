@@ -1,0 +1,86 @@
+# Loop model and model bench
+
+The loop model (model/loop.py) is the linear phase-domain model of the charge-pump loop. The model
+bench (benches/model.py) measures every block it needs on transistors at the corner and runs the
+model at 1.6 and 2.8 GHz, where the bandwidth and phase-margin rows are judged. Its figures come
+from the model, fitted to schematic runs at the same corner.
+
+## Equations
+
+| block | transfer |
+|---|---|
+| pump | ICP / 2 pi (A/rad), ICP the mean of the measured up and down currents |
+| filter | Z(s) = (1 + s RZ C1) / (s (C1 + C2) (1 + s RZ C1 C2 / (C1 + C2))) |
+| V2I | H(s) = 1 / (1 + s / wp) |
+| VCO | 2 pi KVCO / s |
+| divider | 1 / N, N = 32 |
+| REF sampling | exp(-s Tref / 2) |
+| open loop | G(s) = (ICP / 2 pi) Z(s) (2 pi KVCO) H(s) exp(-s Tref / 2) / (N s) |
+| closed loop, REF to output | N G / (1 + G) |
+| VCO noise to output | 1 / (1 + G) |
+| pump noise current to output phase | Z(s) 2 pi KVCO H(s) / (s (1 + G)) |
+| RZ noise voltage to output phase | (C1 / (C1 + C2)) / (1 + s RZ C1 C2 / (C1 + C2)) 2 pi KVCO H(s) / (s (1 + G)) |
+
+The crossover is where |G| falls through 1, and the phase margin is 180 degrees plus the phase of
+G there. The phase is summed from its terms (two integrators, the zero, the filter pole, the V2I
+pole and the delay), so it never wraps. The bandwidth is the first frequency at which the closed
+loop falls to 1/sqrt(2) of N. Both searches run on a grid of 200 points a decade from 1 kHz to
+1 GHz and are refined by 60 bisection steps.
+
+The tests hold the model to the type-2 second-order loop (no C2, no delay, no V2I pole), whose
+natural frequency, damping, crossover, bandwidth and margin are known in closed form, to 1e-6. The
+delay must cost exactly wc Tref / 2 of margin in that loop.
+
+## Bench
+
+At each corner the bench runs, one ngspice process at a time:
+
+| step | deck | result |
+|---|---|---|
+| code | the sensor capture of the vco bench | code at the corner |
+| tuning | the vco bench's sweep (ptat_bias, vco_core, div2_hbt load), 0.6, 1.2 and 1.8 V, then the search for 1.6 and 2.8 GHz and the points 50 mV either side | VCTRL and KVCO at each frequency |
+| pump | cp with IZTC from ptat_bias, UP and DN at 2.5 V through 1 kohm, VCTRL swept 0.4 to 2.0 V by DC with the pump idle, UP held and DN held | ICP up and down at each VCTRL, idle current taken out |
+| filter | lpf driven by an AC source at each VCTRL, 1 kHz to 100 MHz, 20 points a decade | RZ, C1, C2 fitted to Z, worst error at most 1% |
+| V2I | the v2i bench's AC run at the code and each VCTRL | pole_mhz, the single pole with the same lag at 2 MHz |
+| model | Tref from 50 and 87.5 MHz | crossover, margin, bandwidth |
+
+Every tuning point passes the vco bench's own check that the ring has settled (the period over the
+first and second half of the measured cycles within 1%). The fits are written to model_fits.json in
+the run folder. A missing point, fit or pole stops the figures of that frequency and the bench exits
+with 1.
+
+## Results
+
+The figures below are from `signoff sim signoff/atrevo.toml model --corner CORNER` at commit b7eea30
+(schematic with wire loads, first-cut V2I with its 150 fF compensation), through the model.
+
+| figure | tt 27 C | slow 125 C | fast -40 C | limit |
+|---|---|---|---|---|
+| code | 3 | 5 | 1 | |
+| VCTRL at 1.6 and 2.8 GHz, V | 0.822, 1.609 | 0.685, 1.501 | outside the range | |
+| KVCO at 1.6 and 2.8 GHz, GHz/V | 1.439, 1.415 | 1.704, 1.264 | | |
+| ICP up and down at 1.6 GHz, uA | 33.10, 33.08 | 30.34, 30.16 | | |
+| ICP up and down at 2.8 GHz, uA | 33.09, 33.09 | 30.31, 30.34 | | |
+| RZ, kohm | 4.687 | 5.254 | | |
+| C1, C2, pF | 120.52, 4.830 | 132.57, 5.312 | | |
+| V2I pole at 1.6 and 2.8 GHz, MHz | not measured | 96.4, 172.4 | | |
+| crossover at 1.6 and 2.8 GHz, MHz | | 1.285, 0.976 | | |
+| bw_1g6_mhz | | 2.107 | | 1.2 to 3.0 |
+| bw_2g8_mhz | | 1.453 | | 1.2 to 3.0 |
+| pm_1g6_deg | | 62.3 | | at least 55 |
+| pm_2g8_deg | | 65.1 | | at least 55 |
+
+- **tt.** The V2I response leads by 0.71 degrees (1.6 GHz point) and 0.55 degrees (2.8 GHz point)
+  at 2 MHz, so the v2i bench finds no single-pole equivalent and the bench stops before the model.
+- **fast.** Code 1 gives 1.627 to 2.751 GHz over 0.6 to 1.8 V, so neither 1.6 nor 2.8 GHz is on the
+  tuning curve, and pump, filter, V2I and model are not run.
+- **slow.** Every step ran. The V2I peaks 4.3 and 7.6 dB at the two points, which the single pole
+  does not show.
+
+## Bring-up
+
+- **Shunt on the filter node.** With the sweep decks' 1 Gohm shunt on every node, the filter's real
+  part at 1 kHz read 14 kohm instead of 4.33 kohm and the fit missed by 0.76%. The filter deck
+  drives VCTRL from a voltage source and needs no shunt. Without it the fit misses by 0.006%.
+- **Module name.** The benches put their own folder first on the path, so `import model` found this
+  bench's script instead of the model's package. The bench imports the package before the benches.
