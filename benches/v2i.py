@@ -60,7 +60,9 @@ def normalized(frequency, response):
 def peaking_db(frequency, response):
     """Largest magnitude over frequency, in dB above the low-frequency value."""
     _, gain = normalized(frequency, response)
-    return float(np.max(20 * np.log10(np.abs(gain))))
+    level = 20 * np.log10(np.abs(gain))
+    level[0] = 0.0  # by definition, and free of rounding
+    return float(np.max(level))
 
 
 def bandwidth(frequency, response):
