@@ -51,31 +51,44 @@ with 1.
 
 ## Results
 
-The figures below are from `signoff sim signoff/atrevo.toml model --corner CORNER` at commit b7eea30
-(schematic with wire loads, first-cut V2I with its 150 fF compensation), through the model.
+The figures below are from `signoff sim signoff/atrevo.toml model --corner CORNER` at commit 553e29d
+(schematic with wire loads, V2I with Miller compensation), through the model.
 
 | figure | tt 27 C | slow 125 C | fast -40 C | limit |
 |---|---|---|---|---|
 | code | 3 | 5 | 1 | |
-| VCTRL at 1.6 and 2.8 GHz, V | 0.822, 1.609 | 0.685, 1.501 | outside the range | |
-| KVCO at 1.6 and 2.8 GHz, GHz/V | 1.439, 1.415 | 1.704, 1.264 | | |
-| ICP up and down at 1.6 GHz, uA | 33.10, 33.08 | 30.34, 30.16 | | |
+| VCTRL at 1.6 and 2.8 GHz, V | 0.828, 1.610 | 0.686, 1.502 | off the curve | |
+| KVCO at 1.6 and 2.8 GHz, GHz/V | 1.443, 1.418 | 1.699, 1.266 | | |
+| ICP up and down at 1.6 GHz, uA | 33.10, 33.08 | 30.34, 30.17 | | |
 | ICP up and down at 2.8 GHz, uA | 33.09, 33.09 | 30.31, 30.34 | | |
 | RZ, kohm | 4.687 | 5.254 | | |
 | C1, C2, pF | 120.52, 4.830 | 132.57, 5.312 | | |
-| V2I pole at 1.6 and 2.8 GHz, MHz | not measured | 96.4, 172.4 | | |
-| crossover at 1.6 and 2.8 GHz, MHz | | 1.285, 0.976 | | |
-| bw_1g6_mhz | | 2.107 | | 1.2 to 3.0 |
-| bw_2g8_mhz | | 1.453 | | 1.2 to 3.0 |
-| pm_1g6_deg | | 62.3 | | at least 55 |
-| pm_2g8_deg | | 65.1 | | at least 55 |
+| V2I pole at 1.6 and 2.8 GHz, MHz | 10.3, 20.0 | 6.83, 13.97 | | |
+| V2I -3 dB bandwidth at 1.6 and 2.8 GHz, MHz | 27.5, 90.3 | 5.89, 55.8 | | |
+| crossover at 1.6 and 2.8 GHz, MHz | 1.088, 1.074 | 1.263, 0.975 | | |
+| closed-loop peaking at 1.6 and 2.8 GHz, dB | 1.78, 1.64 | 1.54, 1.52 | | |
+| bw_1g6_mhz | 1.892 | 2.405 | not measured | 1.2 to 3.0 |
+| bw_2g8_mhz | 1.693 | 1.571 | not measured | 1.2 to 3.0 |
+| pm_1g6_deg | 57.1 | **52.7** | not measured | at least 55 |
+| pm_2g8_deg | 61.7 | 61.5 | not measured | at least 55 |
 
-- **tt.** The V2I response leads by 0.71 degrees (1.6 GHz point) and 0.55 degrees (2.8 GHz point)
-  at 2 MHz, so the v2i bench finds no single-pole equivalent and the bench stops before the model.
-- **fast.** Code 1 gives 1.627 to 2.751 GHz over 0.6 to 1.8 V, so neither 1.6 nor 2.8 GHz is on the
-  tuning curve, and pump, filter, V2I and model are not run.
-- **slow.** Every step ran. The V2I peaks 4.3 and 7.6 dB at the two points, which the single pole
-  does not show.
+The pump's mismatch is at most 0.6% (slow, 1.6 GHz) and ICP RZ moves from 0.155 V (tt) to 0.159 V
+(slow). The filter's zero and pole are 0.282 and 7.31 MHz at tt, 0.229 and 5.93 MHz at slow.
+
+- **pm_1g6 at slow.** At VCTRL 0.686 V the VCTRL-to-tail response of the V2I sags 0.75 dB by 2 MHz
+  and 2.6 dB by 5 MHz, with 16 degrees of lag at 2 MHz, so its equivalent pole is 6.8 MHz and
+  its -3 dB bandwidth 5.9 MHz. At tt and VCTRL 0.828 V the same sag gives 10.9 degrees at 2 MHz.
+  The v2i bench's own rows are judged at VCTRL 1.4 V, where the response is flat, so they do not
+  see this. The fix belongs to the V2I at the low end of the VCTRL window.
+- **fast.** Code 1 gives 1.627 to 2.748 GHz over 0.6 to 1.8 V, so neither 1.6 nor 2.8 GHz is on the
+  tuning curve, and pump, filter, V2I and model are not run. The four rows have no figure there
+  until the range rows are met at fast.
+
+An earlier run at commit b7eea30, with the first-cut V2I (150 fF from its gate to VDDA), gave at
+slow bw_1g6_mhz 2.107, bw_2g8_mhz 1.453, pm_1g6_deg 62.3 and pm_2g8_deg 65.1, with V2I poles of 96
+and 172 MHz but 4.3 and 7.6 dB of peaking, which a single pole does not carry. At tt that V2I led
+by 0.7 degrees at 2 MHz, so no pole was found and no figure was printed. Fast was off the curve
+as above.
 
 ## Bring-up
 
