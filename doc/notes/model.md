@@ -79,7 +79,10 @@ The pump's mismatch is at most 0.6% (slow, 1.6 GHz) and ICP RZ moves from 0.155 
   and 2.6 dB by 5 MHz, with 16 degrees of lag at 2 MHz, so its equivalent pole is 6.8 MHz and
   its -3 dB bandwidth 5.9 MHz. At tt and VCTRL 0.828 V the same sag gives 10.9 degrees at 2 MHz.
   The v2i bench's own rows are judged at VCTRL 1.4 V, where the response is flat, so they do not
-  see this. The fix belongs to the V2I at the low end of the VCTRL window.
+  see this. The fix belongs to the V2I at the low end of the VCTRL window. The single pole stands
+  for the measured response well here: the same loop with the V2I's measured complex response in
+  its place (worked from the saved AC data of these runs, outside the bench) gives 52.5 deg and
+  2.26 MHz at slow and 1.6 GHz, and within 0.2 deg of the bench's margins at the other three points.
 - **fast.** Code 1 gives 1.627 to 2.748 GHz over 0.6 to 1.8 V, so neither 1.6 nor 2.8 GHz is on the
   tuning curve, and pump, filter, V2I and model are not run. The four rows have no figure there
   until the range rows are met at fast.
