@@ -179,7 +179,7 @@ def v2i_response(header: Path, netlist: Path, folder: Path, code: int, vctrl: fl
     """Peaking, -3 dB bandwidth and equivalent pole of VCTRL to the ring's tail current.
 
     pole_mhz is the pole of a first-order response with the same phase lag at 2 MHz, near the
-    loop's crossover, where the loop model places its single V2I pole.
+    loop's crossover, which is what the loop model's single V2I pole stands for.
     """
     data = run_code(header, netlist, folder, code, vctrl)
     return measure(*read_response(data))
@@ -213,10 +213,14 @@ def main():
         for key, value in results[code].items():
             print(f"{key}_code{code} = {value:.4g}")
         for name in PROBES:
-            if name != MAIN:
-                frequency, response = read_response(data, name)
+            if name == MAIN:
+                continue
+            frequency, response = read_response(data, name)
+            try:
                 print(f"{name} at code {code}: peaking {peaking_db(frequency, response):.2f} dB,"
                       f" -3 dB at {bandwidth(frequency, response) * 1e-6:.1f} MHz")
+            except BenchError as error:
+                print(f"{name} at code {code}: {error}")
     peaking, band = worst(results)
     print(f"peaking_db = {peaking:.4g}")
     print(f"bandwidth_mhz = {band:.4g}")
