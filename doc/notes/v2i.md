@@ -1,0 +1,171 @@
+# V2I local loop
+
+The V2I forces X to VCTRL with an op-amp driving the gate of M13, so that M13 carries VCTRL/Rm,
+and M14 copies the gate into the ring's tail mirror. The loop has two stages: the op-amp into
+GATE, and M13 into X, which carries Rm and about 0.1 pF. The v2i bench measures the AC response
+from VCTRL to the ring's tail current at VCTRL 1.4 V, with IZTC from ptat_bias and with
+ring_bias, the four ring stages, the four d2s and the first divider latch on VBN, at codes 1 and
+6. The tail current is read across the first stage's degeneration resistor.
+
+| figure | definition |
+|---|---|
+| peaking_db | largest magnitude over the sweep, in dB above the value at 10 kHz |
+| bandwidth_mhz | first frequency at which the magnitude falls 3.01 dB below the value at 10 kHz |
+| pole_mhz | pole of a first-order response with the same phase lag at 2 MHz, for the loop model |
+
+The bench prints the worst peaking and the lowest bandwidth of the two codes, and each code's
+figures for the record. Codes 1 and 6 bracket the others (see below).
+
+## Why the first loop peaked
+
+The tail copies the gate, so it carries all of M13's current, and that is the current into Rm
+plus the current into the capacitance at X. The tail response therefore has a zero at
+1/(2π·Rm·Cx), which we read from the phase of the tail against X: 65 MHz at code 1 and 300 MHz at
+code 6 at tt, so Cx is about 130 fF at code 1 and 70 fF at code 6. The code branches that are
+switched off hang their whole resistor capacitance on X, so Cx is largest where Rm is largest.
+
+With the op-amp as an integrator of unity gain ωu into the gate, the tail response is
+H = 1/(s/ωu + 1/(1 + s/ωx)) with ωx = 1/(Rm·Cx). It has no more than 1 dB of peaking only for
+ωu below about 0.6·ωx. The first loop had ωu proportional to gm13·Rm over the gate capacitance,
+so ωu rose with Rm while ωx fell with it, and code 1 peaked most.
+
+## Attempts
+
+All at VCTRL 1.4 V with the v2i bench's deck, tt unless named.
+
+- **Larger gate capacitor.** 8 pF from GATE to VDDA gave 0.96 dB at code 1 but 23 MHz at code 6;
+  16 pF gave 21.5 and 10.7 MHz. The ratio of ωu to ωx moves about tenfold from code 1 to code 6,
+  so no single capacitor meets both codes.
+- **Series RC lead on the gate.** Of 3 to 8 pF with a zero at 40 to 90 MHz, the settings that
+  held code 1 under 1 dB left code 6 at 16.5 to 30.2 MHz at tt, with nothing left for slow.
+- **Miller capacitor from GATE to X, original op-amp.** The Miller capacitor makes ωu the
+  op-amp gm over Cc, which no longer depends on Rm. Because the tail copies the gate, the
+  response above ωu settles at k = gm·Rm·(1 + Cx/Cc) instead of rolling off, and the original
+  op-amp (10 uA tails) gave k near 3: 9 to 12 dB at code 1 for 0.5 to 2 pF.
+- **Op-amp current scaled with the code, from IZTC.** With the op-amp current proportional to the
+  code's conductance, k is the same at every code. This met at tt, but gm of the input pairs
+  follows 1/T while IZTC is flat (a factor of 1.7 from 125 C to -40 C), which gave 2.0 dB at
+  fast code 1 and 11.6 MHz at slow code 6. The input pairs also hand over near 1.4 V, so the
+  op-amp gm doubled or halved with the corner.
+
+## Repair
+
+| part | change |
+|---|---|
+| C2, R7 | 1 pF Miller capacitor from GATE to X through a 10 kΩ rppd (zero near 16 MHz), so ωu is gm over C2 and the zero lifts the bandwidth where k is low |
+| MB1 to MB4, RB, MS1 to MS3 | constant-gm reference (MOS pair with a 4:1 ratio and a 12.6 kΩ rppd) with its start-up, so that the op-amp gm follows 1/rppd as Rm does, and not the temperature |
+| M2, M44 to M57, M3, M50, M51, M1 | the op-amp current is copied from the reference with the code's conductance ratios (0.553 always, 0.167, 0.280 and 0.647 by bit, 0.073 and 0.248 for the two pairs of bits), 3.6 uA at code 3 at tt |
+| MV1, MV2, MCS, MCSD, M4 | one tail current for both input pairs: MCS hands it from the pMOS pair to the nMOS pair above VREF (0.86 to 1.02 V over the corners), so the op-amp gm stays the same across the hand-over |
+| M5, M6, M9, M10 | widened from 20 to 40 µm to bring them nearer weak inversion, where gm follows the current |
+| MEN, MK1 to MK3 | the reference and the op-amp current are supplied through MEN, which IZTC biases, and GATE is clamped to VDDA while IZTC is off, so the V2I is off without IZTC as before |
+| C1 | kept, 150 fF from GATE to VDDA |
+
+M13, M14, the resistor matrix and the compensation current are unchanged.
+
+The start-up and the power-down were checked on v2i alone (cell of 6aa9b82), with IREF from a
+10 uA source into an IZTC unit, code 1, VCTRL 1.4 V and VDDA ramped from 0 in 200 ns (transients,
+not bench runs). The reference starts at tt, slow and fast, and X reaches 1.35 V 191 to 242 ns
+after the start of the ramp. With the source at 0 A, X stays at 0 V and VDDA draws 5 nA at tt.
+
+## Figures
+
+v2i bench, VCTRL 1.4 V. Before: the bench of 84ee72f on the cell of 13572d1. After: 6aa9b82.
+
+| corner | code | peaking before, dB | bandwidth before, MHz | peaking after, dB | bandwidth after, MHz | pole after, MHz |
+|---|---|---|---|---|---|---|
+| tt | 1 | 28.2 | 228.8 | 0.00 | 72.5 | 17.2 |
+| tt | 6 | 8.6 | 198.8 | 0.00 | 91.5 | 20.5 |
+| slow | 1 | 18.4 | 156.4 | 0.00 | 40.9 | 11.0 |
+| slow | 6 | 5.4 | 137.2 | 0.00 | 50.3 | 13.9 |
+| fast | 1 | 41.2 | 305.4 | 0.46 | 113.1 | 33.5 |
+| fast | 6 | 11.7 | 261.2 | 0.00 | 134.8 | 31.4 |
+
+Before the repair X itself peaked 21.2 dB at code 1 and 5.4 dB at code 6 at tt, and the tail had
+a phase lead at 2 MHz at code 1, so it had no equivalent pole. The bandwidths before are large
+only because the response first rose into its peak. After the repair X follows VCTRL with only
+4.4 MHz (code 1) and 7.7 MHz (code 6) of bandwidth at tt, and the tail leads it, because the tail
+also carries the currents into C2 and Cx.
+
+The pole for the loop model is well below the -3 dB frequency, because the response sags by up to
+2.3 dB (slow) between about 5 and 30 MHz before it rolls off.
+
+All six codes at VCTRL 1.4 V with the bench's deck and the cell of 6aa9b82 (not a bench run):
+
+| corner | peaking, dB (codes 1 to 6) | bandwidth, MHz (codes 1 to 6) |
+|---|---|---|
+| tt | 0, 0, 0, 0, 0, 0 | 72.5, 75.7, 78.7, 86.4, 88.5, 91.5 |
+| slow | 0, 0, 0, 0, 0, 0 | 40.9, 44.5, 45.8, 50.9, 48.5, 50.3 |
+| fast | 0.46, 0.38, 0.16, 0.00, failed, 0.00 | 113.1, 113.8, 118.1, 126.7, failed, 134.8 |
+
+At fast, code 5, the deck's operating point failed ("timestep too small" at ptat_bias's Q3 in the
+transient operating point), as the vco bench's decks sometimes do at -40 C. Code 1 gives the
+worst peaking and the lowest bandwidth at every corner, and code 6 the highest bandwidth, so the
+bench's two codes bracket the others.
+
+## Away from 1.4 V
+
+The rows are taken at 1.4 V. At other VCTRL (codes 1 and 6, the same deck and cell, not bench
+runs) the response has at most 0.76 dB of peaking (fast, code 1, 1.8 V), but its bandwidth
+falls below 30 MHz at low VCTRL, where the pMOS pair works alone:
+
+| corner | code | 0.6 V | 0.8 V | 0.9 V | 1.0 V | 1.2 V | 1.4 V | 1.8 V |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 13 | 22 | 38 | 40 | 62 | 73 | 94 |
+| tt | 6 | 10 | 12 | 56 | 62 | 80 | 91 | 103 |
+| slow | 1 | 5 | 5 | 6 | 15 | 30 | 41 | 52 |
+| slow | 6 | 6 | 7 | 8 | 17 | 35 | 50 | 48 |
+| fast | 1 | 54 | 68 | 64 | 82 | 99 | 113 | 142 |
+| fast | 6 | 25 | 89 | 96 | 103 | 122 | 135 | 152 |
+
+(-3 dB bandwidth in MHz.) The loop model should take its V2I pole at the VCTRL of each tuning
+point, which v2i_response accepts.
+
+## Large steps
+
+The op-amp runs on 2.6 to 6.2 uA and C2 is 1 pF, so a large VCTRL step slews. A step of VCTRL
+from 1.0 to 1.4 V in 1 ns (code 3, tt, v2i with ring_bias and four stage tails on VBN, cell of
+6aa9b82, not a bench run) moved the tail current from 176 to 234 uA in 152 ns to within 1%,
+without overshoot, where the first loop took 58.5 ns with 17% overshoot (273 uA peak). 40 ns after
+the step the tail had covered 47% of it, against 96% before. In lock VCTRL moves by millivolts a
+reference cycle, so the loop sees the small-signal response, but a bench that steps VCTRL and
+reads the ring within tens of nanoseconds sees the slew.
+
+## Failures met on the way
+
+- **Loop bench start.** With 553e29d (the reference and the op-amp bias on VDDA, no clamp) the
+  loop bench at tt stopped in its supply-ramp pass xtor_coarse at 22.75 ns, "timestep too small"
+  at the npn13G2 of the divider's level shift (xpll.xdiv.xlevel.xq2). The self-biased reference
+  ran before ptat_bias had started, so the V2I drove the ring early in the ramp, where the first
+  V2I stayed off. The reference and its copies now take their supply through MEN, which IZTC
+  biases, and MK1 to MK3 clamp GATE to VDDA until IZTC runs. The same xtor_coarse deck with the
+  v2i of 6aa9b82 swapped in ran to its own stop condition (IZTC below 2.1 V) at 138 ns, against
+  130 ns with the first V2I. The whole loop bench was not rerun.
+- **Leaking off state.** With MEN alone and IZTC off, the op-amp's bias lines floated to a
+  leaking state that still held X at 1.15 V and drew 187 uA. The gate clamp removes it.
+- **Operating point at fast.** With a 1 um / 0.45 um clamp the v2i bench's operating point at
+  fast, code 1, failed (NaN at ring_bias's Q1), while 0.5 um / 8 um, 1 um / 1 um, 0.5 um / 1 um,
+  1 um / 2 um and 2 um / 0.45 um converged once the bench gave guesses for the V2I's own nodes
+  (ON, RSUP, PREF, NREF). The vco bench's sweep deck at fast and -40 C reached its operating point
+  by source stepping with both the 0.5/8 and the 1/0.45 clamp. The cell keeps 2 um / 0.45 um.
+
+## DC transfer
+
+The vco bench with no mismatch samples, at the corner temperature (`signoff sim ... vco --corner
+tt --samples 0 --at temp=27` and `--corner fast --at temp=-40`):
+
+| figure | tt before | tt after (6aa9b82) | fast before | fast after (6aa9b82) |
+|---|---|---|---|---|
+| kvco_ghz_v | 1.504 | 1.505 | 1.512 | 1.514 |
+| fmin_ghz | 1.347 | 1.346 | 1.627 | 1.627 |
+| fmax_ghz | 3.065 | 3.063 | 2.751 | 2.748 |
+| drift_fmin_ghz | | 1.377 | | 1.627 |
+| drift_fmax_ghz | | 2.927 | | 2.660 |
+
+The before figures are those of the CI run of 63a68e8 that the README reports. Every figure moved
+by 1.3 parts per thousand or less, and kvco, kvco_typical, drift_reach_low and drift_reach_high
+are met at both corners. At code 1, VCTRL 1.4 V and tt, X sits 0.9 mV below VCTRL where it sat
+1.3 mV above, and the tail current is 0.13% lower (operating points, the latter with 553e29d).
+
+The vco bench at tt with 553e29d, run with its eight mismatch samples, gave the same tt figures.
+Sample 8 failed its operating point at VCTRL 0.6 V, and the others captured code 4 (six) or 3
+(one) with KVCO 1.533 to 1.790 GHz/V, the state on which kvco_mismatch is pending.
