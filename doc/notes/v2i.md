@@ -58,54 +58,62 @@ All at VCTRL 1.4 V with the v2i bench's deck, tt unless named.
 | MV1, MV2, MCS, MCSD, M4 | one tail current for both input pairs: MCS hands it from the pMOS pair to the nMOS pair above VREF (0.86 to 1.02 V over the corners), so the op-amp gm stays the same across the hand-over |
 | M5, M6, M9, M10 | widened from 20 to 40 µm to bring them nearer weak inversion, where gm follows the current |
 | MEN, MK1 to MK3 | the reference and the op-amp current are supplied through MEN, which IZTC biases, and GATE is clamped to VDDA while IZTC is off, so the V2I is off without IZTC as before |
+| MK4 to MK7 | while IZTC is off, MK5 opens the Miller branch and MK4 holds C2's lower plate at VDDA, so C2 starts empty and the op-amp does not slew it by the whole off-state gate-to-X voltage |
 | C1 | kept, 150 fF from GATE to VDDA |
 
 M13, M14, the resistor matrix and the compensation current are unchanged.
 
-The start-up and the power-down were checked on v2i alone (cell of 6aa9b82), with IREF from a
+The start-up and the power-down were checked on v2i alone (cell of 257d67b), with IREF from a
 10 uA source into an IZTC unit, code 1, VCTRL 1.4 V and VDDA ramped from 0 in 200 ns (transients,
-not bench runs). The reference starts at tt, slow and fast, and X reaches 1.35 V 191 to 242 ns
+not bench runs). The reference starts at tt, slow and fast, and X reaches 1.35 V 190 to 236 ns
 after the start of the ramp. With the source at 0 A, X stays at 0 V and VDDA draws 5 nA at tt.
+With the source switched on 100 ns after the ramp (at 300 ns), X reached 1.35 V 38 ns after it
+with the first V2I, 915 ns after it with 6aa9b82 and 131 ns after it with 257d67b (tt; slow 175
+ns).
 
 ## Figures
 
-v2i bench, VCTRL 1.4 V. Before: the bench of 84ee72f on the cell of 13572d1. After: 6aa9b82.
+v2i bench, VCTRL 1.4 V. Before: the bench of 84ee72f on the cell of 13572d1. After: 257d67b.
 
 | corner | code | peaking before, dB | bandwidth before, MHz | peaking after, dB | bandwidth after, MHz | pole after, MHz |
 |---|---|---|---|---|---|---|
-| tt | 1 | 28.2 | 228.8 | 0.00 | 72.5 | 17.2 |
-| tt | 6 | 8.6 | 198.8 | 0.00 | 91.5 | 20.5 |
-| slow | 1 | 18.4 | 156.4 | 0.00 | 40.9 | 11.0 |
-| slow | 6 | 5.4 | 137.2 | 0.00 | 50.3 | 13.9 |
-| fast | 1 | 41.2 | 305.4 | 0.46 | 113.1 | 33.5 |
-| fast | 6 | 11.7 | 261.2 | 0.00 | 134.8 | 31.4 |
+| tt | 1 | 28.2 | 228.8 | 0.00 | 77.6 | 19.0 |
+| tt | 6 | 8.6 | 198.8 | 0.00 | 103.3 | 21.7 |
+| slow | 1 | 18.4 | 156.4 | 0.00 | 48.7 | 11.9 |
+| slow | 6 | 5.4 | 137.2 | 0.00 | 66.8 | 14.6 |
+| fast | 1 | 41.2 | 305.4 | 0.86 | 110.8 | 38.9 |
+| fast | 6 | 11.7 | 261.2 | 0.00 | 141.3 | 33.6 |
+
+With 6aa9b82 (the same design before MK4 to MK7) the bench gave 0.46 dB and 113.1 MHz at fast,
+code 1, and 40.9 MHz at slow, code 1. MK5 adds about 1 kΩ to R7, which raises the peaking at fast.
 
 Before the repair X itself peaked 21.2 dB at code 1 and 5.4 dB at code 6 at tt, and the tail had
 a phase lead at 2 MHz at code 1, so it had no equivalent pole. The bandwidths before are large
 only because the response first rose into its peak. After the repair X follows VCTRL with only
-4.4 MHz (code 1) and 7.7 MHz (code 6) of bandwidth at tt, and the tail leads it, because the tail
-also carries the currents into C2 and Cx.
+4.4 MHz (code 1) and 7.7 MHz (code 6) of bandwidth at tt (6aa9b82), and the tail leads it,
+because the tail also carries the currents into C2 and Cx.
 
 The pole for the loop model is well below the -3 dB frequency, because the response sags by up to
-2.3 dB (slow) between about 5 and 30 MHz before it rolls off.
+2.3 dB (slow, 6aa9b82) between about 5 and 30 MHz before it rolls off.
 
-All six codes at VCTRL 1.4 V with the bench's deck and the cell of 6aa9b82 (not a bench run):
+All six codes at VCTRL 1.4 V with the bench's deck and the cell of 257d67b (not a bench run):
 
 | corner | peaking, dB (codes 1 to 6) | bandwidth, MHz (codes 1 to 6) |
 |---|---|---|
-| tt | 0, 0, 0, 0, 0, 0 | 72.5, 75.7, 78.7, 86.4, 88.5, 91.5 |
-| slow | 0, 0, 0, 0, 0, 0 | 40.9, 44.5, 45.8, 50.9, 48.5, 50.3 |
-| fast | 0.46, 0.38, 0.16, 0.00, failed, 0.00 | 113.1, 113.8, 118.1, 126.7, failed, 134.8 |
+| tt | 0, 0, 0, 0, 0, 0 | 77.6, 81.0, 85.8, 94.1, 99.1, 103.3 |
+| slow | 0, 0, 0, 0, 0, 0 | 48.7, 52.7, 55.8, 62.3, 64.2, 66.8 |
+| fast | 0.86, 0.81, 0.58, failed, 0.00, 0.00 | 110.8, 113.8, 119.9, failed, 135.8, 141.3 |
 
-At fast, code 5, the deck's operating point failed ("timestep too small" at ptat_bias's Q3 in the
-transient operating point), as the vco bench's decks sometimes do at -40 C. Code 1 gives the
+At fast, code 4, the deck's operating point failed (with 6aa9b82 it was code 5, "timestep too
+small" at ptat_bias's Q3 in the transient operating point), as the vco bench's decks sometimes
+do at -40 C. Code 1 gives the
 worst peaking and the lowest bandwidth at every corner, and code 6 the highest bandwidth, so the
 bench's two codes bracket the others.
 
 ## Away from 1.4 V
 
-The rows are taken at 1.4 V. At other VCTRL (codes 1 and 6, the same deck and cell, not bench
-runs) the response has at most 0.76 dB of peaking (fast, code 1, 1.8 V), but its bandwidth
+The rows are taken at 1.4 V. At other VCTRL (codes 1 and 6, the same deck, cell of 6aa9b82, not
+bench runs) the response has at most 0.76 dB of peaking (fast, code 1, 1.8 V), but its bandwidth
 falls below 30 MHz at low VCTRL, where the pMOS pair works alone:
 
 | corner | code | 0.6 V | 0.8 V | 0.9 V | 1.0 V | 1.2 V | 1.4 V | 1.8 V |
@@ -139,7 +147,13 @@ reads the ring within tens of nanoseconds sees the slew.
   V2I stayed off. The reference and its copies now take their supply through MEN, which IZTC
   biases, and MK1 to MK3 clamp GATE to VDDA until IZTC runs. The same xtor_coarse deck with the
   v2i of 6aa9b82 swapped in ran to its own stop condition (IZTC below 2.1 V) at 138 ns, against
-  130 ns with the first V2I. The whole loop bench was not rerun.
+  130 ns with the first V2I.
+- **Loop bench start pass, slewing.** The loop bench at tt with 6aa9b82 passed xtor_coarse and
+  the ring fit, then stopped after its start pass: "44 ring and 0 FB edges in the last 40 ns".
+  The V2I was still slewing C2 from its off-state charge (2.3 V across 1 pF on 3.6 uA), so the
+  ring ran near 1.1 GHz. The fit's points were 0.176, 0.194, 0.209 and 0.222 mA at 1.0, 1.25,
+  1.5 and 1.75 V (1.870 GHz at 0.176 mA before), which shows the slew within its 25 ns holds.
+  MK4 to MK7 (257d67b) keep C2 empty while IZTC is off.
 - **Leaking off state.** With MEN alone and IZTC off, the op-amp's bias lines floated to a
   leaking state that still held X at 1.15 V and drew 187 uA. The gate clamp removes it.
 - **Operating point at fast.** With a 1 um / 0.45 um clamp the v2i bench's operating point at
@@ -151,7 +165,8 @@ reads the ring within tens of nanoseconds sees the slew.
 ## DC transfer
 
 The vco bench with no mismatch samples, at the corner temperature (`signoff sim ... vco --corner
-tt --samples 0 --at temp=27` and `--corner fast --at temp=-40`):
+tt --samples 0 --at temp=27` and `--corner fast --at temp=-40`), with 6aa9b82. MK4 to MK7 of
+257d67b carry no current in operation, and the vco bench was not rerun with them.
 
 | figure | tt before | tt after (6aa9b82) | fast before | fast after (6aa9b82) |
 |---|---|---|---|---|
