@@ -52,8 +52,8 @@ with 1.
 ## Results
 
 The figures below are from `signoff sim signoff/atrevo.toml model --corner CORNER` with the cells of
-commit 6aa9b82 (schematic with wire loads, V2I with Miller compensation and its power-down),
-through the model.
+commit 257d67b (schematic with wire loads, V2I with Miller compensation, its power-down and the
+Miller precharge), through the model.
 
 | figure | tt 27 C | slow 125 C | fast -40 C | limit |
 |---|---|---|---|---|
@@ -64,32 +64,34 @@ through the model.
 | ICP up and down at 2.8 GHz, uA | 33.09, 33.09 | 30.31, 30.34 | | |
 | RZ, kohm | 4.687 | 5.254 | | |
 | C1, C2, pF | 120.52, 4.830 | 132.57, 5.312 | | |
-| V2I pole at 1.6 and 2.8 GHz, MHz | 10.13, 19.34 | 6.69, 13.45 | | |
-| V2I -3 dB bandwidth at 1.6 and 2.8 GHz, MHz | 21.6, 88.7 | 5.70, 52.4 | | |
-| crossover at 1.6 and 2.8 GHz, MHz | 1.088, 1.074 | 1.262, 0.975 | | |
-| closed-loop peaking at 1.6 and 2.8 GHz, dB | 1.78, 1.64 | 1.55, 1.52 | | |
-| bw_1g6_mhz | 1.895 | 2.407 | not measured | 1.2 to 3.0 |
-| bw_2g8_mhz | 1.696 | 1.576 | not measured | 1.2 to 3.0 |
-| pm_1g6_deg | 56.97 | **52.50** | not measured | at least 55 |
-| pm_2g8_deg | 61.56 | 61.32 | not measured | at least 55 |
+| V2I pole at 1.6 and 2.8 GHz, MHz | 95.3, 20.96 | 31.96, 14.15 | | |
+| V2I peaking at 1.6 and 2.8 GHz, dB | 6.97, 0 | 2.41, 0 | | |
+| V2I -3 dB bandwidth at 1.6 and 2.8 GHz, MHz | 61.2, 93.3 | 49.6, 66.5 | | |
+| crossover at 1.6 and 2.8 GHz, MHz | 1.093, 1.074 | 1.281, 0.975 | | |
+| closed-loop peaking at 1.6 and 2.8 GHz, dB | 1.60, 1.63 | 1.25, 1.52 | | |
+| bw_1g6_mhz | 1.702 | 2.174 | not measured | 1.2 to 3.0 |
+| bw_2g8_mhz | 1.688 | 1.570 | not measured | 1.2 to 3.0 |
+| pm_1g6_deg | 62.45 | 60.79 | not measured | at least 55 |
+| pm_2g8_deg | 61.80 | 61.53 | not measured | at least 55 |
 
 The pump's mismatch is at most 0.6% (slow, 1.6 GHz) and ICP RZ moves from 0.155 V (tt) to 0.159 V
 (slow). The filter's zero and pole are 0.282 and 7.31 MHz at tt, 0.229 and 5.93 MHz at slow.
 
-- **pm_1g6 at slow.** At VCTRL 0.686 V the VCTRL-to-tail response of the V2I sags 0.78 dB by 2 MHz
-  and 2.7 dB by 5 MHz, with 16.5 degrees of lag at 2 MHz, so its equivalent pole is 6.7 MHz and
-  its -3 dB bandwidth 5.7 MHz. At tt and VCTRL 0.828 V the same sag gives 11.1 degrees at 2 MHz.
-  The v2i bench's own rows are judged at VCTRL 1.4 V, where the response is flat, so they do not
-  see this. The fix belongs to the V2I at the low end of the VCTRL window. The single pole stands
-  for the measured response well here: the same loop with the V2I's measured complex response in
-  its place (worked from the saved AC data of these runs, outside the bench) gives 52.3 deg and
-  2.26 MHz at slow and 1.6 GHz, and within 0.3 deg of the bench's margins at the other three points.
+- **V2I at the low end of VCTRL.** At the 1.6 GHz point (VCTRL 0.828 V at tt, 0.686 V at slow) the
+  V2I now peaks 6.97 dB at tt and 2.41 dB at slow, past its 1 dB aim, while the v2i bench's own rows
+  are judged at VCTRL 1.4 V only. The single pole does not carry that peaking. The same loop with the
+  V2I's measured complex response in place of the pole (worked from the saved AC data of the slow
+  run, outside the bench) gives 60.80 deg and 2.19 MHz at 1.6 GHz and 61.28 deg and 1.54 MHz at
+  2.8 GHz, so the margins hold with the peaking in.
 - **fast.** Code 1 gives 1.627 to 2.748 GHz over 0.6 to 1.8 V, so neither 1.6 nor 2.8 GHz is on the
   tuning curve, and pump, filter, V2I and model are not run. The four rows have no figure there
   until the range rows are met at fast.
 
-The same runs with the cells of 553e29d and 830947c (the V2I before its power-down changes) gave
-pm_1g6_deg 52.71 and 52.66 at slow, and every other figure within 0.2 deg and 0.005 MHz of the table.
+With the cells of 6aa9b82 (before the Miller precharge) the same runs gave pm_1g6_deg 56.97 at tt
+and 52.50 at slow, a miss. The V2I at the 1.6 GHz point then sagged rather than peaked: at slow it
+was 0.78 dB down by 2 MHz and 2.7 dB by 5 MHz, with 16.5 degrees of lag at 2 MHz (equivalent pole
+6.7 MHz, bandwidth 5.7 MHz). The measured response in place of the pole gave 52.3 deg there, so
+that miss was real. The cells of 553e29d and 830947c gave 52.71 and 52.66 deg at slow.
 
 An earlier run at commit b7eea30, with the first-cut V2I (150 fF from its gate to VDDA), gave at
 slow bw_1g6_mhz 2.107, bw_2g8_mhz 1.453, pm_1g6_deg 62.3 and pm_2g8_deg 65.1, with V2I poles of 96
