@@ -184,3 +184,14 @@ are met at both corners. At code 1, VCTRL 1.4 V and tt, X sits 0.9 mV below VCTR
 The vco bench at tt with 553e29d, run with its eight mismatch samples, gave the same tt figures.
 Sample 8 failed its operating point at VCTRL 0.6 V, and the others captured code 4 (six) or 3
 (one) with KVCO 1.533 to 1.790 GHz/V, the state on which kvco_mismatch is pending.
+
+## Loop bench
+
+The loop bench at tt with 257d67b (`signoff sim signoff/atrevo.toml loop --corner tt`, 27.6
+minutes) gave settle_locked 1 (1.293 us, VCTRL 1.4225 V, phase -6.6 ps), xtor_sign_ok 1,
+xtor_power_mw 19.03 and step_err_pct 16.7, so lock, lock_typical, correction_sign, power and
+model_agreement are met there. count is missed: both ten-cycle runs counted 33 ring cycles in the
+first REF cycle and 32 in the other nine, where the CI run of 63a68e8 counted 32 in all ten. The
+ring fit's points were 0.176, 0.207, 0.211 and 0.223 mA at 1.0, 1.25, 1.5 and 1.75 V, so the V2I
+still slews within the fit's 25 ns holds. The extra cycle is not yet explained; a start state
+taken after the V2I has settled is the first thing to try.
