@@ -1,0 +1,108 @@
+# Loop model and model bench
+
+The loop model (model/loop.py) is the linear phase-domain model of the charge-pump loop. The model
+bench (benches/model.py) measures every block it needs on transistors at the corner and runs the
+model at 1.6 and 2.8 GHz, where the bandwidth and phase-margin rows are judged. Its figures come
+from the model, fitted to schematic runs at the same corner.
+
+## Equations
+
+| block | transfer |
+|---|---|
+| pump | ICP / 2 pi (A/rad), ICP the mean of the measured up and down currents |
+| filter | Z(s) = (1 + s RZ C1) / (s (C1 + C2) (1 + s RZ C1 C2 / (C1 + C2))) |
+| V2I | H(s) = 1 / (1 + s / wp) |
+| VCO | 2 pi KVCO / s |
+| divider | 1 / N, N = 32 |
+| REF sampling | exp(-s Tref / 2) |
+| open loop | G(s) = (ICP / 2 pi) Z(s) (2 pi KVCO) H(s) exp(-s Tref / 2) / (N s) |
+| closed loop, REF to output | N G / (1 + G) |
+| VCO noise to output | 1 / (1 + G) |
+| pump noise current to output phase | Z(s) 2 pi KVCO H(s) / (s (1 + G)) |
+| RZ noise voltage to output phase | (C1 / (C1 + C2)) / (1 + s RZ C1 C2 / (C1 + C2)) 2 pi KVCO H(s) / (s (1 + G)) |
+
+The crossover is where |G| falls through 1, and the phase margin is 180 degrees plus the phase of
+G there. The phase is summed from its terms (two integrators, the zero, the filter pole, the V2I
+pole and the delay), so it never wraps. The bandwidth is the first frequency at which the closed
+loop falls to 1/sqrt(2) of N. Both searches run on a grid of 200 points a decade from 1 kHz to
+1 GHz and are refined by 60 bisection steps.
+
+The tests hold the model to the type-2 second-order loop (no C2, no delay, no V2I pole), whose
+natural frequency, damping, crossover, bandwidth and margin are known in closed form, to 1e-6. The
+delay must cost exactly wc Tref / 2 of margin in that loop.
+
+## Bench
+
+At each corner the bench runs, one ngspice process at a time:
+
+| step | deck | result |
+|---|---|---|
+| code | the sensor capture of the vco bench | code at the corner |
+| tuning | the vco bench's sweep (ptat_bias, vco_core, div2_hbt load), 0.6, 1.2 and 1.8 V, then the search for 1.6 and 2.8 GHz and the points 50 mV either side | VCTRL and KVCO at each frequency |
+| pump | cp with IZTC from ptat_bias, UP, DN and their complements at VDDA or ground through 1 kohm, VCTRL swept 0.4 to 2.0 V by DC with the pump idle, UP held and DN held | ICP up and down at each VCTRL, idle current taken out |
+| filter | lpf driven by an AC source at each VCTRL, 1 kHz to 100 MHz, 20 points a decade | RZ, C1, C2 fitted to Z, worst error at most 1% |
+| V2I | the v2i bench's AC run at the code and each VCTRL | pole_mhz, the single pole with the same lag at 2 MHz |
+| model | Tref from 50 and 87.5 MHz | crossover, margin, bandwidth |
+
+Every tuning point passes the vco bench's own check that the ring has settled (the period over the
+first and second half of the measured cycles within 1%). The fits are written to model_fits.json in
+the run folder. A missing point, fit or pole stops the figures of that frequency and the bench exits
+with 1.
+
+## Results
+
+The figures below are from `signoff sim signoff/atrevo.toml model --corner CORNER` with the cells of
+commit 257d67b (schematic with wire loads, V2I with Miller compensation, its power-down and the
+Miller precharge), through the model.
+
+| figure | tt 27 C | slow 125 C | fast -40 C | limit |
+|---|---|---|---|---|
+| code | 3 | 5 | 1 | |
+| VCTRL at 1.6 and 2.8 GHz, V | 0.828, 1.610 | 0.686, 1.502 | off the curve | |
+| KVCO at 1.6 and 2.8 GHz, GHz/V | 1.443, 1.418 | 1.699, 1.266 | | |
+| ICP up and down at 1.6 GHz, uA | 33.10, 33.08 | 30.34, 30.17 | | |
+| ICP up and down at 2.8 GHz, uA | 33.09, 33.09 | 30.31, 30.34 | | |
+| RZ, kohm | 4.687 | 5.254 | | |
+| C1, C2, pF | 120.52, 4.830 | 132.57, 5.312 | | |
+| V2I pole at 1.6 and 2.8 GHz, MHz | 95.3, 20.96 | 31.96, 14.15 | | |
+| V2I peaking at 1.6 and 2.8 GHz, dB | 6.97, 0 | 2.41, 0 | | |
+| V2I -3 dB bandwidth at 1.6 and 2.8 GHz, MHz | 61.2, 93.3 | 49.6, 66.5 | | |
+| crossover at 1.6 and 2.8 GHz, MHz | 1.093, 1.074 | 1.281, 0.975 | | |
+| closed-loop peaking at 1.6 and 2.8 GHz, dB | 1.60, 1.63 | 1.25, 1.52 | | |
+| bw_1g6_mhz | 1.702 | 2.174 | not measured | 1.2 to 3.0 |
+| bw_2g8_mhz | 1.688 | 1.570 | not measured | 1.2 to 3.0 |
+| pm_1g6_deg | 62.45 | 60.79 | not measured | at least 55 |
+| pm_2g8_deg | 61.80 | 61.53 | not measured | at least 55 |
+
+The pump's mismatch is at most 0.6% (slow, 1.6 GHz) and ICP RZ moves from 0.155 V (tt) to 0.159 V
+(slow). The filter's zero and pole are 0.282 and 7.31 MHz at tt, 0.229 and 5.93 MHz at slow.
+
+- **V2I at the low end of VCTRL.** At the 1.6 GHz point (VCTRL 0.828 V at tt, 0.686 V at slow) the
+  V2I now peaks 6.97 dB at tt and 2.41 dB at slow, past its 1 dB aim, while the v2i bench's own rows
+  are judged at VCTRL 1.4 V only. The single pole does not carry that peaking. The same loop with the
+  V2I's measured complex response in place of the pole (worked from the saved AC data of the slow
+  run, outside the bench) gives 60.80 deg and 2.19 MHz at 1.6 GHz and 61.28 deg and 1.54 MHz at
+  2.8 GHz, so the margins hold with the peaking in.
+- **fast.** Code 1 gives 1.627 to 2.748 GHz over 0.6 to 1.8 V, so neither 1.6 nor 2.8 GHz is on the
+  tuning curve, and pump, filter, V2I and model are not run. The four rows have no figure there
+  until the range rows are met at fast.
+
+With the cells of 6aa9b82 (before the Miller precharge) the same runs gave pm_1g6_deg 56.97 at tt
+and 52.50 at slow, a miss. The V2I at the 1.6 GHz point then sagged rather than peaked: at slow it
+was 0.78 dB down by 2 MHz and 2.7 dB by 5 MHz, with 16.5 degrees of lag at 2 MHz (equivalent pole
+6.7 MHz, bandwidth 5.7 MHz). The measured response in place of the pole gave 52.3 deg there, so
+that miss was real. The cells of 553e29d and 830947c gave 52.71 and 52.66 deg at slow.
+
+An earlier run at commit b7eea30, with the first-cut V2I (150 fF from its gate to VDDA), gave at
+slow bw_1g6_mhz 2.107, bw_2g8_mhz 1.453, pm_1g6_deg 62.3 and pm_2g8_deg 65.1, with V2I poles of 96
+and 172 MHz but 4.3 and 7.6 dB of peaking, which a single pole does not carry. At tt that V2I led
+by 0.7 degrees at 2 MHz, so no pole was found and no figure was printed. Fast was off the curve
+as above.
+
+## Bring-up
+
+- **Shunt on the filter node.** With the sweep decks' 1 Gohm shunt on every node, the filter's real
+  part at 1 kHz read 14 kohm instead of 4.33 kohm and the fit missed by 0.76%. The filter deck
+  drives VCTRL from a voltage source and needs no shunt. Without it the fit misses by 0.006%.
+- **Module name.** The benches put their own folder first on the path, so `import model` found this
+  bench's script instead of the model's package. The bench imports the package before the benches.
