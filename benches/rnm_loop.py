@@ -105,7 +105,7 @@ def fitted_values(record):
                 raise LoopError(f"measured {field} {value!r} is not a positive number")
         if not found:
             raise LoopError(f"no measured point carries {field}")
-        values[key] = sum(found) / len(found)
+        values[key] = float(sum(found) / len(found))  # plain floats, since the models read repr()
     return values
 
 

@@ -144,3 +144,16 @@ def test_bad_case_log_raises(name):
 def test_log_of_another_case_raises():
     with pytest.raises(LoopError):
         case_figure(text("rnm_case_lock.txt"), "rnm_long_loss", "LOCK", "REF's return")
+
+
+
+def test_numpy_values_are_written_as_plain_numbers(tmp_path):
+    data = record("rnm_record.json")
+    for point in data["points"].values():
+        if "rz" in point:
+            point["rz"] = np.float64(point["rz"])
+    path = tmp_path / "params.txt"
+    write_record_params(data, path)
+    line = next(text for text in path.read_text().splitlines() if text.startswith("lpf.rz "))
+    measured = [point["rz"] for point in data["points"].values() if "rz" in point and "error" not in point]
+    assert float(line.split()[1]) == pytest.approx(sum(measured) / len(measured), rel=1e-12)
