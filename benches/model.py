@@ -15,6 +15,7 @@ from model.loop import Loop, ModelError  # noqa: E402
 
 import capture  # noqa: E402
 import loop  # noqa: E402
+import rnm_loop  # noqa: E402
 import v2i  # noqa: E402
 import vco  # noqa: E402
 from waveform import WaveformError, read_columns  # noqa: E402
@@ -237,6 +238,15 @@ def main():
         show(f"peaking_{name}_db", figures["peaking_db"], 3)
         show(f"bw_{name}_mhz", figures["bandwidth_mhz"])
         show(f"pm_{name}_deg", figures["phase_margin_deg"])
+
+    # REAL-NUMBER LOOP WITH THE LOGIC
+    try:
+        figures = rnm_loop.loop_figures(record, folder / "rnm")
+        record["rnm"] = figures
+        for name in ("lock_us", "lor_periods", "relock_us"):
+            show(name, figures[name])
+    except rnm_loop.LoopError as error:
+        failure("real-number loop", error)
 
     fits_file.write_text(json.dumps(record, indent=2, default=str) + "\n")
     print(f"fits written to {fits_file}")
