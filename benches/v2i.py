@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import capture  # noqa: E402
 import loop  # noqa: E402
 import vco  # noqa: E402
-from loop import bias_nodesets, code_bits, sensed_vco_core  # noqa: E402
+from loop import code_bits, sensed_vco_core  # noqa: E402
 from vco import BenchError  # noqa: E402
 from waveform import WaveformError, read_columns  # noqa: E402
 
@@ -45,6 +45,17 @@ V2I_GUESSES = {"on": 2.44, "rsup": 2.48, "pref": 1.16, "nref": 0.57}
 
 
 # MEASUREMENTS
+
+def bias_nodesets(v2i, itail, vbn, vbp=None, bias=None):
+    """Starting guesses without which the operating points of the V2I loop and ptat_bias fail."""
+    guesses = [f"v({v2i}.gate)=1.5", f"v({v2i}.x)=1.2", f"v({itail})=1.9", f"v({vbn})=1.1"]
+    guesses += [f"v({vbp})=1.3"] if vbp else []
+    if not bias:
+        return guesses
+    core = {"ngate": 1.55, "pcore": 1.46, "ema": 0.70, "emb": 0.70, "qb": 0.62, "qc": 1.7, "vbez": 0.73, "npt": 0.97}
+    guesses += [f"v({bias}.{node})={volts}" for node, volts in core.items()]
+    return guesses
+
 def normalized(frequency, response):
     """Response over its magnitude at the lowest frequency, with the sign of its gain there."""
     frequency = np.asarray(frequency, float)
