@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import lockcheck  # noqa: E402
 from capture import CaptureError, capture  # noqa: E402
+from vco import NODESETS as SWEEP_NODESETS  # noqa: E402
 from waveform import WaveformError, crossings, read_columns  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -186,12 +187,16 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(3)]
 
 
+OP_FAILED = "The operating point could not be simulated successfully"
+
+
 class Pass:
     """One deck, built once every pass it needs has finished and been checked."""
 
-    def __init__(self, name, needs, build, done=None, finer=()):
+    def __init__(self, name, needs, build, done=None, finer=(), guessed=None):
         self.name, self.needs, self.build, self.done = name, set(needs), build, done
         self.finer = list(finer)  # builds at smaller steps, for reruns after "Timestep too small"
+        self.guessed = guessed  # build with starting guesses, for one rerun after a failed operating point
         self.stops = 0
 
 
@@ -231,6 +236,12 @@ def run(passes, folder, slots=2):
             item.build = item.finer.pop(0)
             pending.insert(0, item)
             print(f"# pass {item.name} stopped on its time step, rerun at a smaller step", file=sys.stderr, flush=True)
+            continue
+        if item.guessed and OP_FAILED in text:
+            (folder / f"{item.name}.log").rename(folder / f"{item.name}_unguessed.log")
+            item.build, item.guessed = item.guessed, None
+            pending.insert(0, item)
+            print(f"# pass {item.name} operating point failed, rerun with starting guesses", file=sys.stderr, flush=True)
             continue
         check_log(folder, item.name, process.returncode)
         if item.done:
@@ -277,11 +288,20 @@ def columns(folder, name, stop):
 
 
 # FIT OF THE RING AGAINST ITS TAIL CURRENT
-def fit_deck(header, netlist, folder, code, name, points, settle):
+def fit_guesses():
+    """The vco bench's starting guesses on the fit deck's nets, whose tail net is split at the probe."""
+    guesses = dict(SWEEP_NODESETS)
+    tail = guesses.pop("xvco.itail")
+    guesses.update({"itail_v2i": tail, "itail_ring": tail})
+    return ".nodeset " + " ".join(f"v({net})={volts:g}" for net, volts in guesses.items())
+
+
+def fit_deck(header, netlist, folder, code, name, points, settle, guesses=False):
     """One run from its own operating point at each (index, VCTRL) of points, each written to NAME_INDEX.dat.
 
-    The operating point needs no starting guesses. Guesses taken at tt once sent the one at fast
-    (-40 C) to NaN in ring_bias.
+    The operating point is first tried without starting guesses, because guesses taken at tt once
+    sent the one at fast (-40 C) to NaN in ring_bias. Only if it fails is it rerun with the vco
+    bench's guesses.
     """
     sensed = folder / "vco_core_sensed.spice"
     sensed.write_text(sensed_vco_core(LEVELS["vco_core"].read_text()))
@@ -296,6 +316,7 @@ def fit_deck(header, netlist, folder, code, name, points, settle):
         "xload tapp tapn loadp loadn vbn vdda 0 div2_hbt",
         f"ikick tapp 0 {RING_KICK}",
     ]
+    lines += [fit_guesses()] if guesses else []
     stop = settle + FIT_WINDOW
     lines += [".control", "set wr_vecnames", "set wr_singlescale"]
     for index, volts in points:
@@ -325,7 +346,7 @@ def run_now(folder, name, text):
     check_log(folder, name, code)
 
 
-def fit_points(header, netlist, folder, code):
+def fit_points(header, netlist, folder, code, guesses=False):
     """Settled (tail current, ring frequency) at every FIT_VCTRL, rerunning unsettled points longer."""
     found, settle, name = {}, FIT_SETTLE, "fit"
     todo = list(enumerate(FIT_VCTRL))
@@ -333,7 +354,7 @@ def fit_points(header, netlist, folder, code):
         if attempt:
             settle *= 2
             name = f"fit_rerun{attempt}"
-            run_now(folder, name, fit_deck(header, netlist, folder, code, name, todo, settle)[0])
+            run_now(folder, name, fit_deck(header, netlist, folder, code, name, todo, settle, guesses)[0])
         stop = settle + FIT_WINDOW
         for index, volts in todo:
             current, frequency, spread = fit_point(columns(folder, f"{name}_{index}", stop), stop)
@@ -529,7 +550,11 @@ def main():
 
     # ring fit
     def fit_done():
-        found["ring"] = fit_ring(fit_points(header, netlist, folder, code))
+        found["ring"] = fit_ring(fit_points(header, netlist, folder, code, found.get("fit_guesses", False)))
+
+    def guess_fit():
+        found["fit_guesses"] = True
+        return fit_deck(header, netlist, folder, code, "fit", list(enumerate(FIT_VCTRL)), FIT_SETTLE, True)[0]
 
     # start of the whole loop, coarse while ptat_bias starts, then fine once the ring may run
     def coarse_done():
@@ -601,7 +626,8 @@ def main():
 
     passes = [
         Pass("fit", [], lambda: fit_deck(header, netlist, folder, code, "fit", list(enumerate(FIT_VCTRL)),
-                                         FIT_SETTLE)[0], fit_done),
+                                         FIT_SETTLE)[0], fit_done,
+             guessed=lambda: guess_fit()),
         Pass("xtor_coarse", [], lambda: xtor_deck("xtor_coarse", header, netlist, code, COARSE_STOP,
                                                   vctrl=PRESET_FRACTION * vdd, trigger=vdd - START_DROP),
              coarse_done),
