@@ -238,7 +238,9 @@ LOR acts without REF. It sets a hold flop in the REF domain asynchronously, and 
   frequency however long REF is away,
 - drops the PFD enable, so the pump holds,
 - drops out_en unless bypass is set. In bypass the outgate's LOR input clears its REF branch, so a
-  stopped REF cannot freeze the gate.
+  stopped REF cannot freeze the gate. CLKOUT then stays low while LOR is high. The gate accepts BYP
+  falling at any time from LOR's rise onward, and the bypass bit can only be cleared through the
+  register port once REF is back.
 
 When REF returns, its first edge clears LOR through the watchdog within three VCO/8 periods. The
 REF domain reads the hold flop through a two-flop synchronizer and enters recovery on the third

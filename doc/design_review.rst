@@ -41,25 +41,28 @@ yet. Figures come from the schematic runs named in the README's results table.
      - With REF stopped, LOCK stayed high and VCTRL ran to ground, since every REF register
        stopped.
      - FB-domain watchdog for LOR, acting without REF, with PRESET and the default code from reset.
-     - Logic not built yet (pending). The rules are in doc/atrevo_ctrl.rst.
+     - logic bench cases ref_stop_50m, ref_stop_87m5 and ref_long_loss (LOR, PRESET held, relock),
+       on the real-number models at design values.
    * - R5
      - high
      - The lock counter sampled a wide-pulse flag before a 0.6 ns pulse could raise it, so a
        +2 ns step in lock went unseen.
      - A sticky PHERR flag in the pfd cell, set by an UP or DN pulse over 0.6 ns.
      - pfd bench at +-0.5 and +-0.7 ns at every corner, held by the rows pherr_quiet,
-       pherr_quiet_negative, pherr_set and pherr_set_negative. The logic's phase-step cases are
-       pending with the logic.
+       pherr_quiet_negative, pherr_set and pherr_set_negative, and the logic bench cases
+       phase_step_late and phase_step_early (LOCK falls after a +-2 ns step and the loop relocks).
    * - R6
      - medium
      - A stuck DN and a two-flop synchronizer in the FB domain put LOR at 7.6 to 8.0 REF periods.
      - Four FB edges, REF synchronizer clocked by the VCO/8 tap (brought out of the divider).
-     - Logic and model not built yet (pending).
+     - logic bench cases ref_stop_50m and acquire_50m_fast_chip (LOR within 8 periods, no false
+       LOR), and lor_detect in the model bench (the real-number loop at each corner's fits).
    * - R7
      - medium
      - A code override or restart written in lock changed the code with LOCK still high.
      - Such a write clears LOCK in its own cycle, and preset and loop close run again.
-     - Logic not built yet (pending). The rule is in doc/atrevo_ctrl.rst.
+     - logic bench cases override_in_lock, code_ovr_in_lock and restart_in_lock, with the check
+       that the code never changes while LOCK is high.
    * - R8
      - medium
      - The drift pairs went outside -40 to 125 C and missed the worst pairs inside it.
@@ -77,14 +80,14 @@ yet. Figures come from the schematic runs named in the README's results table.
      - REF late at reset release, or pausing during calibration, sets LOR, and the return from LOR
        skips calibration, so the unmeasured default code stays.
      - After LOR the logic restarts from preset only if cal_done is set, else from bias settle.
-     - Not built yet. The rule is in doc/atrevo_ctrl.rst and the cases are on the pending list.
+     - logic bench cases ref_late, ref_pause_settle and ref_pause_sample.
    * - C2
      - high
      - After a long REF loss VCTRL leaks to ground, VCO/8 can no longer sample REF and LOR never
        clears.
      - PRESET is asserted asynchronously while LOR is set, and the restart runs preset again.
-     - Not built yet. The rule is in doc/atrevo_ctrl.rst, and relock from a discharged filter is
-       a pending logic case.
+     - logic bench case ref_long_loss (filter discharged to 0 V). relock_time in the model bench
+       runs the same case on each corner's fits.
    * - C3
      - high
      - A detector whose sense voltage and ladder are both resistor ratios cancels rppd, so a
@@ -98,9 +101,11 @@ yet. Figures come from the schematic runs named in the README's results table.
      - medium
      - The logic rejected the end codes that the detector could give, so a good extreme chip would
        flag cal_fail and run on an untested code.
-     - One table everywhere: counts 1 to 6 give codes 1 to 6. Counts 0 and 7 fail.
-     - The capture used by the vco and loop benches raises on counts 0 and 7, so the bench fails.
-       The logic rule is in doc/atrevo_ctrl.rst.
+     - One table everywhere: counts 1 to N-1 give codes 1 to N-1, counts 0 and N set cal_fail and
+       apply the nearest valid code.
+     - The capture used by the vco and loop benches raises on counts 0 and 7 of the present
+       seven-comparator bank. The logic (15 comparators) is held to the rule by the logic bench
+       cases cal_count_0, cal_count_15, cal_count_14 and cal_not_monotonic.
    * - C5
      - medium
      - A millivolt of starting error in VCTRL swamps the ten-cycle phase-step response.
