@@ -112,3 +112,94 @@ yet. Figures come from the schematic runs named in the README's results table.
      - The ten cycles run twice from the same state, with and without the step, and the figures
        come from the difference.
      - loop bench xtor_sign_ok and step_err_pct.
+
+Review of the first loop
+------------------------
+
+The first landed loop was reviewed from its netlists, benches, notes and CI logs, and added R10 to
+R19. The last column names the run that covers each, or says what is still open. Figures are from
+the clean-clone CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R10
+     - high
+     - The V2I's two-stage loop was compensated only by 150 fF at GATE, and VCTRL to tail current
+       peaked +10.5 dB at code 3 and +20 dB at code 1 near 100 MHz at tt.
+     - Miller capacitor of 1 pF with a 10 kohm rppd zero from GATE to X, and an op-amp current from
+       a constant-gm reference scaled by the code. M13, M14, Rm and Icomp are unchanged.
+     - v2i bench (AC at VCTRL 1.4 V, codes 1 and 6) with the rows v2i_peaking and v2i_bandwidth at
+       every corner. The model bench takes its V2I pole from the same method at each VCTRL. The
+       loop bench's ring fit checks that both halves of each point's window agree within 0.3 %.
+       Below VCTRL 1.4 V the V2I is not held to the rows: it peaks 7.0 dB at tt at the 1.6 GHz
+       point (0.83 V), which the model bench measures and uses.
+   * - R11
+     - high
+     - The detector weighted rppd about four times as heavily as the ring needs and hardly sensed
+       temperature, so the corners passed only because they move rppd and temperature together.
+     - Each cause measured alone with the vco bench (``make sensitivity``, outside CI). The
+       detector's weights are not changed yet.
+     - doc/notes/sensitivity.md (rppd +-10 % moves the count 2 codes where the ring needs 0.6,
+       temperature alone moves it 0 and +1 code where the ring needs -0.7 and +1.0, cmim +-10 % is
+       not sensed and moves KVCO -9 and +10 %). The row kvco_temperature_ends is added and missed
+       (tt and slow at -40 C), and stays pending.
+   * - R12
+     - high
+     - Codes stepped by 1.2, leaving too little of the KVCO window for the sensor's spread, and 6 of
+       8 mismatch samples took code 4.
+     - A 4-bit code from 15 comparators. atrevo_ctrl is built for it. The V2I, the detector and the
+       comparator bank still have 3 bits and 7 comparators.
+     - kvco_mismatch, pending. The logic bench runs the 15-comparator code table.
+   * - R13
+     - high
+     - The swing reference was a divider from VDDA, and the ring pushed -0.66 GHz/V at tt.
+     - Half an IZTC unit (a 1/rppd current) through rppd below VDDA, filtered at 5 MHz. A 100 kHz
+       filter left the swing unsettled through the loop's start, so a slower filter needs its own
+       start-up path.
+     - The vco bench's pushing_ghz_v with the row pushing at every corner.
+   * - R14
+     - medium
+     - With REF stopped in bypass, the gate's REF branch held GATER high, so CLKOUT froze at REF's
+       last level.
+     - outgate gets a LOR input that clears the REF branch without a CKR edge.
+     - outgate deck (REF stopped high, stopped low, and LOR racing a running REF) with the rows
+       ref_lost_runs and ref_lost_min_pulse_ratio, and the logic bench case bypass_ref_stop. The
+       pulse ratio is missed at slow by the VCO branch's steady duty, and stays pending.
+   * - R15
+     - high
+     - step_err_pct compared the transistor loop with a partly behavioural transistor deck.
+     - Compare the project's loop model with the ten-cycle transistor runs.
+     - Not done. model_agreement still compares against the phase-integrator deck and stays
+       pending with that reason.
+   * - R16
+     - high
+     - Lock was never reached at slow or fast.
+     - At slow the 5 ns supply ramp moved VDDA up to 240 mV in one step while the last divider
+       stages sat balanced, and the 150 ns coarse pass ended before ptat_bias started. At fast the
+       fit's hand-picked guesses were stale. The coarse start now ramps over 20 ns with a 400 ns
+       bound and a check that ptat_bias started, and the fit runs without guesses, retrying once
+       with the vco bench's guesses when its operating point fails.
+     - lock, count, correction_sign and model_agreement, pending with the figures of the CI run.
+   * - R17
+     - medium
+     - The loaded schematic ring topped out at 3.166 GHz at slow and 125 C.
+     - Analysed, not fixed. The ring reaches 3.52 GHz at 1.8 V with code 6, so the limit is the
+       tuning law (KVCO at most 1.69 GHz/V with f(1.2 V) near 2.2 GHz), not the ring.
+     - ring_top_slow, pending.
+   * - R18
+     - medium
+     - CI took about 45 minutes before the new benches and faults.
+     - Faults on short benches (the logic bench and the vco bench), fit points only where needed.
+     - CI wall time and each bench's minutes in the README.
+   * - R19
+     - low
+     - Leaf schematics are written by cells/schgen.py as a grid joined by labels.
+     - Draw the leaf schematics as their own source.
+     - Later work, with the flow and the datasheet.
