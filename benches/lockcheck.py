@@ -6,6 +6,7 @@ LOCK_WINDOW_S = 0.2e-9  # tighter than the 0.6 ns PHERR window
 LOCK_CYCLES = 128  # as many as the logic counts before LOCK
 LOCK_DRIFT_S = 20e-12  # over those cycles, first quarter to last quarter
 RING_PER_REF = 32
+COUNT_TOLERANCE = 0.25  # ring cycles; a skipped or extra cycle moves the count by one
 
 
 def _edges(name, edges):
@@ -60,30 +61,29 @@ def lock_verdict(errors, window=LOCK_WINDOW_S, cycles=LOCK_CYCLES, drift=LOCK_DR
 
 
 def ring_counts(fb_edges, ring_edges):
-    """Rising ring edges in each interval between consecutive FB rising edges."""
+    """Ring cycles in each interval between consecutive FB rising edges.
+
+    Each FB edge is placed between the two ring edges around it by interpolation. FB follows a ring
+    edge by the divider's delay, which can put it within a few ps of the next ring edge, and a plain
+    count of the edges inside each interval then moves a whole cycle between neighbouring intervals.
+    """
     fb = _edges("FB", fb_edges)
     ring = _edges("ring", ring_edges)
     if len(fb) < 2:
         raise ValueError("fewer than two FB edges")
-    if not ring or ring[0] > fb[0] or ring[-1] < fb[-1]:
+    if len(ring) < 2 or ring[0] >= fb[0] or ring[-1] <= fb[-1]:
         raise ValueError("ring edges do not cover the FB edges")
-    counts = []
-    j = 0
-    for start, end in zip(fb, fb[1:]):
-        while j < len(ring) and ring[j] <= start:
-            j += 1
-        count = 0
-        while j < len(ring) and ring[j] <= end:
-            count += 1
-            j += 1
-        counts.append(count)
-    return counts
+    positions = []
+    for t in fb:
+        j = int(np.searchsorted(ring, t, side="right")) - 1
+        positions.append(j + (t - ring[j]) / (ring[j + 1] - ring[j]))
+    return [b - a for a, b in zip(positions, positions[1:])]
 
 
-def count_ok(counts, cycles=10, ratio=RING_PER_REF):
+def count_ok(counts, cycles=10, ratio=RING_PER_REF, tolerance=COUNT_TOLERANCE):
     if len(counts) < cycles:
         raise ValueError(f"{len(counts)} FB intervals, need {cycles}")
-    return all(c == ratio for c in counts[:cycles])
+    return all(abs(c - ratio) <= tolerance for c in counts[:cycles])
 
 
 def step_response(ref_plain, fb_plain, ref_step, fb_step, cycles=10):

@@ -657,7 +657,8 @@ def main():
     counts = lockcheck.ring_counts(edges(plain, "v(fb)", vdd_lv, after)[: XTOR_CYCLES + 1], ring_edges)
     count_step = lockcheck.ring_counts(edges(step, "v(fb)", vdd_lv, after)[: XTOR_CYCLES + 1],
                                        edges(step, "v(xpll.clkv)", vdd_lv))
-    print(f"# ring counts {counts} {count_step}", file=sys.stderr)
+    print("# ring cycles " + " ".join(f"{c:.3f}" for c in counts) + " / " + " ".join(f"{c:.3f}" for c in count_step),
+          file=sys.stderr)
     figures["xtor_count_ok"] = int(lockcheck.count_ok(counts) and lockcheck.count_ok(count_step))
 
     xtor = lockcheck.step_response(

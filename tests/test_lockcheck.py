@@ -89,14 +89,27 @@ def test_ring_count():
     c = case("loop_counts.json")
     fb, ring = count_edges(c, c["good"])
     counts = lockcheck.ring_counts(fb, ring)
-    assert counts == c["good"]
+    assert counts == pytest.approx(c["good"], abs=1e-9)
     assert lockcheck.count_ok(counts)
     fb, ring = count_edges(c, c["short"])
     counts = lockcheck.ring_counts(fb, ring)
-    assert counts == c["short"]
+    assert counts == pytest.approx(c["short"], abs=1e-9)
     assert not lockcheck.count_ok(counts)
     doubled = [t for k in range(len(ring) - 1) for t in (ring[k], (ring[k] + ring[k + 1]) / 2)]
     assert not lockcheck.count_ok(lockcheck.ring_counts(fb, doubled))
+
+
+def test_ring_count_with_fb_beside_a_ring_edge():
+    # FB lands 2 ps before, then 2 ps after a ring edge, as in the tt ten-cycle runs
+    period, fb_delay = 400e-12, 2e-12
+    ring = [k * period for k in range(200)]
+    fb = [ring[10] + fb_delay, ring[42] - fb_delay, ring[74] + fb_delay, ring[106] + fb_delay]
+    counts = lockcheck.ring_counts(fb, ring)
+    assert counts == pytest.approx([32 - 2 * fb_delay / period, 32 + 2 * fb_delay / period, 32], abs=1e-9)
+    assert lockcheck.count_ok(counts, cycles=3)
+    fb[2] = ring[75] + fb_delay  # one extra ring cycle in the second interval
+    assert lockcheck.ring_counts(fb, ring)[1] == pytest.approx(33 + 2 * fb_delay / period, abs=1e-9)
+    assert not lockcheck.count_ok(lockcheck.ring_counts(fb, ring), cycles=3)
 
 
 def test_ring_count_needs_coverage():
