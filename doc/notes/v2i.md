@@ -195,3 +195,23 @@ first REF cycle and 32 in the other nine, where the CI run of 63a68e8 counted 32
 ring fit's points were 0.176, 0.207, 0.211 and 0.223 mA at 1.0, 1.25, 1.5 and 1.75 V, so the V2I
 still slews within the fit's 25 ns holds. The extra cycle is not yet explained; a start state
 taken after the V2I has settled is the first thing to try.
+
+## Held back from the merged cells
+
+The compensated cell (commit 257d67b) was merged beside the swing reference from IZTC and the
+eight-emitter base-current helper in ring_bias, and the clean-clone CI run of commit 6512142 ran
+them together for the first time at every corner and temperature end. There the vco bench's
+operating point failed in three places (gmin and source stepping failed, then "timestep too small"
+in the transient operating point):
+
+- slow 125 C, the pushing point at VDDA +50 mV, so the slow run printed no figure and kvco, both
+  drift rows and pushing had no slow value;
+- tt -40 C, the first sweep point;
+- fast 125 C, the first sweep point.
+
+The V2I's own bench met both rows at every corner with that cell, and the vco bench at tt and fast
+at the corner temperature had been run on it, but not slow or the temperature ends. The cell was
+returned to its first cut (the cells/src/v2i.txt of afb8172), on which those vco points had all
+been run, and v2i_peaking is pending with the first cut's figures. The compensated cell needs its
+operating point made robust in the vco sweep (starting guesses for its reference and clamp nodes,
+or the continuation from a solved point that the drift points use) before it comes back.
