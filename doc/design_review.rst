@@ -118,7 +118,7 @@ Review of the first loop
 
 The first landed loop was reviewed from its netlists, benches, notes and CI logs, and added R10 to
 R19. The last column names the run that covers each, or says what is still open. Figures are from
-the clean-clone CI run named in the README.
+the runs named in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -134,12 +134,14 @@ the clean-clone CI run named in the README.
      - The V2I's two-stage loop was compensated only by 150 fF at GATE, and VCTRL to tail current
        peaked +10.5 dB at code 3 and +20 dB at code 1 near 100 MHz at tt.
      - Miller capacitor of 1 pF with a 10 kohm rppd zero from GATE to X, and an op-amp current from
-       a constant-gm reference scaled by the code. M13, M14, Rm and Icomp are unchanged.
+       a constant-gm reference scaled by the code (commit 257d67b). It met both rows at every
+       corner on the v2i bench, but beside the other merged cells it made the vco bench's operating
+       points fail at slow 125 C, tt -40 C and fast 125 C, so the cell is back at its first cut
+       until that is solved (doc/notes/v2i.md).
      - v2i bench (AC at VCTRL 1.4 V, codes 1 and 6) with the rows v2i_peaking and v2i_bandwidth at
-       every corner. The model bench takes its V2I pole from the same method at each VCTRL. The
-       loop bench's ring fit checks that both halves of each point's window agree within 0.3 %.
-       Below VCTRL 1.4 V the V2I is not held to the rows: it peaks 7.0 dB at tt at the 1.6 GHz
-       point (0.83 V), which the model bench measures and uses.
+       every corner. v2i_peaking is pending (28.2 dB at tt on the first cut). The model bench takes
+       its V2I pole from the same method. The loop bench's ring fit checks that both halves of each
+       point's window agree within 0.3 %.
    * - R11
      - high
      - The detector weighted rppd about four times as heavily as the ring needs and hardly sensed
@@ -186,7 +188,8 @@ the clean-clone CI run named in the README.
        fit's hand-picked guesses were stale. The coarse start now ramps over 20 ns with a 400 ns
        bound and a check that ptat_bias started, and the fit runs without guesses, retrying once
        with the vco bench's guesses when its operating point fails.
-     - lock, count, correction_sign and model_agreement, pending with the figures of the CI run.
+     - lock, count, correction_sign and model_agreement, pending with the figures of the runs named
+       in the README.
    * - R17
      - medium
      - The loaded schematic ring topped out at 3.166 GHz at slow and 125 C.
