@@ -377,3 +377,23 @@ The ring period moved from 408 to 400 ps in that cycle, and the first FB period 
 about 32 of those periods, so we take it that an edge near each end of the window was counted.
 This was not checked further. The count must
 be made to judge the FB window by whole ring periods, which is not done yet.
+
+## Merged cells: the fit's operating point and the ring count
+
+With the compensated V2I and the IZTC swing reference merged, the fit's operating point at tt
+failed without starting guesses (gmin and source stepping failed, then "timestep too small" in
+the transient operating point). The fit now runs first without guesses, as before, and only when
+that operating point fails is it rerun once with the vco bench's guesses on the same nets (the tail
+net split at the probe). `signoff sim signoff/atrevo.toml loop --corner tt` on the tree of commit
+6512142 took that path and went through every pass: settle_locked 1 in 0.627 us, VCTRL 1.400 V,
+phase -11.8 ps, power 18.87 mW, step_err_pct 8.9, xtor_sign_ok 1, in 3306 s of CPU (2048 s wall).
+
+It gave xtor_count_ok 0 with counts 32, 31, 32, ... in both ten-cycle runs. Read from the same
+run's waveforms, every FB rising edge lies 2 to 7 ps from a CLKV rising edge (2.0 ps after one at
+the second FB edge, 2.3 ps before one at the third), so the plain count of CLKV edges inside each
+FB interval moved a whole cycle between neighbouring intervals as FB drifted by a few ps. This is
+also what gave 33 in the run of 222815f. ring_counts now places each FB edge between the two ring
+edges around it by interpolation and returns ring cycles as a real number, and count_ok accepts
+each REF cycle within 0.25 of 32. Applied to the saved waveforms of that run, it gives 31.987 to
+32.003 in the plain run and 31.986 to 32.003 in the stepped run. This change came after the CI run
+of commit 6512142 and has not been through a loop bench run of its own.
