@@ -106,3 +106,14 @@ as above.
   drives VCTRL from a voltage source and needs no shunt. Without it the fit misses by 0.006%.
 - **Module name.** The benches put their own folder first on the path, so `import model` found this
   bench's script instead of the model's package. The bench imports the package before the benches.
+
+## Real-number loop at the corner's fits
+
+After the loop model, the bench runs the real-number loop with atrevo_ctrl at the corner's fits
+(benches/rnm_loop.py, doc/notes/rnm.md) and prints lock_us, lor_periods and relock_us. With the
+compensated V2I of 257d67b, `signoff sim signoff/atrevo.toml model` on the cells of commit 6512142
+gave lock_us 7.35 and 7.42, lor_periods 4.26 and 4.35, and relock_us 3.58 and 3.93 at tt and slow.
+The first run at tt stopped on the fits record, whose NumPy values the models could not read, and
+they are now written as plain floats. The V2I is back at its first cut (V2I notes, "Held back from
+the merged cells"), with which the tt run stops at the V2I pole as in the first runs above, so
+these figures are not produced at tt by the committed cells.
