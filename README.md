@@ -99,7 +99,8 @@ runs. Slow and fast were not run on these cells (see signoff/pending).
 
 **outgate deck** (`signoff sim ... outgate`, commit 7b4d09e): CLKOUT runs at CKV after REF is lost
 in bypass at every corner, with the shortest pulse 0.456, 0.374 and 0.459 of the period at tt, slow
-and fast. The slow figure is the VCO branch's steady pulse and is pending with no_runt.
+and fast. The slow figure is the VCO branch's steady pulse, and the row ref_lost_min_pulse_ratio is
+pending.
 
 **CI time.** In the CI run of 6512142 the benches took, from each run folder's first to last file:
 vco 6 to 11 minutes a corner, loop 36 minutes at tt, model 4 to 6, v2i under 1, pfd 1.5 and logic
