@@ -627,7 +627,7 @@ def main():
     passes = [
         Pass("fit", [], lambda: fit_deck(header, netlist, folder, code, "fit", list(enumerate(FIT_VCTRL)),
                                          FIT_SETTLE)[0], fit_done,
-             guessed=lambda: guess_fit()),
+             guessed=guess_fit),
         Pass("xtor_coarse", [], lambda: xtor_deck("xtor_coarse", header, netlist, code, COARSE_STOP,
                                                   vctrl=PRESET_FRACTION * vdd, trigger=vdd - START_DROP),
              coarse_done),
