@@ -325,16 +325,17 @@ module tb_logic;
   endtask
 
   // SCENARIOS
-  task automatic run_lock();
-    real start;
-    reset_and_start(0.0);
-    start = $realtime;
-    enable_output();
-    expect_lock("reset release", start, LOCK_LIMIT_US);
+  task automatic locked_from_reset();
+    lock_from_reset();
     if (failed) return;
     expect_code_now(expect_code, "lock");
     expect_status(1, 0, expect_code, "lock");
     expect_steady("lock");
+  endtask
+
+  task automatic run_lock();
+    locked_from_reset();
+    if (failed) return;
     expect_clkout(0, 200.0, "in lock");
     if (lor_rises != 0) fail($sformatf("LOR rose %0d times from reset to lock", lor_rises));
   endtask
@@ -485,15 +486,8 @@ module tb_logic;
   endtask
 
   task automatic run_acquire();
-    real start;
-    reset_and_start(0.0);
-    start = $realtime;
-    enable_output();
-    expect_lock("reset release", start, LOCK_LIMIT_US);
+    locked_from_reset();
     if (failed) return;
-    expect_code_now(expect_code, "lock");
-    expect_status(1, 0, expect_code, "lock");
-    expect_steady("lock");
     if (lor_rises != 0) fail($sformatf("false LOR during acquisition (%0d rises)", lor_rises));
   endtask
 
