@@ -11,6 +11,10 @@ HIGHEST = 1e9  # Hz
 POINTS_PER_DECADE = 200
 REFINE_STEPS = 60  # bisection steps in log frequency after the grid
 
+# EDGE SEARCH
+EDGE_ITERATIONS = 100
+EDGE_TOLERANCE = 1e-18  # s
+
 
 class ModelError(ValueError):
     """A loop whose parameters are missing, not numbers or out of range."""
@@ -162,6 +166,44 @@ class Loop:
         response = np.abs(self.closed_loop(2j * math.pi * grid())) / self.ratio
         return 20 * math.log10(float(np.max(response)))
 
+    # TIME DOMAIN
+    def step_response(self, step, edges):
+        """FB minus REF edge time at each of edges REF edges, the first of them stepped late by step seconds.
+
+        The loop starts in lock with no deviation anywhere. Each cycle the pump drives ICP down (FB
+        first) or ICP up (REF first) into RZ and C1 beside C2 from the first of the two edges to the
+        second. VCTRL passes the V2I pole to the VCO, and FB's edge is where the divided phase
+        reaches its next whole cycle. Between edges the state is propagated exactly, and the REF
+        period is twice the sampling delay.
+        """
+        if isinstance(edges, bool) or not isinstance(edges, (int, np.integer)) or edges < 1:
+            raise ModelError(f"edges must be a positive whole number, not {edges!r}")
+        if isinstance(step, bool) or not isinstance(step, (int, float, np.floating, np.integer)) \
+                or not math.isfinite(step):
+            raise ModelError(f"step is {step!r}, not a finite number")
+        if not self.delay > 0:
+            raise ModelError("the time-domain loop needs the REF period, and the sampling delay is zero")
+        period = 2 * self.delay
+        if not abs(step) < period / 2:
+            raise ModelError(f"step {step:.4g} s is not within half a REF period")
+        system = StateSpace(self)
+        state, now = system.rest(), -period / 2
+        errors = []
+        for edge in range(edges):
+            reference = edge * period + step
+            idle = system.advance(state, 0.0, reference - now)
+            if system.lag(idle, reference, edge * period) >= 0:
+                # FB first: find it with the pump idle, then pump down until REF
+                fb, state = system.edge(state, now, reference, 0.0, edge * period)
+                state = system.advance(state, -self.icp_down, reference - fb)
+                now = reference
+            else:
+                # REF first: pump up from REF until FB
+                fb, state = system.edge(idle, reference, reference + period / 2, self.icp_up, edge * period)
+                now = fb
+            errors.append(float(fb - reference))
+        return errors
+
     def figures(self):
         return {
             "crossover_mhz": self.crossover() * 1e-6,
@@ -204,3 +246,115 @@ def falling_edge(function, level, what):
         else:
             low = middle
     return math.exp((low + high) / 2)
+
+
+class StateSpace:
+    """The loop's deviations from lock as dx/dt = A x + B i, with the pump current i held between edges.
+
+    The state is VCTRL, the voltage on C1, the V2I output and the time integral of the V2I output.
+    Without C2, VCTRL follows from C1 and the pump current and drops out. Without a V2I pole,
+    the VCO follows VCTRL and the V2I output drops out.
+    """
+
+    def __init__(self, loop):
+        period = 2 * loop.delay
+        names = (["vctrl"] if loop.c2 > 0 else []) + ["c1"] + (["v2i"] if math.isfinite(loop.v2i_pole) else [])
+        names.append("integral")
+        index = {name: position for position, name in enumerate(names)}
+        size = len(names)
+        a, b = np.zeros((size, size)), np.zeros(size)
+
+        # VCTRL as a row of the state plus a multiple of the pump current
+        control, direct = np.zeros(size), 0.0
+        if "vctrl" in index:
+            control[index["vctrl"]] = 1.0
+        else:
+            control[index["c1"]], direct = 1.0, loop.rz
+
+        # filter
+        if "vctrl" in index:
+            a[index["vctrl"], index["vctrl"]] = -1 / (loop.rz * loop.c2)
+            a[index["vctrl"], index["c1"]] = 1 / (loop.rz * loop.c2)
+            b[index["vctrl"]] = 1 / loop.c2
+            a[index["c1"], index["vctrl"]] = 1 / (loop.rz * loop.c1)
+            a[index["c1"], index["c1"]] = -1 / (loop.rz * loop.c1)
+        else:
+            b[index["c1"]] = 1 / loop.c1
+
+        # V2I pole, then the integral that the VCO and divider turn into FB time
+        if "v2i" in index:
+            pole = TWO_PI * loop.v2i_pole
+            a[index["v2i"]] += pole * control
+            a[index["v2i"], index["v2i"]] -= pole
+            b[index["v2i"]] += pole * direct
+            drive, drive_direct = np.eye(size)[index["v2i"]], 0.0
+        else:
+            drive, drive_direct = control, direct
+        a[index["integral"]] += drive
+        b[index["integral"]] += drive_direct
+
+        self.a, self.b, self.size = a, b, size
+        self.drive, self.drive_direct = drive, drive_direct
+        self.integral = index["integral"]
+        self.shift = loop.kvco * period / loop.ratio  # FB edge time earlier per V s of integral
+
+    def rest(self):
+        return np.zeros(self.size)
+
+    def advance(self, state, current, duration):
+        """The state after duration seconds with the pump current held."""
+        if duration < 0:
+            raise ModelError(f"negative time step {duration:.4g} s")
+        if duration == 0:
+            return state.copy()
+        augmented = np.zeros((self.size + 1, self.size + 1))
+        augmented[: self.size, : self.size] = self.a
+        augmented[: self.size, self.size] = self.b
+        transition = expm(augmented * duration)
+        return transition[: self.size, : self.size] @ state + transition[: self.size, self.size] * current
+
+    def lag(self, state, time, nominal):
+        """Time of the FB edge due at nominal, subtracted from time, given the state at time. Positive once FB is past."""
+        return time - nominal + self.shift * state[self.integral]
+
+    def rate(self, state, current):
+        """Rate of lag with time: one plus the VCO's relative frequency deviation."""
+        return 1 + self.shift * (self.drive @ state + self.drive_direct * current)
+
+    def edge(self, state, start, limit, current, nominal):
+        """(time, state) of the FB edge due at nominal, searched from start to limit with the pump held."""
+        if self.lag(state, start, nominal) >= 0:
+            return start, state.copy()
+        end = self.advance(state, current, limit - start)
+        if self.lag(end, limit, nominal) < 0:
+            raise ModelError(f"no FB edge within {(limit - start) * 1e9:.4g} ns of its REF edge")
+        low, high = start, limit
+        time = start + (limit - start) / 2
+        for _ in range(EDGE_ITERATIONS):
+            at = self.advance(state, current, time - start)
+            lag = self.lag(at, time, nominal)
+            if abs(lag) <= EDGE_TOLERANCE:
+                return time, at
+            if lag < 0:
+                low = time
+            else:
+                high = time
+            rate = self.rate(at, current)
+            guess = time - lag / rate if rate > 0 else None
+            time = guess if guess is not None and low < guess < high else (low + high) / 2
+        raise ModelError("FB edge search did not converge")
+
+
+def expm(matrix):
+    """Matrix exponential by scaling and squaring of a Taylor series."""
+    norm = float(np.max(np.sum(np.abs(matrix), axis=1)))
+    squarings = max(0, int(math.ceil(math.log2(norm / 0.25)))) if norm > 0.25 else 0
+    scaled = matrix / 2 ** squarings
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for order in range(1, 20):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
