@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import importlib.util
 import os
 import subprocess
 import sys
@@ -7,14 +8,20 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+# The loop model's package comes ahead of the benches, so that "model" is the package and not the
+# model bench's script.
+sys.path[:0] = [str(ROOT), str(BENCHES)]
 
 import lockcheck  # noqa: E402
+import vco  # noqa: E402
 from capture import CaptureError, capture  # noqa: E402
+from model.fit import FitError  # noqa: E402
+from model.loop import Loop, ModelError, sampling_delay  # noqa: E402
 from vco import NODESETS as SWEEP_NODESETS  # noqa: E402
 from waveform import WaveformError, crossings, read_columns  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 LEVELS = {name: ROOT / "spice" / f"{name}.spice" for name in ("vco_core", "divider", "sensor", "atrevo_pll")}
 INTEGRATOR = ROOT / "benches" / "phase_integrator.spice"
 
@@ -41,7 +48,6 @@ PRESET_CYCLES = 24
 SETTLE_CYCLES = 400
 SETTLE_LAG = 2e-9  # FB behind REF at loop close
 SETTLE_STEP = 200e-12
-MODEL_STEP = 20e-12  # at 200 ps the FB edges of the ten-cycle model runs moved by 36 ps between runs
 FINAL_CYCLES = 16
 
 # WHOLE LOOP ON TRANSISTORS
@@ -385,7 +391,7 @@ def fit_ring(points):
 
 
 # BEHAVIOURAL LOOP
-def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vctrl, ref_delay=0.0, step=None):
+def settle_deck(name, header, netlist, code, ring, tclose, lag, stop, vctrl, step=SETTLE_STEP):
     f0, f1, f2 = ring
     # With trap the supply current alternated from step to step at fast, where the tail current carries
     # a large REF-rate ripple, and the run stopped in ring_bias at 1.08 us. Gear damps that.
@@ -394,15 +400,9 @@ def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vct
     for bit, value in enumerate(code_bits(code)):
         lines += logic(f"code{bit}", f"code{bit}", value, "vdd")
     lines += logic("clr", "clr", False, "vdd_lv")
-    if preset:
-        lines += logic_step("en", "en", tclose - TREF / 2, True, "vdd_lv")
-        lines += logic_step("preset", "preset", tclose - TREF / 2, False, "vdd")
-        first = tclose - PRESET_CYCLES * TREF
-    else:
-        lines += logic_step("en", "en", tclose - EN_LEAD, True, "vdd_lv")
-        lines += logic("preset", "preset", False, "vdd")
-        first = tclose
-    lines += reference(first + ref_delay)
+    lines += logic_step("en", "en", tclose - TREF / 2, True, "vdd_lv")
+    lines += logic_step("preset", "preset", tclose - TREF / 2, False, "vdd")
+    lines += reference(tclose - PRESET_CYCLES * TREF)
     lines += ptat_bias()
     lines += [
         "xpfd ref_in fb_in en clr up upb dn dnb pherr vddd 0 pfd",
@@ -418,10 +418,103 @@ def model_deck(name, header, netlist, code, ring, tclose, lag, stop, preset, vct
     # The operating point fails once ptat_bias feeds cp, so the run starts from a supply ramp and
     # ptat_bias must be running by tclose.
     lines = ramped(lines) + filter_ics(vctrl)
-    step = step or (SETTLE_STEP if preset else MODEL_STEP)
     lines += control(name, f"tran {step / 10:g} {stop:.6g} 0 {step:g} uic",
                      ["v(ref_in)", "v(fb_in)", "v(vctrl)", "v(iztc)"])
     return "\n".join(lines) + "\n"
+
+
+# LOOP MODEL AT THE SETTLED VCTRL
+def model_bench():
+    """The model bench's script, whose block measurements fit the loop model."""
+    spec = importlib.util.spec_from_file_location("model_bench", BENCHES / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def marked(text, name):
+    """A deck that echoes NAME_done at the end of its control block, as check_log expects."""
+    if ".endc" not in text:
+        raise BenchError("deck has no control block to mark")
+    head, tail = text.rsplit(".endc", 1)
+    return f"{head}echo {name}_done\n.endc{tail}"
+
+
+def model_passes(header, netlist, folder, code, control, found, needs):
+    """Passes that measure KVCO, ICP up and down, RZ, C1, C2 and the V2I pole at code and at control().
+
+    Each writes its result into found, and any failure stops the bench.
+    """
+    # The model and v2i benches import this script as loop, which must then be this module and not a
+    # second copy of it.
+    sys.modules.setdefault("loop", sys.modules[__name__])
+    import v2i
+
+    blocks = model_bench()
+    sweep = vco.Sweep(header, netlist, folder)
+    level = folder / "vco_core_sensed.spice"
+    response = folder / f"v2i_code{code}.dat"
+
+    def keys():
+        volts = control()
+        return [vco.point_key(code, None, volts + offset) for offset in (-vco.SLOPE_STEP, 0.0, vco.SLOPE_STEP)]
+
+    def measured(what, read):
+        try:
+            found[what] = read()
+        except (vco.BenchError, CaptureError, FitError, ModelError, WaveformError, KeyError, ValueError,
+                OSError) as error:
+            raise BenchError(f"loop model {what}: {error}") from None
+
+    def kvco_done():
+        def read():
+            wanted = keys()
+            sweep.collect(wanted, 0, (folder / "kvco.log").read_text(errors="replace"), folder / "kvco.log")
+            return vco.slope(sweep.curve(code, None), control()), sweep.frequency(wanted[1])
+        measured("kvco", read)
+
+    def v2i_build():
+        level.write_text(sensed_vco_core(LEVELS["vco_core"].read_text()))
+        return v2i.deck(header, netlist, level, code, control(), response)
+
+    return [
+        Pass("kvco", needs, lambda: marked(sweep.deck(keys()), "kvco"), kvco_done),
+        Pass("pump", needs, lambda: marked(blocks.pump_deck(header, netlist), "pump"),
+             lambda: measured("pump", lambda: blocks.read_pump(folder, [control()])[0])),
+        Pass("filter", needs, lambda: marked(blocks.filter_deck(header, netlist, [control()]), "filter"),
+             lambda: measured("filter", lambda: blocks.read_filter(folder, 1)[0])),
+        Pass("v2i", needs, v2i_build,
+             lambda: measured("v2i", lambda: v2i.measure(*v2i.read_response(response))["pole_mhz"] * 1e6)),
+    ]
+
+
+def fitted_loop(found):
+    """The loop model with the parameters that model_passes measured."""
+    missing = [name for name in ("kvco", "pump", "filter", "v2i") if name not in found]
+    if missing:
+        raise BenchError("loop model: " + ", ".join(missing) + " not measured")
+    kvco, _ = found["kvco"]
+    up, down = found["pump"]
+    rz, c1, c2, _ = found["filter"]
+    try:
+        return Loop(icp_up=up, icp_down=down, rz=rz, c1=c1, c2=c2, kvco=kvco, ratio=RATIO,
+                    v2i_pole=found["v2i"], delay=sampling_delay(FREF))
+    except ModelError as error:
+        raise BenchError(f"loop model: {error}") from None
+
+
+def describe_loop(model, found, volts):
+    _, ring = found["kvco"]
+    residual = found["filter"][3]
+    figures = model.figures()
+    return [
+        f"# model at VCTRL {volts:.4f} V: ring {ring * 1e-9:.4f} GHz, KVCO {model.kvco * 1e-9:.4f} GHz/V",
+        f"# model ICP up {model.icp_up * 1e6:.3f} uA down {model.icp_down * 1e6:.3f} uA",
+        f"# model RZ {model.rz * 1e-3:.4f} kohm C1 {model.c1 * 1e12:.3f} pF C2 {model.c2 * 1e12:.4f} pF "
+        f"(fit within {residual * 100:.3f} %)",
+        f"# model V2I pole {model.v2i_pole * 1e-6:.3f} MHz, N {model.ratio:g}, delay {model.delay * 1e9:.3f} ns",
+        f"# model bandwidth {figures['bandwidth_mhz']:.4f} MHz, margin {figures['phase_margin_deg']:.2f} deg",
+    ]
 
 
 def edges(data, node, vdd_lv, after=0.0):
@@ -545,8 +638,6 @@ def main():
     found = {}
     tclose = PRESET_CYCLES * TREF + TREF / 4
     settle_stop = tclose + SETTLE_CYCLES * TREF + TREF / 4
-    model_close = PRESET_CYCLES * TREF
-    model_stop = model_close + XTOR_CYCLES * TREF + TREF / 4
 
     # ring fit
     def fit_done():
@@ -614,12 +705,11 @@ def main():
         print(f"# first FB edge {found['first'] * 1e9:.4f} ns", file=sys.stderr)
 
     def settle(step):
-        return model_deck("settle", header, netlist, code, found["ring"], tclose, SETTLE_LAG, settle_stop, True,
-                          PRESET_FRACTION * vdd, step=step)
+        return settle_deck("settle", header, netlist, code, found["ring"], tclose, SETTLE_LAG, settle_stop,
+                           PRESET_FRACTION * vdd, step)
 
-    def model(name, delay):
-        return model_deck(name, header, netlist, code, found["ring"], model_close, 0.0, model_stop, False,
-                          found["vctrl"], delay)
+    def model_control():
+        return round(found["vctrl"], 4)
 
     def ten(name, delay, step=XTOR_STEP):
         return xtor_deck(name, header, netlist, code, found["stop"], state_file(), found["first"], delay, step=step)
@@ -643,13 +733,18 @@ def main():
         Pass("xtor_step", ["xtor_phase"], lambda: ten("xtor_step", PHASE_STEP),
              finer=[lambda: ten("xtor_step", PHASE_STEP, XTOR_STEP * 3 / 4),
                     lambda: ten("xtor_step", PHASE_STEP, XTOR_STEP / 2)]),
-        Pass("model_plain", ["settle"], lambda: model("model_plain", 0.0)),
-        Pass("model_step", ["settle"], lambda: model("model_step", PHASE_STEP)),
     ]
+    passes += model_passes(header, netlist, folder, code, model_control, found, ["settle"])
     cpu, wall = run(passes, folder)
+    fitted = fitted_loop(found)
+    for line in describe_loop(fitted, found, model_control()):
+        print(line, file=sys.stderr, flush=True)
+    try:
+        model = fitted.step_response(PHASE_STEP, XTOR_CYCLES + 1)
+    except ModelError as error:
+        raise BenchError(f"loop model: {error}") from None
     first, stop = found["first"], found["stop"]
     runs = {name: columns(folder, name, stop) for name in ("xtor_plain", "xtor_step")}
-    runs.update({name: columns(folder, name, model_stop) for name in ("model_plain", "model_step")})
 
     plain, step = runs["xtor_plain"], runs["xtor_step"]
     after = first - TREF / 4
@@ -664,11 +759,6 @@ def main():
     xtor = lockcheck.step_response(
         edges(plain, "v(ref_in)", vdd_lv), edges(plain, "v(fb)", vdd_lv, after),
         edges(step, "v(ref_in)", vdd_lv), edges(step, "v(fb)", vdd_lv, after), XTOR_CYCLES + 1)
-    model_after = model_close - TREF / 4
-    model = lockcheck.step_response(
-        edges(runs["model_plain"], "v(ref_in)", vdd_lv), edges(runs["model_plain"], "v(fb_in)", vdd_lv, model_after),
-        edges(runs["model_step"], "v(ref_in)", vdd_lv), edges(runs["model_step"], "v(fb_in)", vdd_lv, model_after),
-        XTOR_CYCLES + 1)
     print("# response ps xtor " + " ".join(f"{r * 1e12:.1f}" for r in xtor), file=sys.stderr)
     print("# response ps model " + " ".join(f"{r * 1e12:.1f}" for r in model), file=sys.stderr)
     figures["xtor_sign_ok"] = int(lockcheck.sign_ok(xtor, PHASE_STEP))

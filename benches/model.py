@@ -72,6 +72,11 @@ def measure_pump(header, netlist, folder, controls):
     deck = folder / "pump.cir"
     deck.write_text(pump_deck(header, netlist))
     capture.checked_run(deck, folder, [f"pump_{state}_done" for state in PUMP_STATES])
+    return read_pump(folder, controls)
+
+
+def read_pump(folder, controls):
+    """(up, down) at each VCTRL in controls from the pump deck's files in folder."""
     currents = {}
     for state in PUMP_STATES:
         columns = read_columns(folder / f"pump_{state}.dat")
@@ -107,8 +112,13 @@ def measure_filter(header, netlist, folder, controls):
     deck = folder / "filter.cir"
     deck.write_text(filter_deck(header, netlist, controls))
     capture.checked_run(deck, folder, [f"filter{index}_done" for index in range(len(controls))])
+    return read_filter(folder, len(controls))
+
+
+def read_filter(folder, count):
+    """(RZ, C1, C2, residual) of each of count sweeps from the filter deck's files in folder."""
     results = []
-    for index in range(len(controls)):
+    for index in range(count):
         columns = read_columns(folder / f"filter{index}.dat")
         frequency = columns["frequency"]
         if abs(frequency[0] / FILTER_START - 1) > 1e-6 or abs(frequency[-1] / FILTER_STOP - 1) > 1e-6:

@@ -263,16 +263,20 @@ class Sweep:
     def session(self, keys, anchor=None):
         deck = self.folder / f"sweep{self.sessions}.cir"
         deck.write_text(self.deck(keys, anchor))
-        markers = [f"sweep_done_{index}" for index in range(len(keys))]
         exit_code, text = capture.run_ngspice(deck, self.folder)
+        self.collect(keys, exit_code, text, deck.with_suffix(".log"))
+
+    def collect(self, keys, exit_code, text, log):
+        """Frequencies of a session's keys from its files and log, whichever process ran it."""
+        markers = [f"sweep_done_{index}" for index in range(len(keys))]
         errors = capture.segment_errors(text, markers)
         if exit_code != 0 and not any(errors.values()):
-            raise BenchError(f"ngspice exit {exit_code}, see {deck.with_suffix('.log')}")
+            raise BenchError(f"ngspice exit {exit_code}, see {log}")
         stop = SKIP_TIME + MEASURE_TIME
         for index, key in enumerate(keys):
             try:
                 if errors[markers[index]]:
-                    raise BenchError(errors[markers[index]] + f", see {deck.with_suffix('.log')}")
+                    raise BenchError(errors[markers[index]] + f", see {log}")
                 columns = read_columns(self.folder / f"point{self.sessions}_{index}.dat")
                 time = columns["time"]
                 if time[-1] < stop * 0.999:

@@ -1,0 +1,78 @@
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="module")
+def bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules["loop_bench"] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+MEASURED = {
+    "kvco": (1.5e9, 2.5e9),
+    "pump": (33e-6, 32e-6),
+    "filter": (4.7e3, 120e-12, 4.8e-12, 1e-4),
+    "v2i": 20e6,
+}
+
+
+def test_fitted_loop_takes_each_measurement_in_its_place(bench):
+    model = bench.fitted_loop(MEASURED)
+    assert (model.kvco, model.icp_up, model.icp_down) == (1.5e9, 33e-6, 32e-6)
+    assert (model.rz, model.c1, model.c2, model.v2i_pole) == (4.7e3, 120e-12, 4.8e-12, 20e6)
+    assert model.ratio == 32
+    assert model.delay == pytest.approx(6.4e-9)
+
+
+@pytest.mark.parametrize("missing", list(MEASURED))
+def test_missing_measurement_fails_the_bench(bench, missing):
+    found = {name: value for name, value in MEASURED.items() if name != missing}
+    with pytest.raises(bench.BenchError, match=missing):
+        bench.fitted_loop(found)
+
+
+@pytest.mark.parametrize("name, value", [("kvco", (0.0, 2.5e9)), ("pump", (math.nan, 32e-6)),
+                                         ("filter", (4.7e3, -1e-12, 4.8e-12, 0.0)), ("v2i", "20e6")])
+def test_garbled_measurement_fails_the_bench(bench, name, value):
+    with pytest.raises(bench.BenchError):
+        bench.fitted_loop({**MEASURED, name: value})
+
+
+def test_marked_deck_echoes_its_name_last(bench):
+    deck = bench.marked("* deck\n.control\nop\n.endc\n.end\n", "pump")
+    assert deck == "* deck\n.control\nop\necho pump_done\n.endc\n.end\n"
+    with pytest.raises(bench.BenchError):
+        bench.marked("* deck\n.end\n", "pump")
+
+
+def test_model_passes_fail_without_their_results(bench, tmp_path):
+    found = {}
+    header = CASES / "vco_header_slow.spice"
+    passes = bench.model_passes(header, header, tmp_path, 3, lambda: 1.4, found, ["settle"])
+    assert [item.name for item in passes] == ["kvco", "pump", "filter", "v2i"]
+    assert all(item.needs == {"settle"} for item in passes)
+    for item in passes:
+        with pytest.raises(bench.BenchError, match=item.name):
+            item.done()
+    assert found == {}
+
+
+def test_model_passes_measure_at_the_settled_control(bench, tmp_path):
+    header = CASES / "vco_header_slow.spice"
+    passes = {item.name: item for item in bench.model_passes(header, header, tmp_path, 3, lambda: 1.3982, {}, [])}
+    sweep = passes["kvco"].build()
+    assert ".param vctrl=1.3482" in sweep
+    assert "alterparam vctrl=1.4482" in sweep and "alterparam vctrl=1.3982" in sweep
+    assert sweep.rstrip().endswith("echo kvco_done\n.endc\n.end")
+    assert "alter vz dc=1.3982" in passes["filter"].build()
+    assert "Vctrl vctrl 0 dc 1.3982 ac 1" in passes["v2i"].build()
