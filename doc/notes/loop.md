@@ -2,8 +2,10 @@
 
 The loop bench (benches/loop.py) runs per corner the sensor capture, a fit of the ring frequency
 against its tail current, a 400-cycle settling run with the ring and dividers replaced by the
-behavioural phase integrator, and ten REF cycles of the whole atrevo_pll on transistors with and
-without a 200 ps reference phase step. Every deck takes IZTC from the real ptat_bias.
+behavioural phase integrator, ten REF cycles of the whole atrevo_pll on transistors with and
+without a 200 ps reference phase step, and the measurements that fit the loop model at the settled
+VCTRL, whose response to the same step gives step_err_pct. Every deck takes IZTC from the real
+ptat_bias.
 
 ## Whole loop on transistors
 
@@ -51,10 +53,10 @@ preference:
 | xtor_start | xtor_coarse |
 | xtor_phase | xtor_start, settle |
 | xtor_plain, xtor_step | xtor_phase |
-| model_plain, model_step | settle |
+| kvco, pump, filter, v2i | settle |
 
-The fit and settling run therefore run beside the two start passes, and the model runs fill the
-slot that the phase pass leaves free. The bench prints the CPU and wall time of every pass to
+The fit and settling run therefore run beside the two start passes, and the loop model's
+measurements fill the slot that the phase pass leaves free. The bench prints the CPU and wall time of every pass to
 stderr (`# pass`).
 
 A pass that stops with "timestep too small" is rerun at a smaller maximum step before the bench
@@ -397,3 +399,53 @@ edges around it by interpolation and returns ring cycles as a real number, and c
 each REF cycle within 0.25 of 32. Applied to the saved waveforms of that run, it gives 31.987 to
 32.003 in the plain run and 31.986 to 32.003 in the stepped run. This change came after the CI run
 of commit 6512142 and has not been through a loop bench run of its own.
+
+## Model agreement from the loop model
+
+step_err_pct now compares the ten-cycle transistor runs with the loop model of the model rows
+(model/loop.py), not with a deck that keeps the pfd, pump, filter and V2I on transistors. Once the
+settling run has given its VCTRL (rounded to 0.1 mV) and the capture its code, four passes of the
+bench's own schedule measure the model's parameters there with the model, vco and v2i benches'
+own decks and readers:
+
+| pass | deck | parameter |
+|---|---|---|
+| kvco | the vco bench's sweep at VCTRL and 50 mV either side | KVCO from the outer two points, ring frequency at VCTRL |
+| pump | the model bench's pump sweep | ICP up and down at VCTRL |
+| filter | the model bench's AC run of lpf at VCTRL | RZ, C1, C2 |
+| v2i | the v2i bench's AC run at the code and VCTRL | V2I pole, the single pole with the same lag at 2 MHz |
+
+N is 32 and the sampling delay half of 12.8 ns. The model is then given the same 200 ps step at
+its first REF edge, from lock with every deviation at zero, and its FB minus REF at each of the 11
+REF edges (Loop.step_response, loop model notes, "Time-domain response") is compared with the
+transistors' stepped minus plain difference. A pass that fails, a reading that cannot be fitted or
+a parameter that the model refuses stops the bench with no figure. The ten-cycle model decks
+(model_plain, model_step) are gone, and the phase-integrator deck serves the settling run alone.
+
+`signoff sim signoff/atrevo.toml loop --corner tt` with the benches of commit 4bef67f and the
+compensated V2I of 257d67b in the tree (the run was started from the working tree a few minutes
+before that commit, which added only failure checks) gave:
+
+| figure (tt) | value |
+|---|---|
+| settle_code, settle_locked | 3, 1 |
+| settle_time_us, settle_vctrl_v, settle_phase_ps | 0.627, 1.4002, -11.8 |
+| KVCO at 1.4002 V, ring frequency there | 1.5111 GHz/V, 2.4985 GHz |
+| ICP up, down | 33.099, 33.094 uA |
+| RZ, C1, C2 | 4.6868 kohm, 120.516 pF, 4.8299 pF (fit within 0.006%) |
+| V2I pole | 20.27 MHz |
+| model bandwidth, phase margin | 1.824 MHz, 61.41 deg |
+| ring cycles in each REF cycle, both runs | 31.986 to 32.003 |
+| step response, transistors, ps | -200.0, -199.3, -189.4, -173.2, -153.9, -133.9, -116.3, -99.1, -83.6, -69.2, -56.2 |
+| step response, loop model, ps | -200.0, -195.6, -185.8, -172.5, -157.5, -141.8, -126.2, -111.2, -97.0, -83.7, -71.5 |
+| xtor_power_mw | 18.87 |
+| step_err_pct | 7.63 (at most 20) |
+
+The run took 4150 s of CPU and 2434 s of wall time. The four model passes took 36 s of CPU
+together, against 150 to 200 s for the two former model decks in earlier runs. Slow and fast were not run.
+
+The transistors move FB later than the model in the first cycle (0.7 against 4.4 ps) and faster
+from the fourth on, so the largest difference is at the last edge (15.3 ps). Worked outside the
+bench from the printed responses, the model with 16% more KVCO and a 14 MHz V2I pole follows the
+transistors within 1.7% of the step at every edge. Where the extra gain and lag come from has not
+been run.

@@ -99,6 +99,32 @@ and 172 MHz but 4.3 and 7.6 dB of peaking, which a single pole does not carry. A
 by 0.7 degrees at 2 MHz, so no pole was found and no figure was printed. Fast was off the curve
 as above.
 
+## Time-domain response
+
+The loop bench compares the model with the transistor loop on the response to a REF phase step, so
+the model also gives that response in time (Loop.step_response), from the same parameters. The
+loop starts in lock with every deviation at zero, and REF is stepped late from its first edge on.
+Each REF cycle the pump drives a current pulse into the filter: ICP down from FB's edge to REF's
+when FB comes first, ICP up from REF's edge to FB's when REF comes first. The filter (RZ in series
+with C1, beside C2), the V2I pole and the integral of the VCO's frequency form a linear system
+whose pump current is held between edges, so it is propagated exactly by its matrix exponential.
+FB's k-th edge falls where the divided phase reaches k cycles, at t = k Tref - (KVCO Tref / N)
+times the integral of the V2I output, and is found by bracketed Newton steps to 1e-18 s. The REF
+period is twice the sampling delay. The result is FB minus REF at each REF edge, the quantity that
+lockcheck.step_response takes from the stepped and plain transistor runs.
+
+We checked the time-domain loop against the frequency-domain one on a loop of 0.39 MHz
+bandwidth (FREF / 200). Its response at edge k matches the inverse transform of the closed loop
+without the sampling delay, read at (k + 1/2) Tref, within 0.05% of the step. Against the closed
+loop with its delay, read at (k + 1) Tref, it is 0.6% of the step off, and 2.6% at the typical
+loop's 1.74 MHz. The pump's charge lands at each edge, half a period ahead of the cycle average
+that the sampling delay stands for, so the frequency-domain model is the slower of the two, by an
+amount that grows with the bandwidth. The tests hold the first cycle without C2 and V2I pole to its
+closed form (FB moves 19.03 ps after a 200 ps step in the typical loop), a doubled KVCO to a doubled
+first move, a negative step to the negated response, a late REF to the down current and an early
+REF to the up current when the two differ, zero pump current to an FB that stays put, and garbled
+steps, cycle counts and a zero REF period to ModelError.
+
 ## Bring-up
 
 - **Shunt on the filter node.** With the sweep decks' 1 Gohm shunt on every node, the filter's real
