@@ -107,7 +107,8 @@ continuations run at once, outside the two slots, while their pass's slot is fre
 - **Repeated time points.** wrdata of the ten-cycle runs holds 68 time points written twice at
   breakpoints, which read_columns rejects. The bench drops the repeats before reading.
 - **Model edge timing.** At a 200 ps maximum step the first FB edge of the model runs moved by
-  36 ps between the plain and the stepped run. The ten-cycle model runs now use 20 ps.
+  36 ps between the plain and the stepped run. The ten-cycle model runs then used 20 ps, until the
+  loop model took their place (last section).
 - **Coarse start at slow.** The coarse pass stopped at 3.53 ns with "timestep too small" at Q2 of
   the divider's cml2cmos, with the NaN notice just before. At that time VDDA was at 1.67 V of
   2.375 V and the last divider stage and cml2cmos still sat in their balanced state from zero
