@@ -177,9 +177,13 @@ the runs named in the README's results.
    * - R15
      - high
      - step_err_pct compared the transistor loop with a partly behavioural transistor deck.
-     - Compare the project's loop model with the ten-cycle transistor runs.
-     - Not done. model_agreement still compares against the phase-integrator deck and stays
-       pending with that reason.
+     - The loop bench fits the project's loop model (model/loop.py) at the settled VCTRL with the
+       model bench's own measurements (KVCO, ICP up and down, RZ, C1, C2, V2I pole) and runs its
+       time-domain response to the same 200 ps step from lock, with the pump as a current pulse
+       each REF cycle. The phase-integrator deck only serves the settling run now.
+     - model_agreement: 7.63 % at tt (``signoff sim ... loop --corner tt`` with the benches of
+       4bef67f and the compensated V2I). Slow and fast not run with the loop model, so the row
+       stays pending.
    * - R16
      - high
      - Lock was never reached at slow or fast.
