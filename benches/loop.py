@@ -540,7 +540,6 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     bits = code_bits(code)
     statics = {"rstn": 1, "clr": 0, "preset": 1, "strobe": 0, "sen": 1, "outen": 1, "byp": 0, "lor": 0}
     statics.update({f"code{bit}": value for bit, value in enumerate(bits)})
-    statics.update({f"{node}b": 1 - statics[node] for node in ("code0", "code1", "code2", "preset", "strobe", "sen")})
     if state is None:
         for node, value in statics.items():
             lines += logic(node, node, value, "vdd_lv")
@@ -548,8 +547,8 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
         lines = ramped(lines, XTOR_RAMP) + filter_ics(vctrl, "xpll.")
     else:
         for node, value in statics.items():
-            if release and node in ("preset", "presetb"):
-                lines += logic_step(node, node, PRESET_RELEASE, node == "presetb", "vdd_lv")
+            if release and node == "preset":
+                lines += logic_step(node, node, PRESET_RELEASE, False, "vdd_lv")
             else:
                 lines += logic(node, node, value, "vdd_lv")
         if first_ref is None:
@@ -560,8 +559,7 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
         lines += [f".include {state}"]
     lines += [
         "xpll ref_in rstn en clr pherr code0 code1 code2 preset strobe sen outen byp lor "
-        "therm1 therm2 therm3 therm4 therm5 therm6 therm7 vctrl fb clkout q8p q8n vdda vddd 0 "
-        "code0b code1b code2b presetb strobeb senb atrevo_pll",
+        "therm1 therm2 therm3 therm4 therm5 therm6 therm7 vctrl fb clkout q8p q8n vdda vddd 0 atrevo_pll",
     ]
     vectors = ["v(fb)", "v(xpll.clkv)", "v(vctrl)", "v(xpll.iztc)"]
     if state is None:

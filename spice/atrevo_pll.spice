@@ -1,16 +1,20 @@
-* The 1.2 V controls reach the 2.5 V cells through lvlshift, whose input is a pair, so each control
-* comes in with its complement (CODE0B and so on, after VSS) until a single-ended shifter exists.
 .subckt atrevo_pll REF RSTN EN CLR PHERR CODE0 CODE1 CODE2 PRESET STROBE SEN OUTEN BYP LOR
 + THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 VCTRL FB CLKOUT Q8P Q8N VDDA VDDD VSS
-+ CODE0B CODE1B CODE2B PRESETB STROBEB SENB
 
 * CONTROL LEVEL SHIFTERS
-xls_code0 CODE0 CODE0B code0_hv code0_hvb VDDD VDDA VSS lvlshift
-xls_code1 CODE1 CODE1B code1_hv code1_hvb VDDD VDDA VSS lvlshift
-xls_code2 CODE2 CODE2B code2_hv code2_hvb VDDD VDDA VSS lvlshift
-xls_preset PRESET PRESETB preset_hv preset_hvb VDDD VDDA VSS lvlshift
-xls_strobe STROBE STROBEB strobe_hv strobe_hvb VDDD VDDA VSS lvlshift
-xls_sen SEN SENB sen_hv sen_hvb VDDD VDDA VSS lvlshift
+* Each shifter takes its complement from an inverter beside it, so the controls come in single-ended.
+xinv_code0 code0b CODE0 VDDD VSS sg13g2_inv_1
+xinv_code1 code1b CODE1 VDDD VSS sg13g2_inv_1
+xinv_code2 code2b CODE2 VDDD VSS sg13g2_inv_1
+xinv_preset presetb PRESET VDDD VSS sg13g2_inv_1
+xinv_strobe strobeb STROBE VDDD VSS sg13g2_inv_1
+xinv_sen senb SEN VDDD VSS sg13g2_inv_1
+xls_code0 CODE0 code0b code0_hv code0_hvb VDDD VDDA VSS lvlshift
+xls_code1 CODE1 code1b code1_hv code1_hvb VDDD VDDA VSS lvlshift
+xls_code2 CODE2 code2b code2_hv code2_hvb VDDD VDDA VSS lvlshift
+xls_preset PRESET presetb preset_hv preset_hvb VDDD VDDA VSS lvlshift
+xls_strobe STROBE strobeb strobe_hv strobe_hvb VDDD VDDA VSS lvlshift
+xls_sen SEN senb sen_hv sen_hvb VDDD VDDA VSS lvlshift
 
 * SENSOR
 xsensor sen_hv strobe_hv iptat iztc THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 VDDA VDDD VSS sensor
