@@ -23,3 +23,15 @@ With the new cell the pump sees full UP and DN pulses at zero phase error at eve
 pump charge moves steadily through zero (tt: +0.17 fC at zero, +2.76 and -2.43 fC at +-50 ps). Rise
 and fall delays are 126 and 118 ps at tt, 171 and 161 ps at slow, 96 and 91 ps at fast. A 150 ps
 input pulse still comes out of OUTB 36 ps short at slow, which is open.
+
+## Single-ended controls
+
+atrevo_pll takes CODE0 to CODE2, PRESET, STROBE and SEN single-ended at 1.2 V. Each of their
+shifters gets its complement from an sg13g2_inv_1 beside it, so the logic drives one wire a
+control. The pump's two shifters keep the PFD's own complementary outputs, because there the two
+inputs must switch together. One inverter delay on a static control costs nothing.
+
+The loop bench at tt with the single-ended ports (`signoff sim signoff/atrevo.toml loop --corner
+tt` on the cells of 116390a, with the compensated V2I of 257d67b in the tree) met lock, count,
+correction_sign, power and model_agreement: settled in 0.627 us at VCTRL 1.4002 V, 31.985 to 32.003
+ring cycles in each REF cycle, 18.85 mW, step_err_pct 7.54.
