@@ -40,9 +40,6 @@ PROBES = {
 }
 MAIN = "tail"
 
-# The V2I's own reference and power-down lines, from a solved operating point at tt
-V2I_GUESSES = {"on": 2.44, "rsup": 2.48, "pref": 1.16, "nref": 0.57}
-
 
 # MEASUREMENTS
 
@@ -151,7 +148,7 @@ def deck(header, netlist, level, code, vctrl, data):
         ]
     nodesets = bias_nodesets("xvco.xv2i", "itail_ring", "vbn", "xvco.vbp", "xsensor_bias")
     nodesets += ["v(iptat)=1.0", "v(iztc)=1.0"]
-    nodesets += [f"v(xvco.xv2i.{node})={volts:g}" for node, volts in V2I_GUESSES.items()]
+    nodesets += [f"v(xvco.xv2i.{node})={volts:g}" for node, volts in vco.V2I_NODESETS.items()]
     lines += [
         f"Vctrl vctrl 0 dc {vctrl:g} ac 1",
         "Xvco vctrl code0 code1 code2 iztc tapp tapn vbn clkv vdda vddd 0 itail_v2i itail_ring vco_core_sensed",

@@ -41,13 +41,19 @@ KICK_AMPS = 100e-6
 CLKV_LOAD = 10.7e-15
 
 # Without a starting guess on the bias lines, the operating point of the ring
-# and its V2I fails at -40 C (NaN in the HBT self-heating). A nodeset on a net
-# that a later netlist renames is only warned about and ignored.
+# and its V2I fails at -40 C (NaN in the HBT self-heating). Every point at tt and
+# -40 C also needs the V2I's reference and power-down lines guessed. A nodeset on
+# a net that a later netlist renames is only warned about and ignored.
+V2I_NODESETS = {"on": 2.44, "rsup": 2.48, "pref": 1.16, "nref": 0.57}  # a solved point at tt
 NODESETS = {
     "iptat": 1.0, "iztc": 1.0, "vbn": 1.1,
     "xvco.itail": 1.9, "xvco.vbp": 1.3, "xvco.xv2i.gate": 1.5, "xvco.xv2i.x": 1.2,
     "xvco.vrefsw": 2.1, "xvco.xreplica.nref": 0.8,  # without these tt at -23 C fails
+    **{f"xvco.xv2i.{node}": volts for node, volts in V2I_NODESETS.items()},
 }
+# The V2I holds X at VCTRL, so a sweep deck guesses X at the point's own VCTRL.
+# A fixed 1.2 V guess fails at fast and 125 C with VCTRL 0.6 V.
+FOLLOWS_VCTRL = "xvco.xv2i.x"
 
 # SEARCH
 FREQUENCY_TOLERANCE = 0.004
@@ -57,6 +63,48 @@ ROUNDS = 8
 
 class BenchError(RuntimeError):
     """A point or figure that could not be measured."""
+
+
+def sweep_nodesets():
+    """The .nodeset line of a sweep deck, with X at the deck's vctrl parameter."""
+    guesses = [f"v({net})={{vctrl}}" if net == FOLLOWS_VCTRL else f"v({net})={volts:g}"
+               for net, volts in NODESETS.items()]
+    return ".nodeset " + " ".join(guesses)
+
+
+def read_operating_point(path):
+    """Node voltages of an ASCII raw file of one operating point, by net name.
+
+    Device-internal unknowns (names with '#') are left out, because .nodeset cannot name them.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"no operating point: {error}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        names = [lines[lines.index("Variables:") + 1 + index].split() for index in range(count)]
+        start = lines.index("Values:") + 1
+        values = [float(lines[start].split()[1])]
+        values += [float(lines[start + index].strip()) for index in range(1, count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: not an ASCII raw file of one point ({error})") from None
+    if points != 1 or any(len(name) != 3 or int(name[0]) != index for index, name in enumerate(names)):
+        raise BenchError(f"{path}: not an ASCII raw file of one point")
+    state = {}
+    for (_, name, kind), value in zip(names, values):
+        if kind == "voltage" and "#" not in name and name.startswith("v(") and name.endswith(")"):
+            if not np.isfinite(value):
+                raise BenchError(f"{path}: {name} is {value}")
+            state[name[2:-1]] = value
+    if not state:
+        raise BenchError(f"{path}: no node voltages")
+    return state
+
+
+def nodeset_line(state):
+    return ".nodeset " + " ".join(f"v({net})={volts:.6g}" for net, volts in state.items())
 
 
 # MEASUREMENTS
@@ -148,11 +196,8 @@ class Sweep:
         self.results = {}
         self.sessions = 0
 
-    def deck(self, keys, anchor=None):
-        """A session over keys; with an anchor, each key continues from the anchor's solved state."""
-        code, _, control, _ = keys[0]
-        supplies = anchor is not None or any(key[3] for key in keys)
-        vdd = capture.param(self.header, "vdd") if supplies else None
+    def circuit(self, code, control, nodesets):
+        """The deck's netlist part at one code and VCTRL, with its .nodeset line."""
         lines = ["* vco bench sweep"]
         lines += capture.includes(self.header, self.netlist, LEVELS)
         lines += [capture.OPTIONS]
@@ -171,12 +216,29 @@ class Sweep:
             f"Cgate clkv 0 {CLKV_LOAD:g}",
             # A short differential kick starts the ring from its balanced operating point.
             f"Ikick tapp tapn PWL(0 0 20p {KICK_AMPS:g} 120p {KICK_AMPS:g} 140p 0)",
-            ".nodeset " + " ".join(f"v({net})={volts:g}" for net, volts in NODESETS.items()),
-            ".save v(tapp) v(tapn)",
-            ".control",
-            "set wr_vecnames",
-            "set wr_singlescale",
+            nodesets,
         ]
+        return lines
+
+    def start_deck(self, key, data):
+        """A session that solves the DC operating point of key and writes it to data."""
+        code, temp, control, _ = key
+        lines = self.circuit(code, control, sweep_nodesets())
+        lines += [".control", "set filetype=ascii"]
+        lines += [f"option temp={temp:g}"] if temp is not None else []
+        lines += ["op", f"write {Path(data).name} all", "echo start_done", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def deck(self, keys, anchor=None, nodesets=None):
+        """A session over keys; with an anchor, each key continues from the anchor's solved state.
+
+        nodesets replaces the bench's starting guesses with a .nodeset line of a solved state.
+        """
+        code, _, control, _ = keys[0]
+        supplies = anchor is not None or any(key[3] for key in keys)
+        vdd = capture.param(self.header, "vdd") if supplies else None
+        lines = self.circuit(code, control, nodesets or sweep_nodesets())
+        lines += [".save v(tapp) v(tapn)", ".control", "set wr_vecnames", "set wr_singlescale"]
         stop = SKIP_TIME + MEASURE_TIME
         run = [f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}"]
         if anchor is not None:
@@ -251,8 +313,15 @@ class Sweep:
         if not keys:
             return
         self.session(keys)
+
         # The operating point from the nodesets fails at some points in the bias core's HBTs,
         # so a failed point is tried once more from the solved state of a point that passed.
+        # With no point solved yet, one failed point is first started from its DC operating point.
+        failed = [key for key in keys if isinstance(self.results[key], Exception) and not key[3]]
+        if failed and self.anchor(failed[0]) is None:
+            self.solved_start(failed[0])
+        else:
+            failed = []
         retries = {}
         for key in keys:
             if isinstance(self.results[key], Exception) and (anchor := self.anchor(key)) is not None:
@@ -260,9 +329,37 @@ class Sweep:
         for anchor, group in retries.items():
             self.session(group, anchor)
 
-    def session(self, keys, anchor=None):
+        # what continuation missed starts from its own DC operating point
+        for key in keys:
+            if isinstance(self.results[key], Exception) and not key[3] and key not in failed[:1]:
+                self.solved_start(key)
+
+    def solved_start(self, key):
+        """Run key from nodesets of its own DC operating point.
+
+        ngspice's transient operating point fails at some points where its DC operating point,
+        from the same guesses, solves. A transient does not start from an earlier op, so the
+        solution is written out and read back as nodesets on every node.
+        """
+        data = self.folder / f"start{self.sessions}.raw"
+        deck = self.folder / f"start{self.sessions}.cir"
+        deck.write_text(self.start_deck(key, data))
+        self.sessions += 1
+        exit_code, text = capture.run_ngspice(deck, self.folder)
+        error = capture.segment_errors(text, ["start_done"])["start_done"]
+        try:
+            if error or exit_code != 0:
+                raise BenchError(error or f"ngspice exit {exit_code}")
+            state = read_operating_point(data)
+        except (BenchError, WaveformError) as error:
+            previous = self.results[key]
+            self.results[key] = BenchError(f"{previous}; DC start: {error}, see {deck.with_suffix('.log')}")
+            return
+        self.session([key], nodesets=nodeset_line(state))
+
+    def session(self, keys, anchor=None, nodesets=None):
         deck = self.folder / f"sweep{self.sessions}.cir"
-        deck.write_text(self.deck(keys, anchor))
+        deck.write_text(self.deck(keys, anchor, nodesets))
         markers = [f"sweep_done_{index}" for index in range(len(keys))]
         exit_code, text = capture.run_ngspice(deck, self.folder)
         errors = capture.segment_errors(text, markers)

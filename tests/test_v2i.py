@@ -149,3 +149,11 @@ def test_failed_run_raises(tmp_path):
     netlist.write_text("* no cells\n")
     with pytest.raises(BenchError, match="code 1"):
         v2i.v2i_response(header, netlist, tmp_path / "run", 1)
+
+
+def test_deck_takes_the_shared_v2i_guesses(tmp_path):
+    text = v2i.deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "level.spice", 1, 1.4,
+                    tmp_path / "code1.dat")
+    line = next(line for line in text.splitlines() if line.startswith(".nodeset"))
+    for node, volts in v2i.vco.V2I_NODESETS.items():
+        assert f"v(xvco.xv2i.{node})={volts:g}" in line.split()

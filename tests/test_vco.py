@@ -165,6 +165,45 @@ def test_target_with_failed_slope_point_fails(tmp_path):
         target.gain(sweep)
 
 
+# STARTING GUESSES
+def test_sweep_guesses_cover_the_v2i_reference_and_power_down(tmp_path):
+    line = vco.sweep_nodesets()
+    assert line.startswith(".nodeset ")
+    for node in ("on", "rsup", "pref", "nref", "gate"):
+        assert f"v(xvco.xv2i.{node})=" in line
+    assert line.count("v(xvco.xv2i.x)=") == 1
+    assert "v(xvco.xv2i.x)={vctrl}" in line
+    sweep = vco.Sweep("header", "netlist", tmp_path)
+    for deck in (sweep.deck([vco.point_key(3, None, 0.6)]).splitlines(),
+                 sweep.deck([vco.point_key(3, None, 0.6)], nodesets=".nodeset v(vbn)=1.05").splitlines()):
+        assert deck.count(".control") == 1 and deck.count(".endc") == 1
+        assert len([line for line in deck if line.startswith(".include")]) == 1 + 2
+        assert not any(line.startswith(".include") for line in deck[deck.index(".control"):])
+        assert ".param vctrl=0.6" in deck
+    assert sweep.deck([vco.point_key(3, None, 0.6)]).splitlines().count(line) == 1
+    assert ".nodeset v(vbn)=1.05" in deck and line not in deck
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 0.6), (0.6, 1.2)])
+def test_sweep_guess_on_x_follows_each_point(tmp_path, first, second):
+    """After alterparam and reset ngspice expands the guess again, so X starts at the point's VCTRL."""
+    deck = [
+        "* three roots", f".param vctrl={first}",
+        ".subckt v2i", "B1 x 0 I={v(x)*(v(x)-0.6)*(v(x)-1.2)*1e-3}", ".ends",
+        ".subckt core", "xv2i v2i", ".ends", "xvco core",
+        vco.sweep_nodesets(),
+        ".control", "op", "echo x_first $&v(xvco.xv2i.x)", f"alterparam vctrl={second}", "reset", "op",
+        "echo x_second $&v(xvco.xv2i.x)", ".endc", ".end",
+    ]
+    (tmp_path / "guess.cir").write_text("\n".join(deck) + "\n")
+    out = subprocess.run(["ngspice", "-b", "guess.cir"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=60).stdout
+    values = {words[0]: float(words[1]) for words in map(str.split, out.splitlines())
+              if len(words) == 2 and words[0].startswith("x_")}
+    assert values["x_first"] == pytest.approx(first, abs=1e-6)
+    assert values["x_second"] == pytest.approx(second, abs=1e-6)
+
+
 # TEMPERATURE CHANGE IN ONE SESSION
 @pytest.mark.skipif(shutil.which("ngspice") is None or not PDK_MODELS.is_dir(),
                     reason="needs ngspice and the SG13G2 models")
@@ -308,3 +347,104 @@ def test_failed_point_is_retried_from_a_solved_one(tmp_path):
     alone.run([vco.point_key(3, None, 0.6)])
     with pytest.raises(BenchError):
         alone.frequency(vco.point_key(3, None, 0.6))
+
+
+# START FROM A DC OPERATING POINT
+RAW = """Title: * vco bench sweep
+Date: Mon Dec 21 05:04:44  2026
+Plotname: Operating Point
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(vdda)\tvoltage
+\t1\tv(xvco.xv2i.x)\tvoltage
+\t2\tv(n.xvco.xr1.nr1#i1)\tvoltage
+\t3\tv(xsensor_bias.xq1a.s1)\tvoltage
+\t4\ti(vdda)\tcurrent
+Values:
+ 0\t2.500000000000000e+00
+\t1.199109942300000e+00
+\t3.000000000000000e-01
+\t-1.250000000000000e-03
+\t-6.405500231000000e-03
+"""
+
+
+def test_operating_point_is_read_by_net(tmp_path):
+    (tmp_path / "op.raw").write_text(RAW)
+    state = vco.read_operating_point(tmp_path / "op.raw")
+    assert state == {"vdda": 2.5, "xvco.xv2i.x": pytest.approx(1.1991099423), "xsensor_bias.xq1a.s1": -1.25e-3}
+    assert vco.nodeset_line(state) == ".nodeset v(vdda)=2.5 v(xvco.xv2i.x)=1.19911 v(xsensor_bias.xq1a.s1)=-0.00125"
+
+
+@pytest.mark.parametrize("text", [
+    RAW.replace("Values:", "Value:"),
+    RAW.replace("No. Points: 1", "No. Points: 2"),
+    RAW.replace("\t1.199109942300000e+00", "\tnan"),
+    RAW.split("Values:")[0] + "Values:\n 0\t2.5\n",
+    "",
+])
+def test_garbled_operating_point_fails(tmp_path, text):
+    (tmp_path / "op.raw").write_text(text)
+    with pytest.raises(BenchError):
+        vco.read_operating_point(tmp_path / "op.raw")
+
+
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(BenchError):
+        vco.read_operating_point(tmp_path / "op.raw")
+
+
+def test_start_deck_writes_the_whole_operating_point(tmp_path):
+    header = ROOT / "tests" / "cases" / "vco_header_slow.spice"
+    sweep = vco.Sweep(header, "netlist", tmp_path)
+    lines = sweep.start_deck(vco.point_key(2, -23, 0.6), tmp_path / "start0.raw").splitlines()
+    control = lines[lines.index(".control"):]
+    assert control.index("option temp=-23") < control.index("op") < control.index("write start0.raw all")
+    assert not any(line.startswith(".save") for line in lines)
+    assert vco.sweep_nodesets() in lines and ".param vctrl=0.6" in lines and ".param code1=1" in lines
+
+
+class StartSweep(vco.Sweep):
+    """Fails every transient started from the bench's guesses; the other starts pass."""
+
+    def __init__(self, folder, start_fails=()):
+        super().__init__("header", "netlist", folder)
+        self.start_fails = start_fails
+        self.log = []
+
+    def start_deck(self, key, data):
+        return f"{key} {data.name}"
+
+    def session(self, keys, anchor=None, nodesets=None):
+        self.log.append((tuple(keys), anchor, nodesets))
+        for key in keys:
+            passed = anchor is not None or nodesets is not None
+            self.results[key] = law(key[0], key[2]) if passed else BenchError("operating point failed")
+        self.sessions += 1
+
+
+def test_first_failed_point_starts_from_its_dc_operating_point(tmp_path, monkeypatch):
+    def fake_ngspice(deck, folder):
+        key, data = Path(deck).read_text().rsplit(" ", 1)
+        if key in map(str, sweep.start_fails):
+            return 1, "Error: op failed\n"
+        (Path(folder) / data).write_text(RAW)
+        return 0, "start_done\n"
+
+    monkeypatch.setattr(vco.capture, "run_ngspice", fake_ngspice)
+    keys = [vco.point_key(3, None, v) for v in (0.6, 1.2, 1.8)]
+    sweep = StartSweep(tmp_path)
+    sweep.run(keys)
+    assert [entry[1:] for entry in sweep.log] == [
+        (None, None), (None, vco.nodeset_line(vco.read_operating_point(tmp_path / "start1.raw"))), (keys[0], None)]
+    assert sweep.log[1][0] == (keys[0],) and sweep.log[2][0] == tuple(keys[1:])
+    assert all(sweep.frequency(key) == law(3, key[2]) for key in keys)
+
+    # a start that fails leaves the point failed with both reasons and hands over to the next
+    sweep = StartSweep(tmp_path / "again", start_fails=[keys[0]])
+    sweep.run(keys)
+    with pytest.raises(BenchError, match="DC start"):
+        sweep.frequency(keys[0])
+    assert sweep.frequency(keys[1]) == law(3, 1.2)
