@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import resource
 import sys
@@ -55,6 +56,8 @@ NODESETS = {
 # A fixed 1.2 V guess fails at fast and 125 C with VCTRL 0.6 V.
 FOLLOWS_VCTRL = "xvco.xv2i.x"
 
+START_STEP = 0.05  # largest VCTRL step of the DC start's sweep, V
+
 # SEARCH
 FREQUENCY_TOLERANCE = 0.004
 REFINEMENTS = 3
@@ -73,9 +76,10 @@ def sweep_nodesets():
 
 
 def read_operating_point(path):
-    """Node voltages of an ASCII raw file of one operating point, by net name.
+    """Node voltages of the last point of an ASCII raw file (an op or a DC sweep), by net name.
 
-    Device-internal unknowns (names with '#') are left out, because .nodeset cannot name them.
+    Device-internal unknowns (names with '#') and the sweep's own scale are left out, because
+    .nodeset cannot name them.
     """
     try:
         lines = Path(path).read_text().splitlines()
@@ -85,16 +89,18 @@ def read_operating_point(path):
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         names = [lines[lines.index("Variables:") + 1 + index].split() for index in range(count)]
-        start = lines.index("Values:") + 1
-        values = [float(lines[start].split()[1])]
-        values += [float(lines[start + index].strip()) for index in range(1, count)]
+        start = lines.index("Values:") + 1 + (points - 1) * count
+        first = lines[start].split()
+        values = [float(first[1])] + [float(lines[start + index].strip()) for index in range(1, count)]
+        if len(lines) != start + count or int(first[0]) != points - 1:
+            raise ValueError("the values do not end with the last point")
     except (StopIteration, ValueError, IndexError) as error:
-        raise BenchError(f"{path}: not an ASCII raw file of one point ({error})") from None
-    if points != 1 or any(len(name) != 3 or int(name[0]) != index for index, name in enumerate(names)):
-        raise BenchError(f"{path}: not an ASCII raw file of one point")
+        raise BenchError(f"{path}: not an ASCII raw file ({error})") from None
+    if points < 1 or any(len(name) != 3 or int(name[0]) != index for index, name in enumerate(names)):
+        raise BenchError(f"{path}: not an ASCII raw file")
     state = {}
     for (_, name, kind), value in zip(names, values):
-        if kind == "voltage" and "#" not in name and name.startswith("v(") and name.endswith(")"):
+        if kind == "voltage" and "#" not in name and name != "v(v-sweep)" and name[:2] == "v(" and name[-1] == ")":
             if not np.isfinite(value):
                 raise BenchError(f"{path}: {name} is {value}")
             state[name[2:-1]] = value
@@ -221,12 +227,21 @@ class Sweep:
         return lines
 
     def start_deck(self, key, data):
-        """A session that solves the DC operating point of key and writes it to data."""
+        """A session that solves the DC operating point of key and writes it to data.
+
+        The DC operating point solves more often at the window's low end, so VCTRL is swept up
+        from there in DC, each step starting from the last.
+        """
         code, temp, control, _ = key
-        lines = self.circuit(code, control, sweep_nodesets())
+        lines = self.circuit(code, WINDOW[0], sweep_nodesets())
         lines += [".control", "set filetype=ascii"]
         lines += [f"option temp={temp:g}"] if temp is not None else []
-        lines += ["op", f"write {Path(data).name} all", "echo start_done", ".endc", ".end"]
+        steps = math.ceil(round((control - WINDOW[0]) / START_STEP, 6))
+        if steps > 0:
+            lines.append(f"dc vctrl {WINDOW[0]:g} {control:g} {(control - WINDOW[0]) / steps:.6g}")
+        else:
+            lines.append("op")
+        lines += [f"write {Path(data).name} all", "echo start_done", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def deck(self, keys, anchor=None, nodesets=None):
@@ -351,6 +366,8 @@ class Sweep:
             if error or exit_code != 0:
                 raise BenchError(error or f"ngspice exit {exit_code}")
             state = read_operating_point(data)
+            if not abs(state.get("vctrl", math.nan) - key[2]) <= 1e-6:
+                raise BenchError(f"the DC start ended at VCTRL {state.get('vctrl', math.nan):g} V")
         except (BenchError, WaveformError) as error:
             previous = self.results[key]
             self.results[key] = BenchError(f"{previous}; DC start: {error}, see {deck.with_suffix('.log')}")

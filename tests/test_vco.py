@@ -350,39 +350,56 @@ def test_failed_point_is_retried_from_a_solved_one(tmp_path):
 
 
 # START FROM A DC OPERATING POINT
-RAW = """Title: * vco bench sweep
-Date: Mon Dec 21 05:04:44  2026
-Plotname: Operating Point
-Flags: real
-No. Variables: 5
-No. Points: 1
-Variables:
-\t0\tv(vdda)\tvoltage
-\t1\tv(xvco.xv2i.x)\tvoltage
-\t2\tv(n.xvco.xr1.nr1#i1)\tvoltage
-\t3\tv(xsensor_bias.xq1a.s1)\tvoltage
-\t4\ti(vdda)\tcurrent
-Values:
- 0\t2.500000000000000e+00
-\t1.199109942300000e+00
-\t3.000000000000000e-01
-\t-1.250000000000000e-03
-\t-6.405500231000000e-03
-"""
+def raw_file(rows, plot="Operating Point"):
+    """An ngspice ASCII raw file; rows holds (name, kind, values by point)."""
+    points = len(rows[0][2])
+    lines = ["Title: * vco bench sweep", f"Plotname: {plot}", "Flags: real", f"No. Variables: {len(rows)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind, _) in enumerate(rows)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{rows[0][2][point]:.15e}")
+        lines += [f"\t{values[point]:.15e}" for _, _, values in rows[1:]]
+    return "\n".join(lines) + "\n"
+
+
+POINT = [
+    ("v(vdda)", "voltage", [2.5]),
+    ("v(xvco.xv2i.x)", "voltage", [1.1991099423]),
+    ("v(n.xvco.xr1.nr1#i1)", "voltage", [0.3]),
+    ("v(xsensor_bias.xq1a.s1)", "voltage", [-1.25e-3]),
+    ("v(vctrl)", "voltage", [1.2]),
+    ("i(vdda)", "current", [-6.4e-3]),
+]
+SWEEP = [
+    ("v(v-sweep)", "voltage", [0.6, 0.9, 1.2]),
+    ("v(xvco.xv2i.x)", "voltage", [0.6, 0.9, 1.1992]),
+    ("v(xvco.itail)", "voltage", [1.35, 1.40, 1.45]),
+    ("v(vctrl)", "voltage", [0.6, 0.9, 1.2]),
+]
 
 
 def test_operating_point_is_read_by_net(tmp_path):
-    (tmp_path / "op.raw").write_text(RAW)
+    (tmp_path / "op.raw").write_text(raw_file(POINT))
     state = vco.read_operating_point(tmp_path / "op.raw")
-    assert state == {"vdda": 2.5, "xvco.xv2i.x": pytest.approx(1.1991099423), "xsensor_bias.xq1a.s1": -1.25e-3}
-    assert vco.nodeset_line(state) == ".nodeset v(vdda)=2.5 v(xvco.xv2i.x)=1.19911 v(xsensor_bias.xq1a.s1)=-0.00125"
+    assert state == {"vdda": 2.5, "xvco.xv2i.x": pytest.approx(1.1991099423), "xsensor_bias.xq1a.s1": -1.25e-3,
+                     "vctrl": 1.2}
+    assert vco.nodeset_line({"vdda": 2.5, "xvco.xv2i.x": 1.1991099423, "xq.s1": -1.25e-3}) == \
+        ".nodeset v(vdda)=2.5 v(xvco.xv2i.x)=1.19911 v(xq.s1)=-0.00125"
+
+
+def test_dc_sweep_gives_its_last_point(tmp_path):
+    (tmp_path / "dc.raw").write_text(raw_file(SWEEP, "DC transfer characteristic"))
+    state = vco.read_operating_point(tmp_path / "dc.raw")
+    assert state == {"xvco.xv2i.x": 1.1992, "xvco.itail": 1.45, "vctrl": 1.2}
 
 
 @pytest.mark.parametrize("text", [
-    RAW.replace("Values:", "Value:"),
-    RAW.replace("No. Points: 1", "No. Points: 2"),
-    RAW.replace("\t1.199109942300000e+00", "\tnan"),
-    RAW.split("Values:")[0] + "Values:\n 0\t2.5\n",
+    raw_file(POINT).replace("Values:", "Value:"),
+    raw_file(POINT).replace("No. Points: 1", "No. Points: 2"),
+    raw_file(SWEEP).rsplit("\n", 2)[0] + "\n",
+    raw_file(POINT).replace("1.199109942300000e+00", "nan"),
+    raw_file(POINT).split("Values:")[0] + "Values:\n 0\t2.5\n",
     "",
 ])
 def test_garbled_operating_point_fails(tmp_path, text):
@@ -396,12 +413,16 @@ def test_missing_operating_point_fails(tmp_path):
         vco.read_operating_point(tmp_path / "op.raw")
 
 
-def test_start_deck_writes_the_whole_operating_point(tmp_path):
+@pytest.mark.parametrize("control, analysis", [
+    (0.6, "op"), (1.2, "dc vctrl 0.6 1.2 0.05"), (0.63, "dc vctrl 0.6 0.63 0.03"), (1.8, "dc vctrl 0.6 1.8 0.05"),
+])
+def test_start_deck_sweeps_up_from_the_window_low_end(tmp_path, control, analysis):
     header = ROOT / "tests" / "cases" / "vco_header_slow.spice"
     sweep = vco.Sweep(header, "netlist", tmp_path)
-    lines = sweep.start_deck(vco.point_key(2, -23, 0.6), tmp_path / "start0.raw").splitlines()
-    control = lines[lines.index(".control"):]
-    assert control.index("option temp=-23") < control.index("op") < control.index("write start0.raw all")
+    lines = sweep.start_deck(vco.point_key(2, -23, control), tmp_path / "start0.raw").splitlines()
+    body = lines[lines.index(".control"):]
+    assert body.index("option temp=-23") < body.index(analysis) < body.index("write start0.raw all")
+    assert len([line for line in body if line.startswith("dc ") or line == "op"]) == 1
     assert not any(line.startswith(".save") for line in lines)
     assert vco.sweep_nodesets() in lines and ".param vctrl=0.6" in lines and ".param code1=1" in lines
 
@@ -415,7 +436,7 @@ class StartSweep(vco.Sweep):
         self.log = []
 
     def start_deck(self, key, data):
-        return f"{key} {data.name}"
+        return f"{key[2]} {data.name}"
 
     def session(self, keys, anchor=None, nodesets=None):
         self.log.append((tuple(keys), anchor, nodesets))
@@ -425,26 +446,43 @@ class StartSweep(vco.Sweep):
         self.sessions += 1
 
 
-def test_first_failed_point_starts_from_its_dc_operating_point(tmp_path, monkeypatch):
-    def fake_ngspice(deck, folder):
-        key, data = Path(deck).read_text().rsplit(" ", 1)
-        if key in map(str, sweep.start_fails):
+def start_runner(sweep, ended_at=None):
+    """ngspice in place: a DC start writes a point at its VCTRL, or at ended_at."""
+    def run(deck, folder):
+        control, data = Path(deck).read_text().split()
+        if float(control) in sweep.start_fails:
             return 1, "Error: op failed\n"
-        (Path(folder) / data).write_text(RAW)
+        rows = [("v(xvco.xv2i.x)", "voltage", [float(control)]), ("v(vctrl)", "voltage", [ended_at or float(control)])]
+        (Path(folder) / data).write_text(raw_file(rows))
         return 0, "start_done\n"
+    return run
 
-    monkeypatch.setattr(vco.capture, "run_ngspice", fake_ngspice)
+
+def test_first_failed_point_starts_from_its_dc_operating_point(tmp_path, monkeypatch):
     keys = [vco.point_key(3, None, v) for v in (0.6, 1.2, 1.8)]
     sweep = StartSweep(tmp_path)
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
     sweep.run(keys)
     assert [entry[1:] for entry in sweep.log] == [
-        (None, None), (None, vco.nodeset_line(vco.read_operating_point(tmp_path / "start1.raw"))), (keys[0], None)]
+        (None, None), (None, ".nodeset v(xvco.xv2i.x)=0.6 v(vctrl)=0.6"), (keys[0], None)]
     assert sweep.log[1][0] == (keys[0],) and sweep.log[2][0] == tuple(keys[1:])
     assert all(sweep.frequency(key) == law(3, key[2]) for key in keys)
 
-    # a start that fails leaves the point failed with both reasons and hands over to the next
-    sweep = StartSweep(tmp_path / "again", start_fails=[keys[0]])
+
+def test_failed_dc_start_hands_over_to_the_next_point(tmp_path, monkeypatch):
+    keys = [vco.point_key(3, None, v) for v in (0.6, 1.2, 1.8)]
+    sweep = StartSweep(tmp_path, start_fails=[0.6])
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
     sweep.run(keys)
-    with pytest.raises(BenchError, match="DC start"):
+    with pytest.raises(BenchError, match="operating point failed; DC start"):
         sweep.frequency(keys[0])
-    assert sweep.frequency(keys[1]) == law(3, 1.2)
+    assert sweep.frequency(keys[1]) == law(3, 1.2) and sweep.frequency(keys[2]) == law(3, 1.8)
+
+
+def test_dc_start_that_ends_short_fails(tmp_path, monkeypatch):
+    key = vco.point_key(3, None, 1.2)
+    sweep = StartSweep(tmp_path)
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep, ended_at=1.15))
+    sweep.run([key])
+    with pytest.raises(BenchError, match="ended at VCTRL 1.15"):
+        sweep.frequency(key)
