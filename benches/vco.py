@@ -89,11 +89,15 @@ def read_operating_point(path):
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         names = [lines[lines.index("Variables:") + 1 + index].split() for index in range(count)]
-        start = lines.index("Values:") + 1 + (points - 1) * count
-        first = lines[start].split()
-        values = [float(first[1])] + [float(lines[start + index].strip()) for index in range(1, count)]
-        if len(lines) != start + count or int(first[0]) != points - 1:
+        # an empty line follows each point
+        rows = [line for line in lines[lines.index("Values:") + 1:] if line.strip()]
+        if len(rows) != points * count:
+            raise ValueError(f"{len(rows)} values for {points} points of {count}")
+        last = rows[(points - 1) * count:]
+        first = last[0].split()
+        if len(first) != 2 or int(first[0]) != points - 1:
             raise ValueError("the values do not end with the last point")
+        values = [float(first[1])] + [float(row) for row in last[1:]]
     except (StopIteration, ValueError, IndexError) as error:
         raise BenchError(f"{path}: not an ASCII raw file ({error})") from None
     if points < 1 or any(len(name) != 3 or int(name[0]) != index for index, name in enumerate(names)):

@@ -360,6 +360,7 @@ def raw_file(rows, plot="Operating Point"):
     for point in range(points):
         lines.append(f" {point}\t{rows[0][2][point]:.15e}")
         lines += [f"\t{values[point]:.15e}" for _, _, values in rows[1:]]
+        lines.append("")  # as ngspice writes them
     return "\n".join(lines) + "\n"
 
 
@@ -397,7 +398,8 @@ def test_dc_sweep_gives_its_last_point(tmp_path):
 @pytest.mark.parametrize("text", [
     raw_file(POINT).replace("Values:", "Value:"),
     raw_file(POINT).replace("No. Points: 1", "No. Points: 2"),
-    raw_file(SWEEP).rsplit("\n", 2)[0] + "\n",
+    raw_file(SWEEP).rstrip("\n").rsplit("\n", 1)[0] + "\n",
+    raw_file(SWEEP).replace(" 2\t", " 3\t"),
     raw_file(POINT).replace("1.199109942300000e+00", "nan"),
     raw_file(POINT).split("Values:")[0] + "Values:\n 0\t2.5\n",
     "",
