@@ -113,6 +113,11 @@ def read_operating_point(path):
     return state
 
 
+def start_steps(control):
+    """Steps of the DC start's sweep from the window's low end up to control."""
+    return max(0, math.ceil(round((control - WINDOW[0]) / START_STEP, 6)))
+
+
 def nodeset_line(state):
     return ".nodeset " + " ".join(f"v({net})={volts:.6g}" for net, volts in state.items())
 
@@ -230,22 +235,24 @@ class Sweep:
         ]
         return lines
 
-    def start_deck(self, key, data):
-        """A session that solves the DC operating point of key and writes it to data.
+    def start_deck(self, key, stem):
+        """A session that solves the DC operating point of key, written to STEM_op.raw, then again
+        as a DC sweep of VCTRL up from the window's low end, written to STEM_dc.raw.
 
-        The DC operating point solves more often at the window's low end, so VCTRL is swept up
-        from there in DC, each step starting from the last.
+        At fast and 125 C the operating point at 1.2 V fails alone but solves as the sweep's
+        continuation from 0.6 V, while at tt and -40 C the sweep fails where the op alone solves.
         """
         code, temp, control, _ = key
-        lines = self.circuit(code, WINDOW[0], sweep_nodesets())
-        lines += [".control", "set filetype=ascii"]
-        lines += [f"option temp={temp:g}"] if temp is not None else []
-        steps = math.ceil(round((control - WINDOW[0]) / START_STEP, 6))
-        if steps > 0:
-            lines.append(f"dc vctrl {WINDOW[0]:g} {control:g} {(control - WINDOW[0]) / steps:.6g}")
-        else:
-            lines.append("op")
-        lines += [f"write {Path(data).name} all", "echo start_done", ".endc", ".end"]
+        temperature = [f"option temp={temp:g}"] if temp is not None else []
+        lines = self.circuit(code, control, sweep_nodesets())
+        lines += [".control", "set filetype=ascii", *temperature]
+        lines += ["op", f"write {stem}_op.raw all", "echo start_op_done"]
+        steps = start_steps(control)
+        if steps:
+            lines += [f"alterparam vctrl={WINDOW[0]:g}", "reset", *temperature]
+            lines += [f"dc vctrl {WINDOW[0]:g} {control:g} {(control - WINDOW[0]) / steps:.6g}"]
+            lines += [f"write {stem}_dc.raw all", "echo start_dc_done"]
+        lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def deck(self, keys, anchor=None, nodesets=None):
@@ -360,23 +367,28 @@ class Sweep:
         from the same guesses, solves. A transient does not start from an earlier op, so the
         solution is written out and read back as nodesets on every node.
         """
-        data = self.folder / f"start{self.sessions}.raw"
-        deck = self.folder / f"start{self.sessions}.cir"
-        deck.write_text(self.start_deck(key, data))
+        stem = f"start{self.sessions}"
+        deck = self.folder / f"{stem}.cir"
+        deck.write_text(self.start_deck(key, stem))
         self.sessions += 1
-        exit_code, text = capture.run_ngspice(deck, self.folder)
-        error = capture.segment_errors(text, ["start_done"])["start_done"]
-        try:
-            if error or exit_code != 0:
-                raise BenchError(error or f"ngspice exit {exit_code}")
-            state = read_operating_point(data)
-            if not abs(state.get("vctrl", math.nan) - key[2]) <= 1e-6:
-                raise BenchError(f"the DC start ended at VCTRL {state.get('vctrl', math.nan):g} V")
-        except (BenchError, WaveformError) as error:
-            previous = self.results[key]
-            self.results[key] = BenchError(f"{previous}; DC start: {error}, see {deck.with_suffix('.log')}")
+        _, text = capture.run_ngspice(deck, self.folder)
+        parts = ["op", "dc"] if start_steps(key[2]) else ["op"]
+        errors = capture.segment_errors(text, [f"start_{part}_done" for part in parts])
+        reasons = []
+        for part in parts:
+            try:
+                if errors[f"start_{part}_done"]:
+                    raise BenchError(errors[f"start_{part}_done"])
+                state = read_operating_point(self.folder / f"{stem}_{part}.raw")
+                if not abs(state.get("vctrl", math.nan) - key[2]) <= 1e-6:
+                    raise BenchError(f"it ended at VCTRL {state.get('vctrl', math.nan):g} V")
+            except (BenchError, WaveformError) as error:
+                reasons.append(f"{part}: {error}")
+                continue
+            self.session([key], nodesets=nodeset_line(state))
             return
-        self.session([key], nodesets=nodeset_line(state))
+        self.results[key] = BenchError(f"{self.results[key]}; DC start failed ({'; '.join(reasons)}),"
+                                       f" see {deck.with_suffix('.log')}")
 
     def session(self, keys, anchor=None, nodesets=None):
         deck = self.folder / f"sweep{self.sessions}.cir"

@@ -415,18 +415,24 @@ def test_missing_operating_point_fails(tmp_path):
         vco.read_operating_point(tmp_path / "op.raw")
 
 
-@pytest.mark.parametrize("control, analysis", [
-    (0.6, "op"), (1.2, "dc vctrl 0.6 1.2 0.05"), (0.63, "dc vctrl 0.6 0.63 0.03"), (1.8, "dc vctrl 0.6 1.8 0.05"),
+@pytest.mark.parametrize("control, steps, sweep", [
+    (0.6, 0, None), (1.2, 12, "dc vctrl 0.6 1.2 0.05"), (0.63, 1, "dc vctrl 0.6 0.63 0.03"),
+    (1.8, 24, "dc vctrl 0.6 1.8 0.05"),
 ])
-def test_start_deck_sweeps_up_from_the_window_low_end(tmp_path, control, analysis):
+def test_start_deck_solves_the_point_then_sweeps_up_to_it(tmp_path, control, steps, sweep):
     header = ROOT / "tests" / "cases" / "vco_header_slow.spice"
-    sweep = vco.Sweep(header, "netlist", tmp_path)
-    lines = sweep.start_deck(vco.point_key(2, -23, control), tmp_path / "start0.raw").splitlines()
+    assert vco.start_steps(control) == steps
+    lines = vco.Sweep(header, "netlist", tmp_path).start_deck(vco.point_key(2, -23, control), "start0").splitlines()
     body = lines[lines.index(".control"):]
-    assert body.index("option temp=-23") < body.index(analysis) < body.index("write start0.raw all")
-    assert len([line for line in body if line.startswith("dc ") or line == "op"]) == 1
+    assert body.index("option temp=-23") < body.index("op") < body.index("write start0_op.raw all")
+    assert f".param vctrl={control:g}" in lines and ".param code1=1" in lines and vco.sweep_nodesets() in lines
     assert not any(line.startswith(".save") for line in lines)
-    assert vco.sweep_nodesets() in lines and ".param vctrl=0.6" in lines and ".param code1=1" in lines
+    if sweep is None:
+        assert not any(line.startswith("dc ") for line in body)
+        return
+    after = body[body.index("echo start_op_done"):]
+    assert after.index("alterparam vctrl=0.6") < after.index("reset") < after.index("option temp=-23")
+    assert after.index("option temp=-23") < after.index(sweep) < after.index("write start0_dc.raw all")
 
 
 class StartSweep(vco.Sweep):
@@ -437,8 +443,8 @@ class StartSweep(vco.Sweep):
         self.start_fails = start_fails
         self.log = []
 
-    def start_deck(self, key, data):
-        return f"{key[2]} {data.name}"
+    def start_deck(self, key, stem):
+        return f"{key[2]} {stem}"
 
     def session(self, keys, anchor=None, nodesets=None):
         self.log.append((tuple(keys), anchor, nodesets))
@@ -449,14 +455,20 @@ class StartSweep(vco.Sweep):
 
 
 def start_runner(sweep, ended_at=None):
-    """ngspice in place: a DC start writes a point at its VCTRL, or at ended_at."""
+    """ngspice in place: each part of a DC start writes a point at its VCTRL, or at ended_at,
+    unless (VCTRL, part) is in the sweep's start_fails."""
     def run(deck, folder):
-        control, data = Path(deck).read_text().split()
-        if float(control) in sweep.start_fails:
-            return 1, "Error: op failed\n"
-        rows = [("v(xvco.xv2i.x)", "voltage", [float(control)]), ("v(vctrl)", "voltage", [ended_at or float(control)])]
-        (Path(folder) / data).write_text(raw_file(rows))
-        return 0, "start_done\n"
+        control, stem = Path(deck).read_text().split()
+        log = ""
+        for part in ("op", "dc") if vco.start_steps(float(control)) else ("op",):
+            if (float(control), part) in sweep.start_fails:
+                log += f"Error: {part} failed\nstart_{part}_done\n"
+                continue
+            x = float(control) + (0.001 if part == "dc" else 0.0)
+            rows = [("v(xvco.xv2i.x)", "voltage", [x]), ("v(vctrl)", "voltage", [ended_at or float(control)])]
+            (Path(folder) / f"{stem}_{part}.raw").write_text(raw_file(rows))
+            log += f"start_{part}_done\n"
+        return 0, log
     return run
 
 
@@ -471,14 +483,31 @@ def test_first_failed_point_starts_from_its_dc_operating_point(tmp_path, monkeyp
     assert all(sweep.frequency(key) == law(3, key[2]) for key in keys)
 
 
+@pytest.mark.parametrize("fails, guess", [
+    ([], "v(xvco.xv2i.x)=1.2 "), ([(1.2, "op")], "v(xvco.xv2i.x)=1.201 "), ([(1.2, "dc")], "v(xvco.xv2i.x)=1.2 "),
+])
+def test_dc_start_takes_the_op_and_else_the_sweep(tmp_path, monkeypatch, fails, guess):
+    key = vco.point_key(3, None, 1.2)
+    sweep = StartSweep(tmp_path, start_fails=fails)
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
+    sweep.run([key])
+    assert guess in sweep.log[-1][2]
+    assert sweep.frequency(key) == law(3, 1.2)
+
+
 def test_failed_dc_start_hands_over_to_the_next_point(tmp_path, monkeypatch):
     keys = [vco.point_key(3, None, v) for v in (0.6, 1.2, 1.8)]
-    sweep = StartSweep(tmp_path, start_fails=[0.6])
+    sweep = StartSweep(tmp_path, start_fails=[(0.6, "op")])
     monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
     sweep.run(keys)
-    with pytest.raises(BenchError, match="operating point failed; DC start"):
+    with pytest.raises(BenchError, match="operating point failed; DC start failed"):
         sweep.frequency(keys[0])
     assert sweep.frequency(keys[1]) == law(3, 1.2) and sweep.frequency(keys[2]) == law(3, 1.8)
+    both = StartSweep(tmp_path / "both", start_fails=[(1.2, "op"), (1.2, "dc")])
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(both))
+    both.run([keys[1]])
+    with pytest.raises(BenchError, match="op: .* dc: "):
+        both.frequency(keys[1])
 
 
 def test_dc_start_that_ends_short_fails(tmp_path, monkeypatch):

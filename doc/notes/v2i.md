@@ -166,7 +166,8 @@ reads the ring within tens of nanoseconds sees the slew.
 
 The vco bench with no mismatch samples, at the corner temperature (`signoff sim ... vco --corner
 tt --samples 0 --at temp=27` and `--corner fast --at temp=-40`), with 6aa9b82. MK4 to MK7 of
-257d67b carry no current in operation, and the vco bench was not rerun with them.
+257d67b carry no current in operation. The runs on 257d67b beside the merged cells are under
+"Operating point beside the merged cells".
 
 | figure | tt before | tt after (6aa9b82) | fast before | fast after (6aa9b82) |
 |---|---|---|---|---|
@@ -196,22 +197,64 @@ ring fit's points were 0.176, 0.207, 0.211 and 0.223 mA at 1.0, 1.25, 1.5 and 1.
 still slews within the fit's 25 ns holds. The extra cycle is not yet explained; a start state
 taken after the V2I has settled is the first thing to try.
 
-## Held back from the merged cells
+## Operating point beside the merged cells
 
-The compensated cell (commit 257d67b) was merged beside the swing reference from IZTC and the
-eight-emitter base-current helper in ring_bias, and the clean-clone CI run of commit 6512142 ran
-them together for the first time at every corner and temperature end. There the vco bench's
-operating point failed in three places (gmin and source stepping failed, then "timestep too small"
-in the transient operating point):
+The compensated cell was first merged beside the swing reference from IZTC and the eight-emitter
+base-current helper in ring_bias. In the clean-clone CI run of 6512142 the vco bench's operating
+point then failed at slow 125 C (the pushing point at VDDA +50 mV), at tt -40 C and at fast 125 C
+(the first sweep point). Gmin and source stepping failed, then the transient operating point
+stopped with "timestep too small". The cell went back to its first cut for a while, and the
+compensated cell of 257d67b is back since 8c6ae63.
 
-- slow 125 C, the pushing point at VDDA +50 mV, so the slow run printed no figure and kvco, both
-  drift rows and pushing had no slow value;
-- tt -40 C, the first sweep point;
-- fast 125 C, the first sweep point.
+We first checked whether the cell has a second, dead state there. Each failing point was run as a
+power-up in the vco bench's own sweep deck at that corner and temperature, with VDDA, VDDD, EN
+and the code lines ramped from 0 V in 200 ns and no kick (transients of 1.5 us, not bench runs):
 
-The V2I's own bench met both rows at every corner with that cell, and the vco bench at tt and fast
-at the corner temperature had been run on it, but not slow or the temperature ends. The cell was
-returned to its first cut (the cells/src/v2i.txt of afb8172), on which those vco points had all
-been run, and v2i_peaking is pending with the first cut's figures. The compensated cell needs its
-operating point made robust in the vco sweep (starting guesses for its reference and clamp nodes,
-or the continuation from a solved point that the drift points use) before it comes back.
+| corner | code, VCTRL | X | state at the end |
+|---|---|---|---|
+| tt, -40 C | 3, 1.2 V | 1.20 V from 400 ns | ON 2.43, RSUP 2.44, PREF 1.19, NREF 0.62, GATE 1.55 V |
+| slow, 125 C, VDDA 2.425 V | 5, 1.3 V | 1.30 V from 1 us | NREF 0.51, GATE 1.46 V |
+| fast, 125 C | 2, 0.6 V | 0.60 V from 600 ns | NREF 0.43, GATE 1.96 V, tail node 1.35 V |
+
+In each the reference started and X reached VCTRL, and the end state is the one that the DC
+operating point finds once it solves (within 10 mV at tt and 3 mV at fast). The fast transient
+stopped at 0.91 us with "timestep too small" in ring_bias's Q1 while every V2I node stood still,
+which is again the solver. The cell has no second state at these points, so the repair is in the
+bench's start and the cell is unchanged.
+
+- **Guesses for the V2I's own nodes.** The sweep deck guessed only the nets of the first cut. At
+  tt -40 C the DC operating point failed from those and solved, by source stepping, once ON,
+  RSUP, PREF and NREF were guessed at their tt values. At fast 125 C and VCTRL 0.6 V it also
+  needed X guessed at VCTRL instead of at a fixed 1.2 V. The vco bench now guesses the four nodes
+  and puts X at the point's own VCTRL (the vctrl parameter, which ngspice expands again after
+  alterparam and reset). The v2i bench and the loop bench's fit retry take the same set, which
+  the vco bench holds.
+- **Start from the DC operating point.** With those guesses the DC operating point solves, but
+  the transient's own operating point, which ngspice solves afresh and never from an earlier op,
+  still failed at tt -40 C at all three first points (code 3) and at fast 125 C at most points.
+  Guesses on every node of the V2I mended some points and not others, and continuation from a
+  solved point by alter failed at fast 125 C as well. A point that fails, and that continuation
+  does not reach, is now solved as a DC operating point in a separate session. VCTRL is swept up
+  in DC from 0.6 V in steps of at most 50 mV, because at fast 125 C the DC operating point at
+  1.2 V failed alone but solved as the continuation from 0.6 V. The solution is written out and
+  the transient runs with nodesets on every node of it (361 nodes), from which its operating
+  point solves at once.
+- **Slow 125 C.** With the guesses alone the vco bench at slow met pushing and needed no DC start.
+
+At tt -40 C STARTUP sits at 0.63 V in operation (0.06 V at 27 C), because MS2 sinks little with
+NREF at 0.62 V, so MS3 is not fully released there. Its current into PREF was not measured.
+
+### Bench runs on the compensated cell
+
+v2i bench (`signoff sim signoff/atrevo.toml v2i --corner C`, cells of 8c6ae63, benches of
+e8e4d34): both rows met at every corner.
+
+| corner | peaking, dB (code 1, code 6) | bandwidth, MHz (code 1, code 6) | pole, MHz (code 1, code 6) |
+|---|---|---|---|
+| tt | 0.00, 0.00 | 77.9, 103.8 | 18.9, 21.7 |
+| slow | 0.00, 0.00 | 49.0, 67.3 | 11.9, 14.6 |
+| fast | 0.88, 0.00 | 111.4, 141.8 | 39.5, 33.7 |
+
+VCO_TABLE
+
+MODEL_TABLE
