@@ -56,7 +56,7 @@ NODESETS = {
 # A fixed 1.2 V guess fails at fast and 125 C with VCTRL 0.6 V.
 FOLLOWS_VCTRL = "xvco.xv2i.x"
 
-START_STEP = 0.05  # largest VCTRL step of the DC start's sweep, V
+START_STEP = 0.01  # largest VCTRL step of the DC start's sweep, V
 
 # SEARCH
 FREQUENCY_TOLERANCE = 0.004

@@ -416,8 +416,8 @@ def test_missing_operating_point_fails(tmp_path):
 
 
 @pytest.mark.parametrize("control, steps, sweep", [
-    (0.6, 0, None), (1.2, 12, "dc vctrl 0.6 1.2 0.05"), (0.63, 1, "dc vctrl 0.6 0.63 0.03"),
-    (1.8, 24, "dc vctrl 0.6 1.8 0.05"),
+    (0.6, 0, None), (1.2, 60, "dc vctrl 0.6 1.2 0.01"), (0.63, 3, "dc vctrl 0.6 0.63 0.01"),
+    (0.770951, 18, "dc vctrl 0.6 0.770951 0.00949728"), (1.8, 120, "dc vctrl 0.6 1.8 0.01"),
 ])
 def test_start_deck_solves_the_point_then_sweeps_up_to_it(tmp_path, control, steps, sweep):
     header = ROOT / "tests" / "cases" / "vco_header_slow.spice"

@@ -255,6 +255,47 @@ e8e4d34): both rows met at every corner.
 | slow | 0.00, 0.00 | 49.0, 67.3 | 11.9, 14.6 |
 | fast | 0.88, 0.00 | 111.4, 141.8 | 39.5, 33.7 |
 
-VCO_TABLE
+vco bench (`signoff sim signoff/atrevo.toml vco --corner C --samples 0`, cells of 8c6ae63; slow
+with the benches of e8e4d34, tt and fast with those of 257289b). The first cut's figures are those
+of the README's vco tables. At slow no point needed the DC start, and at tt -40 C the three first
+points each needed it (its op alone solved them) and every other point was reached from them.
 
-MODEL_TABLE
+| corner | code | f(0.6 V), f(1.8 V), GHz | KVCO, GHz/V | pushing, GHz/V | first cut: f(0.6 V), f(1.8 V), KVCO, pushing |
+|---|---|---|---|---|---|
+| tt 27 C | 3 | 1.347, 3.070 | 1.511 | 0.025 | 1.348, 3.072, 1.510, 0.026 |
+| tt -40 C | 3 | 1.386, 3.249 | 1.703 | 0.035 | 1.386, 3.251, 1.702, 0.036 |
+| tt 125 C | 4 | 1.423, 3.225 | 1.487 | 0.064 | 1.425, 3.228, 1.487, 0.064 |
+| slow 125 C | 5 | 1.401, 3.102 | 1.337 | 0.103 | 1.403, 3.103, 1.336, 0.104 |
+| slow -40 C | 5 | 1.531, 3.523 | 1.770 | 0.318 | 1.532, 3.523, 1.771, 0.318 |
+| fast -40 C | 1 | 1.627, 2.861 | 1.554 | 0.014 | 1.628, 2.864, 1.553, 0.015 |
+FAST125_ROW
+
+The worst drift figures (f(0.6 V), f(1.8 V)) are 1.377 and 2.934 GHz at tt, 1.448 and 3.102 GHz at
+slow and 1.627 and 2.769 GHz at fast (first cut 1.377 and 2.936, 1.450 and 3.103, 1.628 and 2.772).
+kvco, kvco_typical, drift_reach_low, drift_reach_high, pushing and range_high are met as with the
+first cut. kvco_temperature_ends is missed at tt -40 C and slow -40 C, range_low at fast -40 C and
+ring_top_slow at slow 125 C, as before and by the same margins.
+
+MISMATCH
+
+model bench (`signoff sim signoff/atrevo.toml model --corner C`, cells of 8c6ae63). The V2I pole
+and peaking are the v2i bench's method at the code and VCTRL of each tuning point.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| code | 3 | 5 | 1 |
+| VCTRL at 1.6 and 2.8 GHz, V | 0.827, 1.606 | 0.719, 1.553 | outside, 1.760 |
+| V2I pole at 1.6 and 2.8 GHz, MHz | 94.3, 20.9 | 33.0, 14.3 | , 46.2 |
+| V2I peaking at 1.6 and 2.8 GHz, dB | 6.96, 0.00 | 2.59, 0.00 | , 1.06 |
+| bw at 1.6 and 2.8 GHz, MHz | 1.704, 1.696 | 2.115, 1.539 | , 1.770 |
+| pm at 1.6 and 2.8 GHz, deg | 62.4, 61.8 | 61.0, 61.6 | , 62.1 |
+| lock_us | 7.35 | 7.42 | 7.50 |
+| lor_periods | 4.26 | 4.35 | failed |
+| relock_us | 3.58 | 3.93 | |
+
+These are the figures of the CI run of 6512142 at tt and slow. At fast 1.6 GHz lies below code 1's
+curve, and the real-number loop's REF-stop case failed at 5.780 us on a CLKOUT pulse of 172.3 ps
+against a 443.8 ps period, so the bench exits with an error there. The V2I peaks 6.96 dB at tt
+and 2.59 dB at slow at the 1.6 GHz point (VCTRL 0.83 and 0.72 V), where the pMOS input pair
+works alone. The rows take the peaking at 1.4 V only, so they do not see it, and the loop model
+takes only the pole (94.3 MHz at tt, against a crossover of 1.09 MHz), not the peaking.
