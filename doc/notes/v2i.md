@@ -234,11 +234,12 @@ bench's start and the cell is unchanged.
   still failed at tt -40 C at all three first points (code 3) and at fast 125 C at most points.
   Guesses on every node of the V2I mended some points and not others, and continuation from a
   solved point by alter failed at fast 125 C as well. A point that fails, and that continuation
-  does not reach, is now solved as a DC operating point in a separate session. VCTRL is swept up
-  in DC from 0.6 V in steps of at most 50 mV, because at fast 125 C the DC operating point at
-  1.2 V failed alone but solved as the continuation from 0.6 V. The solution is written out and
-  the transient runs with nodesets on every node of it (361 nodes), from which its operating
-  point solves at once.
+  does not reach, is now solved as a DC operating point in a separate session: first at the
+  point alone, which is what tt -40 C needs, and else as a DC sweep of VCTRL up from 0.6 V in
+  steps of at most 10 mV. At fast 125 C the DC operating point at 1.2 V failed alone but solved as
+  the continuation from 0.6 V, and at 0.771 V steps of 43 mV stopped at 0.728 V where 10 mV steps
+  reached it. The solution is written out and the transient runs with nodesets on every node of
+  it (361 nodes), from which its operating point solves at once.
 - **Slow 125 C.** With the guesses alone the vco bench at slow met pushing and needed no DC start.
 
 At tt -40 C STARTUP sits at 0.63 V in operation (0.06 V at 27 C), because MS2 sinks little with
@@ -256,9 +257,13 @@ e8e4d34): both rows met at every corner.
 | fast | 0.88, 0.00 | 111.4, 141.8 | 39.5, 33.7 |
 
 vco bench (`signoff sim signoff/atrevo.toml vco --corner C --samples 0`, cells of 8c6ae63; slow
-with the benches of e8e4d34, tt and fast with those of 257289b). The first cut's figures are those
+with the guesses of e8e4d34 and no DC start, tt and fast with the benches of 257289b). The first cut's figures are those
 of the README's vco tables. At slow no point needed the DC start, and at tt -40 C the three first
-points each needed it (its op alone solved them) and every other point was reached from them.
+points each needed it (its op alone solved them) and every other point was reached from them. At
+fast 125 C most points needed it. There the 1.6 GHz point (VCTRL 0.771 V) still failed with the
+benches of 257289b, whose DC sweep took 43 mV steps, so that run exits with an error and its
+figures do not count. The same corner and temperature with the 10 mV steps of c1f18b5 (`--at temp=125`)
+had not finished when these notes were written, so fast 125 C has no counted figure yet.
 
 | corner | code | f(0.6 V), f(1.8 V), GHz | KVCO, GHz/V | pushing, GHz/V | first cut: f(0.6 V), f(1.8 V), KVCO, pushing |
 |---|---|---|---|---|---|
@@ -268,15 +273,33 @@ points each needed it (its op alone solved them) and every other point was reach
 | slow 125 C | 5 | 1.401, 3.102 | 1.337 | 0.103 | 1.403, 3.103, 1.336, 0.104 |
 | slow -40 C | 5 | 1.531, 3.523 | 1.770 | 0.318 | 1.532, 3.523, 1.771, 0.318 |
 | fast -40 C | 1 | 1.627, 2.861 | 1.554 | 0.014 | 1.628, 2.864, 1.553, 0.015 |
-FAST125_ROW
+| fast 125 C | 2 | 1.499, 2.900 | 1.381 | 0.072 | 1.499, 2.903, 1.380, 0.073 |
 
 The worst drift figures (f(0.6 V), f(1.8 V)) are 1.377 and 2.934 GHz at tt, 1.448 and 3.102 GHz at
 slow and 1.627 and 2.769 GHz at fast (first cut 1.377 and 2.936, 1.450 and 3.103, 1.628 and 2.772).
-kvco, kvco_typical, drift_reach_low, drift_reach_high, pushing and range_high are met as with the
-first cut. kvco_temperature_ends is missed at tt -40 C and slow -40 C, range_low at fast -40 C and
-ring_top_slow at slow 125 C, as before and by the same margins.
+kvco, kvco_typical, drift_reach_low, drift_reach_high and pushing are met as with the first cut,
+and range_high at every corner and temperature but fast 125 C, whose figures match the first cut
+but do not count yet. kvco_temperature_ends is missed at tt -40 C and slow -40 C, range_low at
+fast -40 C and ring_top_slow at slow 125 C, as before and by the same margins.
 
-MISMATCH
+The vco bench at tt with its eight mismatch samples (`signoff sim signoff/atrevo.toml vco --corner
+tt`, cells of 8c6ae63, samples 1 to 4 with the benches of 257289b and 5 to 8 with those of c1f18b5)
+gave the tt figures above. Not every sample solves its operating point:
+
+| sample | code | f(0.6 V), f(1.2 V), f(1.8 V), GHz | KVCO, GHz/V |
+|---|---|---|---|
+| 1 | 4 | 1.587, 2.736, 3.682 | 1.844 |
+| 2 | 4 | 1.591, 2.675, 3.613 | 1.767 |
+| 3 | 4 | failed at every point | |
+| 4 | 4 | 1.597, 2.716, 3.649 | 1.798 |
+| 5 | 4 | failed, 2.621, 3.555 | none, 2.5 GHz lies below the solved points |
+| 6 | 3 | 1.359, 2.240, 3.133 | 1.545 |
+| 7 | 4 | 1.515, 2.662, 3.615 | 1.836 |
+| 8 | 3 | failed at every point | |
+
+In samples 3, 5 and 8 the failed points also failed the DC start, whose op stopped with "timestep
+too small" in ptat_bias's Q1a, so these are starts of the sensor's bias core under mismatch that
+the V2I's guesses and the DC start do not mend. They are open.
 
 model bench (`signoff sim signoff/atrevo.toml model --corner C`, cells of 8c6ae63). The V2I pole
 and peaking are the v2i bench's method at the code and VCTRL of each tuning point.

@@ -22,7 +22,8 @@
   failed at every first point at tt -40 C and at most points at fast 125 C, while the DC operating
   point from the same guesses solved. ngspice solves a transient's operating point afresh, so an
   op before it does not help. A point that fails, and that continuation from a solved point does
-  not reach, is solved in DC in its own session (VCTRL swept up from 0.6 V in steps of at most
-  50 mV), written as an ASCII raw file, and run again with nodesets on every node of that state.
+  not reach, is solved in DC in its own session (alone, and else with VCTRL swept up from 0.6 V
+  in steps of at most 10 mV), written as an ASCII raw file, and run again with nodesets on every
+  node of that state.
   The guesses also cover the V2I's reference and clamp nodes, with X at the point's VCTRL (V2I
   notes, operating point beside the merged cells).
