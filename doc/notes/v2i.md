@@ -237,8 +237,9 @@ bench's start and the cell is unchanged.
   does not reach, is now solved as a DC operating point in a separate session: first at the
   point alone, which is what tt -40 C needs, and else as a DC sweep of VCTRL up from 0.6 V in
   steps of at most 10 mV. At fast 125 C the DC operating point at 1.2 V failed alone but solved as
-  the continuation from 0.6 V, and at 0.771 V steps of 43 mV stopped at 0.728 V where 10 mV steps
-  reached it. The solution is written out and the transient runs with nodesets on every node of
+  the continuation from 0.6 V. At 0.771 V, the 1.6 GHz point, steps of 43 mV stopped at 0.728 V
+  and the bench's 10 mV steps at 0.761 V, while a hand run with slightly other 10 mV steps reached
+  0.770 V, so that point still fails. The solution is written out and the transient runs with nodesets on every node of
   it (361 nodes), from which its operating point solves at once.
 - **Slow 125 C.** With the guesses alone the vco bench at slow met pushing and needed no DC start.
 
@@ -262,8 +263,9 @@ of the README's vco tables. At slow no point needed the DC start, and at tt -40 
 points each needed it (its op alone solved them) and every other point was reached from them. At
 fast 125 C most points needed it. There the 1.6 GHz point (VCTRL 0.771 V) still failed with the
 benches of 257289b, whose DC sweep took 43 mV steps, so that run exits with an error and its
-figures do not count. The same corner and temperature with the 10 mV steps of c1f18b5 (`--at temp=125`)
-had not finished when these notes were written, so fast 125 C has no counted figure yet.
+figures do not count. The rerun with the 10 mV steps of c1f18b5 (`--at temp=125`) gave the same figures and
+failed at the same point, its DC sweep stopping at 0.761 V, so fast 125 C has no counted figure.
+That point is the open part of the start.
 
 | corner | code | f(0.6 V), f(1.8 V), GHz | KVCO, GHz/V | pushing, GHz/V | first cut: f(0.6 V), f(1.8 V), KVCO, pushing |
 |---|---|---|---|---|---|
