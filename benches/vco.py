@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import resource
 import sys
@@ -41,13 +42,21 @@ KICK_AMPS = 100e-6
 CLKV_LOAD = 10.7e-15
 
 # Without a starting guess on the bias lines, the operating point of the ring
-# and its V2I fails at -40 C (NaN in the HBT self-heating). A nodeset on a net
-# that a later netlist renames is only warned about and ignored.
+# and its V2I fails at -40 C (NaN in the HBT self-heating). Every point at tt and
+# -40 C also needs the V2I's reference and power-down lines guessed. A nodeset on
+# a net that a later netlist renames is only warned about and ignored.
+V2I_NODESETS = {"on": 2.44, "rsup": 2.48, "pref": 1.16, "nref": 0.57}  # a solved point at tt
 NODESETS = {
     "iptat": 1.0, "iztc": 1.0, "vbn": 1.1,
     "xvco.itail": 1.9, "xvco.vbp": 1.3, "xvco.xv2i.gate": 1.5, "xvco.xv2i.x": 1.2,
     "xvco.vrefsw": 2.1, "xvco.xreplica.nref": 0.8,  # without these tt at -23 C fails
+    **{f"xvco.xv2i.{node}": volts for node, volts in V2I_NODESETS.items()},
 }
+# The V2I holds X at VCTRL, so a sweep deck guesses X at the point's own VCTRL.
+# A fixed 1.2 V guess fails at fast and 125 C with VCTRL 0.6 V.
+FOLLOWS_VCTRL = "xvco.xv2i.x"
+
+START_STEP = 0.01  # largest VCTRL step of the DC start's sweep, V
 
 # SEARCH
 FREQUENCY_TOLERANCE = 0.004
@@ -57,6 +66,60 @@ ROUNDS = 8
 
 class BenchError(RuntimeError):
     """A point or figure that could not be measured."""
+
+
+def sweep_nodesets():
+    """The .nodeset line of a sweep deck, with X at the deck's vctrl parameter."""
+    guesses = [f"v({net})={{vctrl}}" if net == FOLLOWS_VCTRL else f"v({net})={volts:g}"
+               for net, volts in NODESETS.items()]
+    return ".nodeset " + " ".join(guesses)
+
+
+def read_operating_point(path):
+    """Node voltages of the last point of an ASCII raw file (an op or a DC sweep), by net name.
+
+    Device-internal unknowns (names with '#') and the sweep's own scale are left out, because
+    .nodeset cannot name them.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"no operating point: {error}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        names = [lines[lines.index("Variables:") + 1 + index].split() for index in range(count)]
+        # an empty line follows each point
+        rows = [line for line in lines[lines.index("Values:") + 1:] if line.strip()]
+        if len(rows) != points * count:
+            raise ValueError(f"{len(rows)} values for {points} points of {count}")
+        last = rows[(points - 1) * count:]
+        first = last[0].split()
+        if len(first) != 2 or int(first[0]) != points - 1:
+            raise ValueError("the values do not end with the last point")
+        values = [float(first[1])] + [float(row) for row in last[1:]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: not an ASCII raw file ({error})") from None
+    if points < 1 or any(len(name) != 3 or int(name[0]) != index for index, name in enumerate(names)):
+        raise BenchError(f"{path}: not an ASCII raw file")
+    state = {}
+    for (_, name, kind), value in zip(names, values):
+        if kind == "voltage" and "#" not in name and name != "v(v-sweep)" and name[:2] == "v(" and name[-1] == ")":
+            if not np.isfinite(value):
+                raise BenchError(f"{path}: {name} is {value}")
+            state[name[2:-1]] = value
+    if not state:
+        raise BenchError(f"{path}: no node voltages")
+    return state
+
+
+def start_steps(control):
+    """Steps of the DC start's sweep from the window's low end up to control."""
+    return max(0, math.ceil(round((control - WINDOW[0]) / START_STEP, 6)))
+
+
+def nodeset_line(state):
+    return ".nodeset " + " ".join(f"v({net})={volts:.6g}" for net, volts in state.items())
 
 
 # MEASUREMENTS
@@ -148,11 +211,8 @@ class Sweep:
         self.results = {}
         self.sessions = 0
 
-    def deck(self, keys, anchor=None):
-        """A session over keys; with an anchor, each key continues from the anchor's solved state."""
-        code, _, control, _ = keys[0]
-        supplies = anchor is not None or any(key[3] for key in keys)
-        vdd = capture.param(self.header, "vdd") if supplies else None
+    def circuit(self, code, control, nodesets):
+        """The deck's netlist part at one code and VCTRL, with its .nodeset line."""
         lines = ["* vco bench sweep"]
         lines += capture.includes(self.header, self.netlist, LEVELS)
         lines += [capture.OPTIONS]
@@ -171,12 +231,40 @@ class Sweep:
             f"Cgate clkv 0 {CLKV_LOAD:g}",
             # A short differential kick starts the ring from its balanced operating point.
             f"Ikick tapp tapn PWL(0 0 20p {KICK_AMPS:g} 120p {KICK_AMPS:g} 140p 0)",
-            ".nodeset " + " ".join(f"v({net})={volts:g}" for net, volts in NODESETS.items()),
-            ".save v(tapp) v(tapn)",
-            ".control",
-            "set wr_vecnames",
-            "set wr_singlescale",
+            nodesets,
         ]
+        return lines
+
+    def start_deck(self, key, stem):
+        """A session that solves the DC operating point of key, written to STEM_op.raw, then again
+        as a DC sweep of VCTRL up from the window's low end, written to STEM_dc.raw.
+
+        At fast and 125 C the operating point at 1.2 V fails alone but solves as the sweep's
+        continuation from 0.6 V, while at tt and -40 C the sweep fails where the op alone solves.
+        """
+        code, temp, control, _ = key
+        temperature = [f"option temp={temp:g}"] if temp is not None else []
+        lines = self.circuit(code, control, sweep_nodesets())
+        lines += [".control", "set filetype=ascii", *temperature]
+        lines += ["op", f"write {stem}_op.raw all", "echo start_op_done"]
+        steps = start_steps(control)
+        if steps:
+            lines += [f"alterparam vctrl={WINDOW[0]:g}", "reset", *temperature]
+            lines += [f"dc vctrl {WINDOW[0]:g} {control:g} {(control - WINDOW[0]) / steps:.6g}"]
+            lines += [f"write {stem}_dc.raw all", "echo start_dc_done"]
+        lines += [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def deck(self, keys, anchor=None, nodesets=None):
+        """A session over keys; with an anchor, each key continues from the anchor's solved state.
+
+        nodesets replaces the bench's starting guesses with a .nodeset line of a solved state.
+        """
+        code, _, control, _ = keys[0]
+        supplies = anchor is not None or any(key[3] for key in keys)
+        vdd = capture.param(self.header, "vdd") if supplies else None
+        lines = self.circuit(code, control, nodesets or sweep_nodesets())
+        lines += [".save v(tapp) v(tapn)", ".control", "set wr_vecnames", "set wr_singlescale"]
         stop = SKIP_TIME + MEASURE_TIME
         run = [f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}"]
         if anchor is not None:
@@ -251,8 +339,15 @@ class Sweep:
         if not keys:
             return
         self.session(keys)
+
         # The operating point from the nodesets fails at some points in the bias core's HBTs,
         # so a failed point is tried once more from the solved state of a point that passed.
+        # With no point solved yet, one failed point is first started from its DC operating point.
+        failed = [key for key in keys if isinstance(self.results[key], Exception) and not key[3]]
+        if failed and self.anchor(failed[0]) is None:
+            self.solved_start(failed[0])
+        else:
+            failed = []
         retries = {}
         for key in keys:
             if isinstance(self.results[key], Exception) and (anchor := self.anchor(key)) is not None:
@@ -260,9 +355,44 @@ class Sweep:
         for anchor, group in retries.items():
             self.session(group, anchor)
 
-    def session(self, keys, anchor=None):
+        # what continuation missed starts from its own DC operating point
+        for key in keys:
+            if isinstance(self.results[key], Exception) and not key[3] and key not in failed[:1]:
+                self.solved_start(key)
+
+    def solved_start(self, key):
+        """Run key from nodesets of its own DC operating point.
+
+        ngspice's transient operating point fails at some points where its DC operating point,
+        from the same guesses, solves. A transient does not start from an earlier op, so the
+        solution is written out and read back as nodesets on every node.
+        """
+        stem = f"start{self.sessions}"
+        deck = self.folder / f"{stem}.cir"
+        deck.write_text(self.start_deck(key, stem))
+        self.sessions += 1
+        _, text = capture.run_ngspice(deck, self.folder)
+        parts = ["op", "dc"] if start_steps(key[2]) else ["op"]
+        errors = capture.segment_errors(text, [f"start_{part}_done" for part in parts])
+        reasons = []
+        for part in parts:
+            try:
+                if errors[f"start_{part}_done"]:
+                    raise BenchError(errors[f"start_{part}_done"])
+                state = read_operating_point(self.folder / f"{stem}_{part}.raw")
+                if not abs(state.get("vctrl", math.nan) - key[2]) <= 1e-6:
+                    raise BenchError(f"it ended at VCTRL {state.get('vctrl', math.nan):g} V")
+            except (BenchError, WaveformError) as error:
+                reasons.append(f"{part}: {error}")
+                continue
+            self.session([key], nodesets=nodeset_line(state))
+            return
+        self.results[key] = BenchError(f"{self.results[key]}; DC start failed ({'; '.join(reasons)}),"
+                                       f" see {deck.with_suffix('.log')}")
+
+    def session(self, keys, anchor=None, nodesets=None):
         deck = self.folder / f"sweep{self.sessions}.cir"
-        deck.write_text(self.deck(keys, anchor))
+        deck.write_text(self.deck(keys, anchor, nodesets))
         exit_code, text = capture.run_ngspice(deck, self.folder)
         self.collect(keys, exit_code, text, deck.with_suffix(".log"))
 
@@ -468,7 +598,8 @@ def main():
     report = Report()
 
     # A mismatch sample is judged on kvco_ghz_v alone, so it skips the curvature,
-    # the forced code and the drift.
+    # the forced code and the drift. A temperature end is judged on the window's ends and
+    # kvco_ghz_v, so it skips the curvature and the forced code too.
     sample = os.environ.get("SIGNOFF_SEED")
     drift = corner_temp == CORNER_TEMPS[corner] and not sample
     pairs = DRIFT_PAIRS[corner] if drift else []
@@ -498,9 +629,9 @@ def main():
     # SWEEP ROUNDS
     sweep = Sweep(header, netlist, folder / "sweep")
     first = [point_key(code, None, v) for v in (WINDOW[0], MIDDLE, WINDOW[1])]
-    names = ["kvco_ghz_v"] if sample else list(TARGETS)
+    names = list(TARGETS) if drift else ["kvco_ghz_v"]
     targets = {name: Target(code, None, TARGETS[name]) for name in names}
-    if not sample:
+    if drift:
         first += [point_key(TYPICAL_CODE, None, v) for v in (WINDOW[0], MIDDLE, WINDOW[1])]
         targets["kvco_uncomp_ghz_v"] = Target(TYPICAL_CODE, None, TARGETS["kvco_ghz_v"])
     for capture_temp, use_temp in pairs:
@@ -550,7 +681,8 @@ def main():
     elif drift:
         report_drift(report, sweep, pairs, codes, own)
     else:
-        report.note(f"drift is run at the corner temperature only ({CORNER_TEMPS[corner]:g} C at {corner})")
+        report.note(f"curvature, forced code and drift are run at the corner temperature only"
+                    f" ({CORNER_TEMPS[corner]:g} C at {corner})")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     report.note(f"ngspice sessions {sweep.sessions + 1}, cpu time {used.ru_utime + used.ru_stime:.0f} s")

@@ -165,6 +165,45 @@ def test_target_with_failed_slope_point_fails(tmp_path):
         target.gain(sweep)
 
 
+# STARTING GUESSES
+def test_sweep_guesses_cover_the_v2i_reference_and_power_down(tmp_path):
+    line = vco.sweep_nodesets()
+    assert line.startswith(".nodeset ")
+    for node in ("on", "rsup", "pref", "nref", "gate"):
+        assert f"v(xvco.xv2i.{node})=" in line
+    assert line.count("v(xvco.xv2i.x)=") == 1
+    assert "v(xvco.xv2i.x)={vctrl}" in line
+    sweep = vco.Sweep("header", "netlist", tmp_path)
+    for deck in (sweep.deck([vco.point_key(3, None, 0.6)]).splitlines(),
+                 sweep.deck([vco.point_key(3, None, 0.6)], nodesets=".nodeset v(vbn)=1.05").splitlines()):
+        assert deck.count(".control") == 1 and deck.count(".endc") == 1
+        assert len([line for line in deck if line.startswith(".include")]) == 1 + 2
+        assert not any(line.startswith(".include") for line in deck[deck.index(".control"):])
+        assert ".param vctrl=0.6" in deck
+    assert sweep.deck([vco.point_key(3, None, 0.6)]).splitlines().count(line) == 1
+    assert ".nodeset v(vbn)=1.05" in deck and line not in deck
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 0.6), (0.6, 1.2)])
+def test_sweep_guess_on_x_follows_each_point(tmp_path, first, second):
+    """After alterparam and reset ngspice expands the guess again, so X starts at the point's VCTRL."""
+    deck = [
+        "* three roots", f".param vctrl={first}",
+        ".subckt v2i", "B1 x 0 I={v(x)*(v(x)-0.6)*(v(x)-1.2)*1e-3}", ".ends",
+        ".subckt core", "xv2i v2i", ".ends", "xvco core",
+        vco.sweep_nodesets(),
+        ".control", "op", "echo x_first $&v(xvco.xv2i.x)", f"alterparam vctrl={second}", "reset", "op",
+        "echo x_second $&v(xvco.xv2i.x)", ".endc", ".end",
+    ]
+    (tmp_path / "guess.cir").write_text("\n".join(deck) + "\n")
+    out = subprocess.run(["ngspice", "-b", "guess.cir"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=60).stdout
+    values = {words[0]: float(words[1]) for words in map(str.split, out.splitlines())
+              if len(words) == 2 and words[0].startswith("x_")}
+    assert values["x_first"] == pytest.approx(first, abs=1e-6)
+    assert values["x_second"] == pytest.approx(second, abs=1e-6)
+
+
 # TEMPERATURE CHANGE IN ONE SESSION
 @pytest.mark.skipif(shutil.which("ngspice") is None or not PDK_MODELS.is_dir(),
                     reason="needs ngspice and the SG13G2 models")
@@ -308,3 +347,173 @@ def test_failed_point_is_retried_from_a_solved_one(tmp_path):
     alone.run([vco.point_key(3, None, 0.6)])
     with pytest.raises(BenchError):
         alone.frequency(vco.point_key(3, None, 0.6))
+
+
+# START FROM A DC OPERATING POINT
+def raw_file(rows, plot="Operating Point"):
+    """An ngspice ASCII raw file; rows holds (name, kind, values by point)."""
+    points = len(rows[0][2])
+    lines = ["Title: * vco bench sweep", f"Plotname: {plot}", "Flags: real", f"No. Variables: {len(rows)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind, _) in enumerate(rows)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{rows[0][2][point]:.15e}")
+        lines += [f"\t{values[point]:.15e}" for _, _, values in rows[1:]]
+        lines.append("")  # as ngspice writes them
+    return "\n".join(lines) + "\n"
+
+
+POINT = [
+    ("v(vdda)", "voltage", [2.5]),
+    ("v(xvco.xv2i.x)", "voltage", [1.1991099423]),
+    ("v(n.xvco.xr1.nr1#i1)", "voltage", [0.3]),
+    ("v(xsensor_bias.xq1a.s1)", "voltage", [-1.25e-3]),
+    ("v(vctrl)", "voltage", [1.2]),
+    ("i(vdda)", "current", [-6.4e-3]),
+]
+SWEEP = [
+    ("v(v-sweep)", "voltage", [0.6, 0.9, 1.2]),
+    ("v(xvco.xv2i.x)", "voltage", [0.6, 0.9, 1.1992]),
+    ("v(xvco.itail)", "voltage", [1.35, 1.40, 1.45]),
+    ("v(vctrl)", "voltage", [0.6, 0.9, 1.2]),
+]
+
+
+def test_operating_point_is_read_by_net(tmp_path):
+    (tmp_path / "op.raw").write_text(raw_file(POINT))
+    state = vco.read_operating_point(tmp_path / "op.raw")
+    assert state == {"vdda": 2.5, "xvco.xv2i.x": pytest.approx(1.1991099423), "xsensor_bias.xq1a.s1": -1.25e-3,
+                     "vctrl": 1.2}
+    assert vco.nodeset_line({"vdda": 2.5, "xvco.xv2i.x": 1.1991099423, "xq.s1": -1.25e-3}) == \
+        ".nodeset v(vdda)=2.5 v(xvco.xv2i.x)=1.19911 v(xq.s1)=-0.00125"
+
+
+def test_dc_sweep_gives_its_last_point(tmp_path):
+    (tmp_path / "dc.raw").write_text(raw_file(SWEEP, "DC transfer characteristic"))
+    state = vco.read_operating_point(tmp_path / "dc.raw")
+    assert state == {"xvco.xv2i.x": 1.1992, "xvco.itail": 1.45, "vctrl": 1.2}
+
+
+@pytest.mark.parametrize("text", [
+    raw_file(POINT).replace("Values:", "Value:"),
+    raw_file(POINT).replace("No. Points: 1", "No. Points: 2"),
+    raw_file(SWEEP).rstrip("\n").rsplit("\n", 1)[0] + "\n",
+    raw_file(SWEEP).replace(" 2\t", " 3\t"),
+    raw_file(POINT).replace("1.199109942300000e+00", "nan"),
+    raw_file(POINT).split("Values:")[0] + "Values:\n 0\t2.5\n",
+    "",
+])
+def test_garbled_operating_point_fails(tmp_path, text):
+    (tmp_path / "op.raw").write_text(text)
+    with pytest.raises(BenchError):
+        vco.read_operating_point(tmp_path / "op.raw")
+
+
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(BenchError):
+        vco.read_operating_point(tmp_path / "op.raw")
+
+
+@pytest.mark.parametrize("control, steps, sweep", [
+    (0.6, 0, None), (1.2, 60, "dc vctrl 0.6 1.2 0.01"), (0.63, 3, "dc vctrl 0.6 0.63 0.01"),
+    (0.770951, 18, "dc vctrl 0.6 0.770951 0.00949728"), (1.8, 120, "dc vctrl 0.6 1.8 0.01"),
+])
+def test_start_deck_solves_the_point_then_sweeps_up_to_it(tmp_path, control, steps, sweep):
+    header = ROOT / "tests" / "cases" / "vco_header_slow.spice"
+    assert vco.start_steps(control) == steps
+    lines = vco.Sweep(header, "netlist", tmp_path).start_deck(vco.point_key(2, -23, control), "start0").splitlines()
+    body = lines[lines.index(".control"):]
+    assert body.index("option temp=-23") < body.index("op") < body.index("write start0_op.raw all")
+    assert f".param vctrl={control:g}" in lines and ".param code1=1" in lines and vco.sweep_nodesets() in lines
+    assert not any(line.startswith(".save") for line in lines)
+    if sweep is None:
+        assert not any(line.startswith("dc ") for line in body)
+        return
+    after = body[body.index("echo start_op_done"):]
+    assert after.index("alterparam vctrl=0.6") < after.index("reset") < after.index("option temp=-23")
+    assert after.index("option temp=-23") < after.index(sweep) < after.index("write start0_dc.raw all")
+
+
+class StartSweep(vco.Sweep):
+    """Fails every transient started from the bench's guesses; the other starts pass."""
+
+    def __init__(self, folder, start_fails=()):
+        super().__init__("header", "netlist", folder)
+        self.start_fails = start_fails
+        self.log = []
+
+    def start_deck(self, key, stem):
+        return f"{key[2]} {stem}"
+
+    def session(self, keys, anchor=None, nodesets=None):
+        self.log.append((tuple(keys), anchor, nodesets))
+        for key in keys:
+            passed = anchor is not None or nodesets is not None
+            self.results[key] = law(key[0], key[2]) if passed else BenchError("operating point failed")
+        self.sessions += 1
+
+
+def start_runner(sweep, ended_at=None):
+    """ngspice in place: each part of a DC start writes a point at its VCTRL, or at ended_at,
+    unless (VCTRL, part) is in the sweep's start_fails."""
+    def run(deck, folder):
+        control, stem = Path(deck).read_text().split()
+        log = ""
+        for part in ("op", "dc") if vco.start_steps(float(control)) else ("op",):
+            if (float(control), part) in sweep.start_fails:
+                log += f"Error: {part} failed\nstart_{part}_done\n"
+                continue
+            x = float(control) + (0.001 if part == "dc" else 0.0)
+            rows = [("v(xvco.xv2i.x)", "voltage", [x]), ("v(vctrl)", "voltage", [ended_at or float(control)])]
+            (Path(folder) / f"{stem}_{part}.raw").write_text(raw_file(rows))
+            log += f"start_{part}_done\n"
+        return 0, log
+    return run
+
+
+def test_first_failed_point_starts_from_its_dc_operating_point(tmp_path, monkeypatch):
+    keys = [vco.point_key(3, None, v) for v in (0.6, 1.2, 1.8)]
+    sweep = StartSweep(tmp_path)
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
+    sweep.run(keys)
+    assert [entry[1:] for entry in sweep.log] == [
+        (None, None), (None, ".nodeset v(xvco.xv2i.x)=0.6 v(vctrl)=0.6"), (keys[0], None)]
+    assert sweep.log[1][0] == (keys[0],) and sweep.log[2][0] == tuple(keys[1:])
+    assert all(sweep.frequency(key) == law(3, key[2]) for key in keys)
+
+
+@pytest.mark.parametrize("fails, guess", [
+    ([], "v(xvco.xv2i.x)=1.2 "), ([(1.2, "op")], "v(xvco.xv2i.x)=1.201 "), ([(1.2, "dc")], "v(xvco.xv2i.x)=1.2 "),
+])
+def test_dc_start_takes_the_op_and_else_the_sweep(tmp_path, monkeypatch, fails, guess):
+    key = vco.point_key(3, None, 1.2)
+    sweep = StartSweep(tmp_path, start_fails=fails)
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
+    sweep.run([key])
+    assert guess in sweep.log[-1][2]
+    assert sweep.frequency(key) == law(3, 1.2)
+
+
+def test_failed_dc_start_hands_over_to_the_next_point(tmp_path, monkeypatch):
+    keys = [vco.point_key(3, None, v) for v in (0.6, 1.2, 1.8)]
+    sweep = StartSweep(tmp_path, start_fails=[(0.6, "op")])
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
+    sweep.run(keys)
+    with pytest.raises(BenchError, match="operating point failed; DC start failed"):
+        sweep.frequency(keys[0])
+    assert sweep.frequency(keys[1]) == law(3, 1.2) and sweep.frequency(keys[2]) == law(3, 1.8)
+    both = StartSweep(tmp_path / "both", start_fails=[(1.2, "op"), (1.2, "dc")])
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(both))
+    both.run([keys[1]])
+    with pytest.raises(BenchError, match="op: .* dc: "):
+        both.frequency(keys[1])
+
+
+def test_dc_start_that_ends_short_fails(tmp_path, monkeypatch):
+    key = vco.point_key(3, None, 1.2)
+    sweep = StartSweep(tmp_path)
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep, ended_at=1.15))
+    sweep.run([key])
+    with pytest.raises(BenchError, match="ended at VCTRL 1.15"):
+        sweep.frequency(key)

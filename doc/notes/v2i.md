@@ -166,7 +166,8 @@ reads the ring within tens of nanoseconds sees the slew.
 
 The vco bench with no mismatch samples, at the corner temperature (`signoff sim ... vco --corner
 tt --samples 0 --at temp=27` and `--corner fast --at temp=-40`), with 6aa9b82. MK4 to MK7 of
-257d67b carry no current in operation, and the vco bench was not rerun with them.
+257d67b carry no current in operation. The runs on 257d67b beside the merged cells are under
+"Operating point beside the merged cells".
 
 | figure | tt before | tt after (6aa9b82) | fast before | fast after (6aa9b82) |
 |---|---|---|---|---|
@@ -196,22 +197,130 @@ ring fit's points were 0.176, 0.207, 0.211 and 0.223 mA at 1.0, 1.25, 1.5 and 1.
 still slews within the fit's 25 ns holds. The extra cycle is not yet explained; a start state
 taken after the V2I has settled is the first thing to try.
 
-## Held back from the merged cells
+## Operating point beside the merged cells
 
-The compensated cell (commit 257d67b) was merged beside the swing reference from IZTC and the
-eight-emitter base-current helper in ring_bias, and the clean-clone CI run of commit 6512142 ran
-them together for the first time at every corner and temperature end. There the vco bench's
-operating point failed in three places (gmin and source stepping failed, then "timestep too small"
-in the transient operating point):
+The compensated cell was first merged beside the swing reference from IZTC and the eight-emitter
+base-current helper in ring_bias. In the clean-clone CI run of 6512142 the vco bench's operating
+point then failed at slow 125 C (the pushing point at VDDA +50 mV), at tt -40 C and at fast 125 C
+(the first sweep point). Gmin and source stepping failed, then the transient operating point
+stopped with "timestep too small". The cell went back to its first cut for a while, and the
+compensated cell of 257d67b is back since 8c6ae63.
 
-- slow 125 C, the pushing point at VDDA +50 mV, so the slow run printed no figure and kvco, both
-  drift rows and pushing had no slow value;
-- tt -40 C, the first sweep point;
-- fast 125 C, the first sweep point.
+We first checked whether the cell has a second, dead state there. Each failing point was run as a
+power-up in the vco bench's own sweep deck at that corner and temperature, with VDDA, VDDD, EN
+and the code lines ramped from 0 V in 200 ns and no kick (transients of 1.5 us, not bench runs):
 
-The V2I's own bench met both rows at every corner with that cell, and the vco bench at tt and fast
-at the corner temperature had been run on it, but not slow or the temperature ends. The cell was
-returned to its first cut (the cells/src/v2i.txt of afb8172), on which those vco points had all
-been run, and v2i_peaking is pending with the first cut's figures. The compensated cell needs its
-operating point made robust in the vco sweep (starting guesses for its reference and clamp nodes,
-or the continuation from a solved point that the drift points use) before it comes back.
+| corner | code, VCTRL | X | state at the end |
+|---|---|---|---|
+| tt, -40 C | 3, 1.2 V | 1.20 V from 400 ns | ON 2.43, RSUP 2.44, PREF 1.19, NREF 0.62, GATE 1.55 V |
+| slow, 125 C, VDDA 2.425 V | 5, 1.3 V | 1.30 V from 1 us | NREF 0.51, GATE 1.46 V |
+| fast, 125 C | 2, 0.6 V | 0.60 V from 600 ns | NREF 0.43, GATE 1.96 V, tail node 1.35 V |
+
+In each the reference started and X reached VCTRL, and the end state is the one that the DC
+operating point finds once it solves (within 10 mV at tt and 3 mV at fast). The fast transient
+stopped at 0.91 us with "timestep too small" in ring_bias's Q1 while every V2I node stood still,
+which is again the solver. The cell has no second state at these points, so the repair is in the
+bench's start and the cell is unchanged.
+
+- **Guesses for the V2I's own nodes.** The sweep deck guessed only the nets of the first cut. At
+  tt -40 C the DC operating point failed from those and solved, by source stepping, once ON,
+  RSUP, PREF and NREF were guessed at their tt values. At fast 125 C and VCTRL 0.6 V it also
+  needed X guessed at VCTRL instead of at a fixed 1.2 V. The vco bench now guesses the four nodes
+  and puts X at the point's own VCTRL (the vctrl parameter, which ngspice expands again after
+  alterparam and reset). The v2i bench and the loop bench's fit retry take the same set, which
+  the vco bench holds.
+- **Start from the DC operating point.** With those guesses the DC operating point solves, but
+  the transient's own operating point, which ngspice solves afresh and never from an earlier op,
+  still failed at tt -40 C at all three first points (code 3) and at fast 125 C at most points.
+  Guesses on every node of the V2I mended some points and not others, and continuation from a
+  solved point by alter failed at fast 125 C as well. A point that fails, and that continuation
+  does not reach, is now solved as a DC operating point in a separate session: first at the
+  point alone, which is what tt -40 C needs, and else as a DC sweep of VCTRL up from 0.6 V in
+  steps of at most 10 mV. At fast 125 C the DC operating point at 1.2 V failed alone but solved as
+  the continuation from 0.6 V. At 0.771 V, the 1.6 GHz point, steps of 43 mV stopped at 0.728 V
+  and the bench's 10 mV steps at 0.761 V, while a hand run with slightly other 10 mV steps reached
+  0.770 V, so that point still fails. The solution is written out and the transient runs with nodesets on every node of
+  it (361 nodes), from which its operating point solves at once.
+- **Slow 125 C.** With the guesses alone the vco bench at slow met pushing and needed no DC start.
+
+At tt -40 C STARTUP sits at 0.63 V in operation (0.06 V at 27 C), because MS2 sinks little with
+NREF at 0.62 V, so MS3 is not fully released there. Its current into PREF was not measured.
+
+### Bench runs on the compensated cell
+
+v2i bench (`signoff sim signoff/atrevo.toml v2i --corner C`, cells of 8c6ae63, benches of
+e8e4d34): both rows met at every corner.
+
+| corner | peaking, dB (code 1, code 6) | bandwidth, MHz (code 1, code 6) | pole, MHz (code 1, code 6) |
+|---|---|---|---|
+| tt | 0.00, 0.00 | 77.9, 103.8 | 18.9, 21.7 |
+| slow | 0.00, 0.00 | 49.0, 67.3 | 11.9, 14.6 |
+| fast | 0.88, 0.00 | 111.4, 141.8 | 39.5, 33.7 |
+
+vco bench (`signoff sim signoff/atrevo.toml vco --corner C --samples 0`, cells of 8c6ae63; slow
+with the guesses of e8e4d34 and no DC start, tt and fast with the benches of 257289b). The first cut's figures are those
+of the README's vco tables. At slow no point needed the DC start, and at tt -40 C the three first
+points each needed it (its op alone solved them) and every other point was reached from them. At
+fast 125 C most points needed it. There the 1.6 GHz point (VCTRL 0.771 V) still failed with the
+benches of 257289b, whose DC sweep took 43 mV steps, so that run exits with an error and its
+figures do not count. The rerun with the 10 mV steps of c1f18b5 (`--at temp=125`) gave the same figures and
+failed at the same point, its DC sweep stopping at 0.761 V, so fast 125 C has no counted figure.
+That point is the open part of the start.
+
+| corner | code | f(0.6 V), f(1.8 V), GHz | KVCO, GHz/V | pushing, GHz/V | first cut: f(0.6 V), f(1.8 V), KVCO, pushing |
+|---|---|---|---|---|---|
+| tt 27 C | 3 | 1.347, 3.070 | 1.511 | 0.025 | 1.348, 3.072, 1.510, 0.026 |
+| tt -40 C | 3 | 1.386, 3.249 | 1.703 | 0.035 | 1.386, 3.251, 1.702, 0.036 |
+| tt 125 C | 4 | 1.423, 3.225 | 1.487 | 0.064 | 1.425, 3.228, 1.487, 0.064 |
+| slow 125 C | 5 | 1.401, 3.102 | 1.337 | 0.103 | 1.403, 3.103, 1.336, 0.104 |
+| slow -40 C | 5 | 1.531, 3.523 | 1.770 | 0.318 | 1.532, 3.523, 1.771, 0.318 |
+| fast -40 C | 1 | 1.627, 2.861 | 1.554 | 0.014 | 1.628, 2.864, 1.553, 0.015 |
+| fast 125 C | 2 | 1.499, 2.900 | 1.381 | 0.072 | 1.499, 2.903, 1.380, 0.073 |
+
+The worst drift figures (f(0.6 V), f(1.8 V)) are 1.377 and 2.934 GHz at tt, 1.448 and 3.102 GHz at
+slow and 1.627 and 2.769 GHz at fast (first cut 1.377 and 2.936, 1.450 and 3.103, 1.628 and 2.772).
+kvco, kvco_typical, drift_reach_low, drift_reach_high and pushing are met as with the first cut,
+and range_high at every corner and temperature but fast 125 C, whose figures match the first cut
+but do not count yet. kvco_temperature_ends is missed at tt -40 C and slow -40 C, range_low at
+fast -40 C and ring_top_slow at slow 125 C, as before and by the same margins.
+
+The vco bench at tt with its eight mismatch samples (`signoff sim signoff/atrevo.toml vco --corner
+tt`, cells of 8c6ae63, samples 1 to 4 with the benches of 257289b and 5 to 8 with those of c1f18b5)
+gave the tt figures above. Not every sample solves its operating point:
+
+| sample | code | f(0.6 V), f(1.2 V), f(1.8 V), GHz | KVCO, GHz/V |
+|---|---|---|---|
+| 1 | 4 | 1.587, 2.736, 3.682 | 1.844 |
+| 2 | 4 | 1.591, 2.675, 3.613 | 1.767 |
+| 3 | 4 | failed at every point | |
+| 4 | 4 | 1.597, 2.716, 3.649 | 1.798 |
+| 5 | 4 | failed, 2.621, 3.555 | none, 2.5 GHz lies below the solved points |
+| 6 | 3 | 1.359, 2.240, 3.133 | 1.545 |
+| 7 | 4 | 1.515, 2.662, 3.615 | 1.836 |
+| 8 | 3 | failed at every point | |
+
+In samples 3, 5 and 8 the failed points also failed the DC start, whose op stopped with "timestep
+too small" in ptat_bias's Q1a, so these are starts of the sensor's bias core under mismatch that
+the V2I's guesses and the DC start do not mend. They are open.
+
+model bench (`signoff sim signoff/atrevo.toml model --corner C`, cells of 8c6ae63). The V2I pole
+and peaking are the v2i bench's method at the code and VCTRL of each tuning point.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| code | 3 | 5 | 1 |
+| VCTRL at 1.6 and 2.8 GHz, V | 0.827, 1.606 | 0.719, 1.553 | outside, 1.760 |
+| V2I pole at 1.6 and 2.8 GHz, MHz | 94.3, 20.9 | 33.0, 14.3 | , 46.2 |
+| V2I peaking at 1.6 and 2.8 GHz, dB | 6.96, 0.00 | 2.59, 0.00 | , 1.06 |
+| bw at 1.6 and 2.8 GHz, MHz | 1.704, 1.696 | 2.115, 1.539 | , 1.770 |
+| pm at 1.6 and 2.8 GHz, deg | 62.4, 61.8 | 61.0, 61.6 | , 62.1 |
+| lock_us | 7.35 | 7.42 | 7.50 |
+| lor_periods | 4.26 | 4.35 | failed |
+| relock_us | 3.58 | 3.93 | |
+
+These are the figures of the CI run of 6512142 at tt and slow. At fast 1.6 GHz lies below code 1's
+curve, and the real-number loop's REF-stop case failed at 5.780 us on a CLKOUT pulse of 172.3 ps
+against a 443.8 ps period, so the bench exits with an error there. The V2I peaks 6.96 dB at tt
+and 2.59 dB at slow at the 1.6 GHz point (VCTRL 0.83 and 0.72 V), where the pMOS input pair
+works alone. The rows take the peaking at 1.4 V only, so they do not see it, and the loop model
+takes only the pole (94.3 MHz at tt, against a crossover of 1.09 MHz), not the peaking.
