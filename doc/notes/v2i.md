@@ -284,6 +284,14 @@ and range_high at every corner and temperature but fast 125 C, whose figures mat
 but do not count yet. kvco_temperature_ends is missed at tt -40 C and slow -40 C, range_low at
 fast -40 C and ring_top_slow at slow 125 C, as before and by the same margins.
 
+At a temperature end the rows judge only f(0.6 V), f(1.8 V) and KVCO at 2.5 GHz, so since ecb0d36
+the vco bench runs the curvature points (1.6 and 2.8 GHz) and the forced code only at the corner
+temperature, as it already did for the mismatch samples. The fast 125 C run then no longer
+simulates the 0.771 V point (`signoff sim signoff/atrevo.toml vco --corner fast --at temp=125
+--samples 0` on ecb0d36: code 2, f(0.6 V) 1.499, f(1.8 V) 2.900 GHz, KVCO 1.381 GHz/V, pushing
+0.072 GHz/V, 13 sessions, 368 s of CPU, exit 0). The operating point at that point is still not
+solved, and it stays open here.
+
 The vco bench at tt with its eight mismatch samples (`signoff sim signoff/atrevo.toml vco --corner
 tt`, cells of 8c6ae63, samples 1 to 4 with the benches of 257289b and 5 to 8 with those of c1f18b5)
 gave the tt figures above. Not every sample solves its operating point:
