@@ -134,14 +134,14 @@ the runs named in the README's results.
      - The V2I's two-stage loop was compensated only by 150 fF at GATE, and VCTRL to tail current
        peaked +10.5 dB at code 3 and +20 dB at code 1 near 100 MHz at tt.
      - Miller capacitor of 1 pF with a 10 kohm rppd zero from GATE to X, and an op-amp current from
-       a constant-gm reference scaled by the code (commit 257d67b). It met both rows at every
-       corner on the v2i bench, but beside the other merged cells it made the vco bench's operating
-       points fail at slow 125 C, tt -40 C and fast 125 C, so the cell is back at its first cut
-       until that is solved (doc/notes/v2i.md).
-     - v2i bench (AC at VCTRL 1.4 V, codes 1 and 6) with the rows v2i_peaking and v2i_bandwidth at
-       every corner. v2i_peaking is pending (28.2 dB at tt on the first cut). The model bench takes
-       its V2I pole from the same method. The loop bench's ring fit checks that both halves of each
-       point's window agree within 0.3 %.
+       a constant-gm reference scaled by the code (commit 257d67b, back since 8c6ae63). Its vco
+       operating points failed beside the other merged cells. Power-up transients showed no second
+       state, so the repair is in the bench's start: guesses for the V2I's own nodes, and a point
+       that still fails starts from nodesets of its own DC operating point (doc/notes/v2i.md).
+     - v2i bench (AC at VCTRL 1.4 V, codes 1 and 6) with the rows v2i_peaking and v2i_bandwidth,
+       met at every corner (at most 0.88 dB, at least 49.0 MHz). Still open: 6.96 dB of peaking
+       at tt at 0.83 V, where the pMOS pair works alone, and the fast 125 C operating point at
+       0.771 V. The model bench and the loop model take the V2I pole from the same method.
    * - R11
      - high
      - The detector weighted rppd about four times as heavily as the ring needs and hardly sensed
@@ -192,8 +192,9 @@ the runs named in the README's results.
        fit's hand-picked guesses were stale. The coarse start now ramps over 20 ns with a 400 ns
        bound and a check that ptat_bias started, and the fit runs without guesses, retrying once
        with the vco bench's guesses when its operating point fails.
-     - lock, count, correction_sign and model_agreement, pending with the figures of the runs named
-       in the README.
+     - lock, count, correction_sign and model_agreement, met at tt and pending. In a CI run of
+       290df6a slow and fast both locked in their settling runs and then hit the 60-minute
+       time-out, slow after its ten-cycle runs stopped with "timestep too small" in a dummy d2s.
    * - R17
      - medium
      - The loaded schematic ring topped out at 3.166 GHz at slow and 125 C.

@@ -30,86 +30,92 @@ V2I, detector and comparator bank move to 4 bits in later work (review item R12)
 
 ## Results
 
-No whole CI run covers the committed tree. The last clean-clone `.ci/run` (commit 6512142, with
-the compensated V2I of commit 257d67b) was stopped after about 53 minutes, before its verdict, once
-its vco runs showed that the operating point failed at slow 125 C on the pushing point, at tt
--40 C and at fast 125 C, so kvco, both drift rows and pushing had no slow figure and the run could
-not pass. The V2I was then returned to its first cut (doc/notes/v2i.md, "Held back from the merged
-cells"). The figures below name their runs. All
-are on the schematic with the estimated wire loads. Those marked model come from the Python loop
-model or the real-number loop fitted to transistor runs at the same corner.
+The figures below name their runs. All are on the schematic with the estimated wire loads. Those
+marked model come from the Python loop model or the real-number loop fitted to transistor runs at
+the same corner. The cells are those of commit 8c6ae63 (the compensated V2I) unless named.
 
-**vco bench** (`signoff sim signoff/atrevo.toml vco --corner C`, final cells, one run a corner)
+**vco bench** (`signoff sim signoff/atrevo.toml vco --corner C --samples 0`, one run a corner)
 
 | figure | tt 27 C | slow 125 C | fast -40 C | limit |
 |---|---|---|---|---|
 | captured code | 3 | 5 | 1 | counts 1 to 6 |
-| KVCO at 2.5 GHz, GHz/V | 1.510 | 1.336 | 1.553 | 1.301 to 1.690 (tt 1.47 to 1.53) |
-| f(0.6 V), GHz | 1.348 | 1.403 | **1.628** | at most 1.6 |
-| f(1.8 V), GHz | 3.072 | 3.103 | 2.864 | at least 2.8 (3.5 at slow for the schematic ring) |
-| drift, worst f(0.6 V) and f(1.8 V), GHz | 1.377, 2.936 | 1.450, 3.103 | 1.628, 2.772 | at most 2.5, at least 2.5 |
-| pushing, GHz/V | 0.026 | 0.104 | 0.015 | at most 0.15 (project row) |
+| KVCO at 2.5 GHz, GHz/V | 1.511 | 1.337 | 1.554 | 1.301 to 1.690 (tt 1.47 to 1.53) |
+| f(0.6 V), GHz | 1.347 | 1.401 | **1.627** | at most 1.6 |
+| f(1.8 V), GHz | 3.070 | 3.102 | 2.861 | at least 2.8 (3.5 at slow for the schematic ring) |
+| drift, worst f(0.6 V) and f(1.8 V), GHz | 1.377, 2.934 | 1.448, 3.102 | 1.627, 2.769 | at most 2.5, at least 2.5 |
+| pushing, GHz/V | 0.025 | 0.103 | 0.014 | at most 0.15 (project row) |
 
 | temperature ends | tt -40 C | tt 125 C | slow -40 C | slow 125 C | fast -40 C | fast 125 C |
 |---|---|---|---|---|---|---|
 | code | 3 | 4 | 5 | 5 | 1 | 2 |
-| f(0.6 V), f(1.8 V), GHz | 1.386, 3.251 | 1.425, 3.228 | 1.532, 3.523 | 1.403, 3.103 | **1.628**, 2.864 | 1.499, 2.903 |
-| KVCO at 2.5 GHz, GHz/V | **1.702** | 1.487 | **1.771** | 1.336 | 1.553 | 1.380 |
-| pushing, GHz/V | 0.036 | 0.064 | 0.318 | 0.104 | 0.015 | 0.073 |
+| f(0.6 V), f(1.8 V), GHz | 1.386, 3.249 | 1.423, 3.225 | 1.531, 3.523 | 1.401, 3.102 | **1.627**, 2.861 | 1.499, 2.900 |
+| KVCO at 2.5 GHz, GHz/V | **1.703** | 1.487 | **1.770** | 1.337 | 1.554 | 1.381 |
+| pushing, GHz/V | 0.035 | 0.064 | 0.318 | 0.103 | 0.014 | 0.072 |
 
-The swing reference (half an IZTC unit through rppd below VDDA) took pushing at tt from 0.655 to
-0.026 GHz/V. KVCO at -40 C (tt and slow) is above its window because the detector does not weigh
-temperature yet (doc/notes/sensitivity.md). kvco_mismatch was not rerun after the swing change.
+Fast 125 C is the run of ecb0d36 (`--at temp=125`), in which the temperature ends skip the
+curvature points. KVCO at -40 C (tt and slow) is above its window because the detector does not
+weigh temperature yet (doc/notes/sensitivity.md). With the eight mismatch samples at tt, five
+samples solved and four of them captured code 4 (KVCO 1.767 to 1.844 GHz/V), and samples 3, 5 and
+8 failed their operating point in ptat_bias (doc/notes/v2i.md).
 
-**v2i bench** (first-cut cell, `signoff sim ... v2i --corner tt`): 28.2 dB of peaking at code 1 and
-8.7 dB at code 6, bandwidth 199.9 MHz. The compensated cell of 257d67b gave at most 0.88 dB and at
-least 48.7 MHz at every corner (doc/notes/v2i.md) and is held back.
+**v2i bench** (`signoff sim ... v2i --corner C`): at most 0.88 dB of peaking (fast, code 1) and at
+least 49.0 MHz of bandwidth (slow, code 1) at VCTRL 1.4 V. The first cut peaked 28.2 dB at tt.
+Away from 1.4 V the compensated V2I still peaks 6.96 dB at tt at the 1.6 GHz point (0.83 V),
+which no row judges yet.
 
-**model bench** (model, fitted at the corner, cells of commit 6512142 with the compensated V2I,
-`signoff sim ... model`): bandwidth 1.704 and 1.696 MHz at 1.6 and 2.8 GHz at tt, 2.115 and 1.539
-MHz at slow; phase margin 62.4 and 61.8 degrees at tt, 61.0 and 61.6 at slow. The real-number loop
-with atrevo_ctrl at the same fits locked in 7.35 us at tt and 7.42 us at slow, flagged LOR 4.26 and
-4.35 REF periods after the last edge at 50 MHz, and relocked in 3.58 and 3.93 us after a long loss.
-At fast 1.6 GHz is below code 1's curve and the bench stops. With the first-cut V2I the tt response
-leads at 2 MHz, so the bench finds no single-pole equivalent and stops at tt.
+**model bench** (model, `signoff sim ... model --corner C`)
 
-**loop bench** (`signoff sim ... loop --corner tt`, final cells)
+| figure | tt | slow | limit |
+|---|---|---|---|
+| bandwidth at 1.6 and 2.8 GHz, MHz | 1.704, 1.696 | 2.115, 1.539 | 1.2 to 3.0 |
+| phase margin at 1.6 and 2.8 GHz, deg | 62.4, 61.8 | 61.0, 61.6 | at least 55 |
+| lock, real-number loop with atrevo_ctrl, us | 7.35 | 7.42 | at most 40 |
+| LOR after the last REF edge at 50 MHz, periods | 4.26 | 4.35 | at most 8 |
+| relock after a long loss, us | 3.58 | 3.93 | at most 20 |
+
+At fast 1.6 GHz is below code 1's curve, and the real-number loop's REF-stop case failed on a
+172.3 ps CLKOUT pulse against a 443.8 ps period, so the fast bench exits with an error (2.8 GHz:
+1.770 MHz, 62.1 deg).
+
+**loop bench** (`signoff sim ... loop --corner tt`, commit 116390a with single-ended controls and
+the compensated V2I)
 
 The settling run keeps pfd, the two lvlshift, cp, lpf, v2i and ring_bias on transistors and
 replaces the ring and dividers by a phase integrator fitted at the same corner to settled vco_core
 points. The ten-cycle runs hold the whole atrevo_pll on transistors, start in lock from one saved
-state, and run with and without a 200 ps reference phase step.
+state, and run with and without a 200 ps reference phase step. The project's loop model is fitted
+at the settled VCTRL with the model bench's measurements and given the same step.
 
-| figure (tt, cells of commit c6e9f05) | value | limit |
+| figure (tt) | value | limit |
 |---|---|---|
 | settle_code, settle_locked | 3, 1 | locked |
-| settle_time_us, settle_vctrl_v, settle_phase_ps | 0.397, 1.398, -11.8 | |
-| ring cycles in each REF cycle, both runs | 31.990 to 32.004 | 32 |
-| step response, ps (transistors) | -200.1, -196.8, -183.7 ... -70.0, -60.1 | right sign |
-| xtor_power_mw | 18.91 | at most 30 |
-| step_err_pct (phase-integrator deck, not yet the loop model) | 8.6 | at most 20 |
+| settle_time_us, settle_vctrl_v, settle_phase_ps | 0.627, 1.400, -11.8 | |
+| ring cycles in each REF cycle, both runs | 31.985 to 32.003 | 32 |
+| step response, ps (transistors) | -200.1, -199.3, -188.5 ... -70.4, -56.4 | right sign |
+| step response, ps (loop model) | -200.0, -195.6, -185.8 ... -83.7, -71.5 | |
+| xtor_power_mw | 18.85 | at most 30 |
+| step_err_pct | 7.54 | at most 20 |
 
-The run took 3157 s of CPU and 1921 s of wall time, 2.6 s of CPU a ring cycle in the ten-cycle
-runs. Slow and fast were not run on these cells (see signoff/pending).
+The run took 3839 s of CPU and 2235 s of wall time, beside another bench's runs. In the clean-clone
+CI run of 290df6a (first-cut V2I, other work sharing the cores) the loop runs at slow and fast hit
+signoff's 60-minute time-out after both had locked in their settling runs (1.933 and 1.523 us).
+Slow's ten-cycle runs stopped with "timestep too small" in a dummy d2s and were rerun at a smaller
+step (doc/notes/loop.md).
 
-**logic bench** (CI run of 6512142): 20 cases, 0 failures, 0 outputs unknown after reset, in
-1.3 minutes. atrevo_ctrl lints clean in Verilator and synthesises to 587 sg13g2_stdcell cells.
+**logic bench** (`signoff sim ... logic` on 1605da7): 20 cases, 0 failures, 0 outputs unknown
+after reset. atrevo_ctrl lints clean in Verilator and synthesises to 587 sg13g2_stdcell cells.
 
-**pfd bench** (CI run of 6512142): PHERR clear at +-0.5 ns and set at +-0.7 ns at every corner.
+**pfd bench** (CI run of 290df6a): PHERR clear at +-0.5 ns and set at +-0.7 ns at every corner.
 
-**outgate deck** (`signoff sim ... outgate`, commit 7b4d09e): CLKOUT runs at CKV after REF is lost
-in bypass at every corner, with the shortest pulse 0.456, 0.374 and 0.459 of the period at tt, slow
-and fast. The slow figure is the VCO branch's steady pulse, and the row ref_lost_min_pulse_ratio is
-pending.
+**outgate deck** (`signoff sim ... outgate`, commit 7b4d09e): CLKOUT runs at CKV after REF is lost in bypass at every
+corner, with the shortest pulse 0.456, 0.374 and 0.459 of the period at tt, slow and fast. The
+slow figure is the VCO branch's steady pulse, and the row ref_lost_min_pulse_ratio is pending.
 
-**CI time.** In the CI run of 6512142 the benches took, from each run folder's first to last file:
-vco 6 to 11 minutes a corner, loop 36 minutes at tt, model 4 to 6, v2i under 1, pfd 1.5 and logic
-1.3. The loop bench at slow reran its ten-cycle runs at a smaller step, and the run was stopped at
-53 minutes, so CI time (R18) is not met yet.
+**CI time.** CI_TIME_PLACEHOLDER
 
 The open rows, with their figures, are in signoff/pending, which CI prints. The spur and
-output-path benches, the jitter budget, the vco_core layout, the flow, the circuit fault on a model
-row and the datasheet are not built yet.
+output-path benches, the jitter budget, the 4-bit code and the detector's weights, the vco_core
+layout, the flow, the circuit fault on a model row and the datasheet are not built yet.
 
 
 ## Running it

@@ -450,3 +450,18 @@ from the fourth on, so the largest difference is at the last edge (15.3 ps). Wor
 bench from the printed responses, the model with 16% more KVCO and a 14 MHz V2I pole follows the
 transistors within 1.7% of the step at every edge. Where the extra gain and lag come from has not
 been run.
+
+## Slow and fast under the 60-minute time-out
+
+In a clean-clone CI run of 290df6a (first-cut V2I, with two other benches' work sharing the eight
+cores) the loop runs went as follows:
+
+| corner | settling run | ten-cycle runs | end |
+|---|---|---|---|
+| tt | code 3, locked in 0.397 us | counted, lock_typical and power met | 3105 s of wall time |
+| slow | code 5, locked in 1.933 us at VCTRL 1.316 V | "timestep too small" at 65 ns in xpll.xvco.xdummy3.xq2 (a dummy d2s), rerun at 3/4 of the step | time-out at 60 minutes |
+| fast | code 1, locked in 1.523 us at VCTRL 1.566 V | still running | time-out at 60 minutes |
+
+Slow's start also needed a continuation (xtor_start reached 2.759 GHz against FB 88.26 MHz, the
+second pass 2.690 GHz against 84.17 MHz). The time step failure in a dummy d2s has not been traced.
+Its output carries only its 15 fF wire estimate, which is the first thing to look at.
