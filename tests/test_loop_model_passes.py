@@ -1,6 +1,4 @@
-import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import pytest
@@ -10,12 +8,8 @@ CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture(scope="module")
-def bench():
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules["loop_bench"] = module
-    spec.loader.exec_module(module)
-    return module
+def bench(bench_script):
+    return bench_script("loop")
 
 
 MEASURED = {
