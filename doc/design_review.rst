@@ -192,9 +192,9 @@ the runs named in the README's results.
        fit's hand-picked guesses were stale. The coarse start now ramps over 20 ns with a 400 ns
        bound and a check that ptat_bias started, and the fit runs without guesses, retrying once
        with the vco bench's guesses when its operating point fails.
-     - lock, count, correction_sign and model_agreement, met at tt and pending. In a CI run of
-       290df6a slow and fast both locked in their settling runs and then hit the 60-minute
-       time-out, slow after its ten-cycle runs stopped with "timestep too small" in a dummy d2s.
+     - lock, count, correction_sign and model_agreement, met at tt and slow in the CI run of
+       ce80a2b (slow locked in 2.112 us, step_err_pct 15.8). Pending for fast, whose settling run
+       locked but whose loop-model KVCO pass failed its operating point in ring_bias's Q1.
    * - R17
      - medium
      - The loaded schematic ring topped out at 3.166 GHz at slow and 125 C.
@@ -205,7 +205,8 @@ the runs named in the README's results.
      - medium
      - CI took about 45 minutes before the new benches and faults.
      - Faults on short benches (the logic bench and the vco bench), fit points only where needed.
-     - CI wall time and each bench's minutes in the README.
+     - CI wall time and each bench's minutes in the README: 63 minutes in the CI run of ce80a2b,
+       with the loop bench at slow the longest (45 minutes). Not met.
    * - R19
      - low
      - Leaf schematics are written by cells/schgen.py as a grid joined by labels.

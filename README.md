@@ -30,9 +30,12 @@ V2I, detector and comparator bank move to 4 bits in later work (review item R12)
 
 ## Results
 
-The figures below name their runs. All are on the schematic with the estimated wire loads. Those
-marked model come from the Python loop model or the real-number loop fitted to transistor runs at
-the same corner. The cells are those of commit 8c6ae63 (the compensated V2I) unless named.
+The clean-clone CI run of commit ce80a2b (empty HOME, `.ci/run`) ended in SIGNOFF OPEN with every
+failed item on signoff/pending, the two faults caught, lint, synthesis and 290 tests passing. It
+gave the same vco, v2i, model and loop tt figures as the runs below. The figures name their runs.
+All are on the schematic with the estimated wire loads. Those marked model come from the Python
+loop model or the real-number loop fitted to transistor runs at the same corner. The cells are
+those of commit 8c6ae63 (the compensated V2I) unless named.
 
 **vco bench** (`signoff sim signoff/atrevo.toml vco --corner C --samples 0`, one run a corner)
 
@@ -96,22 +99,38 @@ at the settled VCTRL with the model bench's measurements and given the same step
 | xtor_power_mw | 18.85 | at most 30 |
 | step_err_pct | 7.54 | at most 20 |
 
-The run took 3839 s of CPU and 2235 s of wall time, beside another bench's runs. In the clean-clone
-CI run of 290df6a (first-cut V2I, other work sharing the cores) the loop runs at slow and fast hit
-signoff's 60-minute time-out after both had locked in their settling runs (1.933 and 1.523 us).
-Slow's ten-cycle runs stopped with "timestep too small" in a dummy d2s and were rerun at a smaller
-step (doc/notes/loop.md).
+The run took 3839 s of CPU and 2235 s of wall time, beside another bench's runs. The CI run of
+ce80a2b gave the same tt figures and met every loop row at slow as well:
 
-**logic bench** (`signoff sim ... logic` on 1605da7): 20 cases, 0 failures, 0 outputs unknown
+| figure (slow, CI run of ce80a2b) | value | limit |
+|---|---|---|
+| settle_code, settle_locked | 5, 1 | locked |
+| settle_time_us, settle_vctrl_v | 2.112, 1.318 | |
+| ring cycles in each REF cycle, both runs | 31.976 to 32.002 | 32 |
+| step response, ps (transistors) | -200.0, -199.9, -199.6 ... -131.6, -118.1 | right sign |
+| step response, ps (loop model) | -200.0, -197.4, -190.7 ... -100.1, -87.6 | |
+| xtor_power_mw | 19.02 | |
+| step_err_pct | 15.8 | at most 20 |
+
+Slow's ten-cycle runs stopped once with "timestep too small" and were rerun at a smaller step. At
+fast the settling run locked (1.446 us), but the loop model's KVCO pass failed its operating point
+in ring_bias's Q1, because that pass does not yet use the vco bench's DC start, so fast has no
+loop figure (doc/notes/loop.md).
+
+**logic bench** (CI run of ce80a2b): 20 cases, 0 failures, 0 outputs unknown
 after reset. atrevo_ctrl lints clean in Verilator and synthesises to 587 sg13g2_stdcell cells.
 
-**pfd bench** (CI run of 290df6a): PHERR clear at +-0.5 ns and set at +-0.7 ns at every corner.
+**pfd bench** (CI run of ce80a2b): PHERR clear at +-0.5 ns and set at +-0.7 ns at every corner.
 
-**outgate deck** (`signoff sim ... outgate`, commit 7b4d09e): CLKOUT runs at CKV after REF is lost in bypass at every
+**outgate deck** (CI run of ce80a2b): CLKOUT runs at CKV after REF is lost in bypass at every
 corner, with the shortest pulse 0.456, 0.374 and 0.459 of the period at tt, slow and fast. The
 slow figure is the VCO branch's steady pulse, and the row ref_lost_min_pulse_ratio is pending.
 
-**CI time.** CI_TIME_PLACEHOLDER
+**CI time.** The CI run of ce80a2b took 63 minutes on eight cores: 55 minutes of sign-off benches,
+7.5 minutes of faults, and about a minute of builds, lint, synthesis and tests. Each run folder's
+first to last file gave vco 4 to 8 minutes a corner and temperature (1.8 to 7.4 a mismatch sample),
+loop 34 minutes at tt, 45 at slow and 16 at fast (stopped), model 4 to 5, outgate 9 to 10, pfd 1.4
+to 1.7, logic 1.3 and v2i under 1. CI time (R18, aim 30 minutes) is not met.
 
 The open rows, with their figures, are in signoff/pending, which CI prints. The spur and
 output-path benches, the jitter budget, the 4-bit code and the detector's weights, the vco_core

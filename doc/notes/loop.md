@@ -465,3 +465,18 @@ cores) the loop runs went as follows:
 Slow's start also needed a continuation (xtor_start reached 2.759 GHz against FB 88.26 MHz, the
 second pass 2.690 GHz against 84.17 MHz). The time step failure in a dummy d2s has not been traced.
 Its output carries only its 15 fF wire estimate, which is the first thing to look at.
+
+## Slow met, fast stopped in the model pass
+
+The clean-clone CI run of ce80a2b (compensated V2I, single-ended controls, the loop model in
+step_err_pct) met every loop row at tt and slow. Slow locked in 2.112 us at VCTRL 1.318 V, counted
+31.976 to 32.002 ring cycles in each REF cycle, drew 19.02 mW, and gave step_err_pct 15.8. Its
+ten-cycle runs stopped once with "timestep too small" and were rerun at 3/4 of the step, which took
+the bench to 45 minutes, inside signoff's 60. Against the transistors the model moves FB sooner in
+the first cycles at slow (-197.4 against -199.9 ps after one cycle) and then more slowly (-87.6
+against -118.1 ps after ten).
+
+At fast the settling run locked in 1.446 us at VCTRL 1.570 V, and then the loop model's KVCO pass,
+the vco bench's sweep deck at the settled VCTRL, failed its transient operating point in
+ring_bias's Q1. That pass runs the deck through the loop bench's scheduler and does not have the
+vco bench's DC start yet, which is the next repair.
