@@ -472,9 +472,9 @@ The clean-clone CI run of ce80a2b (compensated V2I, single-ended controls, the l
 step_err_pct) met every loop row at tt and slow. Slow locked in 2.112 us at VCTRL 1.318 V, counted
 31.976 to 32.002 ring cycles in each REF cycle, drew 19.02 mW, and gave step_err_pct 15.8. Its
 ten-cycle runs stopped once with "timestep too small" and were rerun at 3/4 of the step, which took
-the bench to 45 minutes, inside signoff's 60. Against the transistors the model moves FB sooner in
-the first cycles at slow (-197.4 against -199.9 ps after one cycle) and then more slowly (-87.6
-against -118.1 ps after ten).
+the bench to 45 minutes, inside signoff's 60. At slow the model corrects the step faster than the
+transistors throughout (-197.4 against -199.9 ps after one cycle, -87.6 against -118.1 ps after
+ten), where at tt it starts slower and ends faster.
 
 At fast the settling run locked in 1.446 us at VCTRL 1.570 V, and then the loop model's KVCO pass,
 the vco bench's sweep deck at the settled VCTRL, failed its transient operating point in
