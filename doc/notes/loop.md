@@ -474,7 +474,7 @@ step_err_pct) met every loop row at tt and slow. Slow locked in 2.112 us at VCTR
 ten-cycle runs stopped once with "timestep too small" and were rerun at 3/4 of the step, which took
 the bench to 45 minutes, inside signoff's 60. At slow the model corrects the step faster than the
 transistors throughout (-197.4 against -199.9 ps after one cycle, -87.6 against -118.1 ps after
-ten), where at tt it starts slower and ends faster.
+ten), where at tt it starts faster and ends slower (-71.5 against -56.4 ps after ten).
 
 At fast the settling run locked in 1.446 us at VCTRL 1.570 V, and then the loop model's KVCO pass,
 the vco bench's sweep deck at the settled VCTRL, failed its transient operating point in
