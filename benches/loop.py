@@ -199,10 +199,12 @@ OP_FAILED = "The operating point could not be simulated successfully"
 class Pass:
     """One deck, built once every pass it needs has finished and been checked."""
 
-    def __init__(self, name, needs, build, done=None, finer=(), guessed=None):
+    def __init__(self, name, needs, build, done=None, finer=(), guessed=None, own_log=False):
         self.name, self.needs, self.build, self.done = name, set(needs), build, done
         self.finer = list(finer)  # builds at smaller steps, for reruns after "Timestep too small"
         self.guessed = guessed  # build with starting guesses, for one rerun after a failed operating point
+        self.own_log = own_log  # done reads the log and the exit code itself, point by point
+        self.exit_code = None
         self.stops = 0
 
 
@@ -249,7 +251,9 @@ def run(passes, folder, slots=2):
             pending.insert(0, item)
             print(f"# pass {item.name} operating point failed, rerun with starting guesses", file=sys.stderr, flush=True)
             continue
-        check_log(folder, item.name, process.returncode)
+        item.exit_code = process.returncode
+        if not item.own_log:
+            check_log(folder, item.name, process.returncode)
         if item.done:
             item.done()
         finished.add(item.name)
@@ -469,7 +473,10 @@ def model_passes(header, netlist, folder, code, control, found, needs):
     def kvco_done():
         def read():
             wanted = keys()
-            sweep.collect(wanted, 0, (folder / "kvco.log").read_text(errors="replace"), folder / "kvco.log")
+            sweep.collect(wanted, passes[0].exit_code, (folder / "kvco.log").read_text(errors="replace"),
+                          folder / "kvco.log")
+            # a point whose operating point failed runs again through the vco bench's own starts
+            sweep.recover(wanted)
             return vco.slope(sweep.curve(code, None), control()), sweep.frequency(wanted[1])
         measured("kvco", read)
 
@@ -477,8 +484,8 @@ def model_passes(header, netlist, folder, code, control, found, needs):
         level.write_text(sensed_vco_core(LEVELS["vco_core"].read_text()))
         return v2i.deck(header, netlist, level, code, control(), response)
 
-    return [
-        Pass("kvco", needs, lambda: marked(sweep.deck(keys()), "kvco"), kvco_done),
+    passes = [
+        Pass("kvco", needs, lambda: marked(sweep.deck(keys()), "kvco"), kvco_done, own_log=True),
         Pass("pump", needs, lambda: marked(blocks.pump_deck(header, netlist), "pump"),
              lambda: measured("pump", lambda: blocks.read_pump(folder, [control()])[0])),
         Pass("filter", needs, lambda: marked(blocks.filter_deck(header, netlist, [control()]), "filter"),
@@ -486,6 +493,7 @@ def model_passes(header, netlist, folder, code, control, found, needs):
         Pass("v2i", needs, v2i_build,
              lambda: measured("v2i", lambda: v2i.measure(*v2i.read_response(response))["pole_mhz"] * 1e6)),
     ]
+    return passes
 
 
 def fitted_loop(found):

@@ -339,7 +339,10 @@ class Sweep:
         if not keys:
             return
         self.session(keys)
+        self.recover(keys)
 
+    def recover(self, keys):
+        """Run again the keys of a finished session whose points failed."""
         # The operating point from the nodesets fails at some points in the bias core's HBTs,
         # so a failed point is tried once more from the solved state of a point that passed.
         # With no point solved yet, one failed point is first started from its DC operating point.

@@ -70,3 +70,43 @@ def test_model_passes_measure_at_the_settled_control(bench, tmp_path):
     assert sweep.rstrip().endswith("echo kvco_done\n.endc\n.end")
     assert "alter vz dc=1.3982" in passes["filter"].build()
     assert "Vctrl vctrl 0 dc 1.3982 ac 1" in passes["v2i"].build()
+
+
+def test_kvco_pass_runs_failed_points_again_through_the_vco_bench(bench, tmp_path, monkeypatch):
+    header = CASES / "vco_header_slow.spice"
+    found, seen = {}, {}
+    passes = bench.model_passes(header, header, tmp_path, 3, lambda: 1.4, found, [])
+    kvco = passes[0]
+    assert kvco.own_log
+    (tmp_path / "kvco.log").write_text("op failed\nsweep_done_0\nsweep_done_1\nsweep_done_2\n")
+    kvco.exit_code = 0
+
+    def collect(sweep, keys, exit_code, text, log):
+        seen["collected"] = (exit_code, text.split()[0])
+        sweep.results.update({keys[0]: bench.vco.BenchError("op failed"), keys[1]: 2.5e9, keys[2]: 2.65e9})
+
+    def recover(sweep, keys):
+        seen["recovered"] = [key for key in keys if isinstance(sweep.results[key], Exception)]
+        sweep.results[keys[0]] = 2.35e9
+
+    monkeypatch.setattr(bench.vco.Sweep, "collect", collect)
+    monkeypatch.setattr(bench.vco.Sweep, "recover", recover)
+    kvco.done()
+    assert seen["collected"] == (0, "op")
+    assert [key[2] for key in seen["recovered"]] == [pytest.approx(1.35)]
+    gain, ring = found["kvco"]
+    assert gain == pytest.approx(3e9) and ring == 2.5e9
+
+
+def test_kvco_pass_fails_when_a_point_stays_unsolved(bench, tmp_path, monkeypatch):
+    header = CASES / "vco_header_slow.spice"
+    passes = bench.model_passes(header, header, tmp_path, 3, lambda: 1.4, {}, [])
+    (tmp_path / "kvco.log").write_text("sweep_done_0\n")
+
+    def collect(sweep, keys, exit_code, text, log):
+        sweep.results.update({key: bench.vco.BenchError("op failed") for key in keys})
+
+    monkeypatch.setattr(bench.vco.Sweep, "collect", collect)
+    monkeypatch.setattr(bench.vco.Sweep, "recover", lambda sweep, keys: None)
+    with pytest.raises(bench.BenchError, match="kvco"):
+        passes[0].done()
