@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "model" / "rnm"
 RTL = ROOT / "rtl" / "atrevo_ctrl.sv"
 MODEL_SOURCES = [MODELS / f"{name}.sv" for name in
-                 ("rnm_pkg", "rnm_pump_filter", "rnm_vco", "rnm_divider", "rnm_pfd", "rnm_sensor", "rnm_outgate")]
+                 ("rnm_pkg", "rnm_pump_filter", "rnm_vco", "rnm_divider", "rnm_pfd", "rnm_sensor", "rnm_outgate",
+                  "rnm_runt_check")]
 SEED = 2026
 
 # DESIGN VALUES

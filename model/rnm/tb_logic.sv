@@ -214,23 +214,16 @@ module tb_logic;
   end
 
   // no output pulse under 0.4 of the shorter period
-  real clkout_last = -1.0;
+  int runts;
+  real runt_width, runt_period, gate_delay;
 
-  // The ring's period is the shortest one in force over the pulse, since the code can step it.
-  real ring_freq_top = 0.0;
+  initial gate_delay = rnm_pkg::get("outgate.t_delay") * 1e9;
 
-  always @(ring_freq) if (ring_freq > ring_freq_top) ring_freq_top = ring_freq;
+  rnm_runt_check #(.RATIO(RUNT_RATIO)) runt (.clkout(clkout), .ring_freq(ring_freq), .ref_period(ref_period),
+    .delay(gate_delay), .enabled(checks_on), .runts(runts), .width(runt_width), .period(runt_period));
 
-  always @(clkout) begin
-    real width, shorter;
-    shorter = ref_period;
-    if (ring_freq_top > 0.0 && 1e9 / ring_freq_top < shorter) shorter = 1e9 / ring_freq_top;
-    width = $realtime - clkout_last;
-    if (checks_on && clkout_last >= 0.0 && width < RUNT_RATIO * shorter)
-      fail($sformatf("CLKOUT pulse of %0.1f ps against a %0.1f ps period", width * 1e3, shorter * 1e3));
-    clkout_last = $realtime;
-    ring_freq_top = ring_freq;
-  end
+  always @(runts) if (runts > 0)
+    fail($sformatf("CLKOUT pulse of %0.1f ps against a %0.1f ps period", runt_width * 1e3, runt_period * 1e3));
 
   // HELPERS
   task automatic reset_and_start(real ref_delay_ns);

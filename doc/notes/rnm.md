@@ -167,15 +167,16 @@ with the same parameter files byte for byte.
   the ring's period at the pulse's end. In acquire_50m_fast_chip the code step from 4 to 1 took the
   ring from 3.15 to 2.5 GHz, so a 159 ps half period made at 3.15 GHz was judged against 400 ps and
   failed. The check now takes the shortest ring period in force over the pulse.
-- **Runt check blind to the gate's delay (open).** At the fast fits (model bench at fast in the
+- **Runt check blind to the gate's delay.** At the fast fits (model bench at fast in the
   clean-clone CI run of ce80a2b) rnm_ref_stop_50m failed at 5.780 us on a 172.3 ps CLKOUT pulse
   against a 443.8 ps period. A debug print of the same case showed the code step from 4 to 1 at
   5780.0 ns, which took the ring from 3.894 to 2.253 GHz. CLKOUT follows CKV through the gate's
   170 ps delay (outgate.t_delay), so the pulse that ended at 5780.10 ns was a ring half cycle
-  mostly run at 3.894 GHz (257 ps period). The check resets its top frequency at each CLKOUT edge
-  from the ring's present frequency, which by then was already 2.253 GHz. Taking the frequency
-  through the same delay as CKV would judge that pulse against 257 ps, which it meets. Until that
-  is changed and tested, the fast loop figures stay missing.
+  mostly run at 3.894 GHz (257 ps period). The check reset its top frequency at each CLKOUT edge
+  from the ring's present frequency, which by then was already 2.253 GHz. The check is now its own
+  module (rnm_runt_check), which sees the ring's frequency through the gate's delay, with a test
+  bench in tests/cases that replays this step. With the fits of that run's model bench at fast,
+  benches/rnm_loop.py now gives lock 7.50 us, LOR 4.12 periods and relock 3.74 us.
 - **Ring edge search ran past half a cycle.** The first ring model chose between an edge and a
   1 ns wake-up from the rate at the start of the step. As VCTRL rose the phase passed half a cycle
   inside the step and no edge was ever scheduled again. The search now brackets the crossing with
