@@ -192,6 +192,12 @@ def main():
         return 1
     record["curve"] = {f"{volts:g}": frequency for volts, frequency in sorted(sweep.curve(code, None).items())}
     for name, result in curve.items():
+        # A frequency beyond the captured code's curve at a window end is the design's miss, not the
+        # bench's: its figures are left out, and signoff fails the rows that lack them.
+        if isinstance(result, vco.OutsideWindow):
+            print(f"tuning at {name}: no figure, {result}", flush=True)
+            record["points"][name] = {"error": str(result)}
+            continue
         if isinstance(result, Exception):
             failure(f"tuning at {name}", result)
             record["points"][name] = {"error": str(result)}

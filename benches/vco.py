@@ -68,6 +68,10 @@ class BenchError(RuntimeError):
     """A point or figure that could not be measured."""
 
 
+class OutsideWindow(BenchError):
+    """The frequency lies beyond the curve's value at an end of the VCTRL window."""
+
+
 def sweep_nodesets():
     """The .nodeset line of a sweep deck, with X at the deck's vctrl parameter."""
     guesses = [f"v({net})={{vctrl}}" if net == FOLLOWS_VCTRL else f"v({net})={volts:g}"
@@ -164,8 +168,11 @@ def control_for(points, target):
     if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
         raise BenchError("tuning curve does not rise with VCTRL")
     if not frequencies[0] <= target <= frequencies[-1]:
-        raise BenchError(f"{target / 1e9:.3g} GHz lies outside {frequencies[0] / 1e9:.3f}"
-                         f" to {frequencies[-1] / 1e9:.3f} GHz")
+        beyond = (target < frequencies[0] and controls[0] <= WINDOW[0]
+                  or target > frequencies[-1] and controls[-1] >= WINDOW[1])
+        raise (OutsideWindow if beyond else BenchError)(
+            f"{target / 1e9:.3g} GHz lies outside {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz"
+            f" (VCTRL {controls[0]:g} to {controls[-1]:g} V)")
     return float(np.interp(target, frequencies, controls))
 
 

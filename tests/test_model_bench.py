@@ -42,3 +42,42 @@ def test_filter_deck_has_no_shunt(bench):
 def test_references_of_the_two_points(bench):
     assert {name: frequency / bench.RATIO for name, frequency in bench.OUTPUTS.items()} == \
         {"1g6": pytest.approx(50e6), "2g8": pytest.approx(87.5e6)}
+
+
+# A POINT BEYOND THE WINDOW
+def fake_blocks(bench, monkeypatch, tmp_path, low_point):
+    for name, value in (("SIGNOFF_HEADER", CASES / "vco_header_slow.spice"),
+                        ("SIGNOFF_NETLIST", CASES / "vco_header_slow.spice"),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_CORNER", "fast")):
+        monkeypatch.setenv(name, str(value))
+
+    class Sweep:
+        def curve(self, code, temp):
+            return {0.6: 1.627e9, 1.2: 2.2e9, 1.8: 2.861e9}
+
+    monkeypatch.setattr(bench.capture, "capture", lambda *args: type("Sensed", (), {"code": 1})())
+    monkeypatch.setattr(bench, "tuning", lambda *args: ({"1g6": low_point, "2g8": (1.76, 1.54e9)}, Sweep()))
+    monkeypatch.setattr(bench, "measure_pump", lambda header, netlist, folder, controls: [(36.4e-6, 36.4e-6)])
+    monkeypatch.setattr(bench, "measure_filter",
+                        lambda header, netlist, folder, controls: [(4.18e3, 108e-12, 4.35e-12, 1e-4)])
+    monkeypatch.setattr(bench.v2i, "v2i_response", lambda *args: {"pole_mhz": 43.4, "peaking_db": 0.1,
+                                                                 "bandwidth_mhz": 60.0})
+    monkeypatch.setattr(bench.rnm_loop, "loop_figures",
+                        lambda record, folder: {"lock_us": 7.5, "lor_periods": 4.12, "relock_us": 3.74})
+
+
+def test_point_beyond_the_window_leaves_its_figures_out(bench, monkeypatch, tmp_path, capsys):
+    fake_blocks(bench, monkeypatch, tmp_path,
+                bench.vco.OutsideWindow("1.6 GHz lies outside 1.627 to 2.861 GHz (VCTRL 0.6 to 1.8 V)"))
+    assert bench.main() == 0
+    printed = capsys.readouterr().out
+    assert "tuning at 1g6: no figure" in printed
+    assert "bw_2g8_mhz = " in printed and "lor_periods = 4.12" in printed
+    assert "bw_1g6_mhz" not in printed and "missing" not in printed
+
+
+def test_point_that_failed_to_run_fails_the_bench(bench, monkeypatch, tmp_path, capsys):
+    fake_blocks(bench, monkeypatch, tmp_path, bench.vco.BenchError("operating point failed"))
+    assert bench.main() == 1
+    printed = capsys.readouterr().out
+    assert "missing: tuning at 1g6" in printed and "bw_1g6_mhz" not in printed

@@ -79,6 +79,17 @@ def test_control_for_refuses(points, target):
         vco.control_for(points, target)
 
 
+@pytest.mark.parametrize("points, target, beyond", [
+    (CURVE, 1.4e9, True), (CURVE, 3.1e9, True),
+    ({1.2: 2.2e9, 1.8: 3.0e9}, 1.6e9, False), ({0.6: 1.5e9, 1.2: 2.2e9}, 2.8e9, False),
+    ({1.2: 2.2e9, 1.8: 3.0e9}, 3.1e9, True), ({0.6: 1.5e9, 1.2: 2.2e9}, 1.4e9, True),
+])
+def test_control_for_tells_the_window_end_from_a_missing_point(points, target, beyond):
+    with pytest.raises(BenchError) as raised:
+        vco.control_for(points, target)
+    assert isinstance(raised.value, vco.OutsideWindow) == beyond
+
+
 def test_slope_sign_and_size():
     points = {1.375: 2.425e9, 1.475: 2.575e9}
     assert vco.slope(points, 1.425) == pytest.approx(1.5e9)
