@@ -67,6 +67,9 @@ FIRST_FB_AFTER = 3e-9  # room for PRESET to fall and EN to rise before the first
 PHASE_STOP = FIRST_FB_AFTER + 1.25 * TREF
 XTOR_CYCLES = 10
 XTOR_STEP = 8e-12  # 50 steps per ring cycle at 2.5 GHz
+# At 8 ps both ten-cycle runs at slow stopped near 65 ns in the divider's HBTs and were rerun at 6 ps,
+# which cost 8 minutes.
+TEN_STEP = 6e-12
 PHASE_STEP = 200e-12  # REF late from its first edge on
 EN_LEAD = 2e-9
 RATIO_SLACK = 0.5
@@ -717,7 +720,7 @@ def main():
     def model_control():
         return round(found["vctrl"], 4)
 
-    def ten(name, delay, step=XTOR_STEP):
+    def ten(name, delay, step=TEN_STEP):
         return xtor_deck(name, header, netlist, code, found["stop"], state_file(), found["first"], delay, step=step)
 
     passes = [
@@ -735,10 +738,10 @@ def main():
         Pass("xtor_phase", ["xtor_start", "settle"],
              lambda: xtor_deck("xtor_phase", header, netlist, code, PHASE_STOP, state_file()), phase_done),
         Pass("xtor_plain", ["xtor_phase"], lambda: ten("xtor_plain", 0.0),
-             finer=[lambda: ten("xtor_plain", 0.0, XTOR_STEP * 3 / 4), lambda: ten("xtor_plain", 0.0, XTOR_STEP / 2)]),
+             finer=[lambda: ten("xtor_plain", 0.0, TEN_STEP * 3 / 4), lambda: ten("xtor_plain", 0.0, TEN_STEP / 2)]),
         Pass("xtor_step", ["xtor_phase"], lambda: ten("xtor_step", PHASE_STEP),
-             finer=[lambda: ten("xtor_step", PHASE_STEP, XTOR_STEP * 3 / 4),
-                    lambda: ten("xtor_step", PHASE_STEP, XTOR_STEP / 2)]),
+             finer=[lambda: ten("xtor_step", PHASE_STEP, TEN_STEP * 3 / 4),
+                    lambda: ten("xtor_step", PHASE_STEP, TEN_STEP / 2)]),
     ]
     passes += model_passes(header, netlist, folder, code, model_control, found, ["settle"])
     cpu, wall = run(passes, folder)

@@ -17,7 +17,7 @@ four passes.
 | xtor_coarse | 20 ns supply ramp, uic, filter nodes at VPRE | PRESET high, EN low, REF low, until ptat_bias starts (400 ns at most) | 500 ps |
 | xtor_start | coarse state as .ic, no uic | the same, 160 ns, then 100 ns at a time (twice at most) until the ring runs | 20 ps |
 | xtor_phase | start state as .ic, no uic, filter at the settled VCTRL | PRESET falls at 0.5 ns, EN low | 8 ps |
-| xtor_plain, xtor_step | the same state | REF edges on FB's, EN 2 ns ahead | 8 ps (6, then 4 ps on a rerun) |
+| xtor_plain, xtor_step | the same state | REF edges on FB's, EN 2 ns ahead | 6 ps (4.5, then 3 ps on a rerun) |
 
 The coarse pass covers the wait for ptat_bias, which took some 8000 of the 15023 points of the
 former single 300 ns start pass at 20 ps. It stops once IZTC has fallen 0.4 V below VDDA, which
@@ -158,6 +158,10 @@ continuations run at once, outside the two slots, while their pass's slot is fre
   stop on the time step. The swing replica's Q1 has its base on VDDA and its collector about
   0.4 V below it (2.10 V at tt in the fit's operating point), so it runs with its base-collector
   junction forward biased, which may make it the first device to fail on a bad step.
+  In the clean-clone CI run of ce80a2b both runs at slow stopped again near 65 ns at 8 ps, in the
+  divider's HBTs this time, after about 500 s each, and ran through at 6 ps in about 1150 s. The
+  ten-cycle runs therefore start at 6 ps at every corner, which costs about 5 minutes at tt and
+  saves about 8 at slow.
 
 ## Measured cost
 
