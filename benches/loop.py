@@ -64,6 +64,7 @@ START_MORE = 100e-9  # each continuation of the fine part while the ring is stil
 START_CONTINUATIONS = 2
 PRESET_RELEASE = 0.5e-9
 FIRST_FB_AFTER = 3e-9  # room for PRESET to fall and EN to rise before the first REF edge
+START_LOCK_WINDOW = 0.5e-9  # PHERR stays clear inside it (pfd bench)
 PHASE_STOP = FIRST_FB_AFTER + 1.25 * TREF
 XTOR_CYCLES = 10
 XTOR_STEP = 8e-12  # 50 steps per ring cycle at 2.5 GHz
@@ -78,6 +79,10 @@ PRESET_FRACTION = 216 / 386  # VPRE of cp, from its divider lengths
 
 class BenchError(RuntimeError):
     pass
+
+
+class NotInLock(BenchError):
+    """A ten-cycle run whose FB does not follow REF from its first cycle."""
 
 
 # DECKS
@@ -620,6 +625,24 @@ def start_check(data, vdd_lv, stop):
     return ring_frequency, fb_frequency
 
 
+def started_in_lock(ref, fb, cycles=XTOR_CYCLES, tref=TREF, window=START_LOCK_WINDOW):
+    """Raises NotInLock unless FB's first edge and its first period are within window of REF's.
+
+    Beyond the window the PFD flags PHERR in the first cycle, so the run starts out of lock.
+    """
+    ref, fb = (np.asarray(times, float) for times in (ref, fb))
+    if ref.ndim != 1 or fb.ndim != 1 or not np.all(np.isfinite(ref)) or not np.all(np.isfinite(fb)):
+        raise BenchError("REF and FB edges must be lists of times")
+    if len(ref) < 1 or len(fb) < 2:
+        raise NotInLock(f"{len(ref)} REF and {len(fb)} FB edges")
+    if abs(fb[0] - ref[0]) > window:
+        raise NotInLock(f"the first FB edge is {(fb[0] - ref[0]) * 1e9:+.3f} ns from REF's")
+    if abs(fb[1] - fb[0] - tref) > window:
+        raise NotInLock(f"the first FB period is {(fb[1] - fb[0]) * 1e9:.3f} ns against REF's {tref * 1e9:.3f} ns")
+    if len(fb) < cycles + 1:
+        raise NotInLock(f"{len(fb)} FB edges in {cycles} REF cycles")
+
+
 def mean_power(data, start, end, vdd, vdd_lv):
     time = data["time"]
     window = (time >= start) & (time <= end)
@@ -757,6 +780,16 @@ def main():
 
     plain, step = runs["xtor_plain"], runs["xtor_step"]
     after = first - TREF / 4
+    for name, data in runs.items():
+        try:
+            started_in_lock(edges(data, "v(ref_in)", vdd_lv), edges(data, "v(fb)", vdd_lv, after))
+        except NotInLock as error:
+            # The settling run's figures stand, and the ten-cycle rows have no figure, so signoff
+            # fails them.
+            print(f"# ten-cycle runs: no figure, {name} did not start in lock: {error}", file=sys.stderr, flush=True)
+            if not found["locked"]:
+                raise BenchError("the settling run did not lock, so settle_time_us is missing")
+            return
     ring_edges = edges(plain, "v(xpll.clkv)", vdd_lv)
     counts = lockcheck.ring_counts(edges(plain, "v(fb)", vdd_lv, after)[: XTOR_CYCLES + 1], ring_edges)
     count_step = lockcheck.ring_counts(edges(step, "v(fb)", vdd_lv, after)[: XTOR_CYCLES + 1],

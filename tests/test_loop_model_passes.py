@@ -110,3 +110,33 @@ def test_kvco_pass_fails_when_a_point_stays_unsolved(bench, tmp_path, monkeypatc
     monkeypatch.setattr(bench.vco.Sweep, "recover", lambda sweep, keys: None)
     with pytest.raises(bench.BenchError, match="kvco"):
         passes[0].done()
+
+
+# START IN LOCK
+def locked_edges(bench, period_error=0.0, offset=0.0, count=11):
+    tref = bench.TREF
+    ref = [10e-9 + k * tref for k in range(count)]
+    fb = [ref[0] + offset + k * (tref + period_error) for k in range(count)]
+    return ref, fb
+
+
+def test_run_in_lock_passes(bench):
+    bench.started_in_lock(*locked_edges(bench))
+    bench.started_in_lock(*locked_edges(bench, period_error=0.4e-9, offset=-0.4e-9))
+
+
+@pytest.mark.parametrize("period_error, offset", [(0.6e-9, 0.0), (-0.6e-9, 0.0), (0.0, 0.6e-9), (0.0, -0.6e-9),
+                                                  (1.85e-9, 0.0)])
+def test_run_out_of_lock_is_refused(bench, period_error, offset):
+    with pytest.raises(bench.NotInLock):
+        bench.started_in_lock(*locked_edges(bench, period_error, offset))
+
+
+def test_short_or_garbled_run_is_refused(bench):
+    with pytest.raises(bench.NotInLock):
+        bench.started_in_lock(*locked_edges(bench, count=10))
+    ref, fb = locked_edges(bench)
+    fb[3] = math.nan
+    with pytest.raises(bench.BenchError) as raised:
+        bench.started_in_lock(ref, fb)
+    assert not isinstance(raised.value, bench.NotInLock)

@@ -484,3 +484,43 @@ At fast the settling run locked in 1.446 us at VCTRL 1.570 V, and then the loop 
 the vco bench's sweep deck at the settled VCTRL, failed its transient operating point in
 ring_bias's Q1. That pass runs the deck through the loop bench's scheduler and does not have the
 vco bench's DC start yet, which is the next repair.
+
+## The ten-cycle runs do not start in lock at slow and fast
+
+The loop model's KVCO pass now reads its log point by point and retries a failed point through the
+vco bench's own starts (Sweep.recover). On the settled state of the CI run of eefc87c at fast
+(code 1, VCTRL 1.5699 V) the retry solved and gave KVCO 1.5545 GHz/V, ring 2.504 GHz, and a loop
+model of 1.798 MHz and 61.8 deg. `signoff sim signoff/atrevo.toml loop --corner fast` on 49c4832
+then ran every pass, and the ten-cycle runs failed to count: they held only 10 FB edges in ten REF
+cycles.
+
+The runs were not in lock. We read the FB periods of the ten-cycle runs from that fast run and from
+the CI run of ce80a2b at tt and slow:
+
+| corner | first FB period, ns | later FB periods, ns | VCTRL over the run, V |
+|---|---|---|---|
+| tt | 12.776 | 12.86 to 13.03 | 1.400 to 1.422 |
+| slow | 11.603 | 11.57 to 12.23 | 1.318 to 1.212 |
+| fast | 14.651 | 14.47 to 13.08 | 1.570 to 1.695 |
+
+REF's period is 12.8 ns. At slow and fast the ring is 10 % fast and 14 % slow at the first cycle,
+and the pump drives VCTRL hard through all ten cycles. At tt the first period is right, but the
+ring slows by 1.8 % over the run while VCTRL rises, so the plain run's phase error grows to about
+1.7 ns by the tenth cycle.
+
+The cause is the state that the runs start from. The start pass ends 160 ns after ptat_bias has
+started, with the ring at the preset VCTRL, and the filter is then moved to the VCTRL at which the
+settling run locked. That VCTRL comes from the ring fit, whose points solve their own DC operating
+point with every bias settled. At fast the start pass ends with IZTC at 1.148 V and VREFSW at
+2.156 V, where the vco bench's DC operating point at 1.52 V has 1.206 and 2.220 V. The larger
+swing current slows the ring: 2.009 GHz at 1.46 V at the end of the start pass, where the vco
+bench's curve gives about 2.33 GHz. IZTC was still rising by about 8 mV in each 40 ns. The sensor
+notes record that ptat_bias needs about 2 us to settle, and the logic waits 64 REF cycles for it.
+
+The bench now checks that each ten-cycle run starts in lock, which the count row takes as given:
+FB's first edge and its first period must be within 0.5 ns of REF's, where the PFD's PHERR flag
+stays clear. A run that fails prints why and leaves out the ten-cycle figures, and the settling
+run's figures stand. So slow and fast have no count, sign or model-agreement figure until the start
+lets the bias settle. A coarse start that runs through ptat_bias's settling with the ring held
+off, or a fine start at the settled VCTRL, are the candidates. Either costs at least one more
+run of the whole loop at each corner.
