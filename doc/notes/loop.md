@@ -524,3 +524,9 @@ run's figures stand. So slow and fast have no count, sign or model-agreement fig
 lets the bias settle. A coarse start that runs through ptat_bias's settling with the ring held
 off, or a fine start at the settled VCTRL, are the candidates. Either costs at least one more
 run of the whole loop at each corner.
+
+A first try at the coarse candidate: the coarse deck of the same runs with PRESET low, the filter
+at 0 V and no stop on IZTC, run to 3 us at the 500 ps step, stopped with "timestep too small" in
+the divider's level shifter (xpll.xdiv.xlevel.xq2) at 251 ns at tt and 352 ns at slow, 50 to 60 ns
+after IZTC fell as ptat_bias started. A coarse pass through the bias settling needs the divider
+held quiet or a finer step once the bias starts, so the start was left as it is.
