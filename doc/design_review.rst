@@ -181,9 +181,9 @@ the runs named in the README's results.
        model bench's own measurements (KVCO, ICP up and down, RZ, C1, C2, V2I pole) and runs its
        time-domain response to the same 200 ps step from lock, with the pump as a current pulse
        each REF cycle. The phase-integrator deck only serves the settling run now.
-     - model_agreement: 7.63 % at tt (``signoff sim ... loop --corner tt`` with the benches of
-       4bef67f and the compensated V2I). Slow and fast not run with the loop model, so the row
-       stays pending.
+     - model_agreement: 7.54 % at tt in the CI run of ce80a2b. At slow and fast the ten-cycle
+       runs do not start in lock (first FB period 11.603 and 14.651 ns against 12.8 ns), so the bench
+       gives no figure there and the row stays pending (doc/notes/loop.md).
    * - R16
      - high
      - Lock was never reached at slow or fast.
@@ -192,9 +192,12 @@ the runs named in the README's results.
        fit's hand-picked guesses were stale. The coarse start now ramps over 20 ns with a 400 ns
        bound and a check that ptat_bias started, and the fit runs without guesses, retrying once
        with the vco bench's guesses when its operating point fails.
-     - lock, count, correction_sign and model_agreement, met at tt and slow in the CI run of
-       ce80a2b (slow locked in 2.112 us, step_err_pct 15.8). Pending for fast, whose settling run
-       locked but whose loop-model KVCO pass failed its operating point in ring_bias's Q1.
+     - lock, met at every corner by the settling run (tt 0.627 and slow 2.112 us in the CI run of
+       ce80a2b, fast 1.446 us in ``signoff sim ... loop --corner fast`` on 49c4832, whose loop-model
+       KVCO pass now retries failed points through the vco bench's starts). count, correction_sign
+       and model_agreement are met at tt alone. At slow and fast the ten-cycle runs start 10 % fast
+       and 14 % slow, because the start pass ends before ptat_bias has settled, so those runs give no
+       figure and the rows stay pending.
    * - R17
      - medium
      - The loaded schematic ring topped out at 3.166 GHz at slow and 125 C.
