@@ -517,6 +517,13 @@ swing current slows the ring: 2.009 GHz at 1.46 V at the end of the start pass, 
 bench's curve gives about 2.33 GHz. IZTC was still rising by about 8 mV in each 40 ns. The sensor
 notes record that ptat_bias needs about 2 us to settle, and the logic waits 64 REF cycles for it.
 
+Slow does not fit that picture alone. Its start pass ended with the ring at 2.393 GHz at VCTRL
+1.3176 V, and the settled VCTRL was 1.3177 V, so the filter hardly moved. Yet the ten-cycle runs
+from that state ran their first FB period at 11.603 ns, a ring near 2.76 GHz. At tt the same
+reckoning (2.494 GHz at 1.3891 V, KVCO 1.511 GHz/V, moved to 1.4002 V) predicts 12.746 ns and the
+run gave 12.776 ns. So at slow the restart from the saved state moves the ring by itself. The
+saved state holds the HBTs' thermal nodes, and the cause is not traced yet.
+
 The bench now checks that each ten-cycle run starts in lock, which the count row takes as given:
 FB's first edge and its first period must be within 0.5 ns of REF's, where the PFD's PHERR flag
 stays clear. A run that fails prints why and leaves out the ten-cycle figures, and the settling
