@@ -42,8 +42,8 @@ DESIGN = {
     "sensor.settle": 2e-6,
     "sensor.early_offset": 1.5,
     "sensor.t_decide": 1e-9,
-    "outgate.t_delay": 170e-12,
-    "outgate.t_cq": 100e-12,
+    "outgate.t_delay": 345e-12,
+    "outgate.t_cq": 240e-12,
 }
 
 
