@@ -29,6 +29,71 @@ while the reference is lost) that shuts the REF branch without a CKR edge.
 The page on atrevo_ctrl still says that LOR closes the output gate unless bypass is set, and needs
 the second rule.
 
+## VCO branch duty
+
+X5, X6 and X19 make GATEV from REQV on CKV, and X7 gates CKVD with it. CKVD is CKV through four
+buf_1 and two buf_2 (X8 to X12, X18), about 1.8 dfrbp_1 delays at every corner, so GATEV moves
+only while CKVD is low. X7 and X17 (both nand2_2) then pass CKVD's high phase to CLKOUT.
+
+We traced the duty along the branch in a design deck of the gate alone, not kept in benches/:
+CKV at 2.8 GHz from a 50 % pulse through a buf_4 with 15 fF as in the testbench, BYP, LOR and CKR
+low, EN high from 1 ns to 9 ns. Each figure is a node's high time over the period at half the
+supply, in the steady run from 6 ns to 8.5 ns (for PULSEV its low time). The first three columns
+are the cells of 4b84c8a (six buf_1 and a nand2_1 for X7), the last three the cells of 3025259.
+
+| node | tt before | slow before | fast before | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| CKV | 0.474 | 0.450 | 0.478 | 0.474 | 0.450 | 0.478 |
+| CKV1 | 0.470 | 0.441 | 0.475 | 0.470 | 0.441 | 0.475 |
+| CKV2 | 0.473 | 0.442 | 0.476 | 0.473 | 0.442 | 0.476 |
+| CKV3 | 0.476 | 0.442 | 0.478 | 0.476 | 0.442 | 0.478 |
+| CKV4 | 0.479 | 0.443 | 0.479 | 0.479 | 0.442 | 0.479 |
+| CKV5 | 0.482 | 0.444 | 0.481 | 0.485 | 0.445 | 0.482 |
+| CKVD | 0.484 | 0.441 | 0.482 | 0.496 | 0.451 | 0.488 |
+| PULSEV, low | 0.446 | 0.367 | 0.450 | 0.471 | 0.416 | 0.467 |
+| CLKOUT | 0.457 | 0.379 | 0.459 | 0.486 | 0.437 | 0.478 |
+
+The buffer chain was not the loss. It kept CKV's duty within 0.01 at every corner, narrowing it
+slightly at slow and widening it at tt and fast. Most of the shortfall at slow was in X7: a nand2_1
+pulled PULSEV down through its two series devices into X17's double-size input, and it met CKVD's
+slow edge from a buf_1 with its high threshold, so PULSEV's low pulse was 0.074 of the period
+shorter than CKVD's high pulse. X17 gave 0.012 back. CKV itself arrives at 0.450 at slow from the
+buf_4, which the gate cannot correct.
+
+X7 is now a nand2_2, and the last two chain stages (X12, X18) are buf_2, so X7's larger input still
+sees a sharp edge. CLKOUT now stays within 0.013 of CKV's duty at every corner. The output stays a
+nand2_2 because CLKOUT leaves the cell and its load is not known yet (a nand2_1 there gave 0.454 at
+slow with 5 fF, behind five buf_1 and a buf_2). The chain's delay grew by 7 to 14 ps, and CKV's
+load is unchanged, since X8 is still a buf_1.
+
+The same deck gives the gating window with the flops' own delays. Delays are from the CKV rising
+edge at half the supply, and the last four columns place GATEV's crossings within CKVD's low phase.
+
+| corner | CKV to CKVD | CKV to CLKOUT | dfrbp_1 delay | X19 delay, rise and fall | GATEV rise after CKVD falls, before it rises | GATEV fall after CKVD falls, before it rises |
+|---|---|---|---|---|---|---|
+| tt | 341 and 349 ps | 408 and 412 ps | 178 to 200 ps | 260 and 220 ps | 101 and 81 ps | 60 and 120 ps |
+| slow | 482 ps | 573 to 578 ps | 238 to 276 ps after the last edge | see below, and 341 ps | 157 and 40 ps | 55 and 141 ps |
+| fast | 247 and 250 ps | 295 ps | 129 to 140 ps | 179 and 160 ps | 117 and 67 ps | 96 and 87 ps |
+
+At slow the flops run past the kit's minimum pulse (214 ps in the slow Liberty table at 1.08 V, against a CKV
+high phase of 161 ps). With EN rising at 1 ns, X19's master had settled by the CKV edge at 3.53 ns,
+but its slave node rose part way in each of the next two high phases and fell back in the low phases
+between, and GATEV crossed only in the third, 0.80 ns after that edge. It still crossed 40 ps before
+CKVD rose, and the first CLKOUT pulse after EN was 0.413 of the period (steady 0.437). At slow
+GATEV's rising edge is therefore set by how fast the slave resolves, not by a fixed clock-to-Q
+delay, and a longer chain cannot widen the window, since GATEV's falling edge already comes only
+55 ps after CKVD falls. Other EN phases were not run. A CKV high phase above the flops' minimum pulse
+(the d2s duty at slow) is the likely cure, and was not tried.
+
+## Model design values
+
+The real-number gate (model/rnm/rnm_outgate.sv) gates its delayed CKV with no gate delay after it,
+so outgate.t_delay is the CKV to CKVD delay at tt (345 ps) and outgate.t_cq X19's delay at tt
+(240 ps, the mean of rise and fall). This places the model's GATEV edge 73 ps after the start of its
+window at 2.8 GHz and 105 ps before its end, close to the circuit's margins above. CLKOUT in the
+model is therefore 65 ps earlier than in the circuit (CKV to CLKOUT 410 ps at tt). `signoff sim
+signoff/atrevo.toml logic --corner tt` on ff19aa0 gave logic_failures 0 in 20 cases.
+
 ## Testbench
 
 The outgate bench (benches/outgate.sp) drives three copies of the gate at CKV 2.8 GHz and CKR
@@ -51,19 +116,20 @@ A run takes 6 to 9 minutes.
 
 ## Results
 
-Runs of the outgate bench at commit 7b4d09e (`signoff sim signoff/atrevo.toml outgate`):
+Runs of the outgate bench on the cells of 3025259 (`signoff sim signoff/atrevo.toml outgate --corner
+CORNER`):
 
 | corner | ref_lost_runs | ref_lost_min_pulse_ratio | shortest steady CKV pulse (h, l, r) |
 |---|---|---|---|
-| tt | 1 | 0.456 | 0.457 |
-| slow | 1 | 0.374 | 0.379 |
-| fast | 1 | 0.459 | 0.459 |
+| tt | 1 | 0.485 | 0.485 |
+| slow | 1 | 0.436 | 0.437 |
+| fast | 1 | 0.478 | 0.478 |
 
-Every case runs at every corner. In every case the shortest pulse after the stop is within 0.006
-of the steady CKV pulse through the VCO branch, so neither LOR nor the handover makes a short
-pulse. At slow that steady pulse is under 0.4 of the period, which is the VCO path's duty at slow
-and the same shortfall that the output-path row no_runt is pending on. ref_lost_min_pulse_ratio is
-pending until that path is fixed.
+Every case runs at every corner, and in every case the shortest pulse after the stop is within
+0.002 of the steady CKV pulse, so neither LOR nor the handover makes a short pulse. The cells of
+7b4d09e gave 0.456, 0.374 and 0.459 at tt, slow and fast (steady pulse 0.457, 0.379 and 0.459),
+and 0.374 at slow again on the cells of 4b84c8a. The slow miss was the VCO branch's steady duty
+(VCO branch duty above).
 
 The deck catches the fault. On a copy of the cell in which X13 to X15 are reset by RSTN alone (the
 gate before LOR, not committed), the same deck at tt gave ref_lost_runs 0: CLKOUT made no crossing
@@ -88,3 +154,14 @@ ref_lost_min_pulse_ratio 0.456, with every case running. A run at 50 MHz takes 1
 - **Run time.** With REF stopping after its sixth edge and LOR five REF periods later, a run took
   15 minutes at tt. REF now stops after its fourth edge and LOR rises at the earliest the watchdog
   can flag it, which brings a run to 6 to 9 minutes.
+- **Nand2_1 gating stage at slow.** With six buf_1 and a nand2_1 for X7 the steady CLKOUT pulse
+  was 0.379 of the period at slow (ref_lost_min_pulse_ratio 0.374). The loss was in X7, not in the
+  chain (VCO branch duty above). Twelve inv_1 in place of the buffers, so that each edge passes
+  alternately through rising and falling transitions, gave a steady pulse of 0.374 at slow in the
+  design deck with a nand2_1, and 0.407 with a nand2_2. A nand2_2 for X7 with six buf_1 gave 0.411, and a buf_4 as the last stage 0.355,
+  because a buf_1 drives the buf_4's input slowly. X7 as a nand2_2 behind two buf_2 gives 0.437.
+- **Model delay at CKV to CLKOUT.** With outgate.t_delay 410 ps (CKV to CLKOUT at tt) and t_cq
+  240 ps, the logic bench at tt failed acquire_50m_fast_chip at 5.780 us on a 159.3 ps CLKOUT pulse
+  against a 401.3 ps period. Those values put the model's GATEV edge 8 ps inside its window at
+  2.8 GHz and outside it above 2.94 GHz, because the model has no gate delay after its gating point.
+  The pulse was not traced further. t_delay is now the CKV to CKVD delay (Model design values above).
