@@ -72,18 +72,31 @@ edge at half the supply, and the last four columns place GATEV's crossings withi
 | corner | CKV to CKVD | CKV to CLKOUT | dfrbp_1 delay | X19 delay, rise and fall | GATEV rise after CKVD falls, before it rises | GATEV fall after CKVD falls, before it rises |
 |---|---|---|---|---|---|---|
 | tt | 341 and 349 ps | 408 and 412 ps | 178 to 200 ps | 260 and 220 ps | 101 and 81 ps | 60 and 120 ps |
-| slow | 482 ps | 573 to 578 ps | 238 to 276 ps after the last edge | see below, and 341 ps | 157 and 40 ps | 55 and 141 ps |
+| slow, EN at 1 ns | 482 ps | 573 to 578 ps | 238 to 276 ps after the last edge | see below, and 341 ps | 157 and 40 ps | 55 and 141 ps |
 | fast | 247 and 250 ps | 295 ps | 129 to 140 ps | 179 and 160 ps | 117 and 67 ps | 96 and 87 ps |
 
-At slow the flops run past the kit's minimum pulse (214 ps in the slow Liberty table at 1.08 V, against a CKV
-high phase of 161 ps). With EN rising at 1 ns, X19's master had settled by the CKV edge at 3.53 ns,
-but its slave node rose part way in each of the next two high phases and fell back in the low phases
-between, and GATEV crossed only in the third, 0.80 ns after that edge. It still crossed 40 ps before
-CKVD rose, and the first CLKOUT pulse after EN was 0.413 of the period (steady 0.437). At slow
-GATEV's rising edge is therefore set by how fast the slave resolves, not by a fixed clock-to-Q
-delay, and a longer chain cannot widen the window, since GATEV's falling edge already comes only
-55 ps after CKVD falls. Other EN phases were not run. A CKV high phase above the flops' minimum pulse
-(the d2s duty at slow) is the likely cure, and was not tried.
+At slow the flops run past the kit's minimum pulse (214 ps in the slow Liberty table at 1.08 V,
+against a CKV high phase of 161 ps), and they no longer retime REQV. With EN rising at 1 ns, X19's
+master had settled by the CKV edge at 3.53 ns, but its slave node rose part way in each of the next
+two high phases and fell back in the low phases between, and GATEV crossed only in the third,
+0.80 ns after that edge. Over 18 EN phases across one CKV period (EN and its fall moved together, in
+steps of a sixth of the period and finer near the worst), GATEV's rising edge moved with EN from
+4.24 to 4.64 ns instead of keeping one place against CKV.
+
+| EN rises at slow | GATEV rises | first CLKOUT pulse |
+|---|---|---|
+| 0.970 to 1.000 ns | in CKVD low, 40 ps or more before it rises | 0.413 to 0.436 |
+| 1.015 to 1.037 ns | 5 to 67 ps after CKVD rises | 0.346, 0.324, 0.283 and 0.061 |
+| 1.045 to 1.179 ns | 81 to 153 ps after CKVD rises, too late to pass | 0.436 |
+| 1.208 to 1.342 ns | in CKVD low | 0.433 to 0.436 |
+
+So the gate makes runts on enable at slow. It did so before the change as well (the cells of
+4b84c8a gave 0.228 with EN at 1.015 ns and 0.376 at 1.030 ns). The last pulse before the gate shut
+was 0.418 to 0.442 at every phase, with GATEV falling 17 to 113 ps after CKVD fell. At tt and fast
+GATEV kept one place against CKVD over eight EN phases each, and the first pulse equalled the
+steady one. A longer chain cannot place a GATEV edge that moves with EN. The remedy is flops that
+retime at 2.8 GHz at slow, for example with a CKV high phase above their minimum pulse from the
+d2s, and it was not tried. The outgate bench's three cases do not meet the bad phases.
 
 ## Model design values
 
