@@ -171,10 +171,16 @@ ref_lost_min_pulse_ratio 0.456, with every case running. A run at 50 MHz takes 1
   was 0.379 of the period at slow (ref_lost_min_pulse_ratio 0.374). The loss was in X7, not in the
   chain (VCO branch duty above). Twelve inv_1 in place of the buffers, so that each edge passes
   alternately through rising and falling transitions, gave a steady pulse of 0.374 at slow in the
-  design deck with a nand2_1, and 0.407 with a nand2_2. A nand2_2 for X7 with six buf_1 gave 0.411, and a buf_4 as the last stage 0.355,
-  because a buf_1 drives the buf_4's input slowly. X7 as a nand2_2 behind two buf_2 gives 0.437.
+  design deck with a nand2_1, and 0.407 with a nand2_2. A nand2_2 for X7 with six buf_1 gave
+  0.411, and a buf_4 as the last stage 0.355, because a buf_1 drives the buf_4's input slowly. X7 as a nand2_2 behind two buf_2 gives 0.437.
 - **Model delay at CKV to CLKOUT.** With outgate.t_delay 410 ps (CKV to CLKOUT at tt) and t_cq
   240 ps, the logic bench at tt failed acquire_50m_fast_chip at 5.780 us on a 159.3 ps CLKOUT pulse
   against a 401.3 ps period. Those values put the model's GATEV edge 8 ps inside its window at
   2.8 GHz and outside it above 2.94 GHz, because the model has no gate delay after its gating point.
-  The pulse was not traced further. t_delay is now the CKV to CKVD delay (Model design values above).
+  The pulse was not traced further. t_delay is now the CKV to CKVD delay (Model design values
+  above).
+- **X19 as a dfrbp_1 at slow.** With the lighter slave of a dfrbp_1 in X19 (design deck, eight EN
+  phases at slow) GATEV still followed EN, rising from 4.09 to 4.32 ns, the first pulse fell to
+  0.366 with EN at 1.298 ns, and GATEV's falling edge came 0 to 15 ps after CKVD fell. This points
+  to X5 and X6 passing REQV late as well, so one lighter flop does not retime the branch. X19 stays
+  a dfrbp_2.
