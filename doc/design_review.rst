@@ -172,8 +172,11 @@ the runs named in the README's results.
        last level.
      - outgate gets a LOR input that clears the REF branch without a CKR edge.
      - outgate deck (REF stopped high, stopped low, and LOR racing a running REF) with the rows
-       ref_lost_runs and ref_lost_min_pulse_ratio, and the logic bench case bypass_ref_stop. The
-       pulse ratio is missed at slow by the VCO branch's steady duty, and stays pending.
+       ref_lost_runs and ref_lost_min_pulse_ratio, and the logic bench case bypass_ref_stop. Both
+       rows are met at every corner since the VCO branch's gating NAND was made a nand2_2 behind
+       two buf_2 (0.485, 0.436 and 0.478 at tt, slow and fast, cells of 3025259). Still open: at
+       slow CKV's 161 ps high phase is under the kit flops' minimum pulse, so enable at some EN
+       phases makes a short first pulse (doc/notes/outgate.md), which no_runt will judge.
    * - R15
      - high
      - step_err_pct compared the transistor loop with a partly behavioural transistor deck.

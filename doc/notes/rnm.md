@@ -57,7 +57,7 @@ a latch open while CKR is low. RSTN clears both, and LOR clears the REF branch a
 | N | 32, FB 300 ps and VCO/8 150 ps behind the ring |
 | PFD | t_clk_out 100 ps, t_reset 200 ps, t_pherr 0.6 ns |
 | sensor | settle 2 µs, early offset 1.5 codes, 1 ns decision |
-| outgate | t_delay 170 ps, flop delay 100 ps |
+| outgate | t_delay 345 ps (CKV to CKVD), flop delay 240 ps (the third CKV flop), both from the cell at tt |
 | VCTRL at power-up | 0 V, with RST_N released after 200 ns, so PRESET charges the filter while the logic runs |
 
 ## Bench
