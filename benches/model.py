@@ -14,6 +14,7 @@ from model.fit import FitError, filter_elements, pump_currents  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
 
 import capture  # noqa: E402
+import jitter  # noqa: E402
 import loop  # noqa: E402
 import rnm_loop  # noqa: E402
 import v2i  # noqa: E402
@@ -248,6 +249,9 @@ def main():
         show(f"peaking_{name}_db", figures["peaking_db"], 3)
         show(f"bw_{name}_mhz", figures["bandwidth_mhz"])
         show(f"pm_{name}_deg", figures["phase_margin_deg"])
+
+    # JITTER AT 2.5 GHZ
+    failed += jitter.report(header, netlist, folder / "jitter", corner, code, sweep, measure_pump, measure_filter)
 
     # REAL-NUMBER LOOP WITH THE LOGIC
     try:

@@ -1,0 +1,173 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import jitter  # noqa: E402
+from jitter import EstimateError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+HEADER = CASES / "vco_header_slow.spice"
+
+
+def raw_text(names, rows):
+    lines = ["Title: * noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'frequency grid=3' if index == 0 else 'voltage-density'}"
+              for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+NAMES = ["frequency", "inoise_spectrum", "onoise_q.xdut.xq1.qnpn13g2", "onoise_q.xdut.xq1.qnpn13g2_ic",
+         "onoise_n.xdut.xr3.nr1", "onoise_n.xdut.xr3.nr1_body thermal noise", "onoise_n.xdut.xr3.nr1_body thermal noise",
+         "onoise_n.xnext.xm1.nsg13_hv_pmos", "onoise_n.xnext.xm1.nsg13_hv_pmos_flicker", "onoise_spectrum"]
+ROWS = [[1e3, 1e-12, 3e-9, 3e-9, 4e-9, 4e-9, 4e-9, 1e-9, 1e-9, 5.1e-9],
+        [1e6, 1e-12, 3e-9, 3e-9, 4e-9, 4e-9, 4e-9, 1e-9, 1e-9, 5.1e-9]]
+
+
+# RAW FILES
+def test_noise_raw_file_is_read_with_names_that_hold_spaces(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text(raw_text(NAMES, ROWS))
+    vectors = jitter.read_noise(path)
+    assert vectors["frequency"] == pytest.approx([1e3, 1e6])
+    assert vectors["onoise_n.xdut.xr3.nr1_body thermal noise"] == pytest.approx([4e-9, 4e-9])
+    assert vectors["onoise_spectrum"] == pytest.approx([5.1e-9, 5.1e-9])
+
+
+@pytest.mark.parametrize("damage", ["short", "text", "missing"])
+def test_garbled_raw_file_fails(tmp_path, damage):
+    path = tmp_path / "a.raw"
+    text = raw_text(NAMES, ROWS)
+    if damage == "short":
+        text = text[: text.rindex("\t")]
+    elif damage == "text":
+        text = text.replace("4.000000000000000e-09", "four", 1)
+    else:
+        path = tmp_path / "none.raw"
+    if damage != "missing":
+        path.write_text(text)
+    with pytest.raises(EstimateError):
+        jitter.read_noise(path)
+
+
+def test_device_totals_are_picked_and_grouped(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text(raw_text(NAMES, ROWS))
+    vectors = jitter.read_noise(path)
+    every = jitter.device_noise(vectors)
+    assert sorted(every) == ["n.xdut.xr3.nr1", "n.xnext.xm1.nsg13_hv_pmos", "q.xdut.xq1.qnpn13g2"]
+    assert sorted(jitter.device_noise(vectors, exclude=jitter.TAIL_DEVICES)) == \
+        ["n.xnext.xm1.nsg13_hv_pmos", "q.xdut.xq1.qnpn13g2"]
+    assert sorted(jitter.device_noise(vectors, groups=jitter.TAIL_DEVICES)) == ["n.xdut.xr3.nr1"]
+    with pytest.raises(EstimateError):
+        jitter.device_noise(vectors, groups=(".xcp.",))
+
+
+def test_summed_adds_device_powers(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text(raw_text(NAMES, ROWS))
+    vectors = jitter.read_noise(path)
+    total = jitter.summed(vectors, (".xdut.",), np.array([1e4, 1e5]))
+    assert total == pytest.approx([(3e-9) ** 2 + (4e-9) ** 2] * 2, rel=1e-9)
+    with pytest.raises(EstimateError, match="covers"):
+        jitter.summed(vectors, (".xdut.",), np.array([1e4, 1e7]))
+
+
+def test_stage_spectra_refer_each_device_to_the_input(tmp_path):
+    results = {}
+    for index, ohms in enumerate((1e3, 2e3)):
+        rows = [row[:] for row in ROWS]
+        for row in rows:
+            row[1] = row[-1] / ohms  # input-referred total for this transimpedance
+        path = tmp_path / f"stage{index}_out.raw"
+        path.write_text(raw_text(NAMES, rows))
+        results[f"stage{index}_out"] = jitter.read_noise(path)
+    spectra = jitter.stage_spectra(results, np.array([0.0, 0.5]), "out", exclude=jitter.TAIL_DEVICES)
+    assert spectra.devices["q.xdut.xq1.qnpn13g2"][:, 0] == pytest.approx([(3e-9 / 1e3) ** 2, (3e-9 / 2e3) ** 2])
+    assert "n.xdut.xr3.nr1" not in spectra.devices
+
+
+# DECKS
+def test_noise_runs_write_every_odd_plot():
+    lines = jitter.noise_control([("a", "noise v(x) v1 dec 1 1 10 1"), ("b", ["alter v1 dc=1", "noise v(y) v1 dec 1 1 10 1"])])
+    assert lines.index("setplot noise1") < lines.index("write a.raw") < lines.index("setplot noise3") < \
+        lines.index("write b.raw")
+
+
+def test_kick_source_carries_the_charge_in_its_direction():
+    times = np.array([1e-9, 2e-9])
+    line = jitter.kick_source("Ik", "p", "n", times)
+    words = line.split()
+    assert words[:3] == ["Ik", "n", "p"]  # from n through the source into p
+    values = np.array(line[line.index("(") + 1:-1].split(), float).reshape(-1, 2)
+    charge = np.trapezoid(values[:, 1], values[:, 0])
+    assert charge == pytest.approx(2 * jitter.KICK_CHARGE, rel=1e-6)
+    assert np.all(np.diff(values[:, 0]) > 0)
+
+
+def test_kicks_step_through_the_cycle():
+    period = 400e-12
+    times = jitter.kick_times(period)
+    assert len(times) == jitter.OUTPUT_KICKS + jitter.TAIL_KICKS
+    phases = (times[: jitter.OUTPUT_KICKS] - times[0]) / period % 1
+    assert np.max(np.diff(np.sort(phases))) == pytest.approx(1 / jitter.OUTPUT_KICKS, rel=1e-6)
+    assert np.min(np.diff(times)) > jitter.KICK_SPACING * period
+
+
+def test_filter_noise_deck_has_no_shunt():
+    deck, stems = jitter.filter_deck(HEADER, HEADER, 1.3)
+    assert "rshunt" not in deck and stems == ["filter"]
+    assert "noisy=0" in deck and "ac 1" in deck
+
+
+def test_pump_noise_deck_turns_both_switches_on_then_off():
+    deck, stems = jitter.pump_deck(HEADER, HEADER, 1.3, 2.375)
+    assert stems == ["pump_on", "pump_idle"]
+    lines = deck.splitlines()
+    on = lines.index("write pump_on.raw")
+    assert {"alter vup dc=2.375", "alter vdn dc=2.375", "alter vupb dc=0", "alter vdnb dc=0"} <= set(lines[:on])
+    assert {"alter vup dc=0", "alter vdn dc=0"} <= set(lines[on:])
+
+
+# WAVEFORMS
+def test_tap_edges_begin_rising_and_alternate():
+    time = np.linspace(0, 4e-9, 4001)
+    wave = np.sin(2 * np.pi * 2.5e9 * time + 2.0)
+    edges, rising = jitter.tap_edges(time, wave / 2, -wave / 2, start=0.0)
+    assert rising[0] and np.all(rising[1:] != rising[:-1])
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, 200e-12), rel=1e-3)
+
+
+def pulses(widths, level=2.375):
+    time = np.arange(0, jitter.REF_EDGES[-1] + 2e-9, 2e-12)
+    columns = {"time": time}
+    for node, width in widths.items():
+        wave = np.zeros(len(time))
+        for edge in jitter.REF_EDGES:
+            wave[(time >= edge + 0.1e-9) & (time < edge + 0.1e-9 + width)] = level
+        columns[node] = wave
+    return columns
+
+
+def test_on_time_is_the_mean_of_up_and_down():
+    columns = pulses({"v(uph)": 200e-12, "v(dnh)": 300e-12})
+    assert jitter.on_time(columns, 2.375 / 2) == pytest.approx(250e-12, abs=4e-12)
+    columns = pulses({"v(uph)": 300e-12, "v(dnh)": 200e-12})
+    assert jitter.on_time(columns, 2.375 / 2) == pytest.approx(250e-12, abs=4e-12)
+
+
+def test_a_missing_pump_pulse_fails():
+    columns = pulses({"v(uph)": 200e-12, "v(dnh)": 200e-12})
+    columns["v(dnh)"][:] = 0.0
+    with pytest.raises(EstimateError):
+        jitter.on_time(columns, 2.375 / 2)
