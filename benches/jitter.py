@@ -29,8 +29,8 @@ OUTPUT_KICKS = 24
 TAIL_KICKS = 12
 KICK_SPACING = 5  # cycles between kicks
 SETTLE_CYCLES = 2  # cycles left out after each kick
-# The ring's phase still wanders by tens of fs a cycle in its first 6 ns as its bias settles, which
-# would read as ISF, so the kicks begin at 10 ns.
+# In its first 6 ns the unkicked ring's phase strays from a straight line by up to 56 fs as its bias
+# settles, which would read as ISF, so the kicks begin at 10 ns.
 START = 6e-9  # unkicked reference from here
 FIRST_KICK = 10e-9
 STEPS_PER_CYCLE = 205
@@ -145,7 +145,7 @@ def kick_times(period):
     return np.array(times)
 
 
-def kick_source(name, positive, negative, times, charge=KICK_CHARGE, width=KICK_WIDTH):
+def kick_source(name, positive, negative, times, charge, width=KICK_WIDTH):
     """A current source that drives charge from negative to positive in a triangle at each time."""
     peak = 2 * charge / width
     points = ["0 0"]
@@ -164,8 +164,8 @@ def kick_deck(sweep, code, control, period):
     lines = sweep.circuit(code, control, vco.sweep_nodesets())
     lines[0] = "* jitter kicks"
     lines += [
-        kick_source("Ikickout", KICK_NODES[0], KICK_NODES[1], outputs),
-        kick_source("Ikicktail", TAIL_NODE, "0", tails),
+        kick_source("Ikickout", KICK_NODES[0], KICK_NODES[1], outputs, KICK_CHARGE),
+        kick_source("Ikicktail", TAIL_NODE, "0", tails, KICK_CHARGE),
         ".save " + " ".join(f"v({node})" for node in KICK_PROBES),
         ".control",
         "set wr_vecnames",
@@ -442,7 +442,10 @@ def in_band(vectors, frequency):
 
 def gain_at_low_end(vectors):
     """Magnitude of the transfer from the noise sweep's input source to its output at the lowest frequency."""
-    return float(vectors["onoise_spectrum"][0] / vectors["inoise_spectrum"][0])
+    output, referred = float(vectors["onoise_spectrum"][0]), float(vectors["inoise_spectrum"][0])
+    if not (output > 0 and referred > 0 and math.isfinite(output / referred)):
+        raise EstimateError("the noise sweep has no gain from its input at the lowest frequency")
+    return output / referred
 
 
 def estimate(header, netlist, folder, code, sweep, control, frequency_2g5, gain, loop, vdd):
@@ -539,7 +542,7 @@ def estimate(header, netlist, folder, code, sweep, control, frequency_2g5, gain,
     return report
 
 
-FAILURES = (EstimateError, JitterError, ModelError, vco.BenchError, capture.CaptureError, WaveformError)
+FAILURES = (EstimateError, JitterError, ModelError, vco.BenchError, capture.CaptureError, WaveformError, KeyError)
 
 
 def report(header, netlist, folder, corner, code, sweep, measure_pump, measure_filter):

@@ -106,7 +106,7 @@ def test_noise_runs_write_every_odd_plot():
 
 def test_kick_source_carries_the_charge_in_its_direction():
     times = np.array([1e-9, 2e-9])
-    line = jitter.kick_source("Ik", "p", "n", times)
+    line = jitter.kick_source("Ik", "p", "n", times, jitter.KICK_CHARGE)
     words = line.split()
     assert words[:3] == ["Ik", "n", "p"]  # from n through the source into p
     values = np.array(line[line.index("(") + 1:-1].split(), float).reshape(-1, 2)
@@ -171,3 +171,30 @@ def test_a_missing_pump_pulse_fails():
     columns["v(dnh)"][:] = 0.0
     with pytest.raises(EstimateError):
         jitter.on_time(columns, 2.375 / 2)
+
+
+def test_a_coarse_kick_transient_fails():
+    period = 400e-12
+    time = np.arange(0, 20e-9, period / 100)
+    wave = np.sin(2 * np.pi * time / period)
+    columns = {"time": time, "v(tapp)": wave, "v(tapn)": -wave}
+    with pytest.raises(EstimateError, match="time step"):
+        jitter.read_kicks(columns, jitter.kick_times(period), period)
+
+
+def test_sweeps_must_cover_the_band(tmp_path):
+    vectors = {"frequency": np.logspace(3, 9, 7)}
+    jitter.in_band(vectors, np.array([1e4, 2e7]))
+    with pytest.raises(EstimateError):
+        jitter.in_band(vectors, np.array([1e2, 2e7]))
+
+
+def test_gain_is_output_over_input_at_the_lowest_frequency():
+    vectors = {"onoise_spectrum": np.array([2e-8, 1e-8]), "inoise_spectrum": np.array([8e-8, 1e-8])}
+    assert jitter.gain_at_low_end(vectors) == pytest.approx(0.25)
+
+
+def test_no_gain_fails():
+    vectors = {"onoise_spectrum": np.array([2e-8, 1e-8]), "inoise_spectrum": np.array([0.0, 1e-8])}
+    with pytest.raises(EstimateError):
+        jitter.gain_at_low_end(vectors)
