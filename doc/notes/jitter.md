@@ -96,7 +96,7 @@ gives its mean square.
 
 The figures are from `signoff sim signoff/atrevo.toml model --corner slow --out /tmp/jit_slow` and
 `--corner tt --out /tmp/jit_tt` on commit b6ba206, and `--corner fast --out /tmp/jit_fast` on
-344f697, which changed no figure. All are on the schematic with wire loads, through the model. The
+344f697. The slow run repeated on accffcf (`--out /tmp/jit_slow2`) gave the same figures. All are on the schematic with wire loads, through the model. The
 random jitter is an estimate. At fast the bench printed its 2.5 GHz figures but still exits with 1,
 because 1.6 GHz lies outside code 1's curve and the real-number loop stops there (model notes), so
 signoff keeps no fast figure.
