@@ -117,8 +117,9 @@ signoff keeps no fast figure.
 | supply_jitter_pp_ps | **280** | **62.6** | **33.0** | | at most 5 (stretch) |
 
 The bench's other figures did not move (at slow bw_1g6_mhz 2.1149 and pm_2g8_deg 61.591, as in a run
-on 49c4832 without the estimate). At slow the estimate added 423 s of ngspice CPU time to the bench
-(649 s against 226 s), and the kick transient took about 255 s of it.
+on 49c4832 without the estimate). At slow the bench reported 478 s of ngspice CPU time on accffcf against
+226 s on 49c4832 without the estimate, and its wall time grew from 3.8 to 7.7 minutes, 3.5 of them in
+the kick transient. The run on b6ba206 shared the machine with the tt run and reported 649 s.
 
 The measured inputs at slow:
 
