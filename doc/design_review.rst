@@ -165,7 +165,12 @@ the runs named in the README's results.
      - Half an IZTC unit (a 1/rppd current) through rppd below VDDA, filtered at 5 MHz. A 100 kHz
        filter left the swing unsettled through the loop's start, so a slower filter needs its own
        start-up path.
-     - The vco bench's pushing_ghz_v with the row pushing at every corner.
+     - The vco bench's pushing_ghz_v with the row pushing at every corner. Still open: the model
+       bench's random-jitter estimate at slow (39.5 ps against 8, ``signoff sim ... model --corner
+       slow`` on accffcf) takes 38.1 ps from the swing reference, whose pole near 4 MHz lies above
+       the loop bandwidth, so the slower filter with its own start-up path is needed. The supply
+       jitter stretch row (280 ps peak to peak at slow) needs pushing near 2 MHz/V, far below the
+       pushing row's 0.15 GHz/V (doc/notes/jitter.md).
    * - R14
      - medium
      - With REF stopped in bypass, the gate's REF branch held GATER high, so CLKOUT froze at REF's
