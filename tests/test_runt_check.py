@@ -15,9 +15,9 @@ def build(tmp_path_factory):
     return binary
 
 
-def check(build, scenario, delay=0.17, ref_period=12.8):
-    done = subprocess.run(["vvp", "-n", str(build), f"+scenario={scenario}", f"+delay={delay}",
-                           f"+ref_period={ref_period}"], capture_output=True, text=True)
+def check(build, scenario, tap="delayed", ref_period=12.8, gate=0.345):
+    done = subprocess.run(["vvp", "-n", str(build), f"+scenario={scenario}", f"+tap={tap}",
+                           f"+ref_period={ref_period}", f"+gate={gate}"], capture_output=True, text=True)
     found = re.search(r"RUNTS (\d+) WIDTH (\S+) PERIOD (\S+)", done.stdout)
     if found is None:
         return None, done.stdout
@@ -35,13 +35,17 @@ def test_shorter_period_is_taken_in_both_orders(build):
     assert check(build, "short_high", ref_period=0.5)[0] == (1, pytest.approx(0.2), pytest.approx(0.4))
 
 
-def test_code_step_is_seen_through_the_gate_delay(build):
-    assert check(build, "code_step")[0][0] == 0
-    assert check(build, "code_step", delay=0.0)[0][0] == 1
+def test_half_cycles_either_side_of_a_code_step_are_no_runts(build):
+    assert check(build, "code_step")[0] == (0, pytest.approx(0.2219), pytest.approx(0.4438))
+    assert check(build, "code_step_up")[0] == (0, pytest.approx(0.2513), pytest.approx(0.5026))
 
 
-@pytest.mark.parametrize("scenario, delay, ref_period", [("steady", -1.0, 12.8), ("steady", 0.17, 0.0),
-                                                         ("garbled", 0.17, 12.8)])
-def test_bad_input_stops_the_run(build, scenario, delay, ref_period):
-    result, text = check(build, scenario, delay, ref_period)
+def test_ckv_is_seen_through_the_gate_delay(build):
+    assert check(build, "code_step", gate=1.0)[0][0] == 0
+    assert check(build, "code_step", tap="direct", gate=1.0)[0][0] > 0
+
+
+@pytest.mark.parametrize("scenario, ref_period", [("steady", 0.0), ("steady", -12.8), ("garbled", 12.8)])
+def test_bad_input_stops_the_run(build, scenario, ref_period):
+    result, text = check(build, scenario, ref_period=ref_period)
     assert result is None and "FATAL" in text

@@ -7,12 +7,12 @@ module rnm_outgate (
   input  logic byp,
   input  logic rstn,
   input  logic lor,
-  output logic clkout
+  output logic clkout,
+  output logic ckvd                    // CKV delayed, the clock that CLKOUT copies
 );
 
   real t_delay;                       // CKV to its delayed copy, ns
   real t_cq;                          // flop delay, ns, shorter than t_delay and longer than t_delay less half a period
-  logic ckvd;
   logic syncv, syncv2, gatev;
   logic syncr1, syncr2, gater;
   logic reqv, reqr;

@@ -33,7 +33,7 @@ module tb_logic;
   logic [7:0] reg_wdata, reg_rdata;
   logic [3:0] code;
   logic sen, strobe, preset, pfd_en, pherr_clr, out_en, out_byp, out_rstn, lock, lor;
-  logic up, dn, discharge, clkout;
+  logic up, dn, discharge, clkout, ckv_delayed;
   real leak;
   real seg_time, seg_c0, seg_c1, seg_k1, seg_l1, seg_k2, seg_l2;
   int seg_id;
@@ -61,7 +61,7 @@ module tb_logic;
   rnm_sensor #(.BITS(THERM_BITS)) sensor (.sen(sen), .strobe(strobe), .therm(therm));
 
   rnm_outgate gate (.ckv(ring), .ckr(ref_clk), .en(out_en), .byp(out_byp), .rstn(out_rstn), .lor(lor),
-    .clkout(clkout));
+    .clkout(clkout), .ckvd(ckv_delayed));
 
   // CASE STATE
   string case_name, scenario;
@@ -215,12 +215,10 @@ module tb_logic;
 
   // no output pulse under 0.4 of the shorter period
   int runts;
-  real runt_width, runt_period, gate_delay;
+  real runt_width, runt_period;
 
-  initial gate_delay = rnm_pkg::get("outgate.t_delay") * 1e9;
-
-  rnm_runt_check #(.RATIO(RUNT_RATIO)) runt (.clkout(clkout), .ring_freq(ring_freq), .ref_period(ref_period),
-    .delay(gate_delay), .enabled(checks_on), .runts(runts), .width(runt_width), .period(runt_period));
+  rnm_runt_check #(.RATIO(RUNT_RATIO)) runt (.clkout(clkout), .ckv(ckv_delayed), .ref_period(ref_period),
+    .enabled(checks_on), .runts(runts), .width(runt_width), .period(runt_period));
 
   always @(runts) if (runts > 0)
     fail($sformatf("CLKOUT pulse of %0.1f ps against a %0.1f ps period", runt_width * 1e3, runt_period * 1e3));

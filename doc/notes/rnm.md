@@ -174,9 +174,19 @@ with the same parameter files byte for byte.
   170 ps delay (outgate.t_delay), so the pulse that ended at 5780.10 ns was a ring half cycle
   mostly run at 3.894 GHz (257 ps period). The check reset its top frequency at each CLKOUT edge
   from the ring's present frequency, which by then was already 2.253 GHz. The check is now its own
-  module (rnm_runt_check), which sees the ring's frequency through the gate's delay, with a test
-  bench in tests/cases that replays this step. With the fits of that run's model bench at fast,
-  benches/rnm_loop.py now gives lock 7.50 us, LOR 4.12 periods and relock 3.74 us.
+  module (rnm_runt_check) with a test bench in tests/cases that replays such steps. A first version
+  took the ring's frequency through the gate's delay, and passed at those fits. With the gate's
+  values from the cell (345 ps and 240 ps) it failed rnm_lock_78m125 at fast on a 129.8 ps pulse,
+  because the ring model can finish a half cycle at the rate in force before a code step, and a
+  version on CKV's full periods failed cal_count_14 in the logic bench, because a full period
+  across a step mixes two rates. The check now reads the gate's own delayed CKV (CKVD), takes the
+  shortest CKV half cycle over each CLKOUT pulse, the one in force at its start included, and
+  judges the pulse against twice that or REF's period, whichever is shorter. The ring model has no
+  duty error, so a half cycle is half the period in force. With the fits of the model bench at each
+  corner on 9da8c3b, benches/rnm_loop.py gives lock 7.35, 7.42 and 7.50 us, LOR 4.26, 4.35 and 4.12
+  periods and relock 3.58, 3.93 and 3.74 us at tt, slow and fast, and the logic bench passes its
+  20 cases. Verilator stopped with DIDNOTCONVERGE on a check that judged each pulse 1 ps after its
+  edge in a forked process, so the check instead counts a CKV edge at the same instant itself.
 - **Ring edge search ran past half a cycle.** The first ring model chose between an edge and a
   1 ns wake-up from the rate at the start of the step. As VCTRL rose the phase passed half a cycle
   inside the step and no edge was ever scheduled again. The search now brackets the crossing with
