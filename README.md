@@ -31,11 +31,12 @@ V2I, detector and comparator bank move to 4 bits in later work (review item R12)
 ## Results
 
 The clean-clone CI run of commit ce80a2b (empty HOME, `.ci/run`) ended in SIGNOFF OPEN with every
-failed item on signoff/pending, the two faults caught, lint, synthesis and 290 tests passing. It
-gave the same vco, v2i, model and loop tt figures as the runs below. The figures name their runs.
-All are on the schematic with the estimated wire loads. Those marked model come from the Python
-loop model or the real-number loop fitted to transistor runs at the same corner. The cells are
-those of commit 8c6ae63 (the compensated V2I) unless named.
+failed item on signoff/pending, the two faults of that time caught, lint, synthesis and 290 tests
+passing. The figures below name their runs. All are on the schematic with the estimated wire
+loads. Those marked model come from the Python loop model or the real-number loop fitted to
+transistor runs at the same corner. The cells are those of commit 8c6ae63 (the compensated V2I)
+unless named. Since then the output gate's VCO branch was changed (3025259), which the vco, v2i and
+model figures do not depend on.
 
 **vco bench** (`signoff sim signoff/atrevo.toml vco --corner C --samples 0`, one run a corner)
 
@@ -66,19 +67,25 @@ least 49.0 MHz of bandwidth (slow, code 1) at VCTRL 1.4 V. The first cut peaked 
 Away from 1.4 V the compensated V2I still peaks 6.96 dB at tt at the 1.6 GHz point (0.83 V),
 which no row judges yet.
 
-**model bench** (model, `signoff sim ... model --corner C`)
+**model bench** (model, `signoff sim ... model --corner C` on 9da8c3b, fast on 74e5b0b)
 
-| figure | tt | slow | limit |
-|---|---|---|---|
-| bandwidth at 1.6 and 2.8 GHz, MHz | 1.704, 1.696 | 2.115, 1.539 | 1.2 to 3.0 |
-| phase margin at 1.6 and 2.8 GHz, deg | 62.4, 61.8 | 61.0, 61.6 | at least 55 |
-| lock, real-number loop with atrevo_ctrl, us | 7.35 | 7.42 | at most 40 |
-| LOR after the last REF edge at 50 MHz, periods | 4.26 | 4.35 | at most 8 |
-| relock after a long loss, us | 3.58 | 3.93 | at most 20 |
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| bandwidth at 1.6 and 2.8 GHz, MHz | 1.704, 1.696 | 2.115, 1.539 | none, 1.770 | 1.2 to 3.0 |
+| phase margin at 1.6 and 2.8 GHz, deg | 62.4, 61.8 | 61.0, 61.6 | none, 62.1 | at least 55 |
+| lock, real-number loop with atrevo_ctrl, us | 7.35 | 7.42 | 7.50 | at most 40 |
+| LOR after the last REF edge at 50 MHz, periods | 4.26 | 4.35 | 4.12 | at most 8 |
+| relock after a long loss, us | 3.58 | 3.93 | 3.74 | at most 20 |
+| random jitter 10 kHz to 20 MHz, ps rms (estimate) | | **39.5** | | at most 8 (slow) |
+| supply jitter, 20 mV on VDDA, ps peak to peak | **62.6** | **280** | **33.0** | at most 5 (stretch) |
 
-At fast 1.6 GHz is below code 1's curve, and the real-number loop's REF-stop case failed on a
-172.3 ps CLKOUT pulse against a 443.8 ps period, so the fast bench exits with an error (2.8 GHz:
-1.770 MHz, 62.1 deg).
+At fast 1.6 GHz lies below code 1's curve at 0.6 V (the range_low miss), so that point has no
+figure. The real-number loop's runt check now judges each CLKOUT pulse by the CKV half cycles
+behind the gate (doc/notes/rnm.md), and with it the tt and slow fits of 9da8c3b give the same
+loop figures. The random
+jitter is an estimate from `.noise` at the cycle's bias points and the ring's impulse sensitivity
+from charge kicks (doc/notes/jitter.md). Of its 39.5 ps the swing reference gives 38.1, the V2I and
+bias 8.3, the ring 6.1, RZ 1.2 and the pump 0.4 (the architecture's budget is 3 ps in all).
 
 **loop bench** (`signoff sim ... loop --corner tt`, commit 116390a with single-ended controls and
 the compensated V2I)
@@ -100,31 +107,24 @@ at the settled VCTRL with the model bench's measurements and given the same step
 | step_err_pct | 7.54 | at most 20 |
 
 The run took 3839 s of CPU and 2235 s of wall time, beside another bench's runs. The CI run of
-ce80a2b gave the same tt figures and met every loop row at slow as well:
-
-| figure (slow, CI run of ce80a2b) | value | limit |
-|---|---|---|
-| settle_code, settle_locked | 5, 1 | locked |
-| settle_time_us, settle_vctrl_v | 2.112, 1.318 | |
-| ring cycles in each REF cycle, both runs | 31.976 to 32.002 | 32 |
-| step response, ps (transistors) | -200.0, -199.9, -199.6 ... -131.6, -118.1 | right sign |
-| step response, ps (loop model) | -200.0, -197.4, -190.7 ... -100.1, -87.6 | |
-| xtor_power_mw | 19.02 | |
-| step_err_pct | 15.8 | at most 20 |
-
-Slow's ten-cycle runs stopped once with "timestep too small" and were rerun at a smaller step. At
-fast the settling run locked (1.446 us), but the loop model's KVCO pass failed its operating point
-in ring_bias's Q1, because that pass does not yet use the vco bench's DC start, so fast has no
-loop figure (doc/notes/loop.md).
+ce80a2b gave the same tt figures. At slow its settling run locked in 2.112 us (code 5, VCTRL 1.318
+V), and at fast `signoff sim ... loop --corner fast` on 49c4832 locked in 1.446 us (code 1, VCTRL
+1.570 V), so the row lock is met at every corner. The ten-cycle runs at slow and fast do not start
+in lock: their first FB period is 11.603 and 14.651 ns against REF's 12.8 ns, because the start pass
+ends before ptat_bias has settled. The bench now leaves their figures out, so count,
+correction_sign and model_agreement are met at tt alone (doc/notes/loop.md). At tt the first period
+is right, but the ring slows by 1.8 % over the ten cycles.
 
 **logic bench** (CI run of ce80a2b): 20 cases, 0 failures, 0 outputs unknown
 after reset. atrevo_ctrl lints clean in Verilator and synthesises to 587 sg13g2_stdcell cells.
 
 **pfd bench** (CI run of ce80a2b): PHERR clear at +-0.5 ns and set at +-0.7 ns at every corner.
 
-**outgate deck** (CI run of ce80a2b): CLKOUT runs at CKV after REF is lost in bypass at every
-corner, with the shortest pulse 0.456, 0.374 and 0.459 of the period at tt, slow and fast. The
-slow figure is the VCO branch's steady pulse, and the row ref_lost_min_pulse_ratio is pending.
+**outgate deck** (`signoff sim ... outgate --corner C` on the cells of 3025259): CLKOUT runs at CKV
+after REF is lost in bypass at every corner, with the shortest pulse 0.485, 0.436 and 0.478 of the
+period at tt, slow and fast, since the gating NAND became a nand2_2 behind two buf_2. At slow the
+kit flops on CKV no longer retime the enable, so some EN phases make a short first pulse in a design
+deck (doc/notes/outgate.md), which the output-path bench will judge.
 
 **CI time.** The CI run of ce80a2b took 63 minutes on eight cores: 55 minutes of sign-off benches,
 7.5 minutes of faults, and about a minute of builds, lint, synthesis and tests. Each run folder's
@@ -132,9 +132,13 @@ first to last file gave vco 4 to 8 minutes a corner and temperature (1.8 to 7.4 
 loop 34 minutes at tt, 45 at slow and 16 at fast (stopped), model 4 to 5, outgate 9 to 10, pfd 1.4
 to 1.7, logic 1.3 and v2i under 1. CI time (R18, aim 30 minutes) is not met.
 
+Since that run the ten-cycle runs start at a 6 ps step (at 8 ps slow stopped and reran, 8
+minutes), the model bench adds about 4 minutes at slow for the jitter estimate, and a third fault
+(the pump's bias mirror at half width, caught by bw_2g8) runs the model bench at every corner.
+
 The open rows, with their figures, are in signoff/pending, which CI prints. The spur and
-output-path benches, the jitter budget, the 4-bit code and the detector's weights, the vco_core
-layout, the flow, the circuit fault on a model row and the datasheet are not built yet.
+output-path benches, the 4-bit code and the detector's weights, the vco_core layout, the flow and
+the datasheet are not built yet.
 
 
 ## Running it
