@@ -275,18 +275,13 @@ def bias_deck(header, netlist, code, control):
     lines += capture.includes(header, netlist, [VCO_CORE])
     lines += [capture.OPTIONS, NOISE_OPTIONS]
     lines += capture.sensor_lines([], [], en_high=True, bias_only=True)
-    for bit in range(3):
-        lines += [f"Vcode{bit} code{bit}_src 0 {{vdd*{(code >> bit) & 1}}}",
-                  f"Rcode{bit} code{bit}_src code{bit} {capture.SOURCE_OHMS:g}"]
-    nodesets = v2i.bias_nodesets("xvco.xv2i", "xvco.itail", "vbn", "xvco.vbp", "xsensor_bias")
-    nodesets += ["v(iptat)=1.0", "v(iztc)=1.0"]
-    nodesets += [f"v(xvco.xv2i.{node})={volts:g}" for node, volts in vco.V2I_NODESETS.items()]
+    lines += v2i.code_sources(code)
     lines += [
         f"Vctrl vctrl 0 dc {control:.6g} ac 1",
         "Xvco vctrl code0 code1 code2 iztc tapp tapn vbn clkv vdda vddd 0 vco_core",
         "Xdivider tapp tapn divider_qp divider_qn vbn vdda 0 div2_hbt",
         f"Cgate clkv 0 {vco.CLKV_LOAD:g}",
-        ".nodeset " + " ".join(nodesets),
+        v2i.core_nodesets("xvco.itail"),
     ]
     runs = [("bias_vbn", sweep_line("v(vbn)", "vctrl", BASEBAND_SWEEP)),
             ("bias_vbp", sweep_line("v(xvco.vbp)", "vctrl", BASEBAND_SWEEP))]

@@ -53,6 +53,25 @@ def bias_nodesets(v2i, itail, vbn, vbp=None, bias=None):
     guesses += [f"v({bias}.{node})={volts}" for node, volts in core.items()]
     return guesses
 
+def code_sources(code):
+    """The code bits at VDDA through the logic's source resistance."""
+    lines = []
+    for bit, value in enumerate(code_bits(code)):
+        lines += [
+            f"Vcode{bit} code{bit}_src 0 {{vdd*{value}}}",
+            f"Rcode{bit} code{bit}_src code{bit} {capture.SOURCE_OHMS:g}",
+        ]
+    return lines
+
+
+def core_nodesets(itail):
+    """The .nodeset line of a vco_core deck at its DC operating point, with the tail net named itail."""
+    nodesets = bias_nodesets("xvco.xv2i", itail, "vbn", "xvco.vbp", "xsensor_bias")
+    nodesets += ["v(iptat)=1.0", "v(iztc)=1.0"]
+    nodesets += [f"v(xvco.xv2i.{node})={volts:g}" for node, volts in vco.V2I_NODESETS.items()]
+    return ".nodeset " + " ".join(nodesets)
+
+
 def normalized(frequency, response):
     """Response over its magnitude at the lowest frequency, with the sign of its gain there."""
     frequency = np.asarray(frequency, float)
@@ -141,21 +160,14 @@ def deck(header, netlist, level, code, vctrl, data):
     lines += capture.includes(header, netlist, [level])
     lines += [capture.OPTIONS]
     lines += capture.sensor_lines([], [], en_high=True, bias_only=True)
-    for bit, value in enumerate(code_bits(code)):
-        lines += [
-            f"Vcode{bit} code{bit}_src 0 {{vdd*{value}}}",
-            f"Rcode{bit} code{bit}_src code{bit} {capture.SOURCE_OHMS:g}",
-        ]
-    nodesets = bias_nodesets("xvco.xv2i", "itail_ring", "vbn", "xvco.vbp", "xsensor_bias")
-    nodesets += ["v(iptat)=1.0", "v(iztc)=1.0"]
-    nodesets += [f"v(xvco.xv2i.{node})={volts:g}" for node, volts in vco.V2I_NODESETS.items()]
+    lines += code_sources(code)
     lines += [
         f"Vctrl vctrl 0 dc {vctrl:g} ac 1",
         "Xvco vctrl code0 code1 code2 iztc tapp tapn vbn clkv vdda vddd 0 itail_v2i itail_ring vco_core_sensed",
         "Vitail itail_v2i itail_ring 0",
         "Xdivider tapp tapn divider_qp divider_qn vbn vdda 0 div2_hbt",
         f"Cgate clkv 0 {vco.CLKV_LOAD:g}",
-        ".nodeset " + " ".join(nodesets),
+        core_nodesets("itail_ring"),
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
