@@ -375,12 +375,7 @@ def on_time(columns, level):
 # LOOP AT 2.5 GHZ
 def locate(sweep, code):
     """VCTRL, frequency and KVCO of the 2.5 GHz point on the captured code's curve."""
-    target = vco.Target(code, None, CARRIER)
-    for _ in range(vco.ROUNDS):
-        wanted = target.needs(sweep)
-        if not wanted:
-            break
-        sweep.run(wanted)
+    target = vco.Target(code, None, CARRIER).search(sweep)
     control = target.located(sweep)
     return control, sweep.frequency(vco.point_key(code, None, control)), target.gain(sweep)
 

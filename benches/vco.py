@@ -493,6 +493,15 @@ class Target:
             self.error = error
             return []
 
+    def search(self, sweep):
+        """Runs the sweep until this search alone is done, in at most ROUNDS rounds."""
+        for _ in range(ROUNDS):
+            wanted = self.needs(sweep)
+            if not wanted:
+                break
+            sweep.run(wanted)
+        return self
+
     def slope_keys(self):
         return [point_key(self.code, self.temp, self.control + sign * SLOPE_STEP)
                 for sign in (-1, 1)]

@@ -139,13 +139,7 @@ def law(code, control):
 
 def search(sweep, code, frequency):
     sweep.run([vco.point_key(code, None, v) for v in (0.6, 1.2, 1.8)])
-    target = vco.Target(code, None, frequency)
-    for _ in range(vco.ROUNDS):
-        wanted = target.needs(sweep)
-        if not wanted:
-            break
-        sweep.run(wanted)
-    return target
+    return vco.Target(code, None, frequency).search(sweep)
 
 
 @pytest.mark.parametrize("code, frequency", [(4, 2.5e9), (4, 1.6e9), (2, 2.8e9)])
