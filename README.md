@@ -87,8 +87,7 @@ jitter is an estimate from `.noise` at the cycle's bias points and the ring's im
 from charge kicks (doc/notes/jitter.md). Of its 39.5 ps the swing reference gives 38.1, the V2I and
 bias 8.3, the ring 6.1, RZ 1.2 and the pump 0.4 (the architecture's budget is 3 ps in all).
 
-**loop bench** (`signoff sim ... loop --corner tt`, commit 116390a with single-ended controls and
-the compensated V2I)
+**loop bench** (`signoff sim ... loop --corner tt` on 74e5b0b, with the output gate of 3025259)
 
 The settling run keeps pfd, the two lvlshift, cp, lpf, v2i and ring_bias on transistors and
 replaces the ring and dividers by a phase integrator fitted at the same corner to settled vco_core
@@ -99,24 +98,26 @@ at the settled VCTRL with the model bench's measurements and given the same step
 | figure (tt) | value | limit |
 |---|---|---|
 | settle_code, settle_locked | 3, 1 | locked |
-| settle_time_us, settle_vctrl_v, settle_phase_ps | 0.627, 1.400, -11.8 | |
-| ring cycles in each REF cycle, both runs | 31.985 to 32.003 | 32 |
-| step response, ps (transistors) | -200.1, -199.3, -188.5 ... -70.4, -56.4 | right sign |
+| settle_time_us, settle_vctrl_v, settle_phase_ps | 0.627, 1.400, -12.1 | |
+| ring cycles in each REF cycle, both runs | 31.984 to 32.002 | 32 |
+| step response, ps (transistors) | -200.0, -199.3, -189.5 ... -73.2, -59.6 | right sign |
 | step response, ps (loop model) | -200.0, -195.6, -185.8 ... -83.7, -71.5 | |
-| xtor_power_mw | 18.85 | at most 30 |
-| step_err_pct | 7.54 | at most 20 |
+| xtor_power_mw | 18.88 | at most 30 |
+| step_err_pct | 5.92 | at most 20 |
 
-The run took 3839 s of CPU and 2235 s of wall time, beside another bench's runs. The CI run of
-ce80a2b gave the same tt figures. At slow its settling run locked in 2.112 us (code 5, VCTRL 1.318
-V), and at fast `signoff sim ... loop --corner fast` on 49c4832 locked in 1.446 us (code 1, VCTRL
-1.570 V), so the row lock is met at every corner. The ten-cycle runs at slow and fast do not start
-in lock: their first FB period is 11.603 and 14.651 ns against REF's 12.8 ns, because the start pass
-ends before ptat_bias has settled. The bench now leaves their figures out, so count,
-correction_sign and model_agreement are met at tt alone (doc/notes/loop.md). At tt the first period
-is right, but the ring slows by 1.8 % over the ten cycles.
+The run took 3612 s of CPU and 2042 s of wall time, its ten-cycle runs at the 6 ps step (7.54 % at
+8 ps in the CI run of ce80a2b). The same bench at slow (on 74e5b0b) and that CI run's slow run both
+locked in 2.112 us (code 5, VCTRL 1.318 V), and at fast `signoff sim ... loop --corner fast` on
+49c4832 locked in 1.446 us (code 1, VCTRL 1.570 V), so the row lock is met at every corner. The
+ten-cycle runs at slow and fast do not start in lock: their first FB period is 11.603 and 14.651 ns
+against REF's 12.8 ns, because the start pass ends before ptat_bias has settled. The bench now
+leaves their figures out, so count, correction_sign and model_agreement are met at tt alone
+(doc/notes/loop.md). At tt the first period is right, but the ring slows by 1.8 % over the ten
+cycles.
 
-**logic bench** (CI run of ce80a2b): 20 cases, 0 failures, 0 outputs unknown
-after reset. atrevo_ctrl lints clean in Verilator and synthesises to 587 sg13g2_stdcell cells.
+**logic bench** (`signoff sim ... logic` on 74e5b0b): 20 cases, 0 failures, 0 outputs unknown
+after reset. atrevo_ctrl lints clean in Verilator and synthesises to 587 sg13g2_stdcell cells (CI
+run of ce80a2b).
 
 **pfd bench** (CI run of ce80a2b): PHERR clear at +-0.5 ns and set at +-0.7 ns at every corner.
 
