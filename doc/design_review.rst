@@ -217,7 +217,9 @@ the runs named in the README's results.
      - CI took about 45 minutes before the new benches and faults.
      - Faults on short benches (the logic bench and the vco bench), fit points only where needed.
      - CI wall time and each bench's minutes in the README: 63 minutes in the CI run of ce80a2b,
-       with the loop bench at slow the longest (45 minutes). Not met.
+       with the loop bench at slow the longest (45 minutes). The ten-cycle runs now start at 6 ps,
+       so slow no longer stops and reruns them (34 minutes at tt and at slow on 74e5b0b, on a
+       machine shared with other runs). Not met.
    * - R19
      - low
      - Leaf schematics are written by cells/schgen.py as a grid joined by labels.
