@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -57,6 +58,7 @@ NODESETS = {
 FOLLOWS_VCTRL = "xvco.xv2i.x"
 
 START_STEP = 0.01  # largest VCTRL step of the DC start's sweep, V
+COOL_HBT = re.compile(r"(?i)^x\S*\s.*\snpn13g2[lv]?(\s|$)")
 
 # SEARCH
 FREQUENCY_TOLERANCE = 0.004
@@ -211,10 +213,10 @@ class Sweep:
         self.results = {}
         self.sessions = 0
 
-    def circuit(self, code, control, nodesets):
+    def circuit(self, code, control, nodesets, netlist=None):
         """The deck's netlist part at one code and VCTRL, with its .nodeset line."""
         lines = ["* vco bench sweep"]
-        lines += capture.includes(self.header, self.netlist, LEVELS)
+        lines += capture.includes(self.header, netlist or self.netlist, LEVELS)
         lines += [capture.OPTIONS]
         lines += [f".param vctrl={control:g}"]
         lines += [f".param code{bit}={(code >> bit) & 1}" for bit in range(3)]
@@ -253,6 +255,35 @@ class Sweep:
             lines += [f"dc vctrl {WINDOW[0]:g} {control:g} {(control - WINDOW[0]) / steps:.6g}"]
             lines += [f"write {stem}_dc.raw all", "echo start_dc_done"]
         lines += [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def cool_netlist(self):
+        """The netlist with self-heating off in every HBT, written once into the folder."""
+        path = self.folder / "cells_cool.spice"
+        if not path.is_file():
+            try:
+                text = Path(self.netlist).read_text()
+            except OSError as error:
+                raise BenchError(f"no netlist for the cool start: {error}") from None
+            lines = [line + " selft=0" if COOL_HBT.match(line) else line for line in text.splitlines()]
+            if lines == text.splitlines():
+                raise BenchError(f"{self.netlist}: no npn13G2 instance for the cool start")
+            path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def cool_deck(self, key, stem):
+        """A session that solves the DC operating point of key with self-heating off, written to
+        STEM_cool.raw.
+
+        In some mismatch samples Newton runs off in an HBT's self-heating node from the bench's
+        guesses, while with self-heating off the same point solves at once and its state, given
+        back as nodesets, solves with self-heating on.
+        """
+        code, temp, control, _ = key
+        temperature = [f"option temp={temp:g}"] if temp is not None else []
+        lines = self.circuit(code, control, sweep_nodesets(), self.cool_netlist())
+        lines += [".control", "set filetype=ascii", *temperature]
+        lines += ["op", f"write {stem}_cool.raw all", "echo start_cool_done", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def deck(self, keys, anchor=None, nodesets=None):
@@ -378,8 +409,13 @@ class Sweep:
         parts = ["op", "dc"] if start_steps(key[2]) else ["op"]
         errors = capture.segment_errors(text, [f"start_{part}_done" for part in parts])
         reasons = []
-        for part in parts:
+        for part in parts + ["cool"]:
             try:
+                if part == "cool":
+                    cool = self.folder / f"{stem}_cool.cir"
+                    cool.write_text(self.cool_deck(key, stem))
+                    _, text = capture.run_ngspice(cool, self.folder)
+                    errors.update(capture.segment_errors(text, ["start_cool_done"]))
                 if errors[f"start_{part}_done"]:
                     raise BenchError(errors[f"start_{part}_done"])
                 state = read_operating_point(self.folder / f"{stem}_{part}.raw")

@@ -446,6 +446,9 @@ class StartSweep(vco.Sweep):
     def start_deck(self, key, stem):
         return f"{key[2]} {stem}"
 
+    def cool_deck(self, key, stem):
+        return f"{key[2]} {stem} cool"
+
     def session(self, keys, anchor=None, nodesets=None):
         self.log.append((tuple(keys), anchor, nodesets))
         for key in keys:
@@ -458,9 +461,10 @@ def start_runner(sweep, ended_at=None):
     """ngspice in place: each part of a DC start writes a point at its VCTRL, or at ended_at,
     unless (VCTRL, part) is in the sweep's start_fails."""
     def run(deck, folder):
-        control, stem = Path(deck).read_text().split()
+        control, stem, *cool = Path(deck).read_text().split()
         log = ""
-        for part in ("op", "dc") if vco.start_steps(float(control)) else ("op",):
+        parts = ("op", "dc") if vco.start_steps(float(control)) else ("op",)
+        for part in cool or parts:
             if (float(control), part) in sweep.start_fails:
                 log += f"Error: {part} failed\nstart_{part}_done\n"
                 continue
@@ -497,17 +501,56 @@ def test_dc_start_takes_the_op_and_else_the_sweep(tmp_path, monkeypatch, fails, 
 
 def test_failed_dc_start_hands_over_to_the_next_point(tmp_path, monkeypatch):
     keys = [vco.point_key(3, None, v) for v in (0.6, 1.2, 1.8)]
-    sweep = StartSweep(tmp_path, start_fails=[(0.6, "op")])
+    sweep = StartSweep(tmp_path, start_fails=[(0.6, "op"), (0.6, "cool")])
     monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
     sweep.run(keys)
     with pytest.raises(BenchError, match="operating point failed; DC start failed"):
         sweep.frequency(keys[0])
     assert sweep.frequency(keys[1]) == law(3, 1.2) and sweep.frequency(keys[2]) == law(3, 1.8)
-    both = StartSweep(tmp_path / "both", start_fails=[(1.2, "op"), (1.2, "dc")])
-    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(both))
-    both.run([keys[1]])
-    with pytest.raises(BenchError, match="op: .* dc: "):
-        both.frequency(keys[1])
+    every = StartSweep(tmp_path / "every", start_fails=[(1.2, "op"), (1.2, "dc"), (1.2, "cool")])
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(every))
+    every.run([keys[1]])
+    with pytest.raises(BenchError, match="op: .* dc: .* cool: "):
+        every.frequency(keys[1])
+
+
+def test_cool_start_follows_when_op_and_sweep_fail(tmp_path, monkeypatch):
+    key = vco.point_key(3, None, 1.2)
+    sweep = StartSweep(tmp_path, start_fails=[(1.2, "op"), (1.2, "dc")])
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
+    sweep.run([key])
+    assert (tmp_path / "start1_cool.raw").is_file()
+    assert "v(xvco.xv2i.x)=1.2 " in sweep.log[-1][2]
+    assert sweep.frequency(key) == law(3, 1.2)
+
+
+NETLIST = """.subckt ptat_bias EN IPTAT
+XQ1A EMA EMA VSS VSS npn13G2 nx=1
+XQ2A QB QB VSS VSS npn13G2 nx=8
+XM3 NGATE PCORE VDDA VDDA sg13_hv_pmos w=20u l=8u ng=2 m=6
+XQ3 c b e s npn13G2l nx=1
+XR1 EMB QB VSS rppd w=1u l=39.5u m=1 b=0
+.ends
+"""
+
+
+def test_cool_netlist_turns_off_self_heating_in_hbts_only(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    sweep = vco.Sweep("header", tmp_path / "cells.spice", tmp_path / "sweep")
+    lines = sweep.cool_netlist().read_text().splitlines()
+    assert [line.endswith(" selft=0") for line in lines] == [False, True, True, False, True, False, False]
+    deck = sweep.cool_deck(vco.point_key(3, -40, 0.6), "start0").splitlines()
+    assert f".include {sweep.cool_netlist().resolve()}" in deck
+    assert deck.index("option temp=-40") < deck.index("op") < deck.index("write start0_cool.raw all")
+
+
+@pytest.mark.parametrize("text", [None, ".subckt d2s A\nXM1 a b c d sg13_hv_nmos w=1u l=1u\n.ends\n"])
+def test_cool_netlist_without_hbts_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "cells.spice").write_text(text)
+    sweep = vco.Sweep("header", tmp_path / "cells.spice", tmp_path / "sweep")
+    with pytest.raises(BenchError):
+        sweep.cool_netlist()
 
 
 def test_dc_start_that_ends_short_fails(tmp_path, monkeypatch):
