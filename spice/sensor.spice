@@ -7,7 +7,7 @@ xdetector IPTAT VSENSE VTH1 VTH2 VTH3 VTH4 VTH5 VTH6 VTH7 VDDA VSS detector
 
 * COMPARATOR BANK
 * THERMk goes high when VSENSE is above VTHk. The count of ones follows ln of the rppd sheet resistance,
-* about 2.2 codes per 10 %, and temperature moves it by under half a code.
+* about 1.6 codes per 10 %, and rises about 1.2 codes from -40 to 125 C, nearly all of it above 27 C.
 xcomparator1 VSENSE VTH1 STROBE THERM1 IPTAT VDDA VDDD VSS comparator
 xcomparator2 VSENSE VTH2 STROBE THERM2 IPTAT VDDA VDDD VSS comparator
 xcomparator3 VSENSE VTH3 STROBE THERM3 IPTAT VDDA VDDD VSS comparator
