@@ -419,7 +419,8 @@ class Sweep:
                 if errors[f"start_{part}_done"]:
                     raise BenchError(errors[f"start_{part}_done"])
                 state = read_operating_point(self.folder / f"{stem}_{part}.raw")
-                if not abs(state.get("vctrl", math.nan) - key[2]) <= 1e-6:
+                # the deck sets VCTRL to six significant digits
+                if not abs(state.get("vctrl", math.nan) - float(f"{key[2]:g}")) <= 1e-6:
                     raise BenchError(f"it ended at VCTRL {state.get('vctrl', math.nan):g} V")
             except (BenchError, WaveformError) as error:
                 reasons.append(f"{part}: {error}")

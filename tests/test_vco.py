@@ -553,6 +553,14 @@ def test_cool_netlist_without_hbts_fails(tmp_path, text):
         sweep.cool_netlist()
 
 
+def test_dc_start_at_a_seven_digit_vctrl_takes_the_deck_value(tmp_path, monkeypatch):
+    key = vco.point_key(3, None, 1.481468)
+    sweep = StartSweep(tmp_path)
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep, ended_at=1.48147))
+    sweep.run([key])
+    assert sweep.frequency(key) == law(3, 1.481468)
+
+
 def test_dc_start_that_ends_short_fails(tmp_path, monkeypatch):
     key = vco.point_key(3, None, 1.2)
     sweep = StartSweep(tmp_path)
