@@ -78,3 +78,27 @@ must be made a smaller share of the ring's delay. The MOS libraries move the rin
 KVCO 1.515 against 1.504). A detector that sensed rppd with about a third of today's weight and
 temperature with about 0.01 code per degree (1.7 codes over -40 to 125 C) would follow the ring
 for the causes measured here. The weights are for the detector's redesign, which is later work.
+
+## The reweighted detector
+
+The fourth cut of the detector (sensor bring-up notes) moves by the amounts below in DC operating
+points of ptat_bias and the detector alone, at tt with one library swapped or the temperature
+moved. `make sensitivity` was not rerun on it, so the ring's side of the table is still that of
+the old detector's runs and the counts are not from the vco bench.
+
+| cause | position moves, codes | the ring needs |
+|---|---|---|
+| rppd +10 % (res wcs) | +1.49 | +0.66 |
+| rppd -10 % (res bcs) | -1.73 | -0.58 |
+| MOS ss | +0.27 | not measured |
+| MOS ff | -0.35 | -0.04 |
+| HBT wcs | -0.24 | not measured |
+| HBT bcs | +0.18 | not measured |
+| -40 C | -0.14 | -0.66 |
+| 125 C | +1.02 | +0.97 to +1.09 |
+
+The weights follow what the 3-bit code needs at the kit's corners rather than the ring's need for
+each cause. rppd still weighs about twice what the ring needs, because it stands in for cmim and
+for the MOS and HBT shares that move with it in the corners, and the count stays flat from 27 to
+-40 C because code 2 at tt -40 C misses range_high. A finer code would let both weights come down
+to the ring's own.

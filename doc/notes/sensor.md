@@ -86,3 +86,127 @@ Third cut (reconciled with the switched V2I, schematic, vco bench capture):
   one-point deck at tt 27 C converged once the shifters were replaced by driven 2.5 V sources).
   The temperature slope that the ring needs (about +1.6 codes from -40 to 125 C) is not in this
   detector, so the hot and cold ends of each corner are expected to miss the KVCO window.
+
+Fourth cut (temperature weight on the 3-bit code, schematic):
+
+- **Which code each end needs.** With steps of 1.2 the tuning curve moves by about 1.19 a code at
+  both ends of the window, so each corner and temperature end has exactly one code that holds its
+  rows. tt -40 C needs code 3, although its KVCO is then 1.703 GHz/V, because code 2 gives
+  f(1.8 V) 2.736 GHz (range_high, at least 2.8). The others need tt 27 C code 3, tt 125 C code 4,
+  slow -40 C code 4, slow 125 C code 5, fast -40 C code 1 and fast 125 C code 2. Scaled by 1.19,
+  code 6 at slow 125 C and code 3 at fast 125 C would put f(0.6 V) near 1.67 and 1.78 GHz (an
+  estimate, not run), over the 1.6 GHz of range_low. The detector must therefore
+  rise about one code from 27 to 125 C and hardly at all from -40 to 27 C.
+- **rppd weight.** A third of the old rppd weight (0.66 code for 10 %) cannot place the corners.
+  At -40 C slow must sit 1 to 2 codes above tt and fast 1.3 to 2.3 codes below it, since cmim,
+  the HBT and the MOS devices move with rppd in the kit's corners and add about 1 code that the
+  detector cannot see apart from rppd. With a third of the weight slow -40 C would read code 3.
+  The weight is now about 0.75 of the old one, which still stands in for cmim.
+- **First attempt, a linear temperature slope.** The ladder step went from 3.7 to 4.8 um, R1 from
+  43 to 55.5 um and R12 from 48.2 to 20.1 um (tilt), and R11 to 4.2 um. In DC operating points tt
+  read 2.64, 3.14 and 4.02 at -40, 27 and 125 C, and the capture deck gave counts 2, 3 and 4. The
+  vco bench at tt (`signoff sim signoff/atrevo.toml vco --corner tt --samples 0` on 49c4832 with
+  this detector) gave code 2 at -40 C with KVCO 1.432 GHz/V but f(1.8 V) 2.736 GHz,
+  which misses range_high, and its 0.6 V point failed the DC start. The attempt was not kept.
+- **A bent temperature curve.** M2 at half its width (20 um) leaves its VGS a larger CTAT share
+  with more curvature, and the count then stays flat from -40 to 27 C and rises above it. R1
+  15.75 um and R12 53.75 um set a slope of about 1.2 codes over -40 to 125 C, the step resistors
+  R5 to R10 of 4 um (11 mV a step) set the corner weight, and R11 8 um sets the offset.
+
+DC positions ((VSENSE - VTH1)/step + 1, ptat_bias and detector alone, EN high, the detector of
+f0f3f8e with R11 at 8 um; 97ebf08 lowers every position by 0.12):
+
+| case | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 3.02 | 3.16 | 4.18 |
+| res wcs | 4.45 | 4.65 | 5.68 |
+| res bcs | 1.37 | 1.43 | 2.41 |
+| mos ss | 3.29 | 3.43 | 4.50 |
+| mos ff | 2.67 | 2.81 | 3.79 |
+| hbt wcs | 2.90 | 2.92 | 3.63 |
+| hbt bcs | 3.11 | 3.34 | 4.59 |
+| slow | 4.57 | 4.66 | 5.41 |
+| fast | 1.28 | 1.43 | 2.62 |
+
+rppd alone now moves the count +1.49 and -1.73 codes at 27 C (the old cut +2.00 and -2.31), and
+temperature alone moves it -0.14 and +1.02 codes from 27 C (the old cut +0.05 and +0.09). The
+capture deck reads 0.15 to 0.23 code above these positions at the first strobe: tt 3.20, 3.35
+and 4.41, slow 4.78 and 5.67 at -40 and 125 C, fast 1.44 and 2.85, that is counts 3, 3, 4, 4, 5,
+1 and 2. The narrowest margins are tt -40 C and fast 125 C, both 0.15 code from the next count.
+
+- **Mismatch.** In DC operating points with the mismatch libraries (16 seeds, tt 27 C) the
+  position is 3.34 with a sigma of 0.27 code, 0.18 above the typical models. With one library's
+  mismatch at a time the sigma was 0.21 code from the MOS devices (spread over a dozen devices of
+  0.04 to 0.10 code each, the largest M1 of the detector and M6 of ptat_bias), 0.33 from the HBTs
+  (all of it the 8 + 8 core HBTs of ptat_bias, since the position moves 0.22 code for 1 % of
+  IPTAT) and 0.08 from the resistors. Doubling the core to 16 + 16 HBTs gave 0.25 code in the
+  same run, too little to be worth the change.
+- **Operating points of mismatch samples.** Samples 3 and 8 of the vco bench at tt failed their
+  operating point from every start, with NaN in the self-heating node of ptat_bias's Q1A. The bias
+  core alone solves for sample 3 at the same draws (IPTAT line 1.0119 V, as in sample 1), and
+  with selft=0 on every HBT the whole sweep deck of sample 3 solves at once. That state, given
+  back as nodesets with self-heating on, solves again at IPTAT 1.0119 V, so the circuit has its
+  normal operating point and the fault is Newton's. The vco bench's DC start now ends with that
+  cool start (c6944a2). On the cells of 49c4832 it solved sample 3 at code 3 and 1.2 V
+  (2.093 GHz) and sample 8 at code 3 and 0.6 V (1.344 GHz), run through the bench's own sweep
+  class on the sample headers that signoff writes.
+
+vco bench on the cells of f0f3f8e (`signoff sim signoff/atrevo.toml vco --corner C --samples 0`,
+benches of c6944a2, each corner with both temperature ends):
+
+| corner, temperature | code | f(0.6 V), f(1.8 V), GHz | KVCO, GHz/V | pushing, GHz/V | old cut: code, KVCO |
+|---|---|---|---|---|---|
+| tt 27 C | 3 | 1.347, 3.070 | 1.511 | 0.025 | 3, 1.511 |
+| tt -40 C | 3 | 1.386, 3.249 | 1.703 | 0.035 | 3, 1.703 |
+| tt 125 C | 4 | 1.423, 3.225 | 1.487 | 0.064 | 4, 1.487 |
+| slow 125 C | 5 | 1.401, 3.102 | 1.337 | 0.103 | 5, 1.337 |
+| slow -40 C | 4 | 1.278, 3.104 | 1.492 | 0.270 | 5, 1.770 |
+| fast -40 C | 1 | 1.627, 2.861 | 1.554 | 0.014 | 1, 1.554 |
+| fast 125 C | 2 | 1.499, 2.900 | 1.381 | 0.072 | 2, 1.381 |
+
+Only slow -40 C changed its code, and every other figure is the old one. The drift figures are
+unchanged (worst f(0.6 V), f(1.8 V): tt 1.377, 2.934, slow 1.448, 3.102, fast 1.627, 2.769 GHz).
+kvco_temperature_ends is now met at slow and fast and at tt 125 C, and missed only at tt -40 C,
+which the 3-bit code cannot mend (see above). range_low is still missed at fast -40 C with code 1.
+
+The vco bench at tt with its eight mismatch samples (`signoff sim signoff/atrevo.toml vco --corner
+tt` on the cells of f0f3f8e, benches of c6944a2) gave these counts and KVCO. The positions are
+(VSENSE - VTH1)/step + 1 at the first strobe, from each sample's own capture deck rerun with the
+detector's nodes saved.
+
+| sample | position | code | f(0.6 V), f(1.2 V), f(1.8 V), GHz | KVCO, GHz/V |
+|---|---|---|---|---|
+| 1 | 3.74 | 3 | 1.378, 2.320, 3.203 | 1.559 |
+| 2 | 3.95 | 4 | 1.591, 2.675, 3.613 | 1.767 |
+| 3 | 3.56 | 3 | 1.329, 2.093, 2.960 | not measured |
+| 4 | 3.35 | 3 | 1.394, 2.309, 3.177 | 1.521 |
+| 5 | 3.65 | 3 | 1.340, 2.215, 3.083 | 1.494 |
+| 6 | 3.27 | 3 | 1.359, 2.240, 3.133 | 1.545 |
+| 7 | 3.42 | 3 | 1.345, 2.249, 3.136 | 1.538 |
+| 8 | 3.25 | 3 | 1.344, 2.211, 3.095 | not measured |
+
+Every sample now solved the window's three points, samples 3 and 8 through the cool start. Their
+2.5 GHz search points (1.481468 and 1.396158 V) solved in the cool start too, but the DC start
+refused them, because it compared the solved VCTRL with the point's value and not with the
+six-digit value the deck had set. cd7121e compares with the deck's value. Sample 2 took code 4
+although its position was 3.95, so its fourth comparator decided about 0.05 code early. The
+positions spread from 3.25 to 3.95 about a mean of 3.52, so R11 went from 8 to 8.5 um
+(-0.12 code), which moves sample 2 to about 3.83 and sample 8 to 3.13. The capture deck then
+reads 3.08 at tt -40 C, still code 3.
+
+vco bench on the cells of 97ebf08 with the benches of cd7121e (`signoff sim signoff/atrevo.toml
+vco --corner tt`, then `--corner slow --samples 0` and `--corner fast --samples 0`). Every code at
+the three corners and their temperature ends is that of f0f3f8e, so the table above stands for
+97ebf08 too, with the same figures. The one change is the slow drift pair captured at 75 C, which
+now takes code 4 and gives f(0.6 V) 1.184 and f(1.8 V) 2.694 GHz at 125 C (drift_reach_high, at
+least 2.5, is met). The eight tt samples all captured code 3:
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| KVCO, GHz/V | 1.559 | 1.525 | 1.457 | 1.521 | 1.494 | 1.545 | 1.538 | 1.523 |
+
+so kvco_mismatch is met (1.457 to 1.559 GHz/V, at most 1.690). Samples 3 and 8 needed the cool
+start at some points. The margins are thin: tt -40 C reads 3.08 and fast 125 C about 2.73 in the
+capture deck, and the samples' spread (about 0.25 code) is near what the 1.2 step allows.
+make sensitivity, the model and loop benches and the v2i bench were not run on these cells. The
+v2i bench does not depend on the detector, since it forces the codes.
