@@ -309,7 +309,9 @@ gave the tt figures above. Not every sample solves its operating point:
 
 In samples 3, 5 and 8 the failed points also failed the DC start, whose op stopped with "timestep
 too small" in ptat_bias's Q1a, so these are starts of the sensor's bias core under mismatch that
-the V2I's guesses and the DC start do not mend. They are open.
+the V2I's guesses and the DC start do not mend. The sensor bring-up notes trace them to Newton's
+start in the self-heating nodes, not to the circuit, and the DC start's last try with self-heating
+off mends them (every sample solved on 97ebf08).
 
 model bench (`signoff sim signoff/atrevo.toml model --corner C`, cells of 8c6ae63). The V2I pole
 and peaking are the v2i bench's method at the code and VCTRL of each tuning point.
