@@ -385,8 +385,9 @@ class Sweep:
         retries = {}
         for key in keys:
             if isinstance(self.results[key], Exception) and (anchor := self.anchor(key)) is not None:
-                retries.setdefault(anchor, []).append(key)
-        for anchor, group in retries.items():
+                # a continued session holds one temperature
+                retries.setdefault((anchor, key[1]), []).append(key)
+        for (anchor, _), group in retries.items():
             self.session(group, anchor)
 
         # what continuation missed starts from its own DC operating point

@@ -349,6 +349,14 @@ def test_failed_point_is_retried_from_a_solved_one(tmp_path):
         alone.frequency(vco.point_key(3, None, 0.6))
 
 
+def test_failed_points_at_two_temperatures_retry_in_separate_sessions(tmp_path):
+    keys = [vco.point_key(3, None, 1.2), vco.point_key(3, None, 0.6), vco.point_key(3, 77, 0.6)]
+    sweep = FlakySweep("header", "netlist", tmp_path)
+    sweep.run(keys)
+    assert sweep.frequency(keys[1]) == law(3, 0.6) and sweep.frequency(keys[2]) == law(3, 0.6)
+    assert sweep.sessions == 3
+
+
 # START FROM A DC OPERATING POINT
 def raw_file(rows, plot="Operating Point"):
     """An ngspice ASCII raw file; rows holds (name, kind, values by point)."""
