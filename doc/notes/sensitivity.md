@@ -102,3 +102,11 @@ each cause. rppd still weighs about twice what the ring needs, because it stands
 for the MOS and HBT shares that move with it in the corners, and the count stays flat from 27 to
 -40 C because code 2 at tt -40 C misses range_high. A finer code would let both weights come down
 to the ring's own.
+
+With the vco bench, on the reference `signoff sim signoff/atrevo.toml vco --corner tt` of 97ebf08
+(benches/sensitivity.py with `--only`, benches of cd7121e), res bcs captured count 1, as with the
+old detector, and gave f(0.6 V) 1.417 and f(1.8 V) 2.477 GHz with code 1 and KVCO 1.679 GHz/V with
+code 3 forced, so it needs code 2.42 and the count is still about one code low. res wcs captured
+count 4 (the old detector 5, where the ring needs 3.66), but its sweep stopped on a bench fault
+(failed points at 27 C and at a drift temperature were grouped under one anchor), which d9f44f8
+mends.
