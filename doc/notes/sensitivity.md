@@ -109,4 +109,6 @@ old detector, and gave f(0.6 V) 1.417 and f(1.8 V) 2.477 GHz with code 1 and KVC
 code 3 forced, so it needs code 2.42 and the count is still about one code low. res wcs captured
 count 4 (the old detector 5, where the ring needs 3.66), but its sweep stopped on a bench fault
 (failed points at 27 C and at a drift temperature were grouped under one anchor), which d9f44f8
-mends.
+mends. The rerun with d9f44f8 captured count 4 again and was stopped unfinished after 37 sessions,
+most of them DC starts, so res wcs has no KVCO on this detector yet. MOS, HBT, cmim and the
+temperature cases were not rerun.
