@@ -78,3 +78,37 @@ must be made a smaller share of the ring's delay. The MOS libraries move the rin
 KVCO 1.515 against 1.504). A detector that sensed rppd with about a third of today's weight and
 temperature with about 0.01 code per degree (1.7 codes over -40 to 125 C) would follow the ring
 for the causes measured here. The weights are for the detector's redesign, which is later work.
+
+## The reweighted detector
+
+The fourth cut of the detector (sensor bring-up notes) moves by the amounts below in DC operating
+points of ptat_bias and the detector alone, at tt with one library swapped or the temperature
+moved. `make sensitivity` was not rerun on it, so the ring's side of the table is still that of
+the old detector's runs and the counts are not from the vco bench.
+
+| cause | position moves, codes | the ring needs |
+|---|---|---|
+| rppd +10 % (res wcs) | +1.49 | +0.66 |
+| rppd -10 % (res bcs) | -1.73 | -0.58 |
+| MOS ss | +0.27 | not measured |
+| MOS ff | -0.35 | -0.04 |
+| HBT wcs | -0.24 | not measured |
+| HBT bcs | +0.18 | not measured |
+| -40 C | -0.14 | -0.66 |
+| 125 C | +1.02 | +0.97 to +1.09 |
+
+The weights follow what the 3-bit code needs at the kit's corners rather than the ring's need for
+each cause. rppd still weighs about twice what the ring needs, because it stands in for cmim and
+for the MOS and HBT shares that move with it in the corners, and the count stays flat from 27 to
+-40 C because code 2 at tt -40 C misses range_high. A finer code would let both weights come down
+to the ring's own.
+
+With the vco bench, on the reference `signoff sim signoff/atrevo.toml vco --corner tt` of 97ebf08
+(benches/sensitivity.py with `--only`, benches of cd7121e), res bcs captured count 1, as with the
+old detector, and gave f(0.6 V) 1.417 and f(1.8 V) 2.477 GHz with code 1 and KVCO 1.679 GHz/V with
+code 3 forced, so it needs code 2.42 and the count is still about one code low. res wcs captured
+count 4 (the old detector 5, where the ring needs 3.66), but its sweep stopped on a bench fault
+(failed points at 27 C and at a drift temperature were grouped under one anchor), which d9f44f8
+mends. The rerun with d9f44f8 captured count 4 again and was stopped unfinished after 37 sessions,
+most of them DC starts, so res wcs has no KVCO on this detector yet. MOS, HBT, cmim and the
+temperature cases were not rerun.
