@@ -147,18 +147,24 @@ the runs named in the README's results.
      - The detector weighted rppd about four times as heavily as the ring needs and hardly sensed
        temperature, so the corners passed only because they move rppd and temperature together.
      - Each cause measured alone with the vco bench (``make sensitivity``, outside CI). The
-       detector's weights are not changed yet.
-     - doc/notes/sensitivity.md (rppd +-10 % moves the count 2 codes where the ring needs 0.6,
-       temperature alone moves it 0 and +1 code where the ring needs -0.7 and +1.0, cmim +-10 % is
-       not sensed and moves KVCO -9 and +10 %). The row kvco_temperature_ends is added and missed
-       (tt and slow at -40 C), and stays pending.
+       detector is reweighted (f0f3f8e, 97ebf08) to the codes that the 3-bit code needs at the
+       kit's corners: rppd +-10 % moves the count +1.49 and -1.73 codes and temperature -0.14 and
+       +1.02 codes to -40 and 125 C, in DC operating points. That is still not the ring's need for
+       each cause, because with steps of 1.2 each corner and temperature end has one code that
+       holds all its rows.
+     - doc/notes/sensitivity.md and doc/notes/sensor.md. kvco_temperature_ends is met everywhere
+       but tt -40 C (1.703 GHz/V with code 3, where code 2 would miss range_high), which waits for
+       the 4-bit code, and stays pending with detector_weights.
    * - R12
      - high
      - Codes stepped by 1.2, leaving too little of the KVCO window for the sensor's spread, and 6 of
        8 mismatch samples took code 4.
      - A 4-bit code from 15 comparators. atrevo_ctrl is built for it. The V2I, the detector and the
        comparator bank still have 3 bits and 7 comparators.
-     - kvco_mismatch, pending. The logic bench runs the 15-comparator code table.
+     - kvco_mismatch, met on 97ebf08 (all eight tt samples capture code 3, 1.457 to 1.559 GHz/V,
+       after the vco bench's start solved samples 3, 5 and 8). The sensor's spread of about 0.25
+       code of the 1.2 step is about 0.6 code of a 1.08 step, so the 4-bit code also needs a
+       better matched sensor. The logic bench runs the 15-comparator code table.
    * - R13
      - high
      - The swing reference was a divider from VDDA, and the ring pushed -0.66 GHz/V at tt.
