@@ -34,11 +34,11 @@ The clean-clone CI run of commit ce80a2b (empty HOME, `.ci/run`) ended in SIGNOF
 failed item on signoff/pending, the two faults of that time caught, lint, synthesis and 290 tests
 passing. The figures below name their runs. All are on the schematic with the estimated wire
 loads. Those marked model come from the Python loop model or the real-number loop fitted to
-transistor runs at the same corner. The cells are those of commit 8c6ae63 (the compensated V2I)
-unless named. Since then the output gate's VCO branch was changed (3025259), which the vco, v2i and
-model figures do not depend on.
+transistor runs at the same corner. Since the model runs of 9da8c3b the detector was reweighted
+(97ebf08), which leaves the captured code at every corner temperature as it was.
 
-**vco bench** (`signoff sim signoff/atrevo.toml vco --corner C --samples 0`, one run a corner)
+**vco bench** (`signoff sim signoff/atrevo.toml vco --corner C --samples 0` on 67f9071, the
+reweighted detector of 97ebf08, one run a corner)
 
 | figure | tt 27 C | slow 125 C | fast -40 C | limit |
 |---|---|---|---|---|
@@ -46,21 +46,23 @@ model figures do not depend on.
 | KVCO at 2.5 GHz, GHz/V | 1.511 | 1.337 | 1.554 | 1.301 to 1.690 (tt 1.47 to 1.53) |
 | f(0.6 V), GHz | 1.347 | 1.401 | **1.627** | at most 1.6 |
 | f(1.8 V), GHz | 3.070 | 3.102 | 2.861 | at least 2.8 (3.5 at slow for the schematic ring) |
-| drift, worst f(0.6 V) and f(1.8 V), GHz | 1.377, 2.934 | 1.448, 3.102 | 1.627, 2.769 | at most 2.5, at least 2.5 |
+| drift, worst f(0.6 V) and f(1.8 V), GHz | 1.377, 2.934 | 1.448, 2.694 | 1.627, 2.769 | at most 2.5, at least 2.5 |
 | pushing, GHz/V | 0.025 | 0.103 | 0.014 | at most 0.15 (project row) |
 
 | temperature ends | tt -40 C | tt 125 C | slow -40 C | slow 125 C | fast -40 C | fast 125 C |
 |---|---|---|---|---|---|---|
-| code | 3 | 4 | 5 | 5 | 1 | 2 |
-| f(0.6 V), f(1.8 V), GHz | 1.386, 3.249 | 1.423, 3.225 | 1.531, 3.523 | 1.401, 3.102 | **1.627**, 2.861 | 1.499, 2.900 |
-| KVCO at 2.5 GHz, GHz/V | **1.703** | 1.487 | **1.770** | 1.337 | 1.554 | 1.381 |
-| pushing, GHz/V | 0.035 | 0.064 | 0.318 | 0.103 | 0.014 | 0.072 |
+| code | 3 | 4 | 4 | 5 | 1 | 2 |
+| f(0.6 V), f(1.8 V), GHz | 1.386, 3.249 | 1.423, 3.225 | 1.278, 3.104 | 1.401, 3.102 | **1.627**, 2.861 | 1.499, 2.900 |
+| KVCO at 2.5 GHz, GHz/V | **1.703** | 1.487 | 1.492 | 1.337 | 1.554 | 1.381 |
+| pushing, GHz/V | 0.035 | 0.064 | 0.270 | 0.103 | 0.014 | 0.072 |
 
-Fast 125 C is the run of ecb0d36 (`--at temp=125`), in which the temperature ends skip the
-curvature points. KVCO at -40 C (tt and slow) is above its window because the detector does not
-weigh temperature yet (doc/notes/sensitivity.md). With the eight mismatch samples at tt, five
-samples solved and four of them captured code 4 (KVCO 1.767 to 1.844 GHz/V), and samples 3, 5 and
-8 failed their operating point in ptat_bias (doc/notes/v2i.md).
+The temperature ends skip the curvature points, and the pushing row is judged at the corner
+temperature. The detector now follows the codes that the 3-bit code needs at the kit's corners
+(doc/notes/sensor.md). tt -40 C still takes code 3 and misses kvco_temperature_ends, because code 2
+there would give f(1.8 V) 2.736 GHz and miss range_high, so it waits for the 4-bit code. With the
+eight mismatch samples at tt (`signoff sim ... vco --corner tt` on 97ebf08) every sample captures
+code 3 and KVCO is 1.457 to 1.559 GHz/V, after the bench's start solved the three samples whose
+operating point had failed.
 
 **v2i bench** (`signoff sim ... v2i --corner C`): at most 0.88 dB of peaking (fast, code 1) and at
 least 49.0 MHz of bandwidth (slow, code 1) at VCTRL 1.4 V. The first cut peaked 28.2 dB at tt.
