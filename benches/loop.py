@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import importlib.util
+import math
 import os
 import subprocess
 import sys
@@ -17,6 +18,7 @@ sys.path[:0] = [str(ROOT), str(BENCHES)]
 import lockcheck  # noqa: E402
 import vco  # noqa: E402
 from capture import CaptureError, capture  # noqa: E402
+from capture import segment_errors as capture_errors  # noqa: E402
 from model.fit import FitError  # noqa: E402
 from model.loop import Loop, ModelError, sampling_delay  # noqa: E402
 from vco import NODESETS as SWEEP_NODESETS  # noqa: E402
@@ -65,7 +67,7 @@ START_CONTINUATIONS = 2
 PRESET_RELEASE = 0.5e-9
 FIRST_FB_AFTER = 3e-9  # room for PRESET to fall and EN to rise before the first REF edge
 START_LOCK_WINDOW = 0.5e-9  # PHERR stays clear inside it (pfd bench)
-PHASE_STOP = FIRST_FB_AFTER + 1.25 * TREF
+PHASE_STOP = FIRST_FB_AFTER + 2.25 * TREF  # two FB edges, so that the first period is known
 XTOR_CYCLES = 10
 XTOR_STEP = 8e-12  # 50 steps per ring cycle at 2.5 GHz
 # At 8 ps both ten-cycle runs at slow stopped near 65 ns in the divider's HBTs and were rerun at 6 ps,
@@ -83,6 +85,16 @@ class BenchError(RuntimeError):
 
 class NotInLock(BenchError):
     """A ten-cycle run whose FB does not follow REF from its first cycle."""
+
+
+# SETTLED BIAS
+# The start passes end about 160 ns after ptat_bias starts, which needs some 2 us to settle, so
+# the bias nets of the saved state are replaced by a DC operating point at the settled VCTRL.
+# Nets of the vco bench's deck and their names in the whole loop.
+BIAS_NETS = {"iptat": "xpll.iptat", "iztc": "xpll.iztc", "vbn": "xpll.vbn", "xvco.itail": "xpll.xvco.itail",
+             "xvco.vbp": "xpll.xvco.vbp", "xvco.vrefsw": "xpll.xvco.vrefsw"}
+BIAS_BLOCKS = {"xsensor_bias.": "xpll.xsensor.xbias.", "xvco.xv2i.": "xpll.xvco.xv2i.",
+               "xvco.xbias.": "xpll.xvco.xbias.", "xvco.xreplica.": "xpll.xvco.xreplica."}
 
 
 # DECKS
@@ -207,8 +219,9 @@ OP_FAILED = "The operating point could not be simulated successfully"
 class Pass:
     """One deck, built once every pass it needs has finished and been checked."""
 
-    def __init__(self, name, needs, build, done=None, finer=(), guessed=None, own_log=False):
+    def __init__(self, name, needs, build, done=None, finer=(), guessed=None, own_log=False, wanted=None):
         self.name, self.needs, self.build, self.done = name, set(needs), build, done
+        self.wanted = wanted  # asked once its needs have finished; a pass not wanted is left out
         self.finer = list(finer)  # builds at smaller steps, for reruns after "Timestep too small"
         self.guessed = guessed  # build with starting guesses, for one rerun after a failed operating point
         self.own_log = own_log  # done reads the log and the exit code itself, point by point
@@ -225,6 +238,10 @@ def run(passes, folder, slots=2):
     pending, running, finished = list(passes), {}, set()
     while pending or running:
         for item in list(pending):
+            if item.needs <= finished and item.wanted is not None and not item.wanted():
+                pending.remove(item)
+                print(f"# pass {item.name} left out", file=sys.stderr, flush=True)
+                continue
             if len(running) >= slots:
                 break
             if item.needs <= finished:
@@ -235,6 +252,8 @@ def run(passes, folder, slots=2):
                                            stderr=subprocess.STDOUT)
                 running[process.pid] = (item, process, log, time.monotonic())
         if not running:
+            if not pending:
+                break
             raise BenchError("passes wait on one another: " + ", ".join(item.name for item in pending))
         pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
@@ -590,8 +609,46 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     return "\n".join(lines) + "\n"
 
 
-def saved_state(folder, name, vctrl=None):
-    """The .ic lines that wrnodev wrote, as a file to include, with the filter moved to vctrl if given.
+def settled_bias(state):
+    """The bias nets of a solved vco bench operating point, by their names in the whole loop."""
+    missing = [net for net in BIAS_NETS if net not in state]
+    if missing:
+        raise BenchError("bias operating point lacks " + ", ".join(missing))
+    found = {}
+    for net, volts in state.items():
+        name = BIAS_NETS.get(net) or next(
+            (whole + net[len(own):] for own, whole in BIAS_BLOCKS.items() if net.startswith(own)), None)
+        if name is not None:
+            found[name] = volts
+    for own in BIAS_BLOCKS.values():
+        if not any(name.startswith(own) for name in found):
+            raise BenchError(f"bias operating point has no net of {own[:-1]}")
+    return found
+
+
+def bias_state(folder, stem, key):
+    """Node voltages of the vco bench's DC start deck STEM at key: its operating point, or else the
+    last point of its VCTRL sweep."""
+    text = (folder / f"{stem}.log").read_text(errors="replace")
+    parts = ["op", "dc"] if vco.start_steps(key[2]) else ["op"]
+    errors = capture_errors(text, [f"start_{part}_done" for part in parts])
+    reasons = []
+    for part in parts:
+        try:
+            if errors[f"start_{part}_done"]:
+                raise BenchError(errors[f"start_{part}_done"])
+            state = vco.read_operating_point(folder / f"{stem}_{part}.raw")
+            if not abs(state.get("vctrl", math.nan) - float(f"{key[2]:g}")) <= 1e-6:
+                raise BenchError(f"it ended at VCTRL {state.get('vctrl', math.nan):g} V")
+            return state
+        except (BenchError, vco.BenchError) as error:
+            reasons.append(f"{part}: {error}")
+    raise BenchError(f"bias operating point failed ({'; '.join(reasons)}), see {folder / stem}.log")
+
+
+def saved_state(folder, name, vctrl=None, bias=None):
+    """The .ic lines that wrnodev wrote, as a file to include, with the filter moved to vctrl and the
+    bias nets set to bias (whole-loop name to volts) where given.
 
     They are used without uic, so that the operating point holds every node at its saved value.
     With uic, npn13G2 gives NaN at the first time point.
@@ -602,9 +659,16 @@ def saved_state(folder, name, vctrl=None):
     lines = [line for line in path.read_text().splitlines() if line.startswith(".ic ")]
     if len(lines) < 100 or any("nan" in line.lower() for line in lines):
         raise BenchError(f"{path}: saved state is short or not a number")
+    if bias:
+        saved = {line.split()[1] for line in lines}
+        unknown = [net for net in bias if f"v({net})" not in saved]
+        if unknown:
+            raise BenchError(f"{path}: no bias net " + ", ".join(sorted(unknown)[:5]))
+        lines = [line for line in lines if line.split()[1][2:-1] not in bias]
+        lines += [f".ic v({net})={volts:.6g}" for net, volts in bias.items()]
     if vctrl is not None:
         moved = {word.split("=")[0] for word in filter_ics(vctrl, "xpll.")[0].split()[1:]}
-        lines = [line for line in lines if line.split()[1] not in moved] + filter_ics(vctrl, "xpll.")
+        lines = [line for line in lines if line.split()[1].split("=")[0] not in moved] + filter_ics(vctrl, "xpll.")
     state = folder / f"{name}_state.spice"
     state.write_text("\n".join(lines) + "\n")
     return state
@@ -722,19 +786,34 @@ def main():
         figures["settle_phase_ps"] = np.mean([e for _, e in errors[-FINAL_CYCLES:]]) * 1e12
         report(figures)
 
+    # bias nets solved at the settled VCTRL and the captured code
+    def bias_key():
+        return vco.point_key(code, None, model_control())
+
+    def bias_done():
+        found["bias"] = settled_bias(bias_state(folder, "bias", bias_key()))
+
     # FB phase of the whole loop from the saved state, with the filter moved to the settled VCTRL
     def state_file():
         if "state" not in found:
-            found["state"] = saved_state(folder, found["start"], found["vctrl"])
+            found["state"] = saved_state(folder, found["start"], found["vctrl"], found["bias"])
         return found["state"]
 
     def phase_done():
         fb = edges(columns(folder, "xtor_phase", PHASE_STOP), "v(fb)", vdd_lv, FIRST_FB_AFTER)
-        if len(fb) < 1:
-            raise BenchError("no FB edge after the restart of the whole loop")
+        if len(fb) < 2:
+            raise BenchError(f"{len(fb)} FB edges after the restart of the whole loop")
         found["first"] = float(fb[0])
         found["stop"] = found["first"] + XTOR_CYCLES * TREF + TREF / 4
-        print(f"# first FB edge {found['first'] * 1e9:.4f} ns", file=sys.stderr)
+        period = float(fb[1] - fb[0])
+        print(f"# first FB edge {found['first'] * 1e9:.4f} ns, first period {period * 1e9:.4f} ns", file=sys.stderr)
+        # Beyond the window the PFD flags PHERR in the first cycle, so the ten-cycle runs would
+        # start out of lock and give no figure.
+        if abs(period - TREF) > START_LOCK_WINDOW:
+            found["out_of_lock"] = f"the first FB period is {period * 1e9:.3f} ns against REF's {TREF * 1e9:.3f} ns"
+
+    def in_lock():
+        return "out_of_lock" not in found
 
     def settle(step):
         return settle_deck("settle", header, netlist, code, found["ring"], tclose, SETTLE_LAG, settle_stop,
@@ -758,13 +837,17 @@ def main():
         Pass("xtor_start", ["xtor_coarse"], lambda: xtor_deck("xtor_start", header, netlist, code, START_STOP,
                                                               saved_state(folder, "xtor_coarse"), release=False),
              start_done),
-        Pass("xtor_phase", ["xtor_start", "settle"],
+        Pass("bias", ["settle"], lambda: marked(vco.Sweep(header, netlist, folder).start_deck(bias_key(), "bias"),
+                                                "bias"), bias_done, own_log=True),
+        Pass("xtor_phase", ["xtor_start", "settle", "bias"],
              lambda: xtor_deck("xtor_phase", header, netlist, code, PHASE_STOP, state_file()), phase_done),
         Pass("xtor_plain", ["xtor_phase"], lambda: ten("xtor_plain", 0.0),
-             finer=[lambda: ten("xtor_plain", 0.0, TEN_STEP * 3 / 4), lambda: ten("xtor_plain", 0.0, TEN_STEP / 2)]),
+             finer=[lambda: ten("xtor_plain", 0.0, TEN_STEP * 3 / 4), lambda: ten("xtor_plain", 0.0, TEN_STEP / 2)],
+             wanted=in_lock),
         Pass("xtor_step", ["xtor_phase"], lambda: ten("xtor_step", PHASE_STEP),
              finer=[lambda: ten("xtor_step", PHASE_STEP, TEN_STEP * 3 / 4),
-                    lambda: ten("xtor_step", PHASE_STEP, TEN_STEP / 2)]),
+                    lambda: ten("xtor_step", PHASE_STEP, TEN_STEP / 2)],
+             wanted=in_lock),
     ]
     passes += model_passes(header, netlist, folder, code, model_control, found, ["settle"])
     cpu, wall = run(passes, folder)
@@ -775,6 +858,14 @@ def main():
         model = fitted.step_response(PHASE_STEP, XTOR_CYCLES + 1)
     except ModelError as error:
         raise BenchError(f"loop model: {error}") from None
+    if not in_lock():
+        # The settling run's figures stand, and the ten-cycle rows have no figure, so signoff fails them.
+        print(f"# ten-cycle runs: not run, the whole loop does not start in lock: {found['out_of_lock']}",
+              file=sys.stderr, flush=True)
+        print(f"# total cpu {sum(cpu.values()):.1f} s wall {time.monotonic() - began:.1f} s", file=sys.stderr)
+        if not found["locked"]:
+            raise BenchError("the settling run did not lock, so settle_time_us is missing")
+        return
     first, stop = found["first"], found["stop"]
     runs = {name: columns(folder, name, stop) for name in ("xtor_plain", "xtor_step")}
 

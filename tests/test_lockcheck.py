@@ -322,6 +322,100 @@ def test_pass_schedule(tmp_path, monkeypatch):
         loop.run([loop.Pass("f", ["g"], lambda: "* f\n")], folder)
 
 
+def test_pass_left_out_once_its_needs_have_run(tmp_path, monkeypatch):
+    import loop
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text('#!/bin/sh\nname=${2%.cir}\necho "$name" >> ../order\necho "${name}_done"\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    verdict = {}
+    passes = [
+        loop.Pass("phase", [], lambda: "* phase\n", lambda: verdict.update(lock=False)),
+        loop.Pass("plain", ["phase"], lambda: "* plain\n", wanted=lambda: verdict["lock"]),
+        loop.Pass("model", [], lambda: "* model\n"),
+    ]
+    cpu, _ = loop.run(passes, folder)
+    assert set(cpu) == {"phase", "model"}
+    assert "plain" not in (tmp_path / "order").read_text().split()
+    verdict.clear()
+    passes[0].done = lambda: verdict.update(lock=True)
+    cpu, _ = loop.run([loop.Pass(p.name, p.needs, p.build, p.done, wanted=p.wanted) for p in passes], folder)
+    assert set(cpu) == {"phase", "plain", "model"}
+
+
+# SETTLED BIAS
+BIAS_POINT = {
+    "vctrl": 1.57, "iptat": 1.30, "iztc": 1.206, "vbn": 1.052, "tapp": 2.1, "tapn": 2.1,
+    "xvco.itail": 1.84, "xvco.vbp": 1.69, "xvco.vrefsw": 2.22, "xvco.ring1p": 2.1,
+    "xvco.xstage1.degen": 0.3, "xvco.xclock.out": 0.6,
+    "xsensor_bias.pcore": 1.38, "xsensor_bias.xq1a.t": 0.01, "xvco.xv2i.gate": 1.78,
+    "xvco.xbias.x1": 0.9, "xvco.xreplica.nref": 0.8, "xdivider.qp": 2.0,
+}
+
+
+def test_settled_bias_names_only_the_bias_nets():
+    import loop
+    found = loop.settled_bias(BIAS_POINT)
+    assert found == {
+        "xpll.iptat": 1.30, "xpll.iztc": 1.206, "xpll.vbn": 1.052, "xpll.xvco.itail": 1.84,
+        "xpll.xvco.vbp": 1.69, "xpll.xvco.vrefsw": 2.22, "xpll.xsensor.xbias.pcore": 1.38,
+        "xpll.xsensor.xbias.xq1a.t": 0.01, "xpll.xvco.xv2i.gate": 1.78, "xpll.xvco.xbias.x1": 0.9,
+        "xpll.xvco.xreplica.nref": 0.8,
+    }
+    with pytest.raises(loop.BenchError):
+        loop.settled_bias({k: v for k, v in BIAS_POINT.items() if k != "iztc"})
+    with pytest.raises(loop.BenchError):
+        loop.settled_bias({k: v for k, v in BIAS_POINT.items() if not k.startswith("xvco.xreplica.")})
+
+
+def test_saved_state_takes_the_settled_bias(tmp_path):
+    import loop
+    nodes = [f".ic v(xpll.n{k}) = {k * 1e-3:g}" for k in range(150)]
+    held = [".ic v(xpll.iztc) = 1.148", ".ic v(xpll.xvco.vrefsw) = 2.156", ".ic v(vctrl) = 1.46"]
+    (tmp_path / "start.ic").write_text("\n".join(nodes + held) + "\n")
+    bias = {"xpll.iztc": 1.206, "xpll.xvco.vrefsw": 2.22}
+    lines = loop.saved_state(tmp_path, "start", 1.57, bias).read_text().splitlines()
+    assert lines[:150] == nodes
+    assert lines[150:] == [".ic v(xpll.iztc)=1.206", ".ic v(xpll.xvco.vrefsw)=2.22",
+                           ".ic v(vctrl)=1.57 v(xpll.xlpf.zero)=1.57 v(xpll.xlpf.xc1.1)=1.57 v(xpll.xlpf.xc2.1)=1.57"]
+    with pytest.raises(loop.BenchError):
+        loop.saved_state(tmp_path, "start", 1.57, {**bias, "xpll.xvco.elsewhere": 1.0})
+
+
+def op_raw(values):
+    head = ["Title: bias", "Plotname: Operating Point", "Flags: real", f"No. Variables: {len(values)}",
+            "No. Points: 1", "Variables:"]
+    head += [f"\t{index}\tv({name})\tvoltage" for index, name in enumerate(values)]
+    rows = [f" 0\t{volts}" if index == 0 else f"\t{volts}" for index, volts in enumerate(values.values())]
+    return "\n".join(head + ["Values:"] + rows) + "\n\n"
+
+
+def test_bias_state_takes_the_operating_point_or_else_the_sweep(tmp_path):
+    import loop
+    import vco
+    key = vco.point_key(1, None, 1.57)
+    (tmp_path / "bias_op.raw").write_text(op_raw({"vctrl": 1.57, "iztc": 1.206}))
+    (tmp_path / "bias_dc.raw").write_text(op_raw({"vctrl": 1.57, "iztc": 1.199}))
+    (tmp_path / "bias.log").write_text("start_op_done\nstart_dc_done\n")
+    assert loop.bias_state(tmp_path, "bias", key)["iztc"] == 1.206
+    (tmp_path / "bias.log").write_text("Error: op failed\nstart_op_done\nstart_dc_done\n")
+    assert loop.bias_state(tmp_path, "bias", key)["iztc"] == 1.199
+    (tmp_path / "bias.log").write_text("start_op_done\nstart_dc_done\n")
+    (tmp_path / "bias_op.raw").write_text(op_raw({"vctrl": 1.2, "iztc": 1.206}))
+    assert loop.bias_state(tmp_path, "bias", key)["iztc"] == 1.199
+    (tmp_path / "bias.log").write_text("start_op_done\n")
+    with pytest.raises(loop.BenchError):
+        loop.bias_state(tmp_path, "bias", key)
+    (tmp_path / "bias.log").write_text("start_op_done\nstart_dc_done\n")
+    (tmp_path / "bias_dc.raw").write_text("garbled\n")
+    with pytest.raises(loop.BenchError):
+        loop.bias_state(tmp_path, "bias", key)
+
+
 # SETTLED FIT POINTS
 def ring_record(c, ghz, ma, ghz_from=None, ma_from=None, tau_s=None):
     """Ring edges and tail current, each approaching its final value exponentially when a start is given."""
