@@ -128,6 +128,15 @@ def nodeset_line(state):
     return ".nodeset " + " ".join(f"v({net})={volts:.6g}" for net, volts in state.items())
 
 
+def state_nodesets(state):
+    """The .nodeset line of a solved state for a deck at any VCTRL: VCTRL and X follow the
+    deck's vctrl parameter, and every other net keeps its solved value."""
+    if not state:
+        raise BenchError("no solved state to start from")
+    guesses = ["{vctrl}" if net in ("vctrl", FOLLOWS_VCTRL) else f"{volts:.6g}" for net, volts in state.items()]
+    return ".nodeset " + " ".join(f"v({net})={guess}" for net, guess in zip(state, guesses))
+
+
 # MEASUREMENTS
 def ring_frequency(time, positive, negative, skip=SKIP_TIME):
     """Mean frequency of the differential tap over whole cycles after skip."""
@@ -218,6 +227,8 @@ class Sweep:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.results = {}
+        self.states = {}  # solved operating points by key, from the DC starts
+        self.started = set()  # keys run from a solved state
         self.sessions = 0
 
     def circuit(self, code, control, nodesets, netlist=None):
@@ -244,20 +255,24 @@ class Sweep:
         ]
         return lines
 
-    def start_deck(self, key, stem):
+    def start_deck(self, key, stem, parts=("op", "dc")):
         """A session that solves the DC operating point of key, written to STEM_op.raw, then again
-        as a DC sweep of VCTRL up from the window's low end, written to STEM_dc.raw.
+        as a DC sweep of VCTRL up from the window's low end, written to STEM_dc.raw. parts names
+        the ones to run.
 
         At fast and 125 C the operating point at 1.2 V fails alone but solves as the sweep's
         continuation from 0.6 V, while at tt and -40 C the sweep fails where the op alone solves.
         """
         code, temp, control, _ = key
+        if not parts or set(parts) - {"op", "dc"}:
+            raise BenchError(f"a DC start runs op, dc or both, not {', '.join(parts) or 'nothing'}")
         temperature = [f"option temp={temp:g}"] if temp is not None else []
         lines = self.circuit(code, control, sweep_nodesets())
         lines += [".control", "set filetype=ascii", *temperature]
-        lines += ["op", f"write {stem}_op.raw all", "echo start_op_done"]
+        if "op" in parts:
+            lines += ["op", f"write {stem}_op.raw all", "echo start_op_done"]
         steps = start_steps(control)
-        if steps:
+        if steps and "dc" in parts:
             lines += [f"alterparam vctrl={WINDOW[0]:g}", "reset", *temperature]
             lines += [f"dc vctrl {WINDOW[0]:g} {control:g} {(control - WINDOW[0]) / steps:.6g}"]
             lines += [f"write {stem}_dc.raw all", "echo start_dc_done"]
@@ -376,8 +391,32 @@ class Sweep:
                 keys.append(key)
         if not keys:
             return
-        self.session(keys)
+
+        # Keys of a code and temperature that has a solved state start from the nearest one, one
+        # session for each state, because the bench's guesses fail at every point at tt -40 C
+        # and cost about a minute to fail.
+        groups = {}
+        for key in keys:
+            groups.setdefault(self.nearest_state(key), []).append(key)
+        for solved, group in groups.items():
+            if solved is None:
+                self.session(group)
+            else:
+                self.start_from(solved, group)
         self.recover(keys)
+
+    def start_from(self, solved, keys):
+        """A session over keys from nodesets of the state solved at key solved."""
+        self.started.update(keys)
+        self.session(keys, nodesets=state_nodesets(self.states[solved]))
+
+    def nearest_state(self, key):
+        """The key of the solved state at the code and temperature of key and the corner VDDA that
+        is nearest in VCTRL, the lower of two as near, or None."""
+        found = [other for other in self.states if other[:2] == key[:2] and not other[3]]
+        if not found:
+            return None
+        return min(found, key=lambda other: (abs(other[2] - key[2]), other[2]))
 
     def recover(self, keys):
         """Run again the keys of a finished session whose points failed."""
@@ -389,13 +428,28 @@ class Sweep:
             self.solved_start(failed[0])
         else:
             failed = []
+
+        # points that failed from the bench's guesses start again from a state solved since
+        again = {}
+        for key in keys:
+            if isinstance(self.results[key], Exception) and key not in self.started:
+                if (solved := self.nearest_state(key)) is not None:
+                    again.setdefault(solved, []).append(key)
+        for solved, group in again.items():
+            self.start_from(solved, group)
+
         retries = {}
         for key in keys:
             if isinstance(self.results[key], Exception) and (anchor := self.anchor(key)) is not None:
                 # a continued session holds one temperature
                 retries.setdefault((anchor, key[1]), []).append(key)
         for (anchor, _), group in retries.items():
-            self.session(group, anchor)
+            # The anchor's own transient starts from its nearest solved state where there is one,
+            # because from the bench's guesses it fails as it did at first.
+            if (solved := self.nearest_state(anchor)) is not None:
+                self.session(group, anchor, nodesets=state_nodesets(self.states[solved]))
+            else:
+                self.session(group, anchor)
 
         # what continuation missed starts from its own DC operating point
         for key in keys:
@@ -409,23 +463,26 @@ class Sweep:
         from the same guesses, solves. A transient does not start from an earlier op, so the
         solution is written out and read back as nodesets on every node.
         """
+        # The op, the VCTRL sweep and the cool op each run as their own deck, and a later one only
+        # when those before it failed. At tt -40 C the sweep costs some 100 s of CPU after an op
+        # of 12 s that has already solved.
         stem = f"start{self.sessions}"
         deck = self.folder / f"{stem}.cir"
-        deck.write_text(self.start_deck(key, stem))
-        self.sessions += 1
-        _, text = capture.run_ngspice(deck, self.folder)
         parts = ["op", "dc"] if start_steps(key[2]) else ["op"]
-        errors = capture.segment_errors(text, [f"start_{part}_done" for part in parts])
         reasons = []
         for part in parts + ["cool"]:
             try:
                 if part == "cool":
-                    cool = self.folder / f"{stem}_cool.cir"
-                    cool.write_text(self.cool_deck(key, stem))
-                    _, text = capture.run_ngspice(cool, self.folder)
-                    errors.update(capture.segment_errors(text, ["start_cool_done"]))
-                if errors[f"start_{part}_done"]:
-                    raise BenchError(errors[f"start_{part}_done"])
+                    path = self.folder / f"{stem}_cool.cir"
+                    path.write_text(self.cool_deck(key, stem))
+                else:
+                    path = deck if part == "op" else self.folder / f"{stem}_{part}.cir"
+                    path.write_text(self.start_deck(key, stem, (part,)))
+                self.sessions += 1
+                _, text = capture.run_ngspice(path, self.folder)
+                error = capture.segment_errors(text, [f"start_{part}_done"])[f"start_{part}_done"]
+                if error:
+                    raise BenchError(error)
                 state = read_operating_point(self.folder / f"{stem}_{part}.raw")
                 # the deck sets VCTRL to six significant digits
                 if not abs(state.get("vctrl", math.nan) - float(f"{key[2]:g}")) <= 1e-6:
@@ -433,7 +490,10 @@ class Sweep:
             except (BenchError, WaveformError) as error:
                 reasons.append(f"{part}: {error}")
                 continue
+            self.started.add(key)
             self.session([key], nodesets=nodeset_line(state))
+            if not isinstance(self.results[key], Exception):
+                self.states[key] = state
             return
         self.results[key] = BenchError(f"{self.results[key]}; DC start failed ({'; '.join(reasons)}),"
                                        f" see {deck.with_suffix('.log')}")

@@ -448,6 +448,24 @@ def test_start_deck_solves_the_point_then_sweeps_up_to_it(tmp_path, control, ste
     assert after.index("option temp=-23") < after.index(sweep) < after.index("write start0_dc.raw all")
 
 
+@pytest.mark.parametrize("parts, kept, left", [
+    (("op",), ["op", "write start0_op.raw all"], ["dc vctrl 0.6 1.2 0.01", "reset"]),
+    (("dc",), ["alterparam vctrl=0.6", "reset", "dc vctrl 0.6 1.2 0.01", "write start0_dc.raw all"],
+     ["op", "echo start_op_done"]),
+])
+def test_start_deck_runs_the_parts_asked_for(tmp_path, parts, kept, left):
+    header = ROOT / "tests" / "cases" / "vco_header_slow.spice"
+    lines = vco.Sweep(header, "netlist", tmp_path).start_deck(vco.point_key(2, None, 1.2), "start0", parts).splitlines()
+    body = lines[lines.index(".control"):]
+    assert all(line in body for line in kept) and not any(line in body for line in left)
+
+
+@pytest.mark.parametrize("parts", [(), ("tran",), ("op", "cool")])
+def test_start_deck_refuses_unknown_parts(tmp_path, parts):
+    with pytest.raises(BenchError):
+        vco.Sweep("header", "netlist", tmp_path).start_deck(vco.point_key(2, None, 1.2), "start0", parts)
+
+
 class StartSweep(vco.Sweep):
     """Fails every transient started from the bench's guesses; the other starts pass."""
 
@@ -455,9 +473,10 @@ class StartSweep(vco.Sweep):
         super().__init__("header", "netlist", folder)
         self.start_fails = start_fails
         self.log = []
+        self.decks = []
 
-    def start_deck(self, key, stem):
-        return f"{key[2]} {stem}"
+    def start_deck(self, key, stem, parts=("op", "dc")):
+        return f"{key[2]} {stem} {' '.join(parts)}"
 
     def cool_deck(self, key, stem):
         return f"{key[2]} {stem} cool"
@@ -474,10 +493,12 @@ def start_runner(sweep, ended_at=None):
     """ngspice in place: each part of a DC start writes a point at its VCTRL, or at ended_at,
     unless (VCTRL, part) is in the sweep's start_fails."""
     def run(deck, folder):
-        control, stem, *cool = Path(deck).read_text().split()
+        control, stem, *parts = Path(deck).read_text().split()
+        sweep.decks.append(parts)
         log = ""
-        parts = ("op", "dc") if vco.start_steps(float(control)) else ("op",)
-        for part in cool or parts:
+        if not vco.start_steps(float(control)):
+            parts = [part for part in parts if part != "dc"]
+        for part in parts:
             if (float(control), part) in sweep.start_fails:
                 log += f"Error: {part} failed\nstart_{part}_done\n"
                 continue
@@ -495,7 +516,8 @@ def test_first_failed_point_starts_from_its_dc_operating_point(tmp_path, monkeyp
     monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
     sweep.run(keys)
     assert [entry[1:] for entry in sweep.log] == [
-        (None, None), (None, ".nodeset v(xvco.xv2i.x)=0.6 v(vctrl)=0.6"), (keys[0], None)]
+        (None, None), (None, ".nodeset v(xvco.xv2i.x)=0.6 v(vctrl)=0.6"),
+        (None, ".nodeset v(xvco.xv2i.x)={vctrl} v(vctrl)={vctrl}")]
     assert sweep.log[1][0] == (keys[0],) and sweep.log[2][0] == tuple(keys[1:])
     assert all(sweep.frequency(key) == law(3, key[2]) for key in keys)
 
@@ -581,3 +603,105 @@ def test_dc_start_that_ends_short_fails(tmp_path, monkeypatch):
     sweep.run([key])
     with pytest.raises(BenchError, match="ended at VCTRL 1.15"):
         sweep.frequency(key)
+
+
+@pytest.mark.parametrize("fails, decks", [
+    ([], [["op"]]),
+    ([(1.2, "op")], [["op"], ["dc"]]),
+    ([(1.2, "op"), (1.2, "dc")], [["op"], ["dc"], ["cool"]]),
+])
+def test_dc_start_sweeps_only_when_the_op_fails(tmp_path, monkeypatch, fails, decks):
+    sweep = StartSweep(tmp_path, start_fails=fails)
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
+    sweep.run([vco.point_key(3, None, 1.2)])
+    assert sweep.decks == decks
+    assert sweep.sessions == 1 + len(decks) + 1
+
+
+# START FROM A SOLVED STATE
+def test_nearest_state_is_at_the_same_code_and_temperature(tmp_path):
+    sweep = vco.Sweep("header", "netlist", tmp_path)
+    for key in [vco.point_key(3, None, 0.6), vco.point_key(3, None, 1.3), vco.point_key(4, None, 1.2),
+                vco.point_key(3, 77, 1.2), vco.point_key(3, None, 1.2, 0.05)]:
+        sweep.states[key] = {"vbn": 1.1}
+    assert sweep.nearest_state(vco.point_key(3, None, 1.2)) == vco.point_key(3, None, 1.3)
+    assert sweep.nearest_state(vco.point_key(3, None, 0.8)) == vco.point_key(3, None, 0.6)
+    assert sweep.nearest_state(vco.point_key(3, None, 0.95)) == vco.point_key(3, None, 0.6)
+    assert sweep.nearest_state(vco.point_key(3, 77, 0.6)) == vco.point_key(3, 77, 1.2)
+    assert sweep.nearest_state(vco.point_key(3, -23, 1.2)) is None
+    assert sweep.nearest_state(vco.point_key(5, None, 1.2)) is None
+
+
+def test_state_nodesets_let_vctrl_and_x_follow_the_deck():
+    state = {"vctrl": 1.2, "xvco.xv2i.x": 1.1991099423, "vbn": 1.0834567, "xq.s1": -1.25e-3}
+    assert vco.state_nodesets(state) == \
+        ".nodeset v(vctrl)={vctrl} v(xvco.xv2i.x)={vctrl} v(vbn)=1.08346 v(xq.s1)=-0.00125"
+    with pytest.raises(BenchError):
+        vco.state_nodesets({})
+
+
+def test_state_nodeset_on_x_follows_each_point(tmp_path):
+    deck = [
+        "* three roots", ".param vctrl=0.6", "Vctrl vctrl 0 {vctrl}",
+        ".subckt v2i", "B1 x 0 I={v(x)*(v(x)-0.6)*(v(x)-1.2)*1e-3}", ".ends",
+        ".subckt core", "xv2i v2i", ".ends", "xvco core",
+        vco.state_nodesets({"vctrl": 1.2, "xvco.xv2i.x": 1.2}),
+        ".control", "op", "echo x_first $&v(xvco.xv2i.x)", "alterparam vctrl=1.2", "reset", "op",
+        "echo x_second $&v(xvco.xv2i.x)", ".endc", ".end",
+    ]
+    (tmp_path / "guess.cir").write_text("\n".join(deck) + "\n")
+    out = subprocess.run(["ngspice", "-b", "guess.cir"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=60).stdout
+    values = {words[0]: float(words[1]) for words in map(str.split, out.splitlines())
+              if len(words) == 2 and words[0].startswith("x_")}
+    assert values["x_first"] == pytest.approx(0.6, abs=1e-6)
+    assert values["x_second"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_later_sessions_start_from_the_solved_state(tmp_path, monkeypatch):
+    sweep = StartSweep(tmp_path)
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
+    sweep.run([vco.point_key(3, None, 1.2)])
+    assert list(sweep.states) == [vco.point_key(3, None, 1.2)]
+    near, other_code = vco.point_key(3, None, 1.25), vco.point_key(4, None, 1.25)
+    other_temp = vco.point_key(3, 77, 1.25)
+    sweep.log.clear()
+    sweep.run([other_code, near, other_temp])
+    assert sweep.log[0] == ((other_code, other_temp), None, None)
+    assert sweep.log[1] == ((near,), None, vco.state_nodesets(sweep.states[vco.point_key(3, None, 1.2)]))
+    assert sweep.frequency(near) == law(3, 1.25)
+
+
+def test_state_whose_session_fails_is_not_kept(tmp_path, monkeypatch):
+    sweep = StartSweep(tmp_path)
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
+    monkeypatch.setattr(StartSweep, "session", lambda self, keys, anchor=None, nodesets=None: self.results.update(
+        {key: BenchError("operating point failed") for key in keys}))
+    sweep.run([vco.point_key(3, None, 0.6)])
+    assert isinstance(sweep.results[vco.point_key(3, None, 0.6)], BenchError)
+    assert sweep.states == {}
+
+
+class StateSweep(StartSweep):
+    """Passes a fresh solve only from the nodesets of its own DC start; a continued one passes."""
+
+    def session(self, keys, anchor=None, nodesets=None):
+        self.log.append((tuple(keys), anchor, nodesets))
+        for key in keys:
+            own = nodesets is not None and "{vctrl}" not in nodesets
+            self.results[key] = law(key[0], key[2]) if own or anchor else BenchError("operating point failed")
+        self.sessions += 1
+
+
+def test_continued_session_starts_its_anchor_from_the_solved_state(tmp_path, monkeypatch):
+    keys = [vco.point_key(3, None, v) for v in (0.6, 1.2, 1.8)]
+    sweep = StateSweep(tmp_path)
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
+    sweep.run(keys)
+    state = vco.state_nodesets(sweep.states[keys[0]])
+    assert [entry[1:] for entry in sweep.log[2:]] == [(None, state), (keys[0], state)]
+    assert sweep.log[2][0] == sweep.log[3][0] == tuple(keys[1:])
+    assert all(sweep.frequency(key) == law(3, key[2]) for key in keys)
+    sweep.log.clear()
+    sweep.run([vco.point_key(3, None, 1.5)])
+    assert [entry[1:] for entry in sweep.log] == [(None, state), (keys[1], state)]
