@@ -393,8 +393,8 @@ class Sweep:
             return
 
         # Keys of a code and temperature that has a solved state start from the nearest one, one
-        # session for each state, because the bench's guesses fail at every point at tt -40 C
-        # and cost about a minute to fail.
+        # session for each state. At tt -40 C the bench's guesses fail at 0.6, 1.2 and 1.8 V, and
+        # between them solve only by source stepping, while from a solved state gmin stepping does.
         groups = {}
         for key in keys:
             groups.setdefault(self.nearest_state(key), []).append(key)
@@ -413,8 +413,10 @@ class Sweep:
     def nearest_state(self, key):
         """The key of the solved state at the code and temperature of key and the corner VDDA that
         is nearest in VCTRL, the lower of two as near, or None."""
+        # A key at a moved VDDA keeps the bench's guesses. From a state solved at the corner VDDA
+        # the point at +50 mV moved by 9 kHz at tt -40 C, which shifted pushing_ghz_v by 0.2 %.
         found = [other for other in self.states if other[:2] == key[:2] and not other[3]]
-        if not found:
+        if key[3] or not found:
             return None
         return min(found, key=lambda other: (abs(other[2] - key[2]), other[2]))
 

@@ -632,6 +632,20 @@ def test_nearest_state_is_at_the_same_code_and_temperature(tmp_path):
     assert sweep.nearest_state(vco.point_key(5, None, 1.2)) is None
 
 
+def test_moved_supply_keeps_the_bench_guesses(tmp_path, monkeypatch):
+    sweep = StartSweep(tmp_path)
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
+    middle = vco.point_key(3, None, 1.2)
+    sweep.run([middle])
+    moved = [vco.point_key(3, None, 1.2, sign * vco.PUSH_STEP) for sign in (-1, 1)]
+    assert all(sweep.nearest_state(key) is None for key in moved)
+    sweep.log.clear()
+    sweep.run(moved)
+    state = vco.state_nodesets(sweep.states[middle])
+    assert sweep.log == [(tuple(moved), None, None), (tuple(moved), middle, state)]
+    assert all(sweep.frequency(key) == law(3, 1.2) for key in moved)
+
+
 def test_state_nodesets_let_vctrl_and_x_follow_the_deck():
     state = {"vctrl": 1.2, "xvco.xv2i.x": 1.1991099423, "vbn": 1.0834567, "xq.s1": -1.25e-3}
     assert vco.state_nodesets(state) == \
