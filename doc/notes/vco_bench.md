@@ -27,3 +27,32 @@
   node of that state.
   The guesses also cover the V2I's reference and clamp nodes, with X at the point's VCTRL (V2I
   notes, operating point beside the merged cells).
+
+## Cost of the DC start
+
+The DC start now runs its op, its VCTRL sweep and the cool op as separate decks, each only when
+the ones before it failed. At tt -40 C the op solves in about 5 s, while the sweep that used to
+follow it ran some 35 s longer and then failed. Later sessions at a code and temperature with a
+solved state start from the state nearest in VCTRL, with VCTRL and X at the deck's own VCTRL.
+From such a state the op solves by gmin stepping, whereas the bench's guesses fail at 0.6, 1.2
+and 1.8 V and need source stepping elsewhere. Points at a moved VDDA keep the bench's guesses.
+From a state solved at the corner VDDA the +50 mV point moved by 9 kHz, so pushing_ghz_v read
+0.03513 GHz/V instead of 0.03521 GHz/V.
+
+We ran `signoff sim signoff/atrevo.toml vco --corner C --at temp=T --samples 0 -j 1` on main
+(f8632ca) and on this branch (d04785b) side by side, one pair for each row. The fast -40 C pair
+started six minutes apart. The machine was shared with other simulations, and its load changed
+the same pair's times by up to 1.7 times from one run to the next, so only a pair's ratio should
+be read. The wall time comes from `time`, and the CPU time is its user and system time.
+
+| corner, temperature | wall, before / after | CPU, before / after | sessions | failed ops | DC start decks |
+|---|---|---|---|---|---|
+| tt, -40 C | 4.5 / 2.5 min | 272 / 148 s | 12 / 8 | 7 in 4 sessions / 3 in 1 | 3 in 90 s / 1 in 5 s |
+| fast, 125 C | 4.5 / 3.6 min | 270 / 215 s | 13 / 10 | 7 in 6 sessions / 4 in 3 | 4 in 85 s / 3 in 44 s |
+| fast, -40 C | 8.8 / 9.8 min | 529 / 587 s | 5 / 5 | none | none |
+
+Sessions exclude the capture deck. A failed op is a transient op, DC op or DC sweep that did not
+solve. At fast -40 C every op solved from the bench's guesses and both runs ran the same decks,
+so their difference is the load alone. Every figure agreed to the printed digit at all three
+points, and every measured frequency agreed within 1 kHz. An earlier tt -40 C pair (main against
+7dcb94f, before the moved-VDDA rule) took 7.6 / 4.0 min and 458 / 239 s.
