@@ -16,6 +16,7 @@ ROOT = BENCHES.parent
 sys.path[:0] = [str(ROOT), str(BENCHES)]
 
 import lockcheck  # noqa: E402
+import nets  # noqa: E402
 import vco  # noqa: E402
 from capture import CaptureError, capture  # noqa: E402
 from capture import segment_errors as capture_errors  # noqa: E402
@@ -158,11 +159,11 @@ def sensed_vco_core(text):
     return "\n".join(out) + "\n"
 
 
-def preamble(title, header, netlist, levels=(), extra=(), method="trap"):
+def preamble(title, header, netlist, levels=(), extra=(), method="trap", solver=""):
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {LEVELS[name]}" for name in levels]
     lines += [f".include {path}" for path in extra]
-    lines += [f".option method={method}", "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd_lv}"]
+    lines += [f".option method={method} {solver}".rstrip(), "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd_lv}"]
     return lines
 
 
@@ -570,8 +571,11 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     """
     # Restarted from a saved state, trap stopped with "timestep too small" at an npn13G2 (cml2cmos
     # in the start pass at 20 ps, the swing replica in the ten-cycle run at 8 ps), so these use gear.
+    # KLU runs the whole loop about twice as fast as the sparse solver, to within a nanovolt of its
+    # waveforms, but it takes no initial condition on a net that only resistors touch. In the fit
+    # deck it met a singular matrix at a dummy's HBT, so the smaller decks keep the sparse solver.
     lines = preamble(f"atrevo_pll on transistors ({name})", header, netlist, levels=list(LEVELS),
-                     method="trap" if state is None else "gear")
+                     method="trap" if state is None else "gear", solver="klu")
     bits = code_bits(code)
     statics = {"rstn": 1, "clr": 0, "preset": 1, "strobe": 0, "sen": 1, "outen": 1, "byp": 0, "lor": 0}
     statics.update({f"code{bit}": value for bit, value in enumerate(bits)})
@@ -646,9 +650,9 @@ def bias_state(folder, stem, key):
     raise BenchError(f"bias operating point failed ({'; '.join(reasons)}), see {folder / stem}.log")
 
 
-def saved_state(folder, name, vctrl=None, bias=None):
+def saved_state(folder, name, vctrl=None, bias=None, dropped=()):
     """The .ic lines that wrnodev wrote, as a file to include, with the filter moved to vctrl and the
-    bias nets set to bias (whole-loop name to volts) where given.
+    bias nets set to bias (whole-loop name to volts) where given, and none on the nets dropped.
 
     They are used without uic, so that the operating point holds every node at its saved value.
     With uic, npn13G2 gives NaN at the first time point.
@@ -669,6 +673,8 @@ def saved_state(folder, name, vctrl=None, bias=None):
     if vctrl is not None:
         moved = {word.split("=")[0] for word in filter_ics(vctrl, "xpll.")[0].split()[1:]}
         lines = [line for line in lines if line.split()[1].split("=")[0] not in moved] + filter_ics(vctrl, "xpll.")
+    if dropped:
+        lines = [line for line in lines if line.split()[1].split("=")[0][2:-1].lower() not in dropped]
     state = folder / f"{name}_state.spice"
     state.write_text("\n".join(lines) + "\n")
     return state
@@ -731,6 +737,13 @@ def main():
     print(f"settle_code = {code}", flush=True)
     print(f"# pass capture wall {time.monotonic() - began:.1f} s", file=sys.stderr, flush=True)
 
+    try:
+        texts = [netlist.read_text()] + [path.read_text() for path in LEVELS.values()]
+        dropped = nets.resistor_only_nets(texts, "atrevo_pll", "xpll")
+    except (OSError, nets.NetlistError) as error:
+        raise BenchError(f"nets without an initial condition: {error}") from None
+    print(f"# no initial condition on {', '.join(sorted(dropped)) or 'no net'}", file=sys.stderr, flush=True)
+
     found = {}
     tclose = PRESET_CYCLES * TREF + TREF / 4
     settle_stop = tclose + SETTLE_CYCLES * TREF + TREF / 4
@@ -755,8 +768,8 @@ def main():
         for more in range(START_CONTINUATIONS + 1):
             if more:
                 previous, name, stop = name, f"xtor_start{more}", START_MORE
-                run_now(folder, name, xtor_deck(name, header, netlist, code, stop, saved_state(folder, previous),
-                                                release=False))
+                state = saved_state(folder, previous, dropped=dropped)
+                run_now(folder, name, xtor_deck(name, header, netlist, code, stop, state, release=False))
             try:
                 ring_frequency, fb_frequency = start_check(columns(folder, name, stop), vdd_lv, stop)
             except BenchError as error:
@@ -796,7 +809,7 @@ def main():
     # FB phase of the whole loop from the saved state, with the filter moved to the settled VCTRL
     def state_file():
         if "state" not in found:
-            found["state"] = saved_state(folder, found["start"], found["vctrl"], found["bias"])
+            found["state"] = saved_state(folder, found["start"], found["vctrl"], found["bias"], dropped)
         return found["state"]
 
     def phase_done():
@@ -835,7 +848,8 @@ def main():
         Pass("settle", ["fit"], lambda: settle(SETTLE_STEP), settle_done,
              [lambda: settle(SETTLE_STEP / 2), lambda: settle(SETTLE_STEP / 4)]),
         Pass("xtor_start", ["xtor_coarse"], lambda: xtor_deck("xtor_start", header, netlist, code, START_STOP,
-                                                              saved_state(folder, "xtor_coarse"), release=False),
+                                                              saved_state(folder, "xtor_coarse", dropped=dropped),
+                                                              release=False),
              start_done),
         Pass("bias", ["settle"], lambda: marked(vco.Sweep(header, netlist, folder).start_deck(bias_key(), "bias"),
                                                 "bias"), bias_done, own_log=True),

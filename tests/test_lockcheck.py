@@ -273,7 +273,8 @@ def test_whole_loop_decks(tmp_path):
     assert not any(line.endswith(" uic") for line in fine)
     assert "vpreset preset_src 0 {vdd_lv}" in fine and "ven en_src 0 0" in fine
     assert any(line.startswith("tran ") and line.endswith(f" {loop.START_STEP:g}") for line in fine)
-    assert ".option method=gear" in fine and ".option method=trap" in start
+    assert ".option method=gear klu" in fine and ".option method=trap klu" in start
+    assert not any("klu" in line for line in loop.fit_deck(header, netlist, tmp_path, 4, "fit", [(0, 1.0)], 1e-8)[0].splitlines())
     run = loop.xtor_deck("xtor_step", header, netlist, 4, 150e-9, state, 10e-9, 200e-12).splitlines()
     assert f".include {state}" in run
     assert not any(line.endswith(" uic") for line in run)
@@ -514,3 +515,16 @@ def test_pass_rerun_at_a_smaller_step_after_a_time_step_stop(tmp_path, monkeypat
     stuck = [loop.Pass("settle", [], lambda: "* coarse\n", None, [lambda: "* coarse again\n"])]
     with pytest.raises(loop.BenchError):
         loop.run(stuck, folder)
+
+
+def test_saved_state_leaves_out_the_dropped_nets(tmp_path):
+    import loop
+    nodes = [f".ic v(xpll.n{k}) = {k * 1e-3:g}" for k in range(150)]
+    chain = [".ic v(xpll.xvco.xreplica.vrep1) = 2.37", ".ic v(xpll.xvco.xreplica.VREP2) = 2.36",
+             ".ic v(xpll.iztc) = 1.1"]
+    (tmp_path / "start.ic").write_text("\n".join(nodes + chain) + "\n")
+    dropped = {"xpll.xvco.xreplica.vrep1", "xpll.xvco.xreplica.vrep2", "xpll.iztc"}
+    assert loop.saved_state(tmp_path, "start", dropped=dropped).read_text().splitlines() == nodes
+    lines = loop.saved_state(tmp_path, "start", None, {"xpll.n3": 0.5, "xpll.iztc": 1.2}, dropped)
+    assert lines.read_text().splitlines() == [line for line in nodes if "n3)" not in line] + [".ic v(xpll.n3)=0.5"]
+    assert loop.saved_state(tmp_path, "start").read_text().splitlines() == nodes + chain
