@@ -717,8 +717,8 @@ def main():
     report = Report()
 
     # A mismatch sample is judged on kvco_ghz_v alone, so it skips the curvature,
-    # the forced code and the drift. A temperature end is judged on the window's ends and
-    # kvco_ghz_v, so it skips the curvature and the forced code too.
+    # the forced code, the drift and the pushing. A temperature end is judged on the window's ends
+    # and kvco_ghz_v, so it skips them too.
     sample = os.environ.get("SIGNOFF_SEED")
     drift = corner_temp == CORNER_TEMPS[corner] and not sample
     pairs = DRIFT_PAIRS[corner] if drift else []
@@ -793,7 +793,7 @@ def main():
                       required=name != "kvco_uncomp_ghz_v")
     if "kvco_ghz_v" not in outside:
         report.figure("vctrl_2g5_v", lambda: targets["kvco_ghz_v"].located(sweep))
-        if not sample:
+        if drift:
             report_pushing(report, sweep, code, targets["kvco_ghz_v"])
     if sample:
         report.note(f"mismatch sample {sample}: curvature, forced code and drift are run without mismatch")
