@@ -195,9 +195,9 @@ the runs named in the README's results.
        model bench's own measurements (KVCO, ICP up and down, RZ, C1, C2, V2I pole) and runs its
        time-domain response to the same 200 ps step from lock, with the pump as a current pulse
        each REF cycle. The phase-integrator deck only serves the settling run now.
-     - model_agreement: 7.54 % at tt in the CI run of ce80a2b. At slow and fast the ten-cycle
-       runs do not start in lock (first FB period 11.603 and 14.651 ns against 12.8 ns), so the bench
-       gives no figure there and the row stays pending (doc/notes/loop.md).
+     - model_agreement: 4.87 % at tt (``signoff sim ... loop --corner tt`` on 469f58d), 6.56 % at
+       slow and 5.02 % at fast (``signoff sim ... loop --corner C`` on f8632ca), met at every
+       corner (doc/notes/loop.md).
    * - R16
      - high
      - Lock was never reached at slow or fast.
@@ -208,10 +208,12 @@ the runs named in the README's results.
        with the vco bench's guesses when its operating point fails.
      - lock, met at every corner by the settling run (tt 0.627 and slow 2.112 us in the CI run of
        ce80a2b, fast 1.446 us in ``signoff sim ... loop --corner fast`` on 49c4832, whose loop-model
-       KVCO pass now retries failed points through the vco bench's starts). count, correction_sign
-       and model_agreement are met at tt alone. At slow and fast the ten-cycle runs start 10 % fast
-       and 14 % slow, because the start pass ends before ptat_bias has settled, so those runs give no
-       figure and the rows stay pending.
+       KVCO pass now retries failed points through the vco bench's starts). The ten-cycle runs
+       started 10 % fast at slow and 14 % slow at fast, because the start pass ended before
+       ptat_bias had settled. The restart now takes every bias net from a DC operating point at the
+       settled VCTRL, and its first FB period is 12.869 ns at slow and 12.994 ns at fast, so count,
+       correction_sign and model_agreement are met at every corner (runs of f8632ca and 469f58d,
+       doc/notes/loop.md).
    * - R17
      - medium
      - The loaded schematic ring topped out at 3.166 GHz at slow and 125 C.

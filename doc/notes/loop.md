@@ -537,3 +537,56 @@ at 0 V and no stop on IZTC, run to 3 us at the 500 ps step, stopped with "timest
 the divider's level shifter (xpll.xdiv.xlevel.xq2) at 251 ns at tt and 352 ns at slow, 50 to 60 ns
 after IZTC fell as ptat_bias started. A coarse pass through the bias settling needs the divider
 held quiet or a finer step once the bias starts, so the start was left as it is.
+
+## The restart takes its bias from a DC operating point
+
+The restart of the whole loop now takes every bias net from a DC operating point of the vco
+bench's start deck at the settled VCTRL and the captured code (the bias pass, about 10 s of CPU).
+Its node voltages are renamed into the whole loop (152 nets at fast: IPTAT, IZTC, VBN, the tail,
+VBP, VREFSW and every node of ptat_bias, v2i, ring_bias and the swing replica) and replace the
+start pass's values in the saved state, beside the filter moved to the settled VCTRL. At fast this
+moved IZTC from 1.148 to 1.206 V and VREFSW from 2.156 to 2.220 V. The phase pass now ends two FB
+edges after the restart, and when FB's first period is more than 0.5 ns from REF's the ten-cycle
+runs are left out, which saves their 40 minutes of CPU at a corner that cannot give a figure.
+
+`signoff sim signoff/atrevo.toml loop --corner C -j 1` on f8632ca, slow and fast side by side:
+
+| corner | first FB period, ns | ring cycles a REF cycle | step_err_pct | power, mW | CPU s, wall s |
+|---|---|---|---|---|---|
+| slow | 12.869 (11.603 before) | met | 6.56 | 20.42 | 3672, 2424 |
+| fast | 12.994 (14.651 before) | met | 5.02 | 18.78 | 4558, 2702 |
+
+Both runs started in lock, so count, correction_sign and model_agreement now have figures at slow
+and fast, and all three are met there. The slow loop still needs its fit rerun with starting
+guesses (141 s of CPU lost), and the fine start pass costs 519 s at slow and 1036 s at fast.
+
+## KLU for the whole-loop decks
+
+ngspice here was built with KLU, but every deck ran on its sparse solver. On the whole loop
+restarted from the coarse state at slow, KLU ran 20 ns in 66 s of CPU against 113 s, and the
+waveforms of FB, CLKV, VCTRL and IZTC agreed within 0.5 nV. KLU stopped at once with "The needed
+element doesn't exist in the matrix" on the saved state, and a bisection of its 1163 `.ic` lines
+found the two nets inside the swing replica's divider string (VREP1 and VREP2), which only rppd
+terminals touch. The kit's resistors are r3_cmc devices whose terminals fold into their internal
+nodes, so such a net has no diagonal entry under KLU. benches/nets.py finds these nets from the
+netlists (the same two), and the restart states leave them out, since the operating point sets
+them from their neighbours.
+
+In the fit deck KLU met "singular matrix" at the collector of a dummy d2s's HBT during gmin
+stepping, and the sparse solver does not, so the fit and settling decks stay on the sparse solver.
+On the vco bench's sweep deck KLU gained 12 % and on the outgate deck 8 %, so those stay too.
+
+`signoff sim signoff/atrevo.toml loop --corner tt -j 1` on 469f58d, with the other corners'
+loop runs sharing the machine:
+
+| pass (tt) | CPU s |
+|---|---|
+| fit, without and then with guesses | 77, 104 |
+| xtor_start, 160 ns at 20 ps | 313 |
+| settle (sparse) | 259 |
+| xtor_phase | 168 |
+| ten-cycle runs, each | about 810 (2.30 s a ring cycle, 2.82 to 3.59 on the sparse solver) |
+| whole bench | 2509 CPU, 1493 wall (3612 and 2042 on 74e5b0b) |
+
+The run locked in 0.627 us at VCTRL 1.400 V, counted 32 ring cycles in each REF cycle, corrected
+the step with the right sign (-199.9 to -61.7 ps), drew 18.89 mW and gave step_err_pct 4.87.
