@@ -590,3 +590,8 @@ loop runs sharing the machine:
 
 The run locked in 0.627 us at VCTRL 1.400 V, counted 32 ring cycles in each REF cycle, corrected
 the step with the right sign (-199.9 to -61.7 ps), drew 18.89 mW and gave step_err_pct 4.87.
+
+The same bench on 469f58d at slow and fast, side by side with the tt run, gave the same figures as
+the sparse runs of f8632ca to the third digit (step_err_pct 6.557 at slow, 5.064 at fast, first
+FB periods 12.869 and 12.994 ns) in 2348 s of CPU and 1426 s of wall time at slow (3672 and 2424
+before) and 3203 and 1715 s at fast (4558 and 2702).
