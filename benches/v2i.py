@@ -40,6 +40,14 @@ PROBES = {
 }
 MAIN = "tail"
 
+# CODE TABLE
+TABLE_CODES = tuple(range(1, capture.COMPARATORS))  # every code that a capture can give
+TYPICAL_CODE = 3
+# Tail current of each code over code 3's, from the "code ratios" line of cells/src/v2i.txt. They are
+# the conductance ratios of R1 to R6, and the compensation currents of M25 to M43 follow them to
+# within 0.2 percent, so the whole tail scales by the same ratio.
+DESIGN_RATIOS = {1: 0.720, 2: 0.833, 3: 1.0, 4: 1.200, 5: 1.440, 6: 1.728}
+
 
 # MEASUREMENTS
 
@@ -138,6 +146,46 @@ def worst(results):
             min(result["bandwidth_mhz"] for result in results.values()))
 
 
+def table_errors(currents, design=DESIGN_RATIOS, typical=TYPICAL_CODE):
+    """Each code's tail current over the typical code's, over its design ratio, less 1, in percent."""
+    if set(currents) != set(design):
+        raise BenchError(f"codes {sorted(currents)} measured where the table has {sorted(design)}")
+    values = {code: float(amps) for code, amps in currents.items()}
+    if not all(math.isfinite(amps) and amps > 0 for amps in values.values()):
+        raise BenchError("a tail current is not a positive number")
+    return {code: (values[code] / values[typical] / design[code] - 1) * 100 for code in sorted(values)}
+
+
+def worst_table_error(errors):
+    """The code whose error has the largest magnitude, and that magnitude."""
+    if not errors:
+        raise BenchError("no code in the table")
+    code = max(errors, key=lambda key: abs(errors[key]))
+    return code, abs(errors[code])
+
+
+def read_table(path, codes=TABLE_CODES):
+    """Tail current of each code from the file that the code table deck writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such table file")
+    currents = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].startswith("itail_code") and words[1] == "=":
+            try:
+                code = int(words[0][len("itail_code"):])
+                currents[code] = float(words[2])
+            except ValueError:
+                raise BenchError(f"{path}: garbled line '{line.strip()}'") from None
+        elif line.strip():
+            raise BenchError(f"{path}: garbled line '{line.strip()}'")
+    missing = [code for code in codes if code not in currents]
+    if missing:
+        raise BenchError(f"{path}: no tail current for code {', '.join(map(str, missing))}")
+    return {code: currents[code] for code in codes}
+
+
 def read_response(path, name=MAIN):
     """Frequency and complex response of one probe from the sweep's wrdata file."""
     try:
@@ -154,9 +202,9 @@ def read_response(path, name=MAIN):
     return frequency, response
 
 
-# DECK
-def deck(header, netlist, level, code, vctrl, data):
-    lines = [f"* v2i bench, code {code}"]
+# DECKS
+def circuit(header, netlist, level, code, vctrl, title, nodesets):
+    lines = [title]
     lines += capture.includes(header, netlist, [level])
     lines += [capture.OPTIONS]
     lines += capture.sensor_lines([], [], en_high=True, bias_only=True)
@@ -167,7 +215,14 @@ def deck(header, netlist, level, code, vctrl, data):
         "Vitail itail_v2i itail_ring 0",
         "Xdivider tapp tapn divider_qp divider_qn vbn vdda 0 div2_hbt",
         f"Cgate clkv 0 {vco.CLKV_LOAD:g}",
-        core_nodesets("itail_ring"),
+        nodesets,
+    ]
+    return lines
+
+
+def deck(header, netlist, level, code, vctrl, data):
+    lines = circuit(header, netlist, level, code, vctrl, f"* v2i bench, code {code}", core_nodesets("itail_ring"))
+    lines += [
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
@@ -180,12 +235,61 @@ def deck(header, netlist, level, code, vctrl, data):
     return "\n".join(lines) + "\n"
 
 
-def run_code(header, netlist, folder, code, vctrl):
-    """Run one code's sweep; the file that holds its responses."""
+def table_nodesets(vctrl):
+    """The deck's guesses with X at VCTRL, which the V2I holds it to."""
+    guesses = [word for word in core_nodesets("itail_ring").split()[1:] if not word.startswith("v(xvco.xv2i.x)=")]
+    return ".nodeset " + " ".join(guesses + [f"v(xvco.xv2i.x)={vctrl:g}"])
+
+
+def table_deck(header, netlist, level, vctrl, data, codes=TABLE_CODES):
+    """One operating point for each code, the code sources altered between them.
+
+    X is guessed at VCTRL, because with the sweep decks' 1.2 V guess the point of code 4 at fast
+    failed (NaN in ptat_bias, then a failed transient operating point).
+    """
+    vdd = capture.param(header, "vdd")
+    lines = circuit(header, netlist, level, codes[0], vctrl, "* v2i bench, code table", table_nodesets(vctrl))
+    lines += [".control"]
+    for code in codes:
+        lines += [f"alter vcode{bit} dc={vdd * value:g}" for bit, value in enumerate(code_bits(code))]
+        # Plots are destroyed before each point, so that a failed point has no tail current to print.
+        lines += ["destroy all", "op", "let itail = i(vitail)", f"echo itail_code{code} = $&itail >> {data.name}",
+                  f"echo table_code{code}_done"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sensed_level(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     level = folder / "vco_core_sensed.spice"
     level.write_text(sensed_vco_core(VCO_CORE.read_text()))
+    return level
+
+
+def run_table(header, netlist, folder, vctrl=VCTRL, codes=TABLE_CODES):
+    """Tail current of each code at its DC operating point."""
+    folder = Path(folder)
+    level = sensed_level(folder)
+    data = folder / "table.txt"
+    data.unlink(missing_ok=True)
+    path = folder / "table.cir"
+    path.write_text(table_deck(header, netlist, level, vctrl, data, codes))
+    exit_code, text = capture.run_ngspice(path, folder)
+    for code, error in zip(codes, capture.segment_errors(text, [f"table_code{code}_done" for code in codes]).values()):
+        if error:
+            raise BenchError(f"code table, code {code}: {error}, see {path.with_suffix('.log')}")
+    if loop.OP_FAILED in text:
+        raise BenchError(f"code table: an operating point failed, see {path.with_suffix('.log')}")
+    if exit_code != 0:
+        raise BenchError(f"code table: ngspice exit {exit_code}, see {path.with_suffix('.log')}")
+    return read_table(data, codes)
+
+
+def run_code(header, netlist, folder, code, vctrl):
+    """Run one code's sweep; the file that holds its responses."""
+    folder = Path(folder)
+    level = sensed_level(folder)
     data = folder / f"code{code}.dat"
     data.unlink(missing_ok=True)
     path = folder / f"code{code}.cir"
@@ -248,6 +352,17 @@ def main():
     peaking, band = worst(results)
     print(f"peaking_db = {peaking:.4g}")
     print(f"bandwidth_mhz = {band:.4g}")
+
+    # CODE TABLE
+    currents = run_table(header, netlist, folder, VCTRL)
+    errors = table_errors(currents)
+    for code, amps in currents.items():
+        print(f"itail_code{code}_ua = {amps * 1e6:.5g}")
+        print(f"code {code}: {amps / currents[TYPICAL_CODE]:.4f} of code {TYPICAL_CODE},"
+              f" design {DESIGN_RATIOS[code]:.3f}, error {errors[code]:+.2f} percent")
+    code, error = worst_table_error(errors)
+    print(f"code_table_err_pct = {error:.4g}")
+    print(f"largest code table error at code {code}")
     return 0
 
 

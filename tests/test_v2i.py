@@ -157,3 +157,144 @@ def test_deck_takes_the_shared_v2i_guesses(tmp_path):
     line = next(line for line in text.splitlines() if line.startswith(".nodeset"))
     for node, volts in v2i.vco.V2I_NODESETS.items():
         assert f"v(xvco.xv2i.{node})={volts:g}" in line.split()
+
+
+# CODE TABLE
+def design_currents(typical=234.6e-6):
+    return {code: typical * ratio for code, ratio in v2i.DESIGN_RATIOS.items()}
+
+
+def test_table_holds_every_code_that_a_capture_gives():
+    assert v2i.TABLE_CODES == (1, 2, 3, 4, 5, 6)
+    assert set(v2i.DESIGN_RATIOS) == set(v2i.TABLE_CODES)
+    assert v2i.DESIGN_RATIOS[v2i.TYPICAL_CODE] == 1.0
+
+
+def test_design_ratios_follow_the_resistor_matrix():
+    kohm = {"R1": 23.1, "R2": 76.4, "R3": 45.5, "R4": 19.7, "R5": 173.7, "R6": 51.4}
+    branches = {1: ["R1", "R2"], 2: ["R1", "R3"], 3: ["R1", "R2", "R3"], 4: ["R1", "R4"],
+                5: ["R1", "R2", "R4", "R5"], 6: ["R1", "R3", "R4", "R6"]}
+    conductance = {code: sum(1 / kohm[name] for name in names) for code, names in branches.items()}
+    for code, ratio in v2i.DESIGN_RATIOS.items():
+        assert conductance[code] / conductance[3] == pytest.approx(ratio, rel=2e-3)
+
+
+def test_design_currents_have_no_error():
+    errors = v2i.table_errors(design_currents())
+    assert all(error == pytest.approx(0, abs=1e-9) for error in errors.values())
+
+
+def test_one_code_off_by_three_percent():
+    currents = design_currents()
+    currents[5] *= 1.03
+    errors = v2i.table_errors(currents)
+    assert errors[5] == pytest.approx(3.0, rel=1e-9)
+    assert errors[4] == pytest.approx(0, abs=1e-9)
+
+
+def test_typical_code_doubled_halves_the_others():
+    currents = design_currents()
+    currents[3] *= 2
+    errors = v2i.table_errors(currents)
+    assert errors[1] == pytest.approx(-50, rel=1e-9)
+    assert errors[3] == pytest.approx(0, abs=1e-9)
+
+
+def test_swapped_bits_show_in_the_table():
+    currents = design_currents()
+    currents[1], currents[2] = currents[2], currents[1]
+    currents[5], currents[6] = currents[6], currents[5]
+    code, error = v2i.worst_table_error(v2i.table_errors(currents))
+    assert code == 5
+    assert error == pytest.approx((1.728 / 1.440 - 1) * 100, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ({1: 2.0, 6: -3.0}, (6, 3.0)),
+    ({6: -3.0, 1: 2.0}, (6, 3.0)),
+    ({1: -3.0, 6: 2.0}, (1, 3.0)),
+    ({6: 2.0, 1: -3.0}, (1, 3.0)),
+])
+def test_worst_table_error_in_either_order(errors, expected):
+    assert v2i.worst_table_error(errors) == expected
+
+
+def test_worst_of_an_empty_table_fails():
+    with pytest.raises(BenchError):
+        v2i.worst_table_error({})
+
+
+def test_table_with_a_missing_code_fails():
+    currents = design_currents()
+    del currents[6]
+    with pytest.raises(BenchError, match="measured where"):
+        v2i.table_errors(currents)
+
+
+@pytest.mark.parametrize("value", [-234.6e-6, 0.0, math.nan])
+def test_table_with_a_bad_current_fails(value):
+    currents = design_currents()
+    currents[2] = value
+    with pytest.raises(BenchError, match="positive"):
+        v2i.table_errors(currents)
+
+
+def test_reads_a_table_file():
+    currents = v2i.read_table(CASES / "v2i_table.txt")
+    assert list(currents) == [1, 2, 3, 4, 5, 6]
+    assert currents[1] == pytest.approx(168.844e-6)
+    assert currents[6] == pytest.approx(398.817e-6)
+    code, error = v2i.worst_table_error(v2i.table_errors(currents))
+    assert (code, round(error, 3)) == (6, 1.622)
+
+
+def test_missing_table_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="no such"):
+        v2i.read_table(tmp_path / "table.txt")
+
+
+def test_garbled_table_file_fails():
+    with pytest.raises(BenchError, match="garbled"):
+        v2i.read_table(CASES / "v2i_table_garbled.txt")
+
+
+def test_table_file_short_of_a_code_fails(tmp_path):
+    lines = (CASES / "v2i_table.txt").read_text().splitlines()
+    (tmp_path / "table.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(BenchError, match="code 6"):
+        v2i.read_table(tmp_path / "table.txt")
+
+
+def test_table_deck_sets_each_code_before_its_point(tmp_path):
+    text = v2i.table_deck(CASES / "vco_header_slow.spice", tmp_path / "cells.spice", tmp_path / "level.spice", 1.4,
+                          tmp_path / "table.txt")
+    lines = text.splitlines()
+    levels = {}
+    for line in lines:
+        words = line.split()
+        if line.startswith("alter vcode"):
+            levels[int(words[1][len("vcode"):])] = float(words[2][len("dc="):])
+        if line.startswith("echo itail_code"):
+            code = int(words[1][len("itail_code"):])
+            assert levels == {bit: 2.375 * value for bit, value in enumerate(v2i.code_bits(code))}
+            assert words[-2:] == [">>", "table.txt"]
+    assert lines.count("op") == 6 and lines.count("destroy all") == 6
+    nodesets = next(line for line in lines if line.startswith(".nodeset")).split()
+    assert [word for word in nodesets if word.startswith("v(xvco.xv2i.x)=")] == ["v(xvco.xv2i.x)=1.4"]
+
+
+def test_table_deck_keeps_the_ac_circuit(tmp_path):
+    paths = (CASES / "vco_header_slow.spice", tmp_path / "cells.spice", tmp_path / "level.spice")
+    table = v2i.table_deck(*paths, 1.4, tmp_path / "table.txt").splitlines()
+    sweep = v2i.deck(*paths, 1, 1.4, tmp_path / "code1.dat").splitlines()
+    start, end = 1, sweep.index(".control") - 1  # the title and the guesses differ
+    assert table[start:end] == sweep[start:end]
+
+
+def test_failed_table_run_raises(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=2.5\n.param vdd_lv=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    with pytest.raises(BenchError, match="code table"):
+        v2i.run_table(header, netlist, tmp_path / "run")
