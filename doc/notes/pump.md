@@ -24,3 +24,25 @@ pump work folder (tt 27 C, slow 125 C, fast -40 C).
   renamed.
 - **Measures in .control.** `.meas` inside `.control` cannot see `.param` values, so the pfd bench
   uses `.meas` cards.
+
+## Pump bench
+
+The pump bench (benches/pump.py) runs the model bench's pump deck on its own: cp with IZTC from
+ptat_bias, UP and DN driven through 1 kΩ, and VCTRL swept by DC from 0.4 to 2.0 V with the pump
+idle, UP held and DN held. The idle current is taken out of the other two, and the bench reads
+ICP up and down at VCTRL 1.4 V. The rows icp_up and icp_down hold each current between 26.4 and
+39.6 uA (33 uA ±20 %) at every corner.
+
+| corner | icp_up_ua | icp_down_ua | up against down, % | run time, s |
+|---|---|---|---|---|
+| tt, 27 C | 33.099 | 33.094 | +0.02 | 3 |
+| slow, 125 C | 30.325 | 30.339 | -0.05 | 3 |
+| fast, -40 C | 36.414 | 36.406 | +0.02 | 5 |
+
+These are the runs `signoff sim signoff/atrevo.toml pump --corner C -j 1` on 9e9d541, with the
+cells built from that commit. Both rows are met at every corner. The least margin is 3.2 uA,
+against the upper bound at fast. The tt and slow currents agree within 0.6 % with the model bench's
+ICP at its 1.6 and 2.8 GHz points (model notes).
+
+The fault cp_bias_mirror_half (MPA drawn at half width) is now judged on icp_up instead of on the
+model bench's bw_2g8, so it no longer needs the model bench at every corner.

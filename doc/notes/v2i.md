@@ -334,3 +334,33 @@ against a 443.8 ps period, so the bench exits with an error there. The V2I peaks
 and 2.59 dB at slow at the 1.6 GHz point (VCTRL 0.83 and 0.72 V), where the pMOS input pair
 works alone. The rows take the peaking at 1.4 V only, so they do not see it, and the loop model
 takes only the pole (94.3 MHz at tt, against a crossover of 1.09 MHz), not the peaking.
+
+## Code table
+
+After its two AC sweeps the v2i bench solves the same deck's DC operating point at each code from
+1 to 6 with VCTRL 1.4 V, the code sources altered between points, and divides each tail current by
+code 3's. The design ratios are the conductance ratios of R1 to R6 (0.720, 0.833, 1, 1.200, 1.440
+and 1.728), which the compensation current follows. The row v2i_code_table holds the largest
+deviation from them within 5 %. X is guessed at VCTRL in this deck, because with the sweep decks'
+1.2 V guess the point of code 4 at fast failed.
+
+| corner | tail current, uA (codes 1 to 6) | error, % (codes 1 to 6) | code_table_err_pct | run time, s |
+|---|---|---|---|---|
+| tt, 27 C | 168.84, 195.21, 234.60, 278.49, 334.54, 398.82 | -0.04, -0.11, 0, -1.08, -0.97, -1.62 | 1.622 | 15 |
+| slow, 125 C | 150.39, 173.89, 208.98, 247.14, 296.89, 353.97 | -0.05, -0.11, 0, -1.45, -1.34, -1.98 | 1.977 | 27 |
+| fast, -40 C | 189.34, 218.89, 263.14, 312.89, 376.31, 449.31 | -0.06, -0.14, 0, -0.91, -0.69, -1.19 | 1.187 | 77 |
+
+These are the runs `signoff sim signoff/atrevo.toml v2i --corner C -j 1` on 9e9d541, with the
+cells built from that commit. The run time is the whole bench, both sweeps included. The row is met
+at every corner. Codes 4 to 6 fall short of their ratios by up to 2 %, and most at slow, so the
+bench's figure is always code 6's. At fast every point of the table failed gmin stepping and
+solved by source stepping.
+
+The same runs gave the peaking and bandwidth of the earlier bench runs on 8c6ae63 to the digits
+shown there: 0.00 and 0.00 dB with 77.9 and 103.8 MHz at tt, 0.00 and 0.00 dB with 49.0 and 67.3
+MHz at slow, and 0.88 and 0.00 dB with 111.4 and 141.8 MHz at fast (codes 1 and 6). v2i_peaking
+and v2i_bandwidth are met at every corner.
+
+With the fault v2i_code_bits_swapped (bits 0 and 1 crossed where vco_core instantiates the V2I)
+codes 1 and 2 trade places, as do 5 and 6, and the table gives 18.05 % at tt, 17.78 % at slow and
+18.58 % at fast.
