@@ -189,6 +189,15 @@ def test_sweep_guesses_cover_the_v2i_reference_and_power_down(tmp_path):
     assert ".nodeset v(vbn)=1.05" in deck and line not in deck
 
 
+def root_values(folder, deck):
+    """The x_ values that a deck of the three-root V2I stand-in echoes."""
+    (folder / "guess.cir").write_text("\n".join(deck) + "\n")
+    out = subprocess.run(["ngspice", "-b", "guess.cir"], cwd=folder, capture_output=True, text=True,
+                         timeout=60).stdout
+    return {words[0]: float(words[1]) for words in map(str.split, out.splitlines())
+            if len(words) == 2 and words[0].startswith("x_")}
+
+
 @pytest.mark.parametrize("first, second", [(1.2, 0.6), (0.6, 1.2)])
 def test_sweep_guess_on_x_follows_each_point(tmp_path, first, second):
     """After alterparam and reset ngspice expands the guess again, so X starts at the point's VCTRL."""
@@ -200,11 +209,7 @@ def test_sweep_guess_on_x_follows_each_point(tmp_path, first, second):
         ".control", "op", "echo x_first $&v(xvco.xv2i.x)", f"alterparam vctrl={second}", "reset", "op",
         "echo x_second $&v(xvco.xv2i.x)", ".endc", ".end",
     ]
-    (tmp_path / "guess.cir").write_text("\n".join(deck) + "\n")
-    out = subprocess.run(["ngspice", "-b", "guess.cir"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=60).stdout
-    values = {words[0]: float(words[1]) for words in map(str.split, out.splitlines())
-              if len(words) == 2 and words[0].startswith("x_")}
+    values = root_values(tmp_path, deck)
     assert values["x_first"] == pytest.approx(first, abs=1e-6)
     assert values["x_second"] == pytest.approx(second, abs=1e-6)
 
@@ -663,11 +668,7 @@ def test_state_nodeset_on_x_follows_each_point(tmp_path):
         ".control", "op", "echo x_first $&v(xvco.xv2i.x)", "alterparam vctrl=1.2", "reset", "op",
         "echo x_second $&v(xvco.xv2i.x)", ".endc", ".end",
     ]
-    (tmp_path / "guess.cir").write_text("\n".join(deck) + "\n")
-    out = subprocess.run(["ngspice", "-b", "guess.cir"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=60).stdout
-    values = {words[0]: float(words[1]) for words in map(str.split, out.splitlines())
-              if len(words) == 2 and words[0].startswith("x_")}
+    values = root_values(tmp_path, deck)
     assert values["x_first"] == pytest.approx(0.6, abs=1e-6)
     assert values["x_second"] == pytest.approx(1.2, abs=1e-6)
 
