@@ -224,10 +224,12 @@ the runs named in the README's results.
      - medium
      - CI took about 45 minutes before the new benches and faults.
      - Faults on short benches (the logic bench and the vco bench), fit points only where needed.
-     - CI wall time and each bench's minutes in the README: 63 minutes in the CI run of ce80a2b,
-       with the loop bench at slow the longest (45 minutes). The ten-cycle runs now start at 6 ps,
-       so slow no longer stops and reruns them (34 minutes at tt and at slow on 74e5b0b, on a
-       machine shared with other runs). Not met.
+     - CI wall time and each bench's minutes in the README: 43.4 minutes and 250.6 minutes of
+       CPU in the clean-clone CI run of e76835f, with the loop bench at fast the longest (33.8
+       of its 60 minutes). The faults run on short benches (the pump bench, the V2I code table and
+       the logic bench, 55 s in all), the loop's whole-loop decks run on KLU, and the vco bench
+       skips the sweeps and points that no row judges. Met for wall time (aim 30 not met), and
+       the CPU is 4 % over 240 minutes.
    * - R19
      - low
      - Leaf schematics are written by cells/schgen.py as a grid joined by labels.

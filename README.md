@@ -30,9 +30,9 @@ V2I, detector and comparator bank move to 4 bits in later work (review item R12)
 
 ## Results
 
-The clean-clone CI run of commit ce80a2b (empty HOME, `.ci/run`) ended in SIGNOFF OPEN with every
-failed item on signoff/pending, the two faults of that time caught, lint, synthesis and 290 tests
-passing. The figures below name their runs. All are on the schematic with the estimated wire
+The clean-clone CI run of commit e76835f (empty HOME, `.ci/run`) ended in SIGNOFF OPEN with every
+failed item on signoff/pending, the three faults caught, lint, synthesis and 426 tests passing.
+The figures below name their runs. All are on the schematic with the estimated wire
 loads. Those marked model come from the Python loop model or the real-number loop fitted to
 transistor runs at the same corner. Since the model runs of 9da8c3b the detector was reweighted
 (97ebf08), which leaves the captured code at every corner temperature as it was.
@@ -57,15 +57,23 @@ reweighted detector of 97ebf08, one run a corner)
 | pushing, GHz/V | 0.035 | 0.064 | 0.270 | 0.103 | 0.014 | 0.072 |
 
 The temperature ends skip the curvature points, and the pushing row is judged at the corner
-temperature. The detector now follows the codes that the 3-bit code needs at the kit's corners
+temperature. Since 3780794 the temperature ends no longer measure pushing, so their pushing figures
+above are from the runs of 67f9071, where slow -40 C gave 0.270 GHz/V, over the 0.15 that the row
+holds at the corner temperature. The detector now follows the codes that the 3-bit code needs at the kit's corners
 (doc/notes/sensor.md). tt -40 C still takes code 3 and misses kvco_temperature_ends, because code 2
 there would give f(1.8 V) 2.736 GHz and miss range_high, so it waits for the 4-bit code. With the
 eight mismatch samples at tt (`signoff sim ... vco --corner tt` on 97ebf08) every sample captures
 code 3 and KVCO is 1.457 to 1.559 GHz/V, after the bench's start solved the three samples whose
 operating point had failed.
 
-**v2i bench** (`signoff sim ... v2i --corner C`): at most 0.88 dB of peaking (fast, code 1) and at
-least 49.0 MHz of bandwidth (slow, code 1) at VCTRL 1.4 V. The first cut peaked 28.2 dB at tt.
+**v2i bench** (`signoff sim ... v2i --corner C` on 9e9d541): at most 0.88 dB of peaking (fast,
+code 1) and at least 49.0 MHz of bandwidth (slow, code 1) at VCTRL 1.4 V. The first cut peaked
+28.2 dB at tt. The tail current of codes 1 to 6 at 1.4 V follows the resistor matrix's design
+ratios to within 1.62, 1.98 and 1.19 % at tt, slow and fast (at most 5), and with code bits 0 and
+1 swapped the table is 18 % off.
+
+**pump bench** (`signoff sim ... pump --corner C` on 9e9d541): the pump sources 33.10, 30.33 and
+36.41 uA and sinks 33.09, 30.34 and 36.41 uA at VCTRL 1.4 V at tt, slow and fast (26.4 to 39.6).
 Away from 1.4 V the compensated V2I still peaks 6.96 dB at tt at the 1.6 GHz point (0.83 V),
 which no row judges yet.
 
@@ -89,39 +97,38 @@ jitter is an estimate from `.noise` at the cycle's bias points and the ring's im
 from charge kicks (doc/notes/jitter.md). Of its 39.5 ps the swing reference gives 38.1, the V2I and
 bias 8.3, the ring 6.1, RZ 1.2 and the pump 0.4 (the architecture's budget is 3 ps in all).
 
-**loop bench** (`signoff sim ... loop --corner tt` on 74e5b0b, with the output gate of 3025259)
+**loop bench** (`signoff sim ... loop --corner C -j 1` on 469f58d, the three corners side by side)
 
 The settling run keeps pfd, the two lvlshift, cp, lpf, v2i and ring_bias on transistors and
 replaces the ring and dividers by a phase integrator fitted at the same corner to settled vco_core
-points. The ten-cycle runs hold the whole atrevo_pll on transistors, start in lock from one saved
-state, and run with and without a 200 ps reference phase step. The project's loop model is fitted
-at the settled VCTRL with the model bench's measurements and given the same step.
+points. The ten-cycle runs hold the whole atrevo_pll on transistors and run with and without a
+200 ps reference phase step. They restart from one saved state, with the filter at the settled
+VCTRL and every bias net taken from a DC operating point there, and the bench checks that FB's
+first period is within 0.5 ns of REF's before it runs them. The project's loop model is fitted at
+the settled VCTRL with the model bench's measurements and given the same step.
 
-| figure (tt) | value | limit |
-|---|---|---|
-| settle_code, settle_locked | 3, 1 | locked |
-| settle_time_us, settle_vctrl_v, settle_phase_ps | 0.627, 1.400, -12.1 | |
-| ring cycles in each REF cycle, both runs | 31.984 to 32.002 | 32 |
-| step response, ps (transistors) | -200.0, -199.3, -189.5 ... -73.2, -59.6 | right sign |
-| step response, ps (loop model) | -200.0, -195.6, -185.8 ... -83.7, -71.5 | |
-| xtor_power_mw | 18.88 | at most 30 |
-| step_err_pct | 5.92 | at most 20 |
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| code, locked | 3, 1 | 5, 1 | 1, 1 | locked |
+| settle_time_us, settle_vctrl_v | 0.627, 1.400 | 2.112, 1.318 | 1.446, 1.570 | |
+| first FB period after the restart, ns | 12.944 | 12.869 | 12.994 | 12.8 +- 0.5 |
+| 32 ring cycles in each REF cycle, both runs | yes | yes | yes | yes |
+| step response after 1 and 10 cycles, ps (transistors) | -199.7, -61.7 | | | right sign |
+| step response after 1 and 10 cycles, ps (loop model) | -195.6, -71.5 | | | |
+| xtor_power_mw | 18.89 | 20.42 | 18.78 | at most 30 (tt) |
+| step_err_pct | 4.87 | 6.56 | 5.06 | at most 20 |
+| CPU s, wall s (three runs on eight cores) | 2509, 1493 | 2348, 1426 | 3203, 1715 | |
 
-The run took 3612 s of CPU and 2042 s of wall time, its ten-cycle runs at the 6 ps step (7.54 % at
-8 ps in the CI run of ce80a2b). The same bench at slow (on 74e5b0b) and that CI run's slow run both
-locked in 2.112 us (code 5, VCTRL 1.318 V), and at fast `signoff sim ... loop --corner fast` on
-49c4832 locked in 1.446 us (code 1, VCTRL 1.570 V), so the row lock is met at every corner. The
-ten-cycle runs at slow and fast do not start in lock: their first FB period is 11.603 and 14.651 ns
-against REF's 12.8 ns, because the start pass ends before ptat_bias has settled. The bench now
-leaves their figures out, so count, correction_sign and model_agreement are met at tt alone
-(doc/notes/loop.md). At tt the first period is right, but the ring slows by 1.8 % over the ten
-cycles.
+Every loop row is met at every corner, and the CI run of e76835f gave the same figures. The
+whole-loop decks run on ngspice's KLU solver, about
+twice as fast as its sparse solver on this circuit with the same waveforms, and leave out the
+initial condition on the two nets that only kit resistors touch (doc/notes/loop.md).
 
 **logic bench** (`signoff sim ... logic` on 74e5b0b): 20 cases, 0 failures, 0 outputs unknown
 after reset. atrevo_ctrl lints clean in Verilator and synthesises to 587 sg13g2_stdcell cells (CI
-run of ce80a2b).
+run of e76835f).
 
-**pfd bench** (CI run of ce80a2b): PHERR clear at +-0.5 ns and set at +-0.7 ns at every corner.
+**pfd bench** (CI run of e76835f): PHERR clear at +-0.5 ns and set at +-0.7 ns at every corner.
 
 **outgate deck** (`signoff sim ... outgate --corner C` on the cells of 3025259): CLKOUT runs at CKV
 after REF is lost in bypass at every corner, with the shortest pulse 0.485, 0.436 and 0.478 of the
@@ -129,15 +136,28 @@ period at tt, slow and fast, since the gating NAND became a nand2_2 behind two b
 kit flops on CKV no longer retime the enable, so some EN phases make a short first pulse in a design
 deck (doc/notes/outgate.md), which the output-path bench will judge.
 
-**CI time.** The CI run of ce80a2b took 63 minutes on eight cores: 55 minutes of sign-off benches,
-7.5 minutes of faults, and about a minute of builds, lint, synthesis and tests. Each run folder's
-first to last file gave vco 4 to 8 minutes a corner and temperature (1.8 to 7.4 a mismatch sample),
-loop 34 minutes at tt, 45 at slow and 16 at fast (stopped), model 4 to 5, outgate 9 to 10, pfd 1.4
-to 1.7, logic 1.3 and v2i under 1. CI time (R18, aim 30 minutes) is not met.
+**CI time.** The clean-clone CI run of e76835f (empty HOME, `.ci/run`, with one other sign-off
+run at -j 1 sharing the machine for most of it) took 43.4 minutes of wall time and 250.6 minutes
+of CPU on eight cores, and ended in SIGNOFF OPEN with every failed item on signoff/pending, the
+three faults caught in 55 s, lint, synthesis and 426 tests passing. Each run folder's first to
+last file gave these minutes:
 
-Since that run the ten-cycle runs start at a 6 ps step (at 8 ps slow stopped and reran, 8
-minutes), the model bench adds about 4 minutes at slow for the jitter estimate, and a third fault
-(the pump's bias mirror at half width, caught by bw_2g8) runs the model bench at every corner.
+| bench | minutes at tt, slow, fast | other runs | time-out |
+|---|---|---|---|
+| vco | 4.8, 5.0, 7.2 | temperature ends 1.6 to 6.6, mismatch samples 1.5 to 7.1 | 30 |
+| model | 4.5, 10.9, 6.6 | | 30 |
+| loop | 29.8, 29.0, 33.8 | | 60 |
+| v2i | 0.4, 0.5, 1.7 | | 10 |
+| pump | 0.0, 0.0, 0.1 | | 5 |
+| pfd | 1.3, 1.3, 1.4 | | |
+| outgate | 7.6, 7.4, 7.9 | | |
+| logic | 1.0 (no corner) | | |
+
+The loop bench took 2736, 2515 and 3431 s of CPU at tt, slow and fast, more than half of the
+whole, and its two ten-cycle runs 790 to 1024 s each. The slow and fast corners pair with 125
+and -40 C, so the vco bench's temperature-end runs at slow 125 C and fast -40 C repeat the corner
+runs (5.3 and 6.6 minutes). CI time (R18) is met for wall time (at most 60 minutes, aim 30), and
+its CPU is 4 % over the 240 minutes that it should take.
 
 The open rows, with their figures, are in signoff/pending, which CI prints. The spur and
 output-path benches, the 4-bit code and the detector's weights, the vco_core layout, the flow and
@@ -171,7 +191,7 @@ prints signoff/pending, lints and synthesises the logic and runs the tests.
 | spice/ | the levels above the leaf cells: vco_core, divider, sensor and atrevo_pll |
 | rtl/ | atrevo_ctrl and its synthesis script |
 | model/ | the Python loop model and its fits (model/), and the real-number SystemVerilog models with their testbenches (model/rnm/) |
-| benches/ | the bench scripts (vco, v2i, model, loop, logic), the pfd and outgate decks, the measurement code and the fitted phase integrator of the settling run |
+| benches/ | the bench scripts (vco, v2i, pump, model, loop, logic), the pfd and outgate decks, the measurement code and the fitted phase integrator of the settling run |
 | signoff/ | the configuration, the locked limits and the open items |
 | tests/ | tests of the measurement code and models, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the design review table, the logic's description and the bring-up notes |
