@@ -157,7 +157,10 @@ The loop bench took 2736, 2515 and 3431 s of CPU at tt, slow and fast, more than
 whole, and its two ten-cycle runs 790 to 1024 s each. The slow and fast corners pair with 125
 and -40 C, so the vco bench's temperature-end runs at slow 125 C and fast -40 C repeat the corner
 runs (5.3 and 6.6 minutes). CI time (R18) is met for wall time (at most 60 minutes, aim 30), and
-its CPU is 4 % over the 240 minutes that it should take.
+its CPU is 4 % over the 240 minutes that it should take. In the same run the loop's fit lost 97
+and 108 s of CPU at tt and slow to an operating point tried without guesses first, its fine start
+pass took 1204 s over the three corners, and one tt mismatch sample of the vco bench needed 19
+ngspice sessions (356 s) where the others needed 4 to 10, which are the next places to cut.
 
 The open rows, with their figures, are in signoff/pending, which CI prints. The spur and
 output-path benches, the 4-bit code and the detector's weights, the vco_core layout, the flow and
