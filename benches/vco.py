@@ -704,6 +704,21 @@ def report_drift(report, sweep, pairs, codes, own):
     report.figure("drift_fmax_ghz", lambda: drift_worst(worst)[1], 1e-9)
 
 
+def corner_run(corner, temp, sample, folder):
+    """Whether this run is the corner's own, which is judged on every row.
+
+    A mismatch sample is judged on kvco_ghz_v alone, and a temperature end on the window's ends and
+    kvco_ghz_v, so both skip the curvature, the forced code, the drift and the pushing. signoff runs
+    each temperature end in a folder of its own, CORNER_temp_T, even where T is the corner's own
+    temperature (slow 125 C, fast -40 C), so such a run is told by its folder and not its temperature.
+    """
+    if corner not in CORNER_TEMPS:
+        raise BenchError(f"unknown corner {corner}")
+    if sample or Path(folder).name.startswith(f"{corner}_temp_"):
+        return False
+    return temp == CORNER_TEMPS[corner]
+
+
 def main():
     env = environment()
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
@@ -716,11 +731,8 @@ def main():
             raise SystemExit(f"vco bench: {level} is missing")
     report = Report()
 
-    # A mismatch sample is judged on kvco_ghz_v alone, so it skips the curvature,
-    # the forced code, the drift and the pushing. A temperature end is judged on the window's ends
-    # and kvco_ghz_v, so it skips them too.
     sample = os.environ.get("SIGNOFF_SEED")
-    drift = corner_temp == CORNER_TEMPS[corner] and not sample
+    drift = corner_run(corner, corner_temp, sample, folder)
     pairs = DRIFT_PAIRS[corner] if drift else []
 
     def own(temp):

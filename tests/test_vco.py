@@ -720,3 +720,19 @@ def test_continued_session_starts_its_anchor_from_the_solved_state(tmp_path, mon
     sweep.log.clear()
     sweep.run([vco.point_key(3, None, 1.5)])
     assert [entry[1:] for entry in sweep.log] == [(None, state), (keys[1], state)]
+
+
+def test_corner_run_only_in_the_corners_own_folder():
+    assert vco.corner_run("fast", -40.0, "", "/runs/spec/vco/fast")
+    assert vco.corner_run("slow", 125.0, "", "/runs/spec/vco/slow")
+    assert not vco.corner_run("fast", -40.0, "", "/runs/spec/vco/fast_temp_-40")
+    assert not vco.corner_run("slow", 125.0, "", "/runs/spec/vco/slow_temp_125.0")
+    assert not vco.corner_run("tt", 125.0, "", "/runs/spec/vco/tt_temp_125")
+    assert not vco.corner_run("tt", 27.0, "3", "/runs/spec/vco/tt_sample_3")
+    assert not vco.corner_run("slow", -40.0, "", "/runs/spec/vco/slow")
+    assert vco.corner_run("tt", 27.0, "", "/runs/spec/vco/tt")
+
+
+def test_corner_run_refuses_an_unknown_corner():
+    with pytest.raises(vco.BenchError):
+        vco.corner_run("middle", 27.0, "", "/runs/spec/vco/middle")
