@@ -571,8 +571,8 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     """
     # Restarted from a saved state, trap stopped with "timestep too small" at an npn13G2 (cml2cmos
     # in the start pass at 20 ps, the swing replica in the ten-cycle run at 8 ps), so these use gear.
-    # KLU runs the whole loop about twice as fast as the sparse solver, to within a nanovolt of its
-    # waveforms, but it takes no initial condition on a net that only resistors touch. In the fit
+    # KLU runs the whole loop 1.2 to 2 times as fast as the sparse solver, to within a nanovolt of
+    # its waveforms, but it takes no initial condition on a net that only resistors touch. In the fit
     # deck it met a singular matrix at a dummy's HBT, so the smaller decks keep the sparse solver.
     lines = preamble(f"atrevo_pll on transistors ({name})", header, netlist, levels=list(LEVELS),
                      method="trap" if state is None else "gear", solver="klu")

@@ -224,12 +224,11 @@ the runs named in the README's results.
      - medium
      - CI took about 45 minutes before the new benches and faults.
      - Faults on short benches (the logic bench and the vco bench), fit points only where needed.
-     - CI wall time and each bench's minutes in the README: 43.4 minutes and 250.6 minutes of
-       CPU in the clean-clone CI run of e76835f, with the loop bench at fast the longest (33.8
+     - CI wall time and each bench's minutes in the README: 35.4 minutes and 210.3 minutes of
+       CPU in the clean-clone CI run of a3b590a, with the loop bench at fast the longest (28.9
        of its 60 minutes). The faults run on short benches (the pump bench, the V2I code table and
-       the logic bench, 55 s in all), the loop's whole-loop decks run on KLU, and the vco bench
-       skips the sweeps and points that no row judges. Met for wall time (aim 30 not met), and
-       the CPU is 4 % over 240 minutes.
+       the logic bench, 53 s in all), the loop's whole-loop decks run on KLU, and the vco bench
+       skips the sweeps and points that no row judges. Met (the aim of 30 minutes is not).
    * - R19
      - low
      - Leaf schematics are written by cells/schgen.py as a grid joined by labels.

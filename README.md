@@ -30,8 +30,8 @@ V2I, detector and comparator bank move to 4 bits in later work (review item R12)
 
 ## Results
 
-The clean-clone CI run of commit e76835f (empty HOME, `.ci/run`) ended in SIGNOFF OPEN with every
-failed item on signoff/pending, the three faults caught, lint, synthesis and 426 tests passing.
+The clean-clone CI run of commit a3b590a (empty HOME, `.ci/run`) ended in SIGNOFF OPEN with every
+failed item on signoff/pending, the three faults caught, lint, synthesis and 428 tests passing.
 The figures below name their runs. All are on the schematic with the estimated wire
 loads. Those marked model come from the Python loop model or the real-number loop fitted to
 transistor runs at the same corner. Since the model runs of 9da8c3b the detector was reweighted
@@ -119,16 +119,17 @@ the settled VCTRL with the model bench's measurements and given the same step.
 | step_err_pct | 4.87 | 6.56 | 5.06 | at most 20 |
 | CPU s, wall s (three runs on eight cores) | 2509, 1493 | 2348, 1426 | 3203, 1715 | |
 
-Every loop row is met at every corner, and the CI run of e76835f gave the same figures. The
-whole-loop decks run on ngspice's KLU solver, about
-twice as fast as its sparse solver on this circuit with the same waveforms, and leave out the
-initial condition on the two nets that only kit resistors touch (doc/notes/loop.md).
+Every loop row is met at every corner, and the CI runs of e76835f and a3b590a gave the same
+figures. The whole-loop decks run on ngspice's KLU solver, which gives the sparse solver's
+waveforms and cut the bench's CPU by about a third (the restart passes about twice as fast, the
+ten-cycle runs 1.2 to 1.5 times), and leave out the initial condition on the two nets that only
+kit resistors touch (doc/notes/loop.md).
 
 **logic bench** (`signoff sim ... logic` on 74e5b0b): 20 cases, 0 failures, 0 outputs unknown
 after reset. atrevo_ctrl lints clean in Verilator and synthesises to 587 sg13g2_stdcell cells (CI
-run of e76835f).
+run of a3b590a).
 
-**pfd bench** (CI run of e76835f): PHERR clear at +-0.5 ns and set at +-0.7 ns at every corner.
+**pfd bench** (CI run of a3b590a): PHERR clear at +-0.5 ns and set at +-0.7 ns at every corner.
 
 **outgate deck** (`signoff sim ... outgate --corner C` on the cells of 3025259): CLKOUT runs at CKV
 after REF is lost in bypass at every corner, with the shortest pulse 0.485, 0.436 and 0.478 of the
@@ -136,31 +137,31 @@ period at tt, slow and fast, since the gating NAND became a nand2_2 behind two b
 kit flops on CKV no longer retime the enable, so some EN phases make a short first pulse in a design
 deck (doc/notes/outgate.md), which the output-path bench will judge.
 
-**CI time.** The clean-clone CI run of e76835f (empty HOME, `.ci/run`, with one other sign-off
-run at -j 1 sharing the machine for most of it) took 43.4 minutes of wall time and 250.6 minutes
-of CPU on eight cores, and ended in SIGNOFF OPEN with every failed item on signoff/pending, the
-three faults caught in 55 s, lint, synthesis and 426 tests passing. Each run folder's first to
-last file gave these minutes:
+**CI time.** The clean-clone CI run of a3b590a (empty HOME, `.ci/run`, on an otherwise idle
+machine) took 35.4 minutes of wall time and 210.3 minutes of CPU on eight cores, and ended in
+SIGNOFF OPEN with every failed item on signoff/pending, the three faults caught in 53 s, lint,
+synthesis and 428 tests passing. Each run folder's first to last file gave these minutes:
 
 | bench | minutes at tt, slow, fast | other runs | time-out |
 |---|---|---|---|
-| vco | 4.8, 5.0, 7.2 | temperature ends 1.6 to 6.6, mismatch samples 1.5 to 7.1 | 30 |
-| model | 4.5, 10.9, 6.6 | | 30 |
-| loop | 29.8, 29.0, 33.8 | | 60 |
-| v2i | 0.4, 0.5, 1.7 | | 10 |
-| pump | 0.0, 0.0, 0.1 | | 5 |
-| pfd | 1.3, 1.3, 1.4 | | |
-| outgate | 7.6, 7.4, 7.9 | | |
-| logic | 1.0 (no corner) | | |
+| vco | 3.5, 4.2, 5.5 | temperature ends 1.3 to 2.7, mismatch samples 1.2 to 5.6 | 30 |
+| model | 3.6, 8.2, 4.4 | | 30 |
+| loop | 24.9, 24.2, 28.9 | | 60 |
+| v2i | 0.3, 0.3, 1.1 | | 10 |
+| pump | 0.0, 0.0, 0.0 | | 5 |
+| pfd | 1.1, 0.9, 1.0 | | |
+| outgate | 7.1, 6.1, 7.2 | | |
+| logic | 0.8 (no corner) | | |
 
-The loop bench took 2736, 2515 and 3431 s of CPU at tt, slow and fast, more than half of the
-whole, and its two ten-cycle runs 790 to 1024 s each. The slow and fast corners pair with 125
-and -40 C, so the vco bench's temperature-end runs at slow 125 C and fast -40 C repeat the corner
-runs (5.3 and 6.6 minutes). CI time (R18) is met for wall time (at most 60 minutes, aim 30), and
-its CPU is 4 % over the 240 minutes that it should take. In the same run the loop's fit lost 97
-and 108 s of CPU at tt and slow to an operating point tried without guesses first, its fine start
-pass took 1204 s over the three corners, and one tt mismatch sample of the vco bench needed 19
-ngspice sessions (356 s) where the others needed 4 to 10, which are the next places to cut.
+The loop bench took 2405, 2239 and 3060 s of CPU at tt, slow and fast, more than half of the
+whole, and its two ten-cycle runs most of that. CI time (R18) is met: at most 60 minutes of wall
+time and 240 of CPU, though not the aim of 30 minutes. The CI run of e76835f, before the last vco
+change, took 43.4 and 250.6 minutes with another sign-off run sharing the machine, and with the vco
+bench's temperature ends at slow 125 C and fast -40 C repeating their corner runs. Of what
+remains, the loop's fit loses about 100 s of CPU at tt and slow to an operating point tried without
+guesses first (with the guesses it fails at fast), its fine start pass takes about 20 minutes of
+CPU over the three corners, and one tt mismatch sample of the vco bench needs 19 ngspice sessions
+where the others need 4 to 10.
 
 The open rows, with their figures, are in signoff/pending, which CI prints. The spur and
 output-path benches, the 4-bit code and the detector's weights, the vco_core layout, the flow and

@@ -56,3 +56,14 @@ solve. At fast -40 C every op solved from the bench's guesses and both runs ran 
 so their difference is the load alone. Every figure agreed to the printed digit at all three
 points, and every measured frequency agreed within 1 kHz. An earlier tt -40 C pair (main against
 7dcb94f, before the moved-VDDA rule) took 7.6 / 4.0 min and 458 / 239 s.
+
+## Temperature ends at the corner's own temperature
+
+slow pairs with 125 C and fast with -40 C, and signoff runs the rows' temperature ends in folders
+of their own (CORNER_temp_T) beside the corner runs. The bench took a run at the corner's own
+temperature for a corner run, so in the CI run of e76835f the slow 125 C and fast -40 C
+temperature ends repeated the drift, curvature, forced code and pushing of their corner runs
+(318 and 394 s of CPU, against 299 and 406 s for the corner runs). A run in a CORNER_temp_ folder
+is now a temperature end whatever its temperature. `signoff sim signoff/atrevo.toml vco --corner
+fast --at temp=-40 --samples 0 -j 1` on a3b590a then took 117 s and gave the same code 1, window
+1.627 to 2.861 GHz and KVCO 1.554 GHz/V.
