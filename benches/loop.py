@@ -19,6 +19,7 @@ import lockcheck  # noqa: E402
 import nets  # noqa: E402
 import vco  # noqa: E402
 from capture import CaptureError, capture  # noqa: E402
+from divider import VCO8_LOAD  # noqa: E402
 from capture import segment_errors as capture_errors  # noqa: E402
 from model.fit import FitError  # noqa: E402
 from model.loop import Loop, ModelError, sampling_delay  # noqa: E402
@@ -598,7 +599,8 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
         lines += [f".include {state}"]
     lines += [
         "xpll ref_in rstn en clr pherr code0 code1 code2 preset strobe sen outen byp lor "
-        "therm1 therm2 therm3 therm4 therm5 therm6 therm7 vctrl fb clkout q8p q8n vdda vddd 0 atrevo_pll",
+        "therm1 therm2 therm3 therm4 therm5 therm6 therm7 vctrl fb clkout vco8 vdda vddd 0 atrevo_pll",
+        f"cvco8 vco8 0 {VCO8_LOAD:g}",
     ]
     vectors = ["v(fb)", "v(xpll.clkv)", "v(vctrl)", "v(xpll.iztc)"]
     if state is None:

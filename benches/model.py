@@ -14,6 +14,7 @@ from model.fit import FitError, filter_elements, pump_currents  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
 
 import capture  # noqa: E402
+import divider  # noqa: E402
 import jitter  # noqa: E402
 import loop  # noqa: E402
 import rnm_loop  # noqa: E402
@@ -238,6 +239,15 @@ def main():
                 show(f"v2i_peaking_{name}_db", response["peaking_db"], 3)
             except FAILURES as error:
                 failure(f"V2I pole at {name}", error)
+        for name, volts in zip(names, controls):
+            try:
+                found = divider.latencies(header, netlist, folder / f"divider_{name}", code, volts, OUTPUTS[name])
+                record["points"][name].update(fb_delay=found["fb_delay_ps"] * 1e-12,
+                                              vco8_delay=found["vco8_delay_ps"] * 1e-12)
+                show(f"fb_delay_{name}_ps", found["fb_delay_ps"], 4)
+                show(f"vco8_delay_{name}_ps", found["vco8_delay_ps"], 4)
+            except FAILURES as error:
+                failure(f"divider delays at {name}", error)
 
     # LOOP MODEL
     for name, point in record["points"].items():

@@ -18,7 +18,8 @@ VDDA = 2.5  # the table ends here and the ring holds its frequency above
 MAX_POINTS = 64  # rnm_vco's table size
 LOWEST_CODE, HIGHEST_CODE = 1, CODES - 2
 RATIO = 32  # rnm_divider's FB ratio
-FITTED = {"cp.icp_up": "icp_up", "cp.icp_dn": "icp_down", "lpf.rz": "rz", "lpf.c1": "c1", "lpf.c2": "c2"}
+FITTED = {"cp.icp_up": "icp_up", "cp.icp_dn": "icp_down", "lpf.rz": "rz", "lpf.c1": "c1", "lpf.c2": "c2",
+          "div.fb_delay": "fb_delay", "div.vco8_delay": "vco8_delay"}
 
 
 class LoopError(Exception):
@@ -178,7 +179,8 @@ def loop_figures(record: dict, folder: Path) -> dict:
     print(f"rnm loop {record.get('corner', '?')}: code {code}, VCO table of {len(vctrl)} points from "
           f"{vctrl[0]:.3f} to {vctrl[-1]:.3f} V, ICP up {values['cp.icp_up'] * 1e6:.2f} uA, "
           f"down {values['cp.icp_dn'] * 1e6:.2f} uA, RZ {values['lpf.rz']:.0f} ohm, "
-          f"C1 {values['lpf.c1'] * 1e12:.2f} pF, C2 {values['lpf.c2'] * 1e12:.3f} pF")
+          f"C1 {values['lpf.c1'] * 1e12:.2f} pF, C2 {values['lpf.c2'] * 1e12:.3f} pF, "
+          f"FB delay {values['div.fb_delay'] * 1e12:.0f} ps, VCO/8 delay {values['div.vco8_delay'] * 1e12:.0f} ps")
 
     figures = {}
     try:

@@ -222,6 +222,10 @@ def point_key(code, temp, control, supply=0.0):
 class Sweep:
     """Ring frequencies at (code, temperature, VCTRL), each run at most once."""
 
+    levels = LEVELS
+    vectors = ("v(tapp)", "v(tapn)")
+    stop = SKIP_TIME + MEASURE_TIME
+
     def __init__(self, header, netlist, folder):
         self.header, self.netlist = header, netlist
         self.folder = Path(folder)
@@ -234,7 +238,7 @@ class Sweep:
     def circuit(self, code, control, nodesets, netlist=None):
         """The deck's netlist part at one code and VCTRL, with its .nodeset line."""
         lines = ["* vco bench sweep"]
-        lines += capture.includes(self.header, netlist or self.netlist, LEVELS)
+        lines += capture.includes(self.header, netlist or self.netlist, self.levels)
         lines += [capture.OPTIONS]
         lines += [f".param vctrl={control:g}"]
         lines += [f".param code{bit}={(code >> bit) & 1}" for bit in range(3)]
@@ -247,13 +251,21 @@ class Sweep:
         lines += [
             "Vctrl vctrl 0 {vctrl}",
             "Xvco vctrl code0 code1 code2 iztc tapp tapn vbn clkv vdda vddd 0 vco_core",
-            "Xdivider tapp tapn divider_qp divider_qn vbn vdda 0 div2_hbt",
+            *self.tap_load(),
             f"Cgate clkv 0 {CLKV_LOAD:g}",
             # A short differential kick starts the ring from its balanced operating point.
             f"Ikick tapp tapn PWL(0 0 20p {KICK_AMPS:g} 120p {KICK_AMPS:g} 140p 0)",
             nodesets,
         ]
         return lines
+
+    def tap_load(self):
+        """The divider's first stage, which is what the tap drives."""
+        return ["Xdivider tapp tapn divider_qp divider_qn vbn vdda 0 div2_hbt"]
+
+    def measure(self, columns):
+        """The figure of one point from its written vectors."""
+        return ring_frequency(columns["time"], columns["v(tapp)"], columns["v(tapn)"])
 
     def start_deck(self, key, stem, parts=("op", "dc")):
         """A session that solves the DC operating point of key, written to STEM_op.raw, then again
@@ -317,9 +329,8 @@ class Sweep:
         supplies = anchor is not None or any(key[3] for key in keys)
         vdd = capture.param(self.header, "vdd") if supplies else None
         lines = self.circuit(code, control, nodesets or sweep_nodesets())
-        lines += [".save v(tapp) v(tapn)", ".control", "set wr_vecnames", "set wr_singlescale"]
-        stop = SKIP_TIME + MEASURE_TIME
-        run = [f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}"]
+        lines += [".save " + " ".join(self.vectors), ".control", "set wr_vecnames", "set wr_singlescale"]
+        run = [f"tran 1p {self.stop:.6g} 0 {MAX_STEP:.6g}"]
         if anchor is not None:
             return "\n".join(lines + self.continued(keys, anchor, vdd, run) + [".endc", ".end"]) + "\n"
         previous = None
@@ -341,7 +352,7 @@ class Sweep:
             if supply:
                 lines.append(f"alter vdda dc={vdd + supply:.6g}")
             lines += run + [
-                f"wrdata point{self.sessions}_{index}.dat v(tapp) v(tapn)",
+                f"wrdata point{self.sessions}_{index}.dat {' '.join(self.vectors)}",
                 f"echo sweep_done_{index}",
             ]
             previous = (code, temp, control, supply)
@@ -370,7 +381,7 @@ class Sweep:
             lines += [f"alter vcode{bit} dc={vdd * ((code >> bit) & 1):.6g}" for bit in range(3)]
             lines.append(f"alter vdda dc={vdd + supply:.6g}")
             lines += run + [
-                f"wrdata point{self.sessions}_{index}.dat v(tapp) v(tapn)",
+                f"wrdata point{self.sessions}_{index}.dat {' '.join(self.vectors)}",
                 f"echo sweep_done_{index}",
             ]
         return lines
@@ -512,16 +523,15 @@ class Sweep:
         errors = capture.segment_errors(text, markers)
         if exit_code != 0 and not any(errors.values()):
             raise BenchError(f"ngspice exit {exit_code}, see {log}")
-        stop = SKIP_TIME + MEASURE_TIME
         for index, key in enumerate(keys):
             try:
                 if errors[markers[index]]:
                     raise BenchError(errors[markers[index]] + f", see {log}")
                 columns = read_columns(self.folder / f"point{self.sessions}_{index}.dat")
                 time = columns["time"]
-                if time[-1] < stop * 0.999:
+                if time[-1] < self.stop * 0.999:
                     raise BenchError(f"transient ended at {time[-1]:.4g} s")
-                self.results[key] = ring_frequency(time, columns["v(tapp)"], columns["v(tapn)"])
+                self.results[key] = self.measure(columns)
             except (WaveformError, KeyError, BenchError) as error:
                 supply = f", VDDA {key[3]:+g} V" if key[3] else ""
                 self.results[key] = BenchError(f"code {key[0]}, {describe(key[1])}, "

@@ -234,3 +234,32 @@ the runs named in the README's results.
      - Leaf schematics are written by cells/schgen.py as a grid joined by labels.
      - Draw the leaf schematics as their own source.
      - Later work, with the flow and the datasheet.
+
+Review of the second landing
+----------------------------
+
+The landed main of 2801c48 was reviewed from its netlists, benches, models and notes, with short
+runs of the pump and phase detector, the V2I, the divider and vco_core at the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R21
+     - high
+     - The LOR watchdog's REF synchronizer runs on VCO/8, but the circuit brought out only the
+       third stage's CML pair, which is no logic level, so only the real-number divider had a
+       VCO/8 clock (150 ps behind the ring).
+     - A second cml2cmos on the third stage gives VCO8 at 1.2 V, and atrevo_pll brings it out in
+       place of the CML pair. The model bench measures the divider's FB and VCO/8 latencies with
+       vco_core's tap driving the transistor divider, and the real-number divider takes them.
+     - lor_detect with the fitted delays: 4.25, 4.34 and 4.12 periods at tt, slow and fast, with
+       VCO/8 latencies of 816 and 656 ps (tt), 996 and 795 ps (slow) at the 1.6 and 2.8 GHz points
+       and 561 ps (fast, 2.8 GHz), ``signoff sim ... model --corner C`` on the cells of this change.
+       The loop bench at tt with the converter's load on the third stage kept every loop row
+       (power 19.41 mW, step_err_pct 5.10).

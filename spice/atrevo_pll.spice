@@ -1,5 +1,5 @@
 .subckt atrevo_pll REF RSTN EN CLR PHERR CODE0 CODE1 CODE2 PRESET STROBE SEN OUTEN BYP LOR
-+ THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 VCTRL FB CLKOUT Q8P Q8N VDDA VDDD VSS
++ THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 VCTRL FB CLKOUT VCO8 VDDA VDDD VSS
 
 * CONTROL LEVEL SHIFTERS
 * Each shifter takes its complement from an inverter beside it, so the controls come in single-ended.
@@ -28,7 +28,7 @@ xlpf VCTRL VSS lpf
 
 * OSCILLATOR AND DIVIDER
 xvco VCTRL code0_hv code1_hv code2_hv iztc tapp tapn vbn clkv VDDA VDDD VSS vco_core
-xdiv tapp tapn vbn FB Q8P Q8N VDDA VDDD VSS divider
+xdiv tapp tapn vbn FB VCO8 VDDA VDDD VSS divider
 
 * OUTPUT GATE
 xout clkv REF OUTEN BYP RSTN LOR CLKOUT VDDD VSS outgate

@@ -62,6 +62,7 @@ def fake_blocks(bench, monkeypatch, tmp_path, low_point):
                         lambda header, netlist, folder, controls: [(4.18e3, 108e-12, 4.35e-12, 1e-4)])
     monkeypatch.setattr(bench.v2i, "v2i_response", lambda *args: {"pole_mhz": 43.4, "peaking_db": 0.1,
                                                                  "bandwidth_mhz": 60.0})
+    monkeypatch.setattr(bench.divider, "latencies", lambda *args: {"fb_delay_ps": 747.1, "vco8_delay_ps": 556.8})
     monkeypatch.setattr(bench.jitter, "report", lambda *args: [])
     monkeypatch.setattr(bench.rnm_loop, "loop_figures",
                         lambda record, folder: {"lock_us": 7.5, "lor_periods": 4.12, "relock_us": 3.74})
@@ -74,6 +75,7 @@ def test_point_beyond_the_window_leaves_its_figures_out(bench, monkeypatch, tmp_
     printed = capsys.readouterr().out
     assert "tuning at 1g6: no figure" in printed
     assert "bw_2g8_mhz = " in printed and "lor_periods = 4.12" in printed
+    assert "vco8_delay_2g8_ps = 556.8" in printed
     assert "bw_1g6_mhz" not in printed and "missing" not in printed
 
 

@@ -83,6 +83,8 @@ def test_pump_and_filter_are_means_of_good_points(tmp_path):
     assert values["lpf.rz"] == pytest.approx(4500.0)
     assert values["lpf.c1"] == pytest.approx(120e-12)
     assert values["lpf.c2"] == pytest.approx(5e-12)
+    assert values["div.fb_delay"] == pytest.approx(850e-12)
+    assert values["div.vco8_delay"] == pytest.approx(650e-12)
 
 
 def test_other_values_stay_at_design(tmp_path):
@@ -94,7 +96,7 @@ def test_other_values_stay_at_design(tmp_path):
 
 @pytest.mark.parametrize("name", ["rnm_record_no_code.json", "rnm_record_no_curve.json",
                                   "rnm_record_one_point.json", "rnm_record_no_pump.json",
-                                  "rnm_record_no_c2.json"])
+                                  "rnm_record_no_c2.json", "rnm_record_no_vco8.json"])
 def test_incomplete_record_raises(tmp_path, name):
     with pytest.raises(LoopError):
         write_record_params(record(name), tmp_path / "params.txt")

@@ -21,13 +21,14 @@ def vctrl_at(target):
 def point(target, fref, icp_up, icp_down):
     vctrl = vctrl_at(target)
     return {"vctrl": vctrl, "kvco": round(slope(vctrl)), "fref": fref, "icp_up": icp_up, "icp_down": icp_down,
-            "rz": 4687.0, "c1": 120.52e-12, "c2": 4.83e-12, "v2i_pole": 9.6e7}
+            "rz": 4687.0, "c1": 120.52e-12, "c2": 4.83e-12, "v2i_pole": 9.6e7,
+            "fb_delay": 937e-12, "vco8_delay": 687e-12}
 
 
 points = {"1g6": point(1.6e9, 50e6, 33.10e-6, 33.08e-6), "2g8": point(2.8e9, 87.5e6, 32.96e-6, 33.02e-6)}
 vctrls = sorted([0.6, 1.2, 1.4, 1.8] + [p["vctrl"] for p in points.values()])
 record = {
-    "generator": "tests/cases/rnm_design_record.py, the design curve with typical pump and filter values",
+    "generator": "tests/cases/rnm_design_record.py, the design curve with typical pump, filter and divider values",
     "corner": "tt", "ratio": 32, "code": 3,
     "curve": {f"{v:g}": round(frequency(v)) for v in vctrls},
     "points": points,

@@ -1,0 +1,97 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import divider  # noqa: E402
+
+RING = 2.5e9
+STEP = 1e-12
+STOP = 60e-9
+SETTLE = 10e-9
+DELAYS = {"q2": 40e-12, "q4": 60e-12, "q8": 70e-12, "q16": 80e-12, "q32": 90e-12}
+FB_CONVERTER, VCO8_CONVERTER = 250e-12, 210e-12
+
+
+def square(time, start, period):
+    """+1 or -1, toggling every half period from start."""
+    return np.where(np.floor((time - start) / (period / 2)) % 2 == 0, 1.0, -1.0)
+
+
+def waves(swings=None, fb_ratio=32, vdd_lv=1.2):
+    time = np.arange(0.0, STOP, STEP)
+    columns = {"time": time, "v(tapp)": 0.2 * np.sin(2 * np.pi * RING * time)}
+    columns["v(tapn)"] = -columns["v(tapp)"]
+    start = 0.0
+    for index, stage in enumerate(divider.STAGES):
+        start += DELAYS[stage]
+        level = square(time, start, 2 ** (index + 1) / RING)
+        amplitude = (swings or {}).get(stage, 0.4)
+        positive, negative = divider.stage_nodes(stage)
+        columns[f"v({positive})"] = 2.0 + amplitude / 2 * level
+        columns[f"v({negative})"] = 2.0 - amplitude / 2 * level
+        if stage == "q8":
+            columns["v(vco8)"] = vdd_lv * (square(time, start + VCO8_CONVERTER, 8 / RING) > 0)
+    columns["v(fb)"] = vdd_lv * (square(time, start + FB_CONVERTER, fb_ratio / RING) > 0)
+    return columns
+
+
+def test_latency_is_the_sum_of_stage_delays():
+    figures = divider.divider_figures(waves(), 1.2, SETTLE)
+    assert figures["fb_delay_ps"] == pytest.approx(sum(DELAYS.values()) * 1e12 + 250, abs=1)
+    assert figures["vco8_delay_ps"] == pytest.approx((40 + 60 + 70 + 210), abs=1)
+    assert figures["ring_ghz"] == pytest.approx(2.5, rel=1e-4)
+
+
+def test_counts_thirty_two_ring_cycles():
+    figures = divider.divider_figures(waves(), 1.2, SETTLE)
+    assert figures["divides_ok"] == 1
+    assert figures["fb_counts"] and set(figures["fb_counts"]) == {32}
+    assert set(figures["vco8_counts"]) == {8}
+
+
+def test_wrong_ratio_fails_the_count():
+    figures = divider.divider_figures(waves(fb_ratio=16), 1.2, SETTLE)
+    assert figures["divides_ok"] == 0 and set(figures["fb_counts"]) == {16}
+
+
+@pytest.mark.parametrize("small", ["q4", "q32"])
+def test_smallest_swing_wherever_it_is(small):
+    figures = divider.divider_figures(waves({small: 0.2, "q8": 0.3}), 1.2, SETTLE)
+    assert figures["min_swing_mv"] == pytest.approx(200.0, rel=1e-3)
+    assert figures[f"swing_{small}_mv"] == pytest.approx(200.0, rel=1e-3)
+    assert figures["swing_q2_mv"] == pytest.approx(400.0, rel=1e-3)
+
+
+def test_missing_output_fails():
+    columns = waves()
+    del columns["v(vco8)"]
+    with pytest.raises(divider.DividerError, match="vco8"):
+        divider.divider_figures(columns, 1.2, SETTLE)
+
+
+def test_garbled_stage_fails():
+    columns = waves()
+    columns["v(xdiv.q16p)"][100] = np.nan
+    with pytest.raises(divider.DividerError, match="q16p"):
+        divider.divider_figures(columns, 1.2, SETTLE)
+
+
+def test_stopped_divider_fails():
+    columns = waves()
+    columns["v(fb)"] = np.zeros_like(columns["time"])
+    with pytest.raises(divider.DividerError):
+        divider.divider_figures(columns, 1.2, SETTLE)
+
+
+def test_deck_holds_the_divider_and_its_loads(tmp_path):
+    header = divider.vco.ROOT / "tests" / "cases" / "vco_header_slow.spice"
+    sweep = divider.Sweep(header, header, tmp_path, 2.5e9, periods=1)
+    deck = sweep.deck([divider.vco.point_key(3, None, 1.4)])
+    assert "Xdiv tapp tapn vbn fb vco8 vdda vddd 0 divider" in deck
+    assert "div2_hbt" not in deck
+    assert f"Cvco8 vco8 0 {divider.VCO8_LOAD:g}" in deck
+    assert "v(xdiv.q32n)" in deck and "spice/divider.spice" in deck
+    assert sweep.stop == pytest.approx(divider.vco.SKIP_TIME + 24 / 2.5e9 + 2.5 * 32 / 2.5e9)

@@ -18,3 +18,27 @@ Failures met while building div2_hbt, div2_cml, cml2cmos and outgate on the sche
   rail-to-rail output fixed it.
 - **Bench runs overwrote each other.** Two benches wrote the same netlist copy in one folder, and
   four runs died. Each bench now writes its own copy.
+
+## VCO/8 clock
+
+The LOR watchdog's REF synchronizer in atrevo_ctrl runs on VCO/8. The divider now brings that
+clock out at 1.2 V through a second cml2cmos on the third stage (Q8P, Q8N), so the third stage
+carries the converter's emitter followers in every deck that holds the divider, and atrevo_pll
+has a VCO8 port in place of the CML pair. The loop bench loads VCO8 with 22.8 fF, the six
+flip-flop clock pins of atrevo_ctrl on that clock (2.97 fF each in the typical Liberty) and a 5 fF
+wire.
+
+The same cell serves both outputs. Run outside the benches at the ring top, with vco_core's tap
+driving the whole divider (benches/divider.py, VCTRL 1.8 V, the code captured at each corner), the
+converter followed Q8 at 384 MHz (tt), 388 MHz (slow) and 358 MHz (fast), with every VCO8 period
+exactly eight ring cycles and every FB period 32.
+
+## Divider latency
+
+benches/divider.py runs vco_core's own tap into the transistor divider and both converters from
+the vco bench's start machinery. A 50 uA kick into one output of each stage at the start breaks
+the latches' balanced operating point. The latency to FB and to VCO8 is the sum of the stage
+delays, each taken from the latest crossing of the stage's input before each crossing of its
+output, which holds while every stage delay is under half its input period. The model bench
+measures both latencies at its 1.6 and 2.8 GHz points and the real-number divider takes their
+mean, in place of the design values of 300 ps and 150 ps.

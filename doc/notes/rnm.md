@@ -133,15 +133,16 @@ parameter file, builds tb_logic once in the folder and runs three cases from fix
 | VCO table, captured code | the measured curve, linear between its points; below the lowest point the line through the two lowest, stopped at 0 Hz and taken down to 0 V; above the highest the line through the two highest, up to 2.5 V (VDDA) and held above |
 | VCO table, other codes | the captured code's table times 1.2 to the power of the code difference, the V2I's conductance ratio between neighbouring codes |
 | ICP up and down, RZ, C1, C2 | the mean over the measured points that carry no error |
+| FB and VCO/8 delays | the mean over the same points of the divider's latency, measured with vco_core's tap driving the transistor divider and both converters (benches/divider.py) |
 | sensor position | the captured code, so the calibration gives that code with cal_fail clear |
-| everything else | the design values above (VPRE, R_out, divider, PFD, sensor timing, output gate) |
+| everything else | the design values above (VPRE, R_out, PFD, sensor timing, output gate) |
 
 The code step of 1.2 is the V2I's, while the design values keep the step near 1.08 of the loop
 budget in the Atrevo architecture. In these three cases the step only sets the ring's frequency at
 the default code 4 before the calibration. Curve points that the sweep lacks (absent, null or NaN)
 are left out. A record raises if its code is not an integer from 1 to 14, its ratio is not 32, its
 curve has fewer than two measured points or an end slope that is not positive, or no point carries
-one of the five fitted values.
+one of the seven fitted values.
 
 | figure | case | scenario | read from |
 |---|---|---|---|
