@@ -75,7 +75,7 @@ XTOR_STEP = 8e-12  # 50 steps per ring cycle at 2.5 GHz
 # At 8 ps both ten-cycle runs at slow stopped near 65 ns in the divider's HBTs and were rerun at 6 ps,
 # which cost 8 minutes.
 TEN_STEP = 6e-12
-PHASE_STEP = 200e-12  # REF late from its first edge on
+PHASE_STEP = 40e-12  # REF late from its first edge on, small enough to see the detector's gain near lock
 EN_LEAD = 2e-9
 RATIO_SLACK = 0.5
 PRESET_FRACTION = 216 / 386  # VPRE of cp, from its divider lengths
@@ -474,7 +474,8 @@ def marked(text, name):
 
 
 def model_passes(header, netlist, folder, code, control, found, needs):
-    """Passes that measure KVCO, ICP up and down, RZ, C1, C2 and the V2I pole at code and at control().
+    """Passes that measure KVCO, ICP up and down, the detector's gain, RZ, C1, C2 and the V2I pole at code
+    and at control().
 
     Each writes its result into found, and any failure stops the bench.
     """
@@ -519,6 +520,10 @@ def model_passes(header, netlist, folder, code, control, found, needs):
              lambda: measured("pump", lambda: blocks.read_pump(folder, [control()])[0])),
         Pass("filter", needs, lambda: marked(blocks.filter_deck(header, netlist, [control()]), "filter"),
              lambda: measured("filter", lambda: blocks.read_filter(folder, 1)[0])),
+        Pass("gain", needs, lambda: blocks.gain_deck(header, netlist, [control()]),
+             lambda: measured("gain", lambda: blocks.read_gain((folder / "gain.log").read_text(errors="replace"),
+                                                               1)[0]),
+             guessed=lambda: blocks.gain_deck(header, netlist, [control()], shunt=True)),
         Pass("v2i", needs, v2i_build,
              lambda: measured("v2i", lambda: v2i.measure(*v2i.read_response(response))["pole_mhz"] * 1e6)),
     ]
@@ -546,7 +551,8 @@ def describe_loop(model, found, volts):
     figures = model.figures()
     return [
         f"# model at VCTRL {volts:.4f} V: ring {ring * 1e-9:.4f} GHz, KVCO {model.kvco * 1e-9:.4f} GHz/V",
-        f"# model ICP up {model.icp_up * 1e6:.3f} uA down {model.icp_down * 1e6:.3f} uA",
+        f"# model ICP up {model.icp_up * 1e6:.3f} uA down {model.icp_down * 1e6:.3f} uA; held-VCTRL gain deck "
+        f"{found['gain'] * 1e6:.3f} uA per second of error, {found['gain'] / model.icp:.4f} times ICP",
         f"# model RZ {model.rz * 1e-3:.4f} kohm C1 {model.c1 * 1e12:.3f} pF C2 {model.c2 * 1e12:.4f} pF "
         f"(fit within {residual * 100:.3f} %)",
         f"# model V2I pole {model.v2i_pole * 1e-6:.3f} MHz, N {model.ratio:g}, delay {model.delay * 1e9:.3f} ns",

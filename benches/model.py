@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import json
+import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -37,6 +39,15 @@ PUMP_STATES = {  # UP, DN
 FILTER_START = 1e3
 FILTER_STOP = 1e8
 FILTER_POINTS_PER_DECADE = 20
+
+# DETECTOR AND PUMP GAIN NEAR LOCK
+GAIN_ERRORS = {"m": -10e-12, "p": 10e-12}  # FB against REF, positive with REF leading
+GAIN_EDGE = 5e-9  # first REF edge
+GAIN_WINDOW = (11.4e-9, 24.2e-9)  # the REF cycle around the second edge
+GAIN_STOP = 25e-9
+GAIN_STEP = 4e-12  # a 10 ps step moved the gain by 10 % against a 2 ps step
+GAIN_SOURCE_OHMS = 100
+CHARGE_LINE = re.compile(r"^(charge_\d+_[mp])\s*=\s*(\S+)")
 
 FAILURES = (vco.BenchError, loop.BenchError, capture.CaptureError, WaveformError, FitError, ModelError, KeyError)
 
@@ -87,6 +98,82 @@ def read_pump(folder, controls):
     # ngspice counts a source's current from its positive node through the source, so what the pump
     # drives into VCTRL is i(vctrl) itself.
     return pump_currents(sweep, currents["idle"], currents["up"], currents["down"], controls)
+
+
+# DETECTOR AND PUMP GAIN
+def gain_deck(header, netlist, controls, shunt=False):
+    """pfd, both level shifters and cp at 10 ps either side of lock, with VCTRL held at each of controls.
+
+    The operating point of ptat_bias beside the pumps fails at some corners with a 1 Gohm shunt on
+    every node and at others without it, so a deck without the shunt that fails runs again with it.
+    """
+    period = capture.REF_PERIOD
+    lines = ["* detector and pump gain near lock"]
+    lines += capture.includes(header, netlist, [])
+    lines += [capture.OPTIONS if shunt else ".option method=trap", "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd_lv}",
+              "ven en_src 0 pwl(0 0 2n 0 2.1n {vdd_lv})", f"ren en_src en {GAIN_SOURCE_OHMS}",
+              "vclr clr_src 0 0", f"rclr clr_src clr {GAIN_SOURCE_OHMS}",
+              "xbias vdda iptat iztc vdda 0 ptat_bias",
+              f"vref ref_src 0 pulse(0 {{vdd_lv}} {GAIN_EDGE:g} 100p 100p {period / 2 - 100e-12:g} {period:g})"]
+    measures = []
+    for index, volts in enumerate(controls):
+        for tag, error in GAIN_ERRORS.items():
+            name = f"{index}_{tag}"
+            lines += [
+                f"vfb_{name} fb_src_{name} 0 pulse(0 {{vdd_lv}} {GAIN_EDGE + error:g} 100p 100p "
+                f"{period / 2 - 100e-12:g} {period:g})",
+                f"rref_{name} ref_src ref_{name} {GAIN_SOURCE_OHMS}",
+                f"rfb_{name} fb_src_{name} fb_{name} {GAIN_SOURCE_OHMS}",
+                f"xpfd_{name} ref_{name} fb_{name} en clr up_{name} upb_{name} dn_{name} dnb_{name} pherr_{name} "
+                f"vddd 0 pfd",
+                f"xlsu_{name} up_{name} upb_{name} uph_{name} upbh_{name} vddd vdda 0 lvlshift",
+                f"xlsd_{name} dn_{name} dnb_{name} dnh_{name} dnbh_{name} vddd vdda 0 lvlshift",
+                f"xcp_{name} uph_{name} upbh_{name} dnh_{name} dnbh_{name} iztc 0 vpre_{name} vc_{name} vdda 0 cp",
+                f"vc_{name} vc_{name} 0 {volts:g}",
+            ]
+            measures.append(f"meas tran charge_{name} integ i(vc_{name}) from={GAIN_WINDOW[0]:g} "
+                            f"to={GAIN_WINDOW[1]:g}")
+    lines += [".control", f"tran {GAIN_STEP:g} {GAIN_STOP:g} 0 {GAIN_STEP:g}", *measures, "echo gain_done",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_gain(text, count):
+    """Charge per second of phase error at each of count points, from the gain deck's log."""
+    charges = {}
+    for line in text.splitlines():
+        found = CHARGE_LINE.match(line.strip())
+        if found:
+            try:
+                charges[found[1]] = float(found[2])
+            except ValueError:
+                raise FitError(f"garbled charge line {line.strip()!r}") from None
+            if not math.isfinite(charges[found[1]]):
+                raise FitError(f"charge line {line.strip()!r} holds no number")
+    gains = []
+    for index in range(count):
+        names = [f"charge_{index}_{tag}" for tag in GAIN_ERRORS]
+        missing = [name for name in names if name not in charges]
+        if missing:
+            raise FitError("the gain deck gave no " + ", ".join(missing))
+        low, high = (charges[name] for name in names)
+        gains.append((high - low) / (GAIN_ERRORS["p"] - GAIN_ERRORS["m"]))
+    return gains
+
+
+def measure_gain(header, netlist, folder, controls):
+    """The detector and pump's charge per second of phase error near lock at each VCTRL in controls."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "gain.cir"
+    deck.write_text(gain_deck(header, netlist, controls))
+    try:
+        text = capture.checked_run(deck, folder, ["gain_done"])
+    except capture.CaptureError as error:
+        print(f"detector gain without the shunt: {error}, run again with it", flush=True)
+        deck = folder / "gain_shunt.cir"
+        deck.write_text(gain_deck(header, netlist, controls, shunt=True))
+        text = capture.checked_run(deck, folder, ["gain_done"])
+    return read_gain(text, len(controls))
 
 
 # FILTER
@@ -222,6 +309,14 @@ def main():
         except FAILURES as error:
             failure("pump", error)
         try:
+            for name, kpd in zip(names, measure_gain(header, netlist, folder / "gain", controls)):
+                point = record["points"][name]
+                point.update(kpd=kpd, detector_gain=kpd / ((point["icp_up"] + point["icp_down"]) / 2))
+                show(f"kpd_{name}_ua", kpd * 1e6)
+                show(f"detector_gain_{name}", point["detector_gain"], 4)
+        except FAILURES as error:
+            failure("detector gain", error)
+        try:
             for name, (rz, c1, c2, residual) in zip(names, measure_filter(header, netlist, folder / "filter", controls)):
                 record["points"][name].update(rz=rz, c1=c1, c2=c2, filter_residual=residual)
                 show(f"rz_{name}_kohm", rz * 1e-3)
@@ -250,6 +345,8 @@ def main():
                 failure(f"divider delays at {name}", error)
 
     # LOOP MODEL
+    # The model keeps the DC pump current. The whole loop on transistors answered a 40 ps step as
+    # the model does with the DC current, not with the gain of the held-VCTRL gain deck.
     for name, point in record["points"].items():
         if "vctrl" not in point:
             continue

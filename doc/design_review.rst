@@ -263,3 +263,16 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
        and 561 ps (fast, 2.8 GHz), ``signoff sim ... model --corner C`` on the cells of this change.
        The loop bench at tt with the converter's load on the third stage kept every loop row
        (power 19.41 mW, step_err_pct 5.10).
+   * - R20
+     - high
+     - The phase detector and pump deliver far more charge per picosecond near lock than their DC
+       current, and the model bench took ICP from a DC sweep.
+     - The pfd bench grew to pfd, both lvlshift and cp and measures the charge per REF cycle at
+       ±10, ±20 and ±40 ps, and the model and loop benches measure the same gain and print it.
+       model_agreement's step is 40 ps. Four attempts at a gain of one are in the phase detector
+       and pump notes. With the measured gain in the model, and the filter placed for it, the
+       model missed the transistors' 40 ps step by 24 %, while with the DC current it follows
+       them within 1 ps, so the model keeps the DC current.
+     - detector_gain, pending at 1.825, 1.905 and 1.705 (tt, slow, fast). model_agreement with the
+       40 ps step in the loop bench. The planted return of the series reset stack waits for the
+       symmetric reset (pending).

@@ -53,7 +53,7 @@ def test_model_passes_fail_without_their_results(bench, tmp_path):
     found = {}
     header = CASES / "vco_header_slow.spice"
     passes = bench.model_passes(header, header, tmp_path, 3, lambda: 1.4, found, ["settle"])
-    assert [item.name for item in passes] == ["kvco", "pump", "filter", "v2i"]
+    assert [item.name for item in passes] == ["kvco", "pump", "filter", "gain", "v2i"]
     assert all(item.needs == {"settle"} for item in passes)
     for item in passes:
         with pytest.raises(bench.BenchError, match=item.name):

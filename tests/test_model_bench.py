@@ -58,6 +58,7 @@ def fake_blocks(bench, monkeypatch, tmp_path, low_point):
     monkeypatch.setattr(bench.capture, "capture", lambda *args: type("Sensed", (), {"code": 1})())
     monkeypatch.setattr(bench, "tuning", lambda *args: ({"1g6": low_point, "2g8": (1.76, 1.54e9)}, Sweep()))
     monkeypatch.setattr(bench, "measure_pump", lambda header, netlist, folder, controls: [(36.4e-6, 36.4e-6)])
+    monkeypatch.setattr(bench, "measure_gain", lambda header, netlist, folder, controls: [40.04e-6])
     monkeypatch.setattr(bench, "measure_filter",
                         lambda header, netlist, folder, controls: [(4.18e3, 108e-12, 4.35e-12, 1e-4)])
     monkeypatch.setattr(bench.v2i, "v2i_response", lambda *args: {"pole_mhz": 43.4, "peaking_db": 0.1,
@@ -75,7 +76,7 @@ def test_point_beyond_the_window_leaves_its_figures_out(bench, monkeypatch, tmp_
     printed = capsys.readouterr().out
     assert "tuning at 1g6: no figure" in printed
     assert "bw_2g8_mhz = " in printed and "lor_periods = 4.12" in printed
-    assert "vco8_delay_2g8_ps = 556.8" in printed
+    assert "vco8_delay_2g8_ps = 556.8" in printed and "detector_gain_2g8 = 1.1" in printed
     assert "bw_1g6_mhz" not in printed and "missing" not in printed
 
 
@@ -84,3 +85,31 @@ def test_point_that_failed_to_run_fails_the_bench(bench, monkeypatch, tmp_path, 
     assert bench.main() == 1
     printed = capsys.readouterr().out
     assert "missing: tuning at 1g6" in printed and "bw_1g6_mhz" not in printed
+
+
+# DETECTOR GAIN
+def test_gain_is_the_charge_slope_at_each_point(bench):
+    text = "charge_0_m = -2.309e-16 from= 1.14e-08 to= 2.42e-08\ncharge_0_p = 9.7458e-16\n" \
+           "charge_1_p = 2.0e-16\ncharge_1_m = -4.0e-16\n"
+    first, second = bench.read_gain(text, 2)
+    assert first == pytest.approx((9.7458e-16 + 2.309e-16) / 20e-12)
+    assert second == pytest.approx(6.0e-16 / 20e-12)
+
+
+def test_gain_with_a_missing_charge_fails(bench):
+    with pytest.raises(bench.FitError, match="charge_1_m"):
+        bench.read_gain("charge_0_m = -1e-16\ncharge_0_p = 1e-16\ncharge_1_p = 1e-16\n", 2)
+
+
+def test_gain_with_a_garbled_charge_fails(bench):
+    with pytest.raises(bench.FitError):
+        bench.read_gain("charge_0_m = nan?\ncharge_0_p = 1e-16\n", 1)
+    with pytest.raises(bench.FitError):
+        bench.read_gain("charge_0_m = nan\ncharge_0_p = 1e-16\n", 1)
+
+
+def test_gain_deck_moves_fb_either_side_of_ref(bench):
+    deck = bench.gain_deck(CASES / "vco_header_slow.spice", CASES / "vco_header_slow.spice", [0.72, 1.55])
+    assert "pulse(0 {vdd_lv} 4.99e-09 " in deck and "pulse(0 {vdd_lv} 5.01e-09 " in deck
+    assert "vc_0_m vc_0_m 0 0.72" in deck and "vc_1_p vc_1_p 0 1.55" in deck
+    assert deck.count(" cp\n") == 4 and deck.count("lvlshift\n") == 8

@@ -77,15 +77,17 @@ ratios to within 1.62, 1.98 and 1.19 % at tt, slow and fast (at most 5), and wit
 Away from 1.4 V the compensated V2I still peaks 6.96 dB at tt at the 1.6 GHz point (0.83 V),
 which no row judges yet.
 
-**model bench** (model, `signoff sim ... model --corner C` on 9da8c3b, fast on 74e5b0b)
+**model bench** (model, `signoff sim ... model --corner C` on 9da8c3b, fast on 74e5b0b; the
+real-number loop's rows on the divider latencies of bc4aac1, which it now measures)
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | bandwidth at 1.6 and 2.8 GHz, MHz | 1.704, 1.696 | 2.115, 1.539 | none, 1.770 | 1.2 to 3.0 |
 | phase margin at 1.6 and 2.8 GHz, deg | 62.4, 61.8 | 61.0, 61.6 | none, 62.1 | at least 55 |
-| lock, real-number loop with atrevo_ctrl, us | 7.35 | 7.42 | 7.50 | at most 40 |
-| LOR after the last REF edge at 50 MHz, periods | 4.26 | 4.35 | 4.12 | at most 8 |
+| lock, real-number loop with atrevo_ctrl, us | 7.31 | 6.69 | 7.50 | at most 40 |
+| LOR after the last REF edge at 50 MHz, periods | 4.25 | 4.34 | 4.12 | at most 8 |
 | relock after a long loss, us | 3.58 | 3.93 | 3.74 | at most 20 |
+| VCO/8 latency at 1.6 and 2.8 GHz, ps | 816, 656 | 996, 795 | none, 561 | |
 | random jitter 10 kHz to 20 MHz, ps rms (estimate) | | **39.5** | | at most 8 (slow) |
 | supply jitter, 20 mV on VDDA, ps peak to peak | **62.6** | **280** | **33.0** | at most 5 (stretch) |
 
@@ -97,12 +99,13 @@ jitter is an estimate from `.noise` at the cycle's bias points and the ring's im
 from charge kicks (doc/notes/jitter.md). Of its 39.5 ps the swing reference gives 38.1, the V2I and
 bias 8.3, the ring 6.1, RZ 1.2 and the pump 0.4 (the architecture's budget is 3 ps in all).
 
-**loop bench** (`signoff sim ... loop --corner C -j 1` on 469f58d, the three corners side by side)
+**loop bench** (`signoff sim ... loop --corner C` on the benches of this change and the cells of
+bc4aac1, the three corners side by side)
 
 The settling run keeps pfd, the two lvlshift, cp, lpf, v2i and ring_bias on transistors and
 replaces the ring and dividers by a phase integrator fitted at the same corner to settled vco_core
 points. The ten-cycle runs hold the whole atrevo_pll on transistors and run with and without a
-200 ps reference phase step. They restart from one saved state, with the filter at the settled
+40 ps reference phase step. They restart from one saved state, with the filter at the settled
 VCTRL and every bias net taken from a DC operating point there, and the bench checks that FB's
 first period is within 0.5 ns of REF's before it runs them. The project's loop model is fitted at
 the settled VCTRL with the model bench's measurements and given the same step.
@@ -111,16 +114,16 @@ the settled VCTRL with the model bench's measurements and given the same step.
 |---|---|---|---|---|
 | code, locked | 3, 1 | 5, 1 | 1, 1 | locked |
 | settle_time_us, settle_vctrl_v | 0.627, 1.400 | 2.112, 1.318 | 1.446, 1.570 | |
-| first FB period after the restart, ns | 12.944 | 12.869 | 12.994 | 12.8 +- 0.5 |
+| first FB period after the restart, ns | 12.944 | 12.859 | 12.999 | 12.8 +- 0.5 |
 | 32 ring cycles in each REF cycle, both runs | yes | yes | yes | yes |
-| step response after 1 and 10 cycles, ps (transistors) | -199.7, -61.7 | | | right sign |
-| step response after 1 and 10 cycles, ps (loop model) | -195.6, -71.5 | | | |
-| xtor_power_mw | 18.89 | 20.42 | 18.78 | at most 30 (tt) |
-| step_err_pct | 4.87 | 6.56 | 5.06 | at most 20 |
-| CPU s, wall s (three runs on eight cores) | 2509, 1493 | 2348, 1426 | 3203, 1715 | |
+| step response after 1 and 10 cycles, ps (transistors) | -40.5, -12.3 | -40.3, -13.6 | -40.2, -13.7 | right sign |
+| step response after 1 and 10 cycles, ps (loop model) | -39.1, -14.3 | -39.5, -17.5 | -38.5, -12.9 | |
+| xtor_power_mw | 19.41 | 20.80 | 19.29 | at most 30 (tt) |
+| step_err_pct | 4.99 | 9.67 | 4.66 | at most 20 |
+| CPU s, wall s (three runs on eight cores) | 2538, 1476 | 2391, 1462 | 2956, 2029 | |
 
-Every loop row is met at every corner, and the CI runs of e76835f and a3b590a gave the same
-figures. The whole-loop decks run on ngspice's KLU solver, which gives the sparse solver's
+Every loop row is met at every corner. The power grew by about 0.5 mW with the VCO/8 converter.
+The whole-loop decks run on ngspice's KLU solver, which gives the sparse solver's
 waveforms and cut the bench's CPU by about a third (the restart passes about twice as fast, the
 ten-cycle runs 1.2 to 1.5 times), and leave out the initial condition on the two nets that only
 kit resistors touch (doc/notes/loop.md).
@@ -129,7 +132,19 @@ kit resistors touch (doc/notes/loop.md).
 after reset. atrevo_ctrl lints clean in Verilator and synthesises to 587 sg13g2_stdcell cells (CI
 run of a3b590a).
 
-**pfd bench** (CI run of a3b590a): PHERR clear at +-0.5 ns and set at +-0.7 ns at every corner.
+**pfd bench** (`signoff sim ... pfd --corner C` on bc4aac1): PHERR clear at +-0.5 ns and set at
++-0.7 ns at every corner. With pfd, both lvlshift and cp and VCTRL held at 1.4 V, the charge per REF
+cycle at 10 ps either side of lock is 1.825, 1.905 and 1.705 times the DC pump current at tt, slow
+and fast (detector_gain, 0.9 to 1.1, pending), with offsets of -6.2, 7.2 and -1.5 ps. The whole
+loop on transistors answers a 40 ps reference step as the model does with the DC current, so the
+model keeps it (phase detector and pump notes).
+
+**divider bench** (`signoff sim ... divider --corner C` on bc4aac1, schematic): vco_core's tap
+drives the transistor divider and both converters at the 1.6 GHz, 2.8 GHz and 1.8 V points. FB
+takes exactly 32 ring cycles and VCO8 exactly 8 at every corner and temperature end. The smallest
+stage swing is 238, 291 and 320 mV at tt, slow and fast, and 191 mV at fast 125 C (divider_swing,
+at least 200, pending there), because the stage tails follow the ring current. The VCO/8 latency
+is 818, 996 and 561 ps at the longest.
 
 **outgate deck** (`signoff sim ... outgate --corner C` on the cells of 3025259): CLKOUT runs at CKV
 after REF is lost in bypass at every corner, with the shortest pulse 0.485, 0.436 and 0.478 of the
@@ -195,7 +210,7 @@ prints signoff/pending, lints and synthesises the logic and runs the tests.
 | spice/ | the levels above the leaf cells: vco_core, divider, sensor and atrevo_pll |
 | rtl/ | atrevo_ctrl and its synthesis script |
 | model/ | the Python loop model and its fits (model/), and the real-number SystemVerilog models with their testbenches (model/rnm/) |
-| benches/ | the bench scripts (vco, v2i, pump, model, loop, logic), the pfd and outgate decks, the measurement code and the fitted phase integrator of the settling run |
+| benches/ | the bench scripts (vco, v2i, pump, divider, model, loop, logic), the pfd and outgate decks, the measurement code and the fitted phase integrator of the settling run |
 | signoff/ | the configuration, the locked limits and the open items |
 | tests/ | tests of the measurement code and models, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the design review table, the logic's description and the bring-up notes |

@@ -3,7 +3,7 @@
 The loop bench (benches/loop.py) runs per corner the sensor capture, a fit of the ring frequency
 against its tail current, a 400-cycle settling run with the ring and dividers replaced by the
 behavioural phase integrator, ten REF cycles of the whole atrevo_pll on transistors with and
-without a 200 ps reference phase step, and the measurements that fit the loop model at the settled
+without a 40 ps reference phase step, and the measurements that fit the loop model at the settled
 VCTRL, whose response to the same step gives step_err_pct. Every deck takes IZTC from the real
 ptat_bias.
 
@@ -419,8 +419,9 @@ own decks and readers:
 | pump | the model bench's pump sweep | ICP up and down at VCTRL |
 | filter | the model bench's AC run of lpf at VCTRL | RZ, C1, C2 |
 | v2i | the v2i bench's AC run at the code and VCTRL | V2I pole, the single pole with the same lag at 2 MHz |
+| gain | the model bench's gain deck at VCTRL | the held-VCTRL detector gain, printed beside ICP |
 
-N is 32 and the sampling delay half of 12.8 ns. The model is then given the same 200 ps step at
+N is 32 and the sampling delay half of 12.8 ns. The model is then given the same step at
 its first REF edge, from lock with every deviation at zero, and its FB minus REF at each of the 11
 REF edges (Loop.step_response, loop model notes, "Time-domain response") is compared with the
 transistors' stepped minus plain difference. A pass that fails, a reading that cannot be fitted or
@@ -595,3 +596,12 @@ The same bench on 469f58d at slow and fast, side by side with the tt run, gave t
 the sparse runs of f8632ca to the third digit (step_err_pct 6.557 at slow, 5.064 at fast, first
 FB periods 12.869 and 12.994 ns) in 2348 s of CPU and 1426 s of wall time at slow (3672 and 2424
 before) and 3203 and 1715 s at fast (4558 and 2702).
+
+## Step of 40 ps
+
+The reference phase step is 40 ps since the detector-gain work, so that the comparison sees the
+detector near lock. It was 200 ps before, where the transistors at tt gave -199.7 and -61.7 ps after
+1 and 10 cycles against the model's -195.6 and -71.5 ps (CI run of a3b590a). With the loop filter
+briefly placed for the held-VCTRL gain (phase detector and pump notes) the 40 ps step gave
+step_err_pct 24.1 at tt and 20.8 at slow, and the model with the DC current follows the same
+transistor response within 1 ps, so the model keeps the DC current.

@@ -40,6 +40,7 @@ At each corner the bench runs, one ngspice process at a time:
 | code | the sensor capture of the vco bench | code at the corner |
 | tuning | the vco bench's sweep (ptat_bias, vco_core, div2_hbt load), 0.6, 1.2 and 1.8 V, then the search for 1.6 and 2.8 GHz and the points 50 mV either side | VCTRL and KVCO at each frequency |
 | pump | cp with IZTC from ptat_bias, UP, DN and their complements at VDDA or ground through 1 kohm, VCTRL swept 0.4 to 2.0 V by DC with the pump idle, UP held and DN held | ICP up and down at each VCTRL, idle current taken out |
+| detector gain | pfd, both lvlshift and cp with IZTC from ptat_bias, REF and FB through 100 ohm with FB 10 ps either side of REF, VCTRL held at each point, 4 ps step | kpd, the charge per REF cycle per second of error, and its ratio to ICP, printed only (phase detector and pump notes) |
 | filter | lpf driven by an AC source at each VCTRL, 1 kHz to 100 MHz, 20 points a decade | RZ, C1, C2 fitted to Z, worst error at most 1% |
 | V2I | the v2i bench's AC run at the code and each VCTRL | pole_mhz, the single pole with the same lag at 2 MHz |
 | model | Tref from 50 and 87.5 MHz | crossover, margin, bandwidth |

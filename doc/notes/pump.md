@@ -46,3 +46,73 @@ ICP at its 1.6 and 2.8 GHz points (model notes).
 
 The fault cp_bias_mirror_half (MPA drawn at half width) is now judged on icp_up instead of on the
 model bench's bw_2g8, so it no longer needs the model bench at every corner.
+
+## Detector gain near lock
+
+The pfd bench runs pfd, both lvlshift and cp at phase errors of ±10, ±20 and ±40 ps and at zero,
+with REF and FB through 100 Ω with 100 ps edges and VCTRL held at 1.4 V, the 2.5 GHz point. The
+charge per REF cycle is the integral of the current into VCTRL over the cycle around the second
+REF edge. Two more pumps with UP or DN held on give the DC current. The bench prints
+kpd_ua (the slope at ±10 ps), kpd_ratio (kpd_ua over the DC current) and offset_ps (the error at
+which the charge is zero). The model bench measures the same slope at its 1.6 and 2.8 GHz points,
+and the loop model, the real-number pump and the jitter estimate take that gain in place of the DC
+current (the ratio is the field detector_gain of the loop model).
+
+| corner | kpd_ua | DC current, uA | kpd_ratio | offset_ps |
+|---|---|---|---|---|
+| tt, 27 C | 60.02 | 32.90 | 1.825 | -6.2 |
+| slow, 125 C | 63.20 | 33.18 | 1.905 | 7.2 |
+| fast, -40 C | 55.61 | 32.62 | 1.705 | -1.5 |
+
+These are `signoff sim signoff/atrevo.toml pfd --corner C` on the cells of bc4aac1, with the
+pumps on the bench's 10 uA reference. The reset pulse was 199, 264 and 150 ps. The row
+detector_gain (0.9 to 1.1) is missed at every corner.
+
+- **Step size.** With the bench's first 10 ps step the slope at tt read 1.68 and varied by 10 %
+  between the ±10, ±20 and ±40 ps pairs. A 2 ps step gave 1.85, 1.82 and 1.70 and a 4 ps step
+  1.84, 1.81 and 1.69, so the bench runs at 4 ps.
+- **Operating point.** With ptat_bias beside nine pumps the operating point failed at slow and
+  fast (NaN in the bias core's HBTs). A 1 GΩ shunt on every node, as in the pump deck, mended
+  those corners and broke tt. The pfd bench therefore biases its pumps from a 10 uA reference and
+  a diode, and the model bench, whose gain deck holds only two pumps a point beside ptat_bias,
+  runs that deck again with the shunt when its operating point fails. With ptat_bias the same
+  cells gave 1.824, 1.913 and 1.691.
+- **Where the charge comes from.** At tt with REF 40 ps ahead, UP and DN at the pfd outputs are
+  234.7 and 177.9 ps wide, 56.8 ps apart, and at the level shifter outputs 228.5 and 173.0 ps.
+  The DN flop, which fired last, is cleared 14 ps before the UP flop, so the detector has a gain
+  near 1.4. The pump then gives about 1.2 times ICP for each picosecond of width difference.
+
+Attempts at a gain of one, each at tt from the same deck with a 10 ps step (so the figures are
+about 10 % low against the bench):
+
+1. The series pull-up pair of the reset gate split into two stacks in opposite order: 1.69, 1.81
+   and 1.73 at ±10, ±20 and ±40 ps against 1.68, 1.80 and 1.69, so the order of the stack is not
+   the cause.
+2. The same with a second xnor2 on swapped inputs, so YU and YD carry equal loads: 1.60, 1.75,
+   1.67.
+3. The reset delay resistor at twice its length, for a longer pulse: 1.38, 1.53, 1.48.
+4. The outputs cleared from the delayed reset directly (nor2 of the flop state and RSTD), the reset
+   gate and the xnors moved onto buffered copies of YU and YD, the reset edge squared by two
+   inverters, and the symmetric gate and equal loads of 1 and 2. The last-fired node no longer
+   carries the reset gate's Miller kick, and the width difference for 40 ps came to 40.2 ps at
+   the pfd and 40.3 ps after the level shifters. The gain was 1.09, 1.35, 1.27 at tt, 1.45, 1.36,
+   1.36 at slow and 1.28, 1.18, 1.17 at fast, with offsets of -37, -11 and -16 ps, so the pump's
+   share stays. Its operating point failed in the pfd bench deck at tt with the shunt and at fast
+   without it (gmin and source stepping both failed, with the nets at NaN), and with a 10 uA
+   reference in place of ptat_bias too, so it was not taken.
+
+## The gain in the closed loop
+
+The model bench measures the same slope at its 1.6 and 2.8 GHz points with ptat_bias (1.744 and
+1.854 at tt, 1.782 and 1.899 at slow, 1.876 at fast 2.8 GHz) and the loop bench at the settled
+VCTRL. We first gave the loop model that gain in place of the DC current and placed the filter
+for it (RZ 2.68 kΩ, C1 211 pF, C2 8.45 pF, so that RZ times the gain stayed). The model bench then
+met every bandwidth and margin row, but the whole loop on transistors with the 40 ps step did not
+follow it. At tt the response after 1 to 10 cycles was -40.2, -39.5, -36.9, -35.4, -32.8, -30.7,
+-28.4, -26.6, -24.6 and -23.0 ps, where the model gave -39.1 to -13.3 ps (step_err_pct 24.1, and
+20.8 at slow). The same model with the DC current gives -39.5 to -23.7 ps, within 1 ps of the
+transistors. The closed loop therefore sees about the DC current near lock, and the excess of the
+held-VCTRL deck is not in the loop's response. The filter went back to 4.7 kΩ, 120 pF and 4.8 pF,
+the loop model, the real-number pump and the jitter estimate keep the DC current, and the model and
+loop benches print the deck's gain beside it. Why the deck with VCTRL held by a source gives 1.7 to
+1.9 while the loop behaves as 1.0 is not found yet.
