@@ -1,4 +1,9 @@
 #!/usr/bin/env python3
+import os
+import resource
+import sys
+from pathlib import Path
+
 import numpy as np
 
 import vco
@@ -96,8 +101,22 @@ def divider_figures(columns, vdd_lv, settle):
 
 
 def cycles_between(ring_rises, output_rises):
-    """Ring rising edges in each interval between consecutive output rising edges."""
-    return [int(np.count_nonzero((ring_rises >= a) & (ring_rises < b))) for a, b in zip(output_rises, output_rises[1:])]
+    """Ring cycles between consecutive output rising edges.
+
+    Each output edge is tied to the ring edge that sits its mean phase behind it, so an output edge
+    that falls on a ring edge, as a latency of whole ring periods makes it, is not counted twice.
+    """
+    ring_rises, output_rises = np.asarray(ring_rises, float), np.asarray(output_rises, float)
+    output_rises = output_rises[(output_rises >= ring_rises[0]) & (output_rises <= ring_rises[-1])] \
+        if len(ring_rises) else output_rises[:0]
+    if len(ring_rises) < 2 or len(output_rises) < 2:
+        return []
+    period = float(np.median(np.diff(ring_rises)))
+    before = ring_rises[np.searchsorted(ring_rises, output_rises, "right") - 1]
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (output_rises - before) / period)))
+    anchors = output_rises - (angle / (2 * np.pi) % 1.0) * period
+    nearest = np.clip(np.searchsorted(ring_rises, anchors - period / 2), 0, len(ring_rises) - 1)
+    return [int(count) for count in np.diff(nearest)]
 
 
 # RUNS
@@ -133,3 +152,100 @@ def latencies(header, netlist, folder, code, control, frequency):
     key = vco.point_key(code, None, control)
     sweep.run([key])
     return sweep.frequency(key)
+
+
+# BENCH
+TARGETS = {"1g6": 1.6e9, "2g8": 2.8e9}  # the range ends; the ring top is VCTRL 1.8 V
+TOP = "top"
+
+
+def control_near(sweep, code, frequency):
+    """VCTRL of frequency on the captured code's curve, from the window's ends and middle and one refinement."""
+    volts = vco.control_for(sweep.curve(code, None), frequency)
+    sweep.run([vco.point_key(code, None, volts)])
+    return vco.control_for(sweep.curve(code, None), frequency)
+
+
+def bench_points(sweep, code):
+    """(name, VCTRL, expected ring frequency) of each point, and notes on the points off the curve."""
+    sweep.run([vco.point_key(code, None, volts) for volts in (vco.WINDOW[0], vco.MIDDLE, vco.WINDOW[1])])
+    curve = sweep.curve(code, None)
+    if vco.WINDOW[1] not in curve:
+        raise DividerError(f"no ring frequency at VCTRL {vco.WINDOW[1]:g} V: "
+                           f"{sweep.results[vco.point_key(code, None, vco.WINDOW[1])]}")
+    points, notes = [], []
+    for name, frequency in TARGETS.items():
+        try:
+            points.append((name, control_near(sweep, code, frequency), frequency))
+        except vco.OutsideWindow as error:
+            # the range rows judge a frequency beyond the window
+            notes.append(f"no {name} point: {error}")
+    points.append((TOP, vco.WINDOW[1], curve[vco.WINDOW[1]]))
+    return points, notes
+
+
+def summary(results):
+    """The bench's figures over its points: the worst count, the smallest and largest swing and the
+    longest latencies."""
+    if not results:
+        raise DividerError("no point was measured")
+    return {
+        "divides_ok": min(result["divides_ok"] for result in results.values()),
+        "min_swing_mv": min(result["min_swing_mv"] for result in results.values()),
+        "max_swing_mv": max(max(result[f"swing_{stage}_mv"] for stage in STAGES) for result in results.values()),
+        "fb_delay_ps": max(result["fb_delay_ps"] for result in results.values()),
+        "vco8_delay_ps": max(result["vco8_delay_ps"] for result in results.values()),
+    }
+
+
+def main():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"divider bench: {', '.join(missing)} not set")
+    header, netlist, folder = (Path(os.environ[name]).resolve() for name in names)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        code = vco.capture.capture(header, netlist, folder / "capture").code
+    except vco.capture.CaptureError as error:
+        print(f"capture failed: {error}")
+        return 1
+    print(f"code = {code}")
+    try:
+        points, notes = bench_points(vco.Sweep(header, netlist, folder / "sweep"), code)
+    except vco.BenchError as error:
+        print(f"sweep failed: {error}")
+        return 1
+    for note in notes:
+        print(note)
+
+    results, failed = {}, []
+    for name, control, frequency in points:
+        try:
+            # the run's length is set for a ring 10 % below the point's frequency
+            sweep = Sweep(header, netlist, folder / f"divider_{name}", 0.9 * frequency, periods=1)
+            key = vco.point_key(code, None, control)
+            sweep.run([key])
+            result = results[name] = sweep.frequency(key)
+        except vco.BenchError as error:
+            print(f"divider at {name} not measured: {error}")
+            failed.append(name)
+            continue
+        swings = ", ".join(f"{stage} {result[f'swing_{stage}_mv']:.0f}" for stage in STAGES)
+        print(f"{name}: VCTRL {control:.4f} V, ring {result['ring_ghz']:.4f} GHz, FB every "
+              f"{'/'.join(map(str, result['fb_counts']))} and VCO8 every "
+              f"{'/'.join(map(str, sorted(set(result['vco8_counts']))))} ring cycles, swing {swings} mV")
+        for figure in ("divides_ok", "min_swing_mv", "fb_delay_ps", "vco8_delay_ps"):
+            print(f"{figure}_{name} = {result[figure]:.5g}")
+    if failed:
+        print("missing: " + ", ".join(failed))
+        return 1
+    for figure, value in summary(results).items():
+        print(f"{figure} = {value:.5g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu time {used.ru_utime + used.ru_stime:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -95,3 +95,66 @@ def test_deck_holds_the_divider_and_its_loads(tmp_path):
     assert f"Cvco8 vco8 0 {divider.VCO8_LOAD:g}" in deck
     assert "v(xdiv.q32n)" in deck and "spice/divider.spice" in deck
     assert sweep.stop == pytest.approx(divider.vco.SKIP_TIME + 24 / 2.5e9 + 2.5 * 32 / 2.5e9)
+
+
+# BENCH SUMMARY
+def point(divides, swings, fb=900.0, vco8=650.0):
+    result = {"divides_ok": divides, "fb_delay_ps": fb, "vco8_delay_ps": vco8, "min_swing_mv": min(swings)}
+    result.update({f"swing_{stage}_mv": swing for stage, swing in zip(divider.STAGES, swings)})
+    return result
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_the_worst_point(order):
+    points = [("1g6", point(1, [150, 300, 310, 320, 330], fb=1100, vco8=820)),
+              ("top", point(0, [580, 610, 650, 665, 666], fb=870, vco8=630))][::order]
+    figures = divider.summary(dict(points))
+    assert figures["divides_ok"] == 0
+    assert figures["min_swing_mv"] == 150 and figures["max_swing_mv"] == 666
+    assert figures["fb_delay_ps"] == 1100 and figures["vco8_delay_ps"] == 820
+
+
+def test_summary_without_points_fails():
+    with pytest.raises(divider.DividerError):
+        divider.summary({})
+
+
+class Curve:
+    """A sweep whose ring runs at 1 GHz/V above 1.0 GHz at 0 V, through run() alone."""
+
+    def __init__(self, offset=1.0e9):
+        self.offset, self.results = offset, {}
+
+    def run(self, keys):
+        for key in keys:
+            self.results[key] = self.offset + 1e9 * key[2]
+
+    def curve(self, code, temp):
+        return {key[2]: value for key, value in self.results.items()}
+
+
+def test_points_at_both_range_ends_and_the_top():
+    points, notes = divider.bench_points(Curve(), 3)
+    assert [name for name, _, _ in points] == ["1g6", "2g8", "top"]
+    assert points[0][1] == pytest.approx(0.6) and points[1][1] == pytest.approx(1.8)
+    assert points[2] == ("top", 1.8, pytest.approx(2.8e9)) and not notes
+
+
+def test_point_below_the_curve_is_left_to_the_range_rows():
+    points, notes = divider.bench_points(Curve(offset=1.1e9), 1)
+    assert [name for name, _, _ in points] == ["2g8", "top"]
+    assert notes and "1g6" in notes[0]
+
+
+def test_output_edges_on_ring_edges_count_once():
+    ring = np.arange(0, 200) * 400e-12
+    on_edges = ring[5::8] + 1e-18 * np.arange(len(ring[5::8])) * ((-1) ** np.arange(len(ring[5::8])))
+    assert set(divider.cycles_between(ring, on_edges)) == {8}
+    assert set(divider.cycles_between(ring, ring[3::32] + 199.9e-12)) == {32}
+
+
+def test_a_missed_ring_edge_shows_in_the_count():
+    ring = np.arange(0, 100) * 400e-12
+    outputs = np.concatenate([ring[2:40:8], ring[43::8]]) + 100e-12
+    counts = divider.cycles_between(ring, outputs)
+    assert 9 in counts and counts.count(8) == len(counts) - 1

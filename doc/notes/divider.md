@@ -42,3 +42,38 @@ delays, each taken from the latest crossing of the stage's input before each cro
 output, which holds while every stage delay is under half its input period. The model bench
 measures both latencies at its 1.6 and 2.8 GHz points and the real-number divider takes their
 mean, in place of the design values of 300 ps and 150 ps.
+
+## Divider bench
+
+The divider bench (benches/divider.py) captures the code at the run's corner and temperature,
+sweeps the ring at VCTRL 0.6, 1.2 and 1.8 V, finds the VCTRL of 1.6 and 2.8 GHz by interpolation
+with one refinement, and runs vco_core's tap into the whole divider at those two points and at
+1.8 V, the ring top. Each run lasts 24 ring cycles of settling and two and a half FB periods. It
+counts the ring cycles between FB edges and between VCO8 edges, takes the smallest peak
+differential swing of the five stages, and prints the latencies. A frequency beyond the captured
+code's window is left to the range rows. The rows divider_count and divider_swing (at least
+200 mV, half the design swing) hold at the corner and at both temperature ends.
+
+| corner, temperature | code | 1.6 GHz point: ring, smallest swing | 2.8 GHz point | ring top | largest swing | VCO/8 latency, longest |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 3 | 1.60 GHz, 238 mV | 2.80 GHz, 397 mV | | 496 mV | 818 ps |
+| tt, -40 C | 3 | 1.59 GHz, 231 mV | | | 487 mV | 782 ps |
+| tt, 125 C | 4 | 252 mV | 2.80 GHz, 431 mV | | 587 mV | 855 ps |
+| slow, 125 C | 5 | 1.60 GHz, 291 mV | 2.80 GHz, 519 mV | 3.10 GHz, 585 mV | 666 mV | 996 ps |
+| slow, -40 C | 4 | 1.61 GHz, 268 mV | 2.80 GHz, 448 mV | 3.10 GHz, 501 mV | 559 mV | 854 ps |
+| fast, -40 C | 1 | off the curve | 2.80 GHz, 320 mV | 2.86 GHz, 326 mV | 363 mV | 561 ps |
+| fast, 125 C | 2 | 1.56 GHz, **191 mV** | 2.80 GHz, 354 mV | 2.90 GHz, 368 mV | 437 mV | 758 ps |
+
+These are `signoff sim signoff/atrevo.toml divider --corner C` on the cells of bc4aac1, with every
+FB period 32 ring cycles and every VCO8 period 8. The first stage has the smallest swing
+everywhere. divider_swing is missed at fast and 125 C, where code 2 puts the 1.6 GHz point at a
+tail current low enough for 191 mV, and the largest swing reaches 666 mV at slow on the ring top,
+where the latch pairs' base-collector junctions are forward biased by most of it. Both follow from
+the stage tails taking the ring's VBN. The swing set apart from the ring current (a tail from
+IZTC, whose 1/rppd current through the rppd loads gives a swing flat over process and VCTRL) is
+the next step.
+
+- **Counting on ring edges.** At slow 125 C the 1.6 GHz point first counted one VCO8 period as 9
+  ring cycles, because VCO8's latency was within 0.1 ps of a whole number of ring periods and the
+  intervals' ends fell on ring edges. FB, with 32 every time, showed that no edge was lost. Each
+  output edge is now tied to the ring edge its mean phase behind it.
