@@ -56,16 +56,17 @@ code's window is left to the range rows. The rows divider_count and divider_swin
 
 | corner, temperature | code | 1.6 GHz point: ring, smallest swing | 2.8 GHz point | ring top | largest swing | VCO/8 latency, longest |
 |---|---|---|---|---|---|---|
-| tt, 27 C | 3 | 1.60 GHz, 238 mV | 2.80 GHz, 397 mV | | 496 mV | 818 ps |
-| tt, -40 C | 3 | 1.59 GHz, 231 mV | | | 487 mV | 782 ps |
-| tt, 125 C | 4 | 252 mV | 2.80 GHz, 431 mV | | 587 mV | 855 ps |
+| tt, 27 C | 3 | 1.60 GHz, 238 mV | 2.80 GHz, 397 mV | 3.07 GHz, 437 mV | 496 mV | 818 ps |
+| tt, -40 C | 3 | 1.59 GHz, 231 mV | 2.80 GHz, 379 mV | 3.25 GHz, 439 mV | 487 mV | 782 ps |
+| tt, 125 C | 4 | 1.60 GHz, 252 mV | 2.80 GHz, 431 mV | 3.22 GHz, 505 mV | 587 mV | 855 ps |
 | slow, 125 C | 5 | 1.60 GHz, 291 mV | 2.80 GHz, 519 mV | 3.10 GHz, 585 mV | 666 mV | 996 ps |
 | slow, -40 C | 4 | 1.61 GHz, 268 mV | 2.80 GHz, 448 mV | 3.10 GHz, 501 mV | 559 mV | 854 ps |
 | fast, -40 C | 1 | off the curve | 2.80 GHz, 320 mV | 2.86 GHz, 326 mV | 363 mV | 561 ps |
 | fast, 125 C | 2 | 1.56 GHz, **191 mV** | 2.80 GHz, 354 mV | 2.90 GHz, 368 mV | 437 mV | 758 ps |
 
-These are `signoff sim signoff/atrevo.toml divider --corner C` on the cells of bc4aac1, with every
-FB period 32 ring cycles and every VCO8 period 8. The first stage has the smallest swing
+These are `signoff sim signoff/atrevo.toml divider --corner C` on the cells of bc4aac1 (slow with
+the first count, below), with every FB period 32 ring cycles and every VCO8 period 8. The runs took
+230 to 805 s of ngspice CPU each, the most where the operating point needed the DC start. The first stage has the smallest swing
 everywhere. divider_swing is missed at fast and 125 C, where code 2 puts the 1.6 GHz point at a
 tail current low enough for 191 mV, and the largest swing reaches 666 mV at slow on the ring top,
 where the latch pairs' base-collector junctions are forward biased by most of it. Both follow from
