@@ -276,3 +276,13 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
      - detector_gain, pending at 1.825, 1.905 and 1.705 (tt, slow, fast). model_agreement with the
        40 ps step in the loop bench. The planted return of the series reset stack waits for the
        symmetric reset (pending).
+   * - R25
+     - medium
+     - The transistor divider ran only at 2.5 GHz, and its tails follow the ring's VBN, so no
+       bench checked division or swing at the range ends or the ring top.
+     - The divider bench runs vco_core's tap into the divider and both converters at 1.6 GHz,
+       2.8 GHz and 1.8 V at every corner and temperature end, with rows on the count and the
+       smallest swing. The swing set apart from the ring current is not built yet.
+     - divider_count met everywhere, divider_swing met but at fast 125 C (191 mV against 200,
+       pending); the largest swing is 666 mV at slow on the ring top (divider notes,
+       ``signoff sim ... divider --corner C`` on bc4aac1).
