@@ -258,7 +258,8 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
      - A second cml2cmos on the third stage gives VCO8 at 1.2 V, and atrevo_pll brings it out in
        place of the CML pair. The model bench measures the divider's FB and VCO/8 latencies with
        vco_core's tap driving the transistor divider, and the real-number divider takes them.
-     - lor_detect with the fitted delays: 4.25, 4.34 and 4.12 periods at tt, slow and fast, with
+     - lor_detect with the fitted delays, met at every corner in the CI run of fbec78b: 4.25, 4.34
+       and 4.12 periods at tt, slow and fast, with
        VCO/8 latencies of 816 and 656 ps (tt), 996 and 795 ps (slow) at the 1.6 and 2.8 GHz points
        and 561 ps (fast, 2.8 GHz), ``signoff sim ... model --corner C`` on the cells of this change.
        The loop bench at tt with the converter's load on the third stage kept every loop row

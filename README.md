@@ -30,8 +30,8 @@ V2I, detector and comparator bank move to 4 bits in later work (review item R12)
 
 ## Results
 
-The clean-clone CI run of commit a3b590a (empty HOME, `.ci/run`) ended in SIGNOFF OPEN with every
-failed item on signoff/pending, the three faults caught, lint, synthesis and 428 tests passing.
+The clean-clone CI run of commit fbec78b (empty HOME, `.ci/run`) ended in SIGNOFF OPEN with every
+failed item on signoff/pending, the three faults caught, lint, synthesis and 449 tests passing.
 The figures below name their runs. All are on the schematic with the estimated wire
 loads. Those marked model come from the Python loop model or the real-number loop fitted to
 transistor runs at the same corner. Since the model runs of 9da8c3b the detector was reweighted
@@ -130,7 +130,7 @@ kit resistors touch (doc/notes/loop.md).
 
 **logic bench** (`signoff sim ... logic` on 74e5b0b): 20 cases, 0 failures, 0 outputs unknown
 after reset. atrevo_ctrl lints clean in Verilator and synthesises to 587 sg13g2_stdcell cells (CI
-run of a3b590a).
+run of fbec78b).
 
 **pfd bench** (`signoff sim ... pfd --corner C` on bc4aac1): PHERR clear at +-0.5 ns and set at
 +-0.7 ns at every corner. With pfd, both lvlshift and cp and VCTRL held at 1.4 V, the charge per REF
@@ -152,31 +152,31 @@ period at tt, slow and fast, since the gating NAND became a nand2_2 behind two b
 kit flops on CKV no longer retime the enable, so some EN phases make a short first pulse in a design
 deck (doc/notes/outgate.md), which the output-path bench will judge.
 
-**CI time.** The clean-clone CI run of a3b590a (empty HOME, `.ci/run`, on an otherwise idle
-machine) took 35.4 minutes of wall time and 210.3 minutes of CPU on eight cores, and ended in
-SIGNOFF OPEN with every failed item on signoff/pending, the three faults caught in 53 s, lint,
-synthesis and 428 tests passing. Each run folder's first to last file gave these minutes:
+**CI time.** The clean-clone CI run of fbec78b (empty HOME, `.ci/run`, on an otherwise idle
+machine) took 43.5 minutes of wall time and 286.3 minutes of CPU on eight cores, and ended in
+SIGNOFF OPEN with every failed item on signoff/pending (35 of 51 spec items passed), the three
+faults caught in 64 s and 449 tests passing. Each run folder's first to last file gave these
+minutes:
 
 | bench | minutes at tt, slow, fast | other runs | time-out |
 |---|---|---|---|
-| vco | 3.5, 4.2, 5.5 | temperature ends 1.3 to 2.7, mismatch samples 1.2 to 5.6 | 30 |
-| model | 3.6, 8.2, 4.4 | | 30 |
-| loop | 24.9, 24.2, 28.9 | | 60 |
-| v2i | 0.3, 0.3, 1.1 | | 10 |
-| pump | 0.0, 0.0, 0.0 | | 5 |
-| pfd | 1.1, 0.9, 1.0 | | |
-| outgate | 7.1, 6.1, 7.2 | | |
-| logic | 0.8 (no corner) | | |
+| vco | 3.5, 4.1, 5.8 | temperature ends 1.3 to 2.7, mismatch samples 1.3 to 5.8 | 30 |
+| model | 7.4, 12.6, 6.8 | | 30 |
+| loop | 28.5, 28.2, 36.6 | | 60 |
+| divider | 5.2, 5.6, 4.5 | temperature ends 4.9 to 15.2 (fast 125 C the longest) | 30 |
+| v2i | 0.3, 0.5, 1.5 | | 10 |
+| pump | 0.0, 0.0, 0.1 | | 5 |
+| pfd | 5.3, 4.2, 4.5 | | |
+| outgate | 7.4, 6.3, 7.6 | | |
+| logic | 1.0 (no corner) | | |
 
-The loop bench took 2405, 2239 and 3060 s of CPU at tt, slow and fast, more than half of the
-whole, and its two ten-cycle runs most of that. CI time (R18) is met: at most 60 minutes of wall
-time and 240 of CPU, though not the aim of 30 minutes. The CI run of e76835f, before the last vco
-change, took 43.4 and 250.6 minutes with another sign-off run sharing the machine, and with the vco
-bench's temperature ends at slow 125 C and fast -40 C repeating their corner runs. Of what
-remains, the loop's fit loses about 100 s of CPU at tt and slow to an operating point tried without
-guesses first (with the guesses it fails at fast), its fine start pass takes about 20 minutes of
-CPU over the three corners, and one tt mismatch sample of the vco bench needs 19 ngspice sessions
-where the others need 4 to 10.
+Every bench finished within two thirds of its time-out, the loop at fast the closest (36.6 of 60).
+The run exceeds the 240 CPU-minutes of the aim by 46: against the run of a3b590a (35.4 minutes,
+210.3 CPU-minutes) it adds the divider bench (nine runs, about 4 to 13 minutes of CPU each), the
+pfd bench's charge cases at a 4 ps step (about 4 minutes a corner), and the model bench's gain deck
+and divider latencies. The wall time stays under 60 minutes. The largest remaining costs are the
+loop bench's ten-cycle runs, the divider bench's DC starts at the temperature ends, and the vco
+bench's tt mismatch sample 3.
 
 The open rows, with their figures, are in signoff/pending, which CI prints. The spur and
 output-path benches, the 4-bit code and the detector's weights, the vco_core layout, the flow and
