@@ -54,9 +54,8 @@ with REF and FB through 100 Ω with 100 ps edges and VCTRL held at 1.4 V, the 2.
 charge per REF cycle is the integral of the current into VCTRL over the cycle around the second
 REF edge. Two more pumps with UP or DN held on give the DC current. The bench prints
 kpd_ua (the slope at ±10 ps), kpd_ratio (kpd_ua over the DC current) and offset_ps (the error at
-which the charge is zero). The model bench measures the same slope at its 1.6 and 2.8 GHz points,
-and the loop model, the real-number pump and the jitter estimate take that gain in place of the DC
-current (the ratio is the field detector_gain of the loop model).
+which the charge is zero). The model and loop benches measure the same slope in their own gain
+deck and print it, while the loop model keeps the DC current (see the gain in the closed loop).
 
 | corner | kpd_ua | DC current, uA | kpd_ratio | offset_ps |
 |---|---|---|---|---|
