@@ -23,7 +23,6 @@ VCO8_LOAD = 22.8e-15  # six dfrbp CLK pins of atrevo_ctrl at 2.97 fF and a 5 fF 
 # A current kick into each stage's output breaks the latches' balanced operating point.
 STAGE_KICK_AMPS = 50e-6
 SETTLE_CYCLES = 24  # ring cycles to the first measured edge, the divider's start included
-FB_PERIODS = 2  # whole FB periods measured after settling
 
 
 class DividerError(vco.BenchError):
@@ -146,9 +145,10 @@ class Sweep(vco.Sweep):
         return divider_figures(columns, self.vdd_lv, self.settle)
 
 
-def latencies(header, netlist, folder, code, control, frequency):
-    """The divider's figures at one VCTRL of the code, whose ring runs near frequency, over one FB period."""
-    sweep = Sweep(header, netlist, folder, frequency, periods=0)
+def measure_point(header, netlist, folder, code, control, frequency, periods=0):
+    """The divider's figures at one VCTRL of the code, whose ring runs at frequency or above, over
+    periods FB periods after the first."""
+    sweep = Sweep(header, netlist, folder, frequency, periods)
     key = vco.point_key(code, None, control)
     sweep.run([key])
     return sweep.frequency(key)
@@ -223,10 +223,8 @@ def main():
     for name, control, frequency in points:
         try:
             # the run's length is set for a ring 10 % below the point's frequency
-            sweep = Sweep(header, netlist, folder / f"divider_{name}", 0.9 * frequency, periods=1)
-            key = vco.point_key(code, None, control)
-            sweep.run([key])
-            result = results[name] = sweep.frequency(key)
+            result = results[name] = measure_point(header, netlist, folder / f"divider_{name}", code, control,
+                                                   0.9 * frequency, periods=1)
         except vco.BenchError as error:
             print(f"divider at {name} not measured: {error}")
             failed.append(name)

@@ -336,7 +336,7 @@ def main():
                 failure(f"V2I pole at {name}", error)
         for name, volts in zip(names, controls):
             try:
-                found = divider.latencies(header, netlist, folder / f"divider_{name}", code, volts, OUTPUTS[name])
+                found = divider.measure_point(header, netlist, folder / f"divider_{name}", code, volts, OUTPUTS[name])
                 record["points"][name].update(fb_delay=found["fb_delay_ps"] * 1e-12,
                                               vco8_delay=found["vco8_delay_ps"] * 1e-12)
                 show(f"fb_delay_{name}_ps", found["fb_delay_ps"], 4)

@@ -63,7 +63,7 @@ def fake_blocks(bench, monkeypatch, tmp_path, low_point):
                         lambda header, netlist, folder, controls: [(4.18e3, 108e-12, 4.35e-12, 1e-4)])
     monkeypatch.setattr(bench.v2i, "v2i_response", lambda *args: {"pole_mhz": 43.4, "peaking_db": 0.1,
                                                                  "bandwidth_mhz": 60.0})
-    monkeypatch.setattr(bench.divider, "latencies", lambda *args: {"fb_delay_ps": 747.1, "vco8_delay_ps": 556.8})
+    monkeypatch.setattr(bench.divider, "measure_point", lambda *args: {"fb_delay_ps": 747.1, "vco8_delay_ps": 556.8})
     monkeypatch.setattr(bench.jitter, "report", lambda *args: [])
     monkeypatch.setattr(bench.rnm_loop, "loop_figures",
                         lambda record, folder: {"lock_us": 7.5, "lor_periods": 4.12, "relock_us": 3.74})
