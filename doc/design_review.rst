@@ -287,3 +287,28 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
      - divider_count met everywhere, divider_swing met but at fast 125 C (191 mV against 200,
        pending); the largest swing is 666 mV at slow on the ring top (divider notes,
        ``signoff sim ... divider --corner C`` on bc4aac1).
+   * - R22
+     - high
+     - The V2I is stable at VCTRL 1.4 V only, where its rows are judged, and peaks near 7 dB at
+       0.83 to 0.95 V.
+     - Open. It goes with the repairs inside vco_core after the layout.
+     - v2i_peaking and v2i_bandwidth, still judged at 1.4 V; the model bench prints the peaking at
+       its 1.6 GHz point (6.96 dB at tt).
+   * - R23
+     - medium
+     - The real-number loop keeps VPRE, the detector, the divider delay and the buffer's output
+       resistance at design values.
+     - In part: the divider's FB and VCO/8 latencies are now measured at each corner (R21). VPRE,
+       the detector's offset and reset width and the buffer's output resistance are not fitted yet.
+     - lock_time, lor_detect and relock_time in the CI run of fbec78b.
+   * - R24
+     - medium
+     - At fast and -40 C the swing loop saturates at the 0.6 V point, so the ring runs at the load
+       resistor's floor and range_low is missed.
+     - Open. It goes with the repairs inside vco_core after the layout.
+     - range_low, pending at 1.627 GHz.
+   * - R26
+     - high
+     - The random-jitter estimate at slow is 39.5 ps, 38.1 of it from the swing reference.
+     - Open. It goes with the repairs inside vco_core after the layout.
+     - random_jitter, pending at 39.5 ps (CI run of fbec78b).
