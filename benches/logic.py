@@ -23,28 +23,32 @@ THERM_BITS = 15
 CODES = 16
 CHIP_CODE = 6  # the code that the sensor measures on the bench's chip, away from the default 4
 CODE_STEP = 1.08
-VPRE = 1.4
 VCTRL_POINTS = [0.0] + [round(0.2 * k, 1) for k in range(1, 13)] + [2.5]
-DESIGN = {
-    "cp.icp_up": 33e-6,
-    "cp.icp_dn": 33e-6,
-    "cp.rout": 5e3,  # estimate of the replica buffer's output resistance
-    "cp.vpre": VPRE,
-    "lpf.rz": 4.7e3,
-    "lpf.c1": 120e-12,
-    "lpf.c2": 4.8e-12,
-    "lpf.v_start": 0.0,
-    "div.fb_delay": 300e-12,
-    "div.vco8_delay": 150e-12,
-    "pfd.t_clk_out": 100e-12,
-    "pfd.t_reset": 200e-12,
-    "pfd.t_pherr": 600e-12,
-    "sensor.settle": 2e-6,
-    "sensor.early_offset": 1.5,
-    "sensor.t_decide": 1e-9,
-    "outgate.t_delay": 345e-12,
-    "outgate.t_cq": 240e-12,
+MODEL_RUN = "signoff sim model --corner tt on the cells of 65f7362"
+DESIGN_TABLE = {  # value, where it comes from
+    "cp.icp_up": (33e-6, "cp design, MPA takes 3.4 units of the IZTC line"),
+    "cp.icp_dn": (33e-6, "cp design, as cp.icp_up"),
+    "cp.rout": (3.91e3, f"buffer_rout_kohm of {MODEL_RUN}"),
+    "cp.vpre": (1.397, f"vpre_v of {MODEL_RUN}"),
+    "lpf.rz": (4.7e3, "lpf design, the zero resistor"),
+    "lpf.c1": (120e-12, "lpf design, the main capacitor"),
+    "lpf.c2": (4.8e-12, "lpf design, the ripple capacitor"),
+    "lpf.v_start": (0.0, "VCTRL at power-up, before PRESET charges the filter"),
+    "div.fb_delay": (1005e-12, f"mean of fb_delay_1g6_ps and fb_delay_2g8_ps of {MODEL_RUN}"),
+    "div.vco8_delay": (736e-12, f"mean of vco8_delay_1g6_ps and vco8_delay_2g8_ps of {MODEL_RUN}"),
+    "pfd.t_clk_out": (100e-12, "pfd design estimate of a flop's clock to output"),
+    "pfd.t_reset": (191e-12, f"reset_width_1g6_ps and reset_width_2g8_ps of {MODEL_RUN}"),
+    "pfd.t_pherr": (600e-12, "pfd design, the phase-error window"),
+    "pfd.offset": (-0.57e-12, f"mean of detector_offset_1g6_ps and detector_offset_2g8_ps of {MODEL_RUN}"),
+    "sensor.settle": (2e-6, "longer than the 0.8 us in which the detector core settled after EN "
+                            "(sensor bring-up notes)"),
+    "sensor.early_offset": (1.5, "the most that the vco bench's captures read above the settled position "
+                                 "(sensor bring-up notes)"),
+    "sensor.t_decide": (1e-9, "comparator design, decision time"),
+    "outgate.t_delay": (345e-12, "CKV to CKVD of the outgate cell at tt (output gate notes)"),
+    "outgate.t_cq": (240e-12, "the third CKV flop of the outgate cell at tt (output gate notes)"),
 }
+DESIGN = {key: value for key, (value, _) in DESIGN_TABLE.items()}
 
 
 def typical_frequency(vctrl):
@@ -55,10 +59,29 @@ def typical_frequency(vctrl):
     return 2.5e9 + 1.5e9 * d - 0.1e9 * d * d
 
 
-def vco_table(chip_code):
-    """Per-code tuning table of a chip whose typical curve sits at chip_code."""
-    return {code: [typical_frequency(v) * CODE_STEP ** (code - chip_code) for v in VCTRL_POINTS]
-            for code in range(CODES)}
+# The fast chip's curve is the circuit's own: code 1 at fast and -40 C, where the sensor captures
+# code 1 (signoff sim vco --corner fast on the cells of 65f7362: fmin, f_1v2, vctrl_2g5 and fmax).
+FAST_CHIP_CURVE = ((0.6, 1.627e9), (1.2, 1.957e9), (1.567, 2.5e9), (1.8, 2.861e9))
+
+
+def measured_frequency(curve, vctrl):
+    """Ring frequency from measured points, straight between them and on past the ends, never below 0 Hz."""
+    points = sorted(curve)
+    if vctrl <= points[0][0]:
+        (v0, f0), (v1, f1) = points[0], points[1]
+    elif vctrl >= points[-1][0]:
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+    else:
+        index = next(i for i, (v, _) in enumerate(points) if v >= vctrl)
+        (v0, f0), (v1, f1) = points[index - 1], points[index]
+    return max(f0 + (f1 - f0) * (vctrl - v0) / (v1 - v0), 0.0)
+
+
+def vco_table(chip_code, curve=None):
+    """Per-code tuning table of a chip whose typical curve, or the measured curve given, sits at chip_code."""
+    def frequency(v):
+        return typical_frequency(v) if curve is None else measured_frequency(curve, v)
+    return {code: [frequency(v) * CODE_STEP ** (code - chip_code) for v in VCTRL_POINTS] for code in range(CODES)}
 
 
 def write_param_file(path, values, vctrl_points, table, position, word=-1):
@@ -70,13 +93,14 @@ def write_param_file(path, values, vctrl_points, table, position, word=-1):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_params(path, chip_code, position, word=-1):
-    write_param_file(path, DESIGN, VCTRL_POINTS, vco_table(chip_code), position, word)
+def write_params(path, chip_code, position, word=-1, curve=None):
+    write_param_file(path, DESIGN, VCTRL_POINTS, vco_table(chip_code, curve), position, word)
 
 
 # CASES
 # name, scenario, REF in MHz, code expected at lock, chip code, extra plusargs, forced sensor word
 NOT_MONOTONIC = 0b000000011011111  # seven ones with bit 5 clear
+CHIP_CURVES = {"acquire_50m_fast_chip": FAST_CHIP_CURVE}
 
 
 def cases():
@@ -176,7 +200,7 @@ def main():
     results = []
     for name, scenario, ref_mhz, expect_code, chip, extra, word in cases():
         params = work / f"params_{name}.txt"
-        write_params(params, chip, float(chip), word)
+        write_params(params, chip, float(chip), word, CHIP_CURVES.get(name))
         plusargs = {"name": name, "scenario": scenario, "ref_mhz": ref_mhz, "expect_code": expect_code,
                     "limit_us": CASE_LIMIT_US, **extra}
         log = simulate(binary, params, plusargs, work, f"case {name}")

@@ -12,7 +12,7 @@ ROOT = BENCHES.parent
 # The loop model's package is imported before the benches, which put their own folder first on the
 # path, so that "model" is the package and not this script.
 sys.path[:0] = [str(ROOT), str(BENCHES)]
-from model.fit import FitError, filter_elements, pump_currents  # noqa: E402
+from model.fit import FitError, filter_elements, preset_buffer, pump_currents  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
 
 import capture  # noqa: E402
@@ -29,10 +29,11 @@ OUTPUTS = {"1g6": 1.6e9, "2g8": 2.8e9}  # REF at 50 and 87.5 MHz
 
 # PUMP DC SWEEP
 PUMP_SWEEP = (0.4, 2.0, 0.01)  # VCTRL start, stop, step
-PUMP_STATES = {  # UP, DN
-    "idle": (0, 0),
-    "up": (1, 0),
-    "down": (0, 1),
+PUMP_STATES = {  # UP, DN, PRESET
+    "idle": (0, 0, 0),
+    "up": (1, 0, 0),
+    "down": (0, 1, 0),
+    "preset": (0, 0, 1),
 }
 
 # FILTER AC SWEEP
@@ -47,7 +48,7 @@ GAIN_WINDOW = (11.4e-9, 24.2e-9)  # the REF cycle around the second edge
 GAIN_STOP = 25e-9
 GAIN_STEP = 4e-12  # a 10 ps step moved the gain by 10 % against a 2 ps step
 GAIN_SOURCE_OHMS = 100
-CHARGE_LINE = re.compile(r"^(charge_\d+_[mp])\s*=\s*(\S+)")
+CHARGE_LINE = re.compile(r"^((?:charge|width_up|width_dn)_\d+_[mp])\s*=\s*(\S+)")
 
 FAILURES = (vco.BenchError, loop.BenchError, capture.CaptureError, WaveformError, FitError, ModelError, KeyError)
 
@@ -71,8 +72,8 @@ def pump_deck(header, netlist):
     ]
     vdd = capture.param(header, "vdd")
     start, stop, step = PUMP_SWEEP
-    for state, (up, down) in PUMP_STATES.items():
-        levels = {"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down}
+    for state, (up, down, preset) in PUMP_STATES.items():
+        levels = {"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down, "preset": preset}
         lines += [f"alter v{node} dc={vdd * level:g}" for node, level in levels.items()]
         lines += [f"dc vctrl {start:g} {stop:g} {step:g}", f"wrdata pump_{state}.dat i(vctrl)", f"echo pump_{state}_done"]
     lines += [".endc", ".end"]
@@ -91,13 +92,19 @@ def measure_pump(header, netlist, folder, controls):
 def read_pump(folder, controls):
     """(up, down) at each VCTRL in controls from the pump deck's files in folder."""
     currents = {}
-    for state in PUMP_STATES:
+    for state in ("idle", "up", "down"):
         columns = read_columns(folder / f"pump_{state}.dat")
         currents[state] = columns["i(vctrl)"]
         sweep = columns["v-sweep"]
     # ngspice counts a source's current from its positive node through the source, so what the pump
     # drives into VCTRL is i(vctrl) itself.
     return pump_currents(sweep, currents["idle"], currents["up"], currents["down"], controls)
+
+
+def read_preset(folder):
+    """VPRE and the replica buffer's output resistance from the pump deck's files in folder."""
+    idle, preset = (read_columns(folder / f"pump_{state}.dat") for state in ("idle", "preset"))
+    return preset_buffer(idle["v-sweep"], idle["i(vctrl)"], preset["i(vctrl)"])
 
 
 # DETECTOR AND PUMP GAIN
@@ -115,6 +122,7 @@ def gain_deck(header, netlist, controls, shunt=False):
               "vclr clr_src 0 0", f"rclr clr_src clr {GAIN_SOURCE_OHMS}",
               "xbias vdda iptat iztc vdda 0 ptat_bias",
               f"vref ref_src 0 pulse(0 {{vdd_lv}} {GAIN_EDGE:g} 100p 100p {period / 2 - 100e-12:g} {period:g})"]
+    half = capture.param(header, "vdd_lv") / 2
     measures = []
     for index, volts in enumerate(controls):
         for tag, error in GAIN_ERRORS.items():
@@ -133,13 +141,16 @@ def gain_deck(header, netlist, controls, shunt=False):
             ]
             measures.append(f"meas tran charge_{name} integ i(vc_{name}) from={GAIN_WINDOW[0]:g} "
                             f"to={GAIN_WINDOW[1]:g}")
+            # the second REF edge's pulses, inside the charge window
+            measures += [f"meas tran width_{side}_{name} trig v({side}_{name}) val={half:g} rise=2 "
+                         f"targ v({side}_{name}) val={half:g} fall=2" for side in ("up", "dn")]
     lines += [".control", f"tran {GAIN_STEP:g} {GAIN_STOP:g} 0 {GAIN_STEP:g}", *measures, "echo gain_done",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_gain(text, count):
-    """Charge per second of phase error at each of count points, from the gain deck's log."""
+def read_charges(text):
+    """Every charge and pulse width that the gain deck's log holds, by name."""
     charges = {}
     for line in text.splitlines():
         found = CHARGE_LINE.match(line.strip())
@@ -150,6 +161,12 @@ def read_gain(text, count):
                 raise FitError(f"garbled charge line {line.strip()!r}") from None
             if not math.isfinite(charges[found[1]]):
                 raise FitError(f"charge line {line.strip()!r} holds no number")
+    return charges
+
+
+def read_gain(text, count):
+    """Charge per second of phase error at each of count points, from the gain deck's log."""
+    charges = read_charges(text)
     gains = []
     for index in range(count):
         names = [f"charge_{index}_{tag}" for tag in GAIN_ERRORS]
@@ -161,8 +178,30 @@ def read_gain(text, count):
     return gains
 
 
+def read_detector(text, count):
+    """Gain, offset and reset width of the detector and pump at each of count points, from the gain deck's log.
+
+    The offset is the phase error, positive with REF leading, at which the line through the two
+    charges crosses zero. The reset width is the pulse of the input that came last.
+    """
+    charges = read_charges(text)
+    found = []
+    for index, gain in enumerate(read_gain(text, count)):
+        names = [f"charge_{index}_m", f"charge_{index}_p", f"width_dn_{index}_p", f"width_up_{index}_m"]
+        missing = [name for name in names if name not in charges]
+        if missing:
+            raise FitError("the gain deck gave no " + ", ".join(missing))
+        low, high, late_dn, late_up = (charges[name] for name in names)
+        if not gain > 0:
+            raise FitError(f"point {index}: the charge falls as REF leads ({gain:.4g} A)")
+        if not (late_dn > 0 and late_up > 0):
+            raise FitError(f"point {index}: reset pulses of {late_dn:.4g} and {late_up:.4g} s")
+        found.append({"kpd": gain, "offset": -(low + high) / 2 / gain, "reset": (late_dn + late_up) / 2})
+    return found
+
+
 def measure_gain(header, netlist, folder, controls):
-    """The detector and pump's charge per second of phase error near lock at each VCTRL in controls."""
+    """Gain, offset and reset width of the detector and pump near lock at each VCTRL in controls."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "gain.cir"
     deck.write_text(gain_deck(header, netlist, controls))
@@ -173,7 +212,7 @@ def measure_gain(header, netlist, folder, controls):
         deck = folder / "gain_shunt.cir"
         deck.write_text(gain_deck(header, netlist, controls, shunt=True))
         text = capture.checked_run(deck, folder, ["gain_done"])
-    return read_gain(text, len(controls))
+    return read_detector(text, len(controls))
 
 
 # FILTER
@@ -306,14 +345,20 @@ def main():
                 show(f"icp_up_{name}_ua", up * 1e6)
                 show(f"icp_down_{name}_ua", down * 1e6)
                 show(f"icp_mismatch_{name}_pct", (up - down) / ((up + down) / 2) * 100, 3)
+            vpre, rout = read_preset(folder / "pump")
+            record["preset"] = {"vpre": vpre, "rout": rout}
+            show("vpre_v", vpre, 4)
+            show("buffer_rout_kohm", rout * 1e-3, 4)
         except FAILURES as error:
             failure("pump", error)
         try:
-            for name, kpd in zip(names, measure_gain(header, netlist, folder / "gain", controls)):
+            for name, found in zip(names, measure_gain(header, netlist, folder / "gain", controls)):
                 point = record["points"][name]
-                point.update(kpd=kpd, detector_gain=kpd / ((point["icp_up"] + point["icp_down"]) / 2))
-                show(f"kpd_{name}_ua", kpd * 1e6)
+                point.update(found, detector_gain=found["kpd"] / ((point["icp_up"] + point["icp_down"]) / 2))
+                show(f"kpd_{name}_ua", found["kpd"] * 1e6)
                 show(f"detector_gain_{name}", point["detector_gain"], 4)
+                show(f"detector_offset_{name}_ps", found["offset"] * 1e12, 3)
+                show(f"reset_width_{name}_ps", found["reset"] * 1e12, 4)
         except FAILURES as error:
             failure("detector gain", error)
         try:

@@ -19,7 +19,9 @@ MAX_POINTS = 64  # rnm_vco's table size
 LOWEST_CODE, HIGHEST_CODE = 1, CODES - 2
 RATIO = 32  # rnm_divider's FB ratio
 FITTED = {"cp.icp_up": "icp_up", "cp.icp_dn": "icp_down", "lpf.rz": "rz", "lpf.c1": "c1", "lpf.c2": "c2",
-          "div.fb_delay": "fb_delay", "div.vco8_delay": "vco8_delay"}
+          "div.fb_delay": "fb_delay", "div.vco8_delay": "vco8_delay", "pfd.t_reset": "reset", "pfd.offset": "offset"}
+PRESET_FITTED = {"cp.vpre": "vpre", "cp.rout": "rout"}
+SIGNED = {"offset"}  # every other fitted value is positive
 
 
 class LoopError(Exception):
@@ -91,22 +93,32 @@ def vco_row(points):
     return [v for v, _ in row], [f for _, f in row]
 
 
+def checked(field, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or (field not in SIGNED and value <= 0.0):
+        raise LoopError(f"measured {field} {value!r} is not a {'' if field in SIGNED else 'positive '}number")
+    return float(value)  # plain floats, since the models read repr()
+
+
 def fitted_values(record):
-    """Design values with the pump currents and filter parts replaced by the mean of the measured points."""
+    """Design values with every block figure replaced by its fit at the corner, the mean of the measured points."""
     points = record.get("points")
     if not isinstance(points, dict) or not points:
         raise LoopError("record has no measured points")
     measured = [point for point in points.values() if isinstance(point, dict) and "error" not in point]
     values = dict(DESIGN)
     for key, field in FITTED.items():
-        found = [point[field] for point in measured if point.get(field) is not None]
-        for value in found:
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                    or value <= 0.0:
-                raise LoopError(f"measured {field} {value!r} is not a positive number")
+        found = [checked(field, point[field]) for point in measured if point.get(field) is not None]
         if not found:
             raise LoopError(f"no measured point carries {field}")
-        values[key] = float(sum(found) / len(found))  # plain floats, since the models read repr()
+        values[key] = sum(found) / len(found)
+    preset = record.get("preset")
+    if not isinstance(preset, dict):
+        raise LoopError("record has no preset buffer fit")
+    for key, field in PRESET_FITTED.items():
+        if preset.get(field) is None:
+            raise LoopError(f"the preset buffer fit carries no {field}")
+        values[key] = checked(field, preset[field])
     return values
 
 
@@ -180,7 +192,9 @@ def loop_figures(record: dict, folder: Path) -> dict:
           f"{vctrl[0]:.3f} to {vctrl[-1]:.3f} V, ICP up {values['cp.icp_up'] * 1e6:.2f} uA, "
           f"down {values['cp.icp_dn'] * 1e6:.2f} uA, RZ {values['lpf.rz']:.0f} ohm, "
           f"C1 {values['lpf.c1'] * 1e12:.2f} pF, C2 {values['lpf.c2'] * 1e12:.3f} pF, "
-          f"FB delay {values['div.fb_delay'] * 1e12:.0f} ps, VCO/8 delay {values['div.vco8_delay'] * 1e12:.0f} ps")
+          f"FB delay {values['div.fb_delay'] * 1e12:.0f} ps, VCO/8 delay {values['div.vco8_delay'] * 1e12:.0f} ps, "
+          f"VPRE {values['cp.vpre']:.3f} V through {values['cp.rout'] * 1e-3:.2f} kohm, "
+          f"reset {values['pfd.t_reset'] * 1e12:.0f} ps, offset {values['pfd.offset'] * 1e12:.2f} ps")
 
     figures = {}
     try:

@@ -81,3 +81,33 @@ def pump_currents(control, idle, up, down, at):
                            " into VCTRL: UP must source and DN must sink")
         results.append((source, sink))
     return results
+
+
+def preset_buffer(control, idle, preset, span=0.03):
+    """VPRE and the output resistance of the replica buffer while PRESET holds VCTRL.
+
+    The buffer's own current is the preset sweep less the idle one. A line through the points within
+    span of its zero gives the level where the buffer stops driving and the resistance it drives
+    through there.
+    """
+    arrays = [np.asarray(x, float) for x in (control, idle, preset)]
+    control = arrays[0]
+    if control.ndim != 1 or any(x.shape != control.shape for x in arrays) or len(control) < 2:
+        raise FitError("VCTRL and the two currents must be equal 1-D arrays of two points or more")
+    if not all(np.all(np.isfinite(x)) for x in arrays):
+        raise FitError("a preset current is not finite")
+    if np.any(np.diff(control) <= 0):
+        raise FitError("VCTRL must rise")
+    current = arrays[2] - arrays[1]
+    crossings = np.nonzero((current[:-1] > 0) & (current[1:] <= 0))[0]
+    if len(crossings) != 1:
+        raise FitError(f"the buffer's current crosses zero downwards {len(crossings)} times, once is expected")
+    k = crossings[0]
+    level = control[k] + current[k] / (current[k] - current[k + 1]) * (control[k + 1] - control[k])
+    near = np.abs(control - level) <= span
+    if np.count_nonzero(near) < 2:
+        raise FitError(f"fewer than two points within {span * 1e3:.0f} mV of VPRE {level:.4g} V")
+    slope = np.polyfit(control[near], current[near], 1)[0]
+    if not slope < 0:
+        raise FitError(f"the buffer's current rises with VCTRL near VPRE ({slope:.3g} A/V)")
+    return float(level), float(-1 / slope)

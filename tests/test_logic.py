@@ -118,3 +118,28 @@ def test_parameter_file(tmp_path):
     assert int(values["sensor.word"]) == 5
     assert float(values[f"vco.f.6.{logic.VCTRL_POINTS.index(1.4)}"]) == pytest.approx(2.5e9)
     assert int(values["vco.points"]) == len(logic.VCTRL_POINTS)
+
+
+def test_every_design_value_names_its_source():
+    assert logic.DESIGN == {key: value for key, (value, _) in logic.DESIGN_TABLE.items()}
+    assert all(isinstance(source, str) and len(source) > 10 for _, source in logic.DESIGN_TABLE.values())
+    assert logic.DESIGN["pfd.offset"] < 0 and logic.DESIGN["cp.vpre"] == pytest.approx(1.397)
+
+
+def test_fast_chip_runs_the_measured_curve():
+    table = logic.vco_table(1, logic.FAST_CHIP_CURVE)
+    at = {v: i for i, v in enumerate(logic.VCTRL_POINTS)}
+    assert table[1][at[1.2]] == pytest.approx(1.957e9)
+    assert table[1][at[0.6]] == pytest.approx(1.627e9)  # the typical curve gives 1.236 GHz there
+    assert table[1][at[1.6]] == pytest.approx(2.5e9 + (2.861e9 - 2.5e9) * 0.033 / 0.233)
+    assert table[1][at[0.0]] == pytest.approx(1.627e9 - 0.6 * (1.957e9 - 1.627e9) / 0.6)
+    assert table[1][at[2.4]] == pytest.approx(2.861e9 + 0.6 * (2.861e9 - 2.5e9) / 0.233)
+    assert table[2][at[1.2]] / table[1][at[1.2]] == pytest.approx(logic.CODE_STEP)
+    assert [name for name, *_ in logic.cases() if name in logic.CHIP_CURVES] == ["acquire_50m_fast_chip"]
+
+
+@pytest.mark.parametrize("vctrl, expected", [(0.0, 0.0), (0.75, 0.5e9), (1.25, 1.5e9), (3.0, 5.0e9)])
+def test_measured_frequency_in_any_order_of_points(vctrl, expected):
+    curve = ((2.0, 3.0e9), (1.0, 1.0e9), (1.5, 2.0e9))
+    assert logic.measured_frequency(curve, vctrl) == pytest.approx(expected)
+    assert logic.measured_frequency(curve[::-1], vctrl) == pytest.approx(expected)

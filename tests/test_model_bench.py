@@ -20,16 +20,26 @@ def test_pump_deck_holds_each_state_with_complements(bench):
     deck = bench.pump_deck(CASES / "vco_header_slow.spice", CASES / "vco_header_slow.spice")
     levels = {}
     for line in deck.splitlines():
-        found = re.fullmatch(r"alter v(up|upb|dn|dnb) dc=(\S+)", line)
+        found = re.fullmatch(r"alter v(up|upb|dn|dnb|preset) dc=(\S+)", line)
         if found:
             levels[found[1]] = float(found[2])
         if line.startswith("wrdata pump_"):
             state = line.split()[1][len("pump_"):-len(".dat")]
-            up, down = bench.PUMP_STATES[state]
+            up, down, preset = bench.PUMP_STATES[state]
             assert levels == {"up": 2.375 * up, "upb": 2.375 * (1 - up), "dn": 2.375 * down,
-                              "dnb": 2.375 * (1 - down)}
-    assert [state for state in bench.PUMP_STATES] == ["idle", "up", "down"]
-    assert bench.PUMP_STATES["up"] == (1, 0) and bench.PUMP_STATES["down"] == (0, 1)
+                              "dnb": 2.375 * (1 - down), "preset": 2.375 * preset}
+    assert [state for state in bench.PUMP_STATES] == ["idle", "up", "down", "preset"]
+    assert bench.PUMP_STATES["up"] == (1, 0, 0) and bench.PUMP_STATES["down"] == (0, 1, 0)
+    assert bench.PUMP_STATES["preset"] == (0, 0, 1)
+
+
+def test_preset_fit_from_the_pump_files(bench, tmp_path):
+    volts = [0.4 + 0.01 * k for k in range(161)]
+    for state, current in (("idle", lambda v: -v / 1e9), ("preset", lambda v: -v / 1e9 + (1.47 - v) / 3e3)):
+        lines = ["v-sweep i(vctrl)"] + [f"{v:.6g} {current(v):.9g}" for v in volts]
+        (tmp_path / f"pump_{state}.dat").write_text("\n".join(lines) + "\n")
+    vpre, rout = bench.read_preset(tmp_path)
+    assert vpre == pytest.approx(1.47, abs=1e-6) and rout == pytest.approx(3e3, rel=1e-6)
 
 
 def test_filter_deck_has_no_shunt(bench):
@@ -58,7 +68,9 @@ def fake_blocks(bench, monkeypatch, tmp_path, low_point):
     monkeypatch.setattr(bench.capture, "capture", lambda *args: type("Sensed", (), {"code": 1})())
     monkeypatch.setattr(bench, "tuning", lambda *args: ({"1g6": low_point, "2g8": (1.76, 1.54e9)}, Sweep()))
     monkeypatch.setattr(bench, "measure_pump", lambda header, netlist, folder, controls: [(36.4e-6, 36.4e-6)])
-    monkeypatch.setattr(bench, "measure_gain", lambda header, netlist, folder, controls: [40.04e-6])
+    monkeypatch.setattr(bench, "measure_gain", lambda header, netlist, folder, controls:
+                        [{"kpd": 40.04e-6, "offset": -2.5e-12, "reset": 187e-12}])
+    monkeypatch.setattr(bench, "read_preset", lambda folder: (1.47, 2.1e3))
     monkeypatch.setattr(bench, "measure_filter",
                         lambda header, netlist, folder, controls: [(4.18e3, 108e-12, 4.35e-12, 1e-4)])
     monkeypatch.setattr(bench.v2i, "v2i_response", lambda *args: {"pole_mhz": 43.4, "peaking_db": 0.1,
@@ -77,6 +89,8 @@ def test_point_beyond_the_window_leaves_its_figures_out(bench, monkeypatch, tmp_
     assert "tuning at 1g6: no figure" in printed
     assert "bw_2g8_mhz = " in printed and "lor_periods = 4.12" in printed
     assert "vco8_delay_2g8_ps = 556.8" in printed and "detector_gain_2g8 = 1.1" in printed
+    assert "vpre_v = 1.47" in printed and "buffer_rout_kohm = 2.1" in printed
+    assert "detector_offset_2g8_ps = -2.5" in printed and "reset_width_2g8_ps = 187" in printed
     assert "bw_1g6_mhz" not in printed and "missing" not in printed
 
 
@@ -96,6 +110,29 @@ def test_gain_is_the_charge_slope_at_each_point(bench):
     assert second == pytest.approx(6.0e-16 / 20e-12)
 
 
+def test_offset_and_reset_width_of_each_point(bench):
+    # REF leading 10 ps gives +9 fC and FB leading 10 ps -11 fC, so the charge is zero with REF 1 ps ahead
+    text = "charge_0_m = -1.1e-14\ncharge_0_p = 9e-15\nwidth_dn_0_p = 1.9e-10\nwidth_up_0_m = 2.1e-10\n" \
+           "width_up_0_p = 2.0e-10\nwidth_dn_0_m = 2.2e-10\n"
+    found, = bench.read_detector(text, 1)
+    assert found["kpd"] == pytest.approx(1e-3)
+    assert found["offset"] == pytest.approx(1e-12)
+    assert found["reset"] == pytest.approx(200e-12)
+    swapped = text.replace("-1.1e-14", "-9e-15").replace("= 9e-15", "= 1.1e-14")
+    assert bench.read_detector(swapped, 1)[0]["offset"] == pytest.approx(-1e-12)
+
+
+def test_detector_without_its_widths_or_with_a_falling_charge_fails(bench):
+    with pytest.raises(bench.FitError, match="width_up_0_m"):
+        bench.read_detector("charge_0_m = -1e-14\ncharge_0_p = 1e-14\nwidth_dn_0_p = 2e-10\n", 1)
+    with pytest.raises(bench.FitError, match="falls"):
+        bench.read_detector("charge_0_m = 1e-14\ncharge_0_p = -1e-14\nwidth_dn_0_p = 2e-10\n"
+                            "width_up_0_m = 2e-10\n", 1)
+    with pytest.raises(bench.FitError):
+        bench.read_detector("charge_0_m = -1e-14\ncharge_0_p = 1e-14\nwidth_dn_0_p = 2e-10\n"
+                            "width_up_0_m = failed\n", 1)
+
+
 def test_gain_with_a_missing_charge_fails(bench):
     with pytest.raises(bench.FitError, match="charge_1_m"):
         bench.read_gain("charge_0_m = -1e-16\ncharge_0_p = 1e-16\ncharge_1_p = 1e-16\n", 2)
@@ -113,3 +150,4 @@ def test_gain_deck_moves_fb_either_side_of_ref(bench):
     assert "pulse(0 {vdd_lv} 4.99e-09 " in deck and "pulse(0 {vdd_lv} 5.01e-09 " in deck
     assert "vc_0_m vc_0_m 0 0.72" in deck and "vc_1_p vc_1_p 0 1.55" in deck
     assert deck.count(" cp\n") == 4 and deck.count("lvlshift\n") == 8
+    assert "meas tran width_dn_1_p trig v(dn_1_p) val=0.57 rise=2 targ v(dn_1_p) val=0.57 fall=2" in deck

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
-from model.fit import FitError, filter_elements, pump_currents, series_rc  # noqa: E402
+from model.fit import FitError, filter_elements, preset_buffer, pump_currents, series_rc  # noqa: E402
 
 FREQUENCY = np.logspace(3, 8, 101)
 
@@ -100,3 +100,35 @@ def test_pump_currents_refuse_garbled_data():
     broken[5] = np.inf
     with pytest.raises(FitError):
         pump_currents(CONTROL, IDLE, broken, down, [1.2])
+
+
+# PRESET BUFFER
+def test_preset_buffer_known_answer():
+    preset = IDLE + (1.33 - CONTROL) / 4.2e3
+    level, resistance = preset_buffer(CONTROL, IDLE, preset)
+    assert level == pytest.approx(1.33, abs=1e-6)
+    assert resistance == pytest.approx(4.2e3, rel=1e-6)
+
+
+def test_preset_buffer_fits_only_near_its_level():
+    # a buffer that runs out of current 100 mV from its level
+    preset = IDLE + np.clip((1.47 - CONTROL) / 2e3, -50e-6, 50e-6)
+    level, resistance = preset_buffer(CONTROL, IDLE, preset)
+    assert level == pytest.approx(1.47, abs=1e-6)
+    assert resistance == pytest.approx(2e3, rel=1e-6)
+
+
+def test_preset_buffer_refuses_a_sinking_slope_and_garbled_data():
+    with pytest.raises(FitError, match="crosses zero"):
+        preset_buffer(CONTROL, IDLE, IDLE + (CONTROL - 1.4) / 4e3)
+    with pytest.raises(FitError, match="crosses zero"):
+        preset_buffer(CONTROL, IDLE, IDLE + 1e-6)
+    preset = IDLE + (1.4 - CONTROL) / 4e3
+    with pytest.raises(FitError):
+        preset_buffer(CONTROL[:-1], IDLE, preset)
+    with pytest.raises(FitError):
+        preset_buffer(CONTROL[::-1], IDLE, preset)
+    broken = preset.copy()
+    broken[3] = np.nan
+    with pytest.raises(FitError):
+        preset_buffer(CONTROL, IDLE, broken)

@@ -87,9 +87,34 @@ def test_pump_and_filter_are_means_of_good_points(tmp_path):
     assert values["div.vco8_delay"] == pytest.approx(650e-12)
 
 
+def test_detector_and_buffer_are_fitted(tmp_path):
+    values = params(tmp_path, "rnm_record.json")
+    assert values["pfd.t_reset"] == pytest.approx(200e-12)
+    assert values["pfd.offset"] == pytest.approx(-2e-12)  # an offset keeps its sign
+    assert values["cp.vpre"] == 1.33 and values["cp.rout"] == 2.2e3
+
+
+def test_record_without_the_buffer_fit_raises(tmp_path):
+    data = record("rnm_record.json")
+    del data["preset"]
+    with pytest.raises(LoopError, match="preset"):
+        write_record_params(data, tmp_path / "params.txt")
+    data["preset"] = {"vpre": 1.33}
+    with pytest.raises(LoopError, match="rout"):
+        write_record_params(data, tmp_path / "params.txt")
+
+
+@pytest.mark.parametrize("field, value", [("reset", -1e-12), ("reset", 0.0), ("offset", float("nan")),
+                                          ("offset", "1e-12")])
+def test_reset_width_must_be_positive_and_offset_a_number(tmp_path, field, value):
+    data = record("rnm_record.json")
+    data["points"]["1g6"][field] = value
+    with pytest.raises(LoopError, match=field):
+        write_record_params(data, tmp_path / "params.txt")
+
+
 def test_other_values_stay_at_design(tmp_path):
     values = params(tmp_path, "rnm_record.json")
-    assert values["cp.vpre"] == 1.4 and values["cp.rout"] == 5e3
     assert values["pfd.t_pherr"] == pytest.approx(0.6e-9)
     assert values["sensor.position"] == 5.0 and values["sensor.word"] == -1
 

@@ -8,12 +8,13 @@ module rnm_pfd (
   output logic up,
   output logic dn,
   output logic pherr,
-  output real  error_ns,              // last completed comparison, positive when REF leads
+  output real  error_ns,              // last completed comparison less the offset, positive when REF leads
   output real  error_time,            // ns, when that comparison ended
   output int   compare_id
 );
 
-  real t_clk_out, t_reset, t_window;  // ns
+  real t_clk_out, t_reset, t_window, t_offset;  // ns
+  real t_up_out, t_dn_out;
   real t_up, t_dn;
   int reset_generation, window_generation;
   logic detect, latched;
@@ -22,6 +23,12 @@ module rnm_pfd (
     t_clk_out = rnm_pkg::get("pfd.t_clk_out") * 1e9;
     t_reset = rnm_pkg::get("pfd.t_reset") * 1e9;
     t_window = rnm_pkg::get("pfd.t_pherr") * 1e9;
+    t_offset = rnm_pkg::get("pfd.offset") * 1e9;
+    // the outputs balance with REF ahead by t_offset
+    t_up_out = t_clk_out + t_offset / 2.0;
+    t_dn_out = t_clk_out - t_offset / 2.0;
+    if (t_up_out < 0.0 || t_dn_out < 0.0)
+      $fatal(1, "rnm_pfd: offset %0.4f ns exceeds twice the clock-to-output delay %0.4f ns", t_offset, t_clk_out);
     up = 0;
     dn = 0;
     detect = 0;
@@ -35,11 +42,11 @@ module rnm_pfd (
 
   // EDGE FLOPS
   always @(posedge ref_clk) if (en) fork
-    begin #(t_clk_out); if (en && !up) begin up = 1; t_up = $realtime; end end
+    begin #(t_up_out); if (en && !up) begin up = 1; t_up = $realtime; end end
   join_none
 
   always @(posedge fb) if (en) fork
-    begin #(t_clk_out); if (en && !dn) begin dn = 1; t_dn = $realtime; end end
+    begin #(t_dn_out); if (en && !dn) begin dn = 1; t_dn = $realtime; end end
   join_none
 
   always @(negedge en) begin

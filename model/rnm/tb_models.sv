@@ -56,7 +56,7 @@ module tb_models;
     #20;
   endtask
 
-  real hz, expected, v_before, v_after, ctot, icp, vpre, q, rate;
+  real hz, expected, v_before, v_after, ctot, icp, vpre, q, rate, offset_ns;
   int ring_edges, fb_edges, vco8_edges;
   bit counting = 0;
 
@@ -69,6 +69,7 @@ module tb_models;
     icp = rnm_pkg::get("cp.icp_up");
     vpre = rnm_pkg::get("cp.vpre");
     ctot = rnm_pkg::get("lpf.c1") + rnm_pkg::get("lpf.c2");
+    offset_ns = rnm_pkg::get("pfd.offset") * 1e9;
 
     // PRESET TO VPRE
     preset = 1;
@@ -121,15 +122,15 @@ module tb_models;
     clr = 1;
     #5 clr = 0;
     pfd_pair(0.5);
-    check("pfd_error_p05_ns", error_ns, 0.5, 1e-6);
+    check("pfd_error_p05_ns", error_ns, 0.5 - offset_ns, 1e-6);
     check("pherr_p05", pherr, 0, 0);
     pfd_pair(0.7);
-    check("pfd_error_p07_ns", error_ns, 0.7, 1e-6);
+    check("pfd_error_p07_ns", error_ns, 0.7 - offset_ns, 1e-6);
     check("pherr_p07", pherr, 1, 0);
     clr = 1;
     #5 clr = 0;
     pfd_pair(-0.5);
-    check("pfd_error_m05_ns", error_ns, -0.5, 1e-6);
+    check("pfd_error_m05_ns", error_ns, -0.5 - offset_ns, 1e-6);
     check("pherr_m05", pherr, 0, 0);
     pfd_pair(-0.7);
     check("pherr_m07", pherr, 1, 0);

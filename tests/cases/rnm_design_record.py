@@ -22,7 +22,7 @@ def point(target, fref, icp_up, icp_down):
     vctrl = vctrl_at(target)
     return {"vctrl": vctrl, "kvco": round(slope(vctrl)), "fref": fref, "icp_up": icp_up, "icp_down": icp_down,
             "rz": 4687.0, "c1": 120.52e-12, "c2": 4.83e-12, "v2i_pole": 9.6e7,
-            "fb_delay": 937e-12, "vco8_delay": 687e-12}
+            "fb_delay": 937e-12, "vco8_delay": 687e-12, "reset": 200e-12, "offset": 0.0}
 
 
 points = {"1g6": point(1.6e9, 50e6, 33.10e-6, 33.08e-6), "2g8": point(2.8e9, 87.5e6, 32.96e-6, 33.02e-6)}
@@ -32,5 +32,6 @@ record = {
     "corner": "tt", "ratio": 32, "code": 3,
     "curve": {f"{v:g}": round(frequency(v)) for v in vctrls},
     "points": points,
+    "preset": {"vpre": 1.4, "rout": 5e3},
 }
 Path(__file__).with_suffix(".json").write_text(json.dumps(record, indent=1) + "\n")

@@ -39,8 +39,8 @@ At each corner the bench runs, one ngspice process at a time:
 |---|---|---|
 | code | the sensor capture of the vco bench | code at the corner |
 | tuning | the vco bench's sweep (ptat_bias, vco_core, div2_hbt load), 0.6, 1.2 and 1.8 V, then the search for 1.6 and 2.8 GHz and the points 50 mV either side | VCTRL and KVCO at each frequency |
-| pump | cp with IZTC from ptat_bias, UP, DN and their complements at VDDA or ground through 1 kohm, VCTRL swept 0.4 to 2.0 V by DC with the pump idle, UP held and DN held | ICP up and down at each VCTRL, idle current taken out |
-| detector gain | pfd, both lvlshift and cp with IZTC from ptat_bias, REF and FB through 100 ohm with FB 10 ps either side of REF, VCTRL held at each point, 4 ps step | kpd, the charge per REF cycle per second of error, and its ratio to ICP, printed only (phase detector and pump notes) |
+| pump | cp with IZTC from ptat_bias, UP, DN, their complements and PRESET at VDDA or ground through 1 kohm, VCTRL swept 0.4 to 2.0 V by DC with the pump idle, UP held, DN held and PRESET held | ICP up and down at each VCTRL, idle current taken out; VPRE and the replica buffer's output resistance from the line through the PRESET current within 30 mV of its zero |
+| detector gain | pfd, both lvlshift and cp with IZTC from ptat_bias, REF and FB through 100 ohm with FB 10 ps either side of REF, VCTRL held at each point, 4 ps step | kpd, the charge per REF cycle per second of error, and its ratio to ICP (printed only, phase detector and pump notes); the offset, where the line through the two charges crosses zero; the reset width, the pulse at the pfd output of the input that came last |
 | filter | lpf driven by an AC source at each VCTRL, 1 kHz to 100 MHz, 20 points a decade | RZ, C1, C2 fitted to Z, worst error at most 1% |
 | V2I | the v2i bench's AC run at the code and each VCTRL | pole_mhz, the single pole with the same lag at 2 MHz |
 | model | Tref from 50 and 87.5 MHz | crossover, margin, bandwidth |
@@ -144,3 +144,34 @@ The first run at tt stopped on the fits record, whose NumPy values the models co
 they are now written as plain floats. The V2I is back at its first cut (V2I notes, "Held back from
 the merged cells"), with which the tt run stops at the V2I pole as in the first runs above, so
 these figures are not produced at tt by the committed cells.
+
+## Fits at each corner
+
+The real-number loop takes every block figure that the bench measures at the corner: the tuning
+curve at the captured code, the pump currents, the filter, the divider's FB and VCO/8 latencies,
+the detector's reset width and offset, and VPRE with the replica buffer's output resistance. The
+design values of benches/logic.py are left only for the detector's clock-to-output delay and
+phase-error window, the sensor's timing and the output gate. The pump keeps the DC current, not
+the gain of the held-VCTRL deck (phase detector and pump notes).
+
+The figures are from `signoff sim signoff/atrevo.toml model --corner C` on the cells of 65f7362,
+schematic, each the mean of the 1.6 and 2.8 GHz points (fast has the 2.8 GHz point alone, since
+1.6 GHz lies below its curve).
+
+| fit | tt 27 C | slow 125 C | fast -40 C |
+|---|---|---|---|
+| code | 3 | 5 | 1 |
+| VPRE | 1.397 V | 1.327 V | 1.467 V |
+| buffer output resistance | 3.91 kohm | 5.52 kohm | 2.94 kohm |
+| reset width | 191 ps | 255 ps | 144 ps |
+| detector offset, REF ahead | -0.57 ps | 5.90 ps | -6.53 ps |
+| detector gain, held VCTRL | 1.74, 1.85 | 1.78, 1.90 | 1.88 |
+| FB latency | 1005 ps | 1235 ps | 754 ps |
+| VCO/8 latency | 736 ps | 896 ps | 561 ps |
+| lock_us | 7.48 | 7.58 | 7.33 |
+| lor_periods | 4.25 | 4.34 | 4.12 |
+| relock_us | 3.60 | 2.73 | 3.71 |
+| ngspice CPU of the bench | 352 s | 582 s | 327 s |
+
+VPRE follows 0.56 VDDA through the kit's supply corners (1.33 V at slow, 1.47 V at fast), as the
+divider RP1 and RP2 of cp sets it.

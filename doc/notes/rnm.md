@@ -46,19 +46,27 @@ a latch open while CKR is low. RSTN clears both, and LOR clears the REF branch a
 
 ## Design values
 
-| quantity | value |
-|---|---|
-| KVCO | 1.5 GHz/V at 1.4 V, f(1.2 V) = 2.196 GHz, f = 2.5 GHz + 1.5 GHz/V·d − 0.1 GHz/V²·d², d = VCTRL − 1.4 V |
-| table | VCTRL 0 to 2.4 V in 0.2 V steps and 2.5 V, 0 Hz at 0 V |
-| code step | 1.08, higher codes faster, the chip's typical curve at its measured code |
-| ICP up, down | 33 µA, 33 µA |
-| RZ, C1, C2 | 4.7 kΩ, 120 pF, 4.8 pF |
-| VPRE, R_out | 1.4 V, 5 kΩ (the buffer's output resistance is an estimate until a cp run gives it) |
-| N | 32, FB 300 ps and VCO/8 150 ps behind the ring |
-| PFD | t_clk_out 100 ps, t_reset 200 ps, t_pherr 0.6 ns |
-| sensor | settle 2 µs, early offset 1.5 codes, 1 ns decision |
-| outgate | t_delay 345 ps (CKV to CKVD), flop delay 240 ps (the third CKV flop), both from the cell at tt |
-| VCTRL at power-up | 0 V, with RST_N released after 200 ns, so PRESET charges the filter while the logic runs |
+The logic bench runs the models at the values of DESIGN_TABLE in benches/logic.py, which names the
+design figure or the run behind each. The model bench replaces the pump, filter, divider, detector
+and buffer values with its fits at the corner (loop model notes, fits at each corner).
+
+| quantity | value | from |
+|---|---|---|
+| KVCO | 1.5 GHz/V at 1.4 V, f(1.2 V) = 2.196 GHz, f = 2.5 GHz + 1.5 GHz/V·d − 0.1 GHz/V²·d², d = VCTRL − 1.4 V | the typical curve of the plan |
+| table | VCTRL 0 to 2.4 V in 0.2 V steps and 2.5 V, 0 Hz at 0 V | |
+| code step | 1.08, higher codes faster, the chip's typical curve at its measured code | the 4-bit code |
+| fast chip | code 1 at fast and −40 °C: 1.627, 1.957, 2.5 and 2.861 GHz at 0.6, 1.2, 1.567 and 1.8 V, straight between and beyond | `signoff sim vco --corner fast` on the cells of 65f7362 |
+| ICP up, down | 33 µA, 33 µA | cp design |
+| RZ, C1, C2 | 4.7 kΩ, 120 pF, 4.8 pF | lpf design |
+| VPRE, R_out | 1.397 V, 3.91 kΩ | `signoff sim model --corner tt` on the cells of 65f7362 |
+| N | 32, FB 1005 ps and VCO/8 736 ps behind the ring | the same run, mean of the 1.6 and 2.8 GHz points |
+| PFD | t_clk_out 100 ps, t_reset 191 ps, offset −0.57 ps, t_pherr 0.6 ns | clock to output and window by design, reset and offset from the same run |
+| sensor | settle 2 µs, early offset 1.5 codes, 1 ns decision | sensor bring-up notes |
+| outgate | t_delay 345 ps (CKV to CKVD), flop delay 240 ps (the third CKV flop) | the cell at tt |
+| VCTRL at power-up | 0 V, with RST_N released after 200 ns, so PRESET charges the filter while the logic runs | |
+
+The detector's offset moves the outputs apart: UP follows REF by t_clk_out + offset/2 and DN
+follows FB by t_clk_out − offset/2, so the outputs balance with REF ahead by the offset.
 
 ## Bench
 
@@ -100,25 +108,27 @@ output bit that was ever X or Z from 1 ns after the first reset.
 
 ## Results
 
-From `signoff sim signoff/atrevo.toml logic --corner tt` on commit 621eb3e (atrevo_ctrl as of
-cefcefa): all 20 cases passed and no output was unknown in the reset test (failures 0, cases 20,
-reset_unknown_outputs 0). The bench takes 45 to 75 s of wall time on this shared machine. The 19
-cases that were already there printed the same lines on 4d3cb45, 3a60d02 and 7881cd7.
+From `signoff sim signoff/atrevo.toml logic --corner tt` with the design values of the table above
+(atrevo_ctrl as of cefcefa): all 20 cases passed and no output was unknown in the reset test
+(failures 0, cases 20, reset_unknown_outputs 0). The bench takes 45 to 75 s of wall time on this
+shared machine. With the earlier values (VPRE 1.4 V, R_out 5 kΩ, reset 200 ps, no offset, divider
+delays of 300 and 150 ps and the typical curve for the fast chip) the same cases passed on 621eb3e
+with figures within 0.4 µs of these, except acquire_50m_fast_chip (14.06 µs then).
 
 | case | LOCK after reset release or the event, µs | LOR after the last REF edge, REF periods |
 |---|---|---|
-| lock_50m, lock_78m125, lock_87m5 | 14.06, 7.35, 7.62 | |
-| cal_count_0, cal_count_15, cal_not_monotonic, cal_count_14 | 7.44, 7.83, 7.28, 7.25 | |
-| ref_late | 7.31 from REF's first edge | |
-| ref_pause_settle, ref_pause_sample | 7.34, 7.36 from REF's return | 5.88, 5.56 |
-| ref_stop_50m, ref_stop_87m5 | 8.08, 4.05 from REF's return | 4.37, 4.13 |
-| ref_long_loss | 3.58 from REF's return (VCTRL 1.400 V on return) | 4.16 |
+| lock_50m, lock_78m125, lock_87m5 | 14.06, 7.33, 7.46 | |
+| cal_count_0, cal_count_15, cal_not_monotonic, cal_count_14 | 7.46, 7.78, 7.45, 7.12 | |
+| ref_late | 7.39 from REF's first edge | |
+| ref_pause_settle, ref_pause_sample | 7.26, 7.14 from REF's return | 5.08, 4.66 |
+| ref_stop_50m, ref_stop_87m5 | 8.08, 4.01 from REF's return | 4.36, 4.12 |
+| ref_long_loss | 3.19 from REF's return (VCTRL 1.397 V on return) | 4.15 |
 | phase_step_late, phase_step_early | 1.79, 1.79 from the 2 ns step | |
-| acquire_50m_fast_chip | 14.06 | no LOR |
-| override_in_lock | 4.58 from the write | |
-| code_ovr_in_lock | 3.92, 4.28, 3.26 from the three writes | |
-| restart_in_lock | 7.31 from the restart | |
-| bypass_ref_stop | 3.62 from REF's return | 4.16 |
+| acquire_50m_fast_chip | 16.88, on the fast chip's own curve | no LOR |
+| override_in_lock | 4.47 from the write | |
+| code_ovr_in_lock | 3.92, 4.29, 3.41 from the three writes | |
+| restart_in_lock | 7.00 from the restart | |
+| bypass_ref_stop | 3.47 from REF's return | 4.15 |
 
 ## Loop figures at a corner
 
@@ -134,15 +144,17 @@ parameter file, builds tb_logic once in the folder and runs three cases from fix
 | VCO table, other codes | the captured code's table times 1.2 to the power of the code difference, the V2I's conductance ratio between neighbouring codes |
 | ICP up and down, RZ, C1, C2 | the mean over the measured points that carry no error |
 | FB and VCO/8 delays | the mean over the same points of the divider's latency, measured with vco_core's tap driving the transistor divider and both converters (benches/divider.py) |
+| PFD reset width and offset | the mean over the same points of the gain deck's figures (loop model notes) |
+| VPRE, R_out | the line through the replica buffer's current within 30 mV of its zero, with PRESET high |
 | sensor position | the captured code, so the calibration gives that code with cal_fail clear |
-| everything else | the design values above (VPRE, R_out, PFD, sensor timing, output gate) |
+| everything else | the design values above (PFD clock to output and window, sensor timing, output gate) |
 
 The code step of 1.2 is the V2I's, while the design values keep the step near 1.08 of the loop
 budget in the Atrevo architecture. In these three cases the step only sets the ring's frequency at
 the default code 4 before the calibration. Curve points that the sweep lacks (absent, null or NaN)
 are left out. A record raises if its code is not an integer from 1 to 14, its ratio is not 32, its
 curve has fewer than two measured points or an end slope that is not positive, or no point carries
-one of the seven fitted values.
+one of the nine fitted values, or it lacks the buffer's fit.
 
 | figure | case | scenario | read from |
 |---|---|---|---|
