@@ -298,9 +298,15 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
      - medium
      - The real-number loop keeps VPRE, the detector, the divider delay and the buffer's output
        resistance at design values.
-     - In part: the divider's FB and VCO/8 latencies are now measured at each corner (R21). VPRE,
-       the detector's offset and reset width and the buffer's output resistance are not fitted yet.
-     - lock_time, lor_detect and relock_time in the CI run of fbec78b.
+     - The model bench fits VPRE and the replica buffer's output resistance from a PRESET sweep of
+       cp, the detector's reset width and offset from its gain deck, and the divider's FB and VCO/8
+       latencies (R21), and prints each. The real-number loop runs with them. The logic bench's
+       values sit in one table that names the design or run behind each, and its fast chip runs
+       the curve of code 1 at fast and -40 C. The pump keeps the DC current (R20).
+     - lock_time, lor_detect and relock_time met with the fitted values at tt, slow and fast
+       (7.48, 7.58, 7.33 us; 4.25, 4.34, 4.12 periods; 3.60, 2.73, 3.71 us), ``signoff sim ...
+       model --corner C`` on the cells of 65f7362 (loop model notes, fits at each corner). The
+       logic bench passed its 20 cases with the table.
    * - R24
      - medium
      - At fast and -40 C the swing loop saturates at the 0.6 V point, so the ring runs at the load
