@@ -12,7 +12,7 @@ SCHEMATICS := $(addprefix cells/,$(CELLS:=.sch))
 NETLISTS := $(addprefix build/cells/,$(CELLS:=.spice))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cells schematics main test signoff clean setup lint synth sensitivity
+.PHONY: all cells schematics main test signoff clean setup lint synth sensitivity layout
 .SECONDARY:
 
 all: cells
@@ -62,6 +62,28 @@ synth:
 	@cells=$$(awk '$$NF == "cells" && $$1 ~ /^[0-9]+$$/ {print $$1}' build/logic/atrevo_ctrl.stat); \
 	  [[ "$$cells" =~ ^[0-9]+$$ && "$$cells" -gt 0 ]] || { echo "synth: no cell count in build/logic/atrevo_ctrl.stat"; exit 1; }; \
 	  echo "atrevo_ctrl: $$cells cells (sg13g2_stdcell, build/logic/atrevo_ctrl.syn.v)"
+
+# LAYOUT
+# Magic draws each cell from its script; the LVS reference is the schematic netlist without
+# its estimated wire loads, which the drawn wires replace.
+DRAWN := ring_bias ecl_stage
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds build/layout/$(cell).spice)
+
+build/layout/kit_devices.gds: layout/devices.py
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/devices.py $@
+
+build/layout/%.gds: layout/%.tcl layout/devices.tcl build/layout/kit_devices.gds
+	cd build/layout && LAYOUT_BUILD=$(CURDIR)/build/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/$< > $*.magic.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.magic.log; exit 1; }
+
+build/layout/%.spice: build/cells/%.spice
+	@mkdir -p build/layout
+	sed '/^XCW[0-9]* .* cparasitic /d' $< > $@
 
 # SIGN-OFF
 signoff: cells
