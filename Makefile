@@ -86,7 +86,7 @@ build/layout/%.spice: build/cells/%.spice
 	sed '/^XCW[0-9]* .* cparasitic /d' $< > $@
 
 # SIGN-OFF
-signoff: cells
+signoff: cells layout
 	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done
 

@@ -256,10 +256,10 @@ def read_filter(folder, count):
 
 
 # TUNING CURVE
-def tuning(header, netlist, folder, code):
+def tuning(header, netlist, folder, code, outputs=None):
     """VCTRL and KVCO at each output frequency, or the error that stopped it."""
     sweep = vco.Sweep(header, netlist, folder)
-    targets = {name: vco.Target(code, None, frequency) for name, frequency in OUTPUTS.items()}
+    targets = {name: vco.Target(code, None, frequency) for name, frequency in (outputs or OUTPUTS).items()}
     sweep.run([vco.point_key(code, None, volts) for volts in (vco.WINDOW[0], vco.MIDDLE, vco.WINDOW[1])])
     for _ in range(vco.ROUNDS):
         wanted = [key for target in targets.values() for key in target.needs(sweep)]
