@@ -64,6 +64,58 @@ these notes: DRC finds no error in the kit's deck, LVS matches, pex passes, and 
 `signoff extract signoff/vco_core.toml ring_bias` gives Q2 as one device with nx 8, so an npn13G2
 PCell with Nx above 1 matches the schematic's Nx directly.
 
+## ecl_stage
+
+The cell is 34.0 by 48.0 um and mirrored about the horizontal line y = 24. The OUTN half (Q1, R1,
+M1, C2) lies above that axis and the OUTP half (Q2, R2, M2, C1) below it, each drawn once by the
+proc `half` with the mirror as an argument, so both outputs see the same wiring. Q3 is turned by
+90 degrees so that its three emitters sit on the axis and its collector strip crosses it. The
+three R3 units lie flat to its right, one on the axis and one 2 um either side. Q1 and Q2 sit
+9.13 um from the axis with their bases towards it, the caps beside them, and the pMOS shunts with
+R1 and R2 at the top and bottom edges under the VDDA rails. The outline is a 1.2 um ptap ring.
+
+- TAIL is a 1.0 um Metal2 spine at x 11.8 to 12.8 from Q1's emitter to Q2's, over the whole
+  length of Q3's collector strip with a Via1 bar along it.
+- DEGEN leaves Q3's emitters through a Via2 bar onto a Metal3 plate (4.8 um high) that reaches
+  the three R3 heads. Their other heads share a 5 um Metal1 bar that runs into the VSS ring.
+- Each collector climbs on a 1.6 um Metal3 wire to its output bus, a 1.6 um Metal3 band at 15.1 um
+  from the axis that collects the pMOS drains, the load resistor, the cap's top plate (through a
+  stack to TopMetal1) and leaves through the right edge.
+- The pMOS drain and source stubs are strapped on Metal3 through Via2: drains down to the output
+  bus, sources up to the VDDA rail. The gate leaves its Metal2 strap at the end nearest the left
+  edge and joins the VBP trunk.
+- VDDA is a Metal3 rail at each edge (4.6 um high) and the two are joined by a Metal4 strap at
+  x 31.3. A 1 um n-well tap ring around each pMOS meets the rail through five via stacks.
+- The cap bottom plates reach the VSS ring on a 2 um Metal5 strap at the right.
+- VBP and VBN are 1 um Metal4 trunks at x 2.2 and 3.6 from the bottom edge. VBN comes from Q3's
+  base on a 1 um Metal1 wire at the axis.
+- INP and INN enter on Metal3 at the height of the output they pair with, so a stage's outputs
+  meet the next stage's inputs straight across. Each crosses to the base in the other half on a
+  0.5 um Metal2 wire (INP at x 4.6, INN at x 5.5) and reaches the base on Metal3.
+
+| port | layer | box (um) | side |
+| --- | --- | --- | --- |
+| INP | Metal3 | x 0 to 1.0, y 8.1 to 9.7 | left |
+| INN | Metal3 | x 0 to 1.0, y 38.3 to 39.9 | left |
+| OUTP | Metal3 | x 33.0 to 34.0, y 8.1 to 9.7 | right |
+| OUTN | Metal3 | x 33.0 to 34.0, y 38.3 to 39.9 | right |
+| VBN | Metal4 | x 3.1 to 4.1, y 0 to 1.0 | bottom |
+| VBP | Metal4 | x 1.7 to 2.7, y 0 to 1.0 | bottom |
+| VDDA | Metal3 | x 0 to 34.0, y 43.4 to 48.0 (also y 0 to 4.6) | top and bottom |
+| VSS | Metal1 | ring, x 0.05 to 1.15 at y 23 to 25 | left |
+
+Four stages placed side by side join their VDDA rails and VSS rings by abutment, and a bias bus
+for VBN and VBP can run along the bottom of the row. Every wire that carries the whole tail current
+(1.35 mA at slow) is at least 1 um wide. Narrower are only the HBTs' own strips, the 0.26 um pMOS
+finger straps (each carries a thirteenth of its shunt's current) and the via stack on each R3
+head (a third of the tail).
+
+`signoff run signoff/vco_core.toml --only drc,lvs,pex -j 2` on commit 56b72e3 finds no DRC error
+in the kit's deck, LVS matches, pex passes, and ecl_stage.area_um2 is 1636.9 (the outline plus
+the 0.03 um of pSD that Magic writes around the ring). `signoff extract` gives each pMOS as 24
+fingers of w 2 um, which the match merges into the schematic's w 48 um with ng 24, and R3 as three
+parallel units.
+
 ## Traps
 
 - Magic's gencell cells are written empty when `gds readonly` is still true, because they inherit
@@ -76,3 +128,12 @@ PCell with Nx above 1 matches the schematic's Nx directly.
   signoff mends this and keeps the device name.
 - Magic's sg13_hv_pmos with nf 24 leaves the sources and drains as 24 separate terminals. The
   cell must strap them on Metal2 itself.
+- Magic's sg13_hv_pmos with `conn_gates 1` straps the gates on Metal2 only 0.105 um from the
+  source and drain stubs, which breaks M2.b (0.21 um). `viasrc 80 viadrn 80` shortens the stubs
+  to 1.57 um and clears it. The stubs are then boxed in by the gate straps, so they are strapped
+  on Metal3.
+- Its n-well ring is 0.16 um of Metal1, too narrow for Via1, and any Metal1 added to it makes the
+  ring a wide line, so M1.e (0.22 um beside a wide line) fails against the gate strap. ecl_stage
+  draws its own 1 um ntap ring around the generator's, in the same n-well, and ties that to VDDA.
+- `load` adds to a .mag that an earlier run left in build/layout, so a changed script placed its
+  devices twice. A cell script deletes its .mag before loading it.
