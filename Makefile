@@ -66,7 +66,7 @@ synth:
 # LAYOUT
 # Magic draws each cell from its script; the LVS reference is the schematic netlist without
 # its estimated wire loads, which the drawn wires replace.
-DRAWN := ring_bias
+DRAWN := ring_bias v2i
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
@@ -77,7 +77,7 @@ build/layout/kit_devices.gds: layout/devices.py
 	$(KLAYOUT_PYTHON) layout/devices.py $@
 
 build/layout/%.gds: layout/%.tcl layout/devices.tcl build/layout/kit_devices.gds
-	cd build/layout && LAYOUT_BUILD=$(CURDIR)/build/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
+	cd build/layout && rm -f $*.mag && LAYOUT_BUILD=$(CURDIR)/build/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/$< > $*.magic.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.magic.log; exit 1; }
 
