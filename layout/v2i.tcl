@@ -379,11 +379,9 @@ ptap_ring 0 0 $width $height $ring_width
 proc stub {x1 y1 y2 width} {
     rect metal2 [expr {$x1 - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x1 + $width / 2.0}] [expr {max($y1, $y2)}]
 }
-proc via2_at {x y} {
-    rect via2 [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
-}
-proc via1_at {x y} {
-    rect via1 [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
+# Magic draws a via as its 0.26 um contact area and writes the 0.19 um cut inside it
+proc via_at {layer x y} {
+    rect $layer [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 set extent {}
@@ -464,7 +462,7 @@ foreach item $stubs {
         tap {
             set y1 [dict get $tap_y $device]
             set toward [expr {$channel >= $device ? "up" : "down"}]
-            via1_at $x $y1
+            via_at via1 $x $y1
             rect metal1 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]
             set sw 0.3
         }
@@ -472,7 +470,7 @@ foreach item $stubs {
             lassign [dict get $resistor_y $device] ybottom ytop
             set y1 [expr {$kind eq "rtop" ? $ytop : $ybottom}]
             set toward [expr {$kind eq "rtop" ? "up" : "down"}]
-            via1_at $x $y1
+            via_at via1 $x $y1
             set sw 0.3
         }
     }
@@ -481,7 +479,7 @@ foreach item $stubs {
         set y1 [expr {$toward eq "up" ? $y1 - 0.15 : $y1 + 0.15}]
     }
     stub $x $y1 $y2 $sw
-    via2_at $x [lindex $track($channel,$net) 0]
+    via_at via2 $x [lindex $track($channel,$net) 0]
     reach $channel $net $x
     lappend drawn [list $channel $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $sw]
 }
@@ -546,7 +544,7 @@ foreach column $columns {
         if {![info exists track($channel,$net)]} { error "column $net: no track in channel $channel" }
         set y [lindex $track($channel,$net) 0]
         lappend ys $y
-        rect via3 [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
+        via_at via3 $x $y
         reach $channel $net $x
     }
     if {$low ne ""} { lappend ys $low }
