@@ -447,7 +447,6 @@ foreach entry $placed_resistors {
 set drawn {}
 foreach item $stubs {
     lassign $item channel net x kind device
-    set side [expr {$channel_bottom($channel) > $row_bottom(1) && $channel < 9 ? "" : ""}]
     switch $kind {
         diff - gate {
             lassign [dict get $device_y $device] yd w direction
@@ -484,15 +483,15 @@ foreach item $stubs {
     lappend drawn [list $channel $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $sw]
 }
 
+# STUB CHECK
 # Stubs of different nets that would touch
-foreach a $drawn {
-    lassign $a ca na xa ya1 ya2 wa
-    foreach b $drawn {
+for {set i 0} {$i < [llength $drawn]} {incr i} {
+    lassign [lindex $drawn $i] ca na xa ya1 ya2 wa
+    foreach b [lrange $drawn [expr {$i + 1}] end] {
         lassign $b cb nb xb yb1 yb2 wb
-        if {$ca != $cb || $na eq $nb || $xa >= $xb && $a ne $b && $xa > $xb} continue
-        if {$a eq $b} continue
+        if {$ca != $cb || $na eq $nb} continue
         if {abs($xa - $xb) < ($wa + $wb) / 2.0 + 0.21 && $ya1 < $yb2 + 0.21 && $yb1 < $ya2 + 0.21} {
-            puts "CONFLICT channel $ca: $na at $xa and $nb at $xb"
+            error "conflict: channel $ca: $na at $xa and $nb at $xb"
         }
     }
 }
@@ -554,7 +553,7 @@ foreach column $columns {
     foreach other $spans {
         lassign $other onet ox ow oy1 oy2
         if {abs($ox - $x) < ($w + $ow) / 2.0 + 0.21 && $y1 < $oy2 + 0.21 && $oy1 < $y2 + 0.21 && $onet ne $net} {
-            puts "CONFLICT columns $net and $onet"
+            error "conflict: columns $net and $onet"
         }
     }
     lappend spans [list $net $x $w $y1 $y2]
@@ -590,7 +589,7 @@ foreach a $track_boxes {
     foreach b $track_boxes {
         lassign $b cb nb yb xb1 xb2
         if {$ca == $cb && $na ne $nb && $ya == $yb && $xa1 < $xb2 + 0.21 && $xb1 < $xa2 + 0.21} {
-            puts "CONFLICT tracks $na and $nb in channel $ca"
+            error "conflict: tracks $na and $nb in channel $ca"
         }
     }
 }

@@ -9,7 +9,7 @@ DRAWN, together with the LVS reference build/layout/NAME.spice. Only the scripts
 
 - `layout/devices.py` runs the kit's KLayout PCells (SG13_dev) under $PYTHON_EXE and writes the
   devices that Magic cannot draw cleanly into build/layout/kit_devices.gds, one named cell per
-  size (npn13G2_nx1, npn13G2_nx3, npn13G2_nx8, rppd_w1_l3p6, rppd_w1_l4p35, rppd_w0p5_l40).
+  size (npn13G2_nx1, npn13G2_nx3, npn13G2_nx8, rppd_w1_l3p6, rppd_w1_l4p35, rppd_w0p5_l40, and the v2i segments).
   A new size is one more row in DEVICES.
 - `layout/devices.tcl` holds the procs below. A cell script sources it, reads the kit cells,
   loads its top cell, places devices, draws the nets one by one and calls `finish`.
@@ -64,6 +64,65 @@ these notes: DRC finds no error in the kit's deck, LVS matches, pex passes, and 
 `signoff extract signoff/vco_core.toml ring_bias` gives Q2 as one device with nx 8, so an npn13G2
 PCell with Nx above 1 matches the schematic's Nx directly.
 
+## v2i
+
+v2i is 99.0 by 230.8 um. Its MOS devices are Magic generator cells with gate contacts on one side
+only, in seven rows, and the resistor matrix with RB, R7, C1 and C2 forms an eighth band. Between
+the rows run nine channels (0 at the bottom). Every source and drain strip runs on Metal2 straight
+into the channel on its side of the row, every gate into the channel on the other side, and there
+each lands with a Via2 on a Metal3 track of its net. The track plans in the script give each
+channel's tracks from bottom to top: nets of the row below sit low and those of the row above high,
+so stubs from the two rows never meet. Metal4 columns join a net's tracks across channels. The
+script stops with an error if two stubs, tracks or columns of different nets come too close.
+
+| row | devices |
+| --- | --- |
+| 1, nMOS | code inverters, resistor switches M15 to M18 and M34 to M37, MK7, MS3, MV2, M3/M50 and MCSD/M4 |
+| 2 | R1 to R6 in 16 segments, RB, R7; C2 and C1 beside them |
+| 3, nMOS | MB2 MB2 MB1 MB2 MB2 (first half), MS2, MK2 |
+| 4, nMOS | MB2 MB2 MB1 MB2 MB2 (second half), M11/M12, M32/M33, M5/M6 |
+| 5, pMOS, PTAIL well | M9/M10, MCS |
+| 6, pMOS, RSUP well | MB3/MB4, the PREF copies M2, M44, M46, M48, M52, M55, MV1, then M51/M1 |
+| 7, pMOS, VDDA well | bias code switches, code inverters, MEN, MS1, MK1, MK3 to MK6 |
+| 8, pMOS, VDDA well | M7/M8, M14 M13 M14, compensation current M25 to M31 and M38 to M43 |
+
+- Matching. M5/M6 and M9/M10 are each one 16-finger device with the gates in ABBA order and
+  a common source. The mirrors M7/M8, M11/M12, M32/M33, M3/M50, MCSD/M4, MB3/MB4 and M51/M1 are
+  4-finger ABBA devices. MB1 and MB2 are ten units of four 10 um fingers, two rows of
+  MB2 MB2 MB1 MB2 MB2, so both share one centroid. M14 (m 2) is split into two halves on either
+  side of M13. Each array has a dummy at either end with every terminal on its rail.
+- Resistor matrix. The six control resistors are cut into straight segments of 37.5 to 49.3 um
+  (R2 three, R3 two, R5 seven, R6 two, R1 and R4 one), and the segments of each resistor are spread
+  over 16 places about the centre, R5 at 1 4 6 9 11 13 16, R2 at 2 8 15, R6 at 3 14, R3 at 5 12,
+  R4 at 7 and R1 at 10, with a shorted dummy at each end. The segments of one resistor join in
+  series through the channel tracks below (channel 1) and above (channel 2). LVS merges them back
+  to the schematic's length.
+- Widths. M2 is drawn 0.55 um (0.553 in the schematic) and M48 0.645 um (0.647), within the 1%
+  that LVS allows, because the generator's grid is 5 nm.
+- Supplies. VDDA is a 2 um Metal3 rail along the top, in channel 8, where M13 and M14 take their
+  current, and two Metal4 columns (1.0 um) carry it down to the other channels. ITAIL is a 2 um
+  track in channel 8 that leaves on the east edge. VSS tracks end on the west side of the
+  contacted ptap ring, which is the cell's outline. Each row has its own contacted tap strip on
+  its gate side (ptap in nMOS rows, ntap to the well's net in pMOS rows).
+- Capacitors. C2 and C1 have their top plates joined on TopMetal1 and dropped through a via stack
+  to the GATE column. C2's bottom plate leaves on a Metal5 tab to the MILLER column, and C1's to a
+  VDDA column.
+
+| port | layer | box (um) | edge |
+| --- | --- | --- | --- |
+| CODE0 | Metal3 | x 0 to 1.2, y 3.6 to 4.0 | west |
+| CODE1 | Metal3 | x 0 to 1.2, y 4.4 to 4.8 | west |
+| CODE2 | Metal3 | x 0 to 1.2, y 5.2 to 5.6 | west |
+| VCTRL | Metal3 | x 0 to 1.2, y 118.78 to 119.18 | west |
+| IREF | Metal3 | x 0 to 1.2, y 201.64 to 202.04 | west |
+| ITAIL | Metal3 | x 97.76 to 98.96, y 223.605 to 225.605 | east, facing ring_bias |
+| VDDA | Metal3 | rail at y 226.005 to 228.005 | top |
+| VSS | Metal1 | ring, bottom edge | bottom |
+
+`signoff run signoff/vco_core.toml --only drc,lvs,pex -j 2` on the commit that adds these notes:
+DRC finds no error in the kit's deck, LVS matches, pex passes, v2i.area_um2 is 22840 and
+v2i.wiring_fF is 1234. `signoff extract signoff/vco_core.toml v2i` matches in a few seconds.
+
 ## Traps
 
 - Magic's gencell cells are written empty when `gds readonly` is still true, because they inherit
@@ -76,3 +135,10 @@ PCell with Nx above 1 matches the schematic's Nx directly.
   signoff mends this and keeps the device name.
 - Magic's sg13_hv_pmos with nf 24 leaves the sources and drains as 24 separate terminals. The
   cell must strap them on Metal2 itself.
+- A via painted at the 0.19 um cut size is written without its cut, and DRC does not notice.
+  Magic wants the 0.26 um contact area (as `vias` draws it) and writes the 0.19 um cut inside it.
+  v2i first extracted 585 nets, with every stub apart from its track.
+- `load NAME` reads an old build/layout/NAME.mag if one is there, and the script then places every
+  device a second time on top of the old ones. The Makefile removes the .mag before Magic runs.
+- Two generator cells must not abut: separate devices in a row keep at least 0.6 um between
+  their diffusions, or a dummy's rail diffusion merges with its neighbour's drain.
