@@ -158,9 +158,30 @@ def sensor_lines(en_edges, strobe_edges, en_high=False, bias_only=False):
     return lines
 
 
+def subcircuits(path):
+    """Names of the subcircuits that a netlist file defines, in lower case."""
+    return {line.split()[1].lower() for line in Path(path).read_text().splitlines()
+            if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"}
+
+
+def own_levels(netlist, levels):
+    """The levels whose subcircuits the netlist does not already hold.
+
+    Once a block is drawn, signoff's netlist holds its extracted subcircuit, which the
+    hand-written level of the same name would otherwise redefine. A netlist that is not there
+    holds nothing, and the deck's own .include of it fails in ngspice.
+    """
+    given = subcircuits(netlist) if Path(netlist).is_file() else set()
+    def held(level):
+        names = subcircuits(level) if Path(level).is_file() else set()
+        return bool(names) and names <= given
+
+    return [level for level in levels if not held(level)]
+
+
 def includes(header, netlist, levels):
     lines = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
-    lines += [f".include {Path(level).resolve()}" for level in levels]
+    lines += [f".include {Path(level).resolve()}" for level in own_levels(netlist, levels)]
     return lines
 
 

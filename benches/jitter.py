@@ -20,9 +20,9 @@ STAGES = 4
 
 # KICK TRANSIENT
 # The kicked stage is the third: its input is RING2, its output RING3 and its tail xstage3's.
-KICK_NODES = ("xvco.ring3p", "xvco.ring3n")
+KICK_NODES = ("ring3p", "ring3n")
 TAIL_NODE = "xvco.xstage3.tail"
-INPUT_NODES = ("xvco.ring2p", "xvco.ring2n")
+INPUT_NODES = ("ring2p", "ring2n")
 KICK_CHARGE = 0.3e-15  # C; twice as much moved the ISF's rms by 0.2%
 KICK_WIDTH = 10e-12  # s, triangle
 OUTPUT_KICKS = 24
@@ -278,10 +278,10 @@ def bias_deck(header, netlist, code, control):
     lines += v2i.code_sources(code)
     lines += [
         f"Vctrl vctrl 0 dc {control:.6g} ac 1",
-        "Xvco vctrl code0 code1 code2 iztc tapp tapn vbn clkv vdda vddd 0 vco_core",
+        *vco.vco_core_lines(),
         "Xdivider tapp tapn divider_qp divider_qn vbn vdda 0 div2_hbt",
         f"Cgate clkv 0 {vco.CLKV_LOAD:g}",
-        v2i.core_nodesets("xvco.itail"),
+        v2i.core_nodesets("itail"),
     ]
     runs = [("bias_vbn", sweep_line("v(vbn)", "vctrl", BASEBAND_SWEEP)),
             ("bias_vbp", sweep_line("v(xvco.vbp)", "vctrl", BASEBAND_SWEEP))]

@@ -20,6 +20,7 @@ import nets  # noqa: E402
 import vco  # noqa: E402
 from capture import CaptureError, capture  # noqa: E402
 from divider import VCO8_LOAD  # noqa: E402
+from capture import own_levels as capture_levels  # noqa: E402
 from capture import segment_errors as capture_errors  # noqa: E402
 from model.fit import FitError  # noqa: E402
 from model.loop import Loop, ModelError, sampling_delay  # noqa: E402
@@ -93,7 +94,7 @@ class NotInLock(BenchError):
 # The start passes end about 160 ns after ptat_bias starts, which needs some 2 us to settle, so
 # the bias nets of the saved state are replaced by a DC operating point at the settled VCTRL.
 # Nets of the vco bench's deck and their names in the whole loop.
-BIAS_NETS = {"iptat": "xpll.iptat", "iztc": "xpll.iztc", "vbn": "xpll.vbn", "xvco.itail": "xpll.xvco.itail",
+BIAS_NETS = {"iptat": "xpll.iptat", "iztc": "xpll.iztc", "vbn": "xpll.vbn", "itail": "xpll.itail",
              "xvco.vbp": "xpll.xvco.vbp", "xvco.vrefsw": "xpll.xvco.vrefsw"}
 BIAS_BLOCKS = {"xsensor_bias.": "xpll.xsensor.xbias.", "xvco.xv2i.": "xpll.xvco.xv2i.",
                "xvco.xbias.": "xpll.xvco.xbias.", "xvco.xreplica.": "xpll.xvco.xreplica."}
@@ -123,46 +124,9 @@ def header_param(header, name):
     raise BenchError(f"{header}: no .param {name}")
 
 
-def sensed_vco_core(text):
-    """vco_core with the v2i output brought out, so that the bench can sense the tail current."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    out, inside, found = [], False, 0
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and words[1].lower() == "vco_core":
-            inside = True
-            opening = words
-            out.append(None)
-            continue
-        if inside and words and words[0].lower().startswith(".ends"):
-            inside = False
-        if inside and words and words[0][0].lower() == "x":
-            nodes = [w for w in words[1:] if "=" not in w]
-            if nodes and nodes[-1].lower() == "v2i":
-                if len(nodes) != 9:
-                    raise BenchError(f"v2i instance has {len(nodes) - 1} nodes: {line}")
-                ring_node = nodes[5]
-                nodes[5] = "ITAIL_SENSE"
-                out.append(" ".join([words[0]] + nodes + [w for w in words[1:] if "=" in w]))
-                found += 1
-                continue
-        out.append(line)
-    if found != 1:
-        raise BenchError(f"vco_core holds {found} v2i instances, expected one")
-    if ring_node in opening[2:]:
-        raise BenchError(f"v2i output {ring_node} is a port of vco_core")
-    out[out.index(None)] = " ".join([".subckt", "vco_core_sensed"] + opening[2:] + ["ITAIL_SENSE", ring_node])
-    return "\n".join(out) + "\n"
-
-
 def preamble(title, header, netlist, levels=(), extra=(), method="trap", solver=""):
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
-    lines += [f".include {LEVELS[name]}" for name in levels]
+    lines += [f".include {level}" for level in capture_levels(netlist, [LEVELS[name] for name in levels])]
     lines += [f".include {path}" for path in extra]
     lines += [f".option method={method} {solver}".rstrip(), "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd_lv}"]
     return lines
@@ -330,7 +294,7 @@ def columns(folder, name, stop):
 def fit_guesses():
     """The vco bench's starting guesses on the fit deck's nets, whose tail net is split at the probe."""
     guesses = dict(SWEEP_NODESETS)
-    tail = guesses.pop("xvco.itail")
+    tail = guesses.pop("itail")
     guesses.update({"itail_v2i": tail, "itail_ring": tail})
     return ".nodeset " + " ".join(f"v({net})={volts:g}" for net, volts in guesses.items())
 
@@ -342,15 +306,13 @@ def fit_deck(header, netlist, folder, code, name, points, settle, guesses=False)
     sent the one at fast (-40 C) to NaN in ring_bias. Only if it fails is it rerun with the vco
     bench's guesses.
     """
-    sensed = folder / "vco_core_sensed.spice"
-    sensed.write_text(sensed_vco_core(LEVELS["vco_core"].read_text()))
-    lines = preamble("ring frequency against tail current", header, netlist, extra=[sensed])
+    lines = preamble("ring frequency against tail current", header, netlist, levels=["vco_core"])
     for bit, value in enumerate(code_bits(code)):
         lines += logic(f"code{bit}", f"code{bit}", value, "vdd")
     lines += [
         f"vctrl vctrl 0 {points[0][1]}",
         *ptat_bias(),
-        "xvco vctrl code0 code1 code2 iztc tapp tapn vbn clkv vdda vddd 0 itail_v2i itail_ring vco_core_sensed",
+        *vco.vco_core_lines("itail_v2i", "itail_ring"),
         "vitail itail_v2i itail_ring 0",
         "xload tapp tapn loadp loadn vbn vdda 0 div2_hbt",
         f"ikick tapp 0 {RING_KICK}",
@@ -486,7 +448,6 @@ def model_passes(header, netlist, folder, code, control, found, needs):
 
     blocks = model_bench()
     sweep = vco.Sweep(header, netlist, folder)
-    level = folder / "vco_core_sensed.spice"
     response = folder / f"v2i_code{code}.dat"
 
     def keys():
@@ -511,8 +472,7 @@ def model_passes(header, netlist, folder, code, control, found, needs):
         measured("kvco", read)
 
     def v2i_build():
-        level.write_text(sensed_vco_core(LEVELS["vco_core"].read_text()))
-        return v2i.deck(header, netlist, level, code, control(), response)
+        return v2i.deck(header, netlist, LEVELS["vco_core"], code, control(), response)
 
     passes = [
         Pass("kvco", needs, lambda: marked(sweep.deck(keys()), "kvco"), kvco_done, own_log=True),

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import capture  # noqa: E402
 import loop  # noqa: E402
 import vco  # noqa: E402
-from loop import code_bits, sensed_vco_core  # noqa: E402
+from loop import code_bits  # noqa: E402
 from vco import BenchError  # noqa: E402
 from waveform import WaveformError, read_columns  # noqa: E402
 
@@ -211,7 +211,7 @@ def circuit(header, netlist, level, code, vctrl, title, nodesets):
     lines += code_sources(code)
     lines += [
         f"Vctrl vctrl 0 dc {vctrl:g} ac 1",
-        "Xvco vctrl code0 code1 code2 iztc tapp tapn vbn clkv vdda vddd 0 itail_v2i itail_ring vco_core_sensed",
+        *vco.vco_core_lines("itail_v2i", "itail_ring"),
         "Vitail itail_v2i itail_ring 0",
         "Xdivider tapp tapn divider_qp divider_qn vbn vdda 0 div2_hbt",
         f"Cgate clkv 0 {vco.CLKV_LOAD:g}",
@@ -259,18 +259,11 @@ def table_deck(header, netlist, level, vctrl, data, codes=TABLE_CODES):
     return "\n".join(lines) + "\n"
 
 
-def sensed_level(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    level = folder / "vco_core_sensed.spice"
-    level.write_text(sensed_vco_core(VCO_CORE.read_text()))
-    return level
-
-
 def run_table(header, netlist, folder, vctrl=VCTRL, codes=TABLE_CODES):
     """Tail current of each code at its DC operating point."""
     folder = Path(folder)
-    level = sensed_level(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    level = VCO_CORE
     data = folder / "table.txt"
     data.unlink(missing_ok=True)
     path = folder / "table.cir"
@@ -289,7 +282,8 @@ def run_table(header, netlist, folder, vctrl=VCTRL, codes=TABLE_CODES):
 def run_code(header, netlist, folder, code, vctrl):
     """Run one code's sweep; the file that holds its responses."""
     folder = Path(folder)
-    level = sensed_level(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    level = VCO_CORE
     data = folder / f"code{code}.dat"
     data.unlink(missing_ok=True)
     path = folder / f"code{code}.cir"

@@ -49,13 +49,27 @@ CLKV_LOAD = 10.7e-15
 V2I_NODESETS = {"on": 2.44, "rsup": 2.48, "pref": 1.16, "nref": 0.57}  # a solved point at tt
 NODESETS = {
     "iptat": 1.0, "iztc": 1.0, "vbn": 1.1,
-    "xvco.itail": 1.9, "xvco.vbp": 1.3, "xvco.xv2i.gate": 1.5, "xvco.xv2i.x": 1.2,
+    "itail": 1.9, "xvco.vbp": 1.3, "xvco.xv2i.gate": 1.5, "xvco.xv2i.x": 1.2,
     "xvco.vrefsw": 2.1, "xvco.xreplica.nref": 0.8,  # without these tt at -23 C fails
     **{f"xvco.xv2i.{node}": volts for node, volts in V2I_NODESETS.items()},
 }
 # The V2I holds X at VCTRL, so a sweep deck guesses X at the point's own VCTRL.
 # A fixed 1.2 V guess fails at fast and 125 C with VCTRL 0.6 V.
 FOLLOWS_VCTRL = "xvco.xv2i.x"
+
+
+
+def vco_core_lines(itail_v2i="itail", itail_ring="itail"):
+    """vco_core with a d2s on every ring tap, so that the four stages see the same load."""
+    return [
+        f"Xvco vctrl code0 code1 code2 iztc {itail_v2i} {itail_ring} tapp tapn ring1p ring1n ring2p ring2n "
+        "ring3p ring3n vbn vdda 0 vco_core",
+        "Xclock ring2p ring2n vbn clkv vdda vddd 0 d2s",
+        "Xdummy1 ring1p ring1n vbn dummy1 vdda vddd 0 d2s",
+        "Xdummy3 ring3p ring3n vbn dummy3 vdda vddd 0 d2s",
+        "Xdummy4 tapp tapn vbn dummy4 vdda vddd 0 d2s",
+    ]
+
 
 START_STEP = 0.01  # largest VCTRL step of the DC start's sweep, V
 COOL_HBT = re.compile(r"(?i)^x\S*\s.*\snpn13g2[lv]?(\s|$)")
@@ -250,7 +264,7 @@ class Sweep:
             ]
         lines += [
             "Vctrl vctrl 0 {vctrl}",
-            "Xvco vctrl code0 code1 code2 iztc tapp tapn vbn clkv vdda vddd 0 vco_core",
+            *vco_core_lines(),
             *self.tap_load(),
             f"Cgate clkv 0 {CLKV_LOAD:g}",
             # A short differential kick starts the ring from its balanced operating point.

@@ -27,7 +27,13 @@ xcp up_hv upb_hv dn_hv dnb_hv iztc preset_hv vpre VCTRL VDDA VSS cp
 xlpf VCTRL VSS lpf
 
 * OSCILLATOR AND DIVIDER
-xvco VCTRL code0_hv code1_hv code2_hv iztc tapp tapn vbn clkv VDDA VDDD VSS vco_core
+xvco VCTRL code0_hv code1_hv code2_hv iztc itail itail tapp tapn ring1p ring1n ring2p ring2n ring3p ring3n vbn
++ VDDA VSS vco_core
+* Every ring tap carries one d2s, so that the four stages see the same load.
+xclock ring2p ring2n vbn clkv VDDA VDDD VSS d2s
+xdummy1 ring1p ring1n vbn dummy1 VDDA VDDD VSS d2s
+xdummy3 ring3p ring3n vbn dummy3 VDDA VDDD VSS d2s
+xdummy4 tapp tapn vbn dummy4 VDDA VDDD VSS d2s
 xdiv tapp tapn vbn FB VCO8 VDDA VDDD VSS divider
 
 * OUTPUT GATE

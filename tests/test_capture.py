@@ -139,3 +139,26 @@ def test_capture_deck_sets_each_temperature():
     assert control.count("tran ") == 2
     assert control.index("reset") < control.index("option temp=75") < control.rindex("tran ")
     assert "option temp" not in control[:control.index("reset")]
+
+
+def test_a_level_that_the_netlist_already_holds_is_left_out(tmp_path):
+    import capture
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt vco_core a b\nr1 a b 1k\n.ends\n.SUBCKT d2s a b\n.ends\n")
+    drawn = tmp_path / "vco_core.spice"
+    drawn.write_text(".subckt vco_core A B\nxv2i A B v2i\n.ends vco_core\n")
+    other = tmp_path / "divider.spice"
+    other.write_text(".subckt divider A\n.ends\n.subckt d2s A B\n.ends\n")
+    assert capture.own_levels(netlist, [drawn, other]) == [other]
+    lines = capture.includes(tmp_path / "h.spice", netlist, [other, drawn])
+    assert lines[2:] == [f".include {other.resolve()}"]
+
+
+def test_a_missing_or_empty_level_is_still_included(tmp_path):
+    import capture
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco_core a b\n.ends\n")
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    missing = tmp_path / "missing.spice"
+    assert capture.own_levels(netlist, [empty, missing]) == [empty, missing]

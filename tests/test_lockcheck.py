@@ -187,18 +187,6 @@ def test_fit_ring_recovers_quadratic():
         loop.fit_ring(points[:2])
 
 
-def test_sensed_core_brings_out_the_tail():
-    import loop
-    text = loop.sensed_vco_core((CASES / "loop_vco_core.spice").read_text())
-    lines = text.splitlines()
-    assert lines[0].split()[-2:] == ["ITAIL_SENSE", "ITAIL"]
-    v2i = next(line for line in lines if line.startswith("xv2i"))
-    assert v2i.split()[6] == "ITAIL_SENSE"
-    assert "xbias ITAIL VBN VDDA VSS ring_bias" in lines
-    with pytest.raises(loop.BenchError):
-        loop.sensed_vco_core(text.replace("v2i\n", "other\n"))
-
-
 # WHOLE-LOOP START
 def square(time, frequency, vdd_lv=1.2):
     return vdd_lv * (np.sin(2 * np.pi * frequency * time) > 0)
@@ -351,8 +339,8 @@ def test_pass_left_out_once_its_needs_have_run(tmp_path, monkeypatch):
 # SETTLED BIAS
 BIAS_POINT = {
     "vctrl": 1.57, "iptat": 1.30, "iztc": 1.206, "vbn": 1.052, "tapp": 2.1, "tapn": 2.1,
-    "xvco.itail": 1.84, "xvco.vbp": 1.69, "xvco.vrefsw": 2.22, "xvco.ring1p": 2.1,
-    "xvco.xstage1.degen": 0.3, "xvco.xclock.out": 0.6,
+    "itail": 1.84, "xvco.vbp": 1.69, "xvco.vrefsw": 2.22, "ring1p": 2.1,
+    "xvco.xstage1.degen": 0.3, "xclock.out": 0.6,
     "xsensor_bias.pcore": 1.38, "xsensor_bias.xq1a.t": 0.01, "xvco.xv2i.gate": 1.78,
     "xvco.xbias.x1": 0.9, "xvco.xreplica.nref": 0.8, "xdivider.qp": 2.0,
 }
@@ -362,7 +350,7 @@ def test_settled_bias_names_only_the_bias_nets():
     import loop
     found = loop.settled_bias(BIAS_POINT)
     assert found == {
-        "xpll.iptat": 1.30, "xpll.iztc": 1.206, "xpll.vbn": 1.052, "xpll.xvco.itail": 1.84,
+        "xpll.iptat": 1.30, "xpll.iztc": 1.206, "xpll.vbn": 1.052, "xpll.itail": 1.84,
         "xpll.xvco.vbp": 1.69, "xpll.xvco.vrefsw": 2.22, "xpll.xsensor.xbias.pcore": 1.38,
         "xpll.xsensor.xbias.xq1a.t": 0.01, "xpll.xvco.xv2i.gate": 1.78, "xpll.xvco.xbias.x1": 0.9,
         "xpll.xvco.xreplica.nref": 0.8,

@@ -736,3 +736,17 @@ def test_corner_run_only_in_the_corners_own_folder():
 def test_corner_run_refuses_an_unknown_corner():
     with pytest.raises(vco.BenchError):
         vco.corner_run("middle", 27.0, "", "/runs/spec/vco/middle")
+
+
+def test_vco_core_lines_join_or_split_the_tail_and_load_every_tap():
+    joined = vco.vco_core_lines()
+    core = joined[0].split()
+    assert core[-1] == "vco_core" and core[6:8] == ["itail", "itail"]
+    split = vco.vco_core_lines("itail_v2i", "itail_ring")[0].split()
+    assert split[6:8] == ["itail_v2i", "itail_ring"]
+    taps = [line.split()[1:3] for line in joined[1:]]
+    assert sorted(taps) == [["ring1p", "ring1n"], ["ring2p", "ring2n"], ["ring3p", "ring3n"], ["tapp", "tapn"]]
+    assert all(line.split()[-1] == "d2s" for line in joined[1:])
+    ports = (Path(__file__).resolve().parents[1] / "spice" / "vco_core.spice").read_text()
+    opening = " ".join(line.lstrip("+") for line in ports.splitlines() if line.startswith((".subckt", "+")))
+    assert len(opening.split()) - 2 == len(core) - 2
