@@ -172,3 +172,21 @@ header and netlist of the slow run above (cells of d65cb95, slow 125 C) gave 3.1
 at 1.8 V, 3.522 GHz with code 6 at 1.8 V, 3.817 GHz with code 6 at 2.0 V, and above 4 GHz with code 6
 at 2.2 V (the 5 ps step is then over a 50th of the period, so no figure). Neither the ring's speed
 nor the tail's headroom is the limit at this corner.
+
+## The drawn block
+
+vco_core (spice/vco_core.spice) now holds exactly what is drawn in Magic: the V2I, ring_bias,
+swing_replica and the four ecl_stage cells. The four d2s converters sit one level up, in
+atrevo_pll and in every bench deck that holds the ring (vco_core_lines in benches/vco.py), one on
+each ring tap as before, so the ring nets leave the block as ports.
+
+The V2I output (ITAILV) and ring_bias's input (ITAILR) are two ports joined one level up. The loop
+bench's fit deck and the v2i bench put their sense source between them, which they did before by
+rewriting the block's netlist, and which an extracted block would not allow. The vco bench at tt
+gave the same figures before and after the change (code 3, f(0.6 V) 1.347 GHz, f(1.8 V)
+3.070 GHz, KVCO 1.511 GHz/V, and at -40 C 1.386, 3.249 and 1.703; signoff sim vco --corner tt
+--samples 0 on eb57e33).
+
+A bench includes a hand-written level only where signoff's netlist does not already define its
+subcircuits (capture.own_levels), so that a drawn block's extracted netlist is not redefined by
+its schematic level.
