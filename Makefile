@@ -66,7 +66,7 @@ synth:
 # LAYOUT
 # Magic draws each cell from its script; the LVS reference is the schematic netlist without
 # its estimated wire loads, which the drawn wires replace.
-DRAWN := ring_bias
+DRAWN := ring_bias swing_replica
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
