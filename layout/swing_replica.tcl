@@ -54,7 +54,6 @@ place rppd_w1_l4p35 R6 28.0 108.7
 place rppd_w1_l4p35 R5 28.0 114.1
 place rppd_w1_l4p35 R4 28.0 119.5
 
-
 # Metal2 rise from a gate pad to a Metal3 bus
 proc rise {x bottom level} {
     rect metal2 [expr {$x - 0.23}] [expr {$bottom - 0.1}] [expr {$x + 0.23}] $level
@@ -130,10 +129,10 @@ vias 2 3 46.6 3.4 0.26 0.26
 wire metal2 0.46 46.6 3.4 46.6 80.0
 vias 2 6 46.6 80.0 0.6 0.6
 wire metal6 2.6 30.0 80.0 46.6 80.0
-wire metal2 0.46 46.6 66.0 51.0 66.0
+wire metal2 0.46 46.6 66.0 50.77 66.0
 # IREF
 rise 44.0 8.865 12.5
-wire metal3 0.46 44.0 12.5 51.0 12.5
+wire metal3 0.46 44.0 12.5 50.77 12.5
 # M6 source and well to VDDA
 rect metal1 45.04 7.6 48.73 8.2
 vias 1 4 48.5 7.9 0.26 0.26
@@ -224,7 +223,7 @@ foreach y {23.3 36.8 42.0 114.5} {
     vias 2 3 45.2 $y 0.26 0.26
 }
 wire metal2 0.46 45.2 23.3 45.2 114.5
-wire metal3 0.46 45.2 42.0 51.0 42.0
+wire metal3 0.46 45.2 42.0 50.77 42.0
 vias 2 6 45.2 55.0 0.6 0.6
 wire metal6 2.6 30.0 55.0 45.2 55.0
 
@@ -236,7 +235,7 @@ wire metal2 0.46 20.0 104.5 20.0 109.5
 # VBN
 rect metal1 19.77 96.27 20.23 98.98
 vias 1 3 20.0 96.5 0.26 0.26
-wire metal3 0.46 20.0 96.5 51.0 96.5
+wire metal3 0.46 20.0 96.5 50.77 96.5
 # DEGEN
 rect metal2 20.9 99.77 24.73 100.23
 vias 1 2 24.5 100.0 0.26 0.26
