@@ -9,7 +9,8 @@ DRAWN, together with the LVS reference build/layout/NAME.spice. Only the scripts
 
 - `layout/devices.py` runs the kit's KLayout PCells (SG13_dev) under $PYTHON_EXE and writes the
   devices that Magic cannot draw cleanly into build/layout/kit_devices.gds, one named cell per
-  size (npn13G2_nx1, npn13G2_nx3, npn13G2_nx8, rppd_w1_l3p6, rppd_w1_l4p35, rppd_w0p5_l40).
+  size (npn13G2_nx1, npn13G2_nx3, npn13G2_nx8, rppd_w1_l3p6, rppd_w1_l4p35, rppd_w1_l13p2,
+  rppd_w0p5_l11p5, rppd_w0p5_l40, rppd_w0p5_l46, rppd_w0p5_l148p8).
   A new size is one more row in DEVICES.
 - `layout/devices.tcl` holds the procs below. A cell script sources it, reads the kit cells,
   loads its top cell, places devices, draws the nets one by one and calls `finish`.
@@ -63,6 +64,81 @@ these notes: DRC finds no error in the kit's deck, LVS matches, pex passes, and 
 1918.9 (41.6 by 46.0 um). ecl_stage is listed with `layout = ""` until it is drawn, so it is only noted.
 `signoff extract signoff/vco_core.toml ring_bias` gives Q2 as one device with nx 8, so an npn13G2
 PCell with Nx above 1 matches the schematic's Nx directly.
+
+## swing_replica
+
+The cell is 51.0 by 159.0 um. Its height is set by R1 and R12 (0.5 by 148.8 um), which lie as
+straight bodies. The left part holds the resistor array, and the right part stacks the amplifier
+and reference devices from the bottom, the two MIMs, and the replica half stage at the top.
+The ptap ring is the cell outline and carries VSS.
+
+Placement:
+
+- The resistor array has six vertical columns at 1.5 um pitch, mirrored about x 7.0. From the
+  left: dummies, R8 under R9, R12, R1, R10 under R11, dummies. R8 and R10 sit low (y 5.0) with
+  R9 and R11 above them (y 18.1), so both sense nodes are the joints at y 17.3. The outer
+  columns are the same two sizes, shorted to VSS, so every matched body sees the same neighbours.
+  LVS drops them.
+- Q4 and Q5 share one row (y 9.0) at the foot of the array, in the same orientation. M7 and M8
+  (y 8.0) and M6 follow to the right.
+- M2 and M3 are one row of ten 5 um fingers (y 22.5): dummy, A A B B B B A A, dummy, with A
+  the M2 side. The two drains of each side (strips 2 and 8 for A, 4 and 6 for B) sit at the same
+  distance from the centre, so the pair is common-centroid. M4 and M5 are the same row in
+  pMOS (y 36.0) on the same axis (x 27.0). Each dummy gate is tied to its outer strip, the source.
+- C1 (20 by 20 um) and C2 (16.3 by 16.3 um) are centred at x 30 (y 55 and 80).
+- Q2 and Q1 stack at x 20 (y 100 and 110), with R3 beside Q2, R4 to R6 in one column at x 28,
+  and M1 (eight fingers) at x 38.
+
+Nets:
+
+- VSS is the Metal1 ring, a Metal1 spine at x 12.2 to 13.0 beside the array, and Metal1 arms
+  to the dummies, R9, R11, R7, R3 and the guard rings of the nMOS devices.
+- VDDA is a Metal3 rail along the top and a 1 um Metal4 trunk at x 48.5. Metal4 taps reach the
+  collectors of Q4 and Q5 and the base of Q1, Metal3 buses the pMOS sources, and Metal5 straps
+  the bottom plates of C1 and C2. R1 and R4 reach the rail directly.
+- The lower ends of R8, R12, R1 and R10 run on four Metal3 levels under the bipolar row
+  (y 1.8, 2.6, 3.4 and 4.2) to Q4's emitter, Q4's base, Q5's base and Q5's emitter.
+- VREFSW continues from y 3.4 to M8's drain, then up a Metal2 track at x 46.6 to C2's top
+  plate on TopMetal1.
+- SENSEREP and SENSEREF leave the joints on Metal3 and Metal2, rise beside the array and feed
+  two Metal3 gate buses above the nMOS row (y 26.6 and 27.5).
+- Each MOS row has three Metal3 buses across its fingers (source, A drain, B drain), reached by
+  Via2 on the finger strips. MIRROR joins the nMOS and pMOS A drains and the pMOS gate bus on a
+  Metal2 track at x 44.0. VBP joins the B drains on a Metal2 track at x 45.2 that continues to
+  C1's top plate (TopMetal1 at y 55) and M1's gate bar (y 114.5).
+- VREP runs from R12's top on Metal2 down x 14.0 to a Metal3 bus at y 107.9, which takes R6,
+  Q1's collector and M1's drains.
+
+| port | layer | place | edge |
+| --- | --- | --- | --- |
+| IREF | Metal3 | x 49.8 to 51.0, y 12.27 to 12.73 | right |
+| VBP | Metal3 | x 49.8 to 51.0, y 41.77 to 42.23 | right |
+| VREFSW | Metal2 | x 49.8 to 51.0, y 65.77 to 66.23 | right |
+| VBN | Metal3 | x 49.8 to 51.0, y 96.27 to 96.73 | right |
+| VDDA | Metal3 | rail at y 155 to 157 | top |
+| VSS | Metal1 | ring, bottom edge | bottom |
+
+VBN and VBP both leave on the right edge, where the ring stages will sit.
+
+On commit beb2956, `signoff extract signoff/vco_core.toml swing_replica` matches, and
+`signoff run signoff/vco_core.toml --only drc,lvs,pex -j 2` finds no DRC error in the kit's deck,
+passes LVS and pex, and gives swing_replica.area_um2 as 8121.6.
+
+Traps met in this cell:
+
+- `vias` draws a 1 um cut by default, so its pads are 1.2 um. Four such stacks side by side
+  shorted the lower array nets together. Every stack here passes 0.26 0.26.
+- `load` picks up the .mag of an earlier run and the script paints over it, so a moved shape
+  stays in the old place too. The script deletes its .mag before loading.
+- The MOS generator with `botc 0` (no bottom gate contact) moves the guard ring too close to the
+  gate ends (pSD.i, pSD.j). Both contacts are kept, and the sources and drains are reached by
+  Via2 inside the fingers.
+- With `conn_gates 1`, the gate bar on Metal2 ends 0.105 um from the finger strips (M2.b). M1
+  is drawn with `viasrc 70 viadrn 70`, which shortens the strips.
+- Two stacked rppd bodies 0.18 um apart break EXTB.b (0.31). The upper body starts 1.6 um above
+  the lower one's end.
+- Two npn13G2 cells at 7.0 um pitch leave their pSD rings 0.3 um apart (pSD.b). Filling the gap
+  with pSD breaks Act.b instead, so Q5 sits at 7.1 um pitch.
 
 ## Traps
 
