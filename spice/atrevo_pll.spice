@@ -28,7 +28,7 @@ xlpf VCTRL VSS lpf
 
 * OSCILLATOR AND DIVIDER
 xvco VCTRL code0_hv code1_hv code2_hv iztc tapp tapn vbn clkv VDDA VDDD VSS vco_core
-xdiv tapp tapn vbn FB VCO8 VDDA VDDD VSS divider
+xdiv tapp tapn iztc FB VCO8 VDDA VDDD VSS divider
 
 * OUTPUT GATE
 xout clkv REF OUTEN BYP RSTN LOR CLKOUT VDDD VSS outgate
