@@ -70,11 +70,48 @@ the first count, below), with every FB period 32 ring cycles and every VCO8 peri
 everywhere. divider_swing is missed at fast and 125 C, where code 2 puts the 1.6 GHz point at a
 tail current low enough for 191 mV, and the largest swing reaches 666 mV at slow on the ring top,
 where the latch pairs' base-collector junctions are forward biased by most of it. Both follow from
-the stage tails taking the ring's VBN. The swing set apart from the ring current (a tail from
-IZTC, whose 1/rppd current through the rppd loads gives a swing flat over process and VCTRL) is
-the next step.
+the stage tails taking the ring's VBN, which the stage bias below removes.
 
 - **Counting on ring edges.** At slow 125 C the 1.6 GHz point first counted one VCO8 period as 9
   ring cycles, because VCO8's latency was within 0.1 ps of a whole number of ring periods and the
   intervals' ends fell on ring edges. FB, with 32 every time, showed that no edge was lost. Each
   output edge is now tied to the ring edge its mean phase behind it.
+
+## Stage bias from IZTC
+
+The stage tails now take their unit from div_bias, inside the divider, in place of the ring's VBN.
+div_bias mirrors 25 units of the IZTC line (250 uA) into a diode-connected copy of the unit tail
+(npn13G2 over 1 kohm of rppd), and the tails of div2_hbt and div2_cml copy it as before. IZTC goes
+as 1/rppd, so the unit drops a nearly constant voltage across its rppd degeneration and the swing
+across the rppd loads holds near 400 mV over process, VCTRL and temperature. DC operating points
+of ptat_bias, div_bias and the first two stages put 246 to 251 mV across the unit's degeneration at
+tt, slow and fast from -40 to 125 C. The base currents of all the tails are about 1 % of the unit,
+so the bias needs no helper, and the diode's node carries a 0.6 pF MIM against tail kickback.
+
+The divider's port IB became IZTC. atrevo_pll and the divider bench connect it to the IZTC line of
+ptat_bias, and VBN no longer carries the divider tails.
+
+| corner, temperature | code | 1.6 GHz point: ring, smallest swing | 2.8 GHz point | ring top | largest swing | VCO/8 latency, longest |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 3 | 1.60 GHz, 393 mV | 2.80 GHz, 376 mV | 3.07 GHz, 374 mV | 432 mV | 677 ps |
+| tt, -40 C | 3 | 1.59 GHz, 391 mV | 2.80 GHz, 378 mV | 3.25 GHz, 374 mV | 421 mV | 627 ps |
+| tt, 125 C | 4 | 1.60 GHz, 393 mV | 2.80 GHz, 371 mV | 3.22 GHz, 368 mV | 449 mV | 743 ps |
+| slow, 125 C | 5 | 1.60 GHz, 375 mV | 2.80 GHz, 359 mV | 3.10 GHz, 356 mV | 443 mV | 910 ps |
+| slow, -40 C | 4 | 1.61 GHz, 382 mV | 2.80 GHz, 369 mV | 3.10 GHz, 366 mV | 418 mV | 749 ps |
+| fast, -40 C | 1 | off the curve | 2.80 GHz, 387 mV | 2.86 GHz, 387 mV | 424 mV | 522 ps |
+| fast, 125 C | 2 | 1.56 GHz, 406 mV | 2.80 GHz, 384 mV | 2.90 GHz, 383 mV | 453 mV | 610 ps |
+
+These are `signoff sim signoff/atrevo.toml divider --corner C` on the cells of 8e96b50, with
+every FB period 32 ring cycles and every VCO8 period 8, so divider_count and divider_swing are met
+at every corner and temperature end. The smallest swing is still the first stage's, now 356 mV
+(slow 125 C, ring top), and it falls by about 20 mV from the 1.6 GHz point to the ring top. The
+largest swing drops from 666 to 453 mV, and the longest VCO/8 latency falls at every corner (910
+against 996 ps at slow 125 C).
+
+The ring frequencies at the bench's points agree with those on bc4aac1 to the table's 0.01 GHz, so
+the first stage's emitter followers, now at a fixed half unit, load the tap as before. The tap
+loads of the vco, v2i and jitter benches and of the loop bench's fit deck still bias their div2_hbt
+from VBN.
+
+The divider now draws its 250 uA reference branch beside about six units of tails, 0.6 mW more
+than the tails alone.
