@@ -113,5 +113,9 @@ the first stage's emitter followers, now at a fixed half unit, load the tap as b
 loads of the vco, v2i and jitter benches and of the loop bench's fit deck still bias their div2_hbt
 from VBN.
 
-The divider now draws its 250 uA reference branch beside about six units of tails, 0.6 mW more
-than the tails alone.
+The reference branch adds 250 uA, and every tail now runs at the full unit across the range. A DC
+operating point of the whole divider at tt with the clock held draws 2.10 mA from VDDA and 0.46 mA
+from VDDD, about 5.8 mW against the 5 mW of the power budget. The loop bench at tt
+(`signoff sim signoff/atrevo.toml loop --corner tt` on the cells of 8e96b50) keeps every row,
+with 20.26 mW of power against 19.41 mW on fbec78b, lock, count and correction sign met and
+step_err_pct 6.03.
