@@ -30,6 +30,6 @@ code 5, VCTRL 1.319 V, KVCO 1.337 GHz/V, offset 10.9 ps, ripple 13.2 uV and a sp
 -78.95 dBc (at most -35). A run at a 5 ps step over 24 cycles gave 13.0 uV and -79.06 dBc.
 
 With 8 mismatch samples at slow (`signoff sim signoff/atrevo.toml spur --corner slow --samples 8`
-on the cells of 710c662) the spur was -78.23 to -66.03 dBc, the worst in sample 2. The ripple
+on the cells of eb57e33) the spur was -78.23 to -66.03 dBc, the worst in sample 2. The ripple
 deck of sample 6 failed its operating point without the shunt and ran with it. A first run of
 the samples, before the ripple deck retried with the shunt, had lost that sample.
