@@ -239,10 +239,10 @@ def run(passes, folder, slots=2):
             print(f"# pass {item.name} stopped on its time step, rerun at a smaller step", file=sys.stderr, flush=True)
             continue
         if item.guessed and OP_FAILED in text:
-            (folder / f"{item.name}.log").rename(folder / f"{item.name}_unguessed.log")
+            (folder / f"{item.name}.log").rename(folder / f"{item.name}_first.log")
             item.build, item.guessed = item.guessed, None
             pending.insert(0, item)
-            print(f"# pass {item.name} operating point failed, rerun with starting guesses", file=sys.stderr, flush=True)
+            print(f"# pass {item.name} operating point failed, rerun from its second start", file=sys.stderr, flush=True)
             continue
         item.exit_code = process.returncode
         if not item.own_log:
@@ -720,9 +720,15 @@ def main():
     def fit_done():
         found["ring"] = fit_ring(fit_points(header, netlist, folder, code, found.get("fit_guesses", False)))
 
-    def guess_fit():
-        found["fit_guesses"] = True
-        return fit_deck(header, netlist, folder, code, "fit", list(enumerate(FIT_VCTRL)), FIT_SETTLE, True)[0]
+    def fit_build(guesses):
+        def build():
+            found["fit_guesses"] = guesses
+            return fit_deck(header, netlist, folder, code, "fit", list(enumerate(FIT_VCTRL)), FIT_SETTLE, guesses)[0]
+        return build
+
+    # The fit's operating point fails without the vco bench's guesses at 27 and 125 C, and guesses
+    # taken at 27 C once sent it to NaN at -40 C, so each tries first what its temperature needs.
+    cold = bool(temp) and float(temp) < 0
 
     # start of the whole loop, coarse while ptat_bias starts, then fine once the ring may run
     def coarse_done():
@@ -807,9 +813,7 @@ def main():
         return xtor_deck(name, header, netlist, code, found["stop"], state_file(), found["first"], delay, step=step)
 
     passes = [
-        Pass("fit", [], lambda: fit_deck(header, netlist, folder, code, "fit", list(enumerate(FIT_VCTRL)),
-                                         FIT_SETTLE)[0], fit_done,
-             guessed=guess_fit),
+        Pass("fit", [], fit_build(not cold), fit_done, guessed=fit_build(cold)),
         Pass("xtor_coarse", [], lambda: xtor_deck("xtor_coarse", header, netlist, code, COARSE_STOP,
                                                   vctrl=PRESET_FRACTION * vdd, trigger=vdd - START_DROP),
              coarse_done),
