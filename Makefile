@@ -66,7 +66,7 @@ synth:
 # LAYOUT
 # Magic draws each cell from its script; the LVS reference is the schematic netlist without
 # its estimated wire loads, which the drawn wires replace.
-DRAWN := ring_bias ecl_stage v2i swing_replica
+DRAWN := ring_bias ecl_stage v2i swing_replica vco_core
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
@@ -84,6 +84,14 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl build/layout/kit_devices.gds
 build/layout/%.spice: build/cells/%.spice
 	@mkdir -p build/layout
 	sed '/^XCW[0-9]* .* cparasitic /d' $< > $@
+
+# The block reads its leaves from their GDS, and its LVS reference holds their netlists.
+BLOCK_LEAVES := v2i ring_bias swing_replica ecl_stage
+
+build/layout/vco_core.gds: $(BLOCK_LEAVES:%=build/layout/%.gds)
+
+build/layout/vco_core.spice: spice/vco_core.spice $(BLOCK_LEAVES:%=build/layout/%.spice)
+	cat $^ > $@
 
 # SIGN-OFF
 signoff: cells layout
