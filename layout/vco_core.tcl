@@ -57,11 +57,20 @@ proc ring_path {points} {
 set ring 1.5
 set stage_w 34.0
 set stage_h 48.0
-set gap_x 48.0         ;# between the ring columns
+set gap_x 52.0         ;# between the ring columns, sets the length of the straight links
+set fold_pitch 3.0     ;# pair pitch of the folds between the rows
+set port_pitch 1.0     ;# pair pitch of every other ring run and of the ports
 set gap_y 4.0          ;# between the ring rows, for VBN and VBP
 set y_bottom 22.0      ;# lower ring row
 set y_top [expr {$y_bottom + $stage_h + $gap_y}]
-set height [expr {2 * $y_bottom + $stage_h + $gap_y + 32.8}]
+# Ring stage ports sit 15.1 um either side of the stage axis (8.9 and 39.1 from its base), and
+# a pair forms 0.5 um either side of it. The top edge is as far above the upper row's pair as
+# the bottom edge is below the lower row's link, so every ring port branch has one length.
+set low 8.9
+set high 39.1
+set pair_low 23.5
+set pair_high 24.5
+set height [expr {$y_top + $pair_low + $y_bottom + $low + 0.4}]
 
 set v2i_x 3.0
 set v2i_y 8.0
@@ -69,10 +78,11 @@ set replica_x 238.0
 set replica_y 8.0
 set bias_x 238.0
 set bias_y 64.0
-set left [expr {$replica_x + 159.0 + 22.0}]
+set side 12.5          ;# ring column edge to the outer side of a supply strap
+set left [expr {$replica_x + 159.0 + $side + 9.5}]
 set right [expr {$left + $stage_w + $gap_x}]
 set east [expr {$right + $stage_w}]
-set width [expr {$east + 15.0}]
+set width [expr {$east + $side + 2.5}]
 
 ptap_ring 0 0 $width $height $ring
 
@@ -90,21 +100,16 @@ put ecl_stage STAGE3 $right $y_bottom h
 put ecl_stage STAGE4 $left $y_bottom 180
 
 # RING
-# Stage outputs and inputs sit 15.1 um either side of the stage axis (8.9 and 39.1 from its
-# base). Every link leaves on Metal3 and climbs on Metal4; a pair runs 1 um apart.
-set low 8.9
-set high 39.1
-set pair_low 23.5
-set pair_high 24.5
+# Every link leaves on Metal3 and climbs on Metal4, on 0.46 um wires.
 
 # Link in a column gap between an output at x_out and an input at x_in, straight across
 proc straight_link {x_out x_in base} {
-    global low high pair_low pair_high height
+    global low high pair_low pair_high height port_pitch
     set step [expr {$x_in > $x_out ? 1.5 : -1.5}]
     set xa [expr {$x_out + $step}]
     set xb [expr {$x_in - $step}]
     set xm [expr {($xa + $xb) / 2.0}]
-    foreach {out pair branch} [list $low $pair_low [expr {$xm - 0.5}] $high $pair_high [expr {$xm + 0.5}]] {
+    foreach {out pair branch} [list $low $pair_low [expr {$xm - $port_pitch / 2.0}] $high $pair_high [expr {$xm + $port_pitch / 2.0}]] {
         set y1 [expr {$base + $out}]
         set y2 [expr {$base + $pair}]
         ring_path [list [expr {$x_out - $step / 3.0}] $y1 $xa $y1 $xa $y2 $xb $y2 $xb $y1 \
@@ -115,12 +120,12 @@ proc straight_link {x_out x_in base} {
 }
 
 # Link in a column gap that bends: the lower output reaches the upper input and the upper
-# output the lower input, on two Metal4 columns 1 um apart that run on down to the block edge
+# output the lower input, on two Metal4 columns that run on down to the block edge
 proc bent_link {x_out x_in base} {
-    global low high
+    global low high port_pitch
     set xm [expr {($x_out + $x_in) / 2.0}]
     set sign [expr {$x_in > $x_out ? 1 : -1}]
-    set step [expr {$sign * 0.5}]
+    set step [expr {$sign * $port_pitch / 2.0}]
     # lower output to upper input, entering 0.4 um above the centre of each port
     set x_up [expr {$xm - $step}]
     set y1 [expr {$base + $low + 0.4}]
@@ -142,23 +147,30 @@ proc bent_link {x_out x_in base} {
 }
 
 # Fold at the end of the rows: the pair forms at the upper row's axis, runs down to the lower
-# row's axis and on up to the block edge. The lower net keeps the inner column.
+# row's axis, and leaves for the block edge from the upper row's axis at the port pitch. The
+# lower net keeps the inner column. The run between the rows is wider than the port pitch,
+# because its extra length would otherwise give the fold more coupling than a link in the
+# column gap.
 proc fold {edge direction} {
-    global low high pair_low pair_high y_top y_bottom height
+    global low high pair_low pair_high y_top y_bottom height fold_pitch port_pitch
     set xc [expr {$edge + $direction * 1.5}]
-    foreach {out pair column} [list $low $pair_low [expr {$edge + $direction * 3.0}] \
-                                   $high $pair_high [expr {$edge + $direction * 4.0}]] {
+    set inner [expr {$edge + $direction * 3.0}]
+    foreach {out pair run branch} [list $low $pair_low $inner $inner \
+            $high $pair_high [expr {$inner + $direction * $fold_pitch}] [expr {$inner + $direction * $port_pitch}]] {
         set top_out [expr {$y_top + $out}]
         set top_pair [expr {$y_top + $pair}]
         set bottom_out [expr {$y_bottom + $out}]
         set bottom_pair [expr {$y_bottom + $pair}]
         ring_path [list [expr {$edge - $direction * 0.5}] $top_out $xc $top_out $xc $top_pair \
-            $column $top_pair]
+            $run $top_pair]
         ring_path [list [expr {$edge - $direction * 0.5}] $bottom_out $xc $bottom_out $xc \
-            $bottom_pair $column $bottom_pair]
-        rect metal4 [expr {$column - 0.23}] $bottom_pair [expr {$column + 0.23}] $height
-        corner $column $top_pair
-        corner $column $bottom_pair
+            $bottom_pair $run $bottom_pair]
+        rect metal4 [expr {$run - 0.23}] $bottom_pair [expr {$run + 0.23}] $top_pair
+        rect metal4 [expr {$branch - 0.23}] $top_pair [expr {$branch + 0.23}] $height
+        foreach corner_x [lsort -unique [list $run $branch]] {
+            corner $corner_x $top_pair
+        }
+        corner $run $bottom_pair
     }
 }
 
@@ -172,8 +184,8 @@ fold $left -1
 # one block rail, and a 3 um Metal4 strap on each side of the ring ties the three rail levels.
 # VSS: Metal2 straps over the stage rings at each row edge, tied by 3 um Metal2 straps on each
 # side of the ring to a Metal2 bar over the guard ring at the bottom edge.
-set strap_left [expr {$left - 12.5}]
-set strap_right [expr {$east + 12.5}]
+set strap_left [expr {$left - $side}]
+set strap_right [expr {$east + $side}]
 set rail_top [expr {$height - 3.8}]
 
 rect metal3 $ring [expr {$y_top + 43.4}] [expr {$width - $ring}] $rail_top
@@ -202,9 +214,10 @@ foreach x [list $left $right] {
     }
 }
 
-# v2i, swing_replica and ring_bias: VSS rings to the guard ring through a Metal1 plate, VDDA up
-# to the block rail on Metal3
-rect metal1 0.05 0.05 [expr {$replica_x + 159.0}] [expr {$v2i_y + 0.6}]
+# v2i, swing_replica and ring_bias: VSS rings to the guard ring and the left VSS strap through a
+# Metal1 plate, VDDA up to the block rail on Metal3
+rect metal1 0.05 0.05 [expr {$strap_left + 3.0}] [expr {$v2i_y + 0.6}]
+vias 1 2 [expr {$strap_left + 1.5}] [expr {$ring + 3.0}] 2.6 5.0
 rect metal1 [expr {$bias_x + 1.0}] [expr {$replica_y + 51.0 - 0.6}] [expr {$bias_x + 40.6}] [expr {$bias_y + 0.6}]
 set v2i_rail [expr {$v2i_x + 230.605 - 228.005}]
 rect metal3 $v2i_rail [expr {$v2i_y + 98.0}] [expr {$v2i_rail + 2.0}] $rail_top
@@ -216,9 +229,9 @@ rect metal3 [expr {$bias_x + 1.5}] [expr {$bias_y + 44.0}] [expr {$bias_x + 40.1
 # its Metal4 bias pins into the gap; stage 3, mirrored, reaches up along its own trunks.
 set vbn_y [expr {$y_top - 1.5}]
 set vbp_y [expr {$y_top - 3.0}]
-set vbn_x [expr {$left - 17.5}]
-set vbp_x [expr {$left - 16.0}]
-set bus_end [expr {$east + 7.0}]
+set vbn_x [expr {$strap_left - 5.0}]
+set vbp_x [expr {$strap_left - 3.5}]
+set bus_end [expr {$strap_right - 5.0}]
 wire metal5 1.0 $vbn_x $vbn_y $bus_end $vbn_y
 wire metal5 1.0 $vbp_x $vbp_y $bus_end $vbp_y
 foreach x [list $left $right] {
@@ -298,18 +311,18 @@ edge_label ITAILV 6 output metal4 $v2i_itail_x 1.0 top
 edge_label ITAILR 7 input metal4 $bias_itail_x 1.0 top
 
 set mid [expr {($left + $stage_w + $right) / 2.0}]
-edge_label TAPP 8 output metal4 [expr {$left - 4.0}] 0.46 top
+edge_label TAPP 8 output metal4 [expr {$left - 3.0 - $port_pitch}] 0.46 top
 edge_label TAPN 9 output metal4 [expr {$left - 3.0}] 0.46 top
-edge_label RING1P 10 output metal4 [expr {$mid - 0.5}] 0.46 top
-edge_label RING1N 11 output metal4 [expr {$mid + 0.5}] 0.46 top
+edge_label RING1P 10 output metal4 [expr {$mid - $port_pitch / 2.0}] 0.46 top
+edge_label RING1N 11 output metal4 [expr {$mid + $port_pitch / 2.0}] 0.46 top
 edge_label RING2P 12 output metal4 [expr {$east + 3.0}] 0.46 top
-edge_label RING2N 13 output metal4 [expr {$east + 4.0}] 0.46 top
-edge_label RING3P 14 output metal4 [expr {$mid + 0.5}] 0.46
-edge_label RING3N 15 output metal4 [expr {$mid - 0.5}] 0.46
+edge_label RING2N 13 output metal4 [expr {$east + 3.0 + $port_pitch}] 0.46 top
+edge_label RING3P 14 output metal4 [expr {$mid + $port_pitch / 2.0}] 0.46
+edge_label RING3N 15 output metal4 [expr {$mid - $port_pitch / 2.0}] 0.46
 edge_label VBN 16 output metal4 $bias_vbn_x 1.0 top
 
-rect metal3 [expr {$strap_left}] $rail_top [expr {$strap_left + 3.0}] $height
-edge_label VDDA 17 inout metal3 [expr {$strap_left + 1.5}] 3.0 top
+rect metal3 [expr {$strap_left - 8.0}] $rail_top $strap_left $height
+edge_label VDDA 17 inout metal3 [expr {$strap_left - 4.0}] 8.0 top
 edge_label VSS 18 inout metal2 [expr {($strap_left + $strap_right) / 2.0}] [expr {$strap_right - $strap_left}]
 
 finish vco_core
