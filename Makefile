@@ -12,7 +12,7 @@ SCHEMATICS := $(addprefix cells/,$(CELLS:=.sch))
 NETLISTS := $(addprefix build/cells/,$(CELLS:=.spice))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cells schematics main test signoff clean setup lint synth sensitivity layout
+.PHONY: all cells schematics main test signoff clean setup lint synth sensitivity layout plot
 .SECONDARY:
 
 all: cells
@@ -92,6 +92,12 @@ build/layout/vco_core.gds: $(BLOCK_LEAVES:%=build/layout/%.gds)
 
 build/layout/vco_core.spice: spice/vco_core.spice $(BLOCK_LEAVES:%=build/layout/%.spice)
 	cat $^ > $@
+
+# BLOCK PICTURE
+plot: doc/vco_core_layout.png
+
+doc/vco_core_layout.png: build/layout/vco_core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@ --width 900
 
 # SIGN-OFF
 signoff: cells layout

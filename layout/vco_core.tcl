@@ -268,11 +268,11 @@ wire metal5 1.0 $vbn_x $track_vbn $vbn_x $bias_vbn_y
 set bias_vbn_x [expr {$bias_x + 37.5}]
 vias 2 5 $bias_vbn_x $bias_vbn_y 0.8 0.8
 wire metal5 1.0 $bias_vbn_x $bias_vbn_y $vbn_x $bias_vbn_y
-wire metal4 1.0 $bias_vbn_x $bias_vbn_y $bias_vbn_x $height
+wire metal4 1.0 $bias_vbn_x $bias_vbn_y $bias_vbn_x [expr {$height - 0.5}]
 
 # IZTC from v2i to swing_replica along the bottom
 set v2i_iref [expr {$v2i_x + 230.605 - 201.84}]
-wire metal3 0.4 $v2i_iref 0 $v2i_iref [expr {$v2i_y + 0.6}]
+wire metal3 0.4 $v2i_iref 0.2 $v2i_iref [expr {$v2i_y + 0.4}]
 vias 3 5 $v2i_iref $track_vbp 0.8 0.8
 wire metal5 1.0 $v2i_iref $track_vbp $replica_iref $track_vbp
 
@@ -280,10 +280,10 @@ wire metal5 1.0 $v2i_iref $track_vbp $replica_iref $track_vbp
 set v2i_itail_x [expr {$v2i_x + 230.605 - 224.605}]
 set v2i_itail_y [expr {$v2i_y + 98.36}]
 vias 3 4 $v2i_itail_x $v2i_itail_y 0.8 0.8
-wire metal4 1.0 $v2i_itail_x $v2i_itail_y $v2i_itail_x $height
+wire metal4 1.0 $v2i_itail_x $v2i_itail_y $v2i_itail_x [expr {$height - 0.5}]
 set bias_itail_x [expr {$bias_x + 13.4}]
 vias 3 4 $bias_itail_x [expr {$bias_y + 13.0}] 0.8 0.8
-wire metal4 1.0 $bias_itail_x [expr {$bias_y + 13.0}] $bias_itail_x $height
+wire metal4 1.0 $bias_itail_x [expr {$bias_y + 13.0}] $bias_itail_x [expr {$height - 0.5}]
 
 # INPUT PORTS
 foreach {name y1 y2} {CODE0 3.6 4.0 CODE1 4.4 4.8 CODE2 5.2 5.6 VCTRL 118.78 119.18} {
