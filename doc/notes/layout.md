@@ -249,6 +249,125 @@ Traps met in this cell:
 - Two npn13G2 cells at 7.0 um pitch leave their pSD rings 0.3 um apart (pSD.b). Filling the gap
   with pSD breaks Act.b instead, so Q5 sits at 7.1 um pitch.
 
+## vco_core
+
+vco_core is 554.0 by 128.8 um. layout/vco_core.tcl reads the four leaves from their built GDS
+(read only, so they are written back exactly as checked), places them and draws the wiring
+between them. v2i lies on its side at the bottom left (turned by 270 degrees), with its inputs
+on the bottom edge. swing_replica lies on its side to the right of it (turned by 90 degrees,
+ports down), ring_bias sits above the replica, and the ring takes the right end. The picture
+doc/vco_core_layout.png is drawn by `make plot` (layout/plot.py) from the GDS of commit 6b4b4b4.
+
+### Ring
+
+The four stages form a folded ring of two rows with a 52 um gap between the columns and a 4 um
+gap between the rows. Stage 1 and stage 2 run left to right in the upper row. Stage 3 (mirrored)
+and stage 4 (turned by 180 degrees) run right to left in the lower row. Stage 4 is turned so that
+the crossed return to stage 1 runs straight, and the inversion becomes a bend in the link from
+stage 3 to stage 4, where both wires take the same length.
+
+| link | net | route |
+| --- | --- | --- |
+| stage 1 to 2 | RING1P/N | column gap: each output climbs to the stage axis, the pair crosses the gap 1 um apart, the port branch leaves from its middle |
+| stage 2 to 3 | RING2P/N | right fold: the pair forms at the upper axis and runs down to the lower axis |
+| stage 3 to 4 | RING3P/N | column gap: two Metal4 columns 1 um apart, one up and one down, entering the ports 0.4 um off centre |
+| stage 4 to 1 | TAPP/TAPN | left fold, the mirror of the right one |
+
+- Every ring wire is 0.46 um, horizontal on Metal3 and vertical on Metal4, with one Via3 at each
+  corner.
+- Each pair leaves for the block edge on two Metal4 columns 1 um apart. The top edge is as far
+  above the upper row's pair (23.5 um over the row base) as the bottom edge is below the lower
+  row's link, so all four branches are 31.3 um long. RING1, RING2 and TAP leave at the top edge,
+  RING3 at the bottom edge.
+- The fold pairs run 3 um apart between the rows. At 1 um, their 52 um run gave the folds about
+  3.5 fF (10%) more than the links in the column gap.
+
+The wiring capacitance of each ring net, summed over the coupling capacitors of the pex netlist
+(`signoff run signoff/vco_core.toml --only drc,lvs,pex -j 2` on commit 6b4b4b4):
+
+| net | fF | net | fF |
+| --- | --- | --- | --- |
+| RING1P | 36.50 | RING1N | 36.00 |
+| RING2P | 35.82 | RING2N | 36.64 |
+| RING3P | 35.68 | RING3N | 35.24 |
+| TAPP | 36.39 | TAPN | 35.75 |
+
+All eight lie between 35.2 and 36.6 fF, within 2.1% of their mean (36.0 fF). About 24 fF of each is inside the two stages it
+joins (OUTP 18.1 fF and INP 5.9 fF in ecl_stage alone), which is well above the 15 fF wire
+estimate in cells/src/ecl_stage.txt. The outer net of a fold (RING2N, TAPP) carries about 1 fF
+more routing than the inner one, and an INP carries 0.4 fF more than an INN inside the stage.
+
+### Bias and supplies
+
+- VBN (upper) and VBP (lower) are 1 um Metal5 buses in the row gap. Each stage drops its Metal4
+  bias pins into the gap. Stage 3, mirrored, has its pins at the bottom, so Metal4 runs up along
+  its own trunks to the buses. The buses run on over the right fold, so both folds cross them.
+- VBP comes from swing_replica and VBN from both swing_replica and ring_bias, on Metal5 tracks
+  along the bottom and across above the replica, up a Metal5 column left of the ring. VBN leaves
+  at the top edge on Metal4 above ring_bias's own VBN trunk.
+- IZTC joins v2i's IREF and swing_replica's IREF on a Metal5 track along the bottom.
+- VDDA: the stage rails (Metal3, 4.6 um) are bridged across the gaps; the two rails at the row
+  gap form one 13.2 um band. The upper rails join the block rail, 7.6 um of Metal3 under the top
+  edge. A 3 um Metal4 strap on each side of the ring ties the three rail levels with 54, 150 and
+  54 Via3 cuts. v2i, swing_replica and ring_bias reach the block rail on Metal3 (2 um or wider).
+  The VDDA port is an 8 um Metal3 tab from the rail to the top edge.
+- VSS: Metal2 straps lie over the stage rings at each row edge (1.2 um at the outer edges,
+  6.4 um across the row gap), with 78 Via1 cuts on each side of each stage. A 3 um Metal2 strap
+  on each side of the ring takes them down to a 1.5 um Metal2 bar over the guard ring (353 Via1
+  cuts), which is the VSS port. v2i, swing_replica and ring_bias reach the guard ring through an
+  8.5 um Metal1 plate along the bottom, which ends under the left strap with 73 Via1 cuts.
+- The guard ring is a 1.5 um contacted ptap ring at the outline.
+
+With the kit's ratings (Metal1 1 mA/um, Metal2 to Metal4 2 mA/um, 0.4 mA per cut), a stage's
+1.35 mA at slow needs 0.7 um of Metal2 to Metal4 and four cuts. The narrowest supply paths are
+the 1.2 um VSS straps (2.4 mA, which carry at most half a row), the side straps (6 mA each, for
+2.7 mA each) and the VDDA port tab (16 mA, for the block's 7 mA).
+
+| port | layer | box (um) | edge |
+| --- | --- | --- | --- |
+| VCTRL | Metal3 | x 114.425 to 114.825 | bottom |
+| CODE0 | Metal3 | x 229.605 to 230.005 | bottom |
+| CODE1 | Metal3 | x 228.805 to 229.205 | bottom |
+| CODE2 | Metal3 | x 228.005 to 228.405 | bottom |
+| IZTC | Metal3 | x 31.565 to 31.965 | bottom |
+| ITAILV | Metal4 | x 8.5 to 9.5 | top |
+| ITAILR | Metal4 | x 250.9 to 251.9 | top |
+| TAPP | Metal4 | x 414.77 to 415.23 | top |
+| TAPN | Metal4 | x 415.77 to 416.23 | top |
+| RING1P | Metal4 | x 478.27 to 478.73 | top |
+| RING1N | Metal4 | x 479.27 to 479.73 | top |
+| RING2P | Metal4 | x 541.77 to 542.23 | top |
+| RING2N | Metal4 | x 542.77 to 543.23 | top |
+| RING3P | Metal4 | x 479.27 to 479.73 | bottom |
+| RING3N | Metal4 | x 478.27 to 478.73 | bottom |
+| VBN | Metal4 | x 275.0 to 276.0 | top |
+| VDDA | Metal3 | x 398.5 to 406.5 | top |
+| VSS | Metal2 | x 406.5 to 551.5, y 0 to 1.5 | bottom |
+
+The labels are 1 um deep from the edge (0 to 1.0 at the bottom, 127.8 to 128.8 at the top).
+
+The LVS reference build/layout/vco_core.spice is spice/vco_core.spice followed by the stripped
+netlists of the four leaves. `signoff extract signoff/vco_core.toml vco_core` matches in about
+6 s. `signoff run signoff/vco_core.toml --only drc,lvs,pex -j 2` on commit 6b4b4b4 finds no DRC
+error in the kit's deck, LVS matches, pex passes, vco_core.area_um2 is 71396 and
+vco_core.wiring_fF is 2413.
+
+Traps met in this block:
+
+- Magic warns that npn13G2_nx1, rppd_w1_l3p6, rppd_w1_l4p35 and cap_cmim_BDELUJ already exist
+  when the second leaf is read. They are the same cells (a generator cell's name follows its
+  parameters), so the warning is harmless, but a leaf with a different cell under a shared name
+  would silently take the first one.
+- `wire` extends both ends by half its width, so the port wires first ran up to 0.5 um beyond
+  the block edge (the GDS box was 129.3 um high). Wires that end on the edge stop half a width
+  short, or are drawn with `rect`.
+- The Metal1 plate to the guard ring started 0.05 um inside the ring's Metal1 and left two
+  M1.b notches. It now starts on the ring's own edge.
+- Two crossing columns with both Metal3 stubs at the port centres would overlap. Entering the
+  ports 0.4 um above and below the centre keeps the stubs 0.34 um apart.
+- A fold whose branch column differs from its run column needs a Via3 at both on the upper
+  axis. Leaving one out opened TAP and RING2, which LVS reported as unmatched nets.
+
 ## Traps
 
 - Magic's gencell cells are written empty when `gds readonly` is still true, because they inherit
