@@ -59,6 +59,40 @@ FOLLOWS_VCTRL = "xvco.xv2i.x"
 
 
 
+# DRAWN BLOCK
+DRAWN_CELLS = {"v2i", "ring_bias", "swing_replica", "ecl_stage"}
+DRAWN_NET = re.compile(r"\bxvco\.([A-Za-z0-9_#.]+)")
+
+
+def flat_vco_core(netlist):
+    """Whether the netlist holds vco_core as one flat extracted subcircuit, without its cells.
+
+    A netlist that is not there holds no block, and the deck's own .include of it fails in ngspice.
+    """
+    if not Path(netlist).is_file():
+        return False
+    inside, found = False, False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == "vco_core"
+            found = found or inside
+        elif inside and words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0].lower() == "x" and words[-1].lower() in DRAWN_CELLS:
+            return False
+    return found
+
+
+def drawn_names(netlist, text):
+    """Nets inside vco_core as the netlist names them: xvco.xv2i.gate is xvco.xv2i_gate once extracted."""
+    if not flat_vco_core(netlist):
+        return text
+    return DRAWN_NET.sub(lambda match: "xvco." + match.group(1).replace(".", "_"), text)
+
+
 def vco_core_lines(itail_v2i="itail", itail_ring="itail"):
     """vco_core with a d2s on every ring tap, so that the four stages see the same load."""
     return [
@@ -269,7 +303,7 @@ class Sweep:
             f"Cgate clkv 0 {CLKV_LOAD:g}",
             # A short differential kick starts the ring from its balanced operating point.
             f"Ikick tapp tapn PWL(0 0 20p {KICK_AMPS:g} 120p {KICK_AMPS:g} 140p 0)",
-            nodesets,
+            drawn_names(netlist or self.netlist, nodesets),
         ]
         return lines
 

@@ -750,3 +750,19 @@ def test_vco_core_lines_join_or_split_the_tail_and_load_every_tap():
     ports = (Path(__file__).resolve().parents[1] / "spice" / "vco_core.spice").read_text()
     opening = " ".join(line.lstrip("+") for line in ports.splitlines() if line.startswith((".subckt", "+")))
     assert len(opening.split()) - 2 == len(core) - 2
+
+
+def test_nets_inside_a_flat_vco_core_lose_their_dots(tmp_path):
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt vco_core VCTRL VBN\nXM1 xv2i_gate VCTRL VBN VBN sg13_hv_pmos w=1u l=1u\n.ends vco_core\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt d2s A B\n.ends\n")
+    level = tmp_path / "level.spice"
+    level.write_text(".subckt vco_core VCTRL VBN\nxv2i VCTRL VBN v2i\nxbias VBN ring_bias\n.ends vco_core\n")
+    text = ".nodeset v(xvco.xv2i.gate)=1.5 v(xvco.vbp)=1.3 v(iztc)=1 v(xclock.xq1.b)=0.9"
+    assert vco.flat_vco_core(flat) and not vco.flat_vco_core(cells) and not vco.flat_vco_core(level)
+    assert vco.drawn_names(flat, text) == \
+        ".nodeset v(xvco.xv2i_gate)=1.5 v(xvco.vbp)=1.3 v(iztc)=1 v(xclock.xq1.b)=0.9"
+    assert vco.drawn_names(cells, text) == text
+    assert vco.drawn_names(level, text) == text
+    assert not vco.flat_vco_core(tmp_path / "missing.spice")
