@@ -77,19 +77,24 @@ ratios to within 1.62, 1.98 and 1.19 % at tt, slow and fast (at most 5), and wit
 Away from 1.4 V the compensated V2I still peaks 6.96 dB at tt at the 1.6 GHz point (0.83 V),
 which no row judges yet.
 
-**model bench** (model, `signoff sim ... model --corner C` on 9da8c3b, fast on 74e5b0b; the
-real-number loop's rows on the divider latencies of bc4aac1, which it now measures)
+**model bench** (model, `signoff sim ... model --corner C` on 9da8c3b, fast on 74e5b0b, for the
+loop model's rows; the real-number loop's rows with the fits of 65f7362)
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | bandwidth at 1.6 and 2.8 GHz, MHz | 1.704, 1.696 | 2.115, 1.539 | none, 1.770 | 1.2 to 3.0 |
 | phase margin at 1.6 and 2.8 GHz, deg | 62.4, 61.8 | 61.0, 61.6 | none, 62.1 | at least 55 |
-| lock, real-number loop with atrevo_ctrl, us | 7.31 | 6.69 | 7.50 | at most 40 |
+| lock, real-number loop with atrevo_ctrl, us | 7.48 | 7.58 | 7.33 | at most 40 |
 | LOR after the last REF edge at 50 MHz, periods | 4.25 | 4.34 | 4.12 | at most 8 |
-| relock after a long loss, us | 3.58 | 3.93 | 3.74 | at most 20 |
-| VCO/8 latency at 1.6 and 2.8 GHz, ps | 816, 656 | 996, 795 | none, 561 | |
+| relock after a long loss, us | 3.60 | 2.73 | 3.71 | at most 20 |
 | random jitter 10 kHz to 20 MHz, ps rms (estimate) | | **39.5** | | at most 8 (slow) |
 | supply jitter, 20 mV on VDDA, ps peak to peak | **62.6** | **280** | **33.0** | at most 5 (stretch) |
+
+The real-number loop runs with every block figure that the bench fits at the corner: the tuning
+curve at the captured code, the pump currents, the filter, VPRE and the replica buffer's output
+resistance (1.397, 1.327 and 1.467 V through 3.91, 5.52 and 2.94 kohm at tt, slow and fast), the
+detector's reset width (191, 255, 144 ps) and offset (-0.57, 5.90, -6.53 ps), and the divider's FB
+and VCO/8 latencies (doc/notes/model.md, fits at each corner). The pump keeps the DC current.
 
 At fast 1.6 GHz lies below code 1's curve at 0.6 V (the range_low miss), so that point has no
 figure. The real-number loop's runt check now judges each CLKOUT pulse by the CKV half cycles
@@ -139,12 +144,29 @@ and fast (detector_gain, 0.9 to 1.1, pending), with offsets of -6.2, 7.2 and -1.
 loop on transistors answers a 40 ps reference step as the model does with the DC current, so the
 model keeps it (phase detector and pump notes).
 
-**divider bench** (`signoff sim ... divider --corner C` on bc4aac1, schematic): vco_core's tap
-drives the transistor divider and both converters at the 1.6 GHz, 2.8 GHz and 1.8 V points. FB
-takes exactly 32 ring cycles and VCO8 exactly 8 at every corner and temperature end. The smallest
-stage swing is 238, 291 and 320 mV at tt, slow and fast, and 191 mV at fast 125 C (divider_swing,
-at least 200, pending there), because the stage tails follow the ring current. The VCO/8 latency
-is 818, 996 and 561 ps at the longest.
+**divider bench** (`signoff sim ... divider --corner C` on the cells of 8e96b50, schematic):
+vco_core's tap drives the transistor divider and both converters at the 1.6 GHz, 2.8 GHz and 1.8 V
+points. FB takes exactly 32 ring cycles and VCO8 exactly 8 at every corner and temperature end.
+The stage tails take a unit from the IZTC line (div_bias) in place of the ring's VBN, so the
+smallest stage swing is 356 to 406 mV everywhere (at least 200), where it was 191 mV at fast
+125 C, and the largest fell from 666 to 453 mV. The VCO/8 latency is 677, 910 and 522 ps at the
+longest at tt, slow and fast. The divider now draws about 5.8 mW at tt, over its 5 mW share of the
+power budget, and the loop bench at tt gives 20.26 mW (at most 30).
+
+**spur bench** (`signoff sim ... spur --corner slow` on 87f6aa8, schematic): pfd, both lvlshift,
+cp and lpf run in lock at 78.125 MHz with FB at the phase error where the pump's net charge is
+zero, and the ripple on VCTRL at the reference frequency, with the KVCO of the vco bench's method at
+the same corner, gives -78.95 dBc (at most -35). Eight mismatch samples at slow give -78.23 to
+-66.03 dBc (doc/notes/spur.md).
+
+**layout** (signoff/vco_core.toml, kind analog): vco_core, the V2I, ring_bias, swing_replica and
+the four ring stages, is drawn by Magic scripts (layout/), 554.0 by 128.8 um, with zero DRC errors
+in the kit's KLayout deck and an LVS match for the block and for each of its four cells. The ring
+is folded two by two, so the eight ring nets carry 35.2 to 36.6 fF of wiring each. The d2s
+converters sit one level up. The PLL's benches still simulate the schematic. The layout fault
+(the tail via of ecl_stage left out) is caught by LVS.
+
+![vco_core layout](doc/vco_core_layout.png)
 
 **outgate deck** (`signoff sim ... outgate --corner C` on the cells of 3025259): CLKOUT runs at CKV
 after REF is lost in bypass at every corner, with the shortest pulse 0.485, 0.436 and 0.478 of the
@@ -178,15 +200,16 @@ and divider latencies. The wall time stays under 60 minutes. The largest remaini
 loop bench's ten-cycle runs, the divider bench's DC starts at the temperature ends, and the vco
 bench's tt mismatch sample 3.
 
-The open rows, with their figures, are in signoff/pending, which CI prints. The spur and
-output-path benches, the 4-bit code and the detector's weights, the vco_core layout, the flow and
-the datasheet are not built yet.
+The open rows, with their figures, are in signoff/pending, which CI prints. The output-path bench,
+the 4-bit code and the detector's weights, the PLL's benches on the extracted vco_core, the flow
+and the datasheet are not built yet.
 
 
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice 45, Verilator 5.046,
-Icarus Verilog, Yosys, Python 3 and the sign-off command `signoff`, which judges every figure
+Icarus Verilog, Yosys, Magic, a Python with KLayout's module (`$PYTHON_EXE`), Python 3 and the
+sign-off command `signoff`, which judges every figure
 against the specification's limits. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open
 items, signoff/pending.
@@ -196,8 +219,10 @@ items, signoff/pending.
 | `make main` | builds every netlist from its schematic and runs the closed-loop lock run at typical (`signoff sim signoff/atrevo.toml loop --corner tt`), printing its figures |
 | `make test` | runs the tests of our own measurement code and models |
 
-Other targets: `make lint` (Verilator lint of atrevo_ctrl), `make synth` (Yosys on sg13g2_stdcell)
-and `make sensitivity` (the vco bench at tt with one cause moved at a time, outside CI).
+Other targets: `make layout` (Magic draws vco_core and its cells into build/layout/), `make plot`
+(the layout picture in doc/), `make lint` (Verilator lint of atrevo_ctrl), `make synth` (Yosys on
+sg13g2_stdcell) and `make sensitivity` (the vco bench at tt with one cause moved at a time, outside
+CI).
 
 `.ci/run` installs what it needs, builds, runs `signoff run` on each configuration in signoff/,
 prints signoff/pending, lints and synthesises the logic and runs the tests.
@@ -207,11 +232,12 @@ prints signoff/pending, lints and synthesises the logic and runs the tests.
 | folder | contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics and symbols, written by cells/schgen.py from the descriptions in cells/src/, each device with the reason for its size |
-| spice/ | the levels above the leaf cells: vco_core, divider, sensor and atrevo_pll |
+| spice/ | the levels above the leaf cells: vco_core (the drawn block), divider, sensor and atrevo_pll |
+| layout/ | the Magic scripts that draw vco_core and its cells, the kit devices they place, and the plot script |
 | rtl/ | atrevo_ctrl and its synthesis script |
 | model/ | the Python loop model and its fits (model/), and the real-number SystemVerilog models with their testbenches (model/rnm/) |
-| benches/ | the bench scripts (vco, v2i, pump, divider, model, loop, logic), the pfd and outgate decks, the measurement code and the fitted phase integrator of the settling run |
-| signoff/ | the configuration, the locked limits and the open items |
+| benches/ | the bench scripts (vco, v2i, pump, divider, spur, model, loop, logic), the pfd and outgate decks, the measurement code and the fitted phase integrator of the settling run |
+| signoff/ | the PLL's configuration, the drawn block's configuration (vco_core.toml), the locked limits and the open items |
 | tests/ | tests of the measurement code and models, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the design review table, the logic's description and the bring-up notes |
 
