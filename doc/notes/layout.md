@@ -394,3 +394,26 @@ Traps met in this block:
   device a second time on top of the old ones. The Makefile removes the .mag before Magic runs.
 - Two generator cells must not abut: separate devices in a row keep at least 0.6 um between
   their diffusions, or a dummy's rail diffusion merges with its neighbour's drain.
+
+## First run of the extracted block
+
+The vco bench was run once with the assembled block extracted and its neighbours (sensor, d2s,
+divider load) on the schematic, at tt (`signoff sim signoff/vco_core.toml vco --corner tt
+--samples 0`, with the bench's cell list naming vco_core, on the cells of d44394d). It captured
+code 3, as on the schematic, and gave these figures before it passed its 30-minute time-out in the
+drift and pushing points, whose DC starts failed on the extracted netlist:
+
+| figure at tt, code 3 | schematic (eb57e33) | extracted block | ratio |
+|---|---|---|---|
+| f(0.6 V) | 1.347 GHz | 1.147 GHz | 0.85 |
+| f(1.2 V) | 2.188 GHz | 1.893 GHz | 0.87 |
+| f(1.8 V) | 3.070 GHz | 2.620 GHz | 0.85 |
+| KVCO at 2.5 GHz | 1.511 GHz/V | 1.145 GHz/V | 0.76 |
+| VCTRL at 2.5 GHz | 1.40 V | 1.701 V | |
+
+The drawn ring runs at 0.85 of the schematic with its 15 fF wire estimates, because each ring
+net carries about 36 fF of wiring, 24 fF of it inside the two stages that it joins. KVCO falls
+further because 2.5 GHz moves up the curve to 1.70 V, where it flattens. With the extracted
+block, range_high (2.8 GHz at 1.8 V) and kvco_typical would both be missed at tt, so M, Rm and
+Icomp must be refit (and the ring top raised) before signoff/atrevo.toml takes the layout key.
+The slow and fast corners were not run on the extracted block.
