@@ -22,7 +22,10 @@ VCO8_LOAD = 22.8e-15  # six dfrbp CLK pins of atrevo_ctrl at 2.97 fF and a 5 fF 
 
 # A current kick into each stage's output breaks the latches' balanced operating point.
 STAGE_KICK_AMPS = 50e-6
-SETTLE_CYCLES = 24  # ring cycles to the first measured edge, the divider's start included
+SETTLE_CYCLES = 8  # ring cycles to the first measured edge, the divider's start included
+COUNT_CYCLES = 64  # ring cycles that the bench's count spans, at least
+LATENCY_CYCLES = 1.5 * RATIO  # ring cycles of a latency run alone
+STEPS_PER_CYCLE = 50  # largest time step against the ring period
 
 
 class DividerError(vco.BenchError):
@@ -44,8 +47,9 @@ def latency(source_edges, target_edges):
     return float(np.mean(target_edges - source_edges[index]))
 
 
-def divider_figures(columns, vdd_lv, settle):
-    """Division, stage swings and the FB and VCO/8 latencies of one run, from settle s on.
+def divider_figures(columns, vdd_lv, settle, cycles=0):
+    """Division, stage swings and the FB and VCO/8 latencies of one run, from settle s on, over
+    cycles ring cycles at least.
 
     Each stage's delay runs from the latest crossing of its input before each crossing of its
     output, so the latency is the sum of the stage delays and holds while each is under half its
@@ -65,6 +69,8 @@ def divider_figures(columns, vdd_lv, settle):
     measured = ring_rises[ring_rises >= settle]
     if len(measured) < 2:
         raise DividerError(f"the ring does not run after {settle * 1e9:.2f} ns")
+    if len(measured) - 1 < cycles:
+        raise DividerError(f"{len(measured) - 1} ring cycles after {settle * 1e9:.2f} ns, {cycles:g} needed")
     figures = {"ring_ghz": (len(measured) - 1) / (measured[-1] - measured[0]) * 1e-9}
 
     # stage by stage
@@ -84,9 +90,8 @@ def divider_figures(columns, vdd_lv, settle):
 
     # 1.2 V outputs
     fb, vco8 = (np.asarray(columns[name], float) for name in ("v(fb)", "v(vco8)"))
-    fb_edges, vco8_edges = (crossings(time, wave, vdd_lv / 2, "both") for wave in (fb, vco8))
-    figures["fb_delay_ps"] = (delay + latency(edges, fb_edges[fb_edges >= settle])) * 1e12
-    figures["vco8_delay_ps"] = (q8_delay + latency(q8_edges, vco8_edges[vco8_edges >= settle])) * 1e12
+    figures["fb_delay_ps"] = (delay + converter_latency(edges, time, fb, vdd_lv / 2, settle)) * 1e12
+    figures["vco8_delay_ps"] = (q8_delay + converter_latency(q8_edges, time, vco8, vdd_lv / 2, settle)) * 1e12
 
     # ring cycles between output edges
     fb_rises, vco8_rises = (crossings(time, wave, vdd_lv / 2, "rise") for wave in (fb, vco8))
@@ -97,6 +102,19 @@ def divider_figures(columns, vdd_lv, settle):
                                 and all(count == RATIO for count in figures["fb_counts"])
                                 and all(count == VCO8_RATIO for count in figures["vco8_counts"]))
     return figures
+
+
+def converter_latency(source_edges, time, wave, level, settle):
+    """Mean of the rising and the falling output's delays from settle s on.
+
+    A converter's rising and falling delays differ, and a short run can hold one more edge of one
+    kind, so each kind is averaged alone.
+    """
+    delays = []
+    for kind in ("rise", "fall"):
+        output = crossings(time, wave, level, kind)
+        delays.append(latency(source_edges, output[output >= settle]))
+    return float(np.mean(delays))
 
 
 def cycles_between(ring_rises, output_rises):
@@ -126,12 +144,15 @@ class Sweep(vco.Sweep):
     vectors = ("v(tapp)", "v(tapn)", "v(fb)", "v(vco8)",
                *(f"v({node})" for stage in STAGES for node in stage_nodes(stage)))
 
-    def __init__(self, header, netlist, folder, frequency, periods=1):
-        """frequency, the lowest expected ring frequency, sets the run's length for periods of FB."""
+    def __init__(self, header, netlist, folder, frequency, cycles=LATENCY_CYCLES, counted=False):
+        """frequency, the lowest expected ring frequency, sets the time step and the run's length
+        for cycles ring cycles after settling. A counted run must hold them all."""
         super().__init__(header, netlist, folder)
         self.vdd_lv = vco.capture.param(header, "vdd_lv")
         self.settle = vco.SKIP_TIME + SETTLE_CYCLES / frequency
-        self.stop = self.settle + (periods + 1.5) * RATIO / frequency
+        self.stop = self.settle + cycles / frequency
+        self.max_step = 1 / (STEPS_PER_CYCLE * frequency)
+        self.cycles = cycles if counted else 0
 
     def tap_load(self):
         lines = ["Xdiv tapp tapn iztc fb vco8 vdda vddd 0 divider",
@@ -142,13 +163,19 @@ class Sweep(vco.Sweep):
         return lines
 
     def measure(self, columns):
-        return divider_figures(columns, self.vdd_lv, self.settle)
+        return divider_figures(columns, self.vdd_lv, self.settle, self.cycles)
 
 
-def measure_point(header, netlist, folder, code, control, frequency, periods=0):
-    """The divider's figures at one VCTRL of the code, whose ring runs at frequency or above, over
-    periods FB periods after the first."""
-    sweep = Sweep(header, netlist, folder, frequency, periods)
+def measure_point(header, netlist, folder, code, control, frequency, cycles=None):
+    """The divider's figures at one VCTRL of the code, whose ring runs at frequency or above.
+
+    Without cycles the run is long enough for the latencies, and with them it must hold that many
+    ring cycles for the count.
+    """
+    if cycles is None:
+        sweep = Sweep(header, netlist, folder, frequency)
+    else:
+        sweep = Sweep(header, netlist, folder, frequency, cycles, counted=True)
     key = vco.point_key(code, None, control)
     sweep.run([key])
     return sweep.frequency(key)
@@ -224,7 +251,7 @@ def main():
         try:
             # the run's length is set for a ring 10 % below the point's frequency
             result = results[name] = measure_point(header, netlist, folder / f"divider_{name}", code, control,
-                                                   0.9 * frequency, periods=1)
+                                                   0.9 * frequency, COUNT_CYCLES)
         except vco.BenchError as error:
             print(f"divider at {name} not measured: {error}")
             failed.append(name)

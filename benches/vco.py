@@ -239,6 +239,7 @@ class Sweep:
     levels = LEVELS
     vectors = ("v(tapp)", "v(tapn)")
     stop = SKIP_TIME + MEASURE_TIME
+    max_step = MAX_STEP
 
     def __init__(self, header, netlist, folder):
         self.header, self.netlist = header, netlist
@@ -344,7 +345,7 @@ class Sweep:
         vdd = capture.param(self.header, "vdd") if supplies else None
         lines = self.circuit(code, control, nodesets or sweep_nodesets())
         lines += [".save " + " ".join(self.vectors), ".control", "set wr_vecnames", "set wr_singlescale"]
-        run = [f"tran 1p {self.stop:.6g} 0 {MAX_STEP:.6g}"]
+        run = [f"tran 1p {self.stop:.6g} 0 {self.max_step:.6g}"]
         if anchor is not None:
             return "\n".join(lines + self.continued(keys, anchor, vdd, run) + [".endc", ".end"]) + "\n"
         previous = None

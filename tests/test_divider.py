@@ -86,15 +86,47 @@ def test_stopped_divider_fails():
         divider.divider_figures(columns, 1.2, SETTLE)
 
 
+def test_converter_rise_and_fall_weigh_alike():
+    time = np.arange(0.0, 20e-9, 1e-12)
+    source = np.arange(1e-9, 19e-9, 1e-9)
+    high = np.zeros_like(time, bool)
+    for start in source[::2]:
+        high |= (time >= start + 300e-12) & (time < start + 1e-9 + 100e-12)
+    wave = 1.2 * high
+    assert divider.converter_latency(source, time, wave, 0.6, 0.0) == pytest.approx(200e-12, abs=1e-12)
+    # one more falling edge than rising edges leaves the mean where it was
+    assert divider.converter_latency(source, time, wave, 0.6, 2e-9) == pytest.approx(200e-12, abs=1e-12)
+
+
+def test_converter_without_edges_fails():
+    time = np.arange(0.0, 20e-9, 1e-12)
+    with pytest.raises(divider.DividerError):
+        divider.converter_latency(np.arange(1e-9, 19e-9, 1e-9), time, np.zeros_like(time), 0.6, 0.0)
+
+
+def test_count_needs_its_ring_cycles():
+    figures = divider.divider_figures(waves(), 1.2, SETTLE, cycles=120)
+    assert figures["divides_ok"] == 1
+    with pytest.raises(divider.DividerError, match="ring cycles"):
+        divider.divider_figures(waves(), 1.2, SETTLE, cycles=130)
+
+
 def test_deck_holds_the_divider_and_its_loads(tmp_path):
     header = divider.vco.ROOT / "tests" / "cases" / "vco_header_slow.spice"
-    sweep = divider.Sweep(header, header, tmp_path, 2.5e9, periods=1)
+    sweep = divider.Sweep(header, header, tmp_path, 2.5e9, divider.COUNT_CYCLES, counted=True)
     deck = sweep.deck([divider.vco.point_key(3, None, 1.4)])
     assert "Xdiv tapp tapn iztc fb vco8 vdda vddd 0 divider" in deck
     assert "div2_hbt" not in deck
     assert f"Cvco8 vco8 0 {divider.VCO8_LOAD:g}" in deck
     assert "v(xdiv.q32n)" in deck and "spice/divider.spice" in deck
-    assert sweep.stop == pytest.approx(divider.vco.SKIP_TIME + 24 / 2.5e9 + 2.5 * 32 / 2.5e9)
+    assert sweep.stop == pytest.approx(divider.vco.SKIP_TIME + (8 + 64) / 2.5e9)
+    assert f"tran 1p {sweep.stop:.6g} 0 8e-12" in deck
+
+
+def test_latency_run_keeps_its_length(tmp_path):
+    header = divider.vco.ROOT / "tests" / "cases" / "vco_header_slow.spice"
+    sweep = divider.Sweep(header, header, tmp_path, 2e9)
+    assert sweep.stop == pytest.approx(divider.vco.SKIP_TIME + (8 + 48) / 2e9) and sweep.cycles == 0
 
 
 # BENCH SUMMARY
