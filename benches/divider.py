@@ -141,6 +141,9 @@ class Sweep(vco.Sweep):
     """vco_core's tap into the whole divider, one run a point, each figure set a dict."""
 
     levels = LEVELS
+    # At fast and 125 C the op and the VCTRL sweep of the 2.8 GHz deck each ran some 60 s before
+    # failing, while the cool op solved in 3 s.
+    cool_first = True
     vectors = ("v(tapp)", "v(tapn)", "v(fb)", "v(vco8)",
                *(f"v({node})" for stage in STAGES for node in stage_nodes(stage)))
 

@@ -240,6 +240,7 @@ class Sweep:
     vectors = ("v(tapp)", "v(tapn)")
     stop = SKIP_TIME + MEASURE_TIME
     max_step = MAX_STEP
+    cool_first = False  # a DC start tries the cool op before the op and the sweep
 
     def __init__(self, header, netlist, folder):
         self.header, self.netlist = header, netlist
@@ -497,8 +498,9 @@ class Sweep:
         stem = f"start{self.sessions}"
         deck = self.folder / f"{stem}.cir"
         parts = ["op", "dc"] if start_steps(key[2]) else ["op"]
+        parts = ["cool", *parts] if self.cool_first else [*parts, "cool"]
         reasons = []
-        for part in parts + ["cool"]:
+        for part in parts:
             try:
                 if part == "cool":
                     path = self.folder / f"{stem}_cool.cir"
@@ -522,7 +524,11 @@ class Sweep:
             self.session([key], nodesets=nodeset_line(state))
             if not isinstance(self.results[key], Exception):
                 self.states[key] = state
-            return
+                return
+            # a transient that fails from the cool state goes on to the op and the sweep
+            if part != "cool" or not self.cool_first:
+                return
+            reasons.append(f"cool: {self.results[key]}")
         self.results[key] = BenchError(f"{self.results[key]}; DC start failed ({'; '.join(reasons)}),"
                                        f" see {deck.with_suffix('.log')}")
 

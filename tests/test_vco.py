@@ -564,6 +564,42 @@ def test_cool_start_follows_when_op_and_sweep_fail(tmp_path, monkeypatch):
     assert sweep.frequency(key) == law(3, 1.2)
 
 
+
+def test_cool_first_starts_from_the_cool_op(tmp_path, monkeypatch):
+    key = vco.point_key(3, None, 1.2)
+    sweep = StartSweep(tmp_path)
+    sweep.cool_first = True
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
+    sweep.run([key])
+    assert sweep.decks == [["cool"]]
+    assert sweep.frequency(key) == law(3, 1.2)
+
+
+class CoolStateFails(StartSweep):
+    """Also fails the transient started from the cool op."""
+
+    cool_first = True
+
+    def session(self, keys, anchor=None, nodesets=None):
+        super().session(keys, anchor, nodesets)
+        if nodesets is not None and self.decks == [["cool"]]:
+            for key in keys:
+                self.results[key] = BenchError("transient from the cool state failed")
+
+
+def test_failed_transient_from_the_cool_op_goes_on_to_the_op(tmp_path, monkeypatch):
+    key = vco.point_key(3, None, 1.2)
+    sweep = CoolStateFails(tmp_path)
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
+    sweep.run([key])
+    assert sweep.decks == [["cool"], ["op"]]
+    assert sweep.frequency(key) == law(3, 1.2)
+    every = CoolStateFails(tmp_path / "every", start_fails=[(1.2, "op"), (1.2, "dc")])
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(every))
+    every.run([key])
+    with pytest.raises(BenchError, match="cool: .*cool state failed.* op: .* dc: "):
+        every.frequency(key)
+
 NETLIST = """.subckt ptat_bias EN IPTAT
 XQ1A EMA EMA VSS VSS npn13G2 nx=1
 XQ2A QB QB VSS VSS npn13G2 nx=8
