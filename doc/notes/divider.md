@@ -48,7 +48,7 @@ mean, in place of the design values of 300 ps and 150 ps.
 The divider bench (benches/divider.py) captures the code at the run's corner and temperature,
 sweeps the ring at VCTRL 0.6, 1.2 and 1.8 V, finds the VCTRL of 1.6 and 2.8 GHz by interpolation
 with one refinement, and runs vco_core's tap into the whole divider at those two points and at
-1.8 V, the ring top. Each run lasts 24 ring cycles of settling and two and a half FB periods. It
+1.8 V, the ring top. Each run settles for 8 ring cycles and then counts over at least 64. It
 counts the ring cycles between FB edges and between VCO8 edges, takes the smallest peak
 differential swing of the five stages, and prints the latencies. A frequency beyond the captured
 code's window is left to the range rows. The rows divider_count and divider_swing (at least
@@ -119,3 +119,51 @@ from VDDD, about 5.8 mW against the 5 mW of the power budget. The loop bench at 
 (`signoff sim signoff/atrevo.toml loop --corner tt` on the cells of 8e96b50) keeps every row,
 with 20.26 mW of power against 19.41 mW on fbec78b, lock, count and correction sign met and
 step_err_pct 6.03.
+
+## Bench run time
+
+The divider bench took 225 to 528 s of ngspice CPU a run, about 46 CPU-minutes over its nine runs,
+and the three divider transients took most of it. They ran at the ring sweep's 5 ps largest step,
+65 to 125 steps a ring cycle, so every run was step-bound. A failed operating point at fast 125 C
+added some 140 s more. The bench now runs as follows:
+
+- **Time step.** The divider runs take a largest step of a 50th of the expected ring period (0.9 of
+  the point's frequency), 14 ps at the 1.6 GHz point and 7 to 8 ps at 2.8 GHz and the ring top.
+  Sampling the old 5 ps waveforms every 20 ps moved no latency by 1 ps, so the edges need no finer
+  step. The trapezoidal phase error slows the ring by 0.15 to 0.3 % against 5 ps (0.4 % at 10 ps
+  on the ring top at tt, 2.2 % at 20 ps).
+- **Settling.** 8 ring cycles after the ring's 2.5 ns start, in place of 24. On the old waveforms
+  the smallest and largest swings agree within 0.1 mV from 4 cycles on, at tt, slow and fast.
+- **Count window.** 64 ring cycles at 0.9 of the point's frequency, about 71 at the point, in place
+  of two and a half FB periods. A run with fewer than 64 ring cycles after settling now fails. FB
+  shows one or two periods of 32 ring cycles, as before.
+- **Converter latency.** FB's converter rises 38 ps faster than it falls (tt, -40 C), so a window
+  holding one more edge of one kind moved fb_delay_ps by up to 4 ps. The rising and the falling
+  delays are now averaged apart and then together.
+- **Cool op first.** A divider deck whose transient operating point fails starts from the op with
+  self-heating off, and then from the op and the VCTRL sweep as before. At fast 125 C the 2.8 GHz
+  deck's op and sweep each ran about 60 s before failing, while the cool op solved in 3 s.
+
+The model bench's latency runs (measure_point without a count) keep 48 ring cycles after settling,
+with the same step and settling.
+
+| run | CPU before | CPU after | smallest swing | VCO/8 latency, longest | FB latency, longest |
+|---|---|---|---|---|---|
+| tt, 27 C | 225 s | 125 s | 373.5 / 373.5 mV | 676.8 / 677.1 ps | 922.9 / 923.0 ps |
+| tt, -40 C | 325 s | 198 s | 374.3 / 374.2 mV | 627.3 / 627.5 ps | 860.4 / 856.6 ps |
+| tt, 125 C | 255 s | 159 s | 367.9 / 368.0 mV | 742.7 / 743.5 ps | 1019.2 / 1019.5 ps |
+| slow, 125 C | 313 s | 171 s | 356.1 / 356.2 mV | 909.9 / 910.1 ps | 1242.0 / 1242.2 ps |
+| slow, -40 C | 380 s | 217 s | 366.4 / 366.3 mV | 749.4 / 750.7 ps | 1025.8 / 1025.9 ps |
+| slow, 125 C (end) | 265 s | 149 s | 356.1 / 356.2 mV | 909.9 / 910.1 ps | 1242.0 / 1242.2 ps |
+| fast, -40 C | 238 s | 157 s | 386.8 / 386.8 mV | 521.9 / 521.9 ps | 707.8 / 706.0 ps |
+| fast, -40 C (end) | 250 s | 158 s | 386.8 / 386.8 mV | 521.9 / 521.9 ps | 707.8 / 706.0 ps |
+| fast, 125 C | 528 s | 243 s | 383.2 / 383.2 mV | 610.1 / 610.4 ps | 833.2 / 833.4 ps |
+
+The figures are before / after. The runs are `signoff sim signoff/atrevo.toml divider --corner C
+-j 2` on the cells of c876a23, before on c876a23 (/work/runs/divcpu_before_C) and after on
+3a9d1d9 (/work/runs/divcpu_C). Every FB period is 32 ring cycles and every VCO8 period 8 in every
+run, so divider_count and divider_swing keep their verdicts at every corner and temperature end.
+The nine runs take 26 CPU-minutes in place of 46. The capture (20 to 25 s) and the ring sweep (35
+to 120 s) are now most of what is left. The largest part of the sweep is at fast 125 C, where
+the 0.6 and 1.2 V points failed from the bench's guesses in every run, and the op of 1.2 V failed
+for 33 s before the VCTRL sweep solved it.
