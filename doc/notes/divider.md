@@ -161,7 +161,8 @@ with the same step and settling.
 
 The figures are before / after. The runs are `signoff sim signoff/atrevo.toml divider --corner C
 -j 2` on the cells of c876a23, before on c876a23 (/work/runs/divcpu_before_C) and after on
-3a9d1d9 (/work/runs/divcpu_C). Every FB period is 32 ring cycles and every VCO8 period 8 in every
+3a9d1d9 (/work/runs/divcpu_C). The tt runs after are on 7052a5a, which lacks only the cool op
+first, and no tt deck needed a DC start. Every FB period is 32 ring cycles and every VCO8 period 8 in every
 run, so divider_count and divider_swing keep their verdicts at every corner and temperature end.
 The nine runs take 26 CPU-minutes in place of 46. The capture (20 to 25 s) and the ring sweep (35
 to 120 s) are now most of what is left. The largest part of the sweep is at fast 125 C, where
