@@ -417,3 +417,15 @@ further because 2.5 GHz moves up the curve to 1.70 V, where it flattens. With th
 block, range_high (2.8 GHz at 1.8 V) and kvco_typical would both be missed at tt, so M, Rm and
 Icomp must be refit (and the ring top raised) before signoff/atrevo.toml takes the layout key.
 The slow and fast corners were not run on the extracted block.
+
+## Sign-off configuration
+
+signoff/vco_core.toml (kind analog) lists the four cells and the assembled block with their
+layouts, and checks each for DRC, LVS and extraction. Its row is the V2I's code table, judged by
+the v2i bench, whose decks are short. The bench holds ptat_bias, the d2s converters and a divider
+stage beside the drawn cells, and those are not drawn, so the row stays open until a bench of the
+block alone is written. In the first run of that configuration the bench's AC deck of code 1 at
+tt failed its operating point on the extracted V2I, while slow and fast ran. The vco bench was
+the first choice of bench for the row, but on the extracted cells its DC starts failed and it
+passed its 30-minute time-out. The configuration's fault leaves the tail via of ecl_stage out of
+the script, which LVS catches.
