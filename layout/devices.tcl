@@ -61,10 +61,9 @@ proc vias {from to x y {width 1.0} {height 1.0}} {
     }
 }
 
-# Substrate tap ring: outer box, ring width, on Metal1
-proc ptap_ring {x1 y1 x2 y2 width} {
-    set inner [expr {$width - 0.36}]
-    foreach {layer margin} {psd 0 psc 0.18 metal1 0.05} {
+# Tap ring of one implant, its contacts and Metal1, inside the outer box
+proc tap_ring {implant contact x1 y1 x2 y2 width} {
+    foreach {layer margin} [list $implant 0 $contact 0.18 metal1 0.05] {
         set m $margin
         set w [expr {$width - 2 * $m}]
         rect $layer [expr {$x1 + $m}] [expr {$y1 + $m}] [expr {$x2 - $m}] [expr {$y1 + $m + $w}]
@@ -74,17 +73,15 @@ proc ptap_ring {x1 y1 x2 y2 width} {
     }
 }
 
+# Substrate tap ring: outer box, ring width
+proc ptap_ring {x1 y1 x2 y2 width} {
+    tap_ring psd psc $x1 $y1 $x2 $y2 $width
+}
+
 # N-well tap ring inside an n-well that overhangs it by 0.5
 proc ntap_ring {x1 y1 x2 y2 width} {
     rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-    foreach {layer margin} {nsd 0 nsc 0.18 metal1 0.05} {
-        set m $margin
-        set w [expr {$width - 2 * $m}]
-        rect $layer [expr {$x1 + $m}] [expr {$y1 + $m}] [expr {$x2 - $m}] [expr {$y1 + $m + $w}]
-        rect $layer [expr {$x1 + $m}] [expr {$y2 - $m - $w}] [expr {$x2 - $m}] [expr {$y2 - $m}]
-        rect $layer [expr {$x1 + $m}] [expr {$y1 + $m}] [expr {$x1 + $m + $w}] [expr {$y2 - $m}]
-        rect $layer [expr {$x2 - $m - $w}] [expr {$y1 + $m}] [expr {$x2 - $m}] [expr {$y2 - $m}]
-    }
+    tap_ring nsd nsc $x1 $y1 $x2 $y2 $width
 }
 
 # PORTS

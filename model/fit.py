@@ -57,19 +57,25 @@ def series_rc(frequency, rz, c1, c2):
     return 1 / (s * c2 + 1 / (rz + 1 / (s * c1)))
 
 
+def sweep_arrays(control, *currents):
+    """VCTRL and the currents of a DC sweep as float arrays, checked to be equal, finite and rising in VCTRL."""
+    arrays = [np.asarray(x, float) for x in (control, *currents)]
+    if arrays[0].ndim != 1 or any(x.shape != arrays[0].shape for x in arrays) or len(arrays[0]) < 2:
+        raise FitError(f"VCTRL and the {len(currents)} currents must be equal 1-D arrays of two points or more")
+    if not all(np.all(np.isfinite(x)) for x in arrays):
+        raise FitError("a swept current is not finite")
+    if np.any(np.diff(arrays[0]) <= 0):
+        raise FitError("VCTRL must rise")
+    return arrays
+
+
 def pump_currents(control, idle, up, down, at):
     """ICP up and down at each VCTRL in at, from currents into VCTRL with the pump idle, UP held and DN held.
 
     Currents are positive into the VCTRL node. The idle current is taken out of both.
     """
-    arrays = [np.asarray(x, float) for x in (control, idle, up, down)]
+    arrays = sweep_arrays(control, idle, up, down)
     control = arrays[0]
-    if control.ndim != 1 or any(x.shape != control.shape for x in arrays) or len(control) < 2:
-        raise FitError("VCTRL and the three currents must be equal 1-D arrays of two points or more")
-    if not all(np.all(np.isfinite(x)) for x in arrays):
-        raise FitError("a pump current is not finite")
-    if np.any(np.diff(control) <= 0):
-        raise FitError("VCTRL must rise")
     results = []
     for volts in at:
         if not control[0] <= volts <= control[-1]:
@@ -90,14 +96,8 @@ def preset_buffer(control, idle, preset, span=0.03):
     span of its zero gives the level where the buffer stops driving and the resistance it drives
     through there.
     """
-    arrays = [np.asarray(x, float) for x in (control, idle, preset)]
+    arrays = sweep_arrays(control, idle, preset)
     control = arrays[0]
-    if control.ndim != 1 or any(x.shape != control.shape for x in arrays) or len(control) < 2:
-        raise FitError("VCTRL and the two currents must be equal 1-D arrays of two points or more")
-    if not all(np.all(np.isfinite(x)) for x in arrays):
-        raise FitError("a preset current is not finite")
-    if np.any(np.diff(control) <= 0):
-        raise FitError("VCTRL must rise")
     current = arrays[2] - arrays[1]
     crossings = np.nonzero((current[:-1] > 0) & (current[1:] <= 0))[0]
     if len(crossings) != 1:
