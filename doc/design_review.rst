@@ -283,12 +283,10 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
        bench checked division or swing at the range ends or the ring top.
      - The divider bench runs vco_core's tap into the divider and both converters at 1.6 GHz,
        2.8 GHz and 1.8 V at every corner and temperature end, with rows on the count and the
-       smallest swing. The stage tails take a unit from the IZTC line through div_bias in place
-       of the ring's VBN, so the swing is set apart from the ring current.
-     - divider_count and divider_swing met at every corner and temperature end, the smallest
-       swing 356 mV and the largest 453 mV (divider notes, ``signoff sim ... divider --corner C``
-       on 8e96b50); before the bias, 191 mV at fast 125 C and 666 mV at slow on the ring top
-       (bc4aac1).
+       smallest swing. The swing set apart from the ring current is not built yet.
+     - divider_count met everywhere, divider_swing met but at fast 125 C (191 mV against 200,
+       pending); the largest swing is 666 mV at slow on the ring top (divider notes,
+       ``signoff sim ... divider --corner C`` on bc4aac1).
    * - R22
      - high
      - The V2I is stable at VCTRL 1.4 V only, where its rows are judged, and peaks near 7 dB at

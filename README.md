@@ -144,14 +144,14 @@ and fast (detector_gain, 0.9 to 1.1, pending), with offsets of -6.2, 7.2 and -1.
 loop on transistors answers a 40 ps reference step as the model does with the DC current, so the
 model keeps it (phase detector and pump notes).
 
-**divider bench** (`signoff sim ... divider --corner C` on the cells of 8e96b50, schematic):
-vco_core's tap drives the transistor divider and both converters at the 1.6 GHz, 2.8 GHz and 1.8 V
-points. FB takes exactly 32 ring cycles and VCO8 exactly 8 at every corner and temperature end.
-The stage tails take a unit from the IZTC line (div_bias) in place of the ring's VBN, so the
-smallest stage swing is 356 to 406 mV everywhere (at least 200), where it was 191 mV at fast
-125 C, and the largest fell from 666 to 453 mV. The VCO/8 latency is 677, 910 and 522 ps at the
-longest at tt, slow and fast. The divider now draws about 5.8 mW at tt, over its 5 mW share of the
-power budget, and the loop bench at tt gives 20.26 mW (at most 30).
+**divider bench** (`signoff sim ... divider --corner C` on bc4aac1, schematic): vco_core's tap
+drives the transistor divider and both converters at the 1.6 GHz, 2.8 GHz and 1.8 V points. FB
+takes exactly 32 ring cycles and VCO8 exactly 8 at every corner and temperature end. The smallest
+stage swing is 238, 291 and 320 mV at tt, slow and fast, and 191 mV at fast 125 C (divider_swing,
+at least 200, pending there), because the stage tails follow the ring current. A stage bias from
+the IZTC line met the row everywhere, but the whole-loop start at fast stopped with it, so it was
+taken out (doc/notes/divider.md). The bench now runs at a 50th of the ring period, with 8 cycles of
+settling and a 64-cycle count, in about half the CPU time.
 
 **spur bench** (`signoff sim ... spur --corner slow` on 87f6aa8, schematic): pfd, both lvlshift,
 cp and lpf run in lock at 78.125 MHz with FB at the phase error where the pump's net charge is

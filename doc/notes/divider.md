@@ -70,16 +70,26 @@ the first count, below), with every FB period 32 ring cycles and every VCO8 peri
 everywhere. divider_swing is missed at fast and 125 C, where code 2 puts the 1.6 GHz point at a
 tail current low enough for 191 mV, and the largest swing reaches 666 mV at slow on the ring top,
 where the latch pairs' base-collector junctions are forward biased by most of it. Both follow from
-the stage tails taking the ring's VBN, which the stage bias below removes.
+the stage tails taking the ring's VBN. The swing set apart from the ring current (a tail from
+IZTC, whose 1/rppd current through the rppd loads gives a swing flat over process and VCTRL) is
+the next step.
 
 - **Counting on ring edges.** At slow 125 C the 1.6 GHz point first counted one VCO8 period as 9
   ring cycles, because VCO8's latency was within 0.1 ps of a whole number of ring periods and the
   intervals' ends fell on ring edges. FB, with 32 every time, showed that no edge was lost. Each
   output edge is now tied to the ring edge its mean phase behind it.
 
-## Stage bias from IZTC
+## Stage bias from IZTC, taken out
 
-The stage tails now take their unit from div_bias, inside the divider, in place of the ring's VBN.
+This bias met divider_swing at every corner and temperature end and kept every loop row at tt, but
+in the clean-clone CI run of 4cb7706 the whole-loop start pass of the loop bench at fast (-40 C)
+stopped at 42.9 ns with the time step too small in the input follower of the VCO/8 converter
+(xdiv.xlevel8.xq2). The same deck stopped at the same instant without KLU and with a larger gmin,
+and ran past it with the divider biased from VBN again. The cell was therefore taken out, the stage
+tails follow VBN as before, and divider_swing_temperature_ends is pending again at 191.4 mV. The
+bias comes back with a loop start that holds at fast.
+
+The stage tails took their unit from div_bias, inside the divider, in place of the ring's VBN.
 div_bias mirrors 25 units of the IZTC line (250 uA) into a diode-connected copy of the unit tail
 (npn13G2 over 1 kohm of rppd), and the tails of div2_hbt and div2_cml copy it as before. IZTC goes
 as 1/rppd, so the unit drops a nearly constant voltage across its rppd degeneration and the swing
