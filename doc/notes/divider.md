@@ -132,6 +132,9 @@ step_err_pct 6.03.
 
 ## Bench run time
 
+The runs below had the IZTC stage bias, since taken out (above). The cut of the run time does not
+depend on the bias.
+
 The divider bench took 225 to 528 s of ngspice CPU a run, about 46 CPU-minutes over its nine runs,
 and the three divider transients took most of it. They ran at the ring sweep's 5 ps largest step,
 65 to 125 steps a ring cycle, so every run was step-bound. A failed operating point at fast 125 C
