@@ -85,7 +85,8 @@ This bias met divider_swing at every corner and temperature end and kept every l
 in the clean-clone CI run of 4cb7706 the whole-loop start pass of the loop bench at fast (-40 C)
 stopped at 42.9 ns with the time step too small in the input follower of the VCO/8 converter
 (xdiv.xlevel8.xq2). The same deck stopped at the same instant without KLU and with a larger gmin,
-and ran past it with the divider biased from VBN again. The cell was therefore taken out, the stage
+and with the divider biased from VBN again it ran three times as long without stopping before we
+ended it. The cell was therefore taken out, the stage
 tails follow VBN as before, and divider_swing_temperature_ends is pending again at 191.4 mV. The
 bias comes back with a loop start that holds at fast.
 
