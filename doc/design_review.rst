@@ -283,7 +283,9 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
        bench checked division or swing at the range ends or the ring top.
      - The divider bench runs vco_core's tap into the divider and both converters at 1.6 GHz,
        2.8 GHz and 1.8 V at every corner and temperature end, with rows on the count and the
-       smallest swing. The swing set apart from the ring current is not built yet.
+       smallest swing. A stage bias from the IZTC line (356 mV at the least everywhere) stopped
+       the whole-loop start of the loop bench at fast in the VCO/8 converter, so it was taken out
+       and the swing still follows the ring current (divider notes).
      - divider_count met everywhere, divider_swing met but at fast 125 C (191 mV against 200,
        pending); the largest swing is 666 mV at slow on the ring top (divider notes,
        ``signoff sim ... divider --corner C`` on bc4aac1).
