@@ -429,3 +429,19 @@ tt failed its operating point on the extracted V2I, while slow and fast ran. The
 the first choice of bench for the row, but on the extracted cells its DC starts failed and it
 passed its 30-minute time-out. The configuration's fault leaves the tail via of ecl_stage out of
 the script, which LVS catches.
+
+A revision of the benches that maps every probe, guess and noise group onto the flat block and
+starts the extracted ring from its cool operating point (branch benches-extracted at 8c7a608, not
+merged) gave these further figures at tt with the extracted block, each against the schematic:
+
+| figure at tt | schematic | extracted block |
+|---|---|---|
+| -40 C: code, f(0.6 V), f(1.8 V), KVCO | 3, 1.386, 3.249 GHz, 1.703 GHz/V | 3, 1.177, 2.756 GHz, 1.277 GHz/V |
+| V2I bandwidth, code 1 and code 6 | 77.9, 103.8 MHz | 45.8, 73.1 MHz |
+| V2I code table error | 1.62 % | 1.61 % |
+| spur: VCTRL, KVCO, ripple, sideband | 1.40 V, 1.511 GHz/V, 8.0 uV, -82.2 dBc | 1.70 V, 1.145 GHz/V, 14.3 uV, -79.6 dBc |
+| divider: count, smallest swing | | every FB period 32 cycles, 378 mV |
+
+Every operating point of the extracted ring at 27 C failed from the schematic's guesses, at about
+3 minutes of CPU each, while with the HBTs' self-heating off the same point solved in about 5 s.
+The loop and model benches were not run on the extracted block.
