@@ -30,9 +30,9 @@ V2I, detector and comparator bank move to 4 bits in later work (review item R12)
 
 ## Results
 
-The clean-clone CI run of commit fbec78b (empty HOME, `.ci/run`) ended in SIGNOFF OPEN with every
-failed item on signoff/pending, the three faults caught, lint, synthesis and 449 tests passing.
-The figures below name their runs. All are on the schematic with the estimated wire
+The clean-clone CI run of commit 6177271 (empty HOME, `.ci/run`) ended in SIGNOFF OPEN for both
+configurations, with every failed item on signoff/pending, the four faults caught, lint, synthesis
+and 482 tests passing. The figures below name their runs. All are on the schematic with the estimated wire
 loads. Those marked model come from the Python loop model or the real-number loop fitted to
 transistor runs at the same corner. Since the model runs of 9da8c3b the detector was reweighted
 (97ebf08), which leaves the captured code at every corner temperature as it was.
@@ -174,31 +174,32 @@ period at tt, slow and fast, since the gating NAND became a nand2_2 behind two b
 kit flops on CKV no longer retime the enable, so some EN phases make a short first pulse in a design
 deck (doc/notes/outgate.md), which the output-path bench will judge.
 
-**CI time.** The clean-clone CI run of fbec78b (empty HOME, `.ci/run`, on an otherwise idle
-machine) took 43.5 minutes of wall time and 286.3 minutes of CPU on eight cores, and ended in
-SIGNOFF OPEN with every failed item on signoff/pending (35 of 51 spec items passed), the three
-faults caught in 64 s and 449 tests passing. Each run folder's first to last file gave these
-minutes:
+**CI time.** The clean-clone CI run of 6177271 (empty HOME, `.ci/run`) took 50.6 minutes of wall
+time and 303.1 minutes of CPU on eight cores, and ended in SIGNOFF OPEN for signoff/atrevo.toml
+(37 of 51 spec items passed) and for signoff/vco_core.toml, with every failed item on
+signoff/pending, the four faults caught and 482 tests passing. Each run folder's first to last
+file gave these minutes:
 
 | bench | minutes at tt, slow, fast | other runs | time-out |
 |---|---|---|---|
-| vco | 3.5, 4.1, 5.8 | temperature ends 1.3 to 2.7, mismatch samples 1.3 to 5.8 | 30 |
-| model | 7.4, 12.6, 6.8 | | 30 |
-| loop | 28.5, 28.2, 36.6 | | 60 |
-| divider | 5.2, 5.6, 4.5 | temperature ends 4.9 to 15.2 (fast 125 C the longest) | 30 |
-| v2i | 0.3, 0.5, 1.5 | | 10 |
+| vco | 3.4, 4.1, 5.7 | temperature ends 1.2 to 2.6, mismatch samples 1.3 to 5.5 | 30 |
+| model | 6.8, 12.0, 6.5 | | 30 |
+| loop | 27.7, 27.0, 37.9 | | 60 |
+| divider | 3.8, 4.2, 3.8 | temperature ends 3.9 to 6.5 (fast 125 C the longest) | 30 |
+| spur | slow 2.6 | mismatch samples 2.5 to 4.2 | 15 |
+| v2i | 0.3, 0.4, 1.2 | | 10 |
 | pump | 0.0, 0.0, 0.1 | | 5 |
-| pfd | 5.3, 4.2, 4.5 | | |
-| outgate | 7.4, 6.3, 7.6 | | |
-| logic | 1.0 (no corner) | | |
+| pfd | 6.0, 5.0, 5.3 | | |
+| outgate | 7.2, 6.7, 7.4 | | |
+| logic | 0.9 (no corner) | | |
+| v2i in signoff/vco_core.toml | 2.1, 0.8, 0.8 | | 10 |
 
-Every bench finished within two thirds of its time-out, the loop at fast the closest (36.6 of 60).
-The run exceeds the 240 CPU-minutes of the aim by 46: against the run of a3b590a (35.4 minutes,
-210.3 CPU-minutes) it adds the divider bench (nine runs, about 4 to 13 minutes of CPU each), the
-pfd bench's charge cases at a 4 ps step (about 4 minutes a corner), and the model bench's gain deck
-and divider latencies. The wall time stays under 60 minutes. The largest remaining costs are the
-loop bench's ten-cycle runs, the divider bench's DC starts at the temperature ends, and the vco
-bench's tt mismatch sample 3.
+Every bench finished within two thirds of its time-out. The divider bench now takes about half
+its former CPU (a 50th of the ring period as its step, 8 settling cycles and a 64-cycle count),
+but the new spur bench's nine runs and the drawn block's configuration add more, so the run is 63
+CPU-minutes above the 240 of the aim. The largest costs are the loop bench's ten-cycle runs, the divider and vco benches'
+temperature ends and the vco bench's tt mismatch sample 3.
+
 
 The open rows, with their figures, are in signoff/pending, which CI prints. The output-path bench,
 the 4-bit code and the detector's weights, the PLL's benches on the extracted vco_core, the flow
