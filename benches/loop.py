@@ -302,9 +302,8 @@ def fit_guesses():
 def fit_deck(header, netlist, folder, code, name, points, settle, guesses=False):
     """One run from its own operating point at each (index, VCTRL) of points, each written to NAME_INDEX.dat.
 
-    The operating point is first tried without starting guesses, because guesses taken at tt once
-    sent the one at fast (-40 C) to NaN in ring_bias. Only if it fails is it rerun with the vco
-    bench's guesses.
+    With guesses the deck starts from the vco bench's starting guesses. The bench chooses which
+    start comes first by the run's temperature and keeps the other for an operating point that fails.
     """
     lines = preamble("ring frequency against tail current", header, netlist, levels=["vco_core"])
     for bit, value in enumerate(code_bits(code)):

@@ -57,8 +57,6 @@ NODESETS = {
 # A fixed 1.2 V guess fails at fast and 125 C with VCTRL 0.6 V.
 FOLLOWS_VCTRL = "xvco.xv2i.x"
 
-
-
 # DRAWN BLOCK
 DRAWN_CELLS = {"v2i", "ring_bias", "swing_replica", "ecl_stage"}
 DRAWN_NET = re.compile(r"\bxvco\.([A-Za-z0-9_#.]+)")
