@@ -431,8 +431,8 @@ passed its 30-minute time-out. The configuration's fault leaves the tail via of 
 the script, which LVS catches.
 
 A revision of the benches that maps every probe, guess and noise group onto the flat block and
-starts the extracted ring from its cool operating point (branch benches-extracted at 8c7a608, not
-merged) gave these further figures at tt with the extracted block, each against the schematic:
+starts the extracted ring from its cool operating point (8c7a608, a revision that was not merged
+and has been dropped, since its loop and model runs were not made) gave these further figures at tt with the extracted block, each against the schematic:
 
 | figure at tt | schematic | extracted block |
 |---|---|---|
