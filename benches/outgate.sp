@@ -1,6 +1,6 @@
 Atrevo outgate with REF lost in bypass, LOR raised and bypass cleared
 
-.option method=trap
+.option method=trap klu
 
 * CLOCKS AND EVENTS
 * EN and BYP rise together, so the REF branch opens at once and CLKOUT follows REF from its third
@@ -68,7 +68,8 @@ VLOR_r lor_r_src 0 pwl(0 0 {tlor_r} 0 {tlor_r + 50p} {vdd_lv})
 RLOR_r lor_r_src lor_r 100
 xgate_r ckv_r ckr_r en byp_r rstn lor_r clkout_r vddd 0 outgate
 
-.tran 2p {tend} 0 5p
+* 50 steps a CKV period, for the pulse edges
+.tran 2p {tend} 0 7p
 
 * PULSES AND HANDOVER
 * Every CLKOUT crossing from the last REF pulse before the stop to the end is taken in turn. A failed
