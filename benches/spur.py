@@ -15,7 +15,7 @@ model_bench = importlib.util.module_from_spec(_spec)
 sys.modules["model_bench"] = model_bench
 _spec.loader.exec_module(model_bench)
 
-from model_bench import FitError, measure_gain, tuning  # noqa: E402
+from model_bench import FitError, measure_gain  # noqa: E402
 
 import capture  # noqa: E402
 import vco  # noqa: E402
@@ -24,8 +24,8 @@ from waveform import WaveformError, read_columns  # noqa: E402
 OUTPUT = 2.5e9
 FREF = OUTPUT / 32
 EDGE = 5e-9  # first REF edge
-CYCLES = 16  # REF cycles run
-MEASURED = 10  # the last cycles, on which the ripple is taken
+CYCLES = 8  # REF cycles run
+MEASURED = 6  # the last cycles, on which the ripple is taken
 STEP = 10e-12
 SOURCE_OHMS = 100
 FAILURES = (capture.CaptureError, vco.BenchError, FitError, WaveformError, KeyError)
@@ -125,6 +125,23 @@ def measure_ripple(header, netlist, folder, vctrl, offset):
     return ripple(columns["time"], columns["v(vctrl)"], FREF, MEASURED)
 
 
+# TUNING AT 2.5 GHZ
+def locate(header, netlist, folder, code):
+    """VCTRL of 2.5 GHz on the captured code's curve and KVCO there, by the vco bench's search.
+
+    The search interpolates between the points either side of 2.5 GHz, which lies above f(1.2 V) at
+    every corner, so the window's low end is run only when 2.5 GHz is not above f(1.2 V).
+    """
+    sweep = vco.Sweep(header, netlist, folder)
+    middle = vco.point_key(code, None, vco.MIDDLE)
+    sweep.run([middle, vco.point_key(code, None, vco.WINDOW[1])])
+    low = sweep.results.get(middle)
+    if low is None or isinstance(low, Exception) or low >= OUTPUT:
+        sweep.run([vco.point_key(code, None, vco.WINDOW[0])])
+    target = vco.Target(code, None, OUTPUT).search(sweep)
+    return target.located(sweep), target.gain(sweep)
+
+
 # REPORT
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
@@ -143,10 +160,7 @@ def main():
     header, netlist, folder = environment()
     try:
         code = capture.capture(header, netlist, folder / "capture").code
-        found, _ = tuning(header, netlist, folder / "sweep", code, {"2g5": OUTPUT})
-        if isinstance(found["2g5"], Exception):
-            raise found["2g5"]
-        vctrl, kvco = found["2g5"]
+        vctrl, kvco = locate(header, netlist, folder / "sweep", code)
         detector, = measure_gain(header, netlist, folder / "gain", [vctrl])
         amplitude = measure_ripple(header, netlist, folder / "spur", vctrl, detector["offset"])
         spur = spur_dbc(kvco, amplitude, FREF)

@@ -73,3 +73,56 @@ def test_deck_with_the_shunt_carries_it_on_every_node(bench):
     assert "rshunt=1e9" in deck
     assert "rshunt" not in bench.spur_deck(cases / "vco_header_slow.spice", cases / "vco_header_slow.spice",
                                            1.45, 3e-12)
+
+
+class FakeSweep:
+    """A tuning curve of 1.5 GHz/V through (VCTRL 1.2 V, f12); failed lists VCTRL values that fail."""
+
+    def __init__(self, vco, f12, failed=()):
+        self.vco, self.f12, self.failed = vco, f12, failed
+        self.real = vco.Sweep
+        self.results, self.ran = {}, []
+
+    def __call__(self, header, netlist, folder):
+        return self
+
+    def run(self, keys):
+        for key in keys:
+            self.ran.append(key[2])
+            if key[2] in self.failed:
+                self.results[key] = self.vco.BenchError("operating point failed")
+            else:
+                self.results[key] = self.f12 + 1.5e9 * (key[2] - 1.2)
+
+    def frequency(self, key):
+        return self.real.frequency(self, key)
+
+    def curve(self, code, temp):
+        return self.real.curve(self, code, temp)
+
+
+def test_locate_skips_the_low_end_below_2g5(bench, monkeypatch):
+    fake = FakeSweep(bench.vco, 2.2e9)
+    monkeypatch.setattr(bench.vco, "Sweep", fake)
+    vctrl, kvco = bench.locate(None, None, None, 3)
+    assert vctrl == pytest.approx(1.4, abs=0.005) and kvco == pytest.approx(1.5e9, rel=1e-6)
+    assert 0.6 not in fake.ran and fake.ran[:2] == [1.2, 1.8]
+
+
+def test_locate_runs_the_low_end_when_needed(bench, monkeypatch):
+    fake = FakeSweep(bench.vco, 2.6e9)
+    monkeypatch.setattr(bench.vco, "Sweep", fake)
+    vctrl, _ = bench.locate(None, None, None, 3)
+    assert 0.6 in fake.ran and vctrl == pytest.approx(1.2 - 0.1 / 1.5, abs=0.005)
+    monkeypatch.undo()
+    fake = FakeSweep(bench.vco, 2.2e9, failed=(1.2,))
+    monkeypatch.setattr(bench.vco, "Sweep", fake)
+    vctrl, _ = bench.locate(None, None, None, 3)
+    assert 0.6 in fake.ran and vctrl == pytest.approx(1.4, abs=0.005)
+
+
+def test_locate_fails_when_2g5_is_out_of_reach(bench, monkeypatch):
+    fake = FakeSweep(bench.vco, 1.0e9)
+    monkeypatch.setattr(bench.vco, "Sweep", fake)
+    with pytest.raises(bench.vco.BenchError):
+        bench.locate(None, None, None, 3)
