@@ -76,6 +76,18 @@ detector_gain (0.9 to 1.1) is missed at every corner.
   a diode, and the model bench, whose gain deck holds only two pumps a point beside ptat_bias,
   runs that deck again with the shunt when its operating point fails. With ptat_bias the same
   cells gave 1.824, 1.913 and 1.691.
+- **Run time.** The deck took 213 s of CPU at tt (`signoff sim signoff/atrevo.toml pfd --corner
+  tt` on f7cbb0c), 6521 time points, so every step is the 4 ps limit and the cost is the device
+  count. Three cuts were tried on copies of that deck at tt, and none was kept:
+  - The KLU solver gave every figure to five digits (kpd_ratio 1.82450, offset -6.182 ps) in 152 s.
+    As the bench's deck (`.option method=trap klu`) it took 161 and 163 s at tt and slow, but at
+    fast the operating point failed with NaN on every net after gmin and source stepping.
+  - The charge taken around the first REF edge, with the edges at 10 ns and the run stopped at
+    17 ns, took 101 s, but gave kpd_ratio 1.854 and an offset of -6.31 ps (1.6 and 2.0 % off), a
+    reset pulse of 200.8 ps against 198.6 ps, and charges at -10 ps 13 % off, so the first
+    cycle after the clear is not yet a cycle in lock.
+  - Without a largest step (4 ps only as the print step) the run had taken 141 s of CPU and not
+    finished when it was stopped, so it was no faster than the 4 ps limit.
 - **Where the charge comes from.** At tt with REF 40 ps ahead, UP and DN at the pfd outputs are
   234.7 and 177.9 ps wide, 56.8 ps apart, and at the level shifter outputs 228.5 and 173.0 ps.
   The DN flop, which fired last, is cleared 14 ps before the UP flop, so the detector has a gain
