@@ -130,7 +130,8 @@ def locate(header, netlist, folder, code):
     """VCTRL of 2.5 GHz on the captured code's curve and KVCO there, by the vco bench's search.
 
     The search interpolates between the points either side of 2.5 GHz, which lies above f(1.2 V) at
-    every corner, so the window's low end is run only when 2.5 GHz is not above f(1.2 V).
+    every corner, so the window's low end is run only where it does not, as in mismatch samples that
+    capture code 6.
     """
     sweep = vco.Sweep(header, netlist, folder)
     middle = vco.point_key(code, None, vco.MIDDLE)
