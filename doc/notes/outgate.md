@@ -125,7 +125,7 @@ the end of the run number two per CKV period within one period. ref_lost_min_pul
 shortest CLKOUT pulse from the last REF pulse before the stop to the end, over the shorter clock
 period. The crossings are measured one by one in the deck's control block, and a measure that
 fails keeps its old value, so a time that does not rise voids the run and no figure is printed.
-A run takes 6 to 9 minutes.
+The deck runs on the KLU solver with a largest step of 7 ps, a 50th of the CKV period.
 
 ## Results
 
@@ -154,6 +154,26 @@ there as well.
 
 At 50 MHz (the same deck with tref set to 20 ns in a copy, run at tt) ref_lost_runs was 1 and
 ref_lost_min_pulse_ratio 0.456, with every case running. A run at 50 MHz takes 13 minutes at tt.
+
+## Run time
+
+The deck on f7cbb0c took 327 s of CPU at tt (`signoff sim signoff/atrevo.toml outgate --corner
+tt`) over 21325 time points with its 5 ps largest step. The pulse ratios are edge times, so the
+deck now takes 50 steps a CKV period (7 ps) and runs on the KLU solver, which gives 16285 time
+points at every corner. A copy of the tt deck with both changes took 249 s against the 327 s
+(the machine was shared with about twelve other ngspice runs in both).
+
+| corner | ref_lost_min_pulse_ratio before | after | CPU after, s | wall after, s |
+|---|---|---|---|---|
+| tt | 0.48499 | 0.48468 | 329 | 538 |
+| slow | 0.436 | 0.43551 | 257 | 442 |
+| fast | 0.478 | 0.47855 | 278 | 462 |
+
+The runs after are `signoff sim signoff/atrevo.toml outgate --corner C` on c94acac, one after
+another beside about twelve other ngspice runs on eight cores, which is why tt took as much CPU
+as before. The slow and fast figures before are the Results table above (cells of 3025259). Every
+case ran at every corner (ref_lost_runs 1), and the steady pulse stayed within 0.002 of the
+shortest pulse after the stop.
 
 ## Failures met
 
