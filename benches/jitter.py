@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 import capture
+import drawn
 import v2i
 import vco
 from model import jitter as budget
@@ -161,17 +162,18 @@ def kick_deck(sweep, code, control, period):
     times = kick_times(period)
     outputs, tails = times[:OUTPUT_KICKS], times[OUTPUT_KICKS:]
     stop = times[-1] + (KICK_SPACING + 1) * period
-    lines = sweep.circuit(code, control, vco.sweep_nodesets())
+    probes = " ".join(f"v({sweep.names.net(node)})" for node in KICK_PROBES)
+    lines = sweep.circuit(code, control, vco.sweep_nodesets(sweep.names))
     lines[0] = "* jitter kicks"
     lines += [
         kick_source("Ikickout", KICK_NODES[0], KICK_NODES[1], outputs, KICK_CHARGE),
-        kick_source("Ikicktail", TAIL_NODE, "0", tails, KICK_CHARGE),
-        ".save " + " ".join(f"v({node})" for node in KICK_PROBES),
+        kick_source("Ikicktail", sweep.names.net(TAIL_NODE), "0", tails, KICK_CHARGE),
+        ".save " + probes,
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
         f"tran 1p {stop:.6g} 0 {period / STEPS_PER_CYCLE:.6g}",
-        "wrdata kicks.dat " + " ".join(f"v({node})" for node in KICK_PROBES),
+        "wrdata kicks.dat " + probes,
         "echo kicks_done",
         ".endc",
         ".end",
@@ -269,7 +271,7 @@ def stage_spectra(results, phases, kind, groups=None, exclude=()):
 
 
 # BIAS, SWING, PUMP AND FILTER NOISE
-def bias_deck(header, netlist, code, control):
+def bias_deck(header, netlist, code, control, names):
     """vco_core at its DC operating point at the 2.5 GHz VCTRL, noise at VBN and at VBP."""
     lines = ["* jitter bias noise"]
     lines += capture.includes(header, netlist, [VCO_CORE])
@@ -281,10 +283,10 @@ def bias_deck(header, netlist, code, control):
         *vco.vco_core_lines(),
         "Xdivider tapp tapn divider_qp divider_qn vbn vdda 0 div2_hbt",
         f"Cgate clkv 0 {vco.CLKV_LOAD:g}",
-        v2i.core_nodesets("itail"),
+        v2i.core_nodesets("itail", names),
     ]
     runs = [("bias_vbn", sweep_line("v(vbn)", "vctrl", BASEBAND_SWEEP)),
-            ("bias_vbp", sweep_line("v(xvco.vbp)", "vctrl", BASEBAND_SWEEP))]
+            ("bias_vbp", sweep_line(f"v({names.net('xvco.vbp')})", "vctrl", BASEBAND_SWEEP))]
     return "\n".join(lines + noise_control(runs)) + "\n", [stem for stem, _ in runs]
 
 
@@ -445,6 +447,13 @@ def estimate(header, netlist, folder, code, sweep, control, frequency_2g5, gain,
     period = 1 / frequency_2g5
     report = {}
 
+    # noise groups on the netlist's own names, checked before any run
+    try:
+        names = drawn.Names(netlist)
+        bias_group, swing_group = names.groups(BIAS_GROUP), names.groups(SWING_GROUP)
+    except drawn.DrawnError as error:
+        raise EstimateError(str(error)) from None
+
     # kicks
     deck, times = kick_deck(sweep, code, control, period)
     (folder / "kicks.cir").write_text(deck)
@@ -457,15 +466,16 @@ def estimate(header, netlist, folder, code, sweep, control, frequency_2g5, gain,
     report.update(isf_output=isf_output, isf_tail=isf_tail, node_swing=swing_pp)
 
     # swing sensitivity
-    sensitivity_deck = "\n".join(sweep.circuit(code, control, vco.sweep_nodesets()) + [
-        f"Iswing 0 {SWING_NODE} dc 0",
-        ".save v(tapp) v(tapn) v(xvco.vbp)",
+    vbp = names.net("xvco.vbp")
+    sensitivity_deck = "\n".join(sweep.circuit(code, control, vco.sweep_nodesets(names)) + [
+        f"Iswing 0 {names.net(SWING_NODE)} dc 0",
+        f".save v(tapp) v(tapn) v({vbp})",
         ".control", "set wr_vecnames", "set wr_singlescale",
         f"tran 1p {vco.SKIP_TIME + vco.MEASURE_TIME:.6g} 0 {vco.MAX_STEP:.6g}",
-        "wrdata swing0.dat v(tapp) v(tapn) v(xvco.vbp)", "echo swing0_done",
+        f"wrdata swing0.dat v(tapp) v(tapn) v({vbp})", "echo swing0_done",
         f"alter iswing dc={SWING_AMPS:g}",
         f"tran 1p {vco.SKIP_TIME + vco.MEASURE_TIME:.6g} 0 {vco.MAX_STEP:.6g}",
-        "wrdata swing1.dat v(tapp) v(tapn) v(xvco.vbp)", "echo swing1_done",
+        f"wrdata swing1.dat v(tapp) v(tapn) v({vbp})", "echo swing1_done",
         ".endc", ".end"]) + "\n"
     (folder / "swing.cir").write_text(sensitivity_deck)
     try:
@@ -474,10 +484,10 @@ def estimate(header, netlist, folder, code, sweep, control, frequency_2g5, gain,
         found = [vco.ring_frequency(run["time"], run["v(tapp)"], run["v(tapn)"]) for run in runs]
     except (capture.CaptureError, WaveformError, vco.BenchError) as error:
         raise EstimateError(f"swing sensitivity: {error}") from None
-    vbp = [float(np.mean(run["v(xvco.vbp)"][run["time"] >= vco.SKIP_TIME])) for run in runs]
-    if not abs(vbp[1] - vbp[0]) > 1e-5:
-        raise EstimateError(f"VBP moved {abs(vbp[1] - vbp[0]) * 1e3:.3g} mV with the swing reference")
-    swing_gain = (found[1] - found[0]) / (vbp[1] - vbp[0])
+    levels = [float(np.mean(run[f"v({vbp})"][run["time"] >= vco.SKIP_TIME])) for run in runs]
+    if not abs(levels[1] - levels[0]) > 1e-5:
+        raise EstimateError(f"VBP moved {abs(levels[1] - levels[0]) * 1e3:.3g} mV with the swing reference")
+    swing_gain = (found[1] - found[0]) / (levels[1] - levels[0])
     report["swing_gain"] = swing_gain
 
     # stage noise at the bias phases
@@ -489,14 +499,14 @@ def estimate(header, netlist, folder, code, sweep, control, frequency_2g5, gain,
 
     # bias and swing noise
     frequency = budget.offsets()
-    deck, stems = bias_deck(header, netlist, code, control)
+    deck, stems = bias_deck(header, netlist, code, control, names)
     (folder / "bias.cir").write_text(deck)
     results = run_noise(folder / "bias.cir", folder, stems)
     # VBN carries every path from VCTRL to the ring, so KVCO over VBN's gain from VCTRL is the ring's
     # sensitivity to VBN. VBP is the swing replica's one output.
     vbn_gain = gain_at_low_end(results["bias_vbn"])
-    bias = (gain / vbn_gain) ** 2 * summed(results["bias_vbn"], BIAS_GROUP, frequency)
-    swing = swing_gain ** 2 * summed(results["bias_vbp"], SWING_GROUP, frequency)
+    bias = (gain / vbn_gain) ** 2 * summed(results["bias_vbn"], bias_group, frequency)
+    swing = swing_gain ** 2 * summed(results["bias_vbp"], swing_group, frequency)
     report.update(vbn_gain=vbn_gain)
 
     # pump

@@ -15,6 +15,7 @@ ROOT = BENCHES.parent
 # model bench's script.
 sys.path[:0] = [str(ROOT), str(BENCHES)]
 
+import drawn  # noqa: E402
 import lockcheck  # noqa: E402
 import nets  # noqa: E402
 import vco  # noqa: E402
@@ -291,12 +292,20 @@ def columns(folder, name, stop):
 
 
 # FIT OF THE RING AGAINST ITS TAIL CURRENT
-def fit_guesses():
+def netlist_names(netlist, block="xvco"):
+    """Names inside vco_core on the netlist, with the block at instance path block."""
+    try:
+        return drawn.Names(netlist, block)
+    except drawn.DrawnError as error:
+        raise BenchError(str(error)) from None
+
+
+def fit_guesses(names):
     """The vco bench's starting guesses on the fit deck's nets, whose tail net is split at the probe."""
     guesses = dict(SWEEP_NODESETS)
     tail = guesses.pop("itail")
     guesses.update({"itail_v2i": tail, "itail_ring": tail})
-    return ".nodeset " + " ".join(f"v({net})={volts:g}" for net, volts in guesses.items())
+    return names.text(".nodeset " + " ".join(f"v({net})={volts:g}" for net, volts in guesses.items()))
 
 
 def fit_deck(header, netlist, folder, code, name, points, settle, guesses=False):
@@ -316,7 +325,7 @@ def fit_deck(header, netlist, folder, code, name, points, settle, guesses=False)
         "xload tapp tapn loadp loadn vbn vdda 0 div2_hbt",
         f"ikick tapp 0 {RING_KICK}",
     ]
-    lines += [fit_guesses()] if guesses else []
+    lines += [fit_guesses(netlist_names(netlist))] if guesses else []
     stop = settle + FIT_WINDOW
     lines += [".control", "set wr_vecnames", "set wr_singlescale"]
     for index, volts in points:
@@ -580,20 +589,23 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     return "\n".join(lines) + "\n"
 
 
-def settled_bias(state):
+def settled_bias(state, netlist):
     """The bias nets of a solved vco bench operating point, by their names in the whole loop."""
-    missing = [net for net in BIAS_NETS if net not in state]
+    own, whole = netlist_names(netlist), netlist_names(netlist, "xpll.xvco")
+    nets = {own.net(net): whole.net(name) for net, name in BIAS_NETS.items()}
+    blocks = {own.prefix(net): whole.prefix(name) for net, name in BIAS_BLOCKS.items()}
+    missing = [net for net in nets if net not in state]
     if missing:
         raise BenchError("bias operating point lacks " + ", ".join(missing))
     found = {}
     for net, volts in state.items():
-        name = BIAS_NETS.get(net) or next(
-            (whole + net[len(own):] for own, whole in BIAS_BLOCKS.items() if net.startswith(own)), None)
+        name = nets.get(net) or next(
+            (block + net[len(prefix):] for prefix, block in blocks.items() if net.startswith(prefix)), None)
         if name is not None:
             found[name] = volts
-    for own in BIAS_BLOCKS.values():
-        if not any(name.startswith(own) for name in found):
-            raise BenchError(f"bias operating point has no net of {own[:-1]}")
+    for block in blocks.values():
+        if not any(name.startswith(block) for name in found):
+            raise BenchError(f"bias operating point has no net of {block.rstrip('._')}")
     return found
 
 
@@ -777,7 +789,7 @@ def main():
         return vco.point_key(code, None, model_control())
 
     def bias_done():
-        found["bias"] = settled_bias(bias_state(folder, "bias", bias_key()))
+        found["bias"] = settled_bias(bias_state(folder, "bias", bias_key()), netlist)
 
     # FB phase of the whole loop from the saved state, with the filter moved to the settled VCTRL
     def state_file():

@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import capture  # noqa: E402
+import drawn  # noqa: E402
 import loop  # noqa: E402
 import vco  # noqa: E402
 from loop import code_bits  # noqa: E402
@@ -72,12 +73,20 @@ def code_sources(code):
     return lines
 
 
-def core_nodesets(itail):
+def core_nodesets(itail, names):
     """The .nodeset line of a vco_core deck at its DC operating point, with the tail net named itail."""
     nodesets = bias_nodesets("xvco.xv2i", itail, "vbn", "xvco.vbp", "xsensor_bias")
     nodesets += ["v(iptat)=1.0", "v(iztc)=1.0"]
     nodesets += [f"v(xvco.xv2i.{node})={volts:g}" for node, volts in vco.V2I_NODESETS.items()]
-    return ".nodeset " + " ".join(nodesets)
+    return names.text(".nodeset " + " ".join(nodesets))
+
+
+def netlist_names(netlist):
+    """Names inside vco_core on the netlist."""
+    try:
+        return drawn.Names(netlist)
+    except drawn.DrawnError as error:
+        raise BenchError(str(error)) from None
 
 
 def normalized(frequency, response):
@@ -221,7 +230,9 @@ def circuit(header, netlist, level, code, vctrl, title, nodesets):
 
 
 def deck(header, netlist, level, code, vctrl, data):
-    lines = circuit(header, netlist, level, code, vctrl, f"* v2i bench, code {code}", core_nodesets("itail_ring"))
+    names = netlist_names(netlist)
+    lines = circuit(header, netlist, level, code, vctrl, f"* v2i bench, code {code}",
+                    core_nodesets("itail_ring", names))
     lines += [
         ".control",
         "set wr_vecnames",
@@ -229,16 +240,18 @@ def deck(header, netlist, level, code, vctrl, data):
         f"ac dec {POINTS_PER_DECADE} {START:g} {STOP:g}",
     ]
     for name, vector in PROBES.items():
+        vector = names.text(vector)
         lines += [f"let {name}_re = real({vector})", f"let {name}_im = imag({vector})"]
     columns = " ".join(f"{name}_re {name}_im" for name in PROBES)
     lines += [f"wrdata {data.name} {columns}", "echo v2i_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def table_nodesets(vctrl):
+def table_nodesets(vctrl, names):
     """The deck's guesses with X at VCTRL, which the V2I holds it to."""
-    guesses = [word for word in core_nodesets("itail_ring").split()[1:] if not word.startswith("v(xvco.xv2i.x)=")]
-    return ".nodeset " + " ".join(guesses + [f"v(xvco.xv2i.x)={vctrl:g}"])
+    x = names.net("xvco.xv2i.x")
+    guesses = [word for word in core_nodesets("itail_ring", names).split()[1:] if not word.startswith(f"v({x})=")]
+    return ".nodeset " + " ".join(guesses + [f"v({x})={vctrl:g}"])
 
 
 def table_deck(header, netlist, level, vctrl, data, codes=TABLE_CODES):
@@ -248,7 +261,8 @@ def table_deck(header, netlist, level, vctrl, data, codes=TABLE_CODES):
     failed (NaN in ptat_bias, then a failed transient operating point).
     """
     vdd = capture.param(header, "vdd")
-    lines = circuit(header, netlist, level, codes[0], vctrl, "* v2i bench, code table", table_nodesets(vctrl))
+    lines = circuit(header, netlist, level, codes[0], vctrl, "* v2i bench, code table",
+                    table_nodesets(vctrl, netlist_names(netlist)))
     lines += [".control"]
     for code in codes:
         lines += [f"alter vcode{bit} dc={vdd * value:g}" for bit, value in enumerate(code_bits(code))]

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import capture
+import drawn
 from waveform import WaveformError, crossings, read_columns
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,40 +58,6 @@ NODESETS = {
 # A fixed 1.2 V guess fails at fast and 125 C with VCTRL 0.6 V.
 FOLLOWS_VCTRL = "xvco.xv2i.x"
 
-# DRAWN BLOCK
-DRAWN_CELLS = {"v2i", "ring_bias", "swing_replica", "ecl_stage"}
-DRAWN_NET = re.compile(r"\bxvco\.([A-Za-z0-9_#.]+)")
-
-
-def flat_vco_core(netlist):
-    """Whether the netlist holds vco_core as one flat extracted subcircuit, without its cells.
-
-    A netlist that is not there holds no block, and the deck's own .include of it fails in ngspice.
-    """
-    if not Path(netlist).is_file():
-        return False
-    inside, found = False, False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == "vco_core"
-            found = found or inside
-        elif inside and words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and words[0][0].lower() == "x" and words[-1].lower() in DRAWN_CELLS:
-            return False
-    return found
-
-
-def drawn_names(netlist, text):
-    """Nets inside vco_core as the netlist names them: xvco.xv2i.gate is xvco.xv2i_gate once extracted."""
-    if not flat_vco_core(netlist):
-        return text
-    return DRAWN_NET.sub(lambda match: "xvco." + match.group(1).replace(".", "_"), text)
-
-
 def vco_core_lines(itail_v2i="itail", itail_ring="itail"):
     """vco_core with a d2s on every ring tap, so that the four stages see the same load."""
     return [
@@ -120,11 +87,11 @@ class OutsideWindow(BenchError):
     """The frequency lies beyond the curve's value at an end of the VCTRL window."""
 
 
-def sweep_nodesets():
-    """The .nodeset line of a sweep deck, with X at the deck's vctrl parameter."""
+def sweep_nodesets(names):
+    """The .nodeset line of a sweep deck on the netlist of names, with X at the deck's vctrl parameter."""
     guesses = [f"v({net})={{vctrl}}" if net == FOLLOWS_VCTRL else f"v({net})={volts:g}"
                for net, volts in NODESETS.items()]
-    return ".nodeset " + " ".join(guesses)
+    return names.text(".nodeset " + " ".join(guesses))
 
 
 def read_operating_point(path):
@@ -174,12 +141,13 @@ def nodeset_line(state):
     return ".nodeset " + " ".join(f"v({net})={volts:.6g}" for net, volts in state.items())
 
 
-def state_nodesets(state):
+def state_nodesets(state, names):
     """The .nodeset line of a solved state for a deck at any VCTRL: VCTRL and X follow the
     deck's vctrl parameter, and every other net keeps its solved value."""
     if not state:
         raise BenchError("no solved state to start from")
-    guesses = ["{vctrl}" if net in ("vctrl", FOLLOWS_VCTRL) else f"{volts:.6g}" for net, volts in state.items()]
+    follows = ("vctrl", names.net(FOLLOWS_VCTRL))
+    guesses = ["{vctrl}" if net in follows else f"{volts:.6g}" for net, volts in state.items()]
     return ".nodeset " + " ".join(f"v({net})={guess}" for net, guess in zip(state, guesses))
 
 
@@ -282,6 +250,7 @@ class Sweep:
         self.states = {}  # solved operating points by key, from the DC starts
         self.started = set()  # keys run from a solved state
         self.sessions = 0
+        self._names = None
 
     def circuit(self, code, control, nodesets, netlist=None):
         """The deck's netlist part at one code and VCTRL, with its .nodeset line."""
@@ -303,9 +272,30 @@ class Sweep:
             f"Cgate clkv 0 {CLKV_LOAD:g}",
             # A short differential kick starts the ring from its balanced operating point.
             f"Ikick tapp tapn PWL(0 0 20p {KICK_AMPS:g} 120p {KICK_AMPS:g} 140p 0)",
-            drawn_names(netlist or self.netlist, nodesets),
+            nodesets,
         ]
         return lines
+
+    @property
+    def names(self):
+        """Names inside vco_core on the bench's netlist."""
+        if self._names is None:
+            try:
+                self._names = drawn.Names(self.netlist)
+            except drawn.DrawnError as error:
+                raise BenchError(str(error)) from None
+        return self._names
+
+    @property
+    def cool_start(self):
+        """Whether a DC start tries the cool op first.
+
+        The flat extracted block always does. From the bench's guesses its operating point at
+        27 C ran for some 3 minutes of CPU before failing, with NaN in an HBT's self-heating, while
+        the cool op solved in 16 s and the op from its state in 2 s, so the path is the same at
+        every temperature.
+        """
+        return self.cool_first or self.names.flat
 
     def tap_load(self):
         """The divider's first stage, which is what the tap drives."""
@@ -327,7 +317,7 @@ class Sweep:
         if not parts or set(parts) - {"op", "dc"}:
             raise BenchError(f"a DC start runs op, dc or both, not {', '.join(parts) or 'nothing'}")
         temperature = [f"option temp={temp:g}"] if temp is not None else []
-        lines = self.circuit(code, control, sweep_nodesets())
+        lines = self.circuit(code, control, sweep_nodesets(self.names))
         lines += [".control", "set filetype=ascii", *temperature]
         if "op" in parts:
             lines += ["op", f"write {stem}_op.raw all", "echo start_op_done"]
@@ -363,7 +353,7 @@ class Sweep:
         """
         code, temp, control, _ = key
         temperature = [f"option temp={temp:g}"] if temp is not None else []
-        lines = self.circuit(code, control, sweep_nodesets(), self.cool_netlist())
+        lines = self.circuit(code, control, sweep_nodesets(self.names), self.cool_netlist())
         lines += [".control", "set filetype=ascii", *temperature]
         lines += ["op", f"write {stem}_cool.raw all", "echo start_cool_done", ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -376,7 +366,7 @@ class Sweep:
         code, _, control, _ = keys[0]
         supplies = anchor is not None or any(key[3] for key in keys)
         vdd = capture.param(self.header, "vdd") if supplies else None
-        lines = self.circuit(code, control, nodesets or sweep_nodesets())
+        lines = self.circuit(code, control, nodesets or sweep_nodesets(self.names))
         lines += [".save " + " ".join(self.vectors), ".control", "set wr_vecnames", "set wr_singlescale"]
         run = [f"tran 1p {self.stop:.6g} 0 {self.max_step:.6g}"]
         if anchor is not None:
@@ -458,16 +448,45 @@ class Sweep:
         for key in keys:
             groups.setdefault(self.nearest_state(key), []).append(key)
         for solved, group in groups.items():
-            if solved is None:
-                self.session(group)
-            else:
+            if solved is not None:
                 self.start_from(solved, group)
+            elif self.names.flat:
+                self.flat_start(group)
+            else:
+                self.session(group)
         self.recover(keys)
+
+    def flat_start(self, keys):
+        """Keys on the flat block without a solved state: the first of each code and temperature
+        from its own DC start, and the rest from that state, a moved VDDA included.
+
+        No session on the flat block starts from the bench's guesses, whose transient operating
+        point at 27 C ran some 3 minutes of CPU before failing.
+        """
+        pending = list(keys)
+        while pending:
+            key = pending[0]
+            level = point_key(*key[:3])
+            if self.nearest_state(level) is None:
+                self.solved_start(level)
+                pending = [other for other in pending if other != level]
+            if self.nearest_state(level) is None:
+                reason = self.results[level]
+                for other in [other for other in pending if other[:2] == key[:2]]:
+                    self.results[other] = BenchError(f"no solved start at code {key[0]}, {describe(key[1])}: {reason}")
+                    pending.remove(other)
+                continue
+            groups = {}
+            for other in [other for other in pending if other[:2] == key[:2]]:
+                groups.setdefault(self.nearest_state(point_key(*other[:3])), []).append(other)
+                pending.remove(other)
+            for solved, group in groups.items():
+                self.start_from(solved, group)
 
     def start_from(self, solved, keys):
         """A session over keys from nodesets of the state solved at key solved."""
         self.started.update(keys)
-        self.session(keys, nodesets=state_nodesets(self.states[solved]))
+        self.session(keys, nodesets=state_nodesets(self.states[solved], self.names))
 
     def nearest_state(self, key):
         """The key of the solved state at the code and temperature of key and the corner VDDA that
@@ -508,8 +527,8 @@ class Sweep:
             # The anchor's own transient starts from its nearest solved state where there is one,
             # because from the bench's guesses it fails as it did at first.
             if (solved := self.nearest_state(anchor)) is not None:
-                self.session(group, anchor, nodesets=state_nodesets(self.states[solved]))
-            else:
+                self.session(group, anchor, nodesets=state_nodesets(self.states[solved], self.names))
+            elif not self.names.flat:
                 self.session(group, anchor)
 
         # what continuation missed starts from its own DC operating point
@@ -530,7 +549,7 @@ class Sweep:
         stem = f"start{self.sessions}"
         deck = self.folder / f"{stem}.cir"
         parts = ["op", "dc"] if start_steps(key[2]) else ["op"]
-        parts = ["cool", *parts] if self.cool_first else [*parts, "cool"]
+        parts = ["cool", *parts] if self.cool_start else [*parts, "cool"]
         reasons = []
         for part in parts:
             try:
@@ -558,11 +577,11 @@ class Sweep:
                 self.states[key] = state
                 return
             # a transient that fails from the cool state goes on to the op and the sweep
-            if part != "cool" or not self.cool_first:
+            if part != "cool" or not self.cool_start:
                 return
             reasons.append(f"cool: {self.results[key]}")
-        self.results[key] = BenchError(f"{self.results[key]}; DC start failed ({'; '.join(reasons)}),"
-                                       f" see {deck.with_suffix('.log')}")
+        earlier = f"{self.results[key]}; " if key in self.results else ""
+        self.results[key] = BenchError(f"{earlier}DC start failed ({'; '.join(reasons)}), see {deck.with_suffix('.log')}")
 
     def session(self, keys, anchor=None, nodesets=None):
         deck = self.folder / f"sweep{self.sessions}.cir"

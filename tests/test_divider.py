@@ -113,7 +113,7 @@ def test_count_needs_its_ring_cycles():
 
 def test_deck_holds_the_divider_and_its_loads(tmp_path):
     header = divider.vco.ROOT / "tests" / "cases" / "vco_header_slow.spice"
-    sweep = divider.Sweep(header, header, tmp_path, 2.5e9, divider.COUNT_CYCLES, counted=True)
+    sweep = divider.Sweep(header, header.parent / "vco_cells.spice", tmp_path, 2.5e9, divider.COUNT_CYCLES, counted=True)
     deck = sweep.deck([divider.vco.point_key(3, None, 1.4)])
     assert "Xdiv tapp tapn vbn fb vco8 vdda vddd 0 divider" in deck
     assert "div2_hbt" not in deck

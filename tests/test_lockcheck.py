@@ -346,9 +346,16 @@ BIAS_POINT = {
 }
 
 
+FLAT_BIAS_POINT = {
+    "vctrl": 1.57, "iptat": 1.30, "iztc": 1.206, "vbn": 1.052, "itail": 1.84, "xvco.vbp": 1.69,
+    "xvco.vrefsw": 2.22, "xvco.xstage1_degen": 0.3, "xvco.x9.dt": 0.02, "xsensor_bias.pcore": 1.38,
+    "xvco.xv2i_gate": 1.78, "xvco.xbias_xq1.t": 0.03, "xvco.xreplica_nref": 0.8,
+}
+
+
 def test_settled_bias_names_only_the_bias_nets():
     import loop
-    found = loop.settled_bias(BIAS_POINT)
+    found = loop.settled_bias(BIAS_POINT, CASES / "vco_cells.spice")
     assert found == {
         "xpll.iptat": 1.30, "xpll.iztc": 1.206, "xpll.vbn": 1.052, "xpll.itail": 1.84,
         "xpll.xvco.vbp": 1.69, "xpll.xvco.vrefsw": 2.22, "xpll.xsensor.xbias.pcore": 1.38,
@@ -356,9 +363,24 @@ def test_settled_bias_names_only_the_bias_nets():
         "xpll.xvco.xreplica.nref": 0.8,
     }
     with pytest.raises(loop.BenchError):
-        loop.settled_bias({k: v for k, v in BIAS_POINT.items() if k != "iztc"})
+        loop.settled_bias({k: v for k, v in BIAS_POINT.items() if k != "iztc"}, CASES / "vco_cells.spice")
     with pytest.raises(loop.BenchError):
-        loop.settled_bias({k: v for k, v in BIAS_POINT.items() if not k.startswith("xvco.xreplica.")})
+        loop.settled_bias({k: v for k, v in BIAS_POINT.items() if not k.startswith("xvco.xreplica.")},
+                          CASES / "vco_cells.spice")
+
+
+def test_settled_bias_on_the_flat_block_keeps_its_names():
+    import loop
+    flat = CASES / "vco_core_flat.spice"
+    assert loop.settled_bias(FLAT_BIAS_POINT, flat) == {
+        "xpll.iptat": 1.30, "xpll.iztc": 1.206, "xpll.vbn": 1.052, "xpll.itail": 1.84,
+        "xpll.xvco.vbp": 1.69, "xpll.xvco.vrefsw": 2.22, "xpll.xsensor.xbias.pcore": 1.38,
+        "xpll.xvco.xv2i_gate": 1.78, "xpll.xvco.xbias_xq1.t": 0.03, "xpll.xvco.xreplica_nref": 0.8,
+    }
+    with pytest.raises(loop.BenchError, match="xreplica"):
+        loop.settled_bias({k: v for k, v in FLAT_BIAS_POINT.items() if k != "xvco.xreplica_nref"}, flat)
+    with pytest.raises(loop.BenchError):
+        loop.settled_bias(BIAS_POINT, CASES / "missing.spice")
 
 
 def test_saved_state_takes_the_settled_bias(tmp_path):

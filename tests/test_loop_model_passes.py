@@ -52,7 +52,7 @@ def test_marked_deck_echoes_its_name_last(bench):
 def test_model_passes_fail_without_their_results(bench, tmp_path):
     found = {}
     header = CASES / "vco_header_slow.spice"
-    passes = bench.model_passes(header, header, tmp_path, 3, lambda: 1.4, found, ["settle"])
+    passes = bench.model_passes(header, CASES / "vco_cells.spice", tmp_path, 3, lambda: 1.4, found, ["settle"])
     assert [item.name for item in passes] == ["kvco", "pump", "filter", "gain", "v2i"]
     assert all(item.needs == {"settle"} for item in passes)
     for item in passes:
@@ -63,7 +63,7 @@ def test_model_passes_fail_without_their_results(bench, tmp_path):
 
 def test_model_passes_measure_at_the_settled_control(bench, tmp_path):
     header = CASES / "vco_header_slow.spice"
-    passes = {item.name: item for item in bench.model_passes(header, header, tmp_path, 3, lambda: 1.3982, {}, [])}
+    passes = {item.name: item for item in bench.model_passes(header, CASES / "vco_cells.spice", tmp_path, 3, lambda: 1.3982, {}, [])}
     sweep = passes["kvco"].build()
     assert ".param vctrl=1.3482" in sweep
     assert "alterparam vctrl=1.4482" in sweep and "alterparam vctrl=1.3982" in sweep
@@ -75,7 +75,7 @@ def test_model_passes_measure_at_the_settled_control(bench, tmp_path):
 def test_kvco_pass_runs_failed_points_again_through_the_vco_bench(bench, tmp_path, monkeypatch):
     header = CASES / "vco_header_slow.spice"
     found, seen = {}, {}
-    passes = bench.model_passes(header, header, tmp_path, 3, lambda: 1.4, found, [])
+    passes = bench.model_passes(header, CASES / "vco_cells.spice", tmp_path, 3, lambda: 1.4, found, [])
     kvco = passes[0]
     assert kvco.own_log
     (tmp_path / "kvco.log").write_text("op failed\nsweep_done_0\nsweep_done_1\nsweep_done_2\n")
@@ -100,7 +100,7 @@ def test_kvco_pass_runs_failed_points_again_through_the_vco_bench(bench, tmp_pat
 
 def test_kvco_pass_fails_when_a_point_stays_unsolved(bench, tmp_path, monkeypatch):
     header = CASES / "vco_header_slow.spice"
-    passes = bench.model_passes(header, header, tmp_path, 3, lambda: 1.4, {}, [])
+    passes = bench.model_passes(header, CASES / "vco_cells.spice", tmp_path, 3, lambda: 1.4, {}, [])
     (tmp_path / "kvco.log").write_text("sweep_done_0\n")
 
     def collect(sweep, keys, exit_code, text, log):

@@ -9,6 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+CELLS = CASES / "vco_cells.spice"
+FLAT = CASES / "vco_core_flat.spice"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import v2i  # noqa: E402
@@ -145,18 +147,41 @@ def test_bench_without_environment_exits_non_zero(tmp_path):
 def test_failed_run_raises(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=2.5\n.param vdd_lv=1.2\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
     with pytest.raises(BenchError, match="code 1"):
-        v2i.v2i_response(header, netlist, tmp_path / "run", 1)
+        v2i.v2i_response(header, CELLS, tmp_path / "run", 1)
+
+
+@pytest.mark.parametrize("text", [None, "* no cells\n", ".subckt vco_core A B\nX0 A B rppd w=1u l=1u\n"])
+def test_netlist_without_a_readable_vco_core_fails(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    if text is not None:
+        netlist.write_text(text)
+    with pytest.raises(BenchError, match="cells.spice"):
+        v2i.deck(tmp_path / "header.spice", netlist, tmp_path / "level.spice", 1, 1.4, tmp_path / "code1.dat")
+    with pytest.raises(BenchError, match="cells.spice"):
+        v2i.table_deck(CASES / "vco_header_slow.spice", netlist, tmp_path / "level.spice", 1.4, tmp_path / "table.txt")
 
 
 def test_deck_takes_the_shared_v2i_guesses(tmp_path):
-    text = v2i.deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "level.spice", 1, 1.4,
-                    tmp_path / "code1.dat")
+    text = v2i.deck(tmp_path / "header.spice", CELLS, tmp_path / "level.spice", 1, 1.4, tmp_path / "code1.dat")
     line = next(line for line in text.splitlines() if line.startswith(".nodeset"))
     for node, volts in v2i.vco.V2I_NODESETS.items():
         assert f"v(xvco.xv2i.{node})={volts:g}" in line.split()
+    assert "let tail_re = real(v(xvco.xstage1.degen))" in text.splitlines()
+
+
+def test_deck_on_the_flat_block_takes_its_names(tmp_path):
+    text = v2i.deck(tmp_path / "header.spice", FLAT, tmp_path / "level.spice", 1, 1.4, tmp_path / "code1.dat")
+    lines = text.splitlines()
+    line = next(line for line in lines if line.startswith(".nodeset")).split()
+    for node, volts in v2i.vco.V2I_NODESETS.items():
+        assert f"v(xvco.xv2i_{node})={volts:g}" in line
+    assert "v(xvco.xv2i_gate)=1.5" in line and "v(xvco.vbp)=1.3" in line and "v(xsensor_bias.ngate)=1.55" in line
+    assert not any(word.startswith("v(xvco.xv2i.") for word in line)
+    assert "let tail_re = real(v(xvco.xstage1_degen))" in lines and "let x_im = imag(v(xvco.xv2i_x))" in lines
+    table = v2i.table_deck(CASES / "vco_header_slow.spice", FLAT, tmp_path / "level.spice", 1.4, tmp_path / "t.txt")
+    guesses = next(line for line in table.splitlines() if line.startswith(".nodeset")).split()
+    assert [word for word in guesses if word.startswith("v(xvco.xv2i_x)=")] == ["v(xvco.xv2i_x)=1.4"]
 
 
 # CODE TABLE
@@ -266,7 +291,7 @@ def test_table_file_short_of_a_code_fails(tmp_path):
 
 
 def test_table_deck_sets_each_code_before_its_point(tmp_path):
-    text = v2i.table_deck(CASES / "vco_header_slow.spice", tmp_path / "cells.spice", tmp_path / "level.spice", 1.4,
+    text = v2i.table_deck(CASES / "vco_header_slow.spice", CELLS, tmp_path / "level.spice", 1.4,
                           tmp_path / "table.txt")
     lines = text.splitlines()
     levels = {}
@@ -284,7 +309,7 @@ def test_table_deck_sets_each_code_before_its_point(tmp_path):
 
 
 def test_table_deck_keeps_the_ac_circuit(tmp_path):
-    paths = (CASES / "vco_header_slow.spice", tmp_path / "cells.spice", tmp_path / "level.spice")
+    paths = (CASES / "vco_header_slow.spice", CELLS, tmp_path / "level.spice")
     table = v2i.table_deck(*paths, 1.4, tmp_path / "table.txt").splitlines()
     sweep = v2i.deck(*paths, 1, 1.4, tmp_path / "code1.dat").splitlines()
     start, end = 1, sweep.index(".control") - 1  # the title and the guesses differ
@@ -294,7 +319,5 @@ def test_table_deck_keeps_the_ac_circuit(tmp_path):
 def test_failed_table_run_raises(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=2.5\n.param vdd_lv=1.2\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
     with pytest.raises(BenchError, match="code table"):
-        v2i.run_table(header, netlist, tmp_path / "run")
+        v2i.run_table(header, CELLS, tmp_path / "run")

@@ -10,9 +10,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import drawn  # noqa: E402
 import vco  # noqa: E402
 from vco import BenchError  # noqa: E402
 
+CELLS = ROOT / "tests" / "cases" / "vco_cells.spice"
+FLAT = ROOT / "tests" / "cases" / "vco_core_flat.spice"
+NAMES = drawn.Names(CELLS)
 PDK_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 
 
@@ -121,7 +125,7 @@ class CurveSweep(vco.Sweep):
     """A sweep that answers from a formula in place of ngspice."""
 
     def __init__(self, folder, law, broken=()):
-        super().__init__("header", "netlist", folder)
+        super().__init__("header", CELLS, folder)
         self.law, self.broken = law, broken
 
     def run(self, wanted):
@@ -172,13 +176,13 @@ def test_target_with_failed_slope_point_fails(tmp_path):
 
 # STARTING GUESSES
 def test_sweep_guesses_cover_the_v2i_reference_and_power_down(tmp_path):
-    line = vco.sweep_nodesets()
+    line = vco.sweep_nodesets(NAMES)
     assert line.startswith(".nodeset ")
     for node in ("on", "rsup", "pref", "nref", "gate"):
         assert f"v(xvco.xv2i.{node})=" in line
     assert line.count("v(xvco.xv2i.x)=") == 1
     assert "v(xvco.xv2i.x)={vctrl}" in line
-    sweep = vco.Sweep("header", "netlist", tmp_path)
+    sweep = vco.Sweep("header", CELLS, tmp_path)
     for deck in (sweep.deck([vco.point_key(3, None, 0.6)]).splitlines(),
                  sweep.deck([vco.point_key(3, None, 0.6)], nodesets=".nodeset v(vbn)=1.05").splitlines()):
         assert deck.count(".control") == 1 and deck.count(".endc") == 1
@@ -205,7 +209,7 @@ def test_sweep_guess_on_x_follows_each_point(tmp_path, first, second):
         "* three roots", f".param vctrl={first}",
         ".subckt v2i", "B1 x 0 I={v(x)*(v(x)-0.6)*(v(x)-1.2)*1e-3}", ".ends",
         ".subckt core", "xv2i v2i", ".ends", "xvco core",
-        vco.sweep_nodesets(),
+        vco.sweep_nodesets(NAMES),
         ".control", "op", "echo x_first $&v(xvco.xv2i.x)", f"alterparam vctrl={second}", "reset", "op",
         "echo x_second $&v(xvco.xv2i.x)", ".endc", ".end",
     ]
@@ -265,7 +269,7 @@ def test_pushing_refuses_garbled_points(points):
 
 def test_pushing_deck_moves_vdda_about_the_corner(tmp_path):
     header = ROOT / "tests" / "cases" / "vco_header_slow.spice"
-    sweep = vco.Sweep(header, "netlist", tmp_path)
+    sweep = vco.Sweep(header, CELLS, tmp_path)
     keys = [vco.point_key(5, None, 1.4, -0.05), vco.point_key(5, None, 1.4, 0.05), vco.point_key(5, None, 1.5)]
     lines = sweep.deck(keys).splitlines()
     control = lines[lines.index(".control"):]
@@ -283,7 +287,7 @@ def test_pushing_deck_moves_vdda_about_the_corner(tmp_path):
 def test_pushing_deck_without_vdd_in_header_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* no supply\n.temp 27\n")
-    sweep = vco.Sweep(header, "netlist", tmp_path)
+    sweep = vco.Sweep(header, CELLS, tmp_path)
     with pytest.raises(vco.capture.CaptureError, match="vdd"):
         sweep.deck([vco.point_key(5, None, 1.4, 0.05)])
 
@@ -298,7 +302,7 @@ def test_supply_points_stay_off_the_tuning_curve(tmp_path):
 
 # RETRY FROM A SOLVED POINT
 def test_anchor_is_a_solved_point_at_the_same_temperature(tmp_path):
-    sweep = vco.Sweep("header", "netlist", tmp_path)
+    sweep = vco.Sweep("header", CELLS, tmp_path)
     sweep.results = {
         vco.point_key(3, None, 0.6): 1.3e9,
         vco.point_key(4, None, 1.2): 2.2e9,
@@ -318,7 +322,7 @@ def test_anchor_is_a_solved_point_at_the_same_temperature(tmp_path):
 
 def test_continued_deck_solves_the_anchor_once(tmp_path):
     header = ROOT / "tests" / "cases" / "vco_header_slow.spice"
-    sweep = vco.Sweep(header, "netlist", tmp_path)
+    sweep = vco.Sweep(header, CELLS, tmp_path)
     deck = sweep.deck([vco.point_key(5, None, 0.6), vco.point_key(2, None, 1.8)], anchor=vco.point_key(5, None, 1.2))
     control = deck.splitlines()[deck.splitlines().index(".control"):]
     assert control.count("reset") == 1
@@ -349,11 +353,11 @@ class FlakySweep(vco.Sweep):
 
 
 def test_failed_point_is_retried_from_a_solved_one(tmp_path):
-    sweep = FlakySweep("header", "netlist", tmp_path)
+    sweep = FlakySweep("header", CELLS, tmp_path)
     sweep.run([vco.point_key(3, None, v) for v in (0.6, 1.2, 1.8)])
     assert sweep.frequency(vco.point_key(3, None, 0.6)) == pytest.approx(law(3, 0.6))
     assert sweep.sessions == 2
-    alone = FlakySweep("header", "netlist", tmp_path)
+    alone = FlakySweep("header", CELLS, tmp_path)
     alone.run([vco.point_key(3, None, 0.6)])
     with pytest.raises(BenchError):
         alone.frequency(vco.point_key(3, None, 0.6))
@@ -361,7 +365,7 @@ def test_failed_point_is_retried_from_a_solved_one(tmp_path):
 
 def test_failed_points_at_two_temperatures_retry_in_separate_sessions(tmp_path):
     keys = [vco.point_key(3, None, 1.2), vco.point_key(3, None, 0.6), vco.point_key(3, 77, 0.6)]
-    sweep = FlakySweep("header", "netlist", tmp_path)
+    sweep = FlakySweep("header", CELLS, tmp_path)
     sweep.run(keys)
     assert sweep.frequency(keys[1]) == law(3, 0.6) and sweep.frequency(keys[2]) == law(3, 0.6)
     assert sweep.sessions == 3
@@ -440,10 +444,10 @@ def test_missing_operating_point_fails(tmp_path):
 def test_start_deck_solves_the_point_then_sweeps_up_to_it(tmp_path, control, steps, sweep):
     header = ROOT / "tests" / "cases" / "vco_header_slow.spice"
     assert vco.start_steps(control) == steps
-    lines = vco.Sweep(header, "netlist", tmp_path).start_deck(vco.point_key(2, -23, control), "start0").splitlines()
+    lines = vco.Sweep(header, CELLS, tmp_path).start_deck(vco.point_key(2, -23, control), "start0").splitlines()
     body = lines[lines.index(".control"):]
     assert body.index("option temp=-23") < body.index("op") < body.index("write start0_op.raw all")
-    assert f".param vctrl={control:g}" in lines and ".param code1=1" in lines and vco.sweep_nodesets() in lines
+    assert f".param vctrl={control:g}" in lines and ".param code1=1" in lines and vco.sweep_nodesets(NAMES) in lines
     assert not any(line.startswith(".save") for line in lines)
     if sweep is None:
         assert not any(line.startswith("dc ") for line in body)
@@ -460,7 +464,7 @@ def test_start_deck_solves_the_point_then_sweeps_up_to_it(tmp_path, control, ste
 ])
 def test_start_deck_runs_the_parts_asked_for(tmp_path, parts, kept, left):
     header = ROOT / "tests" / "cases" / "vco_header_slow.spice"
-    lines = vco.Sweep(header, "netlist", tmp_path).start_deck(vco.point_key(2, None, 1.2), "start0", parts).splitlines()
+    lines = vco.Sweep(header, CELLS, tmp_path).start_deck(vco.point_key(2, None, 1.2), "start0", parts).splitlines()
     body = lines[lines.index(".control"):]
     assert all(line in body for line in kept) and not any(line in body for line in left)
 
@@ -468,14 +472,14 @@ def test_start_deck_runs_the_parts_asked_for(tmp_path, parts, kept, left):
 @pytest.mark.parametrize("parts", [(), ("tran",), ("op", "cool")])
 def test_start_deck_refuses_unknown_parts(tmp_path, parts):
     with pytest.raises(BenchError):
-        vco.Sweep("header", "netlist", tmp_path).start_deck(vco.point_key(2, None, 1.2), "start0", parts)
+        vco.Sweep("header", CELLS, tmp_path).start_deck(vco.point_key(2, None, 1.2), "start0", parts)
 
 
 class StartSweep(vco.Sweep):
     """Fails every transient started from the bench's guesses; the other starts pass."""
 
-    def __init__(self, folder, start_fails=()):
-        super().__init__("header", "netlist", folder)
+    def __init__(self, folder, start_fails=(), netlist=CELLS):
+        super().__init__("header", netlist, folder)
         self.start_fails = start_fails
         self.log = []
         self.decks = []
@@ -494,9 +498,9 @@ class StartSweep(vco.Sweep):
         self.sessions += 1
 
 
-def start_runner(sweep, ended_at=None):
+def start_runner(sweep, ended_at=None, x="xvco.xv2i.x"):
     """ngspice in place: each part of a DC start writes a point at its VCTRL, or at ended_at,
-    unless (VCTRL, part) is in the sweep's start_fails."""
+    unless (VCTRL, part) is in the sweep's start_fails. x is the V2I's X as the netlist names it."""
     def run(deck, folder):
         control, stem, *parts = Path(deck).read_text().split()
         sweep.decks.append(parts)
@@ -507,8 +511,8 @@ def start_runner(sweep, ended_at=None):
             if (float(control), part) in sweep.start_fails:
                 log += f"Error: {part} failed\nstart_{part}_done\n"
                 continue
-            x = float(control) + (0.001 if part == "dc" else 0.0)
-            rows = [("v(xvco.xv2i.x)", "voltage", [x]), ("v(vctrl)", "voltage", [ended_at or float(control)])]
+            value = float(control) + (0.001 if part == "dc" else 0.0)
+            rows = [(f"v({x})", "voltage", [value]), ("v(vctrl)", "voltage", [ended_at or float(control)])]
             (Path(folder) / f"{stem}_{part}.raw").write_text(raw_file(rows))
             log += f"start_{part}_done\n"
         return 0, log
@@ -525,6 +529,35 @@ def test_first_failed_point_starts_from_its_dc_operating_point(tmp_path, monkeyp
         (None, ".nodeset v(xvco.xv2i.x)={vctrl} v(vctrl)={vctrl}")]
     assert sweep.log[1][0] == (keys[0],) and sweep.log[2][0] == tuple(keys[1:])
     assert all(sweep.frequency(key) == law(3, key[2]) for key in keys)
+
+
+def test_flat_block_starts_from_its_cool_op_at_every_temperature(tmp_path, monkeypatch):
+    keys = [vco.point_key(3, None, v) for v in (0.6, 1.2, 1.8)] + [vco.point_key(3, 77, v) for v in (0.6, 1.8)]
+    keys += [vco.point_key(3, None, 1.2, 0.05)]
+    sweep = StartSweep(tmp_path, netlist=FLAT)
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep, x="xvco.xv2i_x"))
+    sweep.run(keys)
+    assert sweep.decks == [["cool"], ["cool"]]
+    assert all(nodesets is not None for _, _, nodesets in sweep.log)
+    assert sweep.log == [
+        ((keys[0],), None, ".nodeset v(xvco.xv2i_x)=0.6 v(vctrl)=0.6"),
+        ((keys[1], keys[2], keys[5]), None, ".nodeset v(xvco.xv2i_x)={vctrl} v(vctrl)={vctrl}"),
+        ((keys[3],), None, ".nodeset v(xvco.xv2i_x)=0.6 v(vctrl)=0.6"),
+        ((keys[4],), None, ".nodeset v(xvco.xv2i_x)={vctrl} v(vctrl)={vctrl}"),
+    ]
+    assert all(sweep.frequency(key) == law(3, key[2]) for key in keys)
+
+
+def test_flat_block_without_a_cool_op_leaves_its_points_failed(tmp_path, monkeypatch):
+    keys = [vco.point_key(3, None, v) for v in (0.6, 1.2)]
+    sweep = StartSweep(tmp_path, start_fails=[(0.6, "cool"), (0.6, "op"), (1.2, "cool"), (1.2, "op"), (1.2, "dc")],
+                       netlist=FLAT)
+    monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep, x="xvco.xv2i_x"))
+    sweep.run(keys)
+    assert all(nodesets is not None for _, _, nodesets in sweep.log)
+    for key in keys:
+        with pytest.raises(BenchError, match="DC start failed"):
+            sweep.frequency(key)
 
 
 @pytest.mark.parametrize("fails, guess", [
@@ -613,6 +646,7 @@ XR1 EMB QB VSS rppd w=1u l=39.5u m=1 b=0
 def test_cool_netlist_turns_off_self_heating_in_hbts_only(tmp_path):
     (tmp_path / "cells.spice").write_text(NETLIST)
     sweep = vco.Sweep("header", tmp_path / "cells.spice", tmp_path / "sweep")
+    sweep._names = NAMES
     lines = sweep.cool_netlist().read_text().splitlines()
     assert [line.endswith(" selft=0") for line in lines] == [False, True, True, False, True, False, False]
     deck = sweep.cool_deck(vco.point_key(3, -40, 0.6), "start0").splitlines()
@@ -661,7 +695,7 @@ def test_dc_start_sweeps_only_when_the_op_fails(tmp_path, monkeypatch, fails, de
 
 # START FROM A SOLVED STATE
 def test_nearest_state_is_at_the_same_code_and_temperature(tmp_path):
-    sweep = vco.Sweep("header", "netlist", tmp_path)
+    sweep = vco.Sweep("header", CELLS, tmp_path)
     for key in [vco.point_key(3, None, 0.6), vco.point_key(3, None, 1.3), vco.point_key(4, None, 1.2),
                 vco.point_key(3, 77, 1.2), vco.point_key(3, None, 1.2, 0.05)]:
         sweep.states[key] = {"vbn": 1.1}
@@ -682,17 +716,17 @@ def test_moved_supply_keeps_the_bench_guesses(tmp_path, monkeypatch):
     assert all(sweep.nearest_state(key) is None for key in moved)
     sweep.log.clear()
     sweep.run(moved)
-    state = vco.state_nodesets(sweep.states[middle])
+    state = vco.state_nodesets(sweep.states[middle], NAMES)
     assert sweep.log == [(tuple(moved), None, None), (tuple(moved), middle, state)]
     assert all(sweep.frequency(key) == law(3, 1.2) for key in moved)
 
 
 def test_state_nodesets_let_vctrl_and_x_follow_the_deck():
     state = {"vctrl": 1.2, "xvco.xv2i.x": 1.1991099423, "vbn": 1.0834567, "xq.s1": -1.25e-3}
-    assert vco.state_nodesets(state) == \
+    assert vco.state_nodesets(state, NAMES) == \
         ".nodeset v(vctrl)={vctrl} v(xvco.xv2i.x)={vctrl} v(vbn)=1.08346 v(xq.s1)=-0.00125"
     with pytest.raises(BenchError):
-        vco.state_nodesets({})
+        vco.state_nodesets({}, NAMES)
 
 
 def test_state_nodeset_on_x_follows_each_point(tmp_path):
@@ -700,7 +734,7 @@ def test_state_nodeset_on_x_follows_each_point(tmp_path):
         "* three roots", ".param vctrl=0.6", "Vctrl vctrl 0 {vctrl}",
         ".subckt v2i", "B1 x 0 I={v(x)*(v(x)-0.6)*(v(x)-1.2)*1e-3}", ".ends",
         ".subckt core", "xv2i v2i", ".ends", "xvco core",
-        vco.state_nodesets({"vctrl": 1.2, "xvco.xv2i.x": 1.2}),
+        vco.state_nodesets({"vctrl": 1.2, "xvco.xv2i.x": 1.2}, NAMES),
         ".control", "op", "echo x_first $&v(xvco.xv2i.x)", "alterparam vctrl=1.2", "reset", "op",
         "echo x_second $&v(xvco.xv2i.x)", ".endc", ".end",
     ]
@@ -719,7 +753,7 @@ def test_later_sessions_start_from_the_solved_state(tmp_path, monkeypatch):
     sweep.log.clear()
     sweep.run([other_code, near, other_temp])
     assert sweep.log[0] == ((other_code, other_temp), None, None)
-    assert sweep.log[1] == ((near,), None, vco.state_nodesets(sweep.states[vco.point_key(3, None, 1.2)]))
+    assert sweep.log[1] == ((near,), None, vco.state_nodesets(sweep.states[vco.point_key(3, None, 1.2)], NAMES))
     assert sweep.frequency(near) == law(3, 1.25)
 
 
@@ -749,7 +783,7 @@ def test_continued_session_starts_its_anchor_from_the_solved_state(tmp_path, mon
     sweep = StateSweep(tmp_path)
     monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep))
     sweep.run(keys)
-    state = vco.state_nodesets(sweep.states[keys[0]])
+    state = vco.state_nodesets(sweep.states[keys[0]], NAMES)
     assert [entry[1:] for entry in sweep.log[2:]] == [(None, state), (keys[0], state)]
     assert sweep.log[2][0] == sweep.log[3][0] == tuple(keys[1:])
     assert all(sweep.frequency(key) == law(3, key[2]) for key in keys)
@@ -786,19 +820,3 @@ def test_vco_core_lines_join_or_split_the_tail_and_load_every_tap():
     ports = (Path(__file__).resolve().parents[1] / "spice" / "vco_core.spice").read_text()
     opening = " ".join(line.lstrip("+") for line in ports.splitlines() if line.startswith((".subckt", "+")))
     assert len(opening.split()) - 2 == len(core) - 2
-
-
-def test_nets_inside_a_flat_vco_core_lose_their_dots(tmp_path):
-    flat = tmp_path / "flat.spice"
-    flat.write_text(".subckt vco_core VCTRL VBN\nXM1 xv2i_gate VCTRL VBN VBN sg13_hv_pmos w=1u l=1u\n.ends vco_core\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt d2s A B\n.ends\n")
-    level = tmp_path / "level.spice"
-    level.write_text(".subckt vco_core VCTRL VBN\nxv2i VCTRL VBN v2i\nxbias VBN ring_bias\n.ends vco_core\n")
-    text = ".nodeset v(xvco.xv2i.gate)=1.5 v(xvco.vbp)=1.3 v(iztc)=1 v(xclock.xq1.b)=0.9"
-    assert vco.flat_vco_core(flat) and not vco.flat_vco_core(cells) and not vco.flat_vco_core(level)
-    assert vco.drawn_names(flat, text) == \
-        ".nodeset v(xvco.xv2i_gate)=1.5 v(xvco.vbp)=1.3 v(iztc)=1 v(xclock.xq1.b)=0.9"
-    assert vco.drawn_names(cells, text) == text
-    assert vco.drawn_names(level, text) == text
-    assert not vco.flat_vco_core(tmp_path / "missing.spice")
