@@ -441,6 +441,10 @@ class Sweep:
         if not keys:
             return
 
+        if self.names.flat:
+            self.flat_start(keys)
+            return
+
         # Keys of a code and temperature that has a solved state start from the nearest one, one
         # session for each state. At tt -40 C the bench's guesses fail at 0.6, 1.2 and 1.8 V, and
         # between them solve only by source stepping, while from a solved state gmin stepping does.
@@ -448,40 +452,35 @@ class Sweep:
         for key in keys:
             groups.setdefault(self.nearest_state(key), []).append(key)
         for solved, group in groups.items():
-            if solved is not None:
-                self.start_from(solved, group)
-            elif self.names.flat:
-                self.flat_start(group)
-            else:
+            if solved is None:
                 self.session(group)
+            else:
+                self.start_from(solved, group)
         self.recover(keys)
 
     def flat_start(self, keys):
-        """Keys on the flat block without a solved state: the first of each code and temperature
-        from its own DC start, and the rest from that state, a moved VDDA included.
+        """Keys on the flat block, each from its own DC start, and a moved VDDA from the state
+        solved at its VCTRL.
 
         No session on the flat block starts from the bench's guesses, whose transient operating
-        point at 27 C ran some 3 minutes of CPU before failing.
+        point at 27 C ran some 3 minutes of CPU before failing. A state solved at another VCTRL
+        is no sure start either: at tt the state of 0.6 V started 1.2 and 1.8 V but failed at
+        0.96 and 1.70 V, in ptat_bias's HBTs, while the cool op at each point solved in 6 to 30 s.
         """
-        pending = list(keys)
-        while pending:
-            key = pending[0]
-            level = point_key(*key[:3])
-            if self.nearest_state(level) is None:
+        moved = {}
+        for key in keys:
+            if key[3]:
+                moved.setdefault(point_key(*key[:3]), []).append(key)
+            else:
+                self.solved_start(key)
+        for level, group in moved.items():
+            if level not in self.states:
                 self.solved_start(level)
-                pending = [other for other in pending if other != level]
-            if self.nearest_state(level) is None:
-                reason = self.results[level]
-                for other in [other for other in pending if other[:2] == key[:2]]:
-                    self.results[other] = BenchError(f"no solved start at code {key[0]}, {describe(key[1])}: {reason}")
-                    pending.remove(other)
+            if level in self.states:
+                self.start_from(level, group)
                 continue
-            groups = {}
-            for other in [other for other in pending if other[:2] == key[:2]]:
-                groups.setdefault(self.nearest_state(point_key(*other[:3])), []).append(other)
-                pending.remove(other)
-            for solved, group in groups.items():
-                self.start_from(solved, group)
+            for key in group:
+                self.results[key] = BenchError(f"no solved start at VCTRL {key[2]:g} V: {self.results[level]}")
 
     def start_from(self, solved, keys):
         """A session over keys from nodesets of the state solved at key solved."""
@@ -500,6 +499,9 @@ class Sweep:
 
     def recover(self, keys):
         """Run again the keys of a finished session whose points failed."""
+        if self.names.flat:
+            self.flat_start([key for key in keys if isinstance(self.results[key], Exception) and key not in self.started])
+            return
         # The operating point from the nodesets fails at some points in the bias core's HBTs,
         # so a failed point is tried once more from the solved state of a point that passed.
         # With no point solved yet, one failed point is first started from its DC operating point.

@@ -536,15 +536,11 @@ def test_flat_block_starts_from_its_cool_op_at_every_temperature(tmp_path, monke
     keys += [vco.point_key(3, None, 1.2, 0.05)]
     sweep = StartSweep(tmp_path, netlist=FLAT)
     monkeypatch.setattr(vco.capture, "run_ngspice", start_runner(sweep, x="xvco.xv2i_x"))
-    sweep.run(keys)
-    assert sweep.decks == [["cool"], ["cool"]]
-    assert all(nodesets is not None for _, _, nodesets in sweep.log)
-    assert sweep.log == [
-        ((keys[0],), None, ".nodeset v(xvco.xv2i_x)=0.6 v(vctrl)=0.6"),
-        ((keys[1], keys[2], keys[5]), None, ".nodeset v(xvco.xv2i_x)={vctrl} v(vctrl)={vctrl}"),
-        ((keys[3],), None, ".nodeset v(xvco.xv2i_x)=0.6 v(vctrl)=0.6"),
-        ((keys[4],), None, ".nodeset v(xvco.xv2i_x)={vctrl} v(vctrl)={vctrl}"),
-    ]
+    sweep.run(keys[:1])
+    sweep.run(keys[1:])
+    assert sweep.decks == [["cool"]] * 5
+    assert sweep.log == [((key,), None, f".nodeset v(xvco.xv2i_x)={key[2]:g} v(vctrl)={key[2]:g}") for key in keys[:5]] \
+        + [((keys[5],), None, ".nodeset v(xvco.xv2i_x)={vctrl} v(vctrl)={vctrl}")]
     assert all(sweep.frequency(key) == law(3, key[2]) for key in keys)
 
 
