@@ -229,10 +229,37 @@ def circuit(header, netlist, level, code, vctrl, title, nodesets):
     return lines
 
 
-def deck(header, netlist, level, code, vctrl, data):
+def cool_deck(header, netlist, level, code, vctrl, stem, folder):
+    """The DC operating point of the bench's circuit at code with self-heating off in every HBT,
+    written to STEM.raw."""
+    names = netlist_names(netlist)
+    lines = circuit(header, vco.cool_netlist(netlist, folder), level, code, vctrl,
+                    f"* v2i bench, cool start of code {code}", table_nodesets(vctrl, names))
+    lines += [".control", "set filetype=ascii", "op", f"write {stem}.raw all", f"echo {stem}_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def cool_start(header, netlist, level, code, vctrl, folder):
+    """The .nodeset line of the circuit's state at code, solved with self-heating off.
+
+    On the flat block the operating point from the bench's guesses fails at 27 C, while the cool
+    op solves and its state starts the op with self-heating (layout notes).
+    """
+    stem = f"cool_code{code}"
+    path = Path(folder) / f"{stem}.cir"
+    path.write_text(cool_deck(header, netlist, level, code, vctrl, stem, folder))
+    exit_code, text = capture.run_ngspice(path, folder)
+    error = capture.segment_errors(text, [f"{stem}_done"])[f"{stem}_done"]
+    if error or exit_code != 0:
+        raise BenchError(f"cool start of code {code}: {error or f'ngspice exit {exit_code}'}, see {path.with_suffix('.log')}")
+    return vco.nodeset_line(vco.read_operating_point(Path(folder) / f"{stem}.raw"))
+
+
+def deck(header, netlist, level, code, vctrl, data, nodesets=None):
+    """The AC deck of code; nodesets replaces the bench's guesses with a solved state."""
     names = netlist_names(netlist)
     lines = circuit(header, netlist, level, code, vctrl, f"* v2i bench, code {code}",
-                    core_nodesets("itail_ring", names))
+                    nodesets or core_nodesets("itail_ring", names))
     lines += [
         ".control",
         "set wr_vecnames",
@@ -254,7 +281,7 @@ def table_nodesets(vctrl, names):
     return ".nodeset " + " ".join(guesses + [f"v({x})={vctrl:g}"])
 
 
-def table_deck(header, netlist, level, vctrl, data, codes=TABLE_CODES):
+def table_deck(header, netlist, level, vctrl, data, codes=TABLE_CODES, nodesets=None):
     """One operating point for each code, the code sources altered between them.
 
     X is guessed at VCTRL, because with the sweep decks' 1.2 V guess the point of code 4 at fast
@@ -262,7 +289,7 @@ def table_deck(header, netlist, level, vctrl, data, codes=TABLE_CODES):
     """
     vdd = capture.param(header, "vdd")
     lines = circuit(header, netlist, level, codes[0], vctrl, "* v2i bench, code table",
-                    table_nodesets(vctrl, netlist_names(netlist)))
+                    nodesets or table_nodesets(vctrl, netlist_names(netlist)))
     lines += [".control"]
     for code in codes:
         lines += [f"alter vcode{bit} dc={vdd * value:g}" for bit, value in enumerate(code_bits(code))]
@@ -281,7 +308,8 @@ def run_table(header, netlist, folder, vctrl=VCTRL, codes=TABLE_CODES):
     data = folder / "table.txt"
     data.unlink(missing_ok=True)
     path = folder / "table.cir"
-    path.write_text(table_deck(header, netlist, level, vctrl, data, codes))
+    start = cool_start(header, netlist, level, codes[0], vctrl, folder) if netlist_names(netlist).flat else None
+    path.write_text(table_deck(header, netlist, level, vctrl, data, codes, start))
     exit_code, text = capture.run_ngspice(path, folder)
     for code, error in zip(codes, capture.segment_errors(text, [f"table_code{code}_done" for code in codes]).values()):
         if error:
@@ -301,7 +329,8 @@ def run_code(header, netlist, folder, code, vctrl):
     data = folder / f"code{code}.dat"
     data.unlink(missing_ok=True)
     path = folder / f"code{code}.cir"
-    path.write_text(deck(header, netlist, level, code, vctrl, data))
+    start = cool_start(header, netlist, level, code, vctrl, folder) if netlist_names(netlist).flat else None
+    path.write_text(deck(header, netlist, level, code, vctrl, data, start))
     exit_code, text = capture.run_ngspice(path, folder)
     error = capture.segment_errors(text, ["v2i_done"])["v2i_done"]
     if error:

@@ -83,6 +83,21 @@ class BenchError(RuntimeError):
     """A point or figure that could not be measured."""
 
 
+def cool_netlist(netlist, folder):
+    """The netlist with self-heating off in every HBT, written once into folder as cells_cool.spice."""
+    path = Path(folder) / "cells_cool.spice"
+    if not path.is_file():
+        try:
+            text = Path(netlist).read_text()
+        except OSError as error:
+            raise BenchError(f"no netlist for the cool start: {error}") from None
+        lines = [line + " selft=0" if COOL_HBT.match(line) else line for line in text.splitlines()]
+        if lines == text.splitlines():
+            raise BenchError(f"{netlist}: no npn13G2 instance for the cool start")
+        path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 class OutsideWindow(BenchError):
     """The frequency lies beyond the curve's value at an end of the VCTRL window."""
 
@@ -331,17 +346,7 @@ class Sweep:
 
     def cool_netlist(self):
         """The netlist with self-heating off in every HBT, written once into the folder."""
-        path = self.folder / "cells_cool.spice"
-        if not path.is_file():
-            try:
-                text = Path(self.netlist).read_text()
-            except OSError as error:
-                raise BenchError(f"no netlist for the cool start: {error}") from None
-            lines = [line + " selft=0" if COOL_HBT.match(line) else line for line in text.splitlines()]
-            if lines == text.splitlines():
-                raise BenchError(f"{self.netlist}: no npn13G2 instance for the cool start")
-            path.write_text("\n".join(lines) + "\n")
-        return path
+        return cool_netlist(self.netlist, self.folder)
 
     def cool_deck(self, key, stem):
         """A session that solves the DC operating point of key with self-heating off, written to

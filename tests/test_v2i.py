@@ -321,3 +321,33 @@ def test_failed_table_run_raises(tmp_path):
     header.write_text(".param vdd=2.5\n.param vdd_lv=1.2\n")
     with pytest.raises(BenchError, match="code table"):
         v2i.run_table(header, CELLS, tmp_path / "run")
+
+
+def test_flat_block_starts_from_its_cool_operating_point(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLAT.read_text())
+    header = CASES / "vco_header_slow.spice"
+    runs = []
+
+    def ngspice(deck, folder):
+        runs.append(Path(deck).name)
+        if Path(deck).name == "cool_code1.cir":
+            (Path(folder) / "cool_code1.raw").write_text(
+                "Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(vctrl)\tvoltage\n"
+                "\t1\tv(xvco.xv2i_x)\tvoltage\nValues:\n 0\t1.4\n\t1.39\n\n")
+            return 0, "cool_code1_done\n"
+        return 1, "Error: stop here\n"
+
+    monkeypatch.setattr(v2i.capture, "run_ngspice", ngspice)
+    with pytest.raises(BenchError, match="code 1"):
+        v2i.run_code(header, netlist, tmp_path, 1, 1.4)
+    assert runs == ["cool_code1.cir", "code1.cir"]
+    cool = (tmp_path / "cool_code1.cir").read_text().splitlines()
+    assert f".include {(tmp_path / 'cells_cool.spice').resolve()}" in cool and "op" in cool
+    assert ".nodeset v(vctrl)=1.4 v(xvco.xv2i_x)=1.39" in (tmp_path / "code1.cir").read_text().splitlines()
+
+
+def test_failed_cool_start_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(v2i.capture, "run_ngspice", lambda deck, folder: (1, "Error: no\n"))
+    with pytest.raises(BenchError, match="cool start of code 1"):
+        v2i.run_code(CASES / "vco_header_slow.spice", FLAT, tmp_path, 1, 1.4)
