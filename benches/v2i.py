@@ -307,10 +307,22 @@ def run_table(header, netlist, folder, vctrl=VCTRL, codes=TABLE_CODES):
     level = VCO_CORE
     data = folder / "table.txt"
     data.unlink(missing_ok=True)
-    path = folder / "table.cir"
-    start = cool_start(header, netlist, level, codes[0], vctrl, folder) if netlist_names(netlist).flat else None
-    path.write_text(table_deck(header, netlist, level, vctrl, data, codes, start))
-    exit_code, text = capture.run_ngspice(path, folder)
+    if not netlist_names(netlist).flat:
+        table_run(header, netlist, level, vctrl, data, codes, folder / "table.cir")
+        return read_table(data, codes)
+
+    # On the flat block each code starts from its own cool state. At tt the op of code 2 from the
+    # state of code 1 went through gmin and source stepping to the transient op.
+    for code in codes:
+        start = cool_start(header, netlist, level, code, vctrl, folder)
+        table_run(header, netlist, level, vctrl, data, (code,), folder / f"table_code{code}.cir", start)
+    return read_table(data, codes)
+
+
+def table_run(header, netlist, level, vctrl, data, codes, path, nodesets=None):
+    """Run a code table deck, which adds the tail current of each of its codes to data."""
+    path.write_text(table_deck(header, netlist, level, vctrl, data, codes, nodesets))
+    exit_code, text = capture.run_ngspice(path, path.parent)
     for code, error in zip(codes, capture.segment_errors(text, [f"table_code{code}_done" for code in codes]).values()):
         if error:
             raise BenchError(f"code table, code {code}: {error}, see {path.with_suffix('.log')}")
@@ -318,7 +330,6 @@ def run_table(header, netlist, folder, vctrl=VCTRL, codes=TABLE_CODES):
         raise BenchError(f"code table: an operating point failed, see {path.with_suffix('.log')}")
     if exit_code != 0:
         raise BenchError(f"code table: ngspice exit {exit_code}, see {path.with_suffix('.log')}")
-    return read_table(data, codes)
 
 
 def run_code(header, netlist, folder, code, vctrl):

@@ -351,3 +351,26 @@ def test_failed_cool_start_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(v2i.capture, "run_ngspice", lambda deck, folder: (1, "Error: no\n"))
     with pytest.raises(BenchError, match="cool start of code 1"):
         v2i.run_code(CASES / "vco_header_slow.spice", FLAT, tmp_path, 1, 1.4)
+
+
+def test_flat_block_runs_each_code_of_the_table_from_its_own_cool_state(tmp_path, monkeypatch):
+    runs = []
+
+    def ngspice(deck, folder):
+        name = Path(deck).stem
+        runs.append(name)
+        code = int(name[-1])
+        if name.startswith("cool_code"):
+            (Path(folder) / f"{name}.raw").write_text(
+                "Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(vctrl)\tvoltage\n"
+                f"\t1\tv(xvco.xv2i_x)\tvoltage\nValues:\n 0\t1.4\n\t{1.3 + code / 100:g}\n\n")
+            return 0, f"{name}_done\n"
+        assert f".nodeset v(vctrl)=1.4 v(xvco.xv2i_x)={1.3 + code / 100:g}" in Path(deck).read_text()
+        with open(Path(folder) / "table.txt", "a") as table:
+            table.write(f"itail_code{code} = {200e-6 * v2i.DESIGN_RATIOS[code]:g}\n")
+        return 0, f"table_code{code}_done\n"
+
+    monkeypatch.setattr(v2i.capture, "run_ngspice", ngspice)
+    currents = v2i.run_table(CASES / "vco_header_slow.spice", FLAT, tmp_path)
+    assert runs == [f"{kind}{code}" for code in v2i.TABLE_CODES for kind in ("cool_code", "table_code")]
+    assert currents[6] == pytest.approx(200e-6 * 1.728) and v2i.worst_table_error(v2i.table_errors(currents))[1] < 1e-3
