@@ -418,17 +418,115 @@ block, range_high (2.8 GHz at 1.8 V) and kvco_typical would both be missed at tt
 Icomp must be refit (and the ring top raised) before signoff/atrevo.toml takes the layout key.
 The slow and fast corners were not run on the extracted block.
 
+### Names on the flat block
+
+Once a configuration lists vco_core with its layout, signoff's netlist holds the block as one
+flat subcircuit, and every bench that holds it takes its probes, guesses, initial conditions and
+noise groups through one mapping (benches/drawn.py). It tells the netlist by its subcircuits. A
+netlist with the four cells, or with a vco_core that instantiates them, keeps the schematic's
+names. One whose vco_core holds no cell is flat, and there a cell's net joins the cell's instance
+with an underscore (xvco.xv2i.x is xvco.xv2i_x, xpll.xvco.xstage3.tail is xpll.xvco.xstage3_tail
+in the loop). The kit devices keep their own inner nodes (xvco.xstage1_xq1.t). A netlist that
+cannot be read, has an unclosed subcircuit, or holds neither vco_core nor its four cells stops
+the bench.
+
+The noise groups of the jitter estimate have no counterpart on the flat block. In ngspice's noise
+output the HBTs keep their cell (onoise_q.xvco.xreplica_xq1.qnpn13g2), but every MOS, rppd and
+MIM capacitor is renumbered (onoise_n.xvco.x12.nr1), so a group such as .xvco.xv2i. or
+.xvco.xreplica. would find the HBTs alone and miss the V2I's MOS and the replica's resistors. On
+the flat block the estimate stops with that reason before its first run (the names are from the
+estimate's bias deck, run by hand at tt on the flat netlist with self-heating off). Groups
+outside the block (.xsensor_bias., .xcp.) are kept.
+
+### Start of the flat block
+
+From the schematic's guesses the operating point of the flat block fails at 27 C. In one op deck
+of the vco bench at tt, code 3 and 1.2 V (run by hand), gmin and source stepping and then the transient op failed
+after 132 s of CPU with every node at NaN. The first warnings are the swing replica's rppd
+(senseref, shiftref, amptail) beyond their vmax, and the HBT temperature limiter then receives
+NaN, so Newton runs off in the replica and the self-heating nodes follow. Every guessed net
+exists on the flat block. The former mapping also renamed the kit devices' inner nodes when a
+solved state came back as nodesets (xvco.xstage1_xq1_t, xvco.x9_dt), and ngspice warned and
+ignored them, which dropped the block's self-heating and resistor temperature nodes from every
+start from a solved state. The mapping now renames only names below the seven cell instances.
+
+With self-heating off in every HBT (selft=0) the same point solved in 16 s, and the op with
+self-heating from its state in 1.7 s. A solved state at another VCTRL is no sure start. At tt
+the state of 0.6 V started 1.2 and 1.8 V, but failed at 0.96 and 1.70 V in ptat_bias's HBTs,
+which cost 3.2 CPU-minutes in the tt run of 4b639c0. On the flat block every point of the vco
+bench therefore starts from its own cool operating point, at every temperature, and a moved VDDA
+from the state at its VCTRL. No session on the flat block starts from the guesses. The v2i bench
+does the same for each code of its AC sweeps and its code table, because at tt the op of code 2
+from the state of code 1 went on to the transient op. The schematic keeps its own path, and its
+decks are unchanged.
+
+### vco bench at three corners
+
+`signoff sim signoff/scratch_drawn.toml vco --corner C --samples 0`, with a scratch copy of
+signoff/atrevo.toml that lists vco_core with its layout and names it in the vco bench's cells in
+place of v2i, ring_bias, swing_replica and ecl_stage. The schematic's figures are those of the
+README's vco bench table (67f9071), and its f(1.2 V) at tt is from eb57e33.
+
+| figure | tt 27 C | slow 125 C | fast -40 C |
+|---|---|---|---|
+| captured code, schematic and flat block | 3, 3 | 5, 5 | 1, 1 |
+| f(0.6 V), GHz, schematic and flat block | 1.347, 1.147 | 1.401, 1.251 | 1.627, 1.344 |
+| f(1.2 V), GHz, schematic and flat block | 2.188, 1.893 | not in the table, 2.057 | not in the table, 1.657 |
+| f(1.8 V), GHz, schematic and flat block | 3.070, 2.620 | 3.102, 2.709 | 2.861, 2.393 |
+| KVCO at 2.5 GHz, GHz/V, schematic and flat block | 1.511, 1.146 | 1.337, 1.050 | 1.554, none (2.5 GHz above the curve) |
+| VCTRL at 2.5 GHz on the flat block, V | 1.701 | 1.607 | none |
+| drift, worst f(0.6 V) and f(1.8 V), GHz | 1.170, 2.514 | 1.292, 2.362 | 1.344, 2.326 |
+| pushing, GHz/V | 0.017 | 0.105 | none (no 2.5 GHz point) |
+| commit | 4b639c0 | 2c61f7c | 05a2f7e |
+| CPU minutes, corner and temperature ends | 21.2 | 26.7 | 13.9 |
+| wall minutes | 12.9 | 23.3 | 10.9 |
+
+The temperature ends on the flat block gave code 3, f(0.6 V) 1.177, f(1.8 V) 2.756 GHz and KVCO
+1.277 GHz/V at tt -40 C, code 4, 1.239, 2.765 GHz and 1.145 GHz/V at tt 125 C, code 4, 1.132, 2.692
+GHz and 1.109 GHz/V at slow -40 C, and code 2, 1.240 and 2.442 GHz at fast 125 C, where 2.5 GHz
+again lies above the curve. The tt run was made before every point started from its own cool
+operating point, and of its corner's 10.6 CPU-minutes 3.2 went to the starts from the state of 0.6 V
+that failed. The slow corner's own run took about 23 minutes of its 30-minute time-out, because each
+transient on the flat block takes some 70 s at 125 C against 20 to 25 s at tt, and its curve and
+target searches need some 20 points.
+
+The ring runs at 0.83 to 0.89 of the schematic in frequency, and KVCO falls to 0.76 and 0.79 of it
+at tt and slow. range_high is missed at every corner, kvco and kvco_typical at tt and slow, and at
+fast the curve of code 1 ends at 2.393 GHz, so the loop could not lock at 2.5 GHz there. The
+design review found the same (Review of the sixth landing, R30). These figures are the starting
+point for the ring's re-centring, and no circuit was changed for them.
+
 ## Sign-off configuration
 
 signoff/vco_core.toml (kind analog) lists the four cells and the assembled block with their
 layouts, and checks each for DRC, LVS and extraction. Its row is the V2I's code table, judged by
-the v2i bench, whose decks are short. The bench holds ptat_bias, the d2s converters and a divider
-stage beside the drawn cells, and those are not drawn, so the row stays open until a bench of the
-block alone is written. In the first run of that configuration the bench's AC deck of code 1 at
-tt failed its operating point on the extracted V2I, while slow and fast ran. The vco bench was
-the first choice of bench for the row, but on the extracted cells its DC starts failed and it
-passed its 30-minute time-out. The configuration's fault leaves the tail via of ecl_stage out of
-the script, which LVS catches.
+the v2i bench on the flat extracted block (`cell = "vco_core"`). The bench's cells name vco_core
+in place of its four leaves, so the deck holds the block's own wiring, with ptat_bias, the d2s
+converters and the divider stage on the schematic beside it. Before that the bench named the four
+leaves, so its deck held the schematic top with extracted leaves, and its AC deck of code 1 at tt
+failed its operating point. The vco bench was the first choice of bench for the row, but on the
+extracted cells its DC starts failed and it passed its 30-minute time-out. The configuration's
+fault leaves the tail via of ecl_stage out of the script, which LVS catches.
+
+On the flat block the row is met at every corner (`signoff sim signoff/vco_core.toml v2i --corner
+C` on 05a2f7e). The schematic's figures are the PLL's v2i bench on 9e9d541 (README).
+
+| figure | tt | slow | fast | schematic tt, slow, fast |
+|---|---|---|---|---|
+| code table error, % (at most 5) | 1.607 | 1.977 | 1.158 | 1.62, 1.98, 1.19 |
+| tail current, codes 1 to 6, uA | 168.9 to 398.7 | 150.5 to 353.9 | 189.4 to 449.1 | |
+| bandwidth at code 1 and code 6, MHz | 45.8, 73.1 | 27.5, 48.2 | 72.0, 99.4 | 49.0 at slow code 1 the lowest |
+| peaking, dB | 0.00 | 0.00 | 0.00 | 0.88 at most |
+| CPU s, wall s | 75.6, 92.5 | 230.7, 271.6 | 64.6, 77.8 | |
+
+The bandwidth at slow code 1, 27.5 MHz, is below the 30 MHz of the PLL's v2i_bandwidth row, which
+this configuration does not judge, so that row would be missed at slow once signoff/atrevo.toml
+takes the layout key. Its cause has not been looked for yet.
+
+In `signoff run signoff/vco_core.toml` on 05a2f7e (205 s wall, 5.6 CPU-minutes) DRC, LVS,
+extraction and the fault pass, and the row, at worst 1.977 % (slow), still fails, because
+ptat_bias, d2s and div2_hbt in the bench's cells have no layout. The row therefore stays on the
+pending list with that reason, and its schematic item, under which nothing fails now, leaves it.
 
 A revision of the benches that maps every probe, guess and noise group onto the flat block and
 starts the extracted ring from its cool operating point (8c7a608, a revision that was not merged
