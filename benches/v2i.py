@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import capture  # noqa: E402
+import drawn  # noqa: E402
 import loop  # noqa: E402
 import vco  # noqa: E402
 from loop import code_bits  # noqa: E402
@@ -72,12 +73,20 @@ def code_sources(code):
     return lines
 
 
-def core_nodesets(itail):
+def core_nodesets(itail, names):
     """The .nodeset line of a vco_core deck at its DC operating point, with the tail net named itail."""
     nodesets = bias_nodesets("xvco.xv2i", itail, "vbn", "xvco.vbp", "xsensor_bias")
     nodesets += ["v(iptat)=1.0", "v(iztc)=1.0"]
     nodesets += [f"v(xvco.xv2i.{node})={volts:g}" for node, volts in vco.V2I_NODESETS.items()]
-    return ".nodeset " + " ".join(nodesets)
+    return names.text(".nodeset " + " ".join(nodesets))
+
+
+def netlist_names(netlist):
+    """Names inside vco_core on the netlist."""
+    try:
+        return drawn.Names(netlist)
+    except drawn.DrawnError as error:
+        raise BenchError(str(error)) from None
 
 
 def normalized(frequency, response):
@@ -220,8 +229,37 @@ def circuit(header, netlist, level, code, vctrl, title, nodesets):
     return lines
 
 
-def deck(header, netlist, level, code, vctrl, data):
-    lines = circuit(header, netlist, level, code, vctrl, f"* v2i bench, code {code}", core_nodesets("itail_ring"))
+def cool_deck(header, netlist, level, code, vctrl, stem, folder):
+    """The DC operating point of the bench's circuit at code with self-heating off in every HBT,
+    written to STEM.raw."""
+    names = netlist_names(netlist)
+    lines = circuit(header, vco.cool_netlist(netlist, folder), level, code, vctrl,
+                    f"* v2i bench, cool start of code {code}", table_nodesets(vctrl, names))
+    lines += [".control", "set filetype=ascii", "op", f"write {stem}.raw all", f"echo {stem}_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def cool_start(header, netlist, level, code, vctrl, folder):
+    """The .nodeset line of the circuit's state at code, solved with self-heating off.
+
+    On the flat block the operating point from the bench's guesses fails at 27 C, while the cool
+    op solves and its state starts the op with self-heating (layout notes).
+    """
+    stem = f"cool_code{code}"
+    path = Path(folder) / f"{stem}.cir"
+    path.write_text(cool_deck(header, netlist, level, code, vctrl, stem, folder))
+    exit_code, text = capture.run_ngspice(path, folder)
+    error = capture.segment_errors(text, [f"{stem}_done"])[f"{stem}_done"]
+    if error or exit_code != 0:
+        raise BenchError(f"cool start of code {code}: {error or f'ngspice exit {exit_code}'}, see {path.with_suffix('.log')}")
+    return vco.nodeset_line(vco.read_operating_point(Path(folder) / f"{stem}.raw"))
+
+
+def deck(header, netlist, level, code, vctrl, data, nodesets=None):
+    """The AC deck of code; nodesets replaces the bench's guesses with a solved state."""
+    names = netlist_names(netlist)
+    lines = circuit(header, netlist, level, code, vctrl, f"* v2i bench, code {code}",
+                    nodesets or core_nodesets("itail_ring", names))
     lines += [
         ".control",
         "set wr_vecnames",
@@ -229,26 +267,29 @@ def deck(header, netlist, level, code, vctrl, data):
         f"ac dec {POINTS_PER_DECADE} {START:g} {STOP:g}",
     ]
     for name, vector in PROBES.items():
+        vector = names.text(vector)
         lines += [f"let {name}_re = real({vector})", f"let {name}_im = imag({vector})"]
     columns = " ".join(f"{name}_re {name}_im" for name in PROBES)
     lines += [f"wrdata {data.name} {columns}", "echo v2i_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def table_nodesets(vctrl):
+def table_nodesets(vctrl, names):
     """The deck's guesses with X at VCTRL, which the V2I holds it to."""
-    guesses = [word for word in core_nodesets("itail_ring").split()[1:] if not word.startswith("v(xvco.xv2i.x)=")]
-    return ".nodeset " + " ".join(guesses + [f"v(xvco.xv2i.x)={vctrl:g}"])
+    x = names.net("xvco.xv2i.x")
+    guesses = [word for word in core_nodesets("itail_ring", names).split()[1:] if not word.startswith(f"v({x})=")]
+    return ".nodeset " + " ".join(guesses + [f"v({x})={vctrl:g}"])
 
 
-def table_deck(header, netlist, level, vctrl, data, codes=TABLE_CODES):
+def table_deck(header, netlist, level, vctrl, data, codes=TABLE_CODES, nodesets=None):
     """One operating point for each code, the code sources altered between them.
 
     X is guessed at VCTRL, because with the sweep decks' 1.2 V guess the point of code 4 at fast
     failed (NaN in ptat_bias, then a failed transient operating point).
     """
     vdd = capture.param(header, "vdd")
-    lines = circuit(header, netlist, level, codes[0], vctrl, "* v2i bench, code table", table_nodesets(vctrl))
+    lines = circuit(header, netlist, level, codes[0], vctrl, "* v2i bench, code table",
+                    nodesets or table_nodesets(vctrl, netlist_names(netlist)))
     lines += [".control"]
     for code in codes:
         lines += [f"alter vcode{bit} dc={vdd * value:g}" for bit, value in enumerate(code_bits(code))]
@@ -266,9 +307,22 @@ def run_table(header, netlist, folder, vctrl=VCTRL, codes=TABLE_CODES):
     level = VCO_CORE
     data = folder / "table.txt"
     data.unlink(missing_ok=True)
-    path = folder / "table.cir"
-    path.write_text(table_deck(header, netlist, level, vctrl, data, codes))
-    exit_code, text = capture.run_ngspice(path, folder)
+    if not netlist_names(netlist).flat:
+        table_run(header, netlist, level, vctrl, data, codes, folder / "table.cir")
+        return read_table(data, codes)
+
+    # On the flat block each code starts from its own cool state. At tt the op of code 2 from the
+    # state of code 1 went through gmin and source stepping to the transient op.
+    for code in codes:
+        start = cool_start(header, netlist, level, code, vctrl, folder)
+        table_run(header, netlist, level, vctrl, data, (code,), folder / f"table_code{code}.cir", start)
+    return read_table(data, codes)
+
+
+def table_run(header, netlist, level, vctrl, data, codes, path, nodesets=None):
+    """Run a code table deck, which adds the tail current of each of its codes to data."""
+    path.write_text(table_deck(header, netlist, level, vctrl, data, codes, nodesets))
+    exit_code, text = capture.run_ngspice(path, path.parent)
     for code, error in zip(codes, capture.segment_errors(text, [f"table_code{code}_done" for code in codes]).values()):
         if error:
             raise BenchError(f"code table, code {code}: {error}, see {path.with_suffix('.log')}")
@@ -276,7 +330,6 @@ def run_table(header, netlist, folder, vctrl=VCTRL, codes=TABLE_CODES):
         raise BenchError(f"code table: an operating point failed, see {path.with_suffix('.log')}")
     if exit_code != 0:
         raise BenchError(f"code table: ngspice exit {exit_code}, see {path.with_suffix('.log')}")
-    return read_table(data, codes)
 
 
 def run_code(header, netlist, folder, code, vctrl):
@@ -287,7 +340,8 @@ def run_code(header, netlist, folder, code, vctrl):
     data = folder / f"code{code}.dat"
     data.unlink(missing_ok=True)
     path = folder / f"code{code}.cir"
-    path.write_text(deck(header, netlist, level, code, vctrl, data))
+    start = cool_start(header, netlist, level, code, vctrl, folder) if netlist_names(netlist).flat else None
+    path.write_text(deck(header, netlist, level, code, vctrl, data, start))
     exit_code, text = capture.run_ngspice(path, folder)
     error = capture.segment_errors(text, ["v2i_done"])["v2i_done"]
     if error:

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import capture
+import drawn
 from waveform import WaveformError, crossings, read_columns
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,40 +58,6 @@ NODESETS = {
 # A fixed 1.2 V guess fails at fast and 125 C with VCTRL 0.6 V.
 FOLLOWS_VCTRL = "xvco.xv2i.x"
 
-# DRAWN BLOCK
-DRAWN_CELLS = {"v2i", "ring_bias", "swing_replica", "ecl_stage"}
-DRAWN_NET = re.compile(r"\bxvco\.([A-Za-z0-9_#.]+)")
-
-
-def flat_vco_core(netlist):
-    """Whether the netlist holds vco_core as one flat extracted subcircuit, without its cells.
-
-    A netlist that is not there holds no block, and the deck's own .include of it fails in ngspice.
-    """
-    if not Path(netlist).is_file():
-        return False
-    inside, found = False, False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == "vco_core"
-            found = found or inside
-        elif inside and words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and words[0][0].lower() == "x" and words[-1].lower() in DRAWN_CELLS:
-            return False
-    return found
-
-
-def drawn_names(netlist, text):
-    """Nets inside vco_core as the netlist names them: xvco.xv2i.gate is xvco.xv2i_gate once extracted."""
-    if not flat_vco_core(netlist):
-        return text
-    return DRAWN_NET.sub(lambda match: "xvco." + match.group(1).replace(".", "_"), text)
-
-
 def vco_core_lines(itail_v2i="itail", itail_ring="itail"):
     """vco_core with a d2s on every ring tap, so that the four stages see the same load."""
     return [
@@ -116,15 +83,30 @@ class BenchError(RuntimeError):
     """A point or figure that could not be measured."""
 
 
+def cool_netlist(netlist, folder):
+    """The netlist with self-heating off in every HBT, written once into folder as cells_cool.spice."""
+    path = Path(folder) / "cells_cool.spice"
+    if not path.is_file():
+        try:
+            text = Path(netlist).read_text()
+        except OSError as error:
+            raise BenchError(f"no netlist for the cool start: {error}") from None
+        lines = [line + " selft=0" if COOL_HBT.match(line) else line for line in text.splitlines()]
+        if lines == text.splitlines():
+            raise BenchError(f"{netlist}: no npn13G2 instance for the cool start")
+        path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 class OutsideWindow(BenchError):
     """The frequency lies beyond the curve's value at an end of the VCTRL window."""
 
 
-def sweep_nodesets():
-    """The .nodeset line of a sweep deck, with X at the deck's vctrl parameter."""
+def sweep_nodesets(names):
+    """The .nodeset line of a sweep deck on the netlist of names, with X at the deck's vctrl parameter."""
     guesses = [f"v({net})={{vctrl}}" if net == FOLLOWS_VCTRL else f"v({net})={volts:g}"
                for net, volts in NODESETS.items()]
-    return ".nodeset " + " ".join(guesses)
+    return names.text(".nodeset " + " ".join(guesses))
 
 
 def read_operating_point(path):
@@ -174,12 +156,13 @@ def nodeset_line(state):
     return ".nodeset " + " ".join(f"v({net})={volts:.6g}" for net, volts in state.items())
 
 
-def state_nodesets(state):
+def state_nodesets(state, names):
     """The .nodeset line of a solved state for a deck at any VCTRL: VCTRL and X follow the
     deck's vctrl parameter, and every other net keeps its solved value."""
     if not state:
         raise BenchError("no solved state to start from")
-    guesses = ["{vctrl}" if net in ("vctrl", FOLLOWS_VCTRL) else f"{volts:.6g}" for net, volts in state.items()]
+    follows = ("vctrl", names.net(FOLLOWS_VCTRL))
+    guesses = ["{vctrl}" if net in follows else f"{volts:.6g}" for net, volts in state.items()]
     return ".nodeset " + " ".join(f"v({net})={guess}" for net, guess in zip(state, guesses))
 
 
@@ -282,6 +265,7 @@ class Sweep:
         self.states = {}  # solved operating points by key, from the DC starts
         self.started = set()  # keys run from a solved state
         self.sessions = 0
+        self._names = None
 
     def circuit(self, code, control, nodesets, netlist=None):
         """The deck's netlist part at one code and VCTRL, with its .nodeset line."""
@@ -303,9 +287,30 @@ class Sweep:
             f"Cgate clkv 0 {CLKV_LOAD:g}",
             # A short differential kick starts the ring from its balanced operating point.
             f"Ikick tapp tapn PWL(0 0 20p {KICK_AMPS:g} 120p {KICK_AMPS:g} 140p 0)",
-            drawn_names(netlist or self.netlist, nodesets),
+            nodesets,
         ]
         return lines
+
+    @property
+    def names(self):
+        """Names inside vco_core on the bench's netlist."""
+        if self._names is None:
+            try:
+                self._names = drawn.Names(self.netlist)
+            except drawn.DrawnError as error:
+                raise BenchError(str(error)) from None
+        return self._names
+
+    @property
+    def cool_start(self):
+        """Whether a DC start tries the cool op first.
+
+        The flat extracted block always does. From the bench's guesses its operating point at
+        27 C ran for some 3 minutes of CPU before failing, with NaN in an HBT's self-heating, while
+        the cool op solved in 16 s and the op from its state in 2 s, so the path is the same at
+        every temperature.
+        """
+        return self.cool_first or self.names.flat
 
     def tap_load(self):
         """The divider's first stage, which is what the tap drives."""
@@ -327,7 +332,7 @@ class Sweep:
         if not parts or set(parts) - {"op", "dc"}:
             raise BenchError(f"a DC start runs op, dc or both, not {', '.join(parts) or 'nothing'}")
         temperature = [f"option temp={temp:g}"] if temp is not None else []
-        lines = self.circuit(code, control, sweep_nodesets())
+        lines = self.circuit(code, control, sweep_nodesets(self.names))
         lines += [".control", "set filetype=ascii", *temperature]
         if "op" in parts:
             lines += ["op", f"write {stem}_op.raw all", "echo start_op_done"]
@@ -341,17 +346,7 @@ class Sweep:
 
     def cool_netlist(self):
         """The netlist with self-heating off in every HBT, written once into the folder."""
-        path = self.folder / "cells_cool.spice"
-        if not path.is_file():
-            try:
-                text = Path(self.netlist).read_text()
-            except OSError as error:
-                raise BenchError(f"no netlist for the cool start: {error}") from None
-            lines = [line + " selft=0" if COOL_HBT.match(line) else line for line in text.splitlines()]
-            if lines == text.splitlines():
-                raise BenchError(f"{self.netlist}: no npn13G2 instance for the cool start")
-            path.write_text("\n".join(lines) + "\n")
-        return path
+        return cool_netlist(self.netlist, self.folder)
 
     def cool_deck(self, key, stem):
         """A session that solves the DC operating point of key with self-heating off, written to
@@ -363,7 +358,7 @@ class Sweep:
         """
         code, temp, control, _ = key
         temperature = [f"option temp={temp:g}"] if temp is not None else []
-        lines = self.circuit(code, control, sweep_nodesets(), self.cool_netlist())
+        lines = self.circuit(code, control, sweep_nodesets(self.names), self.cool_netlist())
         lines += [".control", "set filetype=ascii", *temperature]
         lines += ["op", f"write {stem}_cool.raw all", "echo start_cool_done", ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -376,7 +371,7 @@ class Sweep:
         code, _, control, _ = keys[0]
         supplies = anchor is not None or any(key[3] for key in keys)
         vdd = capture.param(self.header, "vdd") if supplies else None
-        lines = self.circuit(code, control, nodesets or sweep_nodesets())
+        lines = self.circuit(code, control, nodesets or sweep_nodesets(self.names))
         lines += [".save " + " ".join(self.vectors), ".control", "set wr_vecnames", "set wr_singlescale"]
         run = [f"tran 1p {self.stop:.6g} 0 {self.max_step:.6g}"]
         if anchor is not None:
@@ -451,6 +446,10 @@ class Sweep:
         if not keys:
             return
 
+        if self.names.flat:
+            self.flat_start(keys)
+            return
+
         # Keys of a code and temperature that has a solved state start from the nearest one, one
         # session for each state. At tt -40 C the bench's guesses fail at 0.6, 1.2 and 1.8 V, and
         # between them solve only by source stepping, while from a solved state gmin stepping does.
@@ -464,10 +463,34 @@ class Sweep:
                 self.start_from(solved, group)
         self.recover(keys)
 
+    def flat_start(self, keys):
+        """Keys on the flat block, each from its own DC start, and a moved VDDA from the state
+        solved at its VCTRL.
+
+        No session on the flat block starts from the bench's guesses, whose transient operating
+        point at 27 C ran some 3 minutes of CPU before failing. A state solved at another VCTRL
+        is no sure start either: at tt the state of 0.6 V started 1.2 and 1.8 V but failed at
+        0.96 and 1.70 V, in ptat_bias's HBTs, while the cool op at each point solved in 6 to 30 s.
+        """
+        moved = {}
+        for key in keys:
+            if key[3]:
+                moved.setdefault(point_key(*key[:3]), []).append(key)
+            else:
+                self.solved_start(key)
+        for level, group in moved.items():
+            if level not in self.states:
+                self.solved_start(level)
+            if level in self.states:
+                self.start_from(level, group)
+                continue
+            for key in group:
+                self.results[key] = BenchError(f"no solved start at VCTRL {key[2]:g} V: {self.results[level]}")
+
     def start_from(self, solved, keys):
         """A session over keys from nodesets of the state solved at key solved."""
         self.started.update(keys)
-        self.session(keys, nodesets=state_nodesets(self.states[solved]))
+        self.session(keys, nodesets=state_nodesets(self.states[solved], self.names))
 
     def nearest_state(self, key):
         """The key of the solved state at the code and temperature of key and the corner VDDA that
@@ -481,6 +504,9 @@ class Sweep:
 
     def recover(self, keys):
         """Run again the keys of a finished session whose points failed."""
+        if self.names.flat:
+            self.flat_start([key for key in keys if isinstance(self.results[key], Exception) and key not in self.started])
+            return
         # The operating point from the nodesets fails at some points in the bias core's HBTs,
         # so a failed point is tried once more from the solved state of a point that passed.
         # With no point solved yet, one failed point is first started from its DC operating point.
@@ -508,8 +534,8 @@ class Sweep:
             # The anchor's own transient starts from its nearest solved state where there is one,
             # because from the bench's guesses it fails as it did at first.
             if (solved := self.nearest_state(anchor)) is not None:
-                self.session(group, anchor, nodesets=state_nodesets(self.states[solved]))
-            else:
+                self.session(group, anchor, nodesets=state_nodesets(self.states[solved], self.names))
+            elif not self.names.flat:
                 self.session(group, anchor)
 
         # what continuation missed starts from its own DC operating point
@@ -530,7 +556,7 @@ class Sweep:
         stem = f"start{self.sessions}"
         deck = self.folder / f"{stem}.cir"
         parts = ["op", "dc"] if start_steps(key[2]) else ["op"]
-        parts = ["cool", *parts] if self.cool_first else [*parts, "cool"]
+        parts = ["cool", *parts] if self.cool_start else [*parts, "cool"]
         reasons = []
         for part in parts:
             try:
@@ -558,11 +584,11 @@ class Sweep:
                 self.states[key] = state
                 return
             # a transient that fails from the cool state goes on to the op and the sweep
-            if part != "cool" or not self.cool_first:
+            if part != "cool" or not self.cool_start:
                 return
             reasons.append(f"cool: {self.results[key]}")
-        self.results[key] = BenchError(f"{self.results[key]}; DC start failed ({'; '.join(reasons)}),"
-                                       f" see {deck.with_suffix('.log')}")
+        earlier = f"{self.results[key]}; " if key in self.results else ""
+        self.results[key] = BenchError(f"{earlier}DC start failed ({'; '.join(reasons)}), see {deck.with_suffix('.log')}")
 
     def session(self, keys, anchor=None, nodesets=None):
         deck = self.folder / f"sweep{self.sessions}.cir"
