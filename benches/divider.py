@@ -158,7 +158,7 @@ class Sweep(vco.Sweep):
         self.cycles = cycles if counted else 0
 
     def tap_load(self):
-        lines = ["Xdiv tapp tapn vbn fb vco8 vdda vddd 0 divider",
+        lines = ["Xdiv tapp tapn iztc fb vco8 vdda vddd 0 divider",
                  f"Cfb fb 0 {FB_LOAD:g}", f"Cvco8 vco8 0 {VCO8_LOAD:g}"]
         for stage in STAGES:
             positive, _ = stage_nodes(stage)

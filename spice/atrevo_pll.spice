@@ -34,7 +34,7 @@ xclock ring2p ring2n vbn clkv VDDA VDDD VSS d2s
 xdummy1 ring1p ring1n vbn dummy1 VDDA VDDD VSS d2s
 xdummy3 ring3p ring3n vbn dummy3 VDDA VDDD VSS d2s
 xdummy4 tapp tapn vbn dummy4 VDDA VDDD VSS d2s
-xdiv tapp tapn vbn FB VCO8 VDDA VDDD VSS divider
+xdiv tapp tapn iztc FB VCO8 VDDA VDDD VSS divider
 
 * OUTPUT GATE
 xout clkv REF OUTEN BYP RSTN LOR CLKOUT VDDD VSS outgate

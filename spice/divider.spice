@@ -1,5 +1,9 @@
 * Atrevo feedback divider, ring tap to FB at f_ring/32 and the VCO/8 clock
-.subckt divider CKP CKN IB FB VCO8 VDDA VDDD VSS
+.subckt divider CKP CKN IZTC FB VCO8 VDDA VDDD VSS
+
+* STAGE BIAS
+* The tails take a unit set by IZTC, not the ring's VBN, so the swing does not follow VCTRL.
+xbias IZTC IB VDDA VSS div_bias
 
 * HBT FIRST STAGE
 xfirst CKP CKN Q2P Q2N IB VDDA VSS div2_hbt

@@ -115,7 +115,7 @@ def test_deck_holds_the_divider_and_its_loads(tmp_path):
     header = divider.vco.ROOT / "tests" / "cases" / "vco_header_slow.spice"
     sweep = divider.Sweep(header, header, tmp_path, 2.5e9, divider.COUNT_CYCLES, counted=True)
     deck = sweep.deck([divider.vco.point_key(3, None, 1.4)])
-    assert "Xdiv tapp tapn vbn fb vco8 vdda vddd 0 divider" in deck
+    assert "Xdiv tapp tapn iztc fb vco8 vdda vddd 0 divider" in deck
     assert "div2_hbt" not in deck
     assert f"Cvco8 vco8 0 {divider.VCO8_LOAD:g}" in deck
     assert "v(xdiv.q32n)" in deck and "spice/divider.spice" in deck
