@@ -63,7 +63,9 @@ COARSE_STEP = 500e-12
 COARSE_HOLD = XTOR_RAMP + 15e-9
 START_DROP = 0.4  # IZTC below VDDA by this much once ptat_bias starts
 START_STOP = 160e-9  # fine part, from the coarse state
-START_STEP = 20e-12  # at 50 ps cml2cmos gave NaN once the ring ran
+# With the divider biased from IZTC its stages run free (near 4.5 GHz at fast, -40 C) until the ring
+# has current, and at 20 ps the start stopped there with NaN. At 50 ps cml2cmos gave NaN once the ring ran.
+START_STEP = 10e-12
 START_CHECK = 40e-9  # ring and FB judged over the end of the start pass
 START_MORE = 100e-9  # each continuation of the fine part while the ring is still speeding up
 START_CONTINUATIONS = 2
