@@ -70,27 +70,20 @@ the first count, below), with every FB period 32 ring cycles and every VCO8 peri
 everywhere. divider_swing is missed at fast and 125 C, where code 2 puts the 1.6 GHz point at a
 tail current low enough for 191 mV, and the largest swing reaches 666 mV at slow on the ring top,
 where the latch pairs' base-collector junctions are forward biased by most of it. Both follow from
-the stage tails taking the ring's VBN. The swing set apart from the ring current (a tail from
-IZTC, whose 1/rppd current through the rppd loads gives a swing flat over process and VCTRL) is
-the next step.
+the stage tails taking the ring's VBN, and the stage bias from IZTC (below) replaces it.
 
 - **Counting on ring edges.** At slow 125 C the 1.6 GHz point first counted one VCO8 period as 9
   ring cycles, because VCO8's latency was within 0.1 ps of a whole number of ring periods and the
   intervals' ends fell on ring edges. FB, with 32 every time, showed that no edge was lost. Each
   output edge is now tied to the ring edge its mean phase behind it.
 
-## Stage bias from IZTC, taken out
+## Stage bias from IZTC
 
-This bias met divider_swing at every corner and temperature end and kept every loop row at tt, but
-in the clean-clone CI run of 4cb7706 the whole-loop start pass of the loop bench at fast (-40 C)
-stopped at 42.9 ns with the time step too small in the input follower of the VCO/8 converter
-(xdiv.xlevel8.xq2). The same deck stopped at the same instant without KLU and with a larger gmin,
-and with the divider biased from VBN again it ran three times as long without stopping before we
-ended it. The cell was therefore taken out, the stage
-tails follow VBN as before, and divider_swing_temperature_ends is pending again at 191.4 mV. The
-bias comes back with a loop start that holds at fast.
+The stage tails take their unit from div_bias, inside the divider, in place of the ring's VBN.
+This bias was taken out once (b85d216), because the whole-loop start of the loop bench at fast
+stopped with it. The cause was in the start, and the bias is back with that start repaired (below,
+and the loop notes, "Start with the divider biased from IZTC").
 
-The stage tails took their unit from div_bias, inside the divider, in place of the ring's VBN.
 div_bias mirrors 25 units of the IZTC line (250 uA) into a diode-connected copy of the unit tail
 (npn13G2 over 1 kohm of rppd), and the tails of div2_hbt and div2_cml copy it as before. IZTC goes
 as 1/rppd, so the unit drops a nearly constant voltage across its rppd degeneration and the swing
@@ -131,10 +124,34 @@ from VDDD, about 5.8 mW against the 5 mW of the power budget. The loop bench at 
 with 20.26 mW of power against 19.41 mW on fbec78b, lock, count and correction sign met and
 step_err_pct 6.03.
 
+### The whole-loop start at fast
+
+In the clean-clone CI run of 4cb7706 the loop bench's fine start pass at fast (-40 C) stopped at
+42.9 ns with the time step too small in the VCO/8 converter's input follower
+(xdiv.xlevel8.xq2), and it did the same in `signoff sim signoff/atrevo.toml loop --corner fast`
+on 4f5d8b1, where the bias came back. In that pass the divider's tails reach their unit from IZTC
+some 20 ns before the ring has any current, so the divider runs free (the first stage near
+4.5 GHz) at the pass's 20 ps step. On VBN the tails had stayed off until the ring ran. With the
+follower's self-heating off the run stopped at the same instant in another divider HBT, so the
+follower was not the origin. The fine start passes now run at 10 ps at every corner (loop notes,
+"Start with the divider biased from IZTC").
+
+`signoff sim signoff/atrevo.toml divider --corner fast -j 2` on 4f5d8b1 (the bias back, the
+bench unchanged) gave the figures of the table above at fast:
+
+| run | code | smallest swing | largest swing | FB latency, longest | VCO/8 latency, longest |
+|---|---|---|---|---|---|
+| fast, -40 C | 1 | 386.77 mV (ring top) | 423.52 mV | 705.99 ps | 521.88 ps |
+| fast, -40 C (end) | 1 | 386.77 mV | 423.52 mV | 705.99 ps | 521.88 ps |
+| fast, 125 C (end) | 2 | 383.24 mV (ring top) | 453.13 mV | 833.43 ps | 610.38 ps |
+
+Every FB period was 32 ring cycles and every VCO8 period 8, so divider_count, divider_swing and
+divider_swing_temperature_ends are met at fast (383.24 mV, at least 200). The three runs took
+604 s of CPU and 733 s of wall time.
+
 ## Bench run time
 
-The runs below had the IZTC stage bias, since taken out (above). The cut of the run time does not
-depend on the bias.
+The runs below had the IZTC stage bias.
 
 The divider bench took 225 to 528 s of ngspice CPU a run, about 46 CPU-minutes over its nine runs,
 and the three divider transients took most of it. They ran at the ring sweep's 5 ps largest step,

@@ -15,7 +15,7 @@ four passes.
 | pass | start | stimulus | maximum step |
 |---|---|---|---|
 | xtor_coarse | 20 ns supply ramp, uic, filter nodes at VPRE | PRESET high, EN low, REF low, until ptat_bias starts (400 ns at most) | 500 ps |
-| xtor_start | coarse state as .ic, no uic | the same, 160 ns, then 100 ns at a time (twice at most) until the ring runs | 20 ps |
+| xtor_start | coarse state as .ic, no uic | the same, 160 ns, then 100 ns at a time (twice at most) until the ring runs | 10 ps |
 | xtor_phase | start state as .ic, no uic, filter at the settled VCTRL | PRESET falls at 0.5 ns, EN low | 8 ps |
 | xtor_plain, xtor_step | the same state | REF edges on FB's, EN 2 ns ahead | 6 ps (4.5, then 3 ps on a rerun) |
 
@@ -605,3 +605,46 @@ detector near lock. It was 200 ps before, where the transistors at tt gave -199.
 briefly placed for the held-VCTRL gain (phase detector and pump notes) the 40 ps step gave
 step_err_pct 24.1 at tt and 20.8 at slow, and the model with the DC current follows the same
 transistor response within 1 ps, so the model keeps the DC current.
+
+## Start with the divider biased from IZTC
+
+With the divider's stage tails on div_bias (divider notes, "Stage bias from IZTC"), the fine
+start pass at fast (-40 C, code 1) stopped at 42.93 ns with "Timestep too small" naming the VCO/8
+converter's input follower (xpll.xdiv.xlevel8.xq2), in the clean-clone CI run of 4cb7706 and again
+in `signoff sim signoff/atrevo.toml loop --corner fast` on 4f5d8b1 (66 s of CPU to the stop). We
+reran that pass outside the bench from the same coarse state with every node saved:
+
+- The coarse pass ended at 113.8 ns with IZTC at 2.22 V. Over the first 42 ns of the fine pass
+  IZTC falls to 1.39 V, and div_bias's node rises from 0.17 to 1.0 V between 12 and 28 ns, so the
+  divider's tails reach their unit. VBN is then still at 0.81 V, below a VBE at -40 C, so the ring
+  has no current and both of its taps sit at VDDA.
+- With no clock the divider runs free. From about 28 ns the first stage toggles every 0.22 ns
+  (4.5 GHz, 0.1 V of swing), the later stages divide it, and FB toggles every 3.3 ns. At the
+  pass's 20 ps maximum step that is 11 points a cycle of the first stage, against 20 for the ring
+  at 2.5 GHz. Every step up to the stop was at the maximum, the stop came at an FB rising edge and
+  a VCO8 falling edge, and every node was in range at the last accepted point.
+- With self-heating off in both of the converter's followers (selft=0) the run stopped at the same
+  instant and named the fifth stage's slave tail (xpll.xdiv.xfifth.xq18). The device named is only
+  the first to fail once the solution has gone to NaN, so the follower is not the origin. Its
+  bias was settled at the start of the pass (emitter at 1.786 V, 0.64 K above ambient).
+- On VBN the tails stay off as long as the ring's are, so ring and divider came up together and
+  the divider never ran free in the start. That is why the stop came only with the IZTC bias.
+
+A static CML divider runs free with a quiet clock, and the ring takes it over once it runs, so this
+is no fault of the circuit. The fine start passes (xtor_start and its continuations) now run at a
+10 ps maximum step at every corner. From the same coarse state the 10 ps pass ran past 46 ns. A
+start from a solved operating point was not taken, because the whole loop's operating point from
+the fit's solved state failed at tt and slow (bring-up failures).
+
+The start passes at 10 ps, from the coarse pass at each corner with the captured code, outside
+signoff (own corner headers, the cells of 4f5d8b1 and the bench of e0d6390):
+
+| corner | divider free before the ring | ring and FB over the last 40 ns of xtor_start | stop |
+|---|---|---|---|
+| tt, code 3 | FB every 4.4 ns from 50.6 to 68 ns, ring from about 70 ns | 2.7012 GHz, 84.042 MHz | none |
+| slow, code 5 | not seen, ring from about 85 ns and FB from 95.7 ns | 2.3793 GHz, 75.165 MHz | none |
+| fast, code 1 (bench) | FB every 3.1 to 3.4 ns from 32 to 52 ns, ring from about 45 ns | 88 ring and 2 FB edges, continued | none |
+
+At fast the ring ran near 2.5 GHz at 90 ns and slowed to about 2.1 GHz by 160 ns as IZTC went on
+falling, so the pass was continued (xtor_start1), as the start allows. The 160 ns pass at fast took
+612 s of CPU (1305 s of wall time on a machine shared with other runs).
