@@ -283,12 +283,14 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
        bench checked division or swing at the range ends or the ring top.
      - The divider bench runs vco_core's tap into the divider and both converters at 1.6 GHz,
        2.8 GHz and 1.8 V at every corner and temperature end, with rows on the count and the
-       smallest swing. A stage bias from the IZTC line (356 mV at the least everywhere) stopped
-       the whole-loop start of the loop bench at fast in the VCO/8 converter, so it was taken out
-       and the swing still follows the ring current (divider notes).
-     - divider_count met everywhere, divider_swing met but at fast 125 C (191 mV against 200,
-       pending); the largest swing is 666 mV at slow on the ring top (divider notes,
-       ``signoff sim ... divider --corner C`` on bc4aac1).
+       smallest swing. The stage tails take a unit from the IZTC line through div_bias in place
+       of the ring's VBN, so the swing is set apart from the ring current. The loop bench's fine
+       start runs at 10 ps, because the divider runs free before the ring has current and the
+       start stopped there at fast at 20 ps (divider and loop notes).
+     - divider_count and divider_swing met at every corner and temperature end, the smallest
+       swing 356 mV and the largest 453 mV (divider notes, ``signoff sim ... divider --corner C``
+       on 8e96b50), at fast again 383.24 mV at the least (4f5d8b1); before the bias, 191 mV at
+       fast 125 C and 666 mV at slow on the ring top (bc4aac1).
    * - R22
      - high
      - The V2I is stable at VCTRL 1.4 V only, where its rows are judged, and peaks near 7 dB at
