@@ -643,8 +643,10 @@ signoff (own corner headers, the cells of 4f5d8b1 and the bench of e0d6390):
 |---|---|---|---|
 | tt, code 3 | FB every 4.4 ns from 50.6 to 68 ns, ring from about 70 ns | 2.7012 GHz, 84.042 MHz | none |
 | slow, code 5 | not seen, ring from about 85 ns and FB from 95.7 ns | 2.3793 GHz, 75.165 MHz | none |
-| fast, code 1 (bench) | FB every 3.1 to 3.4 ns from 32 to 52 ns, ring from about 45 ns | 88 ring and 2 FB edges, continued | none |
+| fast, code 1 (bench) | FB every 3.1 to 3.4 ns from 32 to 52 ns, ring from about 45 ns | 88 ring and 2 FB edges, then 2.0952 GHz, 65.430 MHz in xtor_start1 | none |
 
 At fast the ring ran near 2.5 GHz at 90 ns and slowed to about 2.1 GHz by 160 ns as IZTC went on
 falling, so the pass was continued (xtor_start1), as the start allows. The 160 ns pass at fast took
-612 s of CPU (1305 s of wall time on a machine shared with other runs).
+612 s of CPU (1305 s of wall time on a machine shared with other runs) and its continuation 405 s.
+From that state the phase pass gave a first FB period of 12.996 ns (12.999 ns on main with the
+divider on VBN), so the ten-cycle runs start in lock.
