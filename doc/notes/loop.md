@@ -650,3 +650,22 @@ falling, so the pass was continued (xtor_start1), as the start allows. The 160 n
 612 s of CPU (1305 s of wall time on a machine shared with other runs) and its continuation 405 s.
 From that state the phase pass gave a first FB period of 12.996 ns (12.999 ns on main with the
 divider on VBN), so the ten-cycle runs start in lock.
+
+`signoff sim signoff/atrevo.toml loop --corner fast` on e0d6390 (the IZTC bias and the 10 ps
+start) ran every pass and met every loop row at fast:
+
+| figure (fast) | value |
+|---|---|
+| settle_code, settle_locked | 1, 1 |
+| settle_time_us, settle_vctrl_v, settle_phase_ps | 1.446, 1.5699, -14.6 |
+| ring cycles in each REF cycle, both runs | 31.995 to 32.006 |
+| step response after 1 and 10 cycles, ps (transistors) | -39.6, -9.4 |
+| step response after 1 and 10 cycles, ps (loop model) | -38.5, -12.9 |
+| xtor_count_ok, xtor_sign_ok | 1, 1 |
+| xtor_power_mw | 21.09 (19.29 on main with the divider on VBN) |
+| step_err_pct | 8.80 (at most 20) |
+
+The bench took 2904 s of ngspice CPU and 2729 s of wall time (3396 s of CPU and 2730 s of wall
+time for the whole signoff call). Its settling run stopped once on its time step at 200 ps and was
+rerun at 100 ps (428 s), which does not involve the divider. The loop bench at tt and slow was not
+run with the IZTC bias on this change, only the start passes above.
