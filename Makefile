@@ -37,8 +37,15 @@ setup:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # TYPICAL LOCK RUN
+# The bench's own log is followed while signoff runs, to show each pass as it ends. It is shown only,
+# and the target takes signoff's exit status.
+LOOP_LOG := build/signoff/atrevo.sim.loop/spec/loop/tt/command.log
+
 main: setup cells
-	signoff sim signoff/atrevo.toml loop --corner tt
+	@rm -f $(LOOP_LOG)
+	@signoff sim signoff/atrevo.toml loop --corner tt & sim=$$!; \
+	  tail -n +1 -F --pid=$$sim $(LOOP_LOG) 2> /dev/null | sed -u -n 's/^# loop /loop: /p'; \
+	  wait $$sim
 
 # OWN TESTS
 test: setup

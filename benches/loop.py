@@ -73,9 +73,9 @@ START_LOCK_WINDOW = 0.5e-9  # PHERR stays clear inside it (pfd bench)
 PHASE_STOP = FIRST_FB_AFTER + 2.25 * TREF  # two FB edges, so that the first period is known
 XTOR_CYCLES = 10
 XTOR_STEP = 8e-12  # 50 steps per ring cycle at 2.5 GHz
-# At 8 ps both ten-cycle runs at slow stopped near 65 ns in the divider's HBTs and were rerun at 6 ps,
-# which cost 8 minutes.
-TEN_STEP = 6e-12
+# The ten-cycle runs take the phase pass's step, so that FB's first edge falls where that pass found it.
+# At 6 ps under gear the ring ran 0.44 % faster than at 8 ps, and FB came 33 ps ahead of REF at tt.
+TEN_STEP = XTOR_STEP
 PHASE_STEP = 40e-12  # REF late from its first edge on, small enough to see the detector's gain near lock
 EN_LEAD = 2e-9
 RATIO_SLACK = 0.5
@@ -185,8 +185,9 @@ OP_FAILED = "The operating point could not be simulated successfully"
 class Pass:
     """One deck, built once every pass it needs has finished and been checked."""
 
-    def __init__(self, name, needs, build, done=None, finer=(), guessed=None, own_log=False, wanted=None):
+    def __init__(self, name, needs, build, done=None, finer=(), guessed=None, own_log=False, wanted=None, said=None):
         self.name, self.needs, self.build, self.done = name, set(needs), build, done
+        self.said = said  # the figure that the pass settled, for its progress line
         self.wanted = wanted  # asked once its needs have finished; a pass not wanted is left out
         self.finer = list(finer)  # builds at smaller steps, for reruns after "Timestep too small"
         self.guessed = guessed  # build with starting guesses, for one rerun after a failed operating point
@@ -227,9 +228,10 @@ def run(passes, folder, slots=2):
         item, process, log, began = running.pop(pid)
         process.returncode = os.waitstatus_to_exitcode(status)
         log.close()
-        cpu[item.name] = usage.ru_utime + usage.ru_stime
-        wall[item.name] = time.monotonic() - began
-        print(f"# pass {item.name} cpu {cpu[item.name]:.1f} s wall {wall[item.name]:.1f} s", file=sys.stderr, flush=True)
+        used, took = usage.ru_utime + usage.ru_stime, time.monotonic() - began
+        cpu[item.name] = cpu.get(item.name, 0.0) + used
+        wall[item.name] = wall.get(item.name, 0.0) + took
+        print(f"# pass {item.name} cpu {used:.1f} s wall {took:.1f} s", file=sys.stderr, flush=True)
         text = (folder / f"{item.name}.log").read_text(errors="replace")
         if item.finer and "Timestep too small" in text:
             item.stops += 1
@@ -250,7 +252,24 @@ def run(passes, folder, slots=2):
         if item.done:
             item.done()
         finished.add(item.name)
+        print(progress(item.name, wall[item.name], said(item)), file=sys.stderr, flush=True)
     return cpu, wall
+
+
+def said(item):
+    """The pass's settled figure as text. It is shown only, so a figure that cannot be read is named and
+    the bench goes on to judge as before."""
+    if not item.said:
+        return ""
+    try:
+        return item.said()
+    except (BenchError, WaveformError, ValueError, KeyError, IndexError, TypeError) as error:
+        return f"figure not read ({error})"
+
+
+def progress(name, seconds, said=""):
+    """The line that shows a pass's end while the bench runs."""
+    return f"# loop {name} {seconds / 60:.1f} min" + (f": {said}" if said else "")
 
 
 def check_log(folder, name, code):
@@ -264,9 +283,12 @@ def check_log(folder, name, code):
         raise BenchError(f"{name}: run stopped early, see {folder / name}.log")
 
 
-def control(name, tran, vectors, ics=(), nodesets=()):
+def control(name, tran, vectors, ics=(), nodesets=(), saved=False):
+    """With saved the run keeps only the vectors that it writes, and not every node of the deck."""
     lines = [f".ic {ic}" for ic in ics] + [f".nodeset {n}" for n in nodesets]
-    lines += [".control", "set wr_vecnames", "set wr_singlescale", tran,
+    lines += [".control", "set wr_vecnames", "set wr_singlescale"]
+    lines += [f"save {' '.join(vectors)}"] if saved else []
+    lines += [tran,
               f"wrdata {name}.dat {' '.join(vectors)}", f"echo {name}_done", ".endc", ".end"]
     return lines
 
@@ -474,17 +496,23 @@ def model_passes(header, netlist, folder, code, control, found, needs):
         return v2i.deck(header, netlist, LEVELS["vco_core"], code, control(), response)
 
     passes = [
-        Pass("kvco", needs, lambda: marked(sweep.deck(keys()), "kvco"), kvco_done, own_log=True),
+        Pass("kvco", needs, lambda: marked(sweep.deck(keys()), "kvco"), kvco_done, own_log=True,
+             said=lambda: f"KVCO {found['kvco'][0] * 1e-9:.4f} GHz/V, ring {found['kvco'][1] * 1e-9:.4f} GHz"),
         Pass("pump", needs, lambda: marked(blocks.pump_deck(header, netlist), "pump"),
-             lambda: measured("pump", lambda: blocks.read_pump(folder, [control()])[0])),
+             lambda: measured("pump", lambda: blocks.read_pump(folder, [control()])[0]),
+             said=lambda: f"ICP up {found['pump'][0] * 1e6:.3f} uA, down {found['pump'][1] * 1e6:.3f} uA"),
         Pass("filter", needs, lambda: marked(blocks.filter_deck(header, netlist, [control()]), "filter"),
-             lambda: measured("filter", lambda: blocks.read_filter(folder, 1)[0])),
+             lambda: measured("filter", lambda: blocks.read_filter(folder, 1)[0]),
+             said=lambda: "RZ {:.4f} kohm, C1 {:.3f} pF, C2 {:.4f} pF".format(
+                 found["filter"][0] * 1e-3, found["filter"][1] * 1e12, found["filter"][2] * 1e12)),
         Pass("gain", needs, lambda: blocks.gain_deck(header, netlist, [control()]),
              lambda: measured("gain", lambda: blocks.read_gain((folder / "gain.log").read_text(errors="replace"),
                                                                1)[0]),
-             guessed=lambda: blocks.gain_deck(header, netlist, [control()], shunt=True)),
+             guessed=lambda: blocks.gain_deck(header, netlist, [control()], shunt=True),
+             said=lambda: f"held-VCTRL gain {found['gain'] * 1e6:.3f} uA per second of error"),
         Pass("v2i", needs, v2i_build,
-             lambda: measured("v2i", lambda: v2i.measure(*v2i.read_response(response))["pole_mhz"] * 1e6)),
+             lambda: measured("v2i", lambda: v2i.measure(*v2i.read_response(response))["pole_mhz"] * 1e6),
+             said=lambda: f"V2I pole {found['v2i'] * 1e-6:.3f} MHz"),
     ]
     return passes
 
@@ -576,7 +604,7 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     else:
         tran = f"tran {step:g} {stop:.6g} 0 {step:g}"
         vectors = ["v(ref_in)", "v(fb)", "v(xpll.clkv)", "i(vdda)", "i(vddd)", "v(vctrl)"]
-    lines += control(name, tran, vectors)
+    lines += control(name, tran, vectors, saved=release and state is not None)
     return "\n".join(lines) + "\n"
 
 
@@ -703,6 +731,7 @@ def main():
     code = sensed.code
     print(f"settle_code = {code}", flush=True)
     print(f"# pass capture wall {time.monotonic() - began:.1f} s", file=sys.stderr, flush=True)
+    print(progress("capture", time.monotonic() - began, f"code {code}"), file=sys.stderr, flush=True)
 
     try:
         texts = [netlist.read_text()] + [path.read_text() for path in LEVELS.values()]
@@ -717,7 +746,13 @@ def main():
 
     # ring fit
     def fit_done():
-        found["ring"] = fit_ring(fit_points(header, netlist, folder, code, found.get("fit_guesses", False)))
+        found["fit"] = fit_points(header, netlist, folder, code, found.get("fit_guesses", False))
+        found["ring"] = fit_ring(found["fit"])
+
+    def fit_said():
+        (low_current, low), (high_current, high) = min(found["fit"]), max(found["fit"])
+        return (f"ring {low * 1e-9:.4f} GHz at {low_current * 1e3:.4f} mA to {high * 1e-9:.4f} GHz "
+                f"at {high_current * 1e3:.4f} mA")
 
     def fit_build(guesses):
         def build():
@@ -734,6 +769,7 @@ def main():
         data = columns(folder, "xtor_coarse", COARSE_HOLD)
         if data["v(xpll.iztc)"][-1] >= vdd - START_DROP:
             raise BenchError(f"coarse start: ptat_bias had not started by {data['time'][-1] * 1e9:.4g} ns")
+        found["coarse"] = data["time"][-1]
         print(f"# coarse start ended at {data['time'][-1] * 1e9:.4g} ns", file=sys.stderr)
 
     def start_done():
@@ -751,6 +787,7 @@ def main():
                 print(f"# {name}: {error}", file=sys.stderr, flush=True)
                 continue
             found["start"] = name
+            found["start_said"] = f"ring {ring_frequency * 1e-9:.4f} GHz, FB {fb_frequency * 1e-6:.3f} MHz ({name})"
             print(f"# start {name} ring {ring_frequency * 1e-9:.4f} GHz FB {fb_frequency * 1e-6:.3f} MHz",
                   file=sys.stderr, flush=True)
             return
@@ -772,12 +809,20 @@ def main():
         figures["settle_phase_ps"] = np.mean([e for _, e in errors[-FINAL_CYCLES:]]) * 1e12
         report(figures)
 
+    def settle_said():
+        lock = f"locked after {figures['settle_time_us']:.3f} us" if found["locked"] else "not locked"
+        return f"VCTRL {found['vctrl']:.4f} V, {lock}, phase {figures['settle_phase_ps']:.1f} ps"
+
     # bias nets solved at the settled VCTRL and the captured code
     def bias_key():
         return vco.point_key(code, None, model_control())
 
     def bias_done():
         found["bias"] = settled_bias(bias_state(folder, "bias", bias_key()))
+
+    def bias_said():
+        return (f"IZTC {found['bias']['xpll.iztc']:.4f} V, VREFSW {found['bias']['xpll.xvco.vrefsw']:.4f} V "
+                f"at VCTRL {model_control():.4f} V")
 
     # FB phase of the whole loop from the saved state, with the filter moved to the settled VCTRL
     def state_file():
@@ -792,6 +837,7 @@ def main():
         found["first"] = float(fb[0])
         found["stop"] = found["first"] + XTOR_CYCLES * TREF + TREF / 4
         period = float(fb[1] - fb[0])
+        found["period"] = period
         print(f"# first FB edge {found['first'] * 1e9:.4f} ns, first period {period * 1e9:.4f} ns", file=sys.stderr)
         # Beyond the window the PFD flags PHERR in the first cycle, so the ten-cycle runs would
         # start out of lock and give no figure.
@@ -800,6 +846,15 @@ def main():
 
     def in_lock():
         return "out_of_lock" not in found
+
+    def ten_said(name):
+        def text():
+            data = columns(folder, name, found["stop"])
+            fb = edges(data, "v(fb)", vdd_lv, found["first"] - TREF / 4)[: XTOR_CYCLES + 1]
+            counts = lockcheck.ring_counts(fb, edges(data, "v(xpll.clkv)", vdd_lv))
+            return (f"first FB period {(fb[1] - fb[0]) * 1e9:.4f} ns, {min(counts):.3f} to {max(counts):.3f} "
+                    f"ring cycles a REF cycle")
+        return text
 
     def settle(step):
         return settle_deck("settle", header, netlist, code, found["ring"], tclose, SETTLE_LAG, settle_stop,
@@ -812,27 +867,28 @@ def main():
         return xtor_deck(name, header, netlist, code, found["stop"], state_file(), found["first"], delay, step=step)
 
     passes = [
-        Pass("fit", [], fit_build(not cold), fit_done, guessed=fit_build(cold)),
+        Pass("fit", [], fit_build(not cold), fit_done, guessed=fit_build(cold), said=fit_said),
         Pass("xtor_coarse", [], lambda: xtor_deck("xtor_coarse", header, netlist, code, COARSE_STOP,
                                                   vctrl=PRESET_FRACTION * vdd, trigger=vdd - START_DROP),
-             coarse_done),
+             coarse_done, said=lambda: f"ptat_bias started by {found['coarse'] * 1e9:.4g} ns"),
         Pass("settle", ["fit"], lambda: settle(SETTLE_STEP), settle_done,
-             [lambda: settle(SETTLE_STEP / 2), lambda: settle(SETTLE_STEP / 4)]),
+             [lambda: settle(SETTLE_STEP / 2), lambda: settle(SETTLE_STEP / 4)], said=settle_said),
         Pass("xtor_start", ["xtor_coarse"], lambda: xtor_deck("xtor_start", header, netlist, code, START_STOP,
                                                               saved_state(folder, "xtor_coarse", dropped=dropped),
                                                               release=False),
-             start_done),
+             start_done, said=lambda: found["start_said"]),
         Pass("bias", ["settle"], lambda: marked(vco.Sweep(header, netlist, folder).start_deck(bias_key(), "bias"),
-                                                "bias"), bias_done, own_log=True),
+                                                "bias"), bias_done, own_log=True, said=bias_said),
         Pass("xtor_phase", ["xtor_start", "settle", "bias"],
-             lambda: xtor_deck("xtor_phase", header, netlist, code, PHASE_STOP, state_file()), phase_done),
+             lambda: xtor_deck("xtor_phase", header, netlist, code, PHASE_STOP, state_file()), phase_done,
+             said=lambda: f"first FB edge {found['first'] * 1e9:.4f} ns, first FB period {found['period'] * 1e9:.4f} ns"),
         Pass("xtor_plain", ["xtor_phase"], lambda: ten("xtor_plain", 0.0),
              finer=[lambda: ten("xtor_plain", 0.0, TEN_STEP * 3 / 4), lambda: ten("xtor_plain", 0.0, TEN_STEP / 2)],
-             wanted=in_lock),
+             wanted=in_lock, said=ten_said("xtor_plain")),
         Pass("xtor_step", ["xtor_phase"], lambda: ten("xtor_step", PHASE_STEP),
              finer=[lambda: ten("xtor_step", PHASE_STEP, TEN_STEP * 3 / 4),
                     lambda: ten("xtor_step", PHASE_STEP, TEN_STEP / 2)],
-             wanted=in_lock),
+             wanted=in_lock, said=ten_said("xtor_step")),
     ]
     passes += model_passes(header, netlist, folder, code, model_control, found, ["settle"])
     cpu, wall = run(passes, folder)
