@@ -140,3 +140,25 @@ def test_short_or_garbled_run_is_refused(bench):
     with pytest.raises(bench.BenchError) as raised:
         bench.started_in_lock(ref, fb)
     assert not isinstance(raised.value, bench.NotInLock)
+
+
+# PROGRESS LINES
+def test_progress_line_names_pass_minutes_and_figure(bench):
+    assert bench.progress("settle", 253.1, "VCTRL 1.4002 V") == "# loop settle 4.2 min: VCTRL 1.4002 V"
+    assert bench.progress("pump", 1.3) == "# loop pump 0.0 min"
+
+
+def test_unread_figure_is_named_and_does_not_stop_the_bench(bench):
+    def garbled():
+        raise ValueError("fewer than two FB edges")
+
+    item = bench.Pass("xtor_plain", [], lambda: "", said=garbled)
+    assert bench.said(item) == "figure not read (fewer than two FB edges)"
+    assert bench.said(bench.Pass("filter", [], lambda: "")) == ""
+    assert bench.said(bench.Pass("kvco", [], lambda: "", said=lambda: "KVCO 1.5111 GHz/V")) == "KVCO 1.5111 GHz/V"
+
+
+def test_restart_run_keeps_only_its_written_vectors(bench):
+    lines = bench.control("xtor_plain", "tran 8e-12 1e-7 0 8e-12", ["v(fb)", "i(vdda)"], saved=True)
+    assert lines.index("save v(fb) i(vdda)") < lines.index("tran 8e-12 1e-7 0 8e-12")
+    assert not any(line.startswith("save") for line in bench.control("xtor_start", "tran 4e-12 1e-7", ["v(fb)"]))

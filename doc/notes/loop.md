@@ -17,7 +17,7 @@ four passes.
 | xtor_coarse | 20 ns supply ramp, uic, filter nodes at VPRE | PRESET high, EN low, REF low, until ptat_bias starts (400 ns at most) | 500 ps |
 | xtor_start | coarse state as .ic, no uic | the same, 160 ns, then 100 ns at a time (twice at most) until the ring runs | 20 ps |
 | xtor_phase | start state as .ic, no uic, filter at the settled VCTRL | PRESET falls at 0.5 ns, EN low | 8 ps |
-| xtor_plain, xtor_step | the same state | REF edges on FB's, EN 2 ns ahead | 6 ps (4.5, then 3 ps on a rerun) |
+| xtor_plain, xtor_step | the same state | REF edges on FB's, EN 2 ns ahead | 8 ps (6, then 4 ps on a rerun) |
 
 The coarse pass covers the wait for ptat_bias, which took some 8000 of the 15023 points of the
 former single 300 ns start pass at 20 ps. It stops once IZTC has fallen 0.4 V below VDDA, which
@@ -57,7 +57,10 @@ preference:
 
 The fit and settling run therefore run beside the two start passes, and the loop model's
 measurements fill the slot that the phase pass leaves free. The bench prints the CPU and wall time of every pass to
-stderr (`# pass`).
+stderr (`# pass`), and once the pass has been checked, a line with its minutes and the figure that it
+settled (`# loop settle 4.2 min: VCTRL 1.4002 V, locked after 0.627 us, phase -12.1 ps`). `make main`
+follows the bench's command.log while signoff runs and shows these lines. A figure that cannot be read
+for that line is named as such and changes nothing that the bench judges.
 
 A pass that stops with "timestep too small" is rerun at a smaller maximum step before the bench
 gives up: the settling run at 100 and then 50 ps, the ten-cycle runs at 6 and then 4 ps. The
