@@ -73,9 +73,10 @@ START_LOCK_WINDOW = 0.5e-9  # PHERR stays clear inside it (pfd bench)
 PHASE_STOP = FIRST_FB_AFTER + 2.25 * TREF  # two FB edges, so that the first period is known
 XTOR_CYCLES = 10
 XTOR_STEP = 8e-12  # 50 steps per ring cycle at 2.5 GHz
-# The ten-cycle runs take the phase pass's step, so that FB's first edge falls where that pass found it.
-# At 6 ps under gear the ring ran 0.44 % faster than at 8 ps, and FB came 33 ps ahead of REF at tt.
-TEN_STEP = XTOR_STEP
+# At 8 ps both ten-cycle runs at slow stopped near 65 ns in the divider's HBTs and were rerun at 6 ps,
+# which cost 8 minutes. Gear's error also slows the ring by about 1 % at 8 ps against 0.6 % at 6 ps,
+# which moved the step response after ten cycles by 3.8 ps at tt, so the runs stay at 6 ps.
+TEN_STEP = 6e-12
 PHASE_STEP = 40e-12  # REF late from its first edge on, small enough to see the detector's gain near lock
 EN_LEAD = 2e-9
 RATIO_SLACK = 0.5

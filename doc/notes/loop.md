@@ -17,7 +17,7 @@ four passes.
 | xtor_coarse | 20 ns supply ramp, uic, filter nodes at VPRE | PRESET high, EN low, REF low, until ptat_bias starts (400 ns at most) | 500 ps |
 | xtor_start | coarse state as .ic, no uic | the same, 160 ns, then 100 ns at a time (twice at most) until the ring runs | 20 ps |
 | xtor_phase | start state as .ic, no uic, filter at the settled VCTRL | PRESET falls at 0.5 ns, EN low | 8 ps |
-| xtor_plain, xtor_step | the same state | REF edges on FB's, EN 2 ns ahead | 8 ps (6, then 4 ps on a rerun) |
+| xtor_plain, xtor_step | the same state | REF edges on FB's, EN 2 ns ahead | 6 ps (4.5, then 3 ps on a rerun) |
 
 The coarse pass covers the wait for ptat_bias, which took some 8000 of the 15023 points of the
 former single 300 ns start pass at 20 ps. It stops once IZTC has fallen 0.4 V below VDDA, which
@@ -63,7 +63,7 @@ follows the bench's command.log while signoff runs and shows these lines. A figu
 for that line is named as such and changes nothing that the bench judges.
 
 A pass that stops with "timestep too small" is rerun at a smaller maximum step before the bench
-gives up: the settling run at 100 and then 50 ps, the ten-cycle runs at 6 and then 4 ps. The
+gives up: the settling run at 100 and then 50 ps, the ten-cycle runs at 4.5 and then 3 ps. The
 stopped log is kept as NAME_stopped1.log (and 2). The fit's reruns and the start's
 continuations run at once, outside the two slots, while their pass's slot is free.
 
@@ -608,3 +608,83 @@ detector near lock. It was 200 ps before, where the transistors at tt gave -199.
 briefly placed for the held-VCTRL gain (phase detector and pump notes) the 40 ps step gave
 step_err_pct 24.1 at tt and 20.8 at slow, and the model with the DC current follows the same
 transistor response within 1 ps, so the model keeps the DC current.
+
+## Run time
+
+The clean-clone CI run must come down to about 200 CPU-minutes, and the loop bench took about 115
+of them over its three corners. We first measured where the bench's CPU goes and what sets the step
+count of the whole-loop runs. `signoff sim signoff/atrevo.toml loop --corner tt` on f7cbb0c (run
+under a scratch copy of the configuration, with other workers' runs loading the machine) took
+2329 s of CPU and 2063 s of wall time and gave the figures of the README, step response -40.5 and
+-12.3 ps after 1 and 10 cycles, first FB period 12.944 ns (phase pass), ring counts 31.998 to
+32.002 in both runs.
+
+The restart runs spend their time in the device models at a step that the maximum step fixes. We
+ran 36.2 ns of that run's plain ten-cycle deck from its own saved state with `rusage all`:
+
+| deck (tt, 36.2 ns) | time points | rejected | Newton iterations | CPU s |
+|---|---|---|---|---|
+| 6 ps, every node kept | 6086 | 0 | 24055 | 202 |
+| 8 ps, written vectors only | 4566 | 0 | 18286 | 160 |
+| 8 ps, abstol 1e-9 | 4566 | 0 | 18232 | 189 |
+| 8 ps, reltol 2e-3 | 4566 | 0 | 18196 | 184 |
+
+- The point count is within 1 % of the run's length over the maximum step, with no rejected step,
+  so neither the truncation error (trtol, chgtol) nor the edges of REF and the logic sources add
+  points. The phase pass is the same (3989 points for 31.8 ns at 8 ps).
+- Every point takes 4.0 Newton iterations, and looser abstol or reltol leave that unchanged, so no
+  tolerance was changed.
+- Device evaluation takes 86 % of the transient time and KLU's factoring 6 %. The operating point of
+  each restart (held by the saved state, with gmin stepping) takes about 40 s of CPU.
+- Keeping only the written vectors cut the process from 435 to 114 MB. Its CPU gain is within the
+  spread of CPU time on the loaded machine (the same 8 ps deck took 160 to 189 s).
+
+The ring's period depends on the step under gear. From one state, the first FB period was 12.887 ns
+at 6 ps and 12.944 ns at 8 ps, and FB's first edge moved by 33 ps. Gear's phase error grows with the
+square of the step, which puts the converged period near 12.81 ns, where the fit and the KVCO pass
+(2.4985 GHz at 1.4002 V) put it. The ten-cycle runs at 6 ps therefore started 35 ps ahead of REF,
+on an edge that the phase pass had found at 8 ps, and their phase error drifted to +507 ps over ten
+cycles. If the estimate holds, most of the drift that the design review's start-in-lock item reports
+is gear's error at these steps and not the loop. No run at 4 ps has been made to confirm it.
+
+
+We then ran the ten-cycle runs at the phase pass's 8 ps, 50 steps a cycle at 2.5 GHz, with the phase
+and ten-cycle decks keeping only their written vectors (`make main`, which runs
+`signoff sim signoff/atrevo.toml loop --corner tt`, on 0423640). Every row was met, and the bench
+took 2125 s of CPU and 1985 s of wall time, against 2329 and 2063 s before.
+
+| pass (tt) | CPU s, f7cbb0c (6 ps) | CPU s, 0423640 (8 ps) |
+|---|---|---|
+| capture (wall) | 20 | 42 |
+| xtor_coarse | 12 | 12 |
+| fit | 95 | 101 |
+| xtor_start | 277 | 333 |
+| settle | 253 | 335 |
+| bias, kvco, pump, filter, gain, v2i | 53 | 58 |
+| xtor_phase | 151 | 173 |
+| xtor_plain | 742 (23439 points) | 549 (17762 points) |
+| xtor_step | 722 | 534 |
+| passes in all | 2305 | 2095 |
+
+The passes that did not change took up to 32 % more CPU in the second run (fit 7, xtor_start 20,
+settle 32 %), which shared the machine with more runs, so only the ten-cycle runs' point counts
+compare exactly (24 % fewer).
+
+| figure (tt) | 6 ps | 8 ps |
+|---|---|---|
+| first FB period, phase pass | 12.944 ns | 12.944 ns |
+| first FB period, plain run | 12.887 ns | 12.944 ns |
+| FB minus REF in the plain run, first and last edge | -35.1, +507.3 ps | -2.4, +958.6 ps |
+| ring cycles a REF cycle, plain / stepped | 31.998 to 32.002 / 31.998 to 32.002 | 31.998 to 32.006 / 31.997 to 32.004 |
+| step response after 1 and 10 cycles | -40.5, -12.3 ps | -40.1, -16.1 ps |
+| step_err_pct | 4.99 | 10.30 |
+| xtor_power_mw | 19.41 | 19.44 |
+
+At 8 ps FB now starts on REF, but the slower ring pulls the plain run 959 ps late by the tenth edge,
+and the step response after ten cycles moved by 3.8 ps, well beyond the 1 ps that the comparison
+can give up. The ten-cycle runs therefore stay at 6 ps, and the bench keeps the saved-vector decks
+and the progress lines. That leaves the bench's CPU where it was. The ten-cycle runs cannot go
+coarser than 6 ps under gear without moving their figures, and looser tolerances did not lower the
+four Newton iterations a point. A real cut needs a more accurate method at the same step (trap,
+which stopped on the time step in these restarts before the divider and KLU changes) or a start
+that leaves the ring's error out of the comparison.
