@@ -380,9 +380,37 @@ def locate(sweep, code):
     return control, sweep.frequency(vco.point_key(code, None, control)), target.gain(sweep)
 
 
+def supply_deck(sweep, keys, vdd):
+    """One session that solves the operating point at the corner's VDDA and runs each moved supply from it."""
+    code, _, control, _ = keys[0]
+    run = f"tran 1p {sweep.stop:.6g} 0 {sweep.max_step:.6g}"
+    lines = sweep.circuit(code, control, vco.sweep_nodesets())
+    lines += [".save " + " ".join(sweep.vectors), ".control", "set wr_vecnames", "set wr_singlescale", "op"]
+    for index, key in enumerate(keys):
+        lines += [f"alter vdda dc={vdd + key[3]:.6g}", run,
+                  f"wrdata point{sweep.sessions}_{index}.dat {' '.join(sweep.vectors)}", f"echo sweep_done_{index}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
 def pushing(sweep, code, control):
     keys = [vco.point_key(code, None, control, sign * vco.PUSH_STEP) for sign in (-1, 1)]
-    sweep.run(keys)
+    # The moved supplies start from an operating point rather than from a transient at the corner's
+    # VDDA, whose frequency the sweep already holds. A point that fails runs again as the vco bench
+    # runs it.
+    deck = sweep.folder / f"sweep{sweep.sessions}.cir"
+    deck.write_text(supply_deck(sweep, keys, capture.param(sweep.header, "vdd")))
+    exit_code, text = capture.run_ngspice(deck, sweep.folder)
+    try:
+        sweep.collect(keys, exit_code, text, deck.with_suffix(".log"))
+    except vco.BenchError as error:
+        sweep.sessions += 1
+        sweep.results.update({key: error for key in keys})
+    failed = [key for key in keys if isinstance(sweep.results[key], Exception)]
+    if failed:
+        print(f"pushing: {sweep.results[failed[0]]}, run again from a transient at the corner's VDDA", flush=True)
+        for key in failed:
+            del sweep.results[key]
+        sweep.run(failed)
     for key in keys:
         sweep.frequency(key)
     return vco.pushing(sweep.supply_points(code, None, control))

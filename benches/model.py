@@ -7,6 +7,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 # The loop model's package is imported before the benches, which put their own folder first on the
@@ -49,6 +51,19 @@ GAIN_STOP = 25e-9
 GAIN_STEP = 4e-12  # a 10 ps step moved the gain by 10 % against a 2 ps step
 GAIN_SOURCE_OHMS = 100
 CHARGE_LINE = re.compile(r"^((?:charge|width_up|width_dn)_\d+_[mp])\s*=\s*(\S+)")
+
+# TUNING RUNS
+# The window's ends and middle run at the vco bench's step and length. Every later point runs at 50
+# steps a cycle of the frequency that the measured curve gives there, with 10 % to spare, rounded up
+# to 0.2 GHz so that the two slope points of a target share one step, and measures 12 cycles.
+STEPS_PER_CYCLE = 50
+FREQUENCY_MARGIN = 1.1
+FREQUENCY_GRAIN = 0.2e9  # Hz
+MEASURED_CYCLES = 12
+
+# DIVIDER LATENCIES
+# FB toggles every 16 ring cycles, so 36 cycles after settling hold a rising and a falling FB edge.
+DIVIDER_CYCLES = 36
 
 FAILURES = (vco.BenchError, loop.BenchError, capture.CaptureError, WaveformError, FitError, ModelError, KeyError)
 
@@ -256,9 +271,47 @@ def read_filter(folder, count):
 
 
 # TUNING CURVE
+def run_length(predicted):
+    """Largest time step and stop time of a point whose ring should run at predicted Hz.
+
+    Without a prediction the point takes the vco bench's own step and length.
+    """
+    if predicted is None:
+        return vco.MAX_STEP, vco.SKIP_TIME + vco.MEASURE_TIME
+    if not (math.isfinite(predicted) and predicted > 0):
+        raise vco.BenchError(f"predicted ring frequency {predicted!r} Hz")
+    bound = math.ceil(round(predicted * FREQUENCY_MARGIN / FREQUENCY_GRAIN, 6)) * FREQUENCY_GRAIN
+    return 1 / (STEPS_PER_CYCLE * bound), vco.SKIP_TIME + min(vco.MEASURE_TIME, MEASURED_CYCLES / predicted)
+
+
+class TunedSweep(vco.Sweep):
+    """The vco bench's sweep, with the step and length of each point at the corner's VDDA set by
+    the curve measured so far."""
+
+    def predicted(self, key):
+        """Frequency interpolated on the measured curve at the VCTRL of key, or None outside it."""
+        code, temp, control, supply = key
+        points = self.curve(code, temp)
+        if supply or len(points) < 2 or not min(points) <= control <= max(points):
+            return None
+        controls = sorted(points)
+        return float(np.interp(control, controls, [points[volts] for volts in controls]))
+
+    def run(self, wanted):
+        groups = {}
+        for key in wanted:
+            groups.setdefault(run_length(self.predicted(key)), []).append(key)
+        for (step, stop), keys in groups.items():
+            self.max_step, self.stop = step, stop
+            try:
+                super().run(keys)
+            finally:
+                del self.max_step, self.stop
+
+
 def tuning(header, netlist, folder, code, outputs=None):
     """VCTRL and KVCO at each output frequency, or the error that stopped it."""
-    sweep = vco.Sweep(header, netlist, folder)
+    sweep = TunedSweep(header, netlist, folder)
     targets = {name: vco.Target(code, None, frequency) for name, frequency in (outputs or OUTPUTS).items()}
     sweep.run([vco.point_key(code, None, volts) for volts in (vco.WINDOW[0], vco.MIDDLE, vco.WINDOW[1])])
     for _ in range(vco.ROUNDS):
@@ -273,6 +326,15 @@ def tuning(header, netlist, folder, code, outputs=None):
         except vco.BenchError as error:
             found[name] = error
     return found, sweep
+
+
+# DIVIDER
+def divider_delays(header, netlist, folder, code, control, frequency):
+    """The divider bench's figures at one VCTRL, over DIVIDER_CYCLES ring cycles after settling."""
+    sweep = divider.Sweep(header, netlist, folder, frequency, DIVIDER_CYCLES)
+    key = vco.point_key(code, None, control)
+    sweep.run([key])
+    return sweep.frequency(key)
 
 
 # REPORT
@@ -381,7 +443,7 @@ def main():
                 failure(f"V2I pole at {name}", error)
         for name, volts in zip(names, controls):
             try:
-                found = divider.measure_point(header, netlist, folder / f"divider_{name}", code, volts, OUTPUTS[name])
+                found = divider_delays(header, netlist, folder / f"divider_{name}", code, volts, OUTPUTS[name])
                 record["points"][name].update(fb_delay=found["fb_delay_ps"] * 1e-12,
                                               vco8_delay=found["vco8_delay_ps"] * 1e-12)
                 show(f"fb_delay_{name}_ps", found["fb_delay_ps"], 4)
@@ -409,7 +471,13 @@ def main():
         show(f"pm_{name}_deg", figures["phase_margin_deg"])
 
     # JITTER AT 2.5 GHZ
-    failed += jitter.report(header, netlist, folder / "jitter", corner, code, sweep, measure_pump, measure_filter)
+    # The pump deck's DC sweep already holds the 2.5 GHz VCTRL.
+    def pump_at(header, netlist, _, controls):
+        return read_pump(folder / "pump", controls)
+
+    pumped = "pump" not in failed and bool(controls)
+    failed += jitter.report(header, netlist, folder / "jitter", corner, code, sweep,
+                            pump_at if pumped else measure_pump, measure_filter)
 
     # REAL-NUMBER LOOP WITH THE LOGIC
     try:

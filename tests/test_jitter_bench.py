@@ -198,3 +198,42 @@ def test_no_gain_fails():
     vectors = {"onoise_spectrum": np.array([2e-8, 1e-8]), "inoise_spectrum": np.array([0.0, 1e-8])}
     with pytest.raises(EstimateError):
         jitter.gain_at_low_end(vectors)
+
+
+def test_supply_points_start_from_an_operating_point(tmp_path):
+    import vco
+
+    sweep = vco.Sweep(HEADER, HEADER, tmp_path)
+    keys = [vco.point_key(5, None, 1.4, sign * vco.PUSH_STEP) for sign in (-1, 1)]
+    lines = jitter.supply_deck(sweep, keys, 2.375).splitlines()
+    control = lines[lines.index(".control"):]
+    assert "reset" not in control and control.index("op") < control.index("alter vdda dc=2.325")
+    assert control.index("alter vdda dc=2.325") < control.index("wrdata point0_0.dat v(tapp) v(tapn)") < \
+        control.index("alter vdda dc=2.425") < control.index("wrdata point0_1.dat v(tapp) v(tapn)")
+    assert sum(line.startswith("tran ") for line in control) == 2
+
+
+def test_supply_points_that_fail_run_again_from_a_transient(tmp_path, monkeypatch):
+    import vco
+
+    sweep = vco.Sweep(HEADER, HEADER, tmp_path)
+    monkeypatch.setattr(jitter.capture, "run_ngspice", lambda deck, folder: (1, "op\nError: no convergence\n"))
+    again = []
+
+    def run(keys):
+        again.extend(keys)
+        sweep.results.update({key: 2.5e9 + 1e7 * key[3] / vco.PUSH_STEP for key in keys})
+
+    monkeypatch.setattr(sweep, "run", run)
+    assert jitter.pushing(sweep, 5, 1.4) == pytest.approx(2e8, rel=1e-9)  # 20 MHz over 100 mV
+    assert len(again) == 2 and sweep.sessions == 1
+
+
+def test_supply_points_that_fail_twice_fail(tmp_path, monkeypatch):
+    import vco
+
+    sweep = vco.Sweep(HEADER, HEADER, tmp_path)
+    monkeypatch.setattr(jitter.capture, "run_ngspice", lambda deck, folder: (1, ""))
+    monkeypatch.setattr(sweep, "run", lambda keys: sweep.results.update({key: vco.BenchError("no") for key in keys}))
+    with pytest.raises(vco.BenchError):
+        jitter.pushing(sweep, 5, 1.4)

@@ -75,7 +75,7 @@ def fake_blocks(bench, monkeypatch, tmp_path, low_point):
                         lambda header, netlist, folder, controls: [(4.18e3, 108e-12, 4.35e-12, 1e-4)])
     monkeypatch.setattr(bench.v2i, "v2i_response", lambda *args: {"pole_mhz": 43.4, "peaking_db": 0.1,
                                                                  "bandwidth_mhz": 60.0})
-    monkeypatch.setattr(bench.divider, "measure_point", lambda *args: {"fb_delay_ps": 747.1, "vco8_delay_ps": 556.8})
+    monkeypatch.setattr(bench, "divider_delays", lambda *args: {"fb_delay_ps": 747.1, "vco8_delay_ps": 556.8})
     monkeypatch.setattr(bench.jitter, "report", lambda *args: [])
     monkeypatch.setattr(bench.rnm_loop, "loop_figures",
                         lambda record, folder: {"lock_us": 7.5, "lor_periods": 4.12, "relock_us": 3.74})
@@ -151,3 +151,52 @@ def test_gain_deck_moves_fb_either_side_of_ref(bench):
     assert "vc_0_m vc_0_m 0 0.72" in deck and "vc_1_p vc_1_p 0 1.55" in deck
     assert deck.count(" cp\n") == 4 and deck.count("lvlshift\n") == 8
     assert "meas tran width_dn_1_p trig v(dn_1_p) val=0.57 rise=2 targ v(dn_1_p) val=0.57 fall=2" in deck
+
+
+# TUNING RUNS
+def test_run_length_follows_the_predicted_frequency(bench):
+    step, stop = bench.run_length(2.5e9)
+    # 2.75 GHz rounds up to 2.8 GHz, and 12 cycles at 2.5 GHz are 4.8 ns
+    assert step == pytest.approx(1 / (50 * 2.8e9), rel=1e-9)
+    assert stop == pytest.approx(bench.vco.SKIP_TIME + 4.8e-9, rel=1e-9)
+    low_step, low_stop = bench.run_length(1.25e9)
+    assert low_step == pytest.approx(1 / (50 * 1.4e9), rel=1e-9)
+    assert low_stop == pytest.approx(bench.vco.SKIP_TIME + bench.vco.MEASURE_TIME, rel=1e-9)
+
+
+def test_run_length_without_a_prediction_is_the_vco_bench_s(bench):
+    assert bench.run_length(None) == (bench.vco.MAX_STEP, bench.vco.SKIP_TIME + bench.vco.MEASURE_TIME)
+
+
+@pytest.mark.parametrize("predicted", [0.0, -2.5e9, float("nan"), float("inf")])
+def test_run_length_of_a_garbled_prediction_fails(bench, predicted):
+    with pytest.raises(bench.vco.BenchError):
+        bench.run_length(predicted)
+
+
+def test_prediction_interpolates_the_measured_curve(bench, tmp_path):
+    sweep = bench.TunedSweep(CASES / "vco_header_slow.spice", CASES / "vco_header_slow.spice", tmp_path)
+    key = bench.vco.point_key
+    sweep.results.update({key(3, None, 0.6): 1.4e9, key(3, None, 1.2): 2.2e9, key(3, None, 1.8): RuntimeError()})
+    assert sweep.predicted(key(3, None, 0.9)) == pytest.approx(1.8e9, rel=1e-9)
+    assert sweep.predicted(key(3, None, 1.5)) is None  # beyond the measured points
+    assert sweep.predicted(key(3, None, 0.9, 0.05)) is None  # a moved supply
+    assert sweep.predicted(key(4, None, 0.9)) is None  # another code
+
+
+def test_each_point_runs_at_its_own_step(bench, tmp_path, monkeypatch):
+    sweep = bench.TunedSweep(CASES / "vco_header_slow.spice", CASES / "vco_header_slow.spice", tmp_path)
+    key = bench.vco.point_key
+    sweep.results.update({key(3, None, 0.6): 1.4e9, key(3, None, 1.8): 3.2e9})
+    seen = {}
+
+    def run(self, keys):
+        for one in keys:
+            seen[one] = (self.max_step, self.stop)
+
+    monkeypatch.setattr(bench.vco.Sweep, "run", run)
+    sweep.run([key(3, None, 0.7), key(3, None, 1.7), key(3, None, 0.7, 0.05)])
+    assert seen[key(3, None, 0.7)] == bench.run_length(1.4e9 + 1.8e9 / 12)
+    assert seen[key(3, None, 1.7)] == bench.run_length(3.2e9 - 1.8e9 / 12)
+    assert seen[key(3, None, 0.7, 0.05)] == bench.run_length(None)
+    assert (sweep.max_step, sweep.stop) == (bench.vco.MAX_STEP, bench.vco.SKIP_TIME + bench.vco.MEASURE_TIME)
