@@ -157,12 +157,14 @@ def kick_source(name, positive, negative, times, charge, width=KICK_WIDTH):
 KICK_PROBES = ("tapp", "tapn", *INPUT_NODES, *KICK_NODES, TAIL_NODE, "vbn", "xvco.vbp")
 
 
-def kick_deck(sweep, code, control, period):
+def kick_deck(sweep, code, control, period, solver=""):
     times = kick_times(period)
     outputs, tails = times[:OUTPUT_KICKS], times[OUTPUT_KICKS:]
     stop = times[-1] + (KICK_SPACING + 1) * period
     lines = sweep.circuit(code, control, vco.sweep_nodesets())
     lines[0] = "* jitter kicks"
+    if solver:
+        lines[lines.index(capture.OPTIONS)] = f"{capture.OPTIONS} {solver}"
     lines += [
         kick_source("Ikickout", KICK_NODES[0], KICK_NODES[1], outputs, KICK_CHARGE),
         kick_source("Ikicktail", TAIL_NODE, "0", tails, KICK_CHARGE),
@@ -474,13 +476,20 @@ def estimate(header, netlist, folder, code, sweep, control, frequency_2g5, gain,
     report = {}
 
     # kicks
-    deck, times = kick_deck(sweep, code, control, period)
-    (folder / "kicks.cir").write_text(deck)
-    try:
-        capture.checked_run(folder / "kicks.cir", folder, ["kicks_done"])
-        columns = read_columns(folder / "kicks.dat")
-    except (capture.CaptureError, WaveformError) as error:
-        raise EstimateError(f"kick transient: {error}") from None
+    # KLU runs the kick transient in two thirds of the sparse solver's CPU with the same ISF, but its
+    # operating point passes singular-matrix warnings before gmin stepping solves it, so the sparse
+    # solver takes over where KLU fails.
+    for solver, stem in (("klu", "kicks"), ("", "kicks_sparse")):
+        deck, times = kick_deck(sweep, code, control, period, solver)
+        (folder / f"{stem}.cir").write_text(deck)
+        try:
+            capture.checked_run(folder / f"{stem}.cir", folder, ["kicks_done"])
+            columns = read_columns(folder / "kicks.dat")
+            break
+        except (capture.CaptureError, WaveformError) as error:
+            if not solver:
+                raise EstimateError(f"kick transient: {error}") from None
+            print(f"kick transient on KLU: {error}, run again on the sparse solver", flush=True)
     isf_output, isf_tail, phases, levels, rails, swing_pp = read_kicks(columns, times, period)
     report.update(isf_output=isf_output, isf_tail=isf_tail, node_swing=swing_pp)
 

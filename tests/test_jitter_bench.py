@@ -237,3 +237,33 @@ def test_supply_points_that_fail_twice_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(sweep, "run", lambda keys: sweep.results.update({key: vco.BenchError("no") for key in keys}))
     with pytest.raises(vco.BenchError):
         jitter.pushing(sweep, 5, 1.4)
+
+
+def test_kick_deck_names_its_solver(tmp_path):
+    import vco
+
+    sweep = vco.Sweep(HEADER, HEADER, tmp_path)
+    plain, _ = jitter.kick_deck(sweep, 5, 1.4, 400e-12)
+    fast, times = jitter.kick_deck(sweep, 5, 1.4, 400e-12, "klu")
+    options = [line for line in fast.splitlines() if line.startswith(".option")]
+    assert options == [jitter.capture.OPTIONS + " klu"]
+    assert plain.replace(jitter.capture.OPTIONS + "\n", jitter.capture.OPTIONS + " klu\n") == fast
+    assert len(times) == jitter.OUTPUT_KICKS + jitter.TAIL_KICKS
+
+
+def test_kick_transient_falls_back_to_the_sparse_solver(tmp_path, monkeypatch):
+    import vco
+
+    sweep = vco.Sweep(HEADER, HEADER, tmp_path)
+    decks = []
+
+    def run(deck, folder, markers):
+        decks.append(Path(deck).name)
+        raise jitter.capture.CaptureError("kicks_done: ngspice reported 'Error'")
+
+    monkeypatch.setattr(jitter.capture, "checked_run", run)
+    with pytest.raises(EstimateError, match="kick transient"):
+        jitter.estimate(HEADER, HEADER, tmp_path / "estimate", 5, sweep, 1.4, 2.5e9, 1.4e9, None, 2.375)
+    assert decks == ["kicks.cir", "kicks_sparse.cir"]
+    assert " klu" in (tmp_path / "estimate" / "kicks.cir").read_text()
+    assert " klu" not in (tmp_path / "estimate" / "kicks_sparse.cir").read_text()
