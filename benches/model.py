@@ -54,11 +54,11 @@ CHARGE_LINE = re.compile(r"^((?:charge|width_up|width_dn)_\d+_[mp])\s*=\s*(\S+)"
 
 # TUNING RUNS
 # The window's ends and middle run at the vco bench's step and length. Every later point runs at 50
-# steps a cycle of the frequency that the measured curve gives there, with 10 % to spare, rounded up
-# to 0.2 GHz so that the two slope points of a target share one step, and measures 12 cycles.
+# steps a cycle of the frequency that the measured curve gives there, with 10 % to spare, and
+# measures 12 cycles. Points within two slope steps of each other share the shortest step and the
+# longest run, so that the two slope points of a target differ by VCTRL alone.
 STEPS_PER_CYCLE = 50
 FREQUENCY_MARGIN = 1.1
-FREQUENCY_GRAIN = 0.2e9  # Hz
 MEASURED_CYCLES = 12
 
 # DIVIDER LATENCIES
@@ -271,17 +271,20 @@ def read_filter(folder, count):
 
 
 # TUNING CURVE
-def run_length(predicted):
-    """Largest time step and stop time of a point whose ring should run at predicted Hz.
+def run_length(predicted, other=None):
+    """Largest time step and stop time of points whose rings should run at predicted Hz, or between
+    predicted and other Hz: 50 steps a cycle of the higher and 12 cycles of the lower.
 
     Without a prediction the point takes the vco bench's own step and length.
     """
     if predicted is None:
         return vco.MAX_STEP, vco.SKIP_TIME + vco.MEASURE_TIME
-    if not (math.isfinite(predicted) and predicted > 0):
-        raise vco.BenchError(f"predicted ring frequency {predicted!r} Hz")
-    bound = math.ceil(round(predicted * FREQUENCY_MARGIN / FREQUENCY_GRAIN, 6)) * FREQUENCY_GRAIN
-    return 1 / (STEPS_PER_CYCLE * bound), vco.SKIP_TIME + min(vco.MEASURE_TIME, MEASURED_CYCLES / predicted)
+    other = predicted if other is None else other
+    for value in (predicted, other):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise vco.BenchError(f"predicted ring frequency {value!r} Hz")
+    step = 1 / (STEPS_PER_CYCLE * FREQUENCY_MARGIN * max(predicted, other))
+    return step, vco.SKIP_TIME + min(vco.MEASURE_TIME, MEASURED_CYCLES / min(predicted, other))
 
 
 class TunedSweep(vco.Sweep):
@@ -299,8 +302,19 @@ class TunedSweep(vco.Sweep):
 
     def run(self, wanted):
         groups = {}
-        for key in wanted:
-            groups.setdefault(run_length(self.predicted(key)), []).append(key)
+        clusters = []
+        for key in sorted(wanted, key=lambda key: (key[0], str(key[1]), key[2])):
+            predicted = self.predicted(key)
+            if predicted is None:
+                groups.setdefault(run_length(None), []).append(key)
+            elif clusters and clusters[-1][-1][0][:2] == key[:2] and \
+                    key[2] - clusters[-1][-1][0][2] <= 2 * vco.SLOPE_STEP + 1e-6:
+                clusters[-1].append((key, predicted))
+            else:
+                clusters.append([(key, predicted)])
+        for cluster in clusters:
+            frequencies = [predicted for _, predicted in cluster]
+            groups.setdefault(run_length(max(frequencies), min(frequencies)), []).extend(key for key, _ in cluster)
         for (step, stop), keys in groups.items():
             self.max_step, self.stop = step, stop
             try:

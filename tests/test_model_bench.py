@@ -156,22 +156,31 @@ def test_gain_deck_moves_fb_either_side_of_ref(bench):
 # TUNING RUNS
 def test_run_length_follows_the_predicted_frequency(bench):
     step, stop = bench.run_length(2.5e9)
-    # 2.75 GHz rounds up to 2.8 GHz, and 12 cycles at 2.5 GHz are 4.8 ns
-    assert step == pytest.approx(1 / (50 * 2.8e9), rel=1e-9)
+    # 50 steps a cycle at 2.75 GHz, and 12 cycles at 2.5 GHz are 4.8 ns
+    assert step == pytest.approx(1 / (50 * 2.75e9), rel=1e-9)
     assert stop == pytest.approx(bench.vco.SKIP_TIME + 4.8e-9, rel=1e-9)
     low_step, low_stop = bench.run_length(1.25e9)
-    assert low_step == pytest.approx(1 / (50 * 1.4e9), rel=1e-9)
+    assert low_step == pytest.approx(2 * step, rel=1e-9)
     assert low_stop == pytest.approx(bench.vco.SKIP_TIME + bench.vco.MEASURE_TIME, rel=1e-9)
+
+
+def test_run_length_takes_the_step_of_the_highest_and_the_length_of_the_lowest(bench):
+    for high, low in ((2.5e9, 2.0e9), (2.0e9, 2.5e9)):
+        step, stop = bench.run_length(high, low)
+        assert step == pytest.approx(1 / (50 * 2.75e9), rel=1e-9)
+        assert stop == pytest.approx(bench.vco.SKIP_TIME + 6e-9, rel=1e-9)
 
 
 def test_run_length_without_a_prediction_is_the_vco_bench_s(bench):
     assert bench.run_length(None) == (bench.vco.MAX_STEP, bench.vco.SKIP_TIME + bench.vco.MEASURE_TIME)
 
 
-@pytest.mark.parametrize("predicted", [0.0, -2.5e9, float("nan"), float("inf")])
+@pytest.mark.parametrize("predicted", [0.0, -2.5e9, float("nan"), float("inf"), "2.5e9"])
 def test_run_length_of_a_garbled_prediction_fails(bench, predicted):
     with pytest.raises(bench.vco.BenchError):
         bench.run_length(predicted)
+    with pytest.raises(bench.vco.BenchError):
+        bench.run_length(2.5e9, predicted)
 
 
 def test_prediction_interpolates_the_measured_curve(bench, tmp_path):
@@ -195,8 +204,9 @@ def test_each_point_runs_at_its_own_step(bench, tmp_path, monkeypatch):
             seen[one] = (self.max_step, self.stop)
 
     monkeypatch.setattr(bench.vco.Sweep, "run", run)
-    sweep.run([key(3, None, 0.7), key(3, None, 1.7), key(3, None, 0.7, 0.05)])
+    sweep.run([key(3, None, 1.7), key(3, None, 0.7), key(3, None, 1.6), key(3, None, 0.7, 0.05)])
     assert seen[key(3, None, 0.7)] == bench.run_length(1.4e9 + 1.8e9 / 12)
-    assert seen[key(3, None, 1.7)] == bench.run_length(3.2e9 - 1.8e9 / 12)
+    # the two points 0.1 V apart share one step and length
+    assert seen[key(3, None, 1.7)] == seen[key(3, None, 1.6)] == bench.run_length(3.2e9 - 1.8e9 / 12, 3.2e9 - 3.6e9 / 12)
     assert seen[key(3, None, 0.7, 0.05)] == bench.run_length(None)
     assert (sweep.max_step, sweep.stop) == (bench.vco.MAX_STEP, bench.vco.SKIP_TIME + bench.vco.MEASURE_TIME)
