@@ -301,20 +301,20 @@ class TunedSweep(vco.Sweep):
         return float(np.interp(control, controls, [points[volts] for volts in controls]))
 
     def run(self, wanted):
-        groups = {}
+        # A point beyond the measured curve has no prediction, so it and its neighbours keep the vco
+        # bench's step and length.
         clusters = []
-        for key in sorted(wanted, key=lambda key: (key[0], str(key[1]), key[2])):
-            predicted = self.predicted(key)
-            if predicted is None:
-                groups.setdefault(run_length(None), []).append(key)
-            elif clusters and clusters[-1][-1][0][:2] == key[:2] and \
+        for key in sorted(wanted, key=lambda key: (key[0], str(key[1]), key[3], key[2])):
+            if clusters and clusters[-1][-1][0][:2] == key[:2] and clusters[-1][-1][0][3] == key[3] and \
                     key[2] - clusters[-1][-1][0][2] <= 2 * vco.SLOPE_STEP + 1e-6:
-                clusters[-1].append((key, predicted))
+                clusters[-1].append((key, self.predicted(key)))
             else:
-                clusters.append([(key, predicted)])
+                clusters.append([(key, self.predicted(key))])
+        groups = {}
         for cluster in clusters:
             frequencies = [predicted for _, predicted in cluster]
-            groups.setdefault(run_length(max(frequencies), min(frequencies)), []).extend(key for key, _ in cluster)
+            length = run_length(None) if None in frequencies else run_length(max(frequencies), min(frequencies))
+            groups.setdefault(length, []).extend(key for key, _ in cluster)
         for (step, stop), keys in groups.items():
             self.max_step, self.stop = step, stop
             try:

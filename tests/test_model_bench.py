@@ -210,3 +210,18 @@ def test_each_point_runs_at_its_own_step(bench, tmp_path, monkeypatch):
     assert seen[key(3, None, 1.7)] == seen[key(3, None, 1.6)] == bench.run_length(3.2e9 - 1.8e9 / 12, 3.2e9 - 3.6e9 / 12)
     assert seen[key(3, None, 0.7, 0.05)] == bench.run_length(None)
     assert (sweep.max_step, sweep.stop) == (bench.vco.MAX_STEP, bench.vco.SKIP_TIME + bench.vco.MEASURE_TIME)
+
+
+def test_a_point_beyond_the_curve_keeps_its_neighbour_at_the_vco_bench_s_step(bench, tmp_path, monkeypatch):
+    sweep = bench.TunedSweep(CASES / "vco_header_slow.spice", CASES / "vco_header_slow.spice", tmp_path)
+    key = bench.vco.point_key
+    sweep.results.update({key(1, None, 0.6): 1.6e9, key(1, None, 1.8): 2.86e9})
+    seen = {}
+
+    def run(self, keys):
+        for one in keys:
+            seen[one] = (self.max_step, self.stop)
+
+    monkeypatch.setattr(bench.vco.Sweep, "run", run)
+    sweep.run([key(1, None, 1.76), key(1, None, 1.81)])
+    assert seen[key(1, None, 1.76)] == seen[key(1, None, 1.81)] == bench.run_length(None)
