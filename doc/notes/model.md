@@ -175,3 +175,115 @@ schematic, each the mean of the 1.6 and 2.8 GHz points (fast has the 2.8 GHz poi
 
 VPRE follows 0.56 VDDA through the kit's supply corners (1.33 V at slow, 1.47 V at fast), as the
 divider RP1 and RP2 of cp sets it.
+
+## Fault on a model row
+
+The planted fault lpf_zero_resistor_third draws the zero resistor RZ of lpf at 12 instead of 36 um.
+RZ falls to a third of its value, and with it the loop's damping, while ICP, KVCO and C1 stay as
+they are. The margin falls by about 30 degrees and the bandwidth by 40 to 50 % at every corner.
+Its entry in signoff/atrevo.toml judges bw_2g8, the bandwidth row with a figure at every corner
+(fast has no 1.6 GHz point). pm_2g8 fails with it by more than 20 degrees. No block bench judges
+the filter's elements, so the model bench is the only place where this fault shows. The real-number
+loop still locks with it.
+
+The fault's runs copied the worktree at 52f9348, whose benches are those of f7cbb0c, applied the
+patch with `patch -p1`, ran `make cells` and then `signoff sim signoff/atrevo.toml model --corner C`.
+The runs without the fault are the bench's own runs listed under "Bench cost" below.
+
+| figure | tt, fault | slow, fault | fast, fault | limit |
+|---|---|---|---|---|
+| rz_2g8_kohm | 1.586 | 1.772 | 1.419 | |
+| bw_2g8_mhz | 0.948 | 0.818 | 1.070 | 1.2 to 3.0 |
+| pm_2g8_deg | 31.55 | 32.79 | 29.91 | at least 55 |
+| bw_1g6_mhz, pm_1g6_deg | 0.954, 32.11 | 0.980, 37.40 | no point | |
+| closed-loop peaking at 2.8 GHz, dB | 6.30 | 6.04 | 6.68 | |
+| lock_us, lor_periods, relock_us | 8.08, 4.13, 4.48 | 8.35, 4.16, 2.93 | 8.63, 4.06, 4.93 | |
+| CPU of the run, s | 283 | 506 | 285 | |
+
+## Bench cost
+
+A [[fault]] reruns its bench at every corner, so with the fault above the model bench runs twice
+in CI. On f7cbb0c the bench took 268 s of CPU at tt and 489 s at slow, run here one corner at a
+time beside other jobs. The decks took these wall times (from each deck's writing to its log's last
+line):
+
+| deck | tt, s | slow, s |
+|---|---|---|
+| sensor capture | 20 | 25 |
+| tuning search at 1.6 and 2.8 GHz, 12 transients | 85 | 83 |
+| 2.5 GHz point and its slope points, 3 transients | 23 | 27 |
+| pushing, 3 transients (the first one at the corner's VDDA again) | 24 | 40 |
+| detector gain deck | 47 | 49 |
+| divider latencies at 1.6 and 2.8 GHz | 38 | 54 |
+| pump, filter and V2I decks, twice the pump and filter | 8 | 10 |
+| kick transient | | 209 |
+| swing sensitivity, two transients | | 19 |
+| noise decks and pump on-time | | 15 |
+
+These changed:
+
+- **Tuning points.** The window's ends and middle still run at the vco bench's 5 ps and 8.5 ns.
+  Every later point runs at 50 steps a cycle of the frequency that the curve measured so far
+  gives there, with 10 % to spare, and measures 12 cycles of it (at most the vco bench's 6 ns).
+  Points within two slope steps of each other share the shortest step and the longest run, so the
+  two slope points of a target differ in VCTRL alone. A point beyond the measured curve has no
+  prediction and keeps the vco bench's step with its neighbours. In the first fast run the upper
+  slope point of 2.8 GHz (1.81 V) ran at 5 ps and the lower one at 6.7 ps, and KVCO came out 2.1 %
+  high (1.576 against 1.542 GHz/V). The ring's frequency reads 0.1 to 0.15 % lower at the coarser
+  step (1.5326 against 1.5349 GHz at 0.7805 V, tt), which is common to both slope points.
+- **Pushing.** The two moved supplies now start from an operating point at the corner's VDDA
+  instead of a transient there, whose frequency the sweep already holds. A point that fails runs
+  again in the vco bench's way.
+- **Divider latencies.** The divider runs 36 ring cycles after settling instead of 48. FB toggles
+  every 16 ring cycles, so the run still holds a rising and a falling FB edge.
+- **Pump at 2.5 GHz.** The jitter part reads the pump deck's DC sweep at the 2.5 GHz VCTRL instead
+  of running the same sweep again.
+- **Kick transient on KLU.** On the saved slow deck KLU gave the same ISF (mean -2.578e10 against
+  -2.568e10 rad/C, rms 2.126e13 rad/C for both, tail rms 7.245e12 against 7.246e12) in 123 s of CPU
+  on a machine loaded with 14 ngspice runs, where the sparse solver had taken 209 s with fewer
+  beside it. Its operating point passes singular-matrix warnings before gmin stepping solves it,
+  so the sparse solver runs the deck again where KLU fails.
+
+These were tried and left as they were:
+
+- **Detector gain deck.** With a 10 ps step kpd moved from 57.69 to 49.63 uA and the offset by
+  1.6 ps at tt, and with 25 ps kpd was 60.63 and 53.22 uA against 57.69 and 61.36. A 4 ps grid of
+  breakpoints around each edge with 50 ps elsewhere gave kpd 1 to 2 % low (57.01 and 60.09 uA) for
+  60 to 75 % of the CPU. The deck stays at 4 ps.
+- **Fewer kicks.** The ISF of the slow run read from every other kick has an rms within 3 % but a
+  mean up to four times off (-1.08e11 against -2.57e10 rad/C), and flicker noise is converted
+  through that mean, so the 24 and 12 kicks stay.
+- **Swing sensitivity.** Its two transients differ by 1.26 % in frequency at slow (VBP 8.0 mV
+  lower), and a coarser step alone moves the frequency by 0.1 to 0.15 %. The run at zero current
+  is therefore not taken from the sweep's 2.5 GHz point, which now runs at the coarser step, and
+  both runs keep the vco bench's step in one deck.
+
+The figures before and after, from `signoff sim signoff/atrevo.toml model --corner C`. Before is
+f7cbb0c (fast from the README's model table, whose runs are older). After is fb5106b at tt and slow
+(with the KLU kicks of 39f2fea), whose decks c69e118 leaves as they were because every point of
+those runs had a prediction, and c69e118 at fast.
+
+| figure | tt before, after | slow before, after | fast before, after |
+|---|---|---|---|
+| bw_1g6_mhz | 1.704, 1.699 | 2.115, 2.105 | no point |
+| bw_2g8_mhz | 1.696, 1.692 | 1.539, 1.535 | 1.770, 1.770 |
+| pm_1g6_deg | 62.45, 62.45 | 61.03, 61.07 | no point |
+| pm_2g8_deg | 61.80, 61.80 | 61.59, 61.60 | 62.1, 62.11 |
+| kvco_1g6_ghz_v, kvco_2g8_ghz_v | 1.445, 1.424; 1.441, 1.421 | 1.661, 1.245; 1.655, 1.242 | 1.542 (fault run); 1.542 |
+| lock_us | 7.48, 7.42 | 7.58, 7.89 | 7.33, 7.33 |
+| lor_periods | 4.25, 4.25 | 4.34, 4.33 | 4.12, 4.12 |
+| relock_us | 3.60, 3.38 | 2.73, 2.78 | 3.71, 3.71 |
+| rj_ps | | 39.53, 39.59 | |
+| supply_jitter_pp_ps | 62.58, 62.05 | 280.4, 281.7 | 33.0, 31.26 |
+
+Bandwidth and margin stay within 0.5 % and random jitter within 0.2 %. The detector, divider and
+V2I fits move by less than 1 % (the V2I pole at 1.6 GHz, tt, by 0.86 %), yet relock_us at tt moves
+by 6 % and lock_us at slow by 4 %, so the real-number loop's times are that sensitive to its fits.
+
+On f7cbb0c the fast run gives the same loop figures (bw_2g8_mhz 1.770, pm_2g8_deg 62.11, relock_us
+3.71) and supply_jitter_pp_ps 33.01, so at fast only the pushing figure moves. CPU of the whole
+bench, each pair run side by side at the same time: tt 307 s before and 264 s after (fb5106b), fast
+255 s before and 243 s after (c69e118). The slow run after took 444 s on a machine loaded with
+about 14 ngspice runs, against 489 s before with fewer beside it, so slow has no fair pair yet. The
+fault at fast on c69e118 (patched copy, `make cells`) gives bw_2g8_mhz 1.070 and pm_2g8_deg 29.91 in
+243 s of CPU, the same as on f7cbb0c.
