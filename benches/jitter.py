@@ -158,13 +158,15 @@ def kick_source(name, positive, negative, times, charge, width=KICK_WIDTH):
 KICK_PROBES = ("tapp", "tapn", *INPUT_NODES, *KICK_NODES, TAIL_NODE, "vbn", "xvco.vbp")
 
 
-def kick_deck(sweep, code, control, period):
+def kick_deck(sweep, code, control, period, solver=""):
     times = kick_times(period)
     outputs, tails = times[:OUTPUT_KICKS], times[OUTPUT_KICKS:]
     stop = times[-1] + (KICK_SPACING + 1) * period
     probes = " ".join(f"v({sweep.names.net(node)})" for node in KICK_PROBES)
     lines = sweep.circuit(code, control, vco.sweep_nodesets(sweep.names))
     lines[0] = "* jitter kicks"
+    if solver:
+        lines[lines.index(capture.OPTIONS)] = f"{capture.OPTIONS} {solver}"
     lines += [
         kick_source("Ikickout", KICK_NODES[0], KICK_NODES[1], outputs, KICK_CHARGE),
         kick_source("Ikicktail", sweep.names.net(TAIL_NODE), "0", tails, KICK_CHARGE),
@@ -382,9 +384,37 @@ def locate(sweep, code):
     return control, sweep.frequency(vco.point_key(code, None, control)), target.gain(sweep)
 
 
+def supply_deck(sweep, keys, vdd):
+    """One session that solves the operating point at the corner's VDDA and runs each moved supply from it."""
+    code, _, control, _ = keys[0]
+    run = f"tran 1p {sweep.stop:.6g} 0 {sweep.max_step:.6g}"
+    lines = sweep.circuit(code, control, vco.sweep_nodesets())
+    lines += [".save " + " ".join(sweep.vectors), ".control", "set wr_vecnames", "set wr_singlescale", "op"]
+    for index, key in enumerate(keys):
+        lines += [f"alter vdda dc={vdd + key[3]:.6g}", run,
+                  f"wrdata point{sweep.sessions}_{index}.dat {' '.join(sweep.vectors)}", f"echo sweep_done_{index}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
 def pushing(sweep, code, control):
     keys = [vco.point_key(code, None, control, sign * vco.PUSH_STEP) for sign in (-1, 1)]
-    sweep.run(keys)
+    # The moved supplies start from an operating point rather than from a transient at the corner's
+    # VDDA, whose frequency the sweep already holds. A point that fails runs again as the vco bench
+    # runs it.
+    deck = sweep.folder / f"sweep{sweep.sessions}.cir"
+    deck.write_text(supply_deck(sweep, keys, capture.param(sweep.header, "vdd")))
+    exit_code, text = capture.run_ngspice(deck, sweep.folder)
+    try:
+        sweep.collect(keys, exit_code, text, deck.with_suffix(".log"))
+    except vco.BenchError as error:
+        sweep.sessions += 1
+        sweep.results.update({key: error for key in keys})
+    failed = [key for key in keys if isinstance(sweep.results[key], Exception)]
+    if failed:
+        print(f"pushing: {sweep.results[failed[0]]}, run again from a transient at the corner's VDDA", flush=True)
+        for key in failed:
+            del sweep.results[key]
+        sweep.run(failed)
     for key in keys:
         sweep.frequency(key)
     return vco.pushing(sweep.supply_points(code, None, control))
@@ -455,13 +485,20 @@ def estimate(header, netlist, folder, code, sweep, control, frequency_2g5, gain,
         raise EstimateError(str(error)) from None
 
     # kicks
-    deck, times = kick_deck(sweep, code, control, period)
-    (folder / "kicks.cir").write_text(deck)
-    try:
-        capture.checked_run(folder / "kicks.cir", folder, ["kicks_done"])
-        columns = read_columns(folder / "kicks.dat")
-    except (capture.CaptureError, WaveformError) as error:
-        raise EstimateError(f"kick transient: {error}") from None
+    # KLU runs the kick transient in two thirds of the sparse solver's CPU with the same ISF, but its
+    # operating point passes singular-matrix warnings before gmin stepping solves it, so the sparse
+    # solver takes over where KLU fails.
+    for solver, stem in (("klu", "kicks"), ("", "kicks_sparse")):
+        deck, times = kick_deck(sweep, code, control, period, solver)
+        (folder / f"{stem}.cir").write_text(deck)
+        try:
+            capture.checked_run(folder / f"{stem}.cir", folder, ["kicks_done"])
+            columns = read_columns(folder / "kicks.dat")
+            break
+        except (capture.CaptureError, WaveformError) as error:
+            if not solver:
+                raise EstimateError(f"kick transient: {error}") from None
+            print(f"kick transient on KLU: {error}, run again on the sparse solver", flush=True)
     isf_output, isf_tail, phases, levels, rails, swing_pp = read_kicks(columns, times, period)
     report.update(isf_output=isf_output, isf_tail=isf_tail, node_swing=swing_pp)
 
