@@ -388,7 +388,7 @@ def supply_deck(sweep, keys, vdd):
     """One session that solves the operating point at the corner's VDDA and runs each moved supply from it."""
     code, _, control, _ = keys[0]
     run = f"tran 1p {sweep.stop:.6g} 0 {sweep.max_step:.6g}"
-    lines = sweep.circuit(code, control, vco.sweep_nodesets())
+    lines = sweep.circuit(code, control, vco.sweep_nodesets(sweep.names))
     lines += [".save " + " ".join(sweep.vectors), ".control", "set wr_vecnames", "set wr_singlescale", "op"]
     for index, key in enumerate(keys):
         lines += [f"alter vdda dc={vdd + key[3]:.6g}", run,

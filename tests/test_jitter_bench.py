@@ -203,7 +203,7 @@ def test_no_gain_fails():
 def test_supply_points_start_from_an_operating_point(tmp_path):
     import vco
 
-    sweep = vco.Sweep(HEADER, HEADER, tmp_path)
+    sweep = vco.Sweep(HEADER, CASES / "vco_cells.spice", tmp_path)
     keys = [vco.point_key(5, None, 1.4, sign * vco.PUSH_STEP) for sign in (-1, 1)]
     lines = jitter.supply_deck(sweep, keys, 2.375).splitlines()
     control = lines[lines.index(".control"):]
@@ -216,7 +216,7 @@ def test_supply_points_start_from_an_operating_point(tmp_path):
 def test_supply_points_that_fail_run_again_from_a_transient(tmp_path, monkeypatch):
     import vco
 
-    sweep = vco.Sweep(HEADER, HEADER, tmp_path)
+    sweep = vco.Sweep(HEADER, CASES / "vco_cells.spice", tmp_path)
     monkeypatch.setattr(jitter.capture, "run_ngspice", lambda deck, folder: (1, "op\nError: no convergence\n"))
     again = []
 
@@ -232,7 +232,7 @@ def test_supply_points_that_fail_run_again_from_a_transient(tmp_path, monkeypatc
 def test_supply_points_that_fail_twice_fail(tmp_path, monkeypatch):
     import vco
 
-    sweep = vco.Sweep(HEADER, HEADER, tmp_path)
+    sweep = vco.Sweep(HEADER, CASES / "vco_cells.spice", tmp_path)
     monkeypatch.setattr(jitter.capture, "run_ngspice", lambda deck, folder: (1, ""))
     monkeypatch.setattr(sweep, "run", lambda keys: sweep.results.update({key: vco.BenchError("no") for key in keys}))
     with pytest.raises(vco.BenchError):
@@ -242,7 +242,7 @@ def test_supply_points_that_fail_twice_fail(tmp_path, monkeypatch):
 def test_kick_deck_names_its_solver(tmp_path):
     import vco
 
-    sweep = vco.Sweep(HEADER, HEADER, tmp_path)
+    sweep = vco.Sweep(HEADER, CASES / "vco_cells.spice", tmp_path)
     plain, _ = jitter.kick_deck(sweep, 5, 1.4, 400e-12)
     fast, times = jitter.kick_deck(sweep, 5, 1.4, 400e-12, "klu")
     options = [line for line in fast.splitlines() if line.startswith(".option")]
@@ -254,7 +254,7 @@ def test_kick_deck_names_its_solver(tmp_path):
 def test_kick_transient_falls_back_to_the_sparse_solver(tmp_path, monkeypatch):
     import vco
 
-    sweep = vco.Sweep(HEADER, HEADER, tmp_path)
+    sweep = vco.Sweep(HEADER, CASES / "vco_cells.spice", tmp_path)
     decks = []
 
     def run(deck, folder, markers):
@@ -263,7 +263,7 @@ def test_kick_transient_falls_back_to_the_sparse_solver(tmp_path, monkeypatch):
 
     monkeypatch.setattr(jitter.capture, "checked_run", run)
     with pytest.raises(EstimateError, match="kick transient"):
-        jitter.estimate(HEADER, HEADER, tmp_path / "estimate", 5, sweep, 1.4, 2.5e9, 1.4e9, None, 2.375)
+        jitter.estimate(HEADER, CASES / "vco_cells.spice", tmp_path / "estimate", 5, sweep, 1.4, 2.5e9, 1.4e9, None, 2.375)
     assert decks == ["kicks.cir", "kicks_sparse.cir"]
     assert " klu" in (tmp_path / "estimate" / "kicks.cir").read_text()
     assert " klu" not in (tmp_path / "estimate" / "kicks_sparse.cir").read_text()
