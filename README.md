@@ -104,6 +104,13 @@ jitter is an estimate from `.noise` at the cycle's bias points and the ring's im
 from charge kicks (doc/notes/jitter.md). Of its 39.5 ps the swing reference gives 38.1, the V2I and
 bias 8.3, the ring 6.1, RZ 1.2 and the pump 0.4 (the architecture's budget is 3 ps in all).
 
+The model bench's tuning points now run at 50 steps a cycle of their predicted frequency and its
+kick transient on KLU. On fb5106b and c69e118 bw_2g8 is 1.692, 1.535 and 1.770 MHz and pm_2g8
+61.80, 61.60 and 62.11 deg at tt, slow and fast, with the random-jitter estimate 39.59 ps at slow.
+A planted fault draws the filter's zero resistor at a third of its length (tests/faults/), and
+with it bw_2g8 falls to 0.948, 0.818 and 1.070 MHz at tt, slow and fast, so the model row catches
+a circuit fault (doc/notes/model.md, fault on a model row).
+
 **loop bench** (`signoff sim ... loop --corner C` on the benches of this change and the cells of
 bc4aac1, the three corners side by side)
 
@@ -144,27 +151,37 @@ and fast (detector_gain, 0.9 to 1.1, pending), with offsets of -6.2, 7.2 and -1.
 loop on transistors answers a 40 ps reference step as the model does with the DC current, so the
 model keeps it (phase detector and pump notes).
 
-**divider bench** (`signoff sim ... divider --corner C` on bc4aac1, schematic): vco_core's tap
-drives the transistor divider and both converters at the 1.6 GHz, 2.8 GHz and 1.8 V points. FB
-takes exactly 32 ring cycles and VCO8 exactly 8 at every corner and temperature end. The smallest
-stage swing is 238, 291 and 320 mV at tt, slow and fast, and 191 mV at fast 125 C (divider_swing,
-at least 200, pending there), because the stage tails follow the ring current. A stage bias from
-the IZTC line met the row everywhere, but the whole-loop start at fast stopped with it, so it was
-taken out (doc/notes/divider.md). The bench now runs at a 50th of the ring period, with 8 cycles of
-settling and a 64-cycle count, in about half the CPU time.
+**divider bench** (`signoff sim ... divider --corner C`, schematic): vco_core's tap drives the
+transistor divider and both converters at the 1.6 GHz, 2.8 GHz and 1.8 V points. The stage tails
+copy div_bias, 25 units of the IZTC line, so the swing no longer follows the ring current. FB takes
+exactly 32 ring cycles and VCO8 exactly 8 at every corner and temperature end. At fast the smallest
+stage swing is 386.8 mV at -40 C and 383.2 mV at 125 C (on 4f5d8b1), and on the cells of 8e96b50,
+with the same bias, it was 356 mV at the least (slow 125 C, ring top), so divider_swing and its
+temperature ends are met (at least 200). The whole-loop start at fast, which had stopped with this
+bias, holds since the fine start runs at 10 ps (doc/notes/divider.md, doc/notes/loop.md). The tt
+and slow corners were not rerun on this change.
 
 **spur bench** (`signoff sim ... spur --corner slow` on 87f6aa8, schematic): pfd, both lvlshift,
 cp and lpf run in lock at 78.125 MHz with FB at the phase error where the pump's net charge is
 zero, and the ripple on VCTRL at the reference frequency, with the KVCO of the vco bench's method at
-the same corner, gives -78.95 dBc (at most -35). Eight mismatch samples at slow give -78.23 to
--66.03 dBc (doc/notes/spur.md).
+the same corner, gives -79.02 dBc (at most -35) on e4291bc. Eight mismatch samples at slow give -78.19 to
+-66.13 dBc (doc/notes/spur.md).
 
 **layout** (signoff/vco_core.toml, kind analog): vco_core, the V2I, ring_bias, swing_replica and
 the four ring stages, is drawn by Magic scripts (layout/), 554.0 by 128.8 um, with zero DRC errors
 in the kit's KLayout deck and an LVS match for the block and for each of its four cells. The ring
 is folded two by two, so the eight ring nets carry 35.2 to 36.6 fF of wiring each. The d2s
-converters sit one level up. The PLL's benches still simulate the schematic. The layout fault
-(the tail via of ecl_stage left out) is caught by LVS.
+converters sit one level up. The PLL's benches still simulate the schematic, but every bench maps
+its probes, guesses and initial conditions onto the flat block through one module
+(benches/drawn.py), and each point of the flat block starts from its own operating point solved with
+the HBTs' self-heating off. On the extracted layout (the vco bench in a scratch configuration that
+lists vco_core, on 4b639c0, 2c61f7c and 05a2f7e) the captured codes are 3, 5 and 1 at tt, slow and
+fast, f(0.6 V) is 1.147, 1.251 and 1.344 GHz, f(1.8 V) 2.620, 2.709 and 2.393 GHz, and KVCO 1.146
+and 1.050 GHz/V at tt and slow, with no 2.5 GHz point at fast -40 C, so the ring must be re-centred
+on its drawn wiring. The analog configuration's row, the V2I's code table, is judged on the flat
+block and gives 1.607, 1.977 and 1.158 % at tt, slow and fast (at most 5), but stays pending
+because ptat_bias, d2s and the divider stage beside it are not drawn. The layout fault (the tail
+via of ecl_stage left out) is caught by LVS.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
@@ -217,7 +234,7 @@ items, signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make main` | builds every netlist from its schematic and runs the closed-loop lock run at typical (`signoff sim signoff/atrevo.toml loop --corner tt`), printing its figures |
+| `make main` | builds every netlist from its schematic and runs the closed-loop lock run at typical (`signoff sim signoff/atrevo.toml loop --corner tt`), showing each pass as it ends and then its figures |
 | `make test` | runs the tests of our own measurement code and models |
 
 Other targets: `make layout` (Magic draws vco_core and its cells into build/layout/), `make plot`
