@@ -322,3 +322,60 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
      - The random-jitter estimate at slow is 39.5 ps, 38.1 of it from the swing reference.
      - Open. It goes with the repairs inside vco_core after the layout.
      - random_jitter, pending at 39.5 ps (CI run of fbec78b).
+   * - R27
+     - medium
+     - The 4-bit code serves a single 0.8 % miss, kvco_temperature_ends at tt and -40 C, and
+       needs eight more comparators, a 4-bit V2I matrix and a sensor with a third of today's
+       spread.
+     - The 3-bit code stays until the specification stands. range_low at fast and -40 C goes with
+       R24 and the ring's re-centring.
+     - kvco_temperature_ends, pending at 1.703 GHz/V (tt, -40 C).
+   * - R28
+     - medium
+     - At fast and -40 C code 1's curve is squeezed at both ends, f(0.6 V) 1.627 GHz and
+       f(1.8 V) 2.861 GHz, before any layout wiring.
+     - Open. It goes with the ring's re-centring on its drawn wiring (R30).
+     - range_low pending; range_high on the flat block is not judged yet (vco_core_layout pending).
+   * - R29
+     - medium
+     - No planted fault moves a row of the loop model.
+     - A planted fault draws the filter's zero resistor at a third of its length, judged on
+       bw_2g8.
+     - The fault lpf_zero_resistor_third: bw_2g8 0.948, 0.818 and 1.070 MHz at tt, slow and fast
+       with it, against 1.692, 1.535 and 1.770 MHz without it (model notes, fault on a model row).
+   * - R30
+     - high
+     - On its drawn wiring the ring does not cover the range, and at fast and -40 C it has no
+       2.5 GHz point.
+     - Open. The flat block now runs in the vco bench, which gives the figures to re-centre from.
+     - vco bench on the flat block in a scratch configuration, tt, slow and fast (layout notes);
+       vco_core_layout pending.
+   * - R31
+     - medium
+     - The analog configuration's bench never simulated the drawn block, and the v2i bench's
+       hierarchical probes did not exist on it.
+     - One mapping of names inside vco_core (benches/drawn.py) for every bench. The v2i bench of
+       signoff/vco_core.toml names vco_core and its row has ``cell = "vco_core"``.
+     - v2i_code_table on the flat block, 1.607, 1.977 and 1.158 % at tt, slow and fast; pending
+       because ptat_bias, d2s and the divider stage beside it are not drawn.
+   * - R32
+     - high
+     - The clean-clone CI run takes 260 to 300 CPU-minutes, too long for a two-core machine.
+     - Partly done. The spur bench's search and ripple deck, the outgate deck on KLU and the model
+       bench's steps were cut. The loop bench's ten-cycle runs at 8 ps moved the step response by
+       3.8 ps, so they stay at 6 ps.
+     - Open: CI time in the README, still over 200 CPU-minutes.
+   * - R33
+     - medium
+     - The divider's IZTC stage bias was taken out because the whole-loop start at fast stopped.
+     - The bias is back. The start stopped because the divider runs free near 4.5 GHz before the
+       ring has current, with 11 steps a cycle at 20 ps, so the fine start runs at 10 ps at
+       every corner.
+     - divider_swing_temperature_ends met at fast (383.2 mV at 125 C); the loop bench at fast
+       met every row with the bias (divider and loop notes).
+   * - R34
+     - high
+     - The ten-cycle runs do not start in lock, which hides the detector's gain near lock.
+     - Open. The ten-cycle runs' first FB period moves with the time step (12.887 ns at 6 ps,
+       12.944 ns at 8 ps at tt), so part of the drift is the integration's (loop notes, run time).
+     - The loop bench's start check still allows 0.5 ns on the first period.
