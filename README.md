@@ -30,9 +30,9 @@ V2I, detector and comparator bank move to 4 bits in later work (review item R12)
 
 ## Results
 
-The clean-clone CI run of commit 6177271 (empty HOME, `.ci/run`) ended in SIGNOFF OPEN for both
-configurations, with every failed item on signoff/pending, the four faults caught, lint, synthesis
-and 482 tests passing. The figures below name their runs. All are on the schematic with the estimated wire
+The last clean-clone CI run, of 4faa9f3, failed on the model bench at slow, which a027209 mends
+(CI time, below), and no clean-clone run has been made since. The project has five planted faults,
+one of them on a model row. The figures below name their runs. All are on the schematic with the estimated wire
 loads. Those marked model come from the Python loop model or the real-number loop fitted to
 transistor runs at the same corner. Since the model runs of 9da8c3b the detector was reweighted
 (97ebf08), which leaves the captured code at every corner temperature as it was.
@@ -191,32 +191,32 @@ period at tt, slow and fast, since the gating NAND became a nand2_2 behind two b
 kit flops on CKV no longer retime the enable, so some EN phases make a short first pulse in a design
 deck (doc/notes/outgate.md), which the output-path bench will judge.
 
-**CI time.** The clean-clone CI run of 6177271 (empty HOME, `.ci/run`) took 50.6 minutes of wall
-time and 303.1 minutes of CPU on eight cores, and ended in SIGNOFF OPEN for signoff/atrevo.toml
-(37 of 51 spec items passed) and for signoff/vco_core.toml, with every failed item on
-signoff/pending, the four faults caught and 482 tests passing. Each run folder's first to last
-file gave these minutes:
+**CI time.** The clean-clone CI run of 4faa9f3 (empty HOME, `.ci/run`) took 51.5 minutes of wall
+time and 267.9 minutes of CPU on eight cores, still 68 over the 200 that a two-core machine allows.
+It failed: the model bench stopped at slow in the jitter estimate, where the swing runs' VBP levels
+had taken the name of the stage's kick levels, so the model rows at slow had no figure and the new
+model-row fault could not be judged. a027209 gives the VBP levels their own name again. Every other
+failed item of that run is on signoff/pending, signoff/vco_core.toml ended in SIGNOFF OPEN with its
+fault caught, and lint, synthesis and 538 tests passed. Each run folder's first to last file gave
+these minutes:
 
 | bench | minutes at tt, slow, fast | other runs | time-out |
 |---|---|---|---|
-| vco | 3.4, 4.1, 5.7 | temperature ends 1.2 to 2.6, mismatch samples 1.3 to 5.5 | 30 |
-| model | 6.8, 12.0, 6.5 | | 30 |
-| loop | 27.7, 27.0, 37.9 | | 60 |
-| divider | 3.8, 4.2, 3.8 | temperature ends 3.9 to 6.5 (fast 125 C the longest) | 30 |
-| spur | slow 2.6 | mismatch samples 2.5 to 4.2 | 15 |
-| v2i | 0.3, 0.4, 1.2 | | 10 |
-| pump | 0.0, 0.0, 0.1 | | 5 |
-| pfd | 6.0, 5.0, 5.3 | | |
-| outgate | 7.2, 6.7, 7.4 | | |
+| vco | 3.4, 4.0, 5.3 | temperature ends 1.1 to 2.5, mismatch samples 1.3 to 5.2 | 30 |
+| model | 4.9, 7.9 (stopped), 5.9 | | 30 |
+| loop | 24.1, 22.5, 33.0 | | 60 |
+| divider | 3.4, 3.6, 3.6 | temperature ends 2.9 to 4.7 | 30 |
+| spur | slow 2.0 | mismatch samples 1.7 to 3.6 | 15 |
+| v2i | 0.2, 0.3, 1.1 | | 10 |
+| pump | 0.0, 0.1, 0.1 | | 5 |
+| pfd | 5.3, 4.8, 5.3 | | |
+| outgate | 4.6, 3.9, 4.1 | | |
 | logic | 0.9 (no corner) | | |
-| v2i in signoff/vco_core.toml | 2.1, 0.8, 0.8 | | 10 |
 
-Every bench finished within two thirds of its time-out. The divider bench now takes about half
-its former CPU (a 50th of the ring period as its step, 8 settling cycles and a 64-cycle count),
-but the new spur bench's nine runs and the drawn block's configuration add more, so the run is 63
-CPU-minutes above the 240 of the aim. The largest costs are the loop bench's ten-cycle runs, the divider and vco benches'
-temperature ends and the vco bench's tt mismatch sample 3.
-
+The loop bench's two ten-cycle runs are still its largest cost. At 8 ps in place of 6 ps they took
+a quarter less CPU but moved the step response after ten cycles by 3.8 ps, so they stay at 6 ps
+(doc/notes/loop.md, run time). The spur bench's search and ripple deck, the outgate deck on KLU and
+the model bench's tuning points at 50 steps a cycle were cut with their figures kept.
 
 The open rows, with their figures, are in signoff/pending, which CI prints. The output-path bench,
 the 4-bit code and the detector's weights, the PLL's benches on the extracted vco_core, the flow
