@@ -521,10 +521,10 @@ def estimate(header, netlist, folder, code, sweep, control, frequency_2g5, gain,
         found = [vco.ring_frequency(run["time"], run["v(tapp)"], run["v(tapn)"]) for run in runs]
     except (capture.CaptureError, WaveformError, vco.BenchError) as error:
         raise EstimateError(f"swing sensitivity: {error}") from None
-    bias = [float(np.mean(run[f"v({vbp})"][run["time"] >= vco.SKIP_TIME])) for run in runs]
-    if not abs(bias[1] - bias[0]) > 1e-5:
-        raise EstimateError(f"VBP moved {abs(bias[1] - bias[0]) * 1e3:.3g} mV with the swing reference")
-    swing_gain = (found[1] - found[0]) / (bias[1] - bias[0])
+    vbp_levels = [float(np.mean(run[f"v({vbp})"][run["time"] >= vco.SKIP_TIME])) for run in runs]
+    if not abs(vbp_levels[1] - vbp_levels[0]) > 1e-5:
+        raise EstimateError(f"VBP moved {abs(vbp_levels[1] - vbp_levels[0]) * 1e3:.3g} mV with the swing reference")
+    swing_gain = (found[1] - found[0]) / (vbp_levels[1] - vbp_levels[0])
     report["swing_gain"] = swing_gain
 
     # stage noise at the bias phases
