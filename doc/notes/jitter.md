@@ -161,3 +161,12 @@ The supply figure misses its stretch row by far at every corner. The pushing is 
 the pushing row does not carry the supply-jitter row. The worst ripple frequency is 0.59 MHz at slow,
 0.66 MHz at tt and 0.71 MHz at fast, inside the loop bandwidth, where the high-pass has not yet cut
 the ripple's phase.
+
+## Swing runs' VBP levels
+
+The clean-clone CI run of 4faa9f3 stopped the model bench at slow in the estimate with a TypeError,
+because the swing runs' VBP levels had been given the name `levels`, which already held the stage's
+input levels from the kicks, and the stage deck then read a list where it expects the kick levels by
+node. a027209 gave the VBP levels their own name, and 5dd3e4d renamed them `vbp_levels`, since
+`bias` names the V2I noise share further down. `signoff sim signoff/atrevo.toml model --corner slow`
+on a clone of a027209 ran through (bw_2g8 1.535 MHz, random jitter 39.59 ps).
