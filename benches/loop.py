@@ -468,6 +468,28 @@ def marked(text, name):
     return f"{head}echo {name}_done\n.endc{tail}"
 
 
+def bias_passes(header, netlist, folder, key, needs, done, said):
+    """The DC operating point of the vco bench's deck at key, whose bias nets the ten-cycle runs take.
+
+    The flat block first solves with self-heating off and then from that state, as the vco bench
+    starts it, because from the guesses its operating point runs off in the swing replica.
+    """
+    sweep = vco.Sweep(header, netlist, folder)
+    if not netlist_names(netlist).flat:
+        return [Pass("bias", needs, lambda: marked(sweep.start_deck(key(), "bias"), "bias"), done, own_log=True,
+                     said=said)]
+
+    def warm():
+        try:
+            state = vco.read_operating_point(folder / "bias_cool.raw")
+        except vco.BenchError as error:
+            raise BenchError(f"bias with self-heating off: {error}") from None
+        return marked(sweep.start_deck(key(), "bias", ("op",), vco.nodeset_line(state)), "bias")
+
+    return [Pass("bias_cool", needs, lambda: marked(sweep.cool_deck(key(), "bias"), "bias_cool")),
+            Pass("bias", ["bias_cool"], warm, done, own_log=True, said=said)]
+
+
 def model_passes(header, netlist, folder, code, control, found, needs):
     """Passes that measure KVCO, ICP up and down, the detector's gain, RZ, C1, C2 and the V2I pole at code
     and at control().
@@ -892,8 +914,7 @@ def main():
                                                               saved_state(folder, "xtor_coarse", dropped=dropped),
                                                               release=False),
              start_done, said=lambda: found["start_said"]),
-        Pass("bias", ["settle"], lambda: marked(vco.Sweep(header, netlist, folder).start_deck(bias_key(), "bias"),
-                                                "bias"), bias_done, own_log=True, said=bias_said),
+        *bias_passes(header, netlist, folder, bias_key, ["settle"], bias_done, bias_said),
         Pass("xtor_phase", ["xtor_start", "settle", "bias"],
              lambda: xtor_deck("xtor_phase", header, netlist, code, PHASE_STOP, state_file()), phase_done,
              said=lambda: f"first FB edge {found['first'] * 1e9:.4f} ns, first FB period {found['period'] * 1e9:.4f} ns"),

@@ -320,10 +320,10 @@ class Sweep:
         """The figure of one point from its written vectors."""
         return ring_frequency(columns["time"], columns["v(tapp)"], columns["v(tapn)"])
 
-    def start_deck(self, key, stem, parts=("op", "dc")):
+    def start_deck(self, key, stem, parts=("op", "dc"), nodesets=None):
         """A session that solves the DC operating point of key, written to STEM_op.raw, then again
         as a DC sweep of VCTRL up from the window's low end, written to STEM_dc.raw. parts names
-        the ones to run.
+        the ones to run, and nodesets, a .nodeset line, takes the place of the bench's guesses.
 
         At fast and 125 C the operating point at 1.2 V fails alone but solves as the sweep's
         continuation from 0.6 V, while at tt and -40 C the sweep fails where the op alone solves.
@@ -332,7 +332,7 @@ class Sweep:
         if not parts or set(parts) - {"op", "dc"}:
             raise BenchError(f"a DC start runs op, dc or both, not {', '.join(parts) or 'nothing'}")
         temperature = [f"option temp={temp:g}"] if temp is not None else []
-        lines = self.circuit(code, control, sweep_nodesets(self.names))
+        lines = self.circuit(code, control, nodesets or sweep_nodesets(self.names))
         lines += [".control", "set filetype=ascii", *temperature]
         if "op" in parts:
             lines += ["op", f"write {stem}_op.raw all", "echo start_op_done"]

@@ -162,3 +162,32 @@ def test_restart_run_keeps_only_its_written_vectors(bench):
     lines = bench.control("xtor_plain", "tran 8e-12 1e-7 0 8e-12", ["v(fb)", "i(vdda)"], saved=True)
     assert lines.index("save v(fb) i(vdda)") < lines.index("tran 8e-12 1e-7 0 8e-12")
     assert not any(line.startswith("save") for line in bench.control("xtor_start", "tran 4e-12 1e-7", ["v(fb)"]))
+
+
+def test_bias_pass_on_the_schematic_starts_from_the_guesses(bench, tmp_path):
+    header = CASES / "vco_header_slow.spice"
+    passes = bench.bias_passes(header, CASES / "vco_cells.spice", tmp_path, lambda: (3, None, 1.4, 0.0),
+                               ["settle"], None, None)
+    assert [item.name for item in passes] == ["bias"]
+    deck = passes[0].build()
+    assert "cells_cool" not in deck and "echo bias_done" in deck
+
+
+def test_bias_pass_on_the_flat_block_starts_cool(bench, tmp_path):
+    header = CASES / "vco_header_slow.spice"
+    passes = bench.bias_passes(header, CASES / "vco_core_flat.spice", tmp_path, lambda: (3, None, 1.4, 0.0),
+                               ["settle"], None, None)
+    assert [(item.name, item.needs) for item in passes] == [("bias_cool", {"settle"}), ("bias", {"bias_cool"})]
+    cool = passes[0].build()
+    assert "cells_cool.spice" in cool and "write bias_cool.raw all" in cool and "echo bias_cool_done" in cool
+
+    # no cool state yet: the warm deck cannot be built
+    with pytest.raises(bench.BenchError, match="self-heating off"):
+        passes[1].build()
+
+    (tmp_path / "bias_cool.raw").write_text(
+        "Title: op\nPlotname: Operating Point\nFlags: real\nNo. Variables: 2\nNo. Points: 1\n"
+        "Variables:\n\t0\tv(vctrl)\tvoltage\n\t1\tv(xvco.vbp)\tvoltage\nValues:\n 0\t1.4\n\t2.0625\n")
+    warm = passes[1].build()
+    assert "cells_cool" not in warm and "write bias_op.raw all" in warm and "dc vctrl" not in warm
+    assert "v(xvco.vbp)=2.0625" in warm and "echo bias_done" in warm

@@ -460,6 +460,11 @@ does the same for each code of its AC sweeps and its code table, because at tt t
 from the state of code 1 went on to the transient op. The schematic keeps its own path, and its
 decks are unchanged.
 
+The loop bench's bias point (the vco bench's deck at the settled VCTRL, whose bias nets replace
+those of the saved whole-loop state) takes the same path on the flat block: a cool op, then the op
+from its state, each its own pass. Only the decks' shape is tested (tests of the loop bench's
+passes); no loop run has been made on the flat block yet.
+
 ### vco bench at three corners
 
 `signoff sim signoff/scratch_drawn.toml vco --corner C --samples 0`, with a scratch copy of
