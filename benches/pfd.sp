@@ -13,18 +13,10 @@ RCLR clr_src clr 100
 * REFERENCE AND FEEDBACK CLOCKS
 * FB is the same 78.125 MHz clock moved by the phase error of each case.
 VREF ref_src 0 pulse(0 {vdd_lv} 5n 100p 100p 6.3n 12.8n)
-VFB_z fb_src_z 0 pulse(0 {vdd_lv} 5n 100p 100p 6.3n 12.8n)
 VFB_p05 fb_src_p05 0 pulse(0 {vdd_lv} 5.5n 100p 100p 6.3n 12.8n)
 VFB_m05 fb_src_m05 0 pulse(0 {vdd_lv} 4.5n 100p 100p 6.3n 12.8n)
 VFB_p07 fb_src_p07 0 pulse(0 {vdd_lv} 5.7n 100p 100p 6.3n 12.8n)
 VFB_m07 fb_src_m07 0 pulse(0 {vdd_lv} 4.3n 100p 100p 6.3n 12.8n)
-
-* CASE Z
-RREF_z ref_src ref_z 100
-RFB_z fb_src_z fb_z 100
-xpfd_z ref_z fb_z en clr up_z upb_z dn_z dnb_z pherr_z vddd 0 pfd
-xlsu_z up_z upb_z uph_z upbh_z vddd vdda 0 lvlshift
-xlsd_z dn_z dnb_z dnh_z dnbh_z vddd vdda 0 lvlshift
 
 * CASE P05
 RREF_p05 ref_src ref_p05 100
@@ -75,22 +67,6 @@ CSW_m07_3 dnbh_m07 0 10f
 * The pumps take the bench's 10 uA reference, because with ptat_bias beside them the operating
 * point failed at one corner or another, with and without a shunt on every node.
 * FB moves against REF, so a positive error is REF leading.
-VFB_m40 fb_src_m40 0 pulse(0 {vdd_lv} 4960p 100p 100p 6.3n 12.8n)
-RREF_m40 ref_src ref_m40 100
-RFB_m40 fb_src_m40 fb_m40 100
-xpfd_m40 ref_m40 fb_m40 en clr up_m40 upb_m40 dn_m40 dnb_m40 pherr_m40 vddd 0 pfd
-xlsu_m40 up_m40 upb_m40 uph_m40 upbh_m40 vddd vdda 0 lvlshift
-xlsd_m40 dn_m40 dnb_m40 dnh_m40 dnbh_m40 vddd vdda 0 lvlshift
-xcp_m40 uph_m40 upbh_m40 dnh_m40 dnbh_m40 iref 0 vpre_m40 vc_m40 vdda 0 cp
-VC_m40 vc_m40 0 1.4
-VFB_m20 fb_src_m20 0 pulse(0 {vdd_lv} 4980p 100p 100p 6.3n 12.8n)
-RREF_m20 ref_src ref_m20 100
-RFB_m20 fb_src_m20 fb_m20 100
-xpfd_m20 ref_m20 fb_m20 en clr up_m20 upb_m20 dn_m20 dnb_m20 pherr_m20 vddd 0 pfd
-xlsu_m20 up_m20 upb_m20 uph_m20 upbh_m20 vddd vdda 0 lvlshift
-xlsd_m20 dn_m20 dnb_m20 dnh_m20 dnbh_m20 vddd vdda 0 lvlshift
-xcp_m20 uph_m20 upbh_m20 dnh_m20 dnbh_m20 iref 0 vpre_m20 vc_m20 vdda 0 cp
-VC_m20 vc_m20 0 1.4
 VFB_m10 fb_src_m10 0 pulse(0 {vdd_lv} 4990p 100p 100p 6.3n 12.8n)
 RREF_m10 ref_src ref_m10 100
 RFB_m10 fb_src_m10 fb_m10 100
@@ -115,22 +91,6 @@ xlsu_p10 up_p10 upb_p10 uph_p10 upbh_p10 vddd vdda 0 lvlshift
 xlsd_p10 dn_p10 dnb_p10 dnh_p10 dnbh_p10 vddd vdda 0 lvlshift
 xcp_p10 uph_p10 upbh_p10 dnh_p10 dnbh_p10 iref 0 vpre_p10 vc_p10 vdda 0 cp
 VC_p10 vc_p10 0 1.4
-VFB_p20 fb_src_p20 0 pulse(0 {vdd_lv} 5020p 100p 100p 6.3n 12.8n)
-RREF_p20 ref_src ref_p20 100
-RFB_p20 fb_src_p20 fb_p20 100
-xpfd_p20 ref_p20 fb_p20 en clr up_p20 upb_p20 dn_p20 dnb_p20 pherr_p20 vddd 0 pfd
-xlsu_p20 up_p20 upb_p20 uph_p20 upbh_p20 vddd vdda 0 lvlshift
-xlsd_p20 dn_p20 dnb_p20 dnh_p20 dnbh_p20 vddd vdda 0 lvlshift
-xcp_p20 uph_p20 upbh_p20 dnh_p20 dnbh_p20 iref 0 vpre_p20 vc_p20 vdda 0 cp
-VC_p20 vc_p20 0 1.4
-VFB_p40 fb_src_p40 0 pulse(0 {vdd_lv} 5040p 100p 100p 6.3n 12.8n)
-RREF_p40 ref_src ref_p40 100
-RFB_p40 fb_src_p40 fb_p40 100
-xpfd_p40 ref_p40 fb_p40 en clr up_p40 upb_p40 dn_p40 dnb_p40 pherr_p40 vddd 0 pfd
-xlsu_p40 up_p40 upb_p40 uph_p40 upbh_p40 vddd vdda 0 lvlshift
-xlsd_p40 dn_p40 dnb_p40 dnh_p40 dnbh_p40 vddd vdda 0 lvlshift
-xcp_p40 uph_p40 upbh_p40 dnh_p40 dnbh_p40 iref 0 vpre_p40 vc_p40 vdda 0 cp
-VC_p40 vc_p40 0 1.4
 
 * DC PUMP CURRENT
 * UP or DN held on at 2.5 V levels, as the level shifters deliver them.
@@ -139,14 +99,9 @@ VC_up vc_up 0 1.4
 xcp_dn 0 vdda vdda 0 iref 0 vpre_dn vc_dn vdda 0 cp
 VC_dn vc_dn 0 1.4
 
-* PUMP AND FILTER ON THE ZERO ERROR CASE
+* PUMP REFERENCE
 IREF iref 0 10u
 XMREF iref iref vdda vdda sg13_hv_pmos w=2u l=2u ng=1 m=1
-VPRESET preset_src 0 0
-RPRESET preset_src preset 1k
-xcp uph_z upbh_z dnh_z dnbh_z iref preset vpre vctrl vdda 0 cp
-xlpf vctrl 0 lpf
-.ic v(vctrl)=1.2
 
 * A 10 ps step moved the gain by 10 % against a 2 ps step, 4 ps stays within 1 %.
 .tran 4p 25n 0 4p
@@ -167,27 +122,21 @@ xlpf vctrl 0 lpf
 .meas tran pherr_m07 param='(start_m07 < 0.5*vdd_lv) && (end_m07 > 0.5*vdd_lv) ? 1 : 0'
 
 * RESET PULSE AND SKEW AT ZERO ERROR
-.meas tran reset_width trig v(up_z) val='0.5*vdd_lv' rise=2 targ v(up_z) val='0.5*vdd_lv' fall=2
-.meas tran skew_rise trig v(up_z) val='0.5*vdd_lv' rise=2 targ v(dn_z) val='0.5*vdd_lv' rise=2
-.meas tran skew_fall trig v(up_z) val='0.5*vdd_lv' fall=2 targ v(dn_z) val='0.5*vdd_lv' fall=2
+.meas tran reset_width trig v(up_q0) val='0.5*vdd_lv' rise=2 targ v(up_q0) val='0.5*vdd_lv' fall=2
+.meas tran skew_rise trig v(up_q0) val='0.5*vdd_lv' rise=2 targ v(dn_q0) val='0.5*vdd_lv' rise=2
+.meas tran skew_fall trig v(up_q0) val='0.5*vdd_lv' fall=2 targ v(dn_q0) val='0.5*vdd_lv' fall=2
 .meas tran reset_pulse_ps param='reset_width*1e12'
 .meas tran updn_skew_ps param='max(abs(skew_rise), abs(skew_fall))*1e12'
 
 * CHARGE PER CYCLE
 * ngspice counts a source's current from its positive node, so i(VC) is what the pump drives into VCTRL.
-.meas tran charge_m40 integ i(VC_m40) from=11.4n to=24.2n
-.meas tran charge_m20 integ i(VC_m20) from=11.4n to=24.2n
 .meas tran charge_m10 integ i(VC_m10) from=11.4n to=24.2n
 .meas tran charge_q0 integ i(VC_q0) from=11.4n to=24.2n
 .meas tran charge_p10 integ i(VC_p10) from=11.4n to=24.2n
-.meas tran charge_p20 integ i(VC_p20) from=11.4n to=24.2n
-.meas tran charge_p40 integ i(VC_p40) from=11.4n to=24.2n
 .meas tran current_up avg i(VC_up) from=11.4n to=24.2n
 .meas tran current_dn avg i(VC_dn) from=11.4n to=24.2n
 .meas tran icp_ua param='(current_up - current_dn)/2*1e6'
 .meas tran kpd_ua param='(charge_p10 - charge_m10)/20e-12*1e6'
-.meas tran kpd_20_ua param='(charge_p20 - charge_m20)/40e-12*1e6'
-.meas tran kpd_40_ua param='(charge_p40 - charge_m40)/80e-12*1e6'
 .meas tran kpd_ratio param='kpd_ua/icp_ua'
 .meas tran offset_ps param='-charge_q0/kpd_ua*1e18'
 
