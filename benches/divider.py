@@ -242,7 +242,7 @@ def main():
         return 1
     print(f"code = {code}")
     try:
-        points, notes = bench_points(vco.Sweep(header, netlist, folder / "sweep"), code)
+        points, notes = bench_points(vco.TunedSweep(header, netlist, folder / "sweep"), code)
     except vco.BenchError as error:
         print(f"sweep failed: {error}")
         return 1

@@ -7,7 +7,6 @@ import resource
 import sys
 from pathlib import Path
 
-import numpy as np
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
@@ -51,15 +50,6 @@ GAIN_STOP = 25e-9
 GAIN_STEP = 4e-12  # a 10 ps step moved the gain by 10 % against a 2 ps step
 GAIN_SOURCE_OHMS = 100
 CHARGE_LINE = re.compile(r"^((?:charge|width_up|width_dn)_\d+_[mp])\s*=\s*(\S+)")
-
-# TUNING RUNS
-# The window's ends and middle run at the vco bench's step and length. Every later point runs at 50
-# steps a cycle of the frequency that the measured curve gives there, with 10 % to spare, and
-# measures 12 cycles. Points within two slope steps of each other share the shortest step and the
-# longest run, so that the two slope points of a target differ by VCTRL alone.
-STEPS_PER_CYCLE = 50
-FREQUENCY_MARGIN = 1.1
-MEASURED_CYCLES = 12
 
 # DIVIDER LATENCIES
 # FB toggles every 16 ring cycles, so 36 cycles after settling hold a rising and a falling FB edge.
@@ -271,56 +261,8 @@ def read_filter(folder, count):
 
 
 # TUNING CURVE
-def run_length(predicted, other=None):
-    """Largest time step and stop time of points whose rings should run at predicted Hz, or between
-    predicted and other Hz: 50 steps a cycle of the higher and 12 cycles of the lower.
-
-    Without a prediction the point takes the vco bench's own step and length.
-    """
-    if predicted is None:
-        return vco.MAX_STEP, vco.SKIP_TIME + vco.MEASURE_TIME
-    other = predicted if other is None else other
-    for value in (predicted, other):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise vco.BenchError(f"predicted ring frequency {value!r} Hz")
-    step = 1 / (STEPS_PER_CYCLE * FREQUENCY_MARGIN * max(predicted, other))
-    return step, vco.SKIP_TIME + min(vco.MEASURE_TIME, MEASURED_CYCLES / min(predicted, other))
-
-
-class TunedSweep(vco.Sweep):
-    """The vco bench's sweep, with the step and length of each point at the corner's VDDA set by
-    the curve measured so far."""
-
-    def predicted(self, key):
-        """Frequency interpolated on the measured curve at the VCTRL of key, or None outside it."""
-        code, temp, control, supply = key
-        points = self.curve(code, temp)
-        if supply or len(points) < 2 or not min(points) <= control <= max(points):
-            return None
-        controls = sorted(points)
-        return float(np.interp(control, controls, [points[volts] for volts in controls]))
-
-    def run(self, wanted):
-        # A point beyond the measured curve has no prediction, so it and its neighbours keep the vco
-        # bench's step and length.
-        clusters = []
-        for key in sorted(wanted, key=lambda key: (key[0], str(key[1]), key[3], key[2])):
-            if clusters and clusters[-1][-1][0][:2] == key[:2] and clusters[-1][-1][0][3] == key[3] and \
-                    key[2] - clusters[-1][-1][0][2] <= 2 * vco.SLOPE_STEP + 1e-6:
-                clusters[-1].append((key, self.predicted(key)))
-            else:
-                clusters.append([(key, self.predicted(key))])
-        groups = {}
-        for cluster in clusters:
-            frequencies = [predicted for _, predicted in cluster]
-            length = run_length(None) if None in frequencies else run_length(max(frequencies), min(frequencies))
-            groups.setdefault(length, []).extend(key for key, _ in cluster)
-        for (step, stop), keys in groups.items():
-            self.max_step, self.stop = step, stop
-            try:
-                super().run(keys)
-            finally:
-                del self.max_step, self.stop
+run_length = vco.run_length
+TunedSweep = vco.TunedSweep
 
 
 def tuning(header, netlist, folder, code, outputs=None):

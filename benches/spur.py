@@ -133,7 +133,7 @@ def locate(header, netlist, folder, code):
     every corner, so the window's low end is run only where it does not, as in mismatch samples that
     capture code 6.
     """
-    sweep = vco.Sweep(header, netlist, folder)
+    sweep = vco.TunedSweep(header, netlist, folder)
     middle = vco.point_key(code, None, vco.MIDDLE)
     sweep.run([middle, vco.point_key(code, None, vco.WINDOW[1])])
     low = sweep.results.get(middle)

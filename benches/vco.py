@@ -17,7 +17,7 @@ LEVELS = [ROOT / "spice" / "vco_core.spice"]
 
 WINDOW = (0.6, 1.8)
 MIDDLE = 1.2
-TARGETS = {"kvco_ghz_v": 2.5e9, "kvco_1g6_ghz_v": 1.6e9, "kvco_2g8_ghz_v": 2.8e9}
+TARGET = 2.5e9  # KVCO point; the model bench measures the 1.6 and 2.8 GHz points
 SLOPE_STEP = 0.05  # VCTRL either side of a target point
 PUSH_STEP = 0.05  # VDDA either side of the corner's, V
 TYPICAL_CODE = 3
@@ -72,6 +72,15 @@ def vco_core_lines(itail_v2i="itail", itail_ring="itail"):
 
 START_STEP = 0.01  # largest VCTRL step of the DC start's sweep, V
 COOL_HBT = re.compile(r"(?i)^x\S*\s.*\snpn13g2[lv]?(\s|$)")
+
+# TUNED POINTS
+# The window's ends and middle run at the bench's own step and length. Every later point runs at 50
+# steps a cycle of the frequency that the measured curve gives there, with 10 % to spare, and
+# measures 12 cycles. Points within two slope steps of each other share the shortest step and the
+# longest run, so that the two slope points of a target differ by VCTRL alone.
+STEPS_PER_CYCLE = 50
+FREQUENCY_MARGIN = 1.1
+MEASURED_CYCLES = 12
 
 # SEARCH
 FREQUENCY_TOLERANCE = 0.004
@@ -634,6 +643,58 @@ class Sweep:
                 if key[:3] == point_key(code, temp, control)[:3] and not isinstance(value, Exception)}
 
 
+def run_length(predicted, other=None):
+    """Largest time step and stop time of points whose rings should run at predicted Hz, or between
+    predicted and other Hz: 50 steps a cycle of the higher and 12 cycles of the lower.
+
+    Without a prediction the point takes the vco bench's own step and length.
+    """
+    if predicted is None:
+        return MAX_STEP, SKIP_TIME + MEASURE_TIME
+    other = predicted if other is None else other
+    for value in (predicted, other):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise BenchError(f"predicted ring frequency {value!r} Hz")
+    step = 1 / (STEPS_PER_CYCLE * FREQUENCY_MARGIN * max(predicted, other))
+    return step, SKIP_TIME + min(MEASURE_TIME, MEASURED_CYCLES / min(predicted, other))
+
+
+class TunedSweep(Sweep):
+    """The vco bench's sweep, with the step and length of each point at the corner's VDDA set by
+    the curve measured so far."""
+
+    def predicted(self, key):
+        """Frequency interpolated on the measured curve at the VCTRL of key, or None outside it."""
+        code, temp, control, supply = key
+        points = self.curve(code, temp)
+        if supply or len(points) < 2 or not min(points) <= control <= max(points):
+            return None
+        controls = sorted(points)
+        return float(np.interp(control, controls, [points[volts] for volts in controls]))
+
+    def run(self, wanted):
+        # A point beyond the measured curve has no prediction, so it and its neighbours keep the vco
+        # bench's step and length.
+        clusters = []
+        for key in sorted(wanted, key=lambda key: (key[0], str(key[1]), key[3], key[2])):
+            if clusters and clusters[-1][-1][0][:2] == key[:2] and clusters[-1][-1][0][3] == key[3] and \
+                    key[2] - clusters[-1][-1][0][2] <= 2 * SLOPE_STEP + 1e-6:
+                clusters[-1].append((key, self.predicted(key)))
+            else:
+                clusters.append([(key, self.predicted(key))])
+        groups = {}
+        for cluster in clusters:
+            frequencies = [predicted for _, predicted in cluster]
+            length = run_length(None) if None in frequencies else run_length(max(frequencies), min(frequencies))
+            groups.setdefault(length, []).extend(key for key, _ in cluster)
+        for (step, stop), keys in groups.items():
+            self.max_step, self.stop = step, stop
+            try:
+                super().run(keys)
+            finally:
+                del self.max_step, self.stop
+
+
 def header_temperature(header):
     """The corner temperature that the header's .temp line sets."""
     found = [line.split()[1] for line in Path(header).read_text().splitlines()
@@ -793,6 +854,22 @@ def report_drift(report, sweep, pairs, codes, own):
     report.figure("drift_fmax_ghz", lambda: drift_worst(worst)[1], 1e-9)
 
 
+def needs_low_end(curve, target):
+    """Whether a search for target needs the window's low end beside the middle and the top."""
+    if MIDDLE not in curve:
+        return True
+    return target < curve[MIDDLE]
+
+
+def window_edges(sweep, code):
+    """Frequencies at the window's ends at the corner temperature. A low end that was not run lies
+    below the middle, which is taken in its place, since a search ran it wherever it mattered."""
+    low, high = (point_key(code, None, v) for v in WINDOW)
+    if low not in sweep.results:
+        low = point_key(code, None, MIDDLE)
+    return sweep.frequency(low), sweep.frequency(high)
+
+
 def corner_run(corner, temp, sample, folder):
     """Whether this run is the corner's own, which is judged on every row.
 
@@ -847,18 +924,22 @@ def main():
         report.note("THERM1..7 " + "".join(map(str, captured[0].bits)) + " is not a thermometer")
 
     # SWEEP ROUNDS
-    sweep = Sweep(header, netlist, folder / "sweep")
+    # A mismatch sample is judged on KVCO alone, so it runs the window's low end only where 2.5 GHz
+    # lies below the middle.
+    sweep = TunedSweep(header, netlist, folder / "sweep")
     first = [point_key(code, None, v) for v in (WINDOW[0], MIDDLE, WINDOW[1])]
-    names = list(TARGETS) if drift else ["kvco_ghz_v"]
-    targets = {name: Target(code, None, TARGETS[name]) for name in names}
+    low_end, first = first[0], first[1:] if sample else first
+    targets = {"kvco_ghz_v": Target(code, None, TARGET)}
     if drift:
         first += [point_key(TYPICAL_CODE, None, v) for v in (WINDOW[0], MIDDLE, WINDOW[1])]
-        targets["kvco_uncomp_ghz_v"] = Target(TYPICAL_CODE, None, TARGETS["kvco_ghz_v"])
+        targets["kvco_uncomp_ghz_v"] = Target(TYPICAL_CODE, None, TARGET)
     for capture_temp, use_temp in pairs:
         if own(capture_temp) in codes:
             first += [point_key(codes[own(capture_temp)], own(use_temp), v) for v in WINDOW]
     try:
         sweep.run(first)
+        if low_end not in sweep.results and needs_low_end(sweep.curve(code, None), TARGET):
+            sweep.run([low_end])
         for _ in range(ROUNDS):
             wanted = [key for target in targets.values() for key in target.needs(sweep)]
             if not wanted:
@@ -869,9 +950,10 @@ def main():
         return 1
 
     # FIGURES
-    report.figure("fmin_ghz", lambda: sweep.frequency(first[0]), 1e-9)
-    report.figure("fmax_ghz", lambda: sweep.frequency(first[2]), 1e-9)
-    report.figure("f_1v2_ghz", lambda: sweep.frequency(first[1]), 1e-9)
+    if low_end in sweep.results:
+        report.figure("fmin_ghz", lambda: sweep.frequency(low_end), 1e-9)
+    report.figure("fmax_ghz", lambda: sweep.frequency(point_key(code, None, WINDOW[1])), 1e-9)
+    report.figure("f_1v2_ghz", lambda: sweep.frequency(point_key(code, None, MIDDLE)), 1e-9)
 
     # A target outside the window is the circuit's miss, which the rows on fmin and fmax
     # already judge, so it is reported and does not void the other figures.
@@ -879,7 +961,7 @@ def main():
     outside = []
     for name, target in targets.items():
         try:
-            edges = [sweep.frequency(point_key(target.code, None, v)) for v in WINDOW]
+            edges = window_edges(sweep, target.code)
         except BenchError:
             continue
         if not edges[0] <= target.frequency <= edges[1]:

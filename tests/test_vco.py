@@ -292,6 +292,28 @@ def test_pushing_deck_without_vdd_in_header_fails(tmp_path):
         sweep.deck([vco.point_key(5, None, 1.4, 0.05)])
 
 
+
+# WINDOW'S LOW END IN A SAMPLE
+def test_low_end_is_needed_only_below_the_middle():
+    assert not vco.needs_low_end({1.2: 2.2e9, 1.8: 3.1e9}, 2.5e9)
+    assert vco.needs_low_end({1.2: 2.6e9, 1.8: 3.1e9}, 2.5e9)
+    assert vco.needs_low_end({1.8: 3.1e9}, 2.5e9)  # a failed middle
+
+
+def test_window_edges_take_the_middle_for_a_low_end_not_run(tmp_path):
+    sweep = CurveSweep(tmp_path, law)
+    sweep.results.update({vco.point_key(3, None, 1.2): 2.2e9, vco.point_key(3, None, 1.8): 3.1e9})
+    assert vco.window_edges(sweep, 3) == (2.2e9, 3.1e9)
+    sweep.results[vco.point_key(3, None, 0.6)] = 1.3e9
+    assert vco.window_edges(sweep, 3) == (1.3e9, 3.1e9)
+
+
+def test_window_edges_with_a_failed_end_fail(tmp_path):
+    sweep = CurveSweep(tmp_path, law)
+    sweep.results.update({vco.point_key(3, None, 1.2): 2.2e9, vco.point_key(3, None, 1.8): BenchError("failed")})
+    with pytest.raises(BenchError):
+        vco.window_edges(sweep, 3)
+
 def test_supply_points_stay_off_the_tuning_curve(tmp_path):
     sweep = CurveSweep(tmp_path, law)
     sweep.results[vco.point_key(3, None, 1.4, 0.05)] = 9e9
