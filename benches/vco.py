@@ -927,6 +927,9 @@ def main():
     # A mismatch sample is judged on KVCO alone, so it runs the window's low end only where 2.5 GHz
     # lies below the middle.
     sweep = TunedSweep(header, netlist, folder / "sweep")
+    # In sample 3 at tt the op from the bench's guesses ran 56 s of CPU before failing, and the
+    # VCTRL sweep after it as long, while the cool op solves such a sample at once.
+    sweep.cool_first = bool(sample)
     first = [point_key(code, None, v) for v in (WINDOW[0], MIDDLE, WINDOW[1])]
     low_end, first = first[0], first[1:] if sample else first
     targets = {"kvco_ghz_v": Target(code, None, TARGET)}
