@@ -926,7 +926,9 @@ def main():
     # SWEEP ROUNDS
     # A mismatch sample is judged on KVCO alone, so it runs the window's low end only where 2.5 GHz
     # lies below the middle.
-    sweep = TunedSweep(header, netlist, folder / "sweep")
+    # KVCO keeps the 5 ps step at every point. At the tuned step of the model bench it read 0.3 to
+    # 0.4 % lower at tt and both temperature ends, with no CPU saved there.
+    sweep = Sweep(header, netlist, folder / "sweep")
     # In sample 3 at tt the op from the bench's guesses ran 56 s of CPU before failing, and the
     # VCTRL sweep after it as long, while the cool op solves such a sample at once.
     sweep.cool_first = bool(sample)

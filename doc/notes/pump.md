@@ -88,6 +88,21 @@ detector_gain (0.9 to 1.1) is missed at every corner.
     cycle after the clear is not yet a cycle in lock.
   - Without a largest step (4 ps only as the print step) the run had taken 141 s of CPU and not
     finished when it was stopped, so it was no faster than the 4 ps limit.
+- **Cases that no row reads.** detector_gain reads the charges at ±10 ps and the DC current alone,
+  so the deck no longer holds the cases at ±20 and ±40 ps (a pfd, two level shifters and a pump
+  each), nor the zero-error case with its own pump and filter, whose VCTRL no measure read. The
+  reset pulse and the UP/DN skew are now taken on the zero-error charge case, whose FB edge is the
+  same. The PHERR cases, the run's length and the 4 ps step are unchanged. `signoff sim
+  signoff/atrevo.toml pfd --corner C` on 697f31b against main (08ed383), one run at a time with
+  two other ngspice runs of ours and those of two other jobs on the machine:
+
+  | corner | CPU before, s | CPU after, s | kpd_ratio before, after | offset_ps before, after | reset pulse before, after, ps |
+  |---|---|---|---|---|---|
+  | tt | 265 | 111 | 1.8245, 1.8259 | -6.18, -6.33 | 198.58, 198.57 |
+  | slow | SLOWB | 96 | SLOWK, 1.8987 | SLOWO, 7.10 | SLOWR, 263.88 |
+  | fast | FASTB | 105 | FASTK, 1.6750 | FASTO, -2.87 | FASTR, 150.28 |
+
+  The PHERR flags are the same at every corner (clear at ±0.5 ns, set at ±0.7 ns).
 - **Where the charge comes from.** At tt with REF 40 ps ahead, UP and DN at the pfd outputs are
   234.7 and 177.9 ps wide, 56.8 ps apart, and at the level shifter outputs 228.5 and 173.0 ps.
   The DN flop, which fired last, is cleared 14 ps before the UP flop, so the detector has a gain
