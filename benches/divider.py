@@ -242,7 +242,9 @@ def main():
         return 1
     print(f"code = {code}")
     try:
-        points, notes = bench_points(vco.TunedSweep(header, netlist, folder / "sweep"), code)
+        sweep = vco.TunedSweep(header, netlist, folder / "sweep")
+        sweep.cool_first = Sweep.cool_first
+        points, notes = bench_points(sweep, code)
     except vco.BenchError as error:
         print(f"sweep failed: {error}")
         return 1

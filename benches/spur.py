@@ -126,7 +126,7 @@ def measure_ripple(header, netlist, folder, vctrl, offset):
 
 
 # TUNING AT 2.5 GHZ
-def locate(header, netlist, folder, code):
+def locate(header, netlist, folder, code, sample=False):
     """VCTRL of 2.5 GHz on the captured code's curve and KVCO there, by the vco bench's search.
 
     The search interpolates between the points either side of 2.5 GHz, which lies above f(1.2 V) at
@@ -134,6 +134,7 @@ def locate(header, netlist, folder, code):
     capture code 6.
     """
     sweep = vco.TunedSweep(header, netlist, folder)
+    sweep.cool_first = sample  # as in the vco bench's samples
     middle = vco.point_key(code, None, vco.MIDDLE)
     sweep.run([middle, vco.point_key(code, None, vco.WINDOW[1])])
     low = sweep.results.get(middle)
@@ -161,7 +162,7 @@ def main():
     header, netlist, folder = environment()
     try:
         code = capture.capture(header, netlist, folder / "capture").code
-        vctrl, kvco = locate(header, netlist, folder / "sweep", code)
+        vctrl, kvco = locate(header, netlist, folder / "sweep", code, bool(os.environ.get("SIGNOFF_SEED")))
         detector, = measure_gain(header, netlist, folder / "gain", [vctrl])
         amplitude = measure_ripple(header, netlist, folder / "spur", vctrl, detector["offset"])
         spur = spur_dbc(kvco, amplitude, FREF)

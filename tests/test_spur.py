@@ -103,7 +103,7 @@ class FakeSweep:
 
 def test_locate_skips_the_low_end_below_2g5(bench, monkeypatch):
     fake = FakeSweep(bench.vco, 2.2e9)
-    monkeypatch.setattr(bench.vco, "Sweep", fake)
+    monkeypatch.setattr(bench.vco, "TunedSweep", fake)
     vctrl, kvco = bench.locate(None, None, None, 3)
     assert vctrl == pytest.approx(1.4, abs=0.005) and kvco == pytest.approx(1.5e9, rel=1e-6)
     assert 0.6 not in fake.ran and fake.ran[:2] == [1.2, 1.8]
@@ -111,18 +111,27 @@ def test_locate_skips_the_low_end_below_2g5(bench, monkeypatch):
 
 def test_locate_runs_the_low_end_when_needed(bench, monkeypatch):
     fake = FakeSweep(bench.vco, 2.6e9)
-    monkeypatch.setattr(bench.vco, "Sweep", fake)
+    monkeypatch.setattr(bench.vco, "TunedSweep", fake)
     vctrl, _ = bench.locate(None, None, None, 3)
     assert 0.6 in fake.ran and vctrl == pytest.approx(1.2 - 0.1 / 1.5, abs=0.005)
     monkeypatch.undo()
     fake = FakeSweep(bench.vco, 2.2e9, failed=(1.2,))
-    monkeypatch.setattr(bench.vco, "Sweep", fake)
+    monkeypatch.setattr(bench.vco, "TunedSweep", fake)
     vctrl, _ = bench.locate(None, None, None, 3)
     assert 0.6 in fake.ran and vctrl == pytest.approx(1.4, abs=0.005)
 
 
 def test_locate_fails_when_2g5_is_out_of_reach(bench, monkeypatch):
     fake = FakeSweep(bench.vco, 1.0e9)
-    monkeypatch.setattr(bench.vco, "Sweep", fake)
+    monkeypatch.setattr(bench.vco, "TunedSweep", fake)
     with pytest.raises(bench.vco.BenchError):
         bench.locate(None, None, None, 3)
+
+
+def test_locate_in_a_sample_starts_failed_points_from_the_cool_op(bench, monkeypatch):
+    fake = FakeSweep(bench.vco, 2.2e9)
+    monkeypatch.setattr(bench.vco, "TunedSweep", fake)
+    bench.locate(None, None, None, 3)
+    assert fake.cool_first is False
+    bench.locate(None, None, None, 3, sample=True)
+    assert fake.cool_first is True

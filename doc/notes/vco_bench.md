@@ -67,3 +67,31 @@ temperature ends repeated the drift, curvature, forced code and pushing of their
 is now a temperature end whatever its temperature. `signoff sim signoff/atrevo.toml vco --corner
 fast --at temp=-40 --samples 0 -j 1` on a3b590a then took 117 s and gave the same code 1, window
 1.627 to 2.861 GHz and KVCO 1.554 GHz/V.
+
+## Points that no row reads
+
+A mismatch sample is judged on kvco_ghz_v alone (kvco_mismatch), and a temperature end on
+fmin_ghz, fmax_ghz and kvco_ghz_v. The bench ran these, plus two things that no row reads:
+
+- **KVCO at 1.6 and 2.8 GHz.** The corner runs searched both and measured their slopes, about seven
+  transients, for kvco_1g6_ghz_v and kvco_2g8_ghz_v. The model bench measures those points for
+  its fits, so the vco bench now searches 2.5 GHz alone (and the forced typical code's 2.5 GHz).
+- **The window's low end in a sample.** A sample now runs 1.2 and 1.8 V first and 0.6 V only where
+  2.5 GHz lies below f(1.2 V), as the spur bench does. Such a sample prints no fmin_ghz. A target
+  above f(1.8 V) is still told as outside the window.
+
+We also tried the model bench's tuned points (50 steps a cycle of the predicted frequency and 12
+cycles) for the 2.5 GHz search. KVCO then read 1.506 against 1.511 GHz/V at tt, 1.697 against 1.703
+at tt -40 C and 1.483 against 1.487 at tt 125 C, and the temperature ends took no less CPU (127 and
+88 s against 122 and 79 s, on a shared machine), so the vco bench keeps the 5 ps step. The divider
+and spur benches, whose figures only start from the search, take the tuned points.
+
+## Mismatch sample 3 at tt
+
+Sample 3 took about four times as long as the others because its operating point failed at both
+window points from the bench's guesses. The DC start then ran the op, which failed after 56 s of
+CPU, and the VCTRL sweep from 0.6 V, which failed after 54 s, before the cool op (self-heating off)
+solved in 2 s, and every later session started from that state. A sample's DC start now tries the
+cool op first, as the divider bench does. The corner runs and temperature ends keep their order.
+This was seen in the run with the tuned search above (sample 3: 10 sessions, 176 s of ngspice CPU,
+against 67 to 97 s for the others), and the sample runs were not repeated after the change.
