@@ -92,6 +92,18 @@ xlsd_p10 dn_p10 dnb_p10 dnh_p10 dnbh_p10 vddd vdda 0 lvlshift
 xcp_p10 uph_p10 upbh_p10 dnh_p10 dnbh_p10 iref 0 vpre_p10 vc_p10 vdda 0 cp
 VC_p10 vc_p10 0 1.4
 
+* TIME GRID
+* These FB edges drive no case, but their breakpoints keep time points at 20 and 40 ps either side
+* of the REF edge. Without them kpd_ratio at fast read 1.675 against 1.705 at the same 4 ps step.
+VGRID_m40 grid_m40 0 pulse(0 {vdd_lv} 4960p 100p 100p 6.3n 12.8n)
+RGRID_m40 grid_m40 0 1k
+VGRID_m20 grid_m20 0 pulse(0 {vdd_lv} 4980p 100p 100p 6.3n 12.8n)
+RGRID_m20 grid_m20 0 1k
+VGRID_p20 grid_p20 0 pulse(0 {vdd_lv} 5020p 100p 100p 6.3n 12.8n)
+RGRID_p20 grid_p20 0 1k
+VGRID_p40 grid_p40 0 pulse(0 {vdd_lv} 5040p 100p 100p 6.3n 12.8n)
+RGRID_p40 grid_p40 0 1k
+
 * DC PUMP CURRENT
 * UP or DN held on at 2.5 V levels, as the level shifters deliver them.
 xcp_up vdda 0 0 vdda iref 0 vpre_up vc_up vdda 0 cp
