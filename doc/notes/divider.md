@@ -199,3 +199,17 @@ The nine runs take 26 CPU-minutes in place of 46. The capture (20 to 25 s) and t
 to 120 s) are now most of what is left. The largest part of the sweep is at fast 125 C, where
 the 0.6 and 1.2 V points failed from the bench's guesses in every run, and the op of 1.2 V failed
 for 33 s before the VCTRL sweep solved it.
+
+### Ring sweep
+
+The ring sweep that places the 1.6 and 2.8 GHz points now runs its refinement points as the model
+bench's tuning points do (50 steps a cycle of the frequency predicted from the curve, 12 cycles),
+since only the VCTRL of each point comes from it, and each divider run measures its own ring. A
+point whose operating point fails starts from the cool op first, as the divider runs already did.
+At tt -40 C (`signoff sim signoff/atrevo.toml divider --corner tt --at temp=-40`) main (08ed383)
+took 255 s of CPU and 999570a, with the tuned points but before the cool op first, 258 s, on a
+machine shared with two other jobs. The smallest swings were 391.4 / 391.35 mV at 1.6 GHz, 377.87 /
+377.85 mV at 2.8 GHz and 374.22 / 374.22 mV at the ring top, and every latency moved by 0.05 ps at
+most, with FB and VCO8 dividing by 32 and 8 at every point. At that temperature end the ring sweep
+took about 75 s of the 255, so the tuned points cannot save much there. The cool op first was not
+run at a temperature end whose op fails (fast 125 C, where that op ran 33 s before failing).

@@ -287,3 +287,8 @@ bench, each pair run side by side at the same time: tt 307 s before and 264 s af
 about 14 ngspice runs, against 489 s before with fewer beside it, so slow has no fair pair yet. The
 fault at fast on c69e118 (patched copy, `make cells`) gives bw_2g8_mhz 1.070 and pm_2g8_deg 29.91 in
 243 s of CPU, the same as on f7cbb0c.
+
+The tuned tuning points (run_length and TunedSweep) now live in the vco bench's module, since the
+divider and spur benches search with them too. The model bench runs them unchanged. The model
+bench itself was not changed or rerun for this, and its second run under the fault on bw_2g8 stays,
+since a bench is not told which rows a fault run reads.

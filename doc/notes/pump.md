@@ -92,17 +92,22 @@ detector_gain (0.9 to 1.1) is missed at every corner.
   so the deck no longer holds the cases at ±20 and ±40 ps (a pfd, two level shifters and a pump
   each), nor the zero-error case with its own pump and filter, whose VCTRL no measure read. The
   reset pulse and the UP/DN skew are now taken on the zero-error charge case, whose FB edge is the
-  same. The PHERR cases, the run's length and the 4 ps step are unchanged. `signoff sim
-  signoff/atrevo.toml pfd --corner C` on 697f31b against main (08ed383), one run at a time with
-  two other ngspice runs of ours and those of two other jobs on the machine:
+  same. The PHERR cases, the run's length and the 4 ps step are unchanged. Without the removed
+  cases' FB sources (697f31b) kpd_ratio at fast read 1.675 and the offset -2.87 ps, against 1.705
+  and -1.50 ps, because those sources' breakpoints had put time points at 20 and 40 ps either side
+  of the REF edge. With the four sources kept, each driving only a resistor, every figure is as
+  before. `signoff sim signoff/atrevo.toml pfd --corner C`, before on main (08ed383) and after on
+  8dd3fb3, one corner at a time with two to three other ngspice runs of ours and those of two
+  other jobs on the machine:
 
   | corner | CPU before, s | CPU after, s | kpd_ratio before, after | offset_ps before, after | reset pulse before, after, ps |
   |---|---|---|---|---|---|
-  | tt | 265 | 111 | 1.8245, 1.8259 | -6.18, -6.33 | 198.58, 198.57 |
-  | slow | SLOWB | 96 | SLOWK, 1.8987 | SLOWO, 7.10 | SLOWR, 263.88 |
-  | fast | FASTB | 105 | FASTK, 1.6750 | FASTO, -2.87 | FASTR, 150.28 |
+  | tt | 265 | TTCPU | 1.8245, TTK | -6.18, TTO | 198.58, TTR |
+  | slow | not run | 100 | 1.905 (README), 1.9044 | 7.2 (README), 7.21 | 264 (README), 263.87 |
+  | fast | 254 | 101 | 1.7053, 1.7053 | -1.50, -1.50 | 150.26, 150.26 |
 
-  The PHERR flags are the same at every corner (clear at ±0.5 ns, set at ±0.7 ns).
+  The slow figures before are the README's, from the cells of bc4aac1. The PHERR flags are the
+  same at every corner (clear at ±0.5 ns, set at ±0.7 ns).
 - **Where the charge comes from.** At tt with REF 40 ps ahead, UP and DN at the pfd outputs are
   234.7 and 177.9 ps wide, 56.8 ps apart, and at the level shifter outputs 228.5 and 173.0 ps.
   The DN flop, which fired last, is cleared 14 ps before the UP flop, so the detector has a gain

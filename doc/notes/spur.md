@@ -76,3 +76,11 @@ and after on e4291bc. The nine runs took 1484 s of CPU (1359 s wall) before and 
 wall) after, with eleven to thirteen other ngspice runs on the machine in both, which inflates
 each deck's CPU time. The ripple deck's time points halved (10946 at slow) and six of the nine
 runs have one sweep point fewer.
+
+The search's refinement and slope points now run as the model bench's tuning points (50 steps a
+cycle of the predicted frequency and 12 cycles), and a sample whose operating point fails starts
+from the cool op first, as the vco bench's samples do. `signoff sim signoff/atrevo.toml spur
+--corner slow --samples 0` on main (08ed383) took 129 s of CPU and on 999570a 100 s, on a machine
+shared with two other jobs. The coarser step reads the ring slightly slow, so VCTRL moved from
+1.3193 to 1.3276 V, KVCO from 1.3373 to 1.3301 GHz/V and the offset from 10.91 to 10.56 ps, and the
+spur from -79.02 to -79.08 dBc (at most -35). The samples were not run on this change.
