@@ -175,6 +175,12 @@ as before. The slow and fast figures before are the Results table above (cells o
 case ran at every corner (ref_lost_runs 1), and the steady pulse stayed within 0.002 of the
 shortest pulse after the stop.
 
+On main (08ed383) the deck took 297 s of CPU at tt (`signoff sim signoff/atrevo.toml outgate
+--corner tt`, beside two other ngspice runs of ours and those of two other jobs), with
+ref_lost_runs 1 and ref_lost_min_pulse_ratio 0.48468. It was not changed. About 35 ns of its 90 ns
+lie between the REF stop and LOR, where no edge is measured but CKV still sets the step, and LOR
+there stands where the watchdog flags it at the earliest, so moving it would change the case.
+
 ## Failures met
 
 - **Sine-driven CKV at slow.** The first deck drove CKV from a sine through a buf_1. At slow that

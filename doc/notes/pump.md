@@ -102,7 +102,7 @@ detector_gain (0.9 to 1.1) is missed at every corner.
 
   | corner | CPU before, s | CPU after, s | kpd_ratio before, after | offset_ps before, after | reset pulse before, after, ps |
   |---|---|---|---|---|---|
-  | tt | 265 | TTCPU | 1.8245, TTK | -6.18, TTO | 198.58, TTR |
+  | tt | 265 | 118 | 1.8245, 1.8245 | -6.18, -6.18 | 198.58, 198.58 |
   | slow | not run | 100 | 1.905 (README), 1.9044 | 7.2 (README), 7.21 | 264 (README), 263.87 |
   | fast | 254 | 101 | 1.7053, 1.7053 | -1.50, -1.50 | 150.26, 150.26 |
 
