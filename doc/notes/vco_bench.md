@@ -95,3 +95,21 @@ solved in 2 s, and every later session started from that state. A sample's DC st
 cool op first, as the divider bench does. The corner runs and temperature ends keep their order.
 This was seen in the run with the tuned search above (sample 3: 10 sessions, 176 s of ngspice CPU,
 against 67 to 97 s for the others), and the sample runs were not repeated after the change.
+
+## Runs at tt
+
+`signoff sim signoff/atrevo.toml vco --corner tt --samples 0 -j 3` on main (08ed383) against the same
+with `-j 1` on a919272 for the corner and its temperature ends, and `signoff sim
+signoff/atrevo.toml vco --corner tt -j 2` on ffbd5aa for the samples, whose CPU before is the
+clean-clone run of 4faa9f3 (wall minutes on a loaded machine, about one CPU each). The CPU is the
+bench's own ngspice time, and the machine was shared with two other jobs.
+
+| run | CPU before, s | CPU after, s | figures before | figures after |
+|---|---|---|---|---|
+| tt | 225 | 139 | KVCO 1.511, fmin 1.347, fmax 3.070, pushing 0.02501, drift 1.377, 2.934 | the same |
+| tt -40 C | 122 | 118 | KVCO 1.703, fmin 1.386, fmax 3.249 | the same |
+| tt 125 C | 79 | 80 | KVCO 1.487, fmin 1.423, fmax 3.225 | the same |
+| samples 1 to 8 | about 1010 (16.9 min) | 622 (67 to 85 each) | KVCO 1.457 to 1.559 (README, 97ebf08) | KVCO 1.457 to 1.559, code 3 in each |
+
+Sample 3 took 81 s, and samples 3, 5 and 8 each needed the cool op. The temperature ends run as
+before, so their difference is the machine's load.
