@@ -67,3 +67,49 @@ temperature ends repeated the drift, curvature, forced code and pushing of their
 is now a temperature end whatever its temperature. `signoff sim signoff/atrevo.toml vco --corner
 fast --at temp=-40 --samples 0 -j 1` on a3b590a then took 117 s and gave the same code 1, window
 1.627 to 2.861 GHz and KVCO 1.554 GHz/V.
+
+## Points that no row reads
+
+A mismatch sample is judged on kvco_ghz_v alone (kvco_mismatch), and a temperature end on
+fmin_ghz, fmax_ghz and kvco_ghz_v. The bench ran these, plus two things that no row reads:
+
+- **KVCO at 1.6 and 2.8 GHz.** The corner runs searched both and measured their slopes, about seven
+  transients, for kvco_1g6_ghz_v and kvco_2g8_ghz_v. The model bench measures those points for
+  its fits, so the vco bench now searches 2.5 GHz alone (and the forced typical code's 2.5 GHz).
+- **The window's low end in a sample.** A sample now runs 1.2 and 1.8 V first and 0.6 V only where
+  2.5 GHz lies below f(1.2 V), as the spur bench does. Such a sample prints no fmin_ghz. A target
+  above f(1.8 V) is still told as outside the window.
+
+We also tried the model bench's tuned points (50 steps a cycle of the predicted frequency and 12
+cycles) for the 2.5 GHz search. KVCO then read 1.506 against 1.511 GHz/V at tt, 1.697 against 1.703
+at tt -40 C and 1.483 against 1.487 at tt 125 C, and the temperature ends took no less CPU (127 and
+88 s against 122 and 79 s, on a shared machine), so the vco bench keeps the 5 ps step. The divider
+and spur benches, whose figures only start from the search, take the tuned points.
+
+## Mismatch sample 3 at tt
+
+Sample 3 took about four times as long as the others because its operating point failed at both
+window points from the bench's guesses. The DC start then ran the op, which failed after 56 s of
+CPU, and the VCTRL sweep from 0.6 V, which failed after 54 s, before the cool op (self-heating off)
+solved in 2 s, and every later session started from that state. A sample's DC start now tries the
+cool op first, as the divider bench does. The corner runs and temperature ends keep their order.
+This was seen in the run with the tuned search above (sample 3: 10 sessions, 176 s of ngspice CPU,
+against 67 to 97 s for the others), and the sample runs were not repeated after the change.
+
+## Runs at tt
+
+`signoff sim signoff/atrevo.toml vco --corner tt --samples 0 -j 3` on main (08ed383) against the same
+with `-j 1` on a919272 for the corner and its temperature ends, and `signoff sim
+signoff/atrevo.toml vco --corner tt -j 2` on ffbd5aa for the samples, whose CPU before is the
+clean-clone run of 4faa9f3 (wall minutes on a loaded machine, about one CPU each). The CPU is the
+bench's own ngspice time, and the machine was shared with two other jobs.
+
+| run | CPU before, s | CPU after, s | figures before | figures after |
+|---|---|---|---|---|
+| tt | 225 | 139 | KVCO 1.511, fmin 1.347, fmax 3.070, pushing 0.02501, drift 1.377, 2.934 | the same |
+| tt -40 C | 122 | 118 | KVCO 1.703, fmin 1.386, fmax 3.249 | the same |
+| tt 125 C | 79 | 80 | KVCO 1.487, fmin 1.423, fmax 3.225 | the same |
+| samples 1 to 8 | about 1010 (16.9 min) | 622 (67 to 85 each) | KVCO 1.457 to 1.559 (README, 97ebf08) | KVCO 1.457 to 1.559, code 3 in each |
+
+Sample 3 took 81 s, and samples 3, 5 and 8 each needed the cool op. The temperature ends run as
+before, so their difference is the machine's load.
