@@ -51,9 +51,9 @@ FIT_STEP = 5e-12
 
 # SETTLING RUN
 PRESET_CYCLES = 24
-SETTLE_CYCLES = 400
+SETTLE_CYCLES = 320  # the latest lock, 2.15 us at slow, and LOCK_CYCLES after it
 SETTLE_LAG = 2e-9  # FB behind REF at loop close
-SETTLE_STEP = 200e-12
+SETTLE_STEP = 100e-12  # at 200 ps the run stopped on its time step at fast in every run
 FINAL_CYCLES = 16
 
 # WHOLE LOOP ON TRANSISTORS
@@ -63,23 +63,28 @@ COARSE_STOP = 400e-9  # ptat_bias starts near 140 ns at tt and 190 ns at slow
 COARSE_STEP = 500e-12
 COARSE_HOLD = XTOR_RAMP + 15e-9
 START_DROP = 0.4  # IZTC below VDDA by this much once ptat_bias starts
-START_STOP = 160e-9  # fine part, from the coarse state
+# The fine part starts from the coarse state with the bias nets solved at VPRE, so the ring runs
+# within a nanosecond and FB from about 12 ns.
+START_STOP = 60e-9
 # With the divider biased from IZTC its stages run free (near 4.5 GHz at fast, -40 C) until the ring
 # has current, and at 20 ps the start stopped there with NaN. At 50 ps cml2cmos gave NaN once the ring ran.
 START_STEP = 10e-12
-START_CHECK = 40e-9  # ring and FB judged over the end of the start pass
+START_CHECK = 48e-9  # ring and FB judged over the end of the start pass, three FB periods down to 2 GHz
 START_MORE = 100e-9  # each continuation of the fine part while the ring is still speeding up
 START_CONTINUATIONS = 2
 PRESET_RELEASE = 0.5e-9
 FIRST_FB_AFTER = 3e-9  # room for PRESET to fall and EN to rise before the first REF edge
 START_LOCK_WINDOW = 0.5e-9  # PHERR stays clear inside it (pfd bench)
 PHASE_STOP = FIRST_FB_AFTER + 2.25 * TREF  # two FB edges, so that the first period is known
+# The phase pass writes its state every nanosecond up to the latest EN edge, and the ten-cycle runs
+# start from the last state before their own EN edge.
+PHASE_SAVES = tuple(index * 1e-9 for index in range(1, 14))
+EN_MARGIN = 0.2e-9
 XTOR_CYCLES = 10
 XTOR_STEP = 8e-12  # 50 steps per ring cycle at 2.5 GHz
-# At 8 ps both ten-cycle runs at slow stopped near 65 ns in the divider's HBTs and were rerun at 6 ps,
-# which cost 8 minutes. Gear's error also slows the ring by about 1 % at 8 ps against 0.6 % at 6 ps,
-# which moved the step response after ten cycles by 3.8 ps at tt, so the runs stay at 6 ps.
-TEN_STEP = 6e-12
+# Gear's error slows the ring, and from one state at tt the first FB period was 12.944 ns with gear
+# and 12.847 ns with trap at 8 ps, so the phase and ten-cycle runs use trap.
+TEN_STEP = XTOR_STEP
 PHASE_STEP = 40e-12  # REF late from its first edge on, small enough to see the detector's gain near lock
 EN_LEAD = 2e-9
 RATIO_SLACK = 0.5
@@ -566,22 +571,25 @@ def edges(data, node, vdd_lv, after=0.0):
 
 # WHOLE LOOP ON TRANSISTORS
 def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref_delay=0.0, vctrl=None,
-              release=True, trigger=None, step=XTOR_STEP):
+              release=True, trigger=None, step=XTOR_STEP, saves=(), offset=0.0):
     """The coarse start pass when state is None, else a run from a saved state.
 
     The coarse pass stops once IZTC falls below trigger, before the ring runs, because a state saved
     with the ring running at the coarse step failed with NaN in the divider 8 ns into the fine pass.
     The start passes ramp the supplies with the PFD disabled and PRESET high and save every node.
     With release False the run from the state continues the start at the fine step, else it
-    releases PRESET at once and, given first_ref, enables the PFD and drives REF.
+    releases PRESET at once and, given first_ref, enables the PFD and drives REF. saves are the
+    times at which the run writes its state to NAME_INDEX.ic. A run from such a state is given the
+    time of its state as offset, keeps PRESET low, and has its stop and REF and EN edges moved
+    back by it.
     """
-    # Restarted from a saved state, trap stopped with "timestep too small" at an npn13G2 (cml2cmos
-    # in the start pass at 20 ps, the swing replica in the ten-cycle run at 8 ps), so these use gear.
+    # Restarted from a saved state, trap stopped with "timestep too small" at an npn13G2 in the fine
+    # start pass at 20 ps, so that pass uses gear.
     # KLU runs the whole loop 1.2 to 2 times as fast as the sparse solver, to within a nanovolt of
     # its waveforms, but it takes no initial condition on a net that only resistors touch. In the fit
     # deck it met a singular matrix at a dummy's HBT, so the smaller decks keep the sparse solver.
     lines = preamble(f"atrevo_pll on transistors ({name})", header, netlist, levels=list(LEVELS),
-                     method="trap" if state is None else "gear", solver="klu")
+                     method="gear" if state is not None and not release else "trap", solver="klu")
     bits = code_bits(code)
     statics = {"rstn": 1, "clr": 0, "preset": 1, "strobe": 0, "sen": 1, "outen": 1, "byp": 0, "lor": 0}
     statics.update({f"code{bit}": value for bit, value in enumerate(bits)})
@@ -592,15 +600,17 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
         lines = ramped(lines, XTOR_RAMP) + filter_ics(vctrl, "xpll.")
     else:
         for node, value in statics.items():
-            if release and node == "preset":
+            if release and node == "preset" and offset:
+                lines += logic(node, node, False, "vdd_lv")
+            elif release and node == "preset":
                 lines += logic_step(node, node, PRESET_RELEASE, False, "vdd_lv")
             else:
                 lines += logic(node, node, value, "vdd_lv")
         if first_ref is None:
             lines += logic("en", "en", False, "vdd_lv") + ["vref ref_in 0 0"]
         else:
-            lines += logic_step("en", "en", first_ref - EN_LEAD, True, "vdd_lv")
-            lines += reference(first_ref + ref_delay)
+            lines += logic_step("en", "en", first_ref - EN_LEAD - offset, True, "vdd_lv")
+            lines += reference(first_ref + ref_delay - offset)
         lines += [f".include {state}"]
     lines += [
         "xpll ref_in rstn en clr pherr code0 code1 code2 preset strobe sen outen byp lor "
@@ -614,10 +624,36 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     elif not release:
         tran = f"tran {START_STEP / 5:g} {stop:.6g} 0 {START_STEP:g}\nwrnodev {name}.ic"
     else:
-        tran = f"tran {step:g} {stop:.6g} 0 {step:g}"
+        tran = f"tran {step:g} {stop - offset:.6g} 0 {step:g}"
         vectors = ["v(ref_in)", "v(fb)", "v(xpll.clkv)", "i(vdda)", "i(vddd)", "v(vctrl)"]
+        if saves:
+            tran = stops(name, saves, tran)
     lines += control(name, tran, vectors, saved=release and state is not None)
     return "\n".join(lines) + "\n"
+
+
+def stops(name, saves, tran):
+    """The tran line with a stop at each of saves that writes the state and resumes.
+
+    A stop on "time gt" fires again at every later point, so each is deleted once it has fired.
+    """
+    lines = [f"stop when time gt {saves[0]:g}", tran]
+    for index, _ in enumerate(saves):
+        lines += [f"wrnodev {name}_{index}.ic", "delete all"]
+        lines += [f"stop when time gt {saves[index + 1]:g}"] if index + 1 < len(saves) else []
+        lines += ["resume"]
+    return "\n".join(lines)
+
+
+def state_time(path):
+    """The time at which wrnodev wrote the state in path."""
+    for line in Path(path).read_text().splitlines()[:5]:
+        if line.startswith("* Recorded at simulation time:"):
+            try:
+                return float(line.split(":")[1])
+            except ValueError:
+                break
+    raise BenchError(f"{path}: no time of the state")
 
 
 def settled_bias(state, netlist):
@@ -835,6 +871,17 @@ def main():
     def bias_done():
         found["bias"] = settled_bias(bias_state(folder, "bias", bias_key()), netlist)
 
+    # bias nets solved at VPRE, where PRESET holds VCTRL through the start
+    def start_bias_key():
+        return vco.point_key(code, None, round(PRESET_FRACTION * vdd, 4))
+
+    def start_bias_done():
+        found["start_bias"] = settled_bias(bias_state(folder, "start_bias", start_bias_key()), netlist)
+
+    def start_build():
+        state = saved_state(folder, "xtor_coarse", bias=found["start_bias"], dropped=dropped)
+        return xtor_deck("xtor_start", header, netlist, code, START_STOP, state, release=False)
+
     def bias_said():
         return (f"IZTC {found['bias']['xpll.iztc']:.4f} V, VREFSW {found['bias']['xpll.xvco.vrefsw']:.4f} V "
                 f"at VCTRL {model_control():.4f} V")
@@ -858,13 +905,36 @@ def main():
         # start out of lock and give no figure.
         if abs(period - TREF) > START_LOCK_WINDOW:
             found["out_of_lock"] = f"the first FB period is {period * 1e9:.3f} ns against REF's {TREF * 1e9:.3f} ns"
+        found["offset"], found["ten_state"] = 0.0, None
+        for index, _ in enumerate(PHASE_SAVES):
+            path = folder / f"xtor_phase_{index}.ic"
+            if not path.is_file():
+                raise BenchError(f"xtor_phase: no state {path.name}")
+            if state_time(path) > found["first"] - EN_LEAD - EN_MARGIN:
+                break
+            found["offset"], found["ten_state"] = state_time(path), f"xtor_phase_{index}"
+        print(f"# ten-cycle runs start from {found['ten_state'] or found['start']} at {found['offset'] * 1e9:.4g} ns",
+              file=sys.stderr)
+
+    def ten_state():
+        if found["ten_state"] is None:
+            return state_file()
+        if "ten_file" not in found:
+            found["ten_file"] = saved_state(folder, found["ten_state"], dropped=dropped)
+        return found["ten_file"]
+
+    def ten_columns(name):
+        """The run's waveforms on the phase pass's time scale."""
+        data = columns(folder, name, found["stop"] - found["offset"])
+        data["time"] = data["time"] + found["offset"]
+        return data
 
     def in_lock():
         return "out_of_lock" not in found
 
     def ten_said(name):
         def text():
-            data = columns(folder, name, found["stop"])
+            data = ten_columns(name)
             fb = edges(data, "v(fb)", vdd_lv, found["first"] - TREF / 4)[: XTOR_CYCLES + 1]
             counts = lockcheck.ring_counts(fb, edges(data, "v(xpll.clkv)", vdd_lv))
             return (f"first FB period {(fb[1] - fb[0]) * 1e9:.4f} ns, {min(counts):.3f} to {max(counts):.3f} "
@@ -879,7 +949,8 @@ def main():
         return round(found["vctrl"], 4)
 
     def ten(name, delay, step=TEN_STEP):
-        return xtor_deck(name, header, netlist, code, found["stop"], state_file(), found["first"], delay, step=step)
+        return xtor_deck(name, header, netlist, code, found["stop"], ten_state(), found["first"], delay, step=step,
+                         offset=found["offset"])
 
     passes = [
         Pass("fit", [], fit_build(not cold), fit_done, guessed=fit_build(cold), said=fit_said),
@@ -888,14 +959,16 @@ def main():
              coarse_done, said=lambda: f"ptat_bias started by {found['coarse'] * 1e9:.4g} ns"),
         Pass("settle", ["fit"], lambda: settle(SETTLE_STEP), settle_done,
              [lambda: settle(SETTLE_STEP / 2), lambda: settle(SETTLE_STEP / 4)], said=settle_said),
-        Pass("xtor_start", ["xtor_coarse"], lambda: xtor_deck("xtor_start", header, netlist, code, START_STOP,
-                                                              saved_state(folder, "xtor_coarse", dropped=dropped),
-                                                              release=False),
-             start_done, said=lambda: found["start_said"]),
+        Pass("start_bias", [], lambda: marked(vco.Sweep(header, netlist, folder).start_deck(start_bias_key(),
+                                                                                           "start_bias"),
+                                               "start_bias"), start_bias_done, own_log=True,
+             said=lambda: f"IZTC {found['start_bias']['xpll.iztc']:.4f} V at VPRE"),
+        Pass("xtor_start", ["xtor_coarse", "start_bias"], start_build, start_done, said=lambda: found["start_said"]),
         Pass("bias", ["settle"], lambda: marked(vco.Sweep(header, netlist, folder).start_deck(bias_key(), "bias"),
                                                 "bias"), bias_done, own_log=True, said=bias_said),
         Pass("xtor_phase", ["xtor_start", "settle", "bias"],
-             lambda: xtor_deck("xtor_phase", header, netlist, code, PHASE_STOP, state_file()), phase_done,
+             lambda: xtor_deck("xtor_phase", header, netlist, code, PHASE_STOP, state_file(), saves=PHASE_SAVES),
+             phase_done,
              said=lambda: f"first FB edge {found['first'] * 1e9:.4f} ns, first FB period {found['period'] * 1e9:.4f} ns"),
         Pass("xtor_plain", ["xtor_phase"], lambda: ten("xtor_plain", 0.0),
              finer=[lambda: ten("xtor_plain", 0.0, TEN_STEP * 3 / 4), lambda: ten("xtor_plain", 0.0, TEN_STEP / 2)],
@@ -923,7 +996,7 @@ def main():
             raise BenchError("the settling run did not lock, so settle_time_us is missing")
         return
     first, stop = found["first"], found["stop"]
-    runs = {name: columns(folder, name, stop) for name in ("xtor_plain", "xtor_step")}
+    runs = {name: ten_columns(name) for name in ("xtor_plain", "xtor_step")}
 
     plain, step = runs["xtor_plain"], runs["xtor_step"]
     after = first - TREF / 4
