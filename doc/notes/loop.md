@@ -1,7 +1,7 @@
 # loop bench bring-up
 
 The loop bench (benches/loop.py) runs per corner the sensor capture, a fit of the ring frequency
-against its tail current, a 400-cycle settling run with the ring and dividers replaced by the
+against its tail current, a 320-cycle settling run with the ring and dividers replaced by the
 behavioural phase integrator, ten REF cycles of the whole atrevo_pll on transistors with and
 without a 40 ps reference phase step, and the measurements that fit the loop model at the settled
 VCTRL, whose response to the same step gives step_err_pct. Every deck takes IZTC from the real
@@ -15,19 +15,24 @@ four passes.
 | pass | start | stimulus | maximum step |
 |---|---|---|---|
 | xtor_coarse | 20 ns supply ramp, uic, filter nodes at VPRE | PRESET high, EN low, REF low, until ptat_bias starts (400 ns at most) | 500 ps |
-| xtor_start | coarse state as .ic, no uic | the same, 160 ns, then 100 ns at a time (twice at most) until the ring runs | 10 ps |
-| xtor_phase | start state as .ic, no uic, filter at the settled VCTRL | PRESET falls at 0.5 ns, EN low | 8 ps |
-| xtor_plain, xtor_step | the same state | REF edges on FB's, EN 2 ns ahead | 6 ps (4.5, then 3 ps on a rerun) |
+| xtor_start | coarse state as .ic with the bias nets solved at VPRE, no uic | the same, 60 ns, then 100 ns at a time (twice at most) until the ring runs | 10 ps, gear |
+| xtor_phase | start state as .ic, no uic, filter and bias nets at the settled VCTRL | PRESET falls at 0.5 ns, EN low, state written every ns from 1 to 13 ns | 8 ps, trap |
+| xtor_plain, xtor_step | the phase pass's last state before EN rises | REF edges on FB's, EN 2 ns ahead | 8 ps, trap (6, then 4 ps on a rerun) |
 
 The coarse pass covers the wait for ptat_bias, which took some 8000 of the 15023 points of the
 former single 300 ns start pass at 20 ps. It stops once IZTC has fallen 0.4 V below VDDA, which
 marks the start of ptat_bias and comes before the ring runs. The bench fails if IZTC has not
-fallen by the 400 ns bound. The start pass must show the ring running and FB at ring/32 over its
-last 40 ns. If it does not, the pass is continued from its own saved state (xtor_start1,
+fallen by the 400 ns bound. The start pass replaces the bias nets of that state by a DC operating
+point of the vco bench's start deck at VPRE and the captured code (start_bias), the VCTRL at which
+PRESET holds the filter, so the ring runs from the first nanosecond. It must show the ring running
+and FB at ring/32 over its last 48 ns, three FB periods down to a 2 GHz ring. If it does not, the pass is continued from its own saved state (xtor_start1,
 xtor_start2), and the bench fails if the last continuation still does not show it. Every start
 pass saves every node with `wrnodev`. The phase pass
-finds the first FB edge after 3 ns, on which REF's first edge is placed in both ten-cycle runs, so
-both runs share one state and one phase.
+finds the first FB edge after 3 ns, on which REF's first edge is placed in both ten-cycle runs. It
+also writes its state at every nanosecond from 1 to 13 ns, and both ten-cycle runs start from the
+last of these states that lies at least 0.2 ns before their EN edge, with their sources and stop
+moved back by its time. So both runs share one state and one phase and do not repeat the phase
+pass's open-loop part.
 
 ## Ring fit
 
@@ -48,9 +53,9 @@ preference:
 
 | pass | needs |
 |---|---|
-| fit, xtor_coarse | sensor code |
+| fit, xtor_coarse, start_bias | sensor code |
 | settle | fit |
-| xtor_start | xtor_coarse |
+| xtor_start | xtor_coarse, start_bias |
 | xtor_phase | xtor_start, settle |
 | xtor_plain, xtor_step | xtor_phase |
 | kvco, pump, filter, v2i | settle |
@@ -63,7 +68,7 @@ follows the bench's command.log while signoff runs and shows these lines. A figu
 for that line is named as such and changes nothing that the bench judges.
 
 A pass that stops with "timestep too small" is rerun at a smaller maximum step before the bench
-gives up: the settling run at 100 and then 50 ps, the ten-cycle runs at 4.5 and then 3 ps. The
+gives up: the settling run at 50 and then 25 ps, the ten-cycle runs at 6 and then 4 ps. The
 stopped log is kept as NAME_stopped1.log (and 2). The fit's reruns and the start's
 continuations run at once, outside the two slots, while their pass's slot is free.
 
@@ -752,3 +757,104 @@ coarser than 6 ps under gear without moving their figures, and looser tolerances
 four Newton iterations a point. A real cut needs a more accurate method at the same step (trap,
 which stopped on the time step in these restarts before the divider and KLU changes) or a start
 that leaves the ring's error out of the comparison.
+
+## Start from a solved bias, trap for the ten-cycle runs
+
+CI's machine may have two cores, so the loop bench must come to at most 1500 s of CPU a corner and
+20 minutes of wall time at fast. In the clean-clone run of 4faa9f3 it took 2245, 2099 and 2661 s
+of CPU at tt, slow and fast, and at fast the settling run stopped at 200 ps and ran again at
+100 ps, and the start needed a continuation (xtor_start1). We reran the bench at tt on 08ed383 as
+a reference on this machine, which other workers loaded (`signoff sim signoff/atrevo.toml loop
+--corner tt`, 2811 s of CPU and 1593 s of wall time for the call):
+
+| pass (tt, 08ed383) | CPU s |
+|---|---|
+| xtor_coarse, fit | 16, 99 |
+| settle, 400 cycles at 200 ps | 300 |
+| xtor_start, 160 ns at 10 ps | 484 |
+| bias, kvco, pump, filter, gain, v2i | 67 |
+| xtor_phase, gear at 8 ps | 167 |
+| xtor_plain, xtor_step, gear at 6 ps | about 810 each (2.279 s a ring cycle) |
+| passes in all | 2790 |
+
+It gave settle_time_us 0.6272, settle_vctrl_v 1.4002, xtor_count_ok 1, xtor_sign_ok 1,
+xtor_power_mw 20.251 and step_err_pct 6.444. Its per-pass lines of the ten-cycle runs were lost
+when the next run emptied the folder, so their CPU comes from xtor_cpu_ms_per_ring_cycle.
+
+**Start.** The start pass only has to leave the ring and divider running at ring/32, because the
+phase pass moves the filter and the bias nets to the settled state. It now starts from the coarse
+state with the bias nets replaced by a DC operating point at VPRE (start_bias, 3 to 22 s), which
+needs only the captured code and runs beside the fit. From the coarse state of the run above, an
+80 ns start at 10 ps had the ring running from 0.07 ns, 2.40 to 2.46 GHz in each 10 ns, and FB
+from 12.07 ns at ring/32, and the start check passed at every end time from 50 ns on (290 s of
+CPU). The same deck with a 0.3 mA kick out of one tap gave the same edges within 25 ps, so the
+start has no kick. The pass now runs 60 ns and is judged over its last 48 ns, which holds three FB
+periods down to a 2 GHz ring. At fast the former 40 ns window held only two FB edges when FB ran
+near 70 MHz, which is a cause of the continuation there.
+
+**Settling run.** At 200 ps the settling run at fast stopped near 0.53 us in every run so far,
+while at 100 ps it ran through in each. We did not find the cause in the time given, so the run
+uses 100 ps at every corner and its length comes down to 320 cycles, the latest lock (2.15 us at
+slow, 168 cycles) and the 128 cycles that lock_verdict judges after it. At tt the run took 290 s
+(300 s at 200 ps and 400 cycles).
+
+**Ten-cycle runs.** From the tt state of the reference run, the plain and stepped runs with trap
+at 8 ps (18515 time points) ran through:
+
+| figure (tt, from one state) | gear, 6 ps (bench) | trap, 8 ps |
+|---|---|---|
+| first FB period, plain run | | 12.847 ns |
+| FB minus REF, first and last edge, plain run | | -105.3, +167.7 ps |
+| step response after 1 and 10 cycles | | -39.98, -9.29 ps |
+| ring cycles a REF cycle | | 32.000 to 32.001 |
+| xtor_power_mw | 20.251 | 20.233 |
+| CPU s, plain / stepped | about 810 | 627 / 646 |
+
+With gear the first FB period was 12.887 ns at 6 ps and 12.944 ns at 8 ps on f7cbb0c (the section
+above), and the phase pass of the reference run gave 12.947 ns at 8 ps. Trap at 8 ps gives 12.847
+ns, nearer the 12.81 ns that the KVCO pass and gear's h-squared trend put the ring at, and the plain
+run's phase error grows by 273 ps over ten cycles (542 ps with gear at 6 ps on f7cbb0c). The phase and ten-cycle runs
+now use trap at 8 ps, with reruns at 6 and 4 ps after a stop on the time step.
+
+**Phase pass state.** The ten-cycle runs repeated the phase pass from 0 ns to their EN edge, 7 to
+14 ns of a 135 to 145 ns run. The phase pass now writes its state every nanosecond with `stop when
+time gt` and `wrnodev` (each stop is deleted once it fires, since it would fire again at every later
+point), and the ten-cycle runs start from the last state at least 0.2 ns before EN rises.
+
+**Runs.** `signoff sim signoff/atrevo.toml loop --corner fast` and the same bench at tt under a
+scratch configuration that includes signoff/atrevo.toml, side by side on the tree of f23ff21
+(started a few minutes before that commit, which changed only comments, tests and the error of an
+unreadable state time):
+
+| figure | tt | fast |
+|---|---|---|
+| settle_time_us, settle_vctrl_v | 0.6272, 1.4002 | 1.4464, 1.5699 |
+| xtor_start, ring and FB | 2.4302 GHz, 75.770 MHz, no continuation | 2.2975 GHz, 71.732 MHz, no continuation |
+| first FB period, phase pass (trap) | 12.8365 ns | 12.8891 ns |
+| ten-cycle runs start from | xtor_phase_1, 2.001 ns | xtor_phase_6, 7.001 ns |
+| ring cycles a REF cycle, both runs | 31.996 to 32.002 | 31.998 to 32.006 |
+| step response after 1 and 10 cycles (transistors) | -40.1, -9.9 ps | -39.5, -9.3 ps |
+| step response after 1 and 10 cycles (loop model) | -39.1, -14.3 ps | -38.5, -12.9 ps |
+| xtor_count_ok, xtor_sign_ok | 1, 1 | 1, 1 |
+| xtor_power_mw | 20.19 (20.25 on 08ed383) | 21.20 |
+| step_err_pct | 11.50 (6.44 on 08ed383) | 9.09 |
+
+| pass, CPU s | tt | fast |
+|---|---|---|
+| xtor_coarse, start_bias, fit | 14, 3, 93 | 11, 22, 140 |
+| xtor_start | 222 (484 before) | 247 (565 + 363 in CI) |
+| settle | 290 (300 before) | 295 (21 + 375 in CI) |
+| xtor_phase | 170 | 172 |
+| xtor_plain, xtor_step | 522, 541 (about 810 each before) | 660, 666 |
+| bench in all (ngspice passes), wall | 1911 s, 1250 s | 2302 s, 1479 s |
+| signoff call, CPU and wall | 1936 s, 1251 s | 2376 s, 1480 s |
+
+Every pass ran once, with no rerun and no continuation, and every loop row was met at both corners.
+The bench's CPU at tt fell from 2790 to 1911 s on the same loaded machine (31 %), and at fast to
+2302 s, against 2661 s in CI. Neither reaches 1500 s, and fast took 24.7 minutes of wall time
+here, over the 20 minutes sought. The ten-cycle runs are still 55 % of the CPU.
+
+The step response after ten cycles moved from about -12.3 ps with gear at 6 ps to -9.9 ps with
+trap at 8 ps, so step_err_pct rose by 5 points at tt. Trap's ring is nearer its converged period,
+but no 4 ps run has been made to show which of the two responses is right, so the method change
+is not yet confirmed. Slow was not run on this change.
