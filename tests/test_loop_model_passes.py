@@ -166,7 +166,7 @@ def test_restart_run_keeps_only_its_written_vectors(bench):
 
 def test_bias_pass_on_the_schematic_starts_from_the_guesses(bench, tmp_path):
     header = CASES / "vco_header_slow.spice"
-    passes = bench.bias_passes(header, CASES / "vco_cells.spice", tmp_path, lambda: (3, None, 1.4, 0.0),
+    passes = bench.bias_passes(header, CASES / "vco_cells.spice", tmp_path, "bias", lambda: (3, None, 1.4, 0.0),
                                ["settle"], None, None)
     assert [item.name for item in passes] == ["bias"]
     deck = passes[0].build()
@@ -175,7 +175,7 @@ def test_bias_pass_on_the_schematic_starts_from_the_guesses(bench, tmp_path):
 
 def test_bias_pass_on_the_flat_block_starts_cool(bench, tmp_path):
     header = CASES / "vco_header_slow.spice"
-    passes = bench.bias_passes(header, CASES / "vco_core_flat.spice", tmp_path, lambda: (3, None, 1.4, 0.0),
+    passes = bench.bias_passes(header, CASES / "vco_core_flat.spice", tmp_path, "bias", lambda: (3, None, 1.4, 0.0),
                                ["settle"], None, None)
     assert [(item.name, item.needs) for item in passes] == [("bias_cool", {"settle"}), ("bias", {"bias_cool"})]
     cool = passes[0].build()
