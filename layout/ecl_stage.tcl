@@ -6,7 +6,8 @@ read_kit_devices $build/kit_devices.gds
 file delete -force ecl_stage.mag
 load ecl_stage
 set pmos [generated sg13_hv_pmos w 2.0 l 0.45 nf 24 conn_gates 1 guard 1 viasrc 80 viadrn 80]
-set cap [generated cap_cmim w 7.3 l 7.3]
+set cap_side 6.25
+set cap [generated cap_cmim w $cap_side l $cap_side]
 
 # The cell is mirrored about the horizontal axis at y = axis: the OUTN half (Q1, R1, M1, C2)
 # above it, the OUTP half (Q2, R2, M2, C1) below it. Every shape of the upper half is drawn
@@ -68,7 +69,7 @@ set capx 24.0
 set outy 15.1
 
 proc half {side} {
-    global axis width qx pmosx r1x capx outy pmos cap
+    global axis width qx pmosx r1x capx outy pmos cap cap_side
     set orient [expr {$side > 0 ? 0 : "v"}]
     set suffix [expr {$side > 0 ? 1 : 2}]
     set capname [expr {$side > 0 ? "C2" : "C1"}]
@@ -122,7 +123,7 @@ proc half {side} {
     # delay capacitor: top plate to the output bus, bottom plate to the VSS ring
     wire metal6 2.6 $capx [at $side 9.13] $capx [at $side $outy]
     vias 3 6 $capx [at $side $outy] 1.4 1.4
-    mrect $side metal5 [expr {$capx + 4.25}] 8.13 [expr {$width - 0.3}] 10.13
+    mrect $side metal5 [expr {$capx + $cap_side / 2.0 + 0.6}] 8.13 [expr {$width - 0.3}] 10.13
     vias 1 5 [expr {$width - 0.6}] [at $side 9.13] 0.4 1.0
 
     # VDDA rail along the edge

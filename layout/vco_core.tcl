@@ -58,8 +58,9 @@ set ring 1.5
 set stage_w 34.0
 set stage_h 48.0
 set gap_x 52.0         ;# between the ring columns, sets the length of the straight links
-set fold_pitch 3.0     ;# pair pitch of the folds between the rows
-set port_pitch 1.0     ;# pair pitch of every other ring run and of the ports
+set fold_pitch 4.0     ;# pair pitch of the folds between the rows
+set port_pitch 4.0     ;# pair pitch of the fold ports
+set gap_pitch 4.0      ;# pair pitch of the column-gap links and their ports
 set gap_y 4.0          ;# between the ring rows, for VBN and VBP
 set y_bottom 22.0      ;# lower ring row
 set y_top [expr {$y_bottom + $stage_h + $gap_y}]
@@ -104,12 +105,14 @@ put ecl_stage STAGE4 $left $y_bottom 180
 
 # Link in a column gap between an output at x_out and an input at x_in, straight across
 proc straight_link {x_out x_in base} {
-    global low high pair_low pair_high height port_pitch
+    global low high pair_low pair_high height gap_pitch
     set step [expr {$x_in > $x_out ? 1.5 : -1.5}]
     set xa [expr {$x_out + $step}]
     set xb [expr {$x_in - $step}]
     set xm [expr {($xa + $xb) / 2.0}]
-    foreach {out pair branch} [list $low $pair_low [expr {$xm - $port_pitch / 2.0}] $high $pair_high [expr {$xm + $port_pitch / 2.0}]] {
+    set centre [expr {($pair_low + $pair_high) / 2.0}]
+    foreach {out pair branch} [list $low [expr {$centre - $gap_pitch / 2.0}] [expr {$xm - $gap_pitch / 2.0}] \
+            $high [expr {$centre + $gap_pitch / 2.0}] [expr {$xm + $gap_pitch / 2.0}]] {
         set y1 [expr {$base + $out}]
         set y2 [expr {$base + $pair}]
         ring_path [list [expr {$x_out - $step / 3.0}] $y1 $xa $y1 $xa $y2 $xb $y2 $xb $y1 \
@@ -122,10 +125,10 @@ proc straight_link {x_out x_in base} {
 # Link in a column gap that bends: the lower output reaches the upper input and the upper
 # output the lower input, on two Metal4 columns that run on down to the block edge
 proc bent_link {x_out x_in base} {
-    global low high port_pitch
+    global low high gap_pitch
     set xm [expr {($x_out + $x_in) / 2.0}]
     set sign [expr {$x_in > $x_out ? 1 : -1}]
-    set step [expr {$sign * $port_pitch / 2.0}]
+    set step [expr {$sign * $gap_pitch / 2.0}]
     # lower output to upper input, entering 0.4 um above the centre of each port
     set x_up [expr {$xm - $step}]
     set y1 [expr {$base + $low + 0.4}]
@@ -313,12 +316,12 @@ edge_label ITAILR 7 input metal4 $bias_itail_x 1.0 top
 set mid [expr {($left + $stage_w + $right) / 2.0}]
 edge_label TAPP 8 output metal4 [expr {$left - 3.0 - $port_pitch}] 0.46 top
 edge_label TAPN 9 output metal4 [expr {$left - 3.0}] 0.46 top
-edge_label RING1P 10 output metal4 [expr {$mid - $port_pitch / 2.0}] 0.46 top
-edge_label RING1N 11 output metal4 [expr {$mid + $port_pitch / 2.0}] 0.46 top
+edge_label RING1P 10 output metal4 [expr {$mid - $gap_pitch / 2.0}] 0.46 top
+edge_label RING1N 11 output metal4 [expr {$mid + $gap_pitch / 2.0}] 0.46 top
 edge_label RING2P 12 output metal4 [expr {$east + 3.0}] 0.46 top
 edge_label RING2N 13 output metal4 [expr {$east + 3.0 + $port_pitch}] 0.46 top
-edge_label RING3P 14 output metal4 [expr {$mid + $port_pitch / 2.0}] 0.46
-edge_label RING3N 15 output metal4 [expr {$mid - $port_pitch / 2.0}] 0.46
+edge_label RING3P 14 output metal4 [expr {$mid + $gap_pitch / 2.0}] 0.46
+edge_label RING3N 15 output metal4 [expr {$mid - $gap_pitch / 2.0}] 0.46
 edge_label VBN 16 output metal4 $bias_vbn_x 1.0 top
 
 rect metal3 [expr {$strap_left - 8.0}] $rail_top $strap_left $height
