@@ -242,6 +242,83 @@ def drift_worst(results):
     return max(low for low, _ in results), min(high for _, high in results)
 
 
+# SWING REPLICA
+REPLICA = ROOT / "cells" / "src" / "swing_replica.txt"
+REPLICA_LOAD = ("R4", "R5", "R6")  # in series, the ring load scaled to one tail unit
+REPLICA_DEGEN = "R3"
+REPLICA_NETS = ("vdda", "xvco.xreplica.vrep", "xvco.xreplica.degen")  # supply, low level, tail emitter
+# The kit's rppd: sheet over the drawn width plus 12 nm (6 nm in its subcircuit and 6 nm in its
+# model), and 35 ohm um at each end. Only the ratio of load to degeneration is used, and both are
+# rppd of one width, so the typical sheet serves at every corner.
+RPPD_SHEET = 260.0
+RPPD_WIDTH_BIAS = 0.012e-6
+RPPD_END = 35e-6
+
+
+def rppd_ohms(width, length):
+    return RPPD_SHEET * length / (width + RPPD_WIDTH_BIAS) + 2 * RPPD_END / width
+
+
+def replica_resistors(path=REPLICA):
+    """Typical ohms of the replica's load string and of its tail degeneration, from the cell's description."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"no replica description: {error}") from None
+    found = {}
+    for line in lines:
+        words = line.split(";")[0].split()
+        if len(words) < 2 or words[0] not in REPLICA_LOAD + (REPLICA_DEGEN,):
+            continue
+        sizes = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+        try:
+            if words[1] != "rppd" or sizes.get("m", "1") != "1":
+                raise ValueError("not a single rppd")
+            width, length = (float(sizes[name].removesuffix("u")) * 1e-6 for name in ("w", "l"))
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"{path}: {words[0]} unreadable ({error})") from None
+        found[words[0]] = rppd_ohms(width, length)
+    missing = [name for name in REPLICA_LOAD + (REPLICA_DEGEN,) if name not in found]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)}")
+    return sum(found[name] for name in REPLICA_LOAD), found[REPLICA_DEGEN]
+
+
+def pmos_share_pct(state, nets, load_ohms, degen_ohms):
+    """Percent of the replica's tail current that its pMOS load carries, from node voltages.
+
+    nets names the supply, the replica's low level and its tail emitter. The tail current is read
+    across the degeneration, and what the load resistors do not carry goes through the pMOS.
+    """
+    missing = [net for net in nets if net not in state]
+    if missing:
+        raise BenchError(f"no voltage at {', '.join(missing)}")
+    if not (load_ohms > 0 and degen_ohms > 0):
+        raise BenchError("replica resistors must be positive")
+    supply, low, emitter = (state[net] for net in nets)
+    tail = emitter / degen_ohms
+    if not tail > 0:
+        raise BenchError(f"no replica tail current ({emitter:g} V across the degeneration)")
+    if not low <= supply:
+        raise BenchError(f"replica low level {low:g} V above the supply {supply:g} V")
+    return 100.0 * (1.0 - (supply - low) / load_ohms / tail)
+
+
+def replica_share(sweep, key):
+    """pmos_share_pct at key, from the flat block's own DC start or else an op deck of its own."""
+    state = sweep.states.get(key)
+    if state is None:
+        deck = sweep.folder / "replica.cir"
+        deck.write_text(sweep.start_deck(key, "replica", ("op",)))
+        _, text = capture.run_ngspice(deck, sweep.folder)
+        error = capture.segment_errors(text, ["start_op_done"])["start_op_done"]
+        if error:
+            raise BenchError(f"{error}, see {deck.with_suffix('.log')}")
+        state = read_operating_point(sweep.folder / "replica_op.raw")
+    nets = tuple(sweep.names.net(net) for net in REPLICA_NETS)
+    return pmos_share_pct(state, nets, *replica_resistors())
+
+
 # SWEEP RUNS
 def point_key(code, temp, control, supply=0.0):
     """supply is the VDDA offset from the corner's, in V."""
@@ -872,6 +949,7 @@ def main():
     report.figure("fmin_ghz", lambda: sweep.frequency(first[0]), 1e-9)
     report.figure("fmax_ghz", lambda: sweep.frequency(first[2]), 1e-9)
     report.figure("f_1v2_ghz", lambda: sweep.frequency(first[1]), 1e-9)
+    report.figure("pmos_share_pct", lambda: replica_share(sweep, first[0]), digits=3, required=False)
 
     # A target outside the window is the circuit's miss, which the rows on fmin and fmax
     # already judge, so it is reported and does not void the other figures.
