@@ -268,34 +268,48 @@ stage 3 to stage 4, where both wires take the same length.
 
 | link | net | route |
 | --- | --- | --- |
-| stage 1 to 2 | RING1P/N | column gap: each output climbs to the stage axis, the pair crosses the gap 1 um apart, the port branch leaves from its middle |
+| stage 1 to 2 | RING1P/N | column gap: each output climbs to the stage axis, the pair crosses the gap 4 um apart, the port branch leaves from its middle |
 | stage 2 to 3 | RING2P/N | right fold: the pair forms at the upper axis and runs down to the lower axis |
-| stage 3 to 4 | RING3P/N | column gap: two Metal4 columns 1 um apart, one up and one down, entering the ports 0.4 um off centre |
+| stage 3 to 4 | RING3P/N | column gap: two Metal4 columns 4 um apart, one up and one down, entering the ports 0.4 um off centre |
 | stage 4 to 1 | TAPP/TAPN | left fold, the mirror of the right one |
 
 - Every ring wire is 0.46 um, horizontal on Metal3 and vertical on Metal4, with one Via3 at each
   corner.
-- Each pair leaves for the block edge on two Metal4 columns 1 um apart. The top edge is as far
+- Each pair leaves for the block edge on two Metal4 columns 4 um apart. The top edge is as far
   above the upper row's pair (23.5 um over the row base) as the bottom edge is below the lower
-  row's link, so all four branches are 31.3 um long. RING1, RING2 and TAP leave at the top edge,
+  row's link, so the branches are 31.3 um long (RING1's low net 1.5 um longer, since its pair
+  crosses the gap 2 um either side of the axis). RING1, RING2 and TAP leave at the top edge,
   RING3 at the bottom edge.
-- The fold pairs run 3 um apart between the rows. At 1 um, their 52 um run gave the folds about
+- The fold pairs run 4 um apart between the rows. At 1 um, their 52 um run gave the folds about
   3.5 fF (10%) more than the links in the column gap.
+- Every pair was first drawn 1 um apart (3 um for the fold runs). A ring pair's coupling counts
+  twice in differential operation, so the pairs were spaced to 4 um, which took the pair coupling
+  from 7.7 to 8.6 fF down to 3.0 to 5.1 fF.
 
 The wiring capacitance of each ring net, summed over the coupling capacitors of the pex netlist
-(`signoff run signoff/vco_core.toml --only drc,lvs,pex -j 2` on commit 6b4b4b4):
+(`signoff run signoff/vco_core.toml --only drc,lvs,pex -j 3` on e542c20). The pair coupling is
+the part to the other net of the pair, and the differential load is the total plus the pair
+coupling once more (grounded wiring plus twice the coupling). Coupling to the other ring nets is
+under 0.3 fF a net and is counted as grounded.
 
-| net | fF | net | fF |
+| net | total, fF | pair coupling, fF | differential load, fF |
 | --- | --- | --- | --- |
-| RING1P | 36.50 | RING1N | 36.00 |
-| RING2P | 35.82 | RING2N | 36.64 |
-| RING3P | 35.68 | RING3N | 35.24 |
-| TAPP | 36.39 | TAPN | 35.75 |
+| TAPP | 34.35 | 5.06 | 39.41 |
+| TAPN | 33.22 | 5.06 | 38.28 |
+| RING1P | 31.35 | 2.97 | 34.33 |
+| RING1N | 30.67 | 2.97 | 33.64 |
+| RING2P | 33.29 | 5.06 | 38.35 |
+| RING2N | 34.60 | 5.06 | 39.66 |
+| RING3P | 31.45 | 3.43 | 34.87 |
+| RING3N | 31.03 | 3.43 | 34.46 |
 
-All eight lie between 35.2 and 36.6 fF, within 2.1% of their mean (36.0 fF). About 24 fF of each is inside the two stages it
-joins (OUTP 18.1 fF and INP 5.9 fF in ecl_stage alone), which is well above the 15 fF wire
-estimate in cells/src/ecl_stage.txt. The outer net of a fold (RING2N, TAPP) carries about 1 fF
-more routing than the inner one, and an INP carries 0.4 fF more than an INN inside the stage.
+The differential loads lie between 33.6 and 39.7 fF, with a mean of 36.6 fF, which is the wire
+estimate on each output in cells/src/ecl_stage.txt. The folds keep about 5 fF more than the
+column-gap links, because their pairs run twice as far. With the pairs 1 um apart (6b4b4b4) the
+totals were 35.2 to 36.6 fF and the pair coupling 7.7 to 8.6 fF, so the differential load was
+about 44 fF against the former 15 fF estimate. About 24 fF of each net is inside the two stages
+it joins (OUTP 18.1 fF and INP 5.9 fF in ecl_stage alone, where INP and INN cross on Metal2
+0.9 um apart).
 
 ### Bias and supplies
 
@@ -332,14 +346,14 @@ the 1.2 um VSS straps (2.4 mA, which carry at most half a row), the side straps 
 | IZTC | Metal3 | x 31.565 to 31.965 | bottom |
 | ITAILV | Metal4 | x 8.5 to 9.5 | top |
 | ITAILR | Metal4 | x 250.9 to 251.9 | top |
-| TAPP | Metal4 | x 414.77 to 415.23 | top |
+| TAPP | Metal4 | x 411.77 to 412.23 | top |
 | TAPN | Metal4 | x 415.77 to 416.23 | top |
-| RING1P | Metal4 | x 478.27 to 478.73 | top |
-| RING1N | Metal4 | x 479.27 to 479.73 | top |
+| RING1P | Metal4 | x 476.77 to 477.23 | top |
+| RING1N | Metal4 | x 480.77 to 481.23 | top |
 | RING2P | Metal4 | x 541.77 to 542.23 | top |
-| RING2N | Metal4 | x 542.77 to 543.23 | top |
-| RING3P | Metal4 | x 479.27 to 479.73 | bottom |
-| RING3N | Metal4 | x 478.27 to 478.73 | bottom |
+| RING2N | Metal4 | x 545.77 to 546.23 | top |
+| RING3P | Metal4 | x 480.77 to 481.23 | bottom |
+| RING3N | Metal4 | x 476.77 to 477.23 | bottom |
 | VBN | Metal4 | x 275.0 to 276.0 | top |
 | VDDA | Metal3 | x 398.5 to 406.5 | top |
 | VSS | Metal2 | x 406.5 to 551.5, y 0 to 1.5 | bottom |
