@@ -510,6 +510,12 @@ fast the curve of code 1 ends at 2.393 GHz, so the loop could not lock at 2.5 GH
 design review found the same (Review of the sixth landing, R30). These figures are the starting
 point for the ring's re-centring, and no circuit was changed for them.
 
+With the ring pairs 4 um apart, C1 and C2 at 60 fF and the wire estimate at the drawn block's
+36.6 fF, the flat block gives f(0.6 V) 1.423, 1.524 and 1.671 GHz, f(1.8 V) 3.146, 3.227 and
+2.895 GHz and KVCO 1.488, 1.372 and 1.465 GHz/V at tt, slow and fast (e542c20 and 75f20c0, the
+corner temperature alone), 1.03 to 1.09 of the schematic in frequency. The runs and the ratios
+before and after are in the ring oscillator core notes (Re-centring on the drawn wiring).
+
 ## Sign-off configuration
 
 signoff/vco_core.toml (kind analog) lists the four cells and the assembled block with their

@@ -190,3 +190,99 @@ gave the same figures before and after the change (code 3, f(0.6 V) 1.347 GHz, f
 A bench includes a hand-written level only where signoff's netlist does not already define its
 subcircuits (capture.own_levels), so that a drawn block's extracted netlist is not redefined by
 its schematic level.
+
+## Re-centring on the drawn wiring
+
+On its drawn wiring the ring ran at 0.83 to 0.89 of the schematic, because each ring net carried
+about 44 fF in differential operation (35 to 37 fF of grounded wiring and twice the pair's 7.7 to
+8.6 fF of coupling) against the schematic's 15 fF estimate. Three changes move the load from the
+delay capacitors into the wiring, so that the schematic and the drawn block see the same total:
+
+- The ring pairs in vco_core are drawn 4 um apart (were 1 um, and 3 um for the fold runs), which
+  brings the pair coupling down to 3.0 to 5.1 fF and the differential load to 33.6 to 39.7 fF a net,
+  36.6 fF on average (Layout, Ring).
+- C1 and C2 of ecl_stage fall from 7.3 by 7.3 um (81 fF) to 6.25 by 6.25 um (60 fF), by the
+  difference between the new differential load and the former 15 fF estimate.
+- The wire estimate on each stage output is now 36.6 fF, the mean differential load of the eight
+  ring nets from the extraction after the change.
+
+The schematic runs are `signoff sim signoff/atrevo.toml vco --corner C --samples 0 -j 1 --at temp=T`
+and the drawn block's the same on the scratch configuration of Layout, vco bench at three corners.
+With `--at` each corner runs at its own temperature in a folder of its own, so these runs leave
+out the drift, pushing and curvature points. The figures before are the README's (schematic, 67f9071)
+and the layout notes' (drawn, 4b639c0, 2c61f7c and 05a2f7e). After is the cells of e542c20, with the
+bench of 75f20c0 for the runs that print pmos_share_pct.
+
+| figure | tt 27 C | slow 125 C | fast -40 C |
+| --- | --- | --- | --- |
+| code, schematic and drawn | 3, 3 | 5, 5 | 1, 1 |
+| f(0.6 V) before, schematic and drawn, GHz | 1.347, 1.147 | 1.401, 1.251 | 1.627, 1.344 |
+| f(1.8 V) before, schematic and drawn, GHz | 3.070, 2.620 | 3.102, 2.709 | 2.861, 2.393 |
+| KVCO before, schematic and drawn, GHz/V | 1.511, 1.146 | 1.337, 1.050 | 1.554, none |
+| ratio before, f(0.6 V), f(1.8 V), KVCO | 0.852, 0.853, 0.758 | 0.893, 0.873, 0.785 | 0.826, 0.836, none |
+| f(0.6 V) after, schematic and drawn, GHz | 1.346, 1.423 | 1.400, 1.524 | 1.626, 1.671 |
+| f(1.8 V) after, schematic and drawn, GHz | 3.068, 3.146 | 3.100, 3.227 | 2.859, 2.895 |
+| f(1.2 V) after, schematic and drawn, GHz | 2.186, 2.293 | 2.336, 2.468 | 1.956, 2.032 |
+| KVCO after, schematic and drawn, GHz/V | 1.509, 1.488 | 1.336, 1.372 | 1.553, 1.465 |
+| ratio after, f(0.6 V), f(1.8 V), KVCO | 1.057, 1.025, 0.986 | 1.089, 1.041, 1.027 | 1.028, 1.013, 0.943 |
+| runs after, schematic and drawn (below) | s1tt, d1tt | s4slow, d3slow | s2fast, d1fast |
+| CPU s after, schematic and drawn | 102, 338 | 92, 305 | 124, 272 |
+
+| run | configuration, corner and temperature | commit | CPU s, wall s |
+| --- | --- | --- | --- |
+| s1tt | signoff/atrevo.toml, tt 27 C | e542c20 | 102, 116 |
+| d1tt | scratch_drawn.toml, tt 27 C | e542c20 | 338, 354 |
+| d1fast | scratch_drawn.toml, fast -40 C | e542c20 | 272, 286 |
+| s2fast | signoff/atrevo.toml, fast -40 C | 75f20c0 | 124, 127 |
+| d2fast | scratch_drawn.toml, fast -40 C | 75f20c0 | 262, 267 |
+| s4slow | signoff/atrevo.toml, slow 125 C | 75f20c0 | 92, 92 |
+| d3slow | scratch_drawn.toml, slow 125 C | 75f20c0 | 305, 308 |
+| s3fast, s3tt | signoff/atrevo.toml, fast -40 C and tt 27 C, load resistors of 2.35 kohm | 75f20c0 and the change below | 138, 139; 110, 111 |
+| s5fast, s5tt | signoff/atrevo.toml, fast -40 C and tt 27 C, load resistors of 1.66 kohm | 75f20c0 and the change below | 117, 117; 137, 140 |
+
+Each run is `signoff sim CONFIG vco --corner C --samples 0 -j 1 --at temp=T`, one at a time on
+one core, with at most three ngspice processes of these runs at once. d2fast gives the same
+frequencies as d1fast, since the two commits hold the same cells.
+
+The schematic's own figures hardly move (at most 0.002 GHz and 0.002 GHz/V), so the change keeps
+the schematic rows where they were. The drawn block now runs faster than the schematic, by 5.7 %
+at f(0.6 V) and 2.5 % at f(1.8 V) at tt, 8.9 and 4.1 % at slow and 2.8 and 1.3 % at fast. The 3 %
+aim is met at f(1.8 V) at tt and fast and at both points at fast, but not at f(0.6 V) at tt nor at
+slow. Fitting the tt ratios before and after to a load of C1, plus k times the differential wiring,
+plus a device share, gives k of 0.90 at f(1.8 V) and 0.82 at f(0.6 V), so the drawn wiring acts as
+about 30 to 33 fF. The gap is not in the bias: at VCTRL 0.6 V the operating points of the two
+agree within 0.1 % in the stage's degeneration voltage and within 3 mV on VBN, VBP and the replica's
+low level at slow and at fast (s4slow against d3slow, s2fast against d2fast). Nor is it in the
+pMOS junctions, whose areas and perimeters in the schematic (ng 24) and the extraction (24 single
+fingers) agree, or in coupling to the other ring nets, which is under 0.3 fF a net. Its cause has
+not been found, and the estimate stays at the extracted 36.6 fF until it is.
+
+### Load resistors at fast -40 C
+
+At fast and -40 C with code 1 and VCTRL 0.6 V the replica's pMOS carries 0.14 % of its tail current
+on the schematic (s2fast) and on the drawn block (d2fast, from the DC start's node voltages), so the
+swing loop is saturated there and the ring runs at the R1 C floor. R1 and R2 of 1.2 kohm (1.08 kohm
+at bcs) give the 86 uA replica tail (258 uA a stage) only 0.31 V. Two sizes were tried on the
+schematic, with R4 to R6 of swing_replica scaled the same way, and neither is committed:
+
+| R1, R2 (and R4 to R6) | corner | f(0.6 V), GHz | f(1.8 V), GHz | KVCO, GHz/V | pmos_share_pct | run |
+| --- | --- | --- | --- | --- | --- | --- |
+| w 1 l 4.35 um, 1.19 kohm (now) | fast -40 C | 1.626 | 2.859 | 1.553 | 0.14 | s2fast |
+| | tt 27 C | 1.346 | 3.068 | 1.509 | | s1tt |
+| | slow 125 C | 1.400 | 3.100 | 1.336 | 33.1 | s4slow |
+| w 0.5 l 4.35 um, 2.35 kohm | fast -40 C | 1.153 | 3.102 | 1.564 | 33.6 | s3fast |
+| | tt 27 C | 1.349 | 3.137 | 1.402 | 52.1 | s3tt |
+| w 0.5 l 3.0 um, 1.66 kohm | fast -40 C | 1.214 | 3.002 | 1.603 | 6.45 | s5fast |
+| | tt 27 C | 1.272 | 3.113 | 1.460 | 32.3 | s5tt |
+
+With 2.35 kohm the shunt conducts at fast -40 C and f(0.6 V) falls from 1.626 to 1.153 GHz, while
+f(1.8 V) rises to 3.102 GHz, so the fast cold curve spans more than the 1.55 to 3.0 GHz aimed at.
+At tt the curve steepens below 1.3 V and flattens above it, so KVCO at 2.5 GHz falls to 1.402 GHz/V,
+out of kvco_typical, and the V2I's M, Rm and Icomp would have to be refit with it. The drawn R1 of
+0.5 um width fits the cell as it is (DRC and LVS pass with it, `signoff run signoff/vco_core.toml
+--only drc,lvs,pex -j 2`), but it was not committed, because the refit of the V2I that it needs
+has not been made.
+
+The pmos_share_pct figures of s4slow and of the drawn block were computed again from their node
+voltages with the load of the cells that ran, since the bench reads the load resistors from the
+cell description when it prints the figure, and that description had moved on during those runs.
