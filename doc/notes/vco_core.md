@@ -286,3 +286,47 @@ has not been made.
 The pmos_share_pct figures of s4slow and of the drawn block were computed again from their node
 voltages with the load of the cells that ran, since the bench reads the load resistors from the
 cell description when it prints the figure, and that description had moved on during those runs.
+
+### Whole corners after the change
+
+The whole vco bench (corner, drift, pushing and both temperature ends) on the schematic,
+`signoff sim signoff/atrevo.toml vco --corner tt,slow,fast --samples 0 -j 2` on 9b33e8b
+(1507 s of CPU, 912 s wall), and on the drawn block at tt, `signoff sim signoff/scratch_drawn.toml
+vco --corner tt --samples 0 -j 1` on 9b33e8b (1320 s of CPU, 1371 s wall):
+
+| figure | tt, schematic | tt, drawn | slow, schematic | fast, schematic |
+| --- | --- | --- | --- | --- |
+| code | 3 | 3 | 5 | 1 |
+| f(0.6 V), f(1.8 V), GHz | 1.346, 3.068 | 1.423, 3.146 | 1.400, 3.100 | **1.626**, 2.859 |
+| KVCO at 1.6, 2.5 and 2.8 GHz, GHz/V | 1.445, 1.509, 1.423 | 1.392, 1.488, 1.398 | 1.660, 1.336, 1.243 | none, 1.553, 1.541 |
+| drift, worst f(0.6 V) and f(1.8 V), GHz | 1.376, 2.932 | 1.455, 3.012 | 1.447, 2.692 | 1.626, 2.768 |
+| pushing, GHz/V | 0.025 | 0.017 | **not measured** | 0.014 |
+| pmos_share_pct | 5.6 | 6.0 | 33.1 | 0.14 |
+
+| temperature end | tt -40 C | tt 125 C | slow -40 C | fast 125 C |
+| --- | --- | --- | --- | --- |
+| schematic: code, f(0.6 V), f(1.8 V), KVCO | 3, 1.385, 3.247, **1.701** | 4, 1.422, 3.224, 1.485 | 4, 1.277, 3.102, 1.490 | 2, 1.498, 2.898, 1.380 |
+| drawn: code, f(0.6 V), f(1.8 V), KVCO | 3, 1.465, 3.318, 1.660 | 4, 1.516, 3.294, 1.475 | not run | not run |
+| pmos_share_pct, schematic and drawn | 5.0, 5.6 | 20.7, 20.9 | 18.8 | -0.2 |
+
+The schematic gives the README's figures to within 0.002 GHz and 0.002 GHz/V at every corner and
+temperature end, so range_low at fast -40 C, kvco_temperature_ends at tt -40 C and ring_top_slow
+are missed as before. On the drawn block at tt every vco row now holds, kvco_temperature_ends
+included (1.660 GHz/V at -40 C), where before range_high, kvco and kvco_typical were missed.
+
+At slow the pushing point at VDDA +50 mV stopped in the transient operating point with "timestep
+too small" at xsensor_bias.xq1a, an HBT of ptat_bias, so pushing_ghz_v was not printed and the row
+has no figure. The bench reaches that point with alter from the state solved at the corner VDDA,
+and VCTRL of 2.5 GHz is now 1.3206 V. With the former cells (C1 and C2 of 81 fF, 15 fF estimate) the
+same bench measures the point, `signoff sim signoff/atrevo.toml vco --corner slow --samples 0 -j 2`
+with the cells of 08ed383 and the bench of 9b33e8b (425 s of CPU): VCTRL 1.319 V, 2.4947 and
+2.5049 GHz at VDDA -50 and +50 mV, pushing 0.1026 GHz/V, and every other figure within 0.002 of the
+new cells'. The ring itself is unchanged there, so the failure is one of the bench's start at a
+moved supply, which met this point by chance before. It must be mended (for example a moved-VDDA
+point that fails from the solved state tried once more from its own DC operating point, as the
+flat block's points are) before this change can go to main, since the pushing row at slow is met
+there today.
+
+A share of -0.2 % at fast 125 C is the floor of the measurement. The resistor current is read with
+the typical rppd ratio and the tail current from the emitter, so the figure is good to a few tenths
+of a percent, and a share near zero means that the pMOS is off.
