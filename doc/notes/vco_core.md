@@ -330,3 +330,11 @@ there today.
 A share of -0.2 % at fast 125 C is the floor of the measurement. The resistor current is read with
 the typical rppd ratio and the tail current from the emitter, so the figure is good to a few tenths
 of a percent, and a share near zero means that the pMOS is off.
+
+The drawn block at fast, `signoff sim signoff/scratch_drawn.toml vco --corner fast --samples 0 -j 1`
+on 243337a (1344 s of CPU, 1342 s wall): code 1, f(0.6 V) **1.671** and f(1.8 V) 2.895 GHz, KVCO
+1.465 GHz/V at 2.5 GHz (VCTRL 1.525 V) and 1.443 at 2.8 GHz, 1.6 GHz below the curve, drift 1.671
+and 2.807 GHz, pushing 0.0055 GHz/V and pmos_share_pct 0.14. At fast 125 C it takes code 2 with
+1.533 and 2.920 GHz and KVCO 1.318 GHz/V (share -0.18). So at fast the drawn block now reaches
+2.5 GHz and covers range_high, and misses range_low as the schematic does, which is the load resistor
+and code 1 repair above. The drawn block was not run at slow as a whole corner.
