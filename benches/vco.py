@@ -629,6 +629,13 @@ class Sweep:
             if isinstance(self.results[key], Exception) and not key[3] and key not in failed[:1]:
                 self.solved_start(key)
 
+        # A moved VDDA that still failed starts from the state solved at its VCTRL. At slow the +50 mV
+        # point stopped on its time step in ptat_bias from the guesses once C1 and C2 were 60 fF.
+        for key in keys:
+            level = point_key(*key[:3])
+            if isinstance(self.results[key], Exception) and key[3] and level in self.states:
+                self.start_from(level, [key])
+
     def solved_start(self, key):
         """Run key from nodesets of its own DC operating point.
 

@@ -858,3 +858,19 @@ The step response after ten cycles moved from about -12.3 ps with gear at 6 ps t
 trap at 8 ps, so step_err_pct rose by 5 points at tt. Trap's ring is nearer its converged period,
 but no 4 ps run has been made to show which of the two responses is right, so the method change
 is not yet confirmed. Slow was not run on this change.
+
+### Reference runs at 4 ps
+
+Both ten-cycle runs were run by hand at 4 ps with gear and with trap, from one phase-pass state at
+tt (the decks of the trap change, started at 2.001 ns, on the cells of f23ff21), about 870 s of CPU
+each.
+
+| method at 4 ps | first FB period | step response, cycles 1 and 10 | plain run's phase error, cycles 0 to 10 |
+|---|---|---|---|
+| gear | 12.837 ns | -40.1, -9.5 ps | 0.8 rising to 209.1 ps |
+| trap | 12.812 ns | -40.0, -4.3 ps | -2.6, up to 52.0, back to 25.4 ps |
+
+Gear still slows the ring at 4 ps (its plain run drifts by 209 ps over ten cycles), while trap
+stays within 52 ps, so trap at 8 ps is kept. The step response after ten cycles still differs by
+5 ps between trap at 4 and at 8 ps (-4.3 against -9.3 ps), with neither plain run in lock, so
+step_err_pct carries a few points of integration error until the runs start in lock.
