@@ -633,7 +633,11 @@ class Sweep:
         # point stopped on its time step in ptat_bias from the guesses once C1 and C2 were 60 fF.
         for key in keys:
             level = point_key(*key[:3])
-            if isinstance(self.results[key], Exception) and key[3] and level in self.states:
+            if not isinstance(self.results[key], Exception) or not key[3]:
+                continue
+            if level not in self.states:
+                self.solved_start(level)
+            if level in self.states:
                 self.start_from(level, [key])
 
     def solved_start(self, key):
