@@ -170,15 +170,19 @@ the same corner, gives -79.02 dBc (at most -35) on e4291bc. Eight mismatch sampl
 **layout** (signoff/vco_core.toml, kind analog): vco_core, the V2I, ring_bias, swing_replica and
 the four ring stages, is drawn by Magic scripts (layout/), 554.0 by 128.8 um, with zero DRC errors
 in the kit's KLayout deck and an LVS match for the block and for each of its four cells. The ring
-is folded two by two, so the eight ring nets carry 35.2 to 36.6 fF of wiring each. The d2s
+is folded two by two with each ring pair 4 um apart, so each ring net carries 33.6 to 39.7 fF in
+differential operation (grounded wiring and twice the pair coupling), which the schematic's wire
+estimate (36.6 fF) and its 60 fF delay capacitors now share. The d2s
 converters sit one level up. The PLL's benches still simulate the schematic, but every bench maps
 its probes, guesses and initial conditions onto the flat block through one module
 (benches/drawn.py), and each point of the flat block starts from its own operating point solved with
 the HBTs' self-heating off. On the extracted layout (the vco bench in a scratch configuration that
-lists vco_core, on 4b639c0, 2c61f7c and 05a2f7e) the captured codes are 3, 5 and 1 at tt, slow and
-fast, f(0.6 V) is 1.147, 1.251 and 1.344 GHz, f(1.8 V) 2.620, 2.709 and 2.393 GHz, and KVCO 1.146
-and 1.050 GHz/V at tt and slow, with no 2.5 GHz point at fast -40 C, so the ring must be re-centred
-on its drawn wiring. The analog configuration's row, the V2I's code table, is judged on the flat
+lists vco_core, on e542c20, at each corner's own temperature) the captured codes are 3, 5 and 1 at
+tt, slow and fast, f(0.6 V) is 1.423, 1.524 and 1.671 GHz, f(1.8 V) 3.146, 3.227 and 2.895 GHz, and
+KVCO 1.488, 1.372 and 1.465 GHz/V, 0.94 to 1.09 of the schematic (doc/notes/vco_core.md,
+re-centring on the drawn wiring). The drawn block now runs up to 9 % faster than the schematic at
+f(0.6 V), for a cause not yet found, and the load resistors, the lowest code and the V2I refit that
+range_low at fast -40 C needs are not done. The analog configuration's row, the V2I's code table, is judged on the flat
 block and gives 1.607, 1.977 and 1.158 % at tt, slow and fast (at most 5), but stays pending
 because ptat_bias, d2s and the divider stage beside it are not drawn. The layout fault (the tail
 via of ecl_stage left out) is caught by LVS.
@@ -213,9 +217,9 @@ these minutes:
 | outgate | 4.6, 3.9, 4.1 | | |
 | logic | 0.9 (no corner) | | |
 
-The loop bench's two ten-cycle runs are still its largest cost. At 8 ps in place of 6 ps they took
-a quarter less CPU but moved the step response after ten cycles by 3.8 ps, so they stay at 6 ps
-(doc/notes/loop.md, run time). The spur bench's search and ripple deck, the outgate deck on KLU and
+The loop bench's two ten-cycle runs are still its largest cost. They now run on trap at 8 ps from
+the phase pass's own state, since gear slowed the ring even at 4 ps, and the start solves its bias
+at VPRE and runs 60 ns (doc/notes/loop.md, start from a solved bias). The spur bench's search and ripple deck, the outgate deck on KLU and
 the model bench's tuning points at 50 steps a cycle were cut with their figures kept.
 
 The open rows, with their figures, are in signoff/pending, which CI prints. The output-path bench,
