@@ -347,9 +347,13 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
      - high
      - On its drawn wiring the ring does not cover the range, and at fast and -40 C it has no
        2.5 GHz point.
-     - Open. The flat block now runs in the vco bench, which gives the figures to re-centre from.
-     - vco bench on the flat block in a scratch configuration, tt, slow and fast (layout notes);
-       vco_core_layout pending.
+     - Partly done. The ring pairs are drawn 4 um apart, C1 and C2 of ecl_stage fell to 60 fF and
+       the schematic's wire estimate is the extracted differential load (36.6 fF), so the drawn
+       block runs at 0.94 to 1.09 of the schematic. The load resistors, the lowest code and the V2I
+       refit are open: any R1 that makes the pMOS shunt conduct at fast -40 C pulled tt KVCO below
+       kvco_typical.
+     - vco bench on the flat block and on the schematic at tt, slow and fast (ring oscillator core
+       notes, re-centring on the drawn wiring); vco_core_layout and range_low pending.
    * - R31
      - medium
      - The analog configuration's bench never simulated the drawn block, and the v2i bench's
@@ -376,6 +380,7 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
    * - R34
      - high
      - The ten-cycle runs do not start in lock, which hides the detector's gain near lock.
-     - Open. The ten-cycle runs' first FB period moves with the time step (12.887 ns at 6 ps,
-       12.944 ns at 8 ps at tt), so part of the drift is the integration's (loop notes, run time).
+     - Open. Gear slowed the ring even at 4 ps, so the runs moved to trap at 8 ps (loop notes,
+       reference runs at 4 ps). A start that corrects VCTRL from the phase pass's ring frequency
+       and puts REF 20 ns after the restart is being tried on a branch, not on main.
      - The loop bench's start check still allows 0.5 ns on the first period.
