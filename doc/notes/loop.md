@@ -874,3 +874,38 @@ Gear still slows the ring at 4 ps (its plain run drifts by 209 ps over ten cycle
 stays within 52 ps, so trap at 8 ps is kept. The step response after ten cycles still differs by
 5 ps between trap at 4 and at 8 ps (-4.3 against -9.3 ps), with neither plain run in lock, so
 step_err_pct carries a few points of integration error until the runs start in lock.
+
+## Ten-cycle runs started in lock: first attempt
+
+We tried to start the ten-cycle runs in lock on a branch that was not merged. It made three
+changes:
+- PRESET falls 10 ns before the start pass saves its state. When PRESET was released in the run
+  from the state, VCTRL was pulled by 2 mV at tt, and the filter took 30 ns to restore it.
+- The phase pass runs again with VCTRL moved by the ring's period error over KVCO, until 32 ring
+  periods at the end of the pass are within 0.5 ps of REF's. It takes one to three runs of about
+  160 s of CPU each.
+- REF starts at the first FB edge 20 ns after the restart.
+
+The plain run then had to keep every FB period within 2 ps of REF's and its phase error within
+10 ps. A 0 V probe between cp and the filter gave the charge per cycle for the near-lock gain.
+
+`signoff sim signoff/atrevo.toml loop --corner tt,slow,fast -j 3` on the cells of 49900df gave the
+figures below.
+
+| corner | VCTRL, settled to corrected | 32 ring periods at the end | first FB period | plain run, worst period and phase |
+|---|---|---|---|---|
+| tt | 1.40021 to 1.40534 V (two runs) | 12.80033 ns | 12.8019 ns | -12.51 ps, -89.68 ps |
+| slow | 1.31771 to 1.32425 V (three runs) | 12.80015 ns | 12.8037 ns | not read (the run had not ended at the time of writing) |
+| fast | 1.56986 to 1.57020 V (one run) | 12.80006 ns | 12.8081 ns | -19.78 ps, -137.54 ps |
+
+- The open-loop frequency is now right to within 0.1 ps of the FB period.
+- Once EN rises and REF runs, the FB period shortens by 12 to 20 ps within ten cycles. The phase
+  error runs to -90 ps at tt and -138 ps at fast.
+- The closed loop therefore pulls VCTRL away from the open-loop point. The settling run locks
+  with a static phase error near -12 ps, so the pump has a net charge per cycle at zero error.
+  That charge, or a kick when the PFD is enabled, is the likely cause; it was not isolated.
+- With that check the ten-cycle rows have no figure, so the change was not merged.
+
+The next step is to measure the pump's charge per cycle with the probe over the first REF
+cycles. The run would then start at the settled phase error rather than at zero, or move the
+filter's state by that charge.
