@@ -895,12 +895,12 @@ figures below.
 | corner | VCTRL, settled to corrected | 32 ring periods at the end | first FB period | plain run, worst period and phase |
 |---|---|---|---|---|
 | tt | 1.40021 to 1.40534 V (two runs) | 12.80033 ns | 12.8019 ns | -12.51 ps, -89.68 ps |
-| slow | 1.31771 to 1.32425 V (three runs) | 12.80015 ns | 12.8037 ns | not read (the run had not ended at the time of writing) |
+| slow | 1.31771 to 1.32425 V (three runs) | 12.80015 ns | 12.8037 ns | -20.52 ps, -172.61 ps |
 | fast | 1.56986 to 1.57020 V (one run) | 12.80006 ns | 12.8081 ns | -19.78 ps, -137.54 ps |
 
 - The open-loop frequency is now right to within 0.1 ps of the FB period.
 - Once EN rises and REF runs, the FB period shortens by 12 to 20 ps within ten cycles. The phase
-  error runs to -90 ps at tt and -138 ps at fast.
+  error runs to -90 ps at tt, -173 ps at slow and -138 ps at fast.
 - The closed loop therefore pulls VCTRL away from the open-loop point. The settling run locks
   with a static phase error near -12 ps, so the pump has a net charge per cycle at zero error.
   That charge, or a kick when the PFD is enabled, is the likely cause; it was not isolated.
