@@ -51,7 +51,7 @@ FIT_STEP = 5e-12
 
 # SETTLING RUN
 PRESET_CYCLES = 24
-SETTLE_CYCLES = 320  # the latest lock, 2.15 us at slow, and LOCK_CYCLES after it
+SETTLE_CYCLES = 400  # at 320 the slow corner had not locked in the clean-clone run of 8091407
 SETTLE_LAG = 2e-9  # FB behind REF at loop close
 SETTLE_STEP = 100e-12  # at 200 ps the run stopped on its time step at fast in every run
 FINAL_CYCLES = 16
