@@ -365,10 +365,12 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
    * - R32
      - high
      - The clean-clone CI run takes 260 to 300 CPU-minutes, too long for a two-core machine.
-     - Partly done. The spur bench's search and ripple deck, the outgate deck on KLU and the model
-       bench's steps were cut. The loop bench's ten-cycle runs at 8 ps moved the step response by
-       3.8 ps, so they stay at 6 ps.
-     - Open: CI time in the README, still over 200 CPU-minutes.
+     - Partly done. The spur bench's search and ripple deck, the outgate deck on KLU, the model
+       bench's steps, the pfd deck's unread cases and the vco bench's unread points were cut. The
+       loop bench's start is shorter, its settling run needs no rerun, and its ten-cycle runs use
+       trap at 8 ps from the phase pass's state.
+     - Open: the clean-clone run of 8091407 gave 328.3 CPU-minutes on a machine that was also
+       running other simulations, so the cut is not shown (CI time in the README).
    * - R33
      - medium
      - The divider's IZTC stage bias was taken out because the whole-loop start at fast stopped.

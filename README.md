@@ -30,8 +30,8 @@ V2I, detector and comparator bank move to 4 bits in later work (review item R12)
 
 ## Results
 
-The last clean-clone CI run, of 4faa9f3, failed on the model bench at slow, which a027209 mends
-(CI time, below), and no clean-clone run has been made since. The project has five planted faults,
+The last clean-clone CI run, of 8091407, failed on the loop bench's settling run at slow, which
+e27008f mends (CI time, below), and no clean-clone run has been made since. The project has five planted faults,
 one of them on a model row. The figures below name their runs. All are on the schematic with the estimated wire
 loads. Those marked model come from the Python loop model or the real-number loop fitted to
 transistor runs at the same corner. Since the model runs of 9da8c3b the detector was reweighted
@@ -195,27 +195,25 @@ period at tt, slow and fast, since the gating NAND became a nand2_2 behind two b
 kit flops on CKV no longer retime the enable, so some EN phases make a short first pulse in a design
 deck (doc/notes/outgate.md), which the output-path bench will judge.
 
-**CI time.** The clean-clone CI run of 4faa9f3 (empty HOME, `.ci/run`) took 51.5 minutes of wall
-time and 267.9 minutes of CPU on eight cores, still 68 over the 200 that a two-core machine allows.
-It failed: the model bench stopped at slow in the jitter estimate, where the swing runs' VBP levels
-had taken the name of the stage's kick levels, so the model rows at slow had no figure and the new
-model-row fault could not be judged. a027209 gives the VBP levels their own name again, and on a clone of it `signoff sim signoff/atrevo.toml model --corner slow` ran through (bw_2g8 1.535 MHz, pm_2g8 61.6 deg, lock 7.89 us, random jitter 39.59 ps, 371 s of CPU). Every other
-failed item of that run is on signoff/pending, signoff/vco_core.toml ended in SIGNOFF OPEN with its
-fault caught, and lint, synthesis and 538 tests passed. Each run folder's first to last file gave
-these minutes:
+**CI time.** The clean-clone CI run of 8091407 (empty HOME, `.ci/run`) took 67.3 minutes of wall
+time and 328.3 minutes of CPU. For its first 40 minutes the machine also ran six ngspice runs of a
+loop trial, so every bench took about twice its earlier wall time, and these figures do not show
+whether the CPU cuts below bring the run under the 200 minutes that a two-core machine allows. It
+failed because the settling run at slow had not locked within its 320 REF cycles. Its phase error
+was still creeping (43 ps over the last 128 cycles, against 20), so lock, count, correction_sign
+and model_agreement had no figure at slow. e27008f restores 400 cycles. The same settling deck run by hand
+with 400 cycles locked after 2.125 us. Every other failed item of that run is on signoff/pending.
+All four faults were caught, the model-row fault among them. signoff/vco_core.toml ended in SIGNOFF
+OPEN with its fault caught. Lint, synthesis and 569 tests passed.
 
-| bench | minutes at tt, slow, fast | other runs | time-out |
-|---|---|---|---|
-| vco | 3.4, 4.0, 5.3 | temperature ends 1.1 to 2.5, mismatch samples 1.3 to 5.2 | 30 |
-| model | 4.9, 7.9 (stopped), 5.9 | | 30 |
-| loop | 24.1, 22.5, 33.0 | | 60 |
-| divider | 3.4, 3.6, 3.6 | temperature ends 2.9 to 4.7 | 30 |
-| spur | slow 2.0 | mismatch samples 1.7 to 3.6 | 15 |
-| v2i | 0.2, 0.3, 1.1 | | 10 |
-| pump | 0.0, 0.1, 0.1 | | 5 |
-| pfd | 5.3, 4.8, 5.3 | | |
-| outgate | 4.6, 3.9, 4.1 | | |
-| logic | 0.9 (no corner) | | |
+The cuts since 4faa9f3, each measured on a single bench run with its figures kept (doc/notes/loop.md,
+vco_bench.md, pump.md, spur.md):
+- The loop bench solves its start bias at VPRE, starts the ring in 60 ns, and settles at 100 ps,
+  which needs no rerun at fast. Its ten-cycle runs use trap at 8 ps from the phase pass's state. At
+  tt it fell from 2811 to 1936 s of CPU on a shared machine.
+- The pfd deck drops the charge cases that no row reads (265 to 118 s at tt).
+- The vco bench no longer searches 1.6 and 2.8 GHz, and a mismatch sample tries the cool start
+  first (eight samples from about 1010 to 622 s).
 
 The loop bench's two ten-cycle runs are still its largest cost. They now run on trap at 8 ps from
 the phase pass's own state, since gear slowed the ring even at 4 ps, and the start solves its bias

@@ -909,3 +909,13 @@ figures below.
 The next step is to measure the pump's charge per cycle with the probe over the first REF
 cycles. The run would then start at the settled phase error rather than at zero, or move the
 filter's state by that charge.
+
+## Settling run at slow in the clean-clone run of 8091407
+
+With 320 REF cycles the settling run at slow did not lock in the clean-clone run of 8091407 (the
+re-centred cells, 100 ps step). Its phase error fell from -46 ps at 2.9 us to -0.9 ps at 4.18 us
+and was still creeping. Over the last 128 cycles it moved by 43 ps against the 20 ps that the lock
+check allows, so the bench stopped without settle_time_us and the loop rows at slow had no figure.
+The cycle count goes back to 400. The same deck with its stop moved to 400 cycles, run by hand
+(338 s of CPU), locked after 2.125 us, with 11.0 ps of drift over the last 128 cycles and a final
+phase error of 7.0 ps.
