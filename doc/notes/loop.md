@@ -919,3 +919,9 @@ check allows, so the bench stopped without settle_time_us and the loop rows at s
 The cycle count goes back to 400. The same deck with its stop moved to 400 cycles, run by hand
 (338 s of CPU), locked after 2.125 us, with 11.0 ps of drift over the last 128 cycles and a final
 phase error of 7.0 ps.
+
+`signoff sim signoff/atrevo.toml loop --corner slow` on e27008f then met every loop row at slow:
+it locked after 2.125 us, count and sign were ok, power was 20.50 mW and step_err_pct 16.50. It
+took 2651 s of CPU and 1500 s of wall time. Both ten-cycle runs stopped on their time step at 8 ps
+with trap and were rerun at 6 ps, which cost about 560 s of CPU. A step that holds at slow the first
+time is still needed.
