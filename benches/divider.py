@@ -20,6 +20,14 @@ VCO8_RATIO = 8
 FB_LOAD = 10e-15  # the pfd's FB gates (MPAD, MN2YD) about 5 fF and a 5 fF wire
 VCO8_LOAD = 22.8e-15  # six dfrbp CLK pins of atrevo_ctrl at 2.97 fF and a 5 fF wire
 
+# OUTPUT GATE ON CKV
+# The gate's flops are held in reset through the operating point, whose clock sits at mid-rail, and
+# released once the ring runs.
+GATE_RELEASE = 1e-9
+CLKOUT_LOAD = 23.7e-15  # a buf_4 A pin, 3.7 fF in the typical 1.2 V Liberty, and a 20 fF wire
+CONTROL_OHMS = 100
+RAIL_FRACTION = 0.1  # a logic level lies within this fraction of VDDD from its rail
+
 # A current kick into each stage's output breaks the latches' balanced operating point.
 STAGE_KICK_AMPS = 50e-6
 SETTLE_CYCLES = 8  # ring cycles to the first measured edge, the divider's start included
@@ -104,6 +112,46 @@ def divider_figures(columns, vdd_lv, settle, cycles=0):
     return figures
 
 
+def clock_figures(columns, vdd_lv, settle):
+    """CKV's levels and CLKOUT's pulses from settle s on, against the ring's own cycles.
+
+    CLKOUT runs when every ring cycle of the span holds exactly one CLKOUT rising edge and both CKV
+    and CLKOUT reach each rail within RAIL_FRACTION of VDDD. The shortest pulse, high or low, is
+    taken over the ring's median period, and a CLKOUT with no whole pulse gives 0.
+    """
+    names = ["time", "v(tapp)", "v(tapn)", "v(clkv)", "v(clkout)"]
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise DividerError("the run wrote no " + ", ".join(missing))
+    for name in names:
+        if not np.all(np.isfinite(np.asarray(columns[name], float))):
+            raise DividerError(f"{name} holds a value that is not a number")
+    time = np.asarray(columns["time"], float)
+    tap = np.asarray(columns["v(tapp)"], float) - np.asarray(columns["v(tapn)"], float)
+    rises = crossings(time, tap, 0.0, "rise")
+    rises = rises[rises >= settle]
+    if len(rises) < 3:
+        raise DividerError(f"the ring does not run after {settle * 1e9:.2f} ns")
+    period = float(np.median(np.diff(rises)))
+    keep = (time >= rises[0]) & (time <= rises[-1])
+    ckv, clkout = (np.asarray(columns[name], float)[keep] for name in ("v(clkv)", "v(clkout)"))
+    span = time[keep]
+    margin = RAIL_FRACTION * vdd_lv
+
+    figures = {"ckv_low_v": float(np.min(ckv)), "ckv_high_v": float(np.max(ckv))}
+    figures["ckv_swing_ratio"] = (figures["ckv_high_v"] - figures["ckv_low_v"]) / vdd_lv
+    edges = crossings(span, clkout, vdd_lv / 2, "both")
+    widths = np.diff(edges)
+    figures["clkout_min_pulse_ratio"] = float(np.min(widths)) / period if len(widths) else 0.0
+    clkout_rises = crossings(span, clkout, vdd_lv / 2, "rise")
+    figures["clkout_cycles"] = len(clkout_rises)
+    figures["ring_cycles"] = len(rises) - 1
+    levels_ok = (figures["ckv_low_v"] <= margin and figures["ckv_high_v"] >= vdd_lv - margin
+                 and np.min(clkout) <= margin and np.max(clkout) >= vdd_lv - margin)
+    figures["clock_runs"] = int(bool(levels_ok) and figures["clkout_cycles"] == figures["ring_cycles"])
+    return figures
+
+
 def converter_latency(source_edges, time, wave, level, settle):
     """Mean of the rising and the falling output's delays from settle s on.
 
@@ -144,7 +192,7 @@ class Sweep(vco.Sweep):
     # At fast and 125 C the op and the VCTRL sweep of the 2.8 GHz deck each ran some 60 s before
     # failing, while the cool op solved in 3 s.
     cool_first = True
-    vectors = ("v(tapp)", "v(tapn)", "v(fb)", "v(vco8)",
+    vectors = ("v(tapp)", "v(tapn)", "v(fb)", "v(vco8)", "v(clkv)", "v(clkout)",
                *(f"v({node})" for stage in STAGES for node in stage_nodes(stage)))
 
     def __init__(self, header, netlist, folder, frequency, cycles=LATENCY_CYCLES, counted=False):
@@ -157,6 +205,28 @@ class Sweep(vco.Sweep):
         self.max_step = 1 / (STEPS_PER_CYCLE * frequency)
         self.cycles = cycles if counted else 0
 
+    def circuit(self, code, control, nodesets, netlist=None):
+        """The vco bench's circuit with outgate on CKV in place of its pin capacitance."""
+        lines = super().circuit(code, control, nodesets, netlist)
+        pin_load = f"Cgate clkv 0 {vco.CLKV_LOAD:g}"
+        if pin_load not in lines:
+            raise DividerError("the vco bench's circuit has no CKV pin load to replace")
+        index = lines.index(pin_load)
+        return lines[:index] + self.gate_lines() + lines[index + 1:]
+
+    @staticmethod
+    def gate_lines():
+        """outgate as atrevo_pll wires it, enabled, with REF, BYP and LOR low."""
+        return [
+            f"Vrstn rstn_src 0 PWL(0 0 {GATE_RELEASE:g} 0 {GATE_RELEASE + 50e-12:g} {{vdd_lv}})",
+            f"Rrstn rstn_src rstn {CONTROL_OHMS}",
+            "Voutgate_en outen_src 0 {vdd_lv}",
+            f"Routgate_en outen_src outen {CONTROL_OHMS}",
+            *(f"R{net} {net} 0 {CONTROL_OHMS}" for net in ("ckr", "byp", "lor")),
+            "Xgate clkv ckr outen byp rstn lor clkout vddd 0 outgate",
+            f"Cclkout clkout 0 {CLKOUT_LOAD:g}",
+        ]
+
     def tap_load(self):
         lines = ["Xdiv tapp tapn iztc fb vco8 vdda vddd 0 divider",
                  f"Cfb fb 0 {FB_LOAD:g}", f"Cvco8 vco8 0 {VCO8_LOAD:g}"]
@@ -166,7 +236,9 @@ class Sweep(vco.Sweep):
         return lines
 
     def measure(self, columns):
-        return divider_figures(columns, self.vdd_lv, self.settle, self.cycles)
+        figures = divider_figures(columns, self.vdd_lv, self.settle, self.cycles)
+        figures.update(clock_figures(columns, self.vdd_lv, self.settle))
+        return figures
 
 
 def measure_point(header, netlist, folder, code, control, frequency, cycles=None):
@@ -216,15 +288,23 @@ def bench_points(sweep, code):
 
 def summary(results):
     """The bench's figures over its points: the worst count, the smallest and largest swing and the
-    longest latencies."""
+    longest latencies, and the worst clock output over the points of the output range, which leaves
+    out the ring top."""
     if not results:
         raise DividerError("no point was measured")
+    in_range = [result for name, result in results.items() if name != TOP]
+    if not in_range:
+        raise DividerError("no point of the output range was measured")
     return {
         "divides_ok": min(result["divides_ok"] for result in results.values()),
         "min_swing_mv": min(result["min_swing_mv"] for result in results.values()),
         "max_swing_mv": max(max(result[f"swing_{stage}_mv"] for stage in STAGES) for result in results.values()),
         "fb_delay_ps": max(result["fb_delay_ps"] for result in results.values()),
         "vco8_delay_ps": max(result["vco8_delay_ps"] for result in results.values()),
+        "clock_runs": min(result["clock_runs"] for result in in_range),
+        "clkout_min_pulse_ratio": min(result["clkout_min_pulse_ratio"] for result in in_range),
+        "ckv_low_v": max(result["ckv_low_v"] for result in in_range),
+        "ckv_high_v": min(result["ckv_high_v"] for result in in_range),
     }
 
 
@@ -265,7 +345,11 @@ def main():
         print(f"{name}: VCTRL {control:.4f} V, ring {result['ring_ghz']:.4f} GHz, FB every "
               f"{'/'.join(map(str, result['fb_counts']))} and VCO8 every "
               f"{'/'.join(map(str, sorted(set(result['vco8_counts']))))} ring cycles, swing {swings} mV")
-        for figure in ("divides_ok", "min_swing_mv", "fb_delay_ps", "vco8_delay_ps"):
+        print(f"{name}: CKV {result['ckv_low_v']:.3f} to {result['ckv_high_v']:.3f} V, CLKOUT "
+              f"{result['clkout_cycles']} rises in {result['ring_cycles']} ring cycles, shortest pulse "
+              f"{result['clkout_min_pulse_ratio']:.3f} of the ring period")
+        for figure in ("divides_ok", "min_swing_mv", "fb_delay_ps", "vco8_delay_ps", "clock_runs",
+                       "clkout_min_pulse_ratio", "ckv_low_v", "ckv_high_v"):
             print(f"{figure}_{name} = {result[figure]:.5g}")
     if failed:
         print("missing: " + ", ".join(failed))

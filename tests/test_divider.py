@@ -131,7 +131,8 @@ def test_latency_run_keeps_its_length(tmp_path):
 
 # BENCH SUMMARY
 def point(divides, swings, fb=900.0, vco8=650.0):
-    result = {"divides_ok": divides, "fb_delay_ps": fb, "vco8_delay_ps": vco8, "min_swing_mv": min(swings)}
+    result = {"divides_ok": divides, "fb_delay_ps": fb, "vco8_delay_ps": vco8, "min_swing_mv": min(swings),
+              "clock_runs": 1, "clkout_min_pulse_ratio": 0.48, "ckv_low_v": 0.01, "ckv_high_v": 1.19}
     result.update({f"swing_{stage}_mv": swing for stage, swing in zip(divider.STAGES, swings)})
     return result
 
@@ -190,3 +191,99 @@ def test_a_missed_ring_edge_shows_in_the_count():
     outputs = np.concatenate([ring[2:40:8], ring[43::8]]) + 100e-12
     counts = divider.cycles_between(ring, outputs)
     assert 9 in counts and counts.count(8) == len(counts) - 1
+
+
+# CLOCK OUTPUT
+def clock_waves(ckv_levels=(0.0, 1.2), clkout_duty=0.5, clkout_ratio=1, clkout_levels=(0.0, 1.2)):
+    """The ring's tap with CKV and CLKOUT as squares at its rate, CLKOUT clkout_ratio times slower."""
+    time = np.arange(0.0, 20e-9, STEP)
+    columns = {"time": time, "v(tapp)": 0.2 * np.sin(2 * np.pi * RING * time)}
+    columns["v(tapn)"] = -columns["v(tapp)"]
+    phase = (time * RING + 0.3) % 1.0
+    low, high = ckv_levels
+    columns["v(clkv)"] = np.where(phase < 0.5, high, low)
+    slow_phase = (time * RING / clkout_ratio + 0.1) % 1.0
+    low, high = clkout_levels
+    columns["v(clkout)"] = np.where(slow_phase < clkout_duty, high, low)
+    return columns
+
+
+def test_clock_runs_at_the_ring_rate():
+    figures = divider.clock_figures(clock_waves(), 1.2, 2e-9)
+    assert figures["clock_runs"] == 1
+    assert figures["clkout_cycles"] == figures["ring_cycles"] > 40
+    assert figures["clkout_min_pulse_ratio"] == pytest.approx(0.5, abs=0.01)
+    assert (figures["ckv_low_v"], figures["ckv_high_v"]) == (0.0, 1.2)
+
+
+def test_short_pulse_is_the_smaller_of_high_and_low():
+    high = divider.clock_figures(clock_waves(clkout_duty=0.3), 1.2, 2e-9)
+    low = divider.clock_figures(clock_waves(clkout_duty=0.7), 1.2, 2e-9)
+    assert high["clkout_min_pulse_ratio"] == pytest.approx(0.3, abs=0.01)
+    assert low["clkout_min_pulse_ratio"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_half_rate_clkout_does_not_run():
+    figures = divider.clock_figures(clock_waves(clkout_ratio=2), 1.2, 2e-9)
+    assert figures["clock_runs"] == 0
+    assert figures["clkout_cycles"] * 2 == pytest.approx(figures["ring_cycles"], abs=1)
+
+
+def test_weak_ckv_does_not_run():
+    figures = divider.clock_figures(clock_waves(ckv_levels=(0.26, 0.69)), 1.2, 2e-9)
+    assert figures["clock_runs"] == 0
+    assert figures["ckv_swing_ratio"] == pytest.approx(0.43 / 1.2, rel=1e-6)
+
+
+def test_clkout_short_of_a_rail_does_not_run():
+    assert divider.clock_figures(clock_waves(clkout_levels=(0.0, 1.0)), 1.2, 2e-9)["clock_runs"] == 0
+    assert divider.clock_figures(clock_waves(clkout_levels=(0.2, 1.2)), 1.2, 2e-9)["clock_runs"] == 0
+
+
+def test_stopped_clkout_gives_no_pulse():
+    columns = clock_waves()
+    columns["v(clkout)"] = np.zeros_like(columns["time"])
+    figures = divider.clock_figures(columns, 1.2, 2e-9)
+    assert figures["clock_runs"] == 0 and figures["clkout_min_pulse_ratio"] == 0.0
+
+
+def test_missing_or_garbled_clock_fails():
+    columns = clock_waves()
+    del columns["v(clkout)"]
+    with pytest.raises(divider.DividerError, match="clkout"):
+        divider.clock_figures(columns, 1.2, 2e-9)
+    columns = clock_waves()
+    columns["v(clkv)"][500] = np.nan
+    with pytest.raises(divider.DividerError, match="clkv"):
+        divider.clock_figures(columns, 1.2, 2e-9)
+
+
+@pytest.mark.parametrize("order", [("1g6", "2g8"), ("2g8", "1g6")])
+def test_summary_takes_the_worst_clock_point(order):
+    good = {"divides_ok": 1, "min_swing_mv": 300.0, "fb_delay_ps": 500.0, "vco8_delay_ps": 300.0,
+            "clock_runs": 1, "clkout_min_pulse_ratio": 0.48, "ckv_low_v": 0.01, "ckv_high_v": 1.19,
+            **{f"swing_{stage}_mv": 300.0 for stage in divider.STAGES}}
+    bad = {**good, "clock_runs": 0, "clkout_min_pulse_ratio": 0.35, "ckv_low_v": 0.26, "ckv_high_v": 0.69}
+    results = dict(zip(order, (good, bad)))
+    summary = divider.summary(results)
+    assert summary["clock_runs"] == 0
+    assert summary["clkout_min_pulse_ratio"] == 0.35
+    assert (summary["ckv_low_v"], summary["ckv_high_v"]) == (0.26, 0.69)
+
+
+def test_deck_holds_the_output_gate(tmp_path):
+    header = divider.vco.ROOT / "tests" / "cases" / "vco_header_slow.spice"
+    sweep = divider.Sweep(header, header.parent / "vco_cells.spice", tmp_path, 2.5e9, divider.COUNT_CYCLES, counted=True)
+    deck = sweep.deck([divider.vco.point_key(3, None, 1.4)])
+    assert "Xgate clkv ckr outen byp rstn lor clkout vddd 0 outgate" in deck
+    assert "Cgate clkv" not in deck
+    assert "v(clkout)" in deck
+
+
+def test_clock_summary_leaves_out_the_ring_top():
+    good = point(1, [300] * 5)
+    top = {**good, "clock_runs": 0, "clkout_min_pulse_ratio": 0.2, "ckv_low_v": 0.3, "ckv_high_v": 0.8}
+    summary = divider.summary({"2g8": good, divider.TOP: top})
+    assert summary["clock_runs"] == 1 and summary["clkout_min_pulse_ratio"] == 0.48
+    with pytest.raises(divider.DividerError, match="output range"):
+        divider.summary({divider.TOP: top})
