@@ -192,13 +192,16 @@ class Sweep(vco.Sweep):
     # At fast and 125 C the op and the VCTRL sweep of the 2.8 GHz deck each ran some 60 s before
     # failing, while the cool op solved in 3 s.
     cool_first = True
-    vectors = ("v(tapp)", "v(tapn)", "v(fb)", "v(vco8)", "v(clkv)", "v(clkout)",
-               *(f"v({node})" for stage in STAGES for node in stage_nodes(stage)))
+    divider_vectors = ("v(tapp)", "v(tapn)", "v(fb)", "v(vco8)",
+                       *(f"v({node})" for stage in STAGES for node in stage_nodes(stage)))
 
-    def __init__(self, header, netlist, folder, frequency, cycles=LATENCY_CYCLES, counted=False):
+    def __init__(self, header, netlist, folder, frequency, cycles=LATENCY_CYCLES, counted=False, gate=True):
         """frequency, the lowest expected ring frequency, sets the time step and the run's length
-        for cycles ring cycles after settling. A counted run must hold them all."""
+        for cycles ring cycles after settling. A counted run must hold them all. Without gate,
+        CKV keeps the vco bench's pin capacitance and the run gives no clock figures."""
         super().__init__(header, netlist, folder)
+        self.gate = gate
+        self.vectors = self.divider_vectors + (("v(clkv)", "v(clkout)") if gate else ())
         self.vdd_lv = vco.capture.param(header, "vdd_lv")
         self.settle = vco.SKIP_TIME + SETTLE_CYCLES / frequency
         self.stop = self.settle + cycles / frequency
@@ -208,6 +211,8 @@ class Sweep(vco.Sweep):
     def circuit(self, code, control, nodesets, netlist=None):
         """The vco bench's circuit with outgate on CKV in place of its pin capacitance."""
         lines = super().circuit(code, control, nodesets, netlist)
+        if not self.gate:
+            return lines
         pin_load = f"Cgate clkv 0 {vco.CLKV_LOAD:g}"
         if pin_load not in lines:
             raise DividerError("the vco bench's circuit has no CKV pin load to replace")
@@ -237,20 +242,21 @@ class Sweep(vco.Sweep):
 
     def measure(self, columns):
         figures = divider_figures(columns, self.vdd_lv, self.settle, self.cycles)
-        figures.update(clock_figures(columns, self.vdd_lv, self.settle))
+        if self.gate:
+            figures.update(clock_figures(columns, self.vdd_lv, self.settle))
         return figures
 
 
-def measure_point(header, netlist, folder, code, control, frequency, cycles=None):
+def measure_point(header, netlist, folder, code, control, frequency, cycles=None, gate=True):
     """The divider's figures at one VCTRL of the code, whose ring runs at frequency or above.
 
     Without cycles the run is long enough for the latencies, and with them it must hold that many
-    ring cycles for the count.
+    ring cycles for the count. gate places outgate on CKV.
     """
     if cycles is None:
-        sweep = Sweep(header, netlist, folder, frequency)
+        sweep = Sweep(header, netlist, folder, frequency, gate=gate)
     else:
-        sweep = Sweep(header, netlist, folder, frequency, cycles, counted=True)
+        sweep = Sweep(header, netlist, folder, frequency, cycles, counted=True, gate=gate)
     key = vco.point_key(code, None, control)
     sweep.run([key])
     return sweep.frequency(key)
@@ -335,8 +341,9 @@ def main():
     for name, control, frequency in points:
         try:
             # the run's length is set for a ring 10 % below the point's frequency
+            # outgate nearly doubles a point's run, and the ring top lies above the output range
             result = results[name] = measure_point(header, netlist, folder / f"divider_{name}", code, control,
-                                                   0.9 * frequency, COUNT_CYCLES)
+                                                   0.9 * frequency, COUNT_CYCLES, gate=name != TOP)
         except vco.BenchError as error:
             print(f"divider at {name} not measured: {error}")
             failed.append(name)
@@ -345,11 +352,13 @@ def main():
         print(f"{name}: VCTRL {control:.4f} V, ring {result['ring_ghz']:.4f} GHz, FB every "
               f"{'/'.join(map(str, result['fb_counts']))} and VCO8 every "
               f"{'/'.join(map(str, sorted(set(result['vco8_counts']))))} ring cycles, swing {swings} mV")
-        print(f"{name}: CKV {result['ckv_low_v']:.3f} to {result['ckv_high_v']:.3f} V, CLKOUT "
-              f"{result['clkout_cycles']} rises in {result['ring_cycles']} ring cycles, shortest pulse "
-              f"{result['clkout_min_pulse_ratio']:.3f} of the ring period")
-        for figure in ("divides_ok", "min_swing_mv", "fb_delay_ps", "vco8_delay_ps", "clock_runs",
-                       "clkout_min_pulse_ratio", "ckv_low_v", "ckv_high_v"):
+        figures = ["divides_ok", "min_swing_mv", "fb_delay_ps", "vco8_delay_ps"]
+        if "clock_runs" in result:
+            print(f"{name}: CKV {result['ckv_low_v']:.3f} to {result['ckv_high_v']:.3f} V, CLKOUT "
+                  f"{result['clkout_cycles']} rises in {result['ring_cycles']} ring cycles, shortest pulse "
+                  f"{result['clkout_min_pulse_ratio']:.3f} of the ring period")
+            figures += ["clock_runs", "clkout_min_pulse_ratio", "ckv_low_v", "ckv_high_v"]
+        for figure in figures:
             print(f"{figure}_{name} = {result[figure]:.5g}")
     if failed:
         print("missing: " + ", ".join(failed))

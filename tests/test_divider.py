@@ -280,9 +280,17 @@ def test_deck_holds_the_output_gate(tmp_path):
     assert "v(clkout)" in deck
 
 
+def test_deck_without_the_gate_keeps_the_pin_load(tmp_path):
+    header = divider.vco.ROOT / "tests" / "cases" / "vco_header_slow.spice"
+    sweep = divider.Sweep(header, header.parent / "vco_cells.spice", tmp_path, 2.5e9, gate=False)
+    deck = sweep.deck([divider.vco.point_key(3, None, 1.4)])
+    assert "outgate" not in deck and "v(clkout)" not in deck
+    assert f"Cgate clkv 0 {divider.vco.CLKV_LOAD:g}" in deck
+
+
 def test_clock_summary_leaves_out_the_ring_top():
     good = point(1, [300] * 5)
-    top = {**good, "clock_runs": 0, "clkout_min_pulse_ratio": 0.2, "ckv_low_v": 0.3, "ckv_high_v": 0.8}
+    top = {key: value for key, value in good.items() if key not in ("clock_runs", "clkout_min_pulse_ratio")}
     summary = divider.summary({"2g8": good, divider.TOP: top})
     assert summary["clock_runs"] == 1 and summary["clkout_min_pulse_ratio"] == 0.48
     with pytest.raises(divider.DividerError, match="output range"):

@@ -18,7 +18,9 @@ of CLKOUT rising edges against the ring's cycles over the same span, and the sho
 high or low, over the ring's period. clock_runs is 1 when every ring cycle holds one CLKOUT rise and
 CKV and CLKOUT both come within 10 % of VDDD of each rail. The rows clock_out_runs and
 clock_out_pulse (at least 0.40) take the worst of the 1.6 and 2.8 GHz points, at the corners and at
-both temperature ends. The ring top is printed but not judged, since it lies above the output range.
+both temperature ends. The ring top lies above the output range and runs with CKV's pin
+capacitance in place of the gate, because the gate nearly doubles a point's run (at tt 2.8 GHz one
+deck took 55 s of CPU with it and 30 s without, both rerun by hand from the bench's deck of 89a5ced).
 
 ## No clock at slow and -40 C
 
