@@ -26,7 +26,8 @@ deck took 55 s of CPU with it and 30 s without, both rerun by hand from the benc
 
 On the cells of 89a5ced (`signoff sim signoff/atrevo.toml divider`, every corner and temperature
 end) CLKOUT stops at slow -40 C, and at 2.8 GHz its shortest pulse falls below 0.40 of the period
-at tt and slow.
+at tt and slow. At tt 125 C and slow 125 C the short CLKOUT low pulse at 2.8 GHz also stays above
+a tenth of VDDD (0.132 V at tt 125 C), so clock_runs is 0 there.
 
 | corner, temperature | CKV at 2.8 GHz, V | CLKOUT rises in the ring cycles, 1.6 and 2.8 GHz | shortest pulse, 1.6 and 2.8 GHz |
 |---|---|---|---|
