@@ -115,8 +115,8 @@ def divider_figures(columns, vdd_lv, settle, cycles=0):
 def clock_figures(columns, vdd_lv, settle):
     """CKV's levels and CLKOUT's pulses from settle s on, against the ring's own cycles.
 
-    CLKOUT runs when every ring cycle of the span holds exactly one CLKOUT rising edge and both CKV
-    and CLKOUT reach each rail within RAIL_FRACTION of VDDD. The shortest pulse, high or low, is
+    CLKOUT runs when it rises once in each ring period of the span and both CKV and CLKOUT reach
+    each rail within RAIL_FRACTION of VDDD. The shortest pulse, high or low, is
     taken over the ring's median period, and a CLKOUT with no whole pulse gives 0.
     """
     names = ["time", "v(tapp)", "v(tapn)", "v(clkv)", "v(clkout)"]
@@ -140,6 +140,7 @@ def clock_figures(columns, vdd_lv, settle):
 
     figures = {"ckv_low_v": float(np.min(ckv)), "ckv_high_v": float(np.max(ckv))}
     figures["ckv_swing_ratio"] = (figures["ckv_high_v"] - figures["ckv_low_v"]) / vdd_lv
+    figures["clkout_low_v"], figures["clkout_high_v"] = float(np.min(clkout)), float(np.max(clkout))
     edges = crossings(span, clkout, vdd_lv / 2, "both")
     widths = np.diff(edges)
     figures["clkout_min_pulse_ratio"] = float(np.min(widths)) / period if len(widths) else 0.0
@@ -147,9 +148,23 @@ def clock_figures(columns, vdd_lv, settle):
     figures["clkout_cycles"] = len(clkout_rises)
     figures["ring_cycles"] = len(rises) - 1
     levels_ok = (figures["ckv_low_v"] <= margin and figures["ckv_high_v"] >= vdd_lv - margin
-                 and np.min(clkout) <= margin and np.max(clkout) >= vdd_lv - margin)
-    figures["clock_runs"] = int(bool(levels_ok) and figures["clkout_cycles"] == figures["ring_cycles"])
+                 and figures["clkout_low_v"] <= margin and figures["clkout_high_v"] >= vdd_lv - margin)
+    figures["clock_runs"] = int(bool(levels_ok) and one_rise_a_cycle(clkout_rises, span[0], span[-1], period))
     return figures
+
+
+def one_rise_a_cycle(rises, start, stop, period):
+    """Whether rises, from start to stop, come once in each period.
+
+    CLKOUT's phase against the ring drifts a little while the ring settles, so a count between two
+    ring edges can lose or gain an edge at either end. Each gap between rises, and from start and
+    to stop, is judged instead: a missing pulse leaves a gap near two periods and an extra one a
+    gap near half a period.
+    """
+    if len(rises) < 2:
+        return False
+    gaps = np.diff(np.concatenate(([start], rises, [stop])))
+    return bool(np.max(gaps) <= 1.25 * period and np.min(np.diff(rises)) >= 0.75 * period)
 
 
 def converter_latency(source_edges, time, wave, level, settle):
@@ -355,8 +370,10 @@ def main():
         figures = ["divides_ok", "min_swing_mv", "fb_delay_ps", "vco8_delay_ps"]
         if "clock_runs" in result:
             print(f"{name}: CKV {result['ckv_low_v']:.3f} to {result['ckv_high_v']:.3f} V, CLKOUT "
-                  f"{result['clkout_cycles']} rises in {result['ring_cycles']} ring cycles, shortest pulse "
-                  f"{result['clkout_min_pulse_ratio']:.3f} of the ring period")
+                  f"{result['clkout_low_v']:.3f} to {result['clkout_high_v']:.3f} V with "
+                  f"{result['clkout_cycles']} rises over {result['ring_cycles']} ring cycles, shortest pulse "
+                  f"{result['clkout_min_pulse_ratio']:.3f} of the ring period, "
+                  f"{'runs' if result['clock_runs'] else 'does not run'}")
             figures += ["clock_runs", "clkout_min_pulse_ratio", "ckv_low_v", "ckv_high_v"]
         for figure in figures:
             print(f"{figure}_{name} = {result[figure]:.5g}")

@@ -386,3 +386,8 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
        reference runs at 4 ps). A start that corrects VCTRL from the phase pass's ring frequency
        and puts REF 20 ns after the restart is being tried on a branch, not on main.
      - The loop bench's start check still allows 0.5 ns on the first period.
+   * - R35
+     - high
+     - At ss, -40 C and VDDD 1.14 V the d2s gives CKV 0.18 to 0.79 V and no CLKOUT.
+     - Tapered CMOS stages and a lower output threshold.
+     - divider bench, clock_out rows at every corner and temperature end.

@@ -214,6 +214,7 @@ def test_clock_runs_at_the_ring_rate():
     assert figures["clkout_cycles"] == figures["ring_cycles"] > 40
     assert figures["clkout_min_pulse_ratio"] == pytest.approx(0.5, abs=0.01)
     assert (figures["ckv_low_v"], figures["ckv_high_v"]) == (0.0, 1.2)
+    assert (figures["clkout_low_v"], figures["clkout_high_v"]) == (0.0, 1.2)
 
 
 def test_short_pulse_is_the_smaller_of_high_and_low():
@@ -227,6 +228,27 @@ def test_half_rate_clkout_does_not_run():
     figures = divider.clock_figures(clock_waves(clkout_ratio=2), 1.2, 2e-9)
     assert figures["clock_runs"] == 0
     assert figures["clkout_cycles"] * 2 == pytest.approx(figures["ring_cycles"], abs=1)
+
+
+def test_clkout_drifting_across_a_ring_edge_still_runs():
+    columns = clock_waves()
+    time = columns["time"]
+    # CLKOUT's rise slides from 5 ps after the ring's rise to 5 ps before it over the run
+    shift = 5e-12 - 10e-12 * time / time[-1]
+    columns["v(clkout)"] = np.where(((time - shift) * RING) % 1.0 < 0.5, 1.2, 0.0)
+    assert divider.clock_figures(columns, 1.2, 2e-9)["clock_runs"] == 1
+
+
+def test_one_missing_clkout_pulse_does_not_run():
+    columns = clock_waves()
+    time = columns["time"]
+    rise = divider.crossings(time, columns["v(clkout)"], 0.6, "rise")
+    start = rise[rise > 10e-9][0]
+    gap = (time >= start - STEP) & (time < start + 0.8 / RING)
+    columns["v(clkout)"] = np.where(gap, 0.0, columns["v(clkout)"])
+    figures = divider.clock_figures(columns, 1.2, 2e-9)
+    assert figures["clock_runs"] == 0
+    assert figures["clkout_cycles"] == figures["ring_cycles"] - 1
 
 
 def test_weak_ckv_does_not_run():

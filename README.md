@@ -151,15 +151,22 @@ and fast (detector_gain, 0.9 to 1.1, pending), with offsets of -6.2, 7.2 and -1.
 loop on transistors answers a 40 ps reference step as the model does with the DC current, so the
 model keeps it (phase detector and pump notes).
 
-**divider bench** (`signoff sim ... divider --corner C`, schematic): vco_core's tap drives the
-transistor divider and both converters at the 1.6 GHz, 2.8 GHz and 1.8 V points. The stage tails
-copy div_bias, 25 units of the IZTC line, so the swing no longer follows the ring current. FB takes
-exactly 32 ring cycles and VCO8 exactly 8 at every corner and temperature end. At fast the smallest
-stage swing is 386.8 mV at -40 C and 383.2 mV at 125 C (on 4f5d8b1), and on the cells of 8e96b50,
-with the same bias, it was 356 mV at the least (slow 125 C, ring top), so divider_swing and its
+**divider bench** (`signoff sim ... divider` on the cells of 9b00649, every corner and temperature
+end, schematic): vco_core's tap drives the transistor divider and both converters at the 1.6 GHz,
+2.8 GHz and 1.8 V points. The stage tails copy div_bias, 25 units of the IZTC line, so the swing
+no longer follows the ring current. FB takes exactly 32 ring cycles and VCO8 exactly 8 everywhere,
+and the smallest stage swing is 356.0 mV (slow 125 C, ring top), so divider_swing and its
 temperature ends are met (at least 200). The whole-loop start at fast, which had stopped with this
-bias, holds since the fine start runs at 10 ps (doc/notes/divider.md, doc/notes/loop.md). The tt
-and slow corners were not rerun on this change.
+bias, holds since the fine start runs at 10 ps (doc/notes/divider.md, doc/notes/loop.md).
+
+The same decks hold outgate on CKV, enabled, and judge the clock output at 1.6 and 2.8 GHz. The d2s
+now tapers its CMOS stages (8u/4u into 4u/2u) and sets its output threshold low, so CKV reaches
+both rails at every point, slow -40 C included, and CLKOUT rises once a ring
+cycle with its shortest pulse 0.445 of the period at the least (slow -40 C, 2.8 GHz), which meets
+clock_out_pulse (at least 0.40). At slow and 2.8 GHz CLKOUT itself swings only 0.146 to 1.024 V,
+because outgate's nand2_2 output drives the bench's 23.7 fF through a 179 ps half period at 1.14 V,
+so clock_out_runs, which asks for both rails within 10 % of VDDD, stays open at slow
+(doc/notes/clock_output.md).
 
 **spur bench** (`signoff sim ... spur --corner slow` on 87f6aa8, schematic): pfd, both lvlshift,
 cp and lpf run in lock at 78.125 MHz with FB at the phase error where the pump's net charge is
