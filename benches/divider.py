@@ -55,16 +55,10 @@ def latency(source_edges, target_edges):
     return float(np.mean(target_edges - source_edges[index]))
 
 
-def divider_figures(columns, vdd_lv, settle, cycles=0):
-    """Division, stage swings and the FB and VCO/8 latencies of one run, from settle s on, over
-    cycles ring cycles at least.
-
-    Each stage's delay runs from the latest crossing of its input before each crossing of its
-    output, so the latency is the sum of the stage delays and holds while each is under half its
-    input period.
-    """
-    names = ["time", "v(tapp)", "v(tapn)", "v(fb)", "v(vco8)"]
-    names += [f"v({node})" for stage in STAGES for node in stage_nodes(stage)]
+def ring_edges(columns, names):
+    """Time, the tap's differential voltage and its rising crossings, once the tap and names are
+    found in columns with every value a number."""
+    names = ["time", "v(tapp)", "v(tapn)", *names]
     missing = [name for name in names if name not in columns]
     if missing:
         raise DividerError("the run wrote no " + ", ".join(missing))
@@ -73,7 +67,19 @@ def divider_figures(columns, vdd_lv, settle, cycles=0):
             raise DividerError(f"{name} holds a value that is not a number")
     time = np.asarray(columns["time"], float)
     tap = np.asarray(columns["v(tapp)"], float) - np.asarray(columns["v(tapn)"], float)
-    ring_rises = crossings(time, tap, 0.0, "rise")
+    return time, tap, crossings(time, tap, 0.0, "rise")
+
+
+def divider_figures(columns, vdd_lv, settle, cycles=0):
+    """Division, stage swings and the FB and VCO/8 latencies of one run, from settle s on, over
+    cycles ring cycles at least.
+
+    Each stage's delay runs from the latest crossing of its input before each crossing of its
+    output, so the latency is the sum of the stage delays and holds while each is under half its
+    input period.
+    """
+    names = ["v(fb)", "v(vco8)"] + [f"v({node})" for stage in STAGES for node in stage_nodes(stage)]
+    time, tap, ring_rises = ring_edges(columns, names)
     measured = ring_rises[ring_rises >= settle]
     if len(measured) < 2:
         raise DividerError(f"the ring does not run after {settle * 1e9:.2f} ns")
@@ -119,16 +125,7 @@ def clock_figures(columns, vdd_lv, settle):
     each rail within RAIL_FRACTION of VDDD. The shortest pulse, high or low, is
     taken over the ring's median period, and a CLKOUT with no whole pulse gives 0.
     """
-    names = ["time", "v(tapp)", "v(tapn)", "v(clkv)", "v(clkout)"]
-    missing = [name for name in names if name not in columns]
-    if missing:
-        raise DividerError("the run wrote no " + ", ".join(missing))
-    for name in names:
-        if not np.all(np.isfinite(np.asarray(columns[name], float))):
-            raise DividerError(f"{name} holds a value that is not a number")
-    time = np.asarray(columns["time"], float)
-    tap = np.asarray(columns["v(tapp)"], float) - np.asarray(columns["v(tapn)"], float)
-    rises = crossings(time, tap, 0.0, "rise")
+    time, _, rises = ring_edges(columns, ["v(clkv)", "v(clkout)"])
     rises = rises[rises >= settle]
     if len(rises) < 3:
         raise DividerError(f"the ring does not run after {settle * 1e9:.2f} ns")

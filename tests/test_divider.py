@@ -111,10 +111,16 @@ def test_count_needs_its_ring_cycles():
         divider.divider_figures(waves(), 1.2, SETTLE, cycles=130)
 
 
-def test_deck_holds_the_divider_and_its_loads(tmp_path):
+def bench_deck(folder, gate=True):
+    """The bench's sweep at 2.5 GHz for a counted run, and its deck at code 3 and 1.4 V."""
     header = divider.vco.ROOT / "tests" / "cases" / "vco_header_slow.spice"
-    sweep = divider.Sweep(header, header.parent / "vco_cells.spice", tmp_path, 2.5e9, divider.COUNT_CYCLES, counted=True)
-    deck = sweep.deck([divider.vco.point_key(3, None, 1.4)])
+    sweep = divider.Sweep(header, header.parent / "vco_cells.spice", folder, 2.5e9, divider.COUNT_CYCLES,
+                          counted=True, gate=gate)
+    return sweep, sweep.deck([divider.vco.point_key(3, None, 1.4)])
+
+
+def test_deck_holds_the_divider_and_its_loads(tmp_path):
+    sweep, deck = bench_deck(tmp_path)
     assert "Xdiv tapp tapn iztc fb vco8 vdda vddd 0 divider" in deck
     assert "div2_hbt" not in deck
     assert f"Cvco8 vco8 0 {divider.VCO8_LOAD:g}" in deck
@@ -294,18 +300,14 @@ def test_summary_takes_the_worst_clock_point(order):
 
 
 def test_deck_holds_the_output_gate(tmp_path):
-    header = divider.vco.ROOT / "tests" / "cases" / "vco_header_slow.spice"
-    sweep = divider.Sweep(header, header.parent / "vco_cells.spice", tmp_path, 2.5e9, divider.COUNT_CYCLES, counted=True)
-    deck = sweep.deck([divider.vco.point_key(3, None, 1.4)])
+    _, deck = bench_deck(tmp_path)
     assert "Xgate clkv ckr outen byp rstn lor clkout vddd 0 outgate" in deck
     assert "Cgate clkv" not in deck
     assert "v(clkout)" in deck
 
 
 def test_deck_without_the_gate_keeps_the_pin_load(tmp_path):
-    header = divider.vco.ROOT / "tests" / "cases" / "vco_header_slow.spice"
-    sweep = divider.Sweep(header, header.parent / "vco_cells.spice", tmp_path, 2.5e9, gate=False)
-    deck = sweep.deck([divider.vco.point_key(3, None, 1.4)])
+    _, deck = bench_deck(tmp_path, gate=False)
     assert "outgate" not in deck and "v(clkout)" not in deck
     assert f"Cgate clkv 0 {divider.vco.CLKV_LOAD:g}" in deck
 
