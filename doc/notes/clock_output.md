@@ -117,3 +117,8 @@ everywhere. At slow and 2.8 GHz it does not. Its low level stays at 0.145 V, ove
 clock_runs allows at 1.14 V, so clock_out_runs stays open at slow and at both of its temperature
 ends. The shortfall is in outgate's output stage, a nand2_2 (the kit's largest nand2), which must
 swing the bench's 23.7 fF within a 179 ps half period at 1.14 V. The d2s cannot make that up.
+
+`signoff sim signoff/atrevo.toml loop --corner tt` on the cells of 9b00649 met every loop row at tt:
+locked with code 3, the right count and sign, 20.566 mW (20.19 mW on f23ff21, loop notes) and
+step_err_pct 12.76, in 2722 s of CPU and 1759 s of wall time beside other runs. The vco, model and
+loop benches at slow and fast were not run on the mended cell before the clean-clone run.
