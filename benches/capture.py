@@ -212,11 +212,17 @@ def capture_deck(header, netlist, temps, stop):
 FAILURE_WORDS = ("Error", "error:", "aborted", "Timestep too small")
 
 
+# ngspice buffers its standard output in a file but not its errors, so a marker could be cut by a
+# note written in the middle of it, or land after the errors of the next step. Line buffering keeps
+# both streams in order in the one log.
+NGSPICE = ["stdbuf", "-oL", "ngspice", "-b"]
+
+
 def run_ngspice(deck_path, folder):
     """Run one deck in batch; the exit code and the log text."""
     log = Path(folder) / (Path(deck_path).stem + ".log")
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", Path(deck_path).name], cwd=folder,
+        result = subprocess.run([*NGSPICE, Path(deck_path).name], cwd=folder,
                                 stdout=out, stderr=subprocess.STDOUT)
     return result.returncode, log.read_text(errors="replace")
 

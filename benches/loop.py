@@ -19,7 +19,7 @@ import drawn  # noqa: E402
 import lockcheck  # noqa: E402
 import nets  # noqa: E402
 import vco  # noqa: E402
-from capture import CaptureError, capture  # noqa: E402
+from capture import NGSPICE, CaptureError, capture  # noqa: E402
 from divider import VCO8_LOAD  # noqa: E402
 from capture import own_levels as capture_levels  # noqa: E402
 from capture import segment_errors as capture_errors  # noqa: E402
@@ -224,7 +224,7 @@ def run(passes, folder, slots=2):
                 pending.remove(item)
                 (folder / f"{item.name}.cir").write_text(item.build())
                 log = open(folder / f"{item.name}.log", "w")
-                process = subprocess.Popen(["ngspice", "-b", f"{item.name}.cir"], cwd=folder, stdout=log,
+                process = subprocess.Popen([*NGSPICE, f"{item.name}.cir"], cwd=folder, stdout=log,
                                            stderr=subprocess.STDOUT)
                 running[process.pid] = (item, process, log, time.monotonic())
         if not running:
@@ -378,7 +378,7 @@ def run_now(folder, name, text):
     before = os.times()
     began = time.monotonic()
     with open(folder / f"{name}.log", "w") as log:
-        code = subprocess.call(["ngspice", "-b", f"{name}.cir"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        code = subprocess.call([*NGSPICE, f"{name}.cir"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     after = os.times()
     cpu = after.children_user + after.children_system - before.children_user - before.children_system
     print(f"# pass {name} cpu {cpu:.1f} s wall {time.monotonic() - began:.1f} s", file=sys.stderr, flush=True)

@@ -339,16 +339,32 @@ def run_code(header, netlist, folder, code, vctrl):
     level = VCO_CORE
     data = folder / f"code{code}.dat"
     data.unlink(missing_ok=True)
-    path = folder / f"code{code}.cir"
-    start = cool_start(header, netlist, level, code, vctrl, folder) if netlist_names(netlist).flat else None
-    path.write_text(deck(header, netlist, level, code, vctrl, data, start))
-    exit_code, text = capture.run_ngspice(path, folder)
+    if netlist_names(netlist).flat:
+        start = cool_start(header, netlist, level, code, vctrl, folder)
+        ac_run(header, netlist, level, code, vctrl, data, folder / f"code{code}.cir", start)
+        return data
+    try:
+        ac_run(header, netlist, level, code, vctrl, data, folder / f"code{code}.cir")
+    except BenchError as error:
+        # On the schematic at fast and -40 C, code 1 at the VCTRL of 2.8 GHz, the operating point
+        # from the bench's guesses met NaN in an HBT's self-heating and failed even in its transient
+        # start, so a failed point starts again from its state solved with self-heating off.
+        print(f"{error}; started again from the cool operating point", flush=True)
+        start = cool_start(header, netlist, level, code, vctrl, folder)
+        ac_run(header, netlist, level, code, vctrl, data, folder / f"code{code}_cool_start.cir", start)
+    return data
+
+
+def ac_run(header, netlist, level, code, vctrl, data, path, nodesets=None):
+    """Run the AC deck of code, which writes its responses to data."""
+    data.unlink(missing_ok=True)
+    path.write_text(deck(header, netlist, level, code, vctrl, data, nodesets))
+    exit_code, text = capture.run_ngspice(path, path.parent)
     error = capture.segment_errors(text, ["v2i_done"])["v2i_done"]
     if error:
         raise BenchError(f"code {code}: {error}, see {path.with_suffix('.log')}")
     if exit_code != 0:
         raise BenchError(f"code {code}: ngspice exit {exit_code}, see {path.with_suffix('.log')}")
-    return data
 
 
 def v2i_response(header: Path, netlist: Path, folder: Path, code: int, vctrl: float = VCTRL) -> dict:

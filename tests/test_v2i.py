@@ -374,3 +374,29 @@ def test_flat_block_runs_each_code_of_the_table_from_its_own_cool_state(tmp_path
     currents = v2i.run_table(CASES / "vco_header_slow.spice", FLAT, tmp_path)
     assert runs == [f"{kind}{code}" for code in v2i.TABLE_CODES for kind in ("cool_code", "table_code")]
     assert currents[6] == pytest.approx(200e-6 * 1.728) and v2i.worst_table_error(v2i.table_errors(currents))[1] < 1e-3
+
+
+def test_schematic_point_that_fails_starts_again_from_its_cool_operating_point(tmp_path, monkeypatch):
+    runs = []
+
+    def ngspice(deck, folder):
+        runs.append(Path(deck).name)
+        if Path(deck).name == "cool_code1.cir":
+            (Path(folder) / "cool_code1.raw").write_text(
+                "Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(vctrl)\tvoltage\n"
+                "\t1\tv(xvco.xv2i.x)\tvoltage\nValues:\n 0\t1.76\n\t1.75\n\n")
+            return 0, "cool_code1_done\n"
+        if Path(deck).name == "code1_cool_start.cir":
+            return 0, "v2i_done\n"
+        return 1, "Error: Transient op failed, timestep too small\n"
+
+    monkeypatch.setattr(v2i.capture, "run_ngspice", ngspice)
+    v2i.run_code(CASES / "vco_header_slow.spice", CELLS, tmp_path, 1, 1.76)
+    assert runs == ["code1.cir", "cool_code1.cir", "code1_cool_start.cir"]
+    assert ".nodeset v(vctrl)=1.76 v(xvco.xv2i.x)=1.75" in (tmp_path / "code1_cool_start.cir").read_text().splitlines()
+
+
+def test_schematic_point_that_fails_from_both_starts_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(v2i.capture, "run_ngspice", lambda deck, folder: (1, "Error: no\n"))
+    with pytest.raises(BenchError, match="cool start of code 1"):
+        v2i.run_code(CASES / "vco_header_slow.spice", CELLS, tmp_path, 1, 1.76)
