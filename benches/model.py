@@ -20,6 +20,7 @@ import capture  # noqa: E402
 import divider  # noqa: E402
 import jitter  # noqa: E402
 import loop  # noqa: E402
+import ringlag  # noqa: E402
 import rnm_loop  # noqa: E402
 import v2i  # noqa: E402
 import vco  # noqa: E402
@@ -399,6 +400,14 @@ def main():
                 failure(f"V2I pole at {name}", error)
         for name, volts in zip(names, controls):
             try:
+                found = ringlag.measure_lag(header, netlist, folder / f"ringlag_{name}", code, volts, OUTPUTS[name])
+                record["points"][name]["ring_lag"] = found
+                show(f"ring_tau_{name}_ns", found["tau"] * 1e9, 4)
+                show(f"ring_undershoot_{name}", found["undershoot"], 3)
+            except FAILURES as error:
+                failure(f"ring lag at {name}", error)
+        for name, volts in zip(names, controls):
+            try:
                 found = divider_delays(header, netlist, folder / f"divider_{name}", code, volts, OUTPUTS[name])
                 record["points"][name].update(fb_delay=found["fb_delay_ps"] * 1e-12,
                                               vco8_delay=found["vco8_delay_ps"] * 1e-12)
@@ -425,6 +434,23 @@ def main():
         show(f"peaking_{name}_db", figures["peaking_db"], 3)
         show(f"bw_{name}_mhz", figures["bandwidth_mhz"])
         show(f"pm_{name}_deg", figures["phase_margin_deg"])
+
+        # The same loop with the detector's gain near lock in place of the DC current, with the
+        # ring's lag behind its tail current, and with both, which is the loop that the chip has
+        # in lock.
+        if "kpd" not in point or "ring_lag" not in point:
+            continue
+        gain = {"icp_up": point["kpd"], "icp_down": point["kpd"]}
+        lag = {"ring_tau": point["ring_lag"]["tau"], "ring_undershoot": point["ring_lag"]["undershoot"]}
+        for tag, changes in (("gain", gain), ("lag", lag), ("lock", {**gain, **lag})):
+            try:
+                figures = Loop.from_fits({**point, "ratio": RATIO, **changes}).figures()
+            except ModelError as error:
+                failure(f"loop with the {tag} at {name}", error)
+                continue
+            point[f"model_{tag}"] = figures
+            show(f"bw_{name}_{tag}_mhz", figures["bandwidth_mhz"])
+            show(f"pm_{name}_{tag}_deg", figures["phase_margin_deg"])
 
     # JITTER AT 2.5 GHZ
     # The pump deck's DC sweep already holds the 2.5 GHz VCTRL.

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, fields
+from dataclasses import MISSING, dataclass, fields
 
 import numpy as np
 
@@ -25,7 +25,11 @@ class Loop:
     """The loop's parameters in SI units; frequencies in Hz, KVCO in Hz/V.
 
     v2i_pole is the V2I pole frequency (math.inf for none) and delay the REF
-    sampling delay in seconds, half a REF period.
+    sampling delay in seconds, half a REF period. ring_tau and ring_undershoot
+    are the ring's lag behind its tail current: after a step of the current its
+    frequency first moves ring_undershoot of the final change the wrong way
+    (a negative value moves it ahead), then settles with the time constant
+    ring_tau. Zero for both leaves it out.
     """
 
     icp_up: float
@@ -37,6 +41,8 @@ class Loop:
     ratio: float
     v2i_pole: float
     delay: float
+    ring_tau: float = 0.0
+    ring_undershoot: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -48,20 +54,25 @@ class Loop:
         for name in ("icp_up", "icp_down", "rz", "c1", "kvco", "ratio", "v2i_pole"):
             if not getattr(self, name) > 0:
                 raise ModelError(f"{name} must be positive, not {getattr(self, name)!r}")
-        for name in ("c2", "delay"):
+        for name in ("c2", "delay", "ring_tau"):
             if not getattr(self, name) >= 0:
                 raise ModelError(f"{name} must not be negative, not {getattr(self, name)!r}")
-        for name in ("icp_up", "icp_down", "rz", "c1", "c2", "kvco", "ratio", "delay"):
+        for name in ("icp_up", "icp_down", "rz", "c1", "c2", "kvco", "ratio", "delay", "ring_tau", "ring_undershoot"):
             if math.isinf(getattr(self, name)):
                 raise ModelError(f"{name} must be finite")
 
     @classmethod
     def from_fits(cls, fits):
-        """A loop from a mapping that names every parameter, with fref in place of delay."""
-        names = [field.name for field in fields(cls) if field.name != "delay"] + ["fref"]
-        missing = [name for name in names if name not in fits]
+        """A loop from a mapping that names every parameter, with fref in place of delay.
+
+        The ring's lag is taken where the mapping names it and left out where it does not.
+        """
+        required = [field.name for field in fields(cls) if field.name != "delay" and field.default is MISSING]
+        optional = [field.name for field in fields(cls) if field.default is not MISSING]
+        missing = [name for name in required + ["fref"] if name not in fits]
         if missing:
             raise ModelError("missing " + ", ".join(missing))
+        names = required + [name for name in optional if name in fits] + ["fref"]
         fref = fits["fref"]
         if isinstance(fref, bool) or not isinstance(fref, (int, float)) or not fref > 0 or math.isinf(fref):
             raise ModelError(f"fref must be a positive number, not {fref!r}")
@@ -108,6 +119,10 @@ class Loop:
         """Output phase per volt of VCTRL, 2 pi KVCO / s."""
         return TWO_PI * self.kvco / s
 
+    def ring(self, s):
+        """Ring frequency per tail current over its DC value, (1 - b s tau) / (1 + s tau)."""
+        return (1 - self.ring_undershoot * s * self.ring_tau) / (1 + s * self.ring_tau)
+
     def divider(self):
         return 1 / self.ratio
 
@@ -117,8 +132,9 @@ class Loop:
 
     # LOOP
     def open_loop(self, s):
-        """G(s) = (ICP / 2 pi) Z(s) (2 pi KVCO) H(s) exp(-s Tref / 2) / (N s)."""
-        return self.pump() * self.impedance(s) * self.vco(s) * self.v2i(s) * self.sampling(s) * self.divider()
+        """G(s) = (ICP / 2 pi) Z(s) (2 pi KVCO) H(s) R(s) exp(-s Tref / 2) / (N s), R the ring's lag."""
+        return (self.pump() * self.impedance(s) * self.vco(s) * self.v2i(s) * self.ring(s) * self.sampling(s)
+                * self.divider())
 
     def closed_loop(self, s):
         """Reference phase to output phase, N G / (1 + G)."""
@@ -126,10 +142,11 @@ class Loop:
         return self.ratio * gain / (1 + gain)
 
     def open_loop_phase(self, frequency):
-        """Phase of G in degrees, unwrapped: two integrators, the zero, the poles and the delay."""
+        """Phase of G in degrees, unwrapped: two integrators, the zero, the poles, the ring's lag and the delay."""
         w = TWO_PI * np.asarray(frequency, float)
         radians = (-math.pi + np.arctan(w * self.rz * self.c1) - np.arctan(w * self.rz * self.series)
-                   - np.arctan(w / (TWO_PI * self.v2i_pole)) - w * self.delay)
+                   - np.arctan(w / (TWO_PI * self.v2i_pole)) - np.arctan(w * self.ring_tau)
+                   - np.arctan(w * self.ring_undershoot * self.ring_tau) - w * self.delay)
         return np.degrees(radians)
 
     # NOISE TRANSFERS TO THE OUTPUT PHASE
@@ -138,8 +155,8 @@ class Loop:
         return 1 / (1 + self.open_loop(s))
 
     def pump_noise(self, s):
-        """Pump noise current to the output phase, rad/A: Z 2 pi KVCO H / s / (1 + G)."""
-        return self.impedance(s) * self.vco(s) * self.v2i(s) * self.vco_noise(s)
+        """Pump noise current to the output phase, rad/A: Z 2 pi KVCO H R / s / (1 + G)."""
+        return self.impedance(s) * self.vco(s) * self.v2i(s) * self.ring(s) * self.vco_noise(s)
 
     def rz_noise(self, s):
         """Noise voltage in series with RZ to the output phase, rad/V.
@@ -147,7 +164,7 @@ class Loop:
         The source divides across C2 against RZ and C1 before it reaches VCTRL.
         """
         at_control = (self.c1 / (self.c1 + self.c2)) / (1 + s * self.rz * self.series)
-        return at_control * self.vco(s) * self.v2i(s) * self.vco_noise(s)
+        return at_control * self.vco(s) * self.v2i(s) * self.ring(s) * self.vco_noise(s)
 
     # FIGURES
     def crossover(self):
@@ -257,6 +274,8 @@ class StateSpace:
     """
 
     def __init__(self, loop):
+        if loop.ring_tau > 0:
+            raise ModelError("the time-domain loop has no ring lag; give it ring_tau 0")
         period = 2 * loop.delay
         names = (["vctrl"] if loop.c2 > 0 else []) + ["c1"] + (["v2i"] if math.isfinite(loop.v2i_pole) else [])
         names.append("integral")

@@ -161,3 +161,41 @@ def test_garbled_fits_file_fails():
 def test_loop_that_never_crosses_fails():
     with pytest.raises(ModelError):
         loop(kvco=1e-3).crossover()
+
+
+# RING LAG
+def test_ring_lag_phase_terms_agree_with_the_complex_open_loop():
+    model = loop(ring_tau=12e-9, ring_undershoot=0.25)
+    frequency = np.logspace(4, 8, 41)
+    computed = np.angle(model.open_loop(2j * math.pi * frequency), deg=True)
+    difference = (model.open_loop_phase(frequency) - computed + 180) % 360 - 180
+    assert np.max(np.abs(difference)) < 1e-6
+
+
+def test_ring_lag_costs_its_phase_at_the_crossover():
+    # at 2 MHz a 12 ns lag with a quarter undershoot costs atan(0.1508) + atan(0.0377), 10.73 degrees
+    model = loop(ring_tau=12e-9, ring_undershoot=0.25)
+    lost = loop().open_loop_phase(2e6) - model.open_loop_phase(2e6)
+    assert lost == pytest.approx(10.73, abs=0.01)
+    assert abs(model.ring(2j * math.pi * 1.0)) == pytest.approx(1.0, rel=1e-9)
+    assert model.phase_margin() < loop().phase_margin()
+    assert loop(ring_tau=12e-9).phase_margin() > model.phase_margin()
+
+
+def test_fits_take_the_ring_lag_only_where_named():
+    fits = {**{k: v for k, v in TYPICAL.items() if k != "delay"}, "fref": 78.125e6}
+    assert Loop.from_fits(fits).ring_tau == 0.0
+    lagged = Loop.from_fits({**fits, "ring_tau": 5e-9, "ring_undershoot": 0.2})
+    assert (lagged.ring_tau, lagged.ring_undershoot) == (5e-9, 0.2)
+
+
+@pytest.mark.parametrize("changes", [dict(ring_tau=-1e-9), dict(ring_undershoot=math.inf), dict(ring_tau=math.inf),
+                                     dict(ring_tau=float("nan")), dict(ring_undershoot="0.2")])
+def test_garbled_ring_lag_fails(changes):
+    with pytest.raises(ModelError):
+        loop(**changes)
+
+
+def test_time_domain_refuses_a_ring_lag():
+    with pytest.raises(ModelError, match="ring lag"):
+        loop(ring_tau=5e-9).step_response(40e-12, 3)

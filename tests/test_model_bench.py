@@ -76,6 +76,8 @@ def fake_blocks(bench, monkeypatch, tmp_path, low_point):
     monkeypatch.setattr(bench.v2i, "v2i_response", lambda *args: {"pole_mhz": 43.4, "peaking_db": 0.1,
                                                                  "bandwidth_mhz": 60.0})
     monkeypatch.setattr(bench, "divider_delays", lambda *args: {"fb_delay_ps": 747.1, "vco8_delay_ps": 556.8})
+    monkeypatch.setattr(bench.ringlag, "measure_lag", lambda *args: {"start_hz": 2.8e9, "change_hz": 0.1e9,
+                                                                    "undershoot": 0.2, "tau": 6e-9})
     monkeypatch.setattr(bench.jitter, "report", lambda *args: [])
     monkeypatch.setattr(bench.rnm_loop, "loop_figures",
                         lambda record, folder: {"lock_us": 7.5, "lor_periods": 4.12, "relock_us": 3.74})
@@ -225,3 +227,33 @@ def test_a_point_beyond_the_curve_keeps_its_neighbour_at_the_vco_bench_s_step(be
     monkeypatch.setattr(bench.vco.Sweep, "run", run)
     sweep.run([key(1, None, 1.76), key(1, None, 1.81)])
     assert seen[key(1, None, 1.76)] == seen[key(1, None, 1.81)] == bench.run_length(None)
+
+
+# LOOP NEAR LOCK
+def printed_figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_loop_near_lock_takes_the_gain_and_the_lag_apart_and_together(bench, monkeypatch, tmp_path, capsys):
+    fake_blocks(bench, monkeypatch, tmp_path, bench.vco.OutsideWindow("1.6 GHz lies outside the window"))
+    assert bench.main() == 0
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["ring_tau_2g8_ns"] == pytest.approx(6.0) and figures["ring_undershoot_2g8"] == pytest.approx(0.2)
+    # a gain 1.1 times the DC current raises the bandwidth, and the lag alone leaves it near and cuts the margin
+    assert figures["bw_2g8_gain_mhz"] > figures["bw_2g8_mhz"]
+    assert figures["pm_2g8_lag_deg"] < figures["pm_2g8_deg"]
+    assert figures["pm_2g8_lock_deg"] < figures["pm_2g8_gain_deg"]
+    assert figures["bw_2g8_lock_mhz"] > figures["bw_2g8_lag_mhz"]
+    assert "bw_1g6_lock_mhz" not in figures
+
+
+def test_failed_ring_lag_fails_the_bench(bench, monkeypatch, tmp_path, capsys):
+    fake_blocks(bench, monkeypatch, tmp_path, bench.vco.OutsideWindow("1.6 GHz lies outside the window"))
+
+    def failed(*args):
+        raise bench.ringlag.LagError("the tap has no whole cycle")
+
+    monkeypatch.setattr(bench.ringlag, "measure_lag", failed)
+    assert bench.main() == 1
+    printed = capsys.readouterr().out
+    assert "missing: ring lag at 2g8" in printed and "bw_2g8_lock_mhz" not in printed

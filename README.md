@@ -111,6 +111,14 @@ A planted fault draws the filter's zero resistor at a third of its length (tests
 with it bw_2g8 falls to 0.948, 0.818 and 1.070 MHz at tt, slow and fast, so the model row catches
 a circuit fault (doc/notes/model.md, fault on a model row).
 
+The loop that the chip has in lock is weaker than these rows say. The bench measures the detector's
+gain near lock at each point (1.74 to 1.90 times ICP) and the ring's lag behind its tail current,
+fitted to a 10 uA tail step as (1 - b s tau) / (1 + s tau) (tau 4.1 to 17.2 ns). With both in the
+model (`signoff sim ... model` on the cells of 9b00649, fast on 8809219) the bandwidth is 3.648 and
+3.883 MHz at tt, 4.178 and 3.465 MHz at slow and 4.053 MHz at fast 2.8 GHz, and the margin 51.1,
+50.1, 39.3, 42.1 and 54.8 deg, so bw_*_lock and pm_*_lock are pending (doc/notes/model.md, loop
+near lock).
+
 **loop bench** (`signoff sim ... loop --corner C` on the benches of this change and the cells of
 bc4aac1, the three corners side by side)
 

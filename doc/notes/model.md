@@ -292,3 +292,44 @@ The tuned tuning points (run_length and TunedSweep) now live in the vco bench's 
 divider and spur benches search with them too. The model bench runs them unchanged. The model
 bench itself was not changed or rerun for this, and its second run under the fault on bw_2g8 stays,
 since a bench is not told which rows a fault run reads.
+
+## Loop near lock
+
+The bandwidth and margin rows are computed with the DC pump current and no ring dynamics beyond
+KVCO. In lock neither holds. The detector and pump deliver 1.7 to 1.9 times ICP per second of phase
+error near lock (the gain deck above, at each point's VCTRL), and the ring's frequency lags its tail
+current, because the swing replica must move VBP before the swing settles at the new current.
+
+The bench now measures that lag at each point. A 10 uA step (4 to 7 % of the tail current) is
+pushed into the node where the V2I output meets ring_bias, 5 ns into a run of the vco bench's ring
+deck, and the frequency of each whole ring period after it is fitted by least squares to the step
+response of (1 - b s tau) / (1 + s tau), with each period's frequency taken as that curve's mean
+over the period. The model multiplies its open loop by that factor (ring_tau and ring_undershoot
+of model.loop.Loop, zero by default), and the time-domain loop refuses a lag. Each point then
+prints the loop with the near-lock gain in place of the DC current (figures *_gain), with the lag
+alone (*_lag) and with both (*_lock), which is the loop that the chip has in lock. The rows
+bw_1g6_lock, pm_1g6_lock, bw_2g8_lock and pm_2g8_lock judge the last.
+
+`signoff sim signoff/atrevo.toml model` on the cells of 9b00649 (tt and slow, and fast run again
+after the V2I pole's cool start of 8809219; fast has no 1.6 GHz point):
+
+| figure | tt 1.6 GHz | tt 2.8 GHz | slow 1.6 GHz | slow 2.8 GHz | fast 2.8 GHz |
+|---|---|---|---|---|---|
+| detector gain near lock, times ICP | 1.744 | 1.857 | 1.782 | 1.900 | 1.879 |
+| ring lag tau, ns, and undershoot b | 10.15, 0.271 | 6.32, 0.736 | 13.95, 0.316 | 17.15, 0.288 | 4.13, 0.869 |
+| DC model: bandwidth MHz, margin deg | 1.704, 62.4 | 1.711, 61.8 | 2.120, 61.0 | 1.562, 61.6 | 1.784, 62.1 |
+| near-lock gain alone | 3.224, 59.5 | 3.471, 57.7 | 4.030, 52.8 | 3.232, 55.5 | 3.589, 60.6 |
+| ring lag alone | 1.903, 57.4 | 1.888, 57.5 | 2.460, 52.8 | 1.822, 53.9 | 1.916, 58.9 |
+| both (the rows) | 3.648, 51.1 | 3.883, 50.1 | 4.178, 39.3 | 3.465, 42.1 | 4.053, 54.8 |
+
+Both causes cost margin, and the gain near lock also carries the bandwidth past 3 MHz. With both,
+every row misses at every corner that has the point.
+
+The fit is a first-order summary of a response that is not first order. The frequency first moves
+the wrong way for about 5 ns (at tt and 2.8 GHz to -40 MHz against a final +100 MHz, at slow and
+1.6 GHz to -15 MHz against +104 MHz), then rises as an S-curve, and at tt it overshoots by a few
+percent. The fitted curve misses single periods by up to 46 MHz in the first 5 ns and by up to
+13 MHz later (read off the two runs' periods by hand). Its phase at 2 MHz is 7.9 degrees at tt and
+2.8 GHz and 13.1 at slow and 1.6 GHz, set mostly by tau (1 + b), the fitted area between the
+response and its final value. That area was not compared with the measured response's, and a
+second-order fit and the time-domain loop with the lag are not done.
