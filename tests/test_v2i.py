@@ -323,6 +323,14 @@ def test_failed_table_run_raises(tmp_path):
         v2i.run_table(header, CELLS, tmp_path / "run")
 
 
+def cool_state(folder, node, vctrl, volts):
+    """What a cool start of code 1 leaves: its raw file with VCTRL and one node, and its log."""
+    (Path(folder) / "cool_code1.raw").write_text(
+        "Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(vctrl)\tvoltage\n"
+        f"\t1\tv({node})\tvoltage\nValues:\n 0\t{vctrl:g}\n\t{volts:g}\n\n")
+    return 0, "cool_code1_done\n"
+
+
 def test_flat_block_starts_from_its_cool_operating_point(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(FLAT.read_text())
@@ -332,10 +340,7 @@ def test_flat_block_starts_from_its_cool_operating_point(tmp_path, monkeypatch):
     def ngspice(deck, folder):
         runs.append(Path(deck).name)
         if Path(deck).name == "cool_code1.cir":
-            (Path(folder) / "cool_code1.raw").write_text(
-                "Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(vctrl)\tvoltage\n"
-                "\t1\tv(xvco.xv2i_x)\tvoltage\nValues:\n 0\t1.4\n\t1.39\n\n")
-            return 0, "cool_code1_done\n"
+            return cool_state(folder, "xvco.xv2i_x", 1.4, 1.39)
         return 1, "Error: stop here\n"
 
     monkeypatch.setattr(v2i.capture, "run_ngspice", ngspice)
@@ -382,10 +387,7 @@ def test_schematic_point_that_fails_starts_again_from_its_cool_operating_point(t
     def ngspice(deck, folder):
         runs.append(Path(deck).name)
         if Path(deck).name == "cool_code1.cir":
-            (Path(folder) / "cool_code1.raw").write_text(
-                "Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(vctrl)\tvoltage\n"
-                "\t1\tv(xvco.xv2i.x)\tvoltage\nValues:\n 0\t1.76\n\t1.75\n\n")
-            return 0, "cool_code1_done\n"
+            return cool_state(folder, "xvco.xv2i.x", 1.76, 1.75)
         if Path(deck).name == "code1_cool_start.cir":
             return 0, "v2i_done\n"
         return 1, "Error: Transient op failed, timestep too small\n"
