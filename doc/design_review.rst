@@ -369,8 +369,8 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
        bench's steps, the pfd deck's unread cases and the vco bench's unread points were cut. The
        loop bench's start is shorter, its settling run needs no rerun, and its ten-cycle runs use
        trap at 8 ps from the phase pass's state.
-     - Open: the clean-clone run of 8091407 gave 328.3 CPU-minutes on a machine that was also
-       running other simulations, so the cut is not shown (CI time in the README).
+     - Open: the clean-clone run of 515d2c0, alone on the machine, gave 342.3 CPU-minutes (CI
+       time in the README).
    * - R33
      - medium
      - The divider's IZTC stage bias was taken out because the whole-loop start at fast stopped.

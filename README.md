@@ -30,30 +30,29 @@ V2I, detector and comparator bank move to 4 bits in later work (review item R12)
 
 ## Results
 
-The last clean-clone CI run, of 8091407, failed on the loop bench's settling run at slow, which
-e27008f mends (CI time, below), and no clean-clone run has been made since. The project has five planted faults,
+The last clean-clone CI run, of 515d2c0, passed with every failed item on signoff/pending (CI time,
+below). The project has five planted faults,
 one of them on a model row. The figures below name their runs. All are on the schematic with the estimated wire
 loads. Those marked model come from the Python loop model or the real-number loop fitted to
 transistor runs at the same corner. Since the model runs of 9da8c3b the detector was reweighted
 (97ebf08), which leaves the captured code at every corner temperature as it was.
 
-**vco bench** (`signoff sim signoff/atrevo.toml vco --corner C --samples 0` on 67f9071, the
-reweighted detector of 97ebf08, one run a corner)
+**vco bench** (the clean-clone CI run of 515d2c0, with the tapered d2s of 9b00649 on every tap)
 
 | figure | tt 27 C | slow 125 C | fast -40 C | limit |
 |---|---|---|---|---|
 | captured code | 3 | 5 | 1 | counts 1 to 6 |
-| KVCO at 2.5 GHz, GHz/V | 1.511 | 1.337 | 1.554 | 1.301 to 1.690 (tt 1.47 to 1.53) |
-| f(0.6 V), GHz | 1.347 | 1.401 | **1.627** | at most 1.6 |
-| f(1.8 V), GHz | 3.070 | 3.102 | 2.861 | at least 2.8 (3.5 at slow for the schematic ring) |
-| drift, worst f(0.6 V) and f(1.8 V), GHz | 1.377, 2.934 | 1.448, 2.694 | 1.627, 2.769 | at most 2.5, at least 2.5 |
+| KVCO at 2.5 GHz, GHz/V | 1.524 | 1.355 | 1.565 | 1.301 to 1.690 (tt 1.47 to 1.53) |
+| f(0.6 V), GHz | 1.349 | 1.404 | **1.630** | at most 1.6 |
+| f(1.8 V), GHz | 3.083 | 3.120 | 2.871 | at least 2.8 (3.5 at slow for the schematic ring) |
+| drift, worst f(0.6 V) and f(1.8 V), GHz | 1.378, 2.948 | 1.451, 2.707 | 1.630, 2.779 | at most 2.5, at least 2.5 |
 | pushing, GHz/V | 0.025 | 0.103 | 0.014 | at most 0.15 (project row) |
 
 | temperature ends | tt -40 C | tt 125 C | slow -40 C | slow 125 C | fast -40 C | fast 125 C |
 |---|---|---|---|---|---|---|
 | code | 3 | 4 | 4 | 5 | 1 | 2 |
-| f(0.6 V), f(1.8 V), GHz | 1.386, 3.249 | 1.423, 3.225 | 1.278, 3.104 | 1.401, 3.102 | **1.627**, 2.861 | 1.499, 2.900 |
-| KVCO at 2.5 GHz, GHz/V | **1.703** | 1.487 | 1.492 | 1.337 | 1.554 | 1.381 |
+| f(0.6 V), f(1.8 V), GHz | 1.387, 3.262 | 1.425, 3.244 | 1.279, 3.118 | 1.404, 3.120 | **1.630**, 2.871 | 1.500, 2.912 |
+| KVCO at 2.5 GHz, GHz/V | **1.715** | 1.505 | 1.508 | 1.355 | 1.565 | 1.394 |
 | pushing, GHz/V | 0.035 | 0.064 | 0.270 | 0.103 | 0.014 | 0.072 |
 
 The temperature ends skip the curvature points, and the pushing row is judged at the corner
@@ -62,9 +61,9 @@ above are from the runs of 67f9071, where slow -40 C gave 0.270 GHz/V, over the 
 holds at the corner temperature. The detector now follows the codes that the 3-bit code needs at the kit's corners
 (doc/notes/sensor.md). tt -40 C still takes code 3 and misses kvco_temperature_ends, because code 2
 there would give f(1.8 V) 2.736 GHz and miss range_high, so it waits for the 4-bit code. With the
-eight mismatch samples at tt (`signoff sim ... vco --corner tt` on 97ebf08) every sample captures
-code 3 and KVCO is 1.457 to 1.559 GHz/V, after the bench's start solved the three samples whose
-operating point had failed.
+eight mismatch samples at tt (the same CI run) every sample captures code 3 and KVCO is 1.471 to
+1.573 GHz/V. The tapered d2s loads its tap buffer more, so less of the buffer's swing couples back
+into the ring, which runs 0.2 to 0.5 % faster at the same tail current than with the earlier d2s.
 
 **v2i bench** (`signoff sim ... v2i --corner C` on 9e9d541): at most 0.88 dB of peaking (fast,
 code 1) and at least 49.0 MHz of bandwidth (slow, code 1) at VCTRL 1.4 V. The first cut peaked
@@ -119,8 +118,7 @@ model (`signoff sim ... model` on the cells of 9b00649, fast on 8809219) the ban
 50.1, 39.3, 42.1 and 54.8 deg, so bw_*_lock and pm_*_lock are pending (doc/notes/model.md, loop
 near lock).
 
-**loop bench** (`signoff sim ... loop --corner C` on the benches of this change and the cells of
-bc4aac1, the three corners side by side)
+**loop bench** (the clean-clone CI run of 515d2c0, the three corners side by side)
 
 The settling run keeps pfd, the two lvlshift, cp, lpf, v2i and ring_bias on transistors and
 replaces the ring and dividers by a phase integrator fitted at the same corner to settled vco_core
@@ -133,16 +131,17 @@ the settled VCTRL with the model bench's measurements and given the same step.
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | code, locked | 3, 1 | 5, 1 | 1, 1 | locked |
-| settle_time_us, settle_vctrl_v | 0.627, 1.400 | 2.112, 1.318 | 1.446, 1.570 | |
-| first FB period after the restart, ns | 12.944 | 12.859 | 12.999 | 12.8 +- 0.5 |
+| settle_time_us, settle_vctrl_v | 0.256, 1.395 | 2.163, 1.310 | 1.434, 1.565 | |
+| first FB period after the restart, ns | 12.835 | 12.835 | 12.876 | 12.8 +- 0.5 |
 | 32 ring cycles in each REF cycle, both runs | yes | yes | yes | yes |
-| step response after 1 and 10 cycles, ps (transistors) | -40.5, -12.3 | -40.3, -13.6 | -40.2, -13.7 | right sign |
-| step response after 1 and 10 cycles, ps (loop model) | -39.1, -14.3 | -39.5, -17.5 | -38.5, -12.9 | |
-| xtor_power_mw | 19.41 | 20.80 | 19.29 | at most 30 (tt) |
-| step_err_pct | 4.99 | 9.67 | 4.66 | at most 20 |
-| CPU s, wall s (three runs on eight cores) | 2538, 1476 | 2391, 1462 | 2956, 2029 | |
+| step response after 1 and 10 cycles, ps (transistors) | -40.1, -9.0 | -40.1, -10.0 | -39.6, -7.7 | right sign |
+| step response after 1 and 10 cycles, ps (loop model) | -39.1, -14.1 | -39.5, -17.3 | -38.5, -12.8 | |
+| xtor_power_mw | 20.57 | 20.75 | 21.85 | at most 30 (tt) |
+| step_err_pct | 12.76 | 18.16 | 12.72 | at most 20 |
+| CPU s, wall s (beside the rest of CI) | 2399, 1692 | 3187, 2096 | 2873, 1964 | |
 
-Every loop row is met at every corner. The power grew by about 0.5 mW with the VCO/8 converter.
+Every loop row is met at every corner. At tt the power was 20.19 mW on f23ff21 (loop notes), and
+the d2s's design deck puts the tapered cells' share of the rise at up to 0.42 mW.
 The whole-loop decks run on ngspice's KLU solver, which gives the sparse solver's
 waveforms and cut the bench's CPU by about a third (the restart passes about twice as fast, the
 ten-cycle runs 1.2 to 1.5 times), and leave out the initial condition on the two nets that only
@@ -210,16 +209,14 @@ period at tt, slow and fast, since the gating NAND became a nand2_2 behind two b
 kit flops on CKV no longer retime the enable, so some EN phases make a short first pulse in a design
 deck (doc/notes/outgate.md), which the output-path bench will judge.
 
-**CI time.** The clean-clone CI run of 8091407 (empty HOME, `.ci/run`) took 67.3 minutes of wall
-time and 328.3 minutes of CPU. For its first 40 minutes the machine also ran six ngspice runs of a
-loop trial, so every bench took about twice its earlier wall time, and these figures do not show
-whether the CPU cuts below bring the run under the 200 minutes that a two-core machine allows. It
-failed because the settling run at slow had not locked within its 320 REF cycles. Its phase error
-was still creeping (43 ps over the last 128 cycles, against 20), so lock, count, correction_sign
-and model_agreement had no figure at slow. e27008f restores 400 cycles. The same settling deck run by hand
-with 400 cycles locked after 2.125 us. Every other failed item of that run is on signoff/pending.
-All four faults were caught, the model-row fault among them. signoff/vco_core.toml ended in SIGNOFF
-OPEN with its fault caught. Lint, synthesis and 569 tests passed.
+**CI time.** The clean-clone CI run of 515d2c0 (empty HOME, `.ci/run`, nothing else running on
+the machine) took 61.6 minutes of wall time and 342.3 CPU-minutes, so on a two-core machine it
+would not finish within CI's 120 minutes. It ended in SIGNOFF OPEN for both configurations, with
+all five faults caught, and 604 tests passed. The run before it, of d3d78f9, took 69.1 minutes and
+380.9 CPU-minutes, with up to four other bench runs beside it in its last 11 minutes, and failed at fast on two starts that 8809219 mends: a note on standard error
+written into the middle of a marker of the v2i bench's code table (ngspice now runs with its output
+line-buffered), and the model bench's V2I pole at 2.8 GHz, whose operating point failed on the
+schematic (it now starts again from its state solved with self-heating off).
 
 The cuts since 4faa9f3, each measured on a single bench run with its figures kept (doc/notes/loop.md,
 vco_bench.md, pump.md, spur.md):
