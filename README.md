@@ -63,7 +63,8 @@ holds at the corner temperature. The detector now follows the codes that the 3-b
 there would give f(1.8 V) 2.736 GHz and miss range_high, so it waits for the 4-bit code. With the
 eight mismatch samples at tt (the same CI run) every sample captures code 3 and KVCO is 1.471 to
 1.573 GHz/V. The tapered d2s loads its tap buffer more, so less of the buffer's swing couples back
-into the ring, which runs 0.2 to 0.5 % faster at the same tail current than with the earlier d2s.
+into the ring, which in the d2s's design deck ran 0.2 to 0.5 % faster at the same tail current
+than with the earlier d2s (doc/notes/clock_output.md).
 
 **v2i bench** (`signoff sim ... v2i --corner C` on 9e9d541): at most 0.88 dB of peaking (fast,
 code 1) and at least 49.0 MHz of bandwidth (slow, code 1) at VCTRL 1.4 V. The first cut peaked
