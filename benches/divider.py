@@ -207,10 +207,10 @@ class Sweep(vco.Sweep):
     divider_vectors = ("v(tapp)", "v(tapn)", "v(fb)", "v(vco8)",
                        *(f"v({node})" for stage in STAGES for node in stage_nodes(stage)))
 
-    def __init__(self, header, netlist, folder, frequency, cycles=LATENCY_CYCLES, counted=False, gate=True):
+    def __init__(self, header, netlist, folder, frequency, cycles=LATENCY_CYCLES, counted=False, gate=False):
         """frequency, the lowest expected ring frequency, sets the time step and the run's length
-        for cycles ring cycles after settling. A counted run must hold them all. Without gate,
-        CKV keeps the vco bench's pin capacitance and the run gives no clock figures."""
+        for cycles ring cycles after settling. A counted run must hold them all. With gate, outgate
+        on CKV takes the place of the vco bench's pin capacitance and the run gives clock figures."""
         super().__init__(header, netlist, folder)
         self.gate = gate
         self.vectors = self.divider_vectors + (("v(clkv)", "v(clkout)") if gate else ())
@@ -259,7 +259,7 @@ class Sweep(vco.Sweep):
         return figures
 
 
-def measure_point(header, netlist, folder, code, control, frequency, cycles=None, gate=True):
+def measure_point(header, netlist, folder, code, control, frequency, cycles=None, gate=False):
     """The divider's figures at one VCTRL of the code, whose ring runs at frequency or above.
 
     Without cycles the run is long enough for the latencies, and with them it must hold that many

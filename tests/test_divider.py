@@ -319,3 +319,9 @@ def test_clock_summary_leaves_out_the_ring_top():
     assert summary["clock_runs"] == 1 and summary["clkout_min_pulse_ratio"] == 0.48
     with pytest.raises(divider.DividerError, match="output range"):
         divider.summary({divider.TOP: top})
+
+
+def test_sweep_without_the_gate_by_default(tmp_path):
+    header = divider.vco.ROOT / "tests" / "cases" / "vco_header_slow.spice"
+    sweep = divider.Sweep(header, header.parent / "vco_cells.spice", tmp_path, 2.5e9)
+    assert not sweep.gate and "v(clkout)" not in sweep.vectors
