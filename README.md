@@ -30,7 +30,7 @@ V2I, detector and comparator bank move to 4 bits in later work (review item R12)
 
 ## Results
 
-The last clean-clone CI run, of 515d2c0, passed with every failed item on signoff/pending (CI time,
+The last clean-clone CI run, of 8309a48, passed with every failed item on signoff/pending (CI time,
 below). The project has five planted faults,
 one of them on a model row. The figures below name their runs. All are on the schematic with the estimated wire
 loads. Those marked model come from the Python loop model or the real-number loop fitted to
@@ -210,10 +210,12 @@ period at tt, slow and fast, since the gating NAND became a nand2_2 behind two b
 kit flops on CKV no longer retime the enable, so some EN phases make a short first pulse in a design
 deck (doc/notes/outgate.md), which the output-path bench will judge.
 
-**CI time.** The clean-clone CI run of 515d2c0 (empty HOME, `.ci/run`, nothing else running on
-the machine) took 61.6 minutes of wall time and 342.3 CPU-minutes, so on a two-core machine it
+**CI time.** The clean-clone CI run of 8309a48 (empty HOME, `.ci/run`, nothing else running on
+the machine) took 50.7 minutes of wall time and 277.7 CPU-minutes, so on a two-core machine it
 would not finish within CI's 120 minutes. It ended in SIGNOFF OPEN for both configurations, with
-all five faults caught, and 604 tests passed. The run before it, of d3d78f9, took 69.1 minutes and
+all five faults caught, and 605 tests passed. 8309a48 keeps outgate out of the model bench's
+divider-delay runs. The run of 515d2c0 before it took 61.6 minutes and 342.3 CPU-minutes. The run
+of d3d78f9 before that, of d3d78f9, took 69.1 minutes and
 380.9 CPU-minutes, with up to four other bench runs beside it in its last 11 minutes, and failed at fast on two starts that 8809219 mends: a note on standard error
 written into the middle of a marker of the v2i bench's code table (ngspice now runs with its output
 line-buffered), and the model bench's V2I pole at 2.8 GHz, whose operating point failed on the
