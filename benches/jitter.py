@@ -420,12 +420,15 @@ def pushing(sweep, code, control):
     return vco.pushing(sweep.supply_points(code, None, control))
 
 
-def loop_at(header, netlist, folder, code, control, gain, measure_pump, measure_filter):
-    (up, down), = measure_pump(header, netlist, folder / "pump", [control])
+def loop_at(header, netlist, folder, code, control, gain, measure_filter, near_lock):
+    """The loop in lock at control: near_lock gives the detector-and-pump gain near lock in place of
+    the DC pump current and the ring's lag behind its tail current."""
     (rz, c1, c2, _), = measure_filter(header, netlist, folder / "filter", [control])
     pole = v2i.v2i_response(header, netlist, folder / "v2i", code, control)["pole_mhz"] * 1e6
-    return Loop(icp_up=up, icp_down=down, rz=rz, c1=c1, c2=c2, kvco=gain, ratio=RATIO,
-                v2i_pole=pole, delay=sampling_delay(CARRIER / RATIO))
+    lock = near_lock(folder, control)
+    return Loop(icp_up=lock["kpd"], icp_down=lock["kpd"], rz=rz, c1=c1, c2=c2, kvco=gain, ratio=RATIO,
+                v2i_pole=pole, delay=sampling_delay(CARRIER / RATIO), ring_tau=lock["ring_tau"],
+                ring_undershoot=lock["ring_undershoot"])
 
 
 # ESTIMATE
@@ -582,7 +585,7 @@ def estimate(header, netlist, folder, code, sweep, control, frequency_2g5, gain,
 FAILURES = (EstimateError, JitterError, ModelError, vco.BenchError, capture.CaptureError, WaveformError, KeyError)
 
 
-def report(header, netlist, folder, corner, code, sweep, measure_pump, measure_filter):
+def report(header, netlist, folder, corner, code, sweep, measure_filter, near_lock):
     """Print the supply-jitter figure at every corner and the random-jitter estimate at slow.
 
     The names of what could not be measured are returned.
@@ -594,7 +597,7 @@ def report(header, netlist, folder, corner, code, sweep, measure_pump, measure_f
         control, found, gain = locate(sweep, code)
         print(f"vctrl_2g5_v = {control:.5g}", flush=True)
         print(f"kvco_2g5_ghz_v = {gain * 1e-9:.5g}", flush=True)
-        loop = loop_at(header, netlist, folder, code, control, gain, measure_pump, measure_filter)
+        loop = loop_at(header, netlist, folder, code, control, gain, measure_filter, near_lock)
         print(f"bw_2g5_mhz = {loop.bandwidth() * 1e-6:.5g}", flush=True)
     except FAILURES as error:
         print(f"2.5 GHz loop not measured: {error}", flush=True)

@@ -556,7 +556,11 @@ def model_passes(header, netlist, folder, code, control, found, needs):
 
 
 def fitted_loop(found):
-    """The loop model with the parameters that model_passes measured."""
+    """The loop model with the parameters that model_passes measured.
+
+    It keeps the DC pump current, because the ten-cycle runs that it is compared with start out of
+    lock, where the detector's incremental gain is near one.
+    """
     missing = [name for name in ("kvco", "pump", "filter", "v2i") if name not in found]
     if missing:
         raise BenchError("loop model: " + ", ".join(missing) + " not measured")

@@ -417,16 +417,21 @@ def main():
                 failure(f"divider delays at {name}", error)
 
     # LOOP MODEL
-    # The model keeps the DC pump current. The whole loop on transistors answered a 40 ps step as
-    # the model does with the DC current, not with the gain of the held-VCTRL gain deck.
+    # The model is the loop in lock: the detector-and-pump gain measured near lock in place of the
+    # DC pump current, and the ring's lag behind its tail current. The loop with the DC current and
+    # no lag (dc) and with each cause alone (gain, lag) are printed beside it.
     for name, point in record["points"].items():
-        if "vctrl" not in point:
+        if "vctrl" not in point or "kpd" not in point or "ring_lag" not in point:
             continue
+        gain = {"icp_up": point["kpd"], "icp_down": point["kpd"]}
+        lag = {"ring_tau": point["ring_lag"]["tau"], "ring_undershoot": point["ring_lag"]["undershoot"]}
         try:
-            figures = Loop.from_fits({**point, "ratio": RATIO}).figures()
+            loops = {tag: Loop.from_fits({**point, "ratio": RATIO, **changes}).figures()
+                     for tag, changes in (("lock", {**gain, **lag}), ("dc", {}), ("gain", gain), ("lag", lag))}
         except ModelError as error:
             failure(f"loop at {name}", error)
             continue
+        figures = loops["lock"]
         point["model"] = figures
         show(f"crossover_{name}_mhz", figures["crossover_mhz"])
         show(f"zero_{name}_mhz", figures["zero_mhz"])
@@ -434,32 +439,26 @@ def main():
         show(f"peaking_{name}_db", figures["peaking_db"], 3)
         show(f"bw_{name}_mhz", figures["bandwidth_mhz"])
         show(f"pm_{name}_deg", figures["phase_margin_deg"])
-
-        # The same loop with the detector's gain near lock in place of the DC current, with the
-        # ring's lag behind its tail current, and with both, which is the loop that the chip has
-        # in lock.
-        if "kpd" not in point or "ring_lag" not in point:
-            continue
-        gain = {"icp_up": point["kpd"], "icp_down": point["kpd"]}
-        lag = {"ring_tau": point["ring_lag"]["tau"], "ring_undershoot": point["ring_lag"]["undershoot"]}
-        for tag, changes in (("gain", gain), ("lag", lag), ("lock", {**gain, **lag})):
-            try:
-                figures = Loop.from_fits({**point, "ratio": RATIO, **changes}).figures()
-            except ModelError as error:
-                failure(f"loop with the {tag} at {name}", error)
-                continue
+        for tag, figures in loops.items():
             point[f"model_{tag}"] = figures
             show(f"bw_{name}_{tag}_mhz", figures["bandwidth_mhz"])
             show(f"pm_{name}_{tag}_deg", figures["phase_margin_deg"])
 
     # JITTER AT 2.5 GHZ
-    # The pump deck's DC sweep already holds the 2.5 GHz VCTRL.
-    def pump_at(header, netlist, _, controls):
-        return read_pump(folder / "pump", controls)
+    # The jitter estimate takes the loop in lock, so the gain near lock and the ring's lag are
+    # measured at its VCTRL too.
+    def near_lock(place, control):
+        try:
+            found, = measure_gain(header, netlist, place / "gain", [control])
+        except FitError as error:
+            raise vco.BenchError(f"detector gain at 2.5 GHz: {error}") from None
+        lag = ringlag.measure_lag(header, netlist, place / "ringlag", code, control, jitter.CARRIER)
+        show("kpd_2g5_ua", found["kpd"] * 1e6)
+        show("ring_tau_2g5_ns", lag["tau"] * 1e9, 4)
+        show("ring_undershoot_2g5", lag["undershoot"], 3)
+        return {"kpd": found["kpd"], "ring_tau": lag["tau"], "ring_undershoot": lag["undershoot"]}
 
-    pumped = "pump" not in failed and bool(controls)
-    failed += jitter.report(header, netlist, folder / "jitter", corner, code, sweep,
-                            pump_at if pumped else measure_pump, measure_filter)
+    failed += jitter.report(header, netlist, folder / "jitter", corner, code, sweep, measure_filter, near_lock)
 
     # REAL-NUMBER LOOP WITH THE LOGIC
     try:

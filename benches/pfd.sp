@@ -1,6 +1,8 @@
 Atrevo pfd phase error flag, reset pulse, UP/DN skew and charge per cycle near lock
 
-.option method=trap
+* A 1 Tohm shunt on every node lets the operating point converge at fast, where it failed with
+* the half-size pump output (gmin and source stepping). It carries 1 pA a volt.
+.option method=trap rshunt=1e12
 
 * SUPPLIES AND CONTROL
 VA vdda 0 {vdd}

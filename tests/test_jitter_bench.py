@@ -267,3 +267,21 @@ def test_kick_transient_falls_back_to_the_sparse_solver(tmp_path, monkeypatch):
     assert decks == ["kicks.cir", "kicks_sparse.cir"]
     assert " klu" in (tmp_path / "estimate" / "kicks.cir").read_text()
     assert " klu" not in (tmp_path / "estimate" / "kicks_sparse.cir").read_text()
+
+
+# LOOP IN LOCK AT 2.5 GHZ
+def test_loop_at_takes_the_gain_near_lock_and_the_ring_lag(tmp_path, monkeypatch):
+    monkeypatch.setattr(jitter.v2i, "v2i_response", lambda *args: {"pole_mhz": 40.0})
+    filter_fit = lambda header, netlist, folder, controls: [(4.7e3, 120e-12, 2.4e-12, 1e-4)]  # noqa: E731
+    near = lambda folder, control: {"kpd": 30e-6, "ring_tau": 8e-9, "ring_undershoot": 0.3}  # noqa: E731
+    loop = jitter.loop_at(None, None, tmp_path, 3, 1.4, 1.5e9, filter_fit, near)
+    assert (loop.icp_up, loop.icp_down) == (30e-6, 30e-6)
+    assert (loop.ring_tau, loop.ring_undershoot) == (8e-9, 0.3)
+    assert loop.v2i_pole == pytest.approx(40e6) and loop.kvco == 1.5e9 and loop.c2 == 2.4e-12
+
+
+def test_loop_at_without_the_gain_near_lock_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(jitter.v2i, "v2i_response", lambda *args: {"pole_mhz": 40.0})
+    filter_fit = lambda header, netlist, folder, controls: [(4.7e3, 120e-12, 2.4e-12, 1e-4)]  # noqa: E731
+    with pytest.raises(KeyError):
+        jitter.loop_at(None, None, tmp_path, 3, 1.4, 1.5e9, filter_fit, lambda folder, control: {"kpd": 30e-6})

@@ -239,12 +239,28 @@ def test_loop_near_lock_takes_the_gain_and_the_lag_apart_and_together(bench, mon
     assert bench.main() == 0
     figures = printed_figures(capsys.readouterr().out)
     assert figures["ring_tau_2g8_ns"] == pytest.approx(6.0) and figures["ring_undershoot_2g8"] == pytest.approx(0.2)
+    # the model's own figures are those of the loop in lock, with both
+    assert figures["bw_2g8_mhz"] == figures["bw_2g8_lock_mhz"]
+    assert figures["pm_2g8_deg"] == figures["pm_2g8_lock_deg"]
     # a gain 1.1 times the DC current raises the bandwidth, and the lag alone leaves it near and cuts the margin
-    assert figures["bw_2g8_gain_mhz"] > figures["bw_2g8_mhz"]
-    assert figures["pm_2g8_lag_deg"] < figures["pm_2g8_deg"]
+    assert figures["bw_2g8_gain_mhz"] > figures["bw_2g8_dc_mhz"]
+    assert figures["pm_2g8_lag_deg"] < figures["pm_2g8_dc_deg"]
     assert figures["pm_2g8_lock_deg"] < figures["pm_2g8_gain_deg"]
     assert figures["bw_2g8_lock_mhz"] > figures["bw_2g8_lag_mhz"]
     assert "bw_1g6_lock_mhz" not in figures
+
+
+def test_failed_detector_gain_leaves_the_model_without_figures(bench, monkeypatch, tmp_path, capsys):
+    fake_blocks(bench, monkeypatch, tmp_path, bench.vco.OutsideWindow("1.6 GHz lies outside the window"))
+
+    def failed(*args):
+        raise bench.FitError("the gain deck gave no charge_0_p")
+
+    monkeypatch.setattr(bench, "measure_gain", failed)
+    assert bench.main() == 1
+    printed = capsys.readouterr().out
+    assert "missing: detector gain" in printed
+    assert "bw_2g8_mhz" not in printed and "bw_2g8_dc_mhz" not in printed
 
 
 def test_failed_ring_lag_fails_the_bench(bench, monkeypatch, tmp_path, capsys):
