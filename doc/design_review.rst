@@ -272,11 +272,10 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
        ±10, ±20 and ±40 ps, and the model and loop benches measure the same gain and print it.
        model_agreement's step is 40 ps. Four attempts at a gain of one are in the phase detector
        and pump notes. With the measured gain in the model, and the filter placed for it, the
-       model missed the transistors' 40 ps step by 24 %, while with the DC current it follows
-       them within 1 ps, so the model keeps the DC current.
-     - detector_gain, pending at 1.825, 1.905 and 1.705 (tt, slow, fast). model_agreement with the
-       40 ps step in the loop bench. The planted return of the series reset stack waits for the
-       symmetric reset (pending).
+       model missed the transistors' 40 ps step by 24 %, but those runs start out of lock (R34).
+       The loop is placed for the gain instead (R36).
+     - detector_gain, pending at 1.882, 1.937 and 1.780 (tt, slow, fast, cells of 7983402). The
+       planted return of the series reset stack waits for the symmetric reset (pending).
    * - R25
      - medium
      - The transistor divider ran only at 2.5 GHz, and its tails follow the ring's VBN, so no
@@ -384,10 +383,15 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
      - The ten-cycle runs do not start in lock, which hides the detector's gain near lock.
      - Open. Gear slowed the ring even at 4 ps, so the runs moved to trap at 8 ps (loop notes,
        reference runs at 4 ps). A start that corrects VCTRL from the phase pass's ring frequency
-       and puts REF 20 ns after the restart is being tried on a branch, not on main.
+       and puts REF 20 ns after the restart was tried and not merged (loop notes).
      - The loop bench's start check still allows 0.5 ns on the first period.
    * - R35
      - high
      - At ss, -40 C and VDDD 1.14 V the d2s gives CKV 0.18 to 0.79 V and no CLKOUT.
      - Tapered CMOS stages and a lower output threshold.
      - divider bench, clock_out rows at every corner and temperature end.
+   * - R36
+     - high
+     - Near lock the loop ran at 3.5 to 4.2 MHz with 39 to 55 degrees of margin.
+     - Pump output and C2 at half, model in lock.
+     - bw and pm rows, 1.59 to 2.07 MHz and 58.5 to 62.2 degrees (7983402).

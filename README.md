@@ -72,54 +72,53 @@ code 1) and at least 49.0 MHz of bandwidth (slow, code 1) at VCTRL 1.4 V. The fi
 ratios to within 1.62, 1.98 and 1.19 % at tt, slow and fast (at most 5), and with code bits 0 and
 1 swapped the table is 18 % off.
 
-**pump bench** (`signoff sim ... pump --corner C` on 9e9d541): the pump sources 33.10, 30.33 and
-36.41 uA and sinks 33.09, 30.34 and 36.41 uA at VCTRL 1.4 V at tt, slow and fast (26.4 to 39.6).
+**pump bench** (`signoff sim ... pump` on the cells of 7983402): the pump sources 16.55, 15.16 and
+18.21 uA and sinks 16.55, 15.17 and 18.20 uA at VCTRL 1.4 V at tt, slow and fast (13.2 to 19.8).
+Its output mirrors and switches are drawn at half the bias branch's size, because near lock the
+detector and pump deliver 1.8 to 1.9 times ICP (pfd bench below).
 Away from 1.4 V the compensated V2I still peaks 6.96 dB at tt at the 1.6 GHz point (0.83 V),
 which no row judges yet.
 
-**model bench** (model, `signoff sim ... model --corner C` on 9da8c3b, fast on 74e5b0b, for the
-loop model's rows; the real-number loop's rows with the fits of 65f7362)
+**model bench** (model, `signoff sim ... model` on the cells of 7983402)
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| bandwidth at 1.6 and 2.8 GHz, MHz | 1.704, 1.696 | 2.115, 1.539 | none, 1.770 | 1.2 to 3.0 |
-| phase margin at 1.6 and 2.8 GHz, deg | 62.4, 61.8 | 61.0, 61.6 | none, 62.1 | at least 55 |
-| lock, real-number loop with atrevo_ctrl, us | 7.48 | 7.58 | 7.33 | at most 40 |
-| LOR after the last REF edge at 50 MHz, periods | 4.25 | 4.34 | 4.12 | at most 8 |
-| relock after a long loss, us | 3.60 | 2.73 | 3.71 | at most 20 |
-| random jitter 10 kHz to 20 MHz, ps rms (estimate) | | **39.5** | | at most 8 (slow) |
-| supply jitter, 20 mV on VDDA, ps peak to peak | **62.6** | **280** | **33.0** | at most 5 (stretch) |
+| bandwidth at 1.6 and 2.8 GHz, MHz | 1.586, 1.660 | 2.066, 1.662 | none, 1.703 | 1.2 to 3.0 |
+| phase margin at 1.6 and 2.8 GHz, deg | 61.4, 61.6 | 59.3, 58.5 | none, 62.2 | at least 55 |
+| lock, real-number loop with atrevo_ctrl, us | 7.83 | 8.23 | 8.55 | at most 40 |
+| LOR after the last REF edge at 50 MHz, periods | 4.16 | 4.21 | 4.07 | at most 8 |
+| relock after a long loss, us | 4.16 | 4.34 | 4.84 | at most 20 |
+| random jitter 10 kHz to 20 MHz, ps rms (estimate) | | **41.1** | | at most 8 (slow) |
+| supply jitter, 20 mV on VDDA, ps peak to peak | **64.8** | **288** | **36.2** | at most 5 (stretch) |
+
+The loop model is the loop in lock. It takes the detector-and-pump charge per REF cycle per second
+of phase error measured near lock at each point (1.78 to 1.91 times ICP) in place of the DC pump
+current, and the ring's lag behind its tail current, fitted to a 10 uA tail step as
+(1 - b s tau) / (1 + s tau) (tau 4.1 to 17.2 ns). The bench prints the same loop with the DC current
+and no lag, and with each cause alone (doc/notes/model.md, the loop placed for the gain near lock).
 
 The real-number loop runs with every block figure that the bench fits at the corner: the tuning
 curve at the captured code, the pump currents, the filter, VPRE and the replica buffer's output
 resistance (1.397, 1.327 and 1.467 V through 3.91, 5.52 and 2.94 kohm at tt, slow and fast), the
 detector's reset width (191, 255, 144 ps) and offset (-0.57, 5.90, -6.53 ps), and the divider's FB
-and VCO/8 latencies (doc/notes/model.md, fits at each corner). The pump keeps the DC current.
+and VCO/8 latencies (doc/notes/model.md, fits at each corner). The real-number pump keeps the DC
+current.
 
 At fast 1.6 GHz lies below code 1's curve at 0.6 V (the range_low miss), so that point has no
 figure. The real-number loop's runt check now judges each CLKOUT pulse by the CKV half cycles
 behind the gate (doc/notes/rnm.md), and with it the tt and slow fits of 9da8c3b give the same
 loop figures. The random
 jitter is an estimate from `.noise` at the cycle's bias points and the ring's impulse sensitivity
-from charge kicks (doc/notes/jitter.md). Of its 39.5 ps the swing reference gives 38.1, the V2I and
-bias 8.3, the ring 6.1, RZ 1.2 and the pump 0.4 (the architecture's budget is 3 ps in all).
+from charge kicks (doc/notes/jitter.md). Of its 41.1 ps the swing reference gives 39.6, the V2I and
+bias 8.7, the ring 6.3, RZ 1.3 and the pump 0.2 (the architecture's budget is 3 ps in all). Its
+2.5 GHz loop takes the gain near lock and the ring's lag measured at its own VCTRL.
 
-The model bench's tuning points now run at 50 steps a cycle of their predicted frequency and its
-kick transient on KLU. On fb5106b and c69e118 bw_2g8 is 1.692, 1.535 and 1.770 MHz and pm_2g8
-61.80, 61.60 and 62.11 deg at tt, slow and fast, with the random-jitter estimate 39.59 ps at slow.
-A planted fault draws the filter's zero resistor at a third of its length (tests/faults/), and
-with it bw_2g8 falls to 0.948, 0.818 and 1.070 MHz at tt, slow and fast, so the model row catches
-a circuit fault (doc/notes/model.md, fault on a model row).
+The model bench's tuning points run at 50 steps a cycle of their predicted frequency and its kick
+transient on KLU. The rows bw_*_lock and pm_*_lock read the same loop as bw_* and pm_*. A planted
+fault draws the filter's zero resistor at a third of its length (tests/faults/), and signoff's
+fault run checks that bw_2g8 misses with it (doc/notes/model.md, fault on a model row).
 
-The loop that the chip has in lock is weaker than these rows say. The bench measures the detector's
-gain near lock at each point (1.74 to 1.90 times ICP) and the ring's lag behind its tail current,
-fitted to a 10 uA tail step as (1 - b s tau) / (1 + s tau) (tau 4.1 to 17.2 ns). With both in the
-model (`signoff sim ... model` on the cells of 9b00649, fast on 8809219) the bandwidth is 3.648 and
-3.883 MHz at tt, 4.178 and 3.465 MHz at slow and 4.053 MHz at fast 2.8 GHz, and the margin 51.1,
-50.1, 39.3, 42.1 and 54.8 deg, so bw_*_lock and pm_*_lock are pending (doc/notes/model.md, loop
-near lock).
-
-**loop bench** (the clean-clone CI run of 515d2c0, the three corners side by side)
+**loop bench** (`signoff sim ... loop` on the cells of 7983402, the three corners side by side)
 
 The settling run keeps pfd, the two lvlshift, cp, lpf, v2i and ring_bias on transistors and
 replaces the ring and dividers by a phase integrator fitted at the same corner to settled vco_core
@@ -127,19 +126,20 @@ points. The ten-cycle runs hold the whole atrevo_pll on transistors and run with
 40 ps reference phase step. They restart from one saved state, with the filter at the settled
 VCTRL and every bias net taken from a DC operating point there, and the bench checks that FB's
 first period is within 0.5 ns of REF's before it runs them. The project's loop model is fitted at
-the settled VCTRL with the model bench's measurements and given the same step.
+the settled VCTRL with the model bench's measurements and given the same step. It keeps the DC
+pump current, because these runs start out of lock, where the detector's gain is near one.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | code, locked | 3, 1 | 5, 1 | 1, 1 | locked |
-| settle_time_us, settle_vctrl_v | 0.256, 1.395 | 2.163, 1.310 | 1.434, 1.565 | |
-| first FB period after the restart, ns | 12.835 | 12.835 | 12.876 | 12.8 +- 0.5 |
+| settle_time_us, settle_vctrl_v | 0.422, 1.395 | 2.522, 1.310 | 2.483, 1.565 | |
+| first FB period after the restart, ns | 12.834 | 12.831 | 12.888 | 12.8 +- 0.5 |
 | 32 ring cycles in each REF cycle, both runs | yes | yes | yes | yes |
-| step response after 1 and 10 cycles, ps (transistors) | -40.1, -9.0 | -40.1, -10.0 | -39.6, -7.7 | right sign |
-| step response after 1 and 10 cycles, ps (loop model) | -39.1, -14.1 | -39.5, -17.3 | -38.5, -12.8 | |
-| xtor_power_mw | 20.57 | 20.75 | 21.85 | at most 30 (tt) |
-| step_err_pct | 12.76 | 18.16 | 12.72 | at most 20 |
-| CPU s, wall s (beside the rest of CI) | 2399, 1692 | 3187, 2096 | 2873, 1964 | |
+| step response after 1 and 10 cycles, ps (transistors) | -40.1, -20.9 | -40.1, -21.5 | -40.1, -19.4 | right sign |
+| step response after 1 and 10 cycles, ps (loop model) | -39.3, -24.2 | -39.5, -26.1 | -38.8, -23.2 | |
+| xtor_power_mw | 20.52 | 20.71 | 21.80 | at most 30 (tt) |
+| step_err_pct | 8.24 | 11.58 | 10.69 | at most 20 |
+| CPU s, wall s (beside the model, pfd and spur benches) | 1876, 1171 | 2697, 1618 | 2645, 1709 | |
 
 Every loop row is met at every corner. At tt the power was 20.19 mW on f23ff21 (loop notes), and
 the d2s's design deck puts the tapered cells' share of the rise at up to 0.42 mW.
@@ -152,12 +152,12 @@ kit resistors touch (doc/notes/loop.md).
 after reset. atrevo_ctrl lints clean in Verilator and synthesises to 587 sg13g2_stdcell cells (CI
 run of fbec78b).
 
-**pfd bench** (`signoff sim ... pfd --corner C` on bc4aac1): PHERR clear at +-0.5 ns and set at
+**pfd bench** (`signoff sim ... pfd` on the cells of 7983402): PHERR clear at +-0.5 ns and set at
 +-0.7 ns at every corner. With pfd, both lvlshift and cp and VCTRL held at 1.4 V, the charge per REF
-cycle at 10 ps either side of lock is 1.825, 1.905 and 1.705 times the DC pump current at tt, slow
-and fast (detector_gain, 0.9 to 1.1, pending), with offsets of -6.2, 7.2 and -1.5 ps. The whole
-loop on transistors answers a 40 ps reference step as the model does with the DC current, so the
-model keeps it (phase detector and pump notes).
+cycle at 10 ps either side of lock is 1.882, 1.937 and 1.780 times the DC pump current at tt, slow
+and fast (detector_gain, 0.9 to 1.1, pending), with offsets of -12.2, 1.3 and -6.0 ps. The loop is
+placed for this gain, and the loop model carries it (phase detector and pump notes). The deck
+holds a 1 Tohm shunt on every node, without which its operating point failed at fast.
 
 **divider bench** (`signoff sim ... divider` on the cells of 9b00649, every corner and temperature
 end, schematic): vco_core's tap drives the transistor divider and both converters at the 1.6 GHz,
@@ -176,11 +176,11 @@ because outgate's nand2_2 output drives the bench's 23.7 fF through a 179 ps hal
 so clock_out_runs, which asks for both rails within 10 % of VDDD, stays open at slow
 (doc/notes/clock_output.md).
 
-**spur bench** (`signoff sim ... spur --corner slow` on 87f6aa8, schematic): pfd, both lvlshift,
+**spur bench** (`signoff sim ... spur` on the cells of 7983402, schematic): pfd, both lvlshift,
 cp and lpf run in lock at 78.125 MHz with FB at the phase error where the pump's net charge is
 zero, and the ripple on VCTRL at the reference frequency, with the KVCO of the vco bench's method at
-the same corner, gives -79.02 dBc (at most -35) on e4291bc. Eight mismatch samples at slow give -78.19 to
--66.13 dBc (doc/notes/spur.md).
+the same corner, gives -79.4 dBc (at most -35). Eight mismatch samples at slow give -78.49 to
+-65.9 dBc (doc/notes/spur.md).
 
 **layout** (signoff/vco_core.toml, kind analog): vco_core, the V2I, ring_bias, swing_replica and
 the four ring stages, is drawn by Magic scripts (layout/), 554.0 by 128.8 um, with zero DRC errors

@@ -9,17 +9,17 @@ from the model, fitted to schematic runs at the same corner.
 
 | block | transfer |
 |---|---|
-| pump | ICP / 2 pi (A/rad), ICP the mean of the measured up and down currents |
+| detector and pump | KPD / 2 pi (A/rad), KPD the charge per REF cycle per second of phase error measured near lock |
 | filter | Z(s) = (1 + s RZ C1) / (s (C1 + C2) (1 + s RZ C1 C2 / (C1 + C2))) |
 | V2I | H(s) = 1 / (1 + s / wp) |
-| VCO | 2 pi KVCO / s |
+| VCO | 2 pi KVCO R(s) / s, R(s) = (1 - b s tau) / (1 + s tau) the ring's lag behind its tail current |
 | divider | 1 / N, N = 32 |
 | REF sampling | exp(-s Tref / 2) |
-| open loop | G(s) = (ICP / 2 pi) Z(s) (2 pi KVCO) H(s) exp(-s Tref / 2) / (N s) |
+| open loop | G(s) = (KPD / 2 pi) Z(s) (2 pi KVCO) H(s) R(s) exp(-s Tref / 2) / (N s) |
 | closed loop, REF to output | N G / (1 + G) |
 | VCO noise to output | 1 / (1 + G) |
-| pump noise current to output phase | Z(s) 2 pi KVCO H(s) / (s (1 + G)) |
-| RZ noise voltage to output phase | (C1 / (C1 + C2)) / (1 + s RZ C1 C2 / (C1 + C2)) 2 pi KVCO H(s) / (s (1 + G)) |
+| pump noise current to output phase | Z(s) 2 pi KVCO H(s) R(s) / (s (1 + G)) |
+| RZ noise voltage to output phase | (C1 / (C1 + C2)) / (1 + s RZ C1 C2 / (C1 + C2)) 2 pi KVCO H(s) R(s) / (s (1 + G)) |
 
 The crossover is where |G| falls through 1, and the phase margin is 180 degrees plus the phase of
 G there. The phase is summed from its terms (two integrators, the zero, the filter pole, the V2I
@@ -151,8 +151,8 @@ The real-number loop takes every block figure that the bench measures at the cor
 curve at the captured code, the pump currents, the filter, the divider's FB and VCO/8 latencies,
 the detector's reset width and offset, and VPRE with the replica buffer's output resistance. The
 design values of benches/logic.py are left only for the detector's clock-to-output delay and
-phase-error window, the sensor's timing and the output gate. The pump keeps the DC current, not
-the gain of the held-VCTRL deck (phase detector and pump notes).
+phase-error window, the sensor's timing and the output gate. The real-number pump keeps the DC
+current, not the gain of the held-VCTRL deck (phase detector and pump notes).
 
 The figures are from `signoff sim signoff/atrevo.toml model --corner C` on the cells of 65f7362,
 schematic, each the mean of the 1.6 and 2.8 GHz points (fast has the 2.8 GHz point alone, since
@@ -333,3 +333,47 @@ percent. The fitted curve misses single periods by up to 46 MHz in the first 5 n
 2.8 GHz and 13.1 at slow and 1.6 GHz, set mostly by tau (1 + b), the fitted area between the
 response and its final value. That area was not compared with the measured response's, and a
 second-order fit and the time-domain loop with the lag are not done.
+
+## The loop placed for the gain near lock
+
+With the gain near lock and the ring's lag the loop missed every bandwidth and margin row (the
+table above). The detector's excess gain could not be removed in the pfd (phase detector and pump
+notes, four attempts), so the loop is placed for the gain that remains:
+
+- The pump's source and sink mirrors, their cascodes and the steering switches are drawn at half
+  size, so ICP is 16.5 uA at tt with the same bias, cascode currents and replica buffer. The
+  switches scale with the mirrors, so the switching charge keeps its share of the pulse, and the
+  gain near lock stayed at 1.78 to 1.94 times ICP.
+- C2 is 4 units (2.41 pF) in place of 8, which moves the filter pole from 7.3 to 14.3 MHz at tt,
+  clear of the crossover, for the phase that the ring's lag takes (8 to 13 degrees at slow).
+
+The sizes came from the model with each point's fits from the clean-clone run of 515d2c0, scaling
+ICP, RZ, C1 and C2 on a grid. Halving ICP and C2 with C1 and RZ unchanged predicted at least 58.5
+degrees at 1.55 to 2.08 MHz. The best of the grid with C1 unchanged (ICP at 0.45 and RZ 10 % up)
+gained 0.8 degrees, and C1 at 1.5 times gained about 5 degrees at half as much area again. The model's own figures (bw_* and pm_*) are now those of the loop with the gain
+near lock and the lag, the same as the *_lock figures, and the jitter estimate's 2.5 GHz loop
+measures both at its own VCTRL.
+
+`signoff sim signoff/atrevo.toml model` on the cells of 7983402 (tt first, then slow and fast):
+
+| figure | tt 1.6 GHz | tt 2.8 GHz | slow 1.6 GHz | slow 2.8 GHz | fast 2.8 GHz |
+|---|---|---|---|---|---|
+| ICP, uA (2.8 GHz point) | | 16.55 | | 15.15 | 18.20 |
+| detector gain near lock, times ICP | 1.776 | 1.864 | 1.775 | 1.912 | 1.860 |
+| ring lag tau, ns, and undershoot b | 10.15, 0.271 | 6.32, 0.736 | 13.95, 0.316 | 17.15, 0.288 | 4.13, 0.869 |
+| the model, bandwidth MHz, margin deg | 1.586, 61.4 | 1.660, 61.6 | 2.066, 59.3 | 1.662, 58.5 | 1.703, 62.2 |
+| DC current, no lag | 0.866, 60.0 | 0.867, 59.6 | 0.970, 64.4 | 0.768, 60.9 | 0.947, 57.6 |
+| near-lock gain alone | 1.438, 66.1 | 1.514, 65.7 | 1.727, 67.0 | 1.407, 66.1 | 1.597, 65.4 |
+| ring lag alone | 0.909, 57.2 | 0.903, 57.2 | 1.059, 59.9 | 0.828, 56.7 | 0.975, 55.7 |
+
+Every bandwidth and margin row is met where the point exists (fast has no 1.6 GHz point). The
+real-number loop keeps the DC current, and with half of it the lock, LOR and relock figures are
+7.83, 4.16 and 4.16 at tt, 8.23, 4.21 and 4.34 at slow and 8.55, 4.07 and 4.84 at fast (us,
+periods, us). The 2.5 GHz loop of the jitter estimate runs at 1.79, 1.82 and 1.59 MHz, and the
+random-jitter estimate at slow is 41.1 ps, of which the swing reference gives 39.6.
+
+The loop bench (`signoff sim signoff/atrevo.toml loop` on the same cells) met every row at every
+corner, with step_err_pct 8.24, 11.58 and 10.69 at tt, slow and fast against the model with the DC
+current, which its ten-cycle runs follow because they do not start in lock. The settling run
+locked after 0.42, 2.52 and 2.48 us.
+
