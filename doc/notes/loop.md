@@ -910,6 +910,31 @@ The next step is to measure the pump's charge per cycle with the probe over the 
 cycles. The run would then start at the settled phase error rather than at zero, or move the
 filter's state by that charge.
 
+## Ten-cycle runs started in lock: second attempt
+
+We ran the plain ten-cycle deck of `signoff sim signoff/atrevo.toml loop --corner tt` on the cells
+of 7983402 again by hand from the same phase-pass state, with every filter node set to a corrected
+VCTRL (1.39887 V, the settled 1.39465 V plus the first FB period's error of 32.9 ps over KVCO),
+about 500 s of CPU each:
+
+| run (tt) | FB period minus REF's, cycles 1 to 10, ps | FB minus REF, edges 0 to 10, ps |
+|---|---|---|
+| bench's deck, settled VCTRL | 32.9, 38.1, 32.8, 28.4, 23.8, 19.7, 16.3, 14.0, 11.5, 9.4 | -0.5 rising to 226.5 |
+| corrected VCTRL, REF on FB | 21.4, 2.2, 0.9, -1.6, -4.7, -7.2, -8.7, -9.6, -10.4, -10.8 | 0.8, up to 25.3, down to -28.0 |
+| the same, REF 19 ps later (the settling run's phase) | 21.4, 3.4, 2.5, 0.1, -3.0, -5.6, -7.3, -8.7, -9.5, -9.9 | -18.2, up to 9.2, down to -34.7 |
+| corrected VCTRL, EN held low (no pump) | 21.4, 2.6, 2.6, 0.7, -2.2, -4.7, -6.5, -7.7, -8.6, -9.5 | 0.6, up to 28.0, down to -11.1 |
+
+- With the pump idle the FB period still falls from +21 to -10 ps over ten cycles, while VCTRL
+  stays within 0.03 mV of 1.3989 V after the third cycle. The drift that the first attempt saw
+  after EN rose is therefore in the ring and its bias after the restart, not in the loop.
+- A 90 ns run of the idle deck with every node saved shows, between the means over 15 to 30 ns and
+  over 75 to 90 ns, the ring HBTs' thermal nodes rising by 3.5 mK, the V2I's Miller node by 1.8 mV,
+  its mirror node falling by 1.7 mV and VREFSW rising by 0.55 mV. Which of them moves the ring was
+  not found.
+- No bench change was made. A start in lock needs the ring and its bias settled at the corrected
+  VCTRL before REF's first edge, which a longer open-loop pass would give at about 1.5 s of CPU a
+  ring cycle at tt.
+
 ## Settling run at slow in the clean-clone run of 8091407
 
 With 320 REF cycles the settling run at slow did not lock in the clean-clone run of 8091407 (the
