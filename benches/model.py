@@ -465,7 +465,12 @@ def main():
         figures = rnm_loop.loop_figures(record, folder / "rnm")
         record["rnm"] = figures
         for name in ("lock_us", "lor_periods", "relock_us"):
-            show(name, figures[name])
+            # A case that ran and failed its scenario is the loop's miss, not the bench's: its
+            # figure is left out, and signoff fails the row that lacks it.
+            if isinstance(figures[name], rnm_loop.Missed):
+                print(f"{name}: no figure, {figures[name]}", flush=True)
+            else:
+                show(name, figures[name])
     except rnm_loop.LoopError as error:
         failure("real-number loop", error)
 

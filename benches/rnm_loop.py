@@ -28,6 +28,20 @@ class LoopError(Exception):
     pass
 
 
+class CaseFailed(LoopError):
+    """A case that ran to its end and failed its scenario: the loop's miss, not the bench's."""
+
+
+class Missed:
+    """The figure of a case that failed its scenario; the bench leaves it out, so its row fails."""
+
+    def __init__(self, reason):
+        self.reason = reason
+
+    def __str__(self):
+        return self.reason
+
+
 # RECORD TO PARAMETERS
 def captured_code(record):
     code = record.get("code")
@@ -149,7 +163,7 @@ def case_figure(log, name, kind, event=None):
     except LogError as error:
         raise LoopError(str(error)) from error
     if not passed:
-        raise LoopError(f"case {name} failed: {reason}")
+        raise CaseFailed(f"case {name} failed: {reason}")
     found = []
     for line in info:
         word = line.split()[2] if len(line.split()) > 2 else ""
@@ -181,7 +195,11 @@ def cases():
 
 
 def loop_figures(record: dict, folder: Path) -> dict:
-    """lock_us, lor_periods and relock_us of the real-number loop with the record's fits; raises LoopError."""
+    """lock_us, lor_periods and relock_us of the real-number loop with the record's fits.
+
+    The figure of a case that failed its scenario is a Missed; a build, a run or a log that fails
+    raises LoopError.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("verilator") is None:
@@ -206,7 +224,10 @@ def loop_figures(record: dict, folder: Path) -> dict:
             (folder / f"{name}.log").write_text(log)
             for line in parse_case(log, name)[2]:
                 print(line)
-            figures[figure] = case_figure(log, name, kind, event)
+            try:
+                figures[figure] = case_figure(log, name, kind, event)
+            except CaseFailed as error:
+                figures[figure] = Missed(str(error))
     except (BenchError, LogError) as error:
         raise LoopError(str(error)) from error
     return figures
@@ -221,7 +242,10 @@ def main():
         raise LoopError(f"cannot read the record: {error}")
     figures = loop_figures(record, Path(sys.argv[2]))
     for name in ("lock_us", "lor_periods", "relock_us"):
-        print(f"{name} = {figures[name]}")
+        print(f"{name}: no figure, {figures[name]}" if isinstance(figures[name], Missed)
+              else f"{name} = {figures[name]}")
+    if any(isinstance(figure, Missed) for figure in figures.values()):
+        raise LoopError("a case failed its scenario")
 
 
 if __name__ == "__main__":

@@ -340,8 +340,8 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
      - No planted fault moves a row of the loop model.
      - A planted fault draws the filter's zero resistor at a third of its length, judged on
        bw_2g8.
-     - The fault lpf_zero_resistor_third: bw_2g8 0.948, 0.818 and 1.070 MHz at tt, slow and fast
-       with it, against 1.692, 1.535 and 1.770 MHz without it (model notes, fault on a model row).
+     - The fault lpf_zero_resistor_third: bw_2g8 0.936, 0.835 and 1.052 MHz at tt, slow and fast
+       with it, against 1.660, 1.662 and 1.703 MHz without it (model notes, fault on a model row).
    * - R30
      - high
      - On its drawn wiring the ring does not cover the range, and at fast and -40 C it has no

@@ -96,6 +96,29 @@ def test_point_beyond_the_window_leaves_its_figures_out(bench, monkeypatch, tmp_
     assert "bw_1g6_mhz" not in printed and "missing" not in printed
 
 
+def test_case_that_failed_its_scenario_leaves_its_figure_out(bench, monkeypatch, tmp_path, capsys):
+    fake_blocks(bench, monkeypatch, tmp_path, (0.7, 1.66e9))
+    missed = bench.rnm_loop.Missed("case rnm_long_loss failed: no LOCK within 20 us of REF's return")
+    monkeypatch.setattr(bench.rnm_loop, "loop_figures",
+                        lambda record, folder: {"lock_us": 7.5, "lor_periods": 4.12, "relock_us": missed})
+    assert bench.main() == 0
+    printed = capsys.readouterr().out
+    assert "relock_us: no figure, case rnm_long_loss failed" in printed
+    assert "relock_us =" not in printed and "lock_us = 7.5" in printed and "lor_periods = 4.12" in printed
+    assert "bw_1g6_mhz = " in printed and "missing" not in printed
+
+
+def test_real_number_loop_that_failed_to_run_fails_the_bench(bench, monkeypatch, tmp_path, capsys):
+    fake_blocks(bench, monkeypatch, tmp_path, (0.7, 1.66e9))
+
+    def broken(record, folder):
+        raise bench.rnm_loop.LoopError("case rnm_lock_78m125: no DONE line, the run ended early")
+    monkeypatch.setattr(bench.rnm_loop, "loop_figures", broken)
+    assert bench.main() == 1
+    printed = capsys.readouterr().out
+    assert "missing: real-number loop" in printed and "lock_us =" not in printed
+
+
 def test_point_that_failed_to_run_fails_the_bench(bench, monkeypatch, tmp_path, capsys):
     fake_blocks(bench, monkeypatch, tmp_path, bench.vco.BenchError("operating point failed"))
     assert bench.main() == 1

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import rnm_loop  # noqa: E402
-from rnm_loop import LoopError, case_figure, write_record_params  # noqa: E402
+from rnm_loop import CaseFailed, LoopError, case_figure, write_record_params  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -166,6 +166,15 @@ def test_figures_from_case_logs():
 def test_bad_case_log_raises(name):
     with pytest.raises(LoopError):
         case_figure(text(name), "rnm_lock_78m125", "LOCK", "reset release")
+
+
+def test_failed_scenario_is_the_loops_miss_and_a_bad_log_is_not():
+    with pytest.raises(CaseFailed, match="case rnm_lock_78m125 failed"):
+        case_figure(text("rnm_case_lock_fail.txt"), "rnm_lock_78m125", "LOCK", "reset release")
+    for name in ("rnm_case_lock_garbled.txt", "rnm_case_lock_timeout.txt", "rnm_case_lock_no_info.txt"):
+        with pytest.raises(LoopError) as raised:
+            case_figure(text(name), "rnm_lock_78m125", "LOCK", "reset release")
+        assert not isinstance(raised.value, CaseFailed)
 
 
 def test_log_of_another_case_raises():

@@ -48,7 +48,8 @@ At each corner the bench runs, one ngspice process at a time:
 Every tuning point passes the vco bench's own check that the ring has settled (the period over the
 first and second half of the measured cycles within 1%). The fits are written to model_fits.json in
 the run folder. A missing point, fit or pole stops the figures of that frequency and the bench exits
-with 1.
+with 1. A real-number case that fails its scenario leaves only its own figure out (real-number loop
+notes), as a frequency beyond the curve's ends does.
 
 ## Results
 
@@ -182,23 +183,27 @@ The planted fault lpf_zero_resistor_third draws the zero resistor RZ of lpf at 1
 RZ falls to a third of its value, and with it the loop's damping, while ICP, KVCO and C1 stay as
 they are. The margin falls by about 30 degrees and the bandwidth by 40 to 50 % at every corner.
 Its entry in signoff/atrevo.toml judges bw_2g8, the bandwidth row with a figure at every corner
-(fast has no 1.6 GHz point). pm_2g8 fails with it by more than 20 degrees. No block bench judges
-the filter's elements, so the model bench is the only place where this fault shows. The real-number
-loop still locks with it.
+(fast has no 1.6 GHz point). pm_2g8 fails with it by more than 25 degrees. No block bench judges
+the filter's elements, so the model bench is the only place where this fault shows.
 
-The fault's runs copied the worktree at 52f9348, whose benches are those of f7cbb0c, applied the
-patch with `patch -p1`, ran `make cells` and then `signoff sim signoff/atrevo.toml model --corner C`.
-The runs without the fault are the bench's own runs listed under "Bench cost" below.
+The fault's runs cloned the worktree at cf64a0f with the real-number loop's misses left out one
+figure at a time, ran `make cells`, applied the patch with `git apply`, ran `make cells` again and
+then `signoff sim signoff/atrevo.toml model --corner fast` and `--corner tt,slow -j 2`.
 
 | figure | tt, fault | slow, fault | fast, fault | limit |
 |---|---|---|---|---|
 | rz_2g8_kohm | 1.586 | 1.772 | 1.419 | |
-| bw_2g8_mhz | 0.948 | 0.818 | 1.070 | 1.2 to 3.0 |
-| pm_2g8_deg | 31.55 | 32.79 | 29.91 | at least 55 |
-| bw_1g6_mhz, pm_1g6_deg | 0.954, 32.11 | 0.980, 37.40 | no point | |
-| closed-loop peaking at 2.8 GHz, dB | 6.30 | 6.04 | 6.68 | |
-| lock_us, lor_periods, relock_us | 8.08, 4.13, 4.48 | 8.35, 4.16, 2.93 | 8.63, 4.06, 4.93 | |
-| CPU of the run, s | 283 | 506 | 285 | |
+| bw_2g8_mhz | 0.936 | 0.835 | 1.052 | 1.2 to 3.0 |
+| pm_2g8_deg | 29.40 | 29.31 | 28.15 | at least 55 |
+| bw_1g6_mhz, pm_1g6_deg | 0.912, 28.81 | 0.946, 32.97 | no point | |
+| closed-loop peaking at 2.8 GHz, dB | 6.77 | 6.77 | 7.10 | |
+| lock_us, lor_periods, relock_us | 8.47, 4.07, 6.53 | 8.00, 4.09, 7.35 | 11.34, none, 8.26 | |
+| CPU of the run, s | 442 | 658 | 446 | |
+
+At fast the real-number case rnm_ref_stop_50m found LOR after 4.03 REF periods but did not lock
+again within 20 us of REF's return at 50 MHz, so the case failed and lor_periods has no figure.
+Before the bench left out only that figure, the whole bench exited with 1 there, bw_2g8 had no
+figure at fast and the fault check failed in the clean-clone run of cf64a0f.
 
 ## Bench cost
 

@@ -162,8 +162,11 @@ one of the nine fitted values, or it lacks the buffer's fit.
 | lor_periods | rnm_ref_stop_50m | ref_stop at 50 MHz, REF away 2 µs | LOR in REF periods after the last REF edge |
 | relock_us | rnm_long_loss | long_loss at 78.125 MHz, filter discharged after LOR, REF away 40 µs | LOCK after REF's return |
 
-Every check of tb_logic runs in these cases as in the logic bench. A case that fails, reaches its
-200 µs of simulated time or lacks its INFO line raises, and so does a garbled INFO line.
+Every check of tb_logic runs in these cases as in the logic bench. A case that runs to its end and
+fails its scenario is the loop's miss: its figure is returned as a miss with the case's reason, and
+the model bench prints that reason and leaves the figure out, so signoff fails the row that lacks
+it while the bench's other figures stand. A case that reaches its 200 µs of simulated time or lacks
+its INFO line raises, and so do a garbled INFO line and a failed build or run.
 
 We ran `loop_figures` on commit 109cdbc with tests/cases/rnm_design_record.json, written by its
 generator from the design curve (2.5 GHz at 1.4 V, 1.5 GHz/V) at 0.6, 0.8223, 1.2, 1.4, 1.6027 and
