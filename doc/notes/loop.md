@@ -935,6 +935,43 @@ about 500 s of CPU each:
   VCTRL before REF's first edge, which a longer open-loop pass would give at about 1.5 s of CPU a
   ring cycle at tt.
 
+## Ten-cycle runs started in lock: third attempt
+
+Both earlier attempts restarted the ring within 13 ns of PRESET's release, where VCTRL steps from
+VPRE to the settled VCTRL (72 mV at tt). We ran, by hand, the plain ten-cycle deck of
+`signoff sim signoff/atrevo.toml loop` on the cells of 7983402 from its own state (xtor_phase_0 at
+tt, xtor_phase_10 at slow) with EN held low and REF off for 300 ns, VCTRL held by the filter:
+
+| FB period minus REF's, ps | near 29 ns | 55 ns | 106 ns | 157 ns | 208 ns | 259 ns | 298 ns |
+|---|---|---|---|---|---|---|---|
+| tt, VCTRL 1.39467 V | 38.75 | 32.91 | 25.14 | 22.13 | 20.68 | 20.04 | 19.54 |
+| slow, VCTRL 1.31010 V | 30.83 | 31.56 | 27.64 | 25.37 | 24.22 | 23.55 | 23.35 (285 ns) |
+
+- The open-loop ring settles for hundreds of nanoseconds after that step, by about 19 ps at tt and
+  8 ps at slow beyond its first period, and is still drifting by 0.1 to 0.2 ps a period at 250 ns.
+  VCTRL stays within 0.1 mV. The ten-cycle runs (128 ns) therefore start inside this drift.
+- From the state at 250 ns, with the filter moved by the period error over KVCO (2.40 mV at tt for
+  18.75 ps, 3.21 mV at slow for 22.3 ps) and REF's first edge on the FB edge that the held run gave
+  about 22 ns later, the closed ten-cycle run gave:
+
+| run (from 250 ns) | FB period minus REF's, cycles 1 to 10, ps | FB minus REF, edges 0 to 10, ps |
+|---|---|---|
+| tt, REF on FB | 2.5, 2.5, 2.1, 1.4, 1.1, 0.7, 0.4, 0.1, -0.1, -0.3 | -13.6, rising to -2.8, -3.2 |
+| tt, REF 19 ps later | 2.6, 3.3, 3.0, 2.5, 2.1, 1.7, 1.4, 1.2, 1.0, 0.8 | -32.7, rising to -13.1 |
+| slow, REF on FB | -4.9, -6.9, -7.2, -7.3, -7.3, -7.1, -6.9, -6.6, -6.3, -5.9 | -28.3, falling to -94.6 |
+| slow, REF 19 ps later | -4.8, -6.4, -6.4, -6.3, -6.3, -6.1, -5.8, -5.5, -5.2, -4.9 | -47.3, falling to -105.0 |
+
+- At tt the run comes within 0.5 ps of the 2 ps period bound and settles near -3 ps of phase, so the
+  transistor loop's static phase is near -3 ps, not the settling model's -19 ps. The first edge is
+  13.6 ps off because the corrected ring had run only one FB period before REF's edge.
+- At slow the same correction moved the period by 29.7 ps against the 22.3 ps that KVCO of the kvco
+  pass predicts, so one step of trim is not enough there.
+- Each run took about 1000 s of CPU for the 300 ns hold and 600 s for the ten cycles.
+- No bench change was made. The in-lock start needs, at each corner, an open-loop hold of about
+  250 ns at the settled VCTRL, a trim of VCTRL repeated on a short held run until the FB period is
+  within about 1 ps of REF's, and REF's first edge on an FB edge of that run, at about 1000 to
+  1300 s more CPU a corner.
+
 ## Settling run at slow in the clean-clone run of 8091407
 
 With 320 REF cycles the settling run at slow did not lock in the clean-clone run of 8091407 (the
