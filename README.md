@@ -50,7 +50,7 @@ transistor runs at the same corner. Since the model runs of 9da8c3b the detector
 
 | temperature ends | tt -40 C | tt 125 C | slow -40 C | slow 125 C | fast -40 C | fast 125 C |
 |---|---|---|---|---|---|---|
-| code | 3 | 4 | 4 | 5 | 1 | 2 |
+| code | 3, with 2 possible | 4 | 4 | 5 | 1 | 2 |
 | f(0.6 V), f(1.8 V), GHz | 1.387, 3.262 | 1.425, 3.244 | 1.279, 3.118 | 1.404, 3.120 | **1.630**, 2.871 | 1.500, 2.912 |
 | KVCO at 2.5 GHz, GHz/V | **1.715** | 1.505 | 1.508 | 1.355 | 1.565 | 1.394 |
 | pushing, GHz/V | 0.035 | 0.064 | 0.270 | 0.103 | 0.014 | 0.072 |
@@ -59,10 +59,15 @@ The temperature ends skip the curvature points, and the pushing row is judged at
 temperature. Since 3780794 the temperature ends no longer measure pushing, so their pushing figures
 above are from the runs of 67f9071, where slow -40 C gave 0.270 GHz/V, over the 0.15 that the row
 holds at the corner temperature. The detector now follows the codes that the 3-bit code needs at the kit's corners
-(doc/notes/sensor.md). tt -40 C still takes code 3 and misses kvco_temperature_ends, because code 2
-there would give f(1.8 V) 2.736 GHz and miss range_high, so it waits for the 4-bit code. With the
-eight mismatch samples at tt (the same CI run) every sample captures code 3 and KVCO is 1.471 to
-1.573 GHz/V. The tapered d2s loads its tap buffer more, so less of the buffer's swing couples back
+(doc/notes/sensor.md). tt -40 C sits 0.08 code above the threshold between codes 2 and 3 in the
+capture deck (3.08, sensor notes), so a part can capture either code there. Code 3 gives KVCO 1.703
+GHz/V and f(1.8 V) 3.249 GHz (`signoff sim signoff/atrevo.toml vco --corner tt` on the cells of
+97ebf08), over the 1.690 of kvco_temperature_ends; code 2 gives KVCO 1.432 GHz/V but f(1.8 V) 2.736
+GHz on the schematic (the vco run of 49c4832, whose detector captured code 2 there), which
+misses range_high. The 3-bit code cannot hold both, so this waits for the 4-bit code. The eight mismatch
+samples at tt (the same CI run) captured code 3, with KVCO 1.471 to 1.573 GHz/V; the spread of the
+detector's position under mismatch (a sigma of 0.27 code, sensor notes) leaves code 2 possible at
+tt. The tapered d2s loads its tap buffer more, so less of the buffer's swing couples back
 into the ring, which in the d2s's design deck ran 0.2 to 0.5 % faster at the same tail current
 than with the earlier d2s (doc/notes/clock_output.md).
 
