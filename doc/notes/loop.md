@@ -972,6 +972,51 @@ tt, xtor_phase_10 at slow) with EN held low and REF off for 300 ns, VCTRL held b
   within about 1 ps of REF's, and REF's first edge on an FB edge of that run, at about 1000 to
   1300 s more CPU a corner.
 
+## Ten-cycle runs started in lock: fourth attempt
+
+A bench on a branch that was not merged, built on the third attempt's recipe:
+- xtor_hold: the whole loop from the start pass's state, PRESET released, EN low, held open for
+  250 ns at the settled VCTRL; its FB period error is the mean of its last two periods, and its
+  drift the slope through its last six.
+- Trims from the hold's state with the filter at a new VCTRL, EN low, 44.6 ns each, judged on the
+  period that ends on the third FB edge; the first VCTRL by KVCO, the next by the line through the
+  last two trims, until that period is within 1 ps of its aim.
+- REF's first edge on the last trim's third FB edge, the step 10 ps, and the loop model with the
+  gain deck's charge near lock in place of the DC current. The plain run had to keep every FB
+  period within 2 ps of REF's and every FB edge within 10 ps, or the ten-cycle rows got no figure.
+
+`signoff sim signoff/atrevo.toml loop --corner tt,slow,fast -j 3` on the cells of 02f719d with the
+branch's benches, first with the trim aimed at zero:
+
+| corner | hold: VCTRL, FB period error | trims: VCTRL, FB period error | plain run, worst period and edge |
+|---|---|---|---|
+| tt | 1.394650 V, +20.27 ps | 1.397245 V, +0.41 ps | -1.87 ps, -10.62 ps |
+| slow | 1.310042 V, +23.96 ps | 1.313492 V, +7.01 ps; 1.314917 V, +0.04 ps | at 6 ps: -19.15 ps, -175.41 ps |
+| fast | 1.565142 V, -22.85 ps | 1.562285 V, -4.43 ps; 1.561597 V, +1.12 ps; 1.561736 V, +0.14 ps | stopped by hand |
+
+- At tt the ring kept drifting by about 0.2 ps a period through the ten cycles, so the phase ran to
+  -10.62 ps, 0.62 ps outside the bound.
+- At slow both ten-cycle runs stopped on their time step at 8 ps and ran again at 6 ps, where the
+  ring runs about 19 ps of FB period faster than in the trims at 8 ps.
+
+The trim was then aimed above zero by the hold's drift over half the run (4.5 times the drift a
+period, +1.04 ps at tt for -0.232 ps a period). At tt one trim gave +1.41 ps at 1.397112 V, and
+the plain run stayed in lock, its worst period +1.20 ps and worst edge +3.16 ps:
+
+| cycles 0 to 10, ps | response to the 10 ps step |
+|---|---|
+| transistors | -10.0, -10.3, -9.9, -9.3, -8.7, -8.1, -7.3, -6.7, -6.1, -5.5, -4.9 |
+| loop model, gain near lock 1.874 times ICP | -10.0, -9.7, -9.0, -8.2, -7.4, -6.7, -5.9, -5.3, -4.6, -4.1, -3.5 |
+
+step_err_pct was 14.15 (at most 20), the count and sign were ok and the power 20.52 mW. At slow
+the trims reached +1.09 ps against an aim of +1.02 ps, and the ten-cycle runs stopped on their 8 ps
+step again; they and fast were stopped by hand before they ended.
+
+- The hold took 1022 to 1381 s of CPU a corner and each trim 225 to 262 s, against 166 s for the
+  phase pass that they replace, so the bench costs about 1300 to 2000 s more a corner.
+- The change was not merged: at slow the trims and the ten-cycle runs need one time step, 6 ps
+  there, so that the trimmed period holds in the runs that it was trimmed for.
+
 ## Settling run at slow in the clean-clone run of 8091407
 
 With 320 REF cycles the settling run at slow did not lock in the clean-clone run of 8091407 (the
