@@ -368,7 +368,7 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
        bench's steps, the pfd deck's unread cases and the vco bench's unread points were cut. The
        loop bench's start is shorter, its settling run needs no rerun, and its ten-cycle runs use
        trap at 8 ps from the phase pass's state.
-     - Open: the clean-clone run of 8309a48, alone on the machine, gave 277.7 CPU-minutes (CI
+     - Open: the clean-clone run of 412e939, alone on the machine, gave 343.0 CPU-minutes (CI
        time in the README).
    * - R33
      - medium

@@ -215,13 +215,14 @@ period at tt, slow and fast, since the gating NAND became a nand2_2 behind two b
 kit flops on CKV no longer retime the enable, so some EN phases make a short first pulse in a design
 deck (doc/notes/outgate.md), which the output-path bench will judge.
 
-**CI time.** The clean-clone CI run of 8309a48 (empty HOME, `.ci/run`, nothing else running on
-the machine) took 50.7 minutes of wall time and 277.7 CPU-minutes, so on a two-core machine it
+**CI time.** The clean-clone CI run of 412e939 (empty HOME, `.ci/run`, nothing else running on
+the machine) took 65.2 minutes of wall time and 343.0 CPU-minutes, so on a two-core machine it
 would not finish within CI's 120 minutes. It ended in SIGNOFF OPEN for both configurations, with
-all five faults caught, and 605 tests passed. 8309a48 keeps outgate out of the model bench's
-divider-delay runs. The run of 515d2c0 before it took 61.6 minutes and 342.3 CPU-minutes. The run
-of d3d78f9 before that, of d3d78f9, took 69.1 minutes and
-380.9 CPU-minutes, with up to four other bench runs beside it in its last 11 minutes, and failed at fast on two starts that 8809219 mends: a note on standard error
+all five faults caught, and 611 tests passed. Its loop bench took 2364, 3230 and 3213 s of CPU at
+tt, slow and fast and its model bench 444, 638 and 508 s of ngspice CPU. The run of 8309a48 before
+it, before the loop was placed for the gain near lock, took 50.7 minutes and 277.7 CPU-minutes, and
+the run of 515d2c0 before that 61.6 minutes and 342.3 CPU-minutes. The run of d3d78f9 before
+that took 69.1 minutes and 380.9 CPU-minutes, with up to four other bench runs beside it in its last 11 minutes, and failed at fast on two starts that 8809219 mends: a note on standard error
 written into the middle of a marker of the v2i bench's code table (ngspice now runs with its output
 line-buffered), and the model bench's V2I pole at 2.8 GHz, whose operating point failed on the
 schematic (it now starts again from its state solved with self-heating off).
