@@ -467,7 +467,7 @@ def main():
         for name in ("lock_us", "lor_periods", "relock_us"):
             # A case that ran and failed its scenario is the loop's miss, not the bench's: its
             # figure is left out, and signoff fails the row that lacks it.
-            if isinstance(figures[name], rnm_loop.Missed):
+            if isinstance(figures[name], rnm_loop.CaseFailed):
                 print(f"{name}: no figure, {figures[name]}", flush=True)
             else:
                 show(name, figures[name])

@@ -29,17 +29,11 @@ class LoopError(Exception):
 
 
 class CaseFailed(LoopError):
-    """A case that ran to its end and failed its scenario: the loop's miss, not the bench's."""
+    """A case that ran to its end and failed its scenario: the loop's miss, not the bench's.
 
-
-class Missed:
-    """The figure of a case that failed its scenario; the bench leaves it out, so its row fails."""
-
-    def __init__(self, reason):
-        self.reason = reason
-
-    def __str__(self):
-        return self.reason
+    loop_figures returns it in place of the case's figure, which the bench then leaves out, so
+    signoff fails the row that lacks it.
+    """
 
 
 # RECORD TO PARAMETERS
@@ -197,8 +191,8 @@ def cases():
 def loop_figures(record: dict, folder: Path) -> dict:
     """lock_us, lor_periods and relock_us of the real-number loop with the record's fits.
 
-    The figure of a case that failed its scenario is a Missed; a build, a run or a log that fails
-    raises LoopError.
+    The figure of a case that failed its scenario is its CaseFailed; a build, a run or a log that
+    fails raises LoopError.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -227,7 +221,7 @@ def loop_figures(record: dict, folder: Path) -> dict:
             try:
                 figures[figure] = case_figure(log, name, kind, event)
             except CaseFailed as error:
-                figures[figure] = Missed(str(error))
+                figures[figure] = error
     except (BenchError, LogError) as error:
         raise LoopError(str(error)) from error
     return figures
@@ -242,9 +236,9 @@ def main():
         raise LoopError(f"cannot read the record: {error}")
     figures = loop_figures(record, Path(sys.argv[2]))
     for name in ("lock_us", "lor_periods", "relock_us"):
-        print(f"{name}: no figure, {figures[name]}" if isinstance(figures[name], Missed)
+        print(f"{name}: no figure, {figures[name]}" if isinstance(figures[name], CaseFailed)
               else f"{name} = {figures[name]}")
-    if any(isinstance(figure, Missed) for figure in figures.values()):
+    if any(isinstance(figure, CaseFailed) for figure in figures.values()):
         raise LoopError("a case failed its scenario")
 
 

@@ -98,7 +98,7 @@ def test_point_beyond_the_window_leaves_its_figures_out(bench, monkeypatch, tmp_
 
 def test_case_that_failed_its_scenario_leaves_its_figure_out(bench, monkeypatch, tmp_path, capsys):
     fake_blocks(bench, monkeypatch, tmp_path, (0.7, 1.66e9))
-    missed = bench.rnm_loop.Missed("case rnm_long_loss failed: no LOCK within 20 us of REF's return")
+    missed = bench.rnm_loop.CaseFailed("case rnm_long_loss failed: no LOCK within 20 us of REF's return")
     monkeypatch.setattr(bench.rnm_loop, "loop_figures",
                         lambda record, folder: {"lock_us": 7.5, "lor_periods": 4.12, "relock_us": missed})
     assert bench.main() == 0
