@@ -75,17 +75,38 @@ START_CONTINUATIONS = 2
 PRESET_RELEASE = 0.5e-9
 FIRST_FB_AFTER = 3e-9  # room for PRESET to fall and EN to rise before the first REF edge
 START_LOCK_WINDOW = 0.5e-9  # PHERR stays clear inside it (pfd bench)
-PHASE_STOP = FIRST_FB_AFTER + 2.25 * TREF  # two FB edges, so that the first period is known
-# The phase pass writes its state every nanosecond up to the latest EN edge, and the ten-cycle runs
-# start from the last state before their own EN edge.
-PHASE_SAVES = tuple(index * 1e-9 for index in range(1, 14))
+# HOLD
+# After the restart from the start pass's state the open-loop ring settles for hundreds of
+# nanoseconds (0.1 to 0.2 ps of FB period a period at 250 ns), so the ten-cycle runs start from the
+# end of a hold at VCTRL for 2.5 GHz, with EN low and REF off, and REF runs at the FB period that the
+# hold's settling curve gives over the ten cycles.
+HOLD_STOP = 200e-9
+# FB periods fitted from here on: from 40 ns the fit at fast missed a slower part of the settling,
+# and from 80 ns, on a 180 ns hold, it gave too much drift at tt
+HOLD_FIT_FROM = 60e-9
+HOLD_TAUS = tuple(5e-9 * 1.02 ** index for index in range(390))  # 5 ns to about 11 us
+# A run restarted from a saved state runs its ring 0.16 to 0.24 ps a cycle fast at first, which
+# fades over some 10 ns and made the first FB period 2 ps short at fast, so the ten-cycle runs
+# restart from the hold's last state at least RESTART_LEAD before REF's first edge. The hold writes
+# its state every nanosecond over a window that holds such a state for any last FB edge.
+RESTART_LEAD = 12e-9
+HOLD_SAVES = tuple(HOLD_STOP - RESTART_LEAD - (14 - index) * 1e-9 for index in range(15))
+REF_SLACK = 0.005  # REF's period in the ten-cycle runs within this fraction of 12.8 ns
 EN_MARGIN = 0.2e-9
 XTOR_CYCLES = 10
 XTOR_STEP = 8e-12  # 50 steps per ring cycle at 2.5 GHz
 # Gear's error slows the ring, and from one state at tt the first FB period was 12.944 ns with gear
-# and 12.847 ns with trap at 8 ps, so the phase and ten-cycle runs use trap.
-TEN_STEP = XTOR_STEP
-PHASE_STEP = 40e-12  # REF late from its first edge on, small enough to see the detector's gain near lock
+# and 12.847 ns with trap at 8 ps, so the hold and the ten-cycle runs use trap. At 8 ps the ten-cycle
+# runs stopped on their time step at slow, and at 6 ps the ring ran 0.1 % faster than at 8 ps (13 ps
+# of FB period), so the hold and the runs share one step. At 6 ps the bench took 2946 s of wall time
+# at fast, close to its time-out beside CI's other benches.
+TEN_STEP = 7e-12
+PHASE_STEP = 10e-12  # REF late from its first edge on, small enough to stay near lock
+# In lock the loop holds the static phase error at which the pump's net charge is zero, -19.1 ps at
+# tt in the settling run. From REF on FB the whole loop at tt ran to -10.9 ps in ten cycles, and from
+# REF 19.1 ps later it stayed within 1.5 ps of it, so REF's first edge falls at that phase.
+LOCK_PERIOD = 2e-12  # every FB period of the run without the step within this of REF's
+LOCK_PHASE = 10e-12  # and every FB edge within this of REF's edge plus the static phase error
 EN_LEAD = 2e-9
 RATIO_SLACK = 0.5
 PRESET_FRACTION = 216 / 386  # VPRE of cp, from its divider lengths
@@ -152,10 +173,10 @@ def logic_step(name, node, at, rising, supply):
             f"r{name} {node}_src {node} {LOGIC_OHMS:g}"]
 
 
-def reference(first, supply="vdd_lv"):
-    """REF rising through its mid level at first, then every TREF."""
-    width = TREF / 2 - EDGE
-    return [f"vref ref_src 0 pulse(0 {{{supply}}} {first - EDGE / 2:.6g} {EDGE:g} {EDGE:g} {width:.6g} {TREF:.6g})",
+def reference(first, supply="vdd_lv", period=TREF):
+    """REF rising through its mid level at first, then every period."""
+    width = period / 2 - EDGE
+    return [f"vref ref_src 0 pulse(0 {{{supply}}} {first - EDGE / 2:.6g} {EDGE:g} {EDGE:g} {width:.6g} {period:.9g})",
             f"rref ref_src ref_in {CLOCK_OHMS:g}"]
 
 
@@ -423,6 +444,24 @@ def fit_ring(points):
     return f0, f1, f2
 
 
+def hold_control(points, volts=FIT_VCTRL, frequency=RATIO * FREF):
+    """VCTRL at which the fitted ring runs at frequency: the tail current from the ring's fit, and
+    VCTRL from the fit runs' tail currents at volts, piecewise linear between them."""
+    if len(points) != len(volts):
+        raise BenchError(f"{len(points)} fit points for {len(volts)} VCTRL values")
+    f0, f1, f2 = fit_ring(points)
+    currents = np.array([c for c, _ in points]) * 1e3
+    roots = np.roots([f2, f1, f0 - frequency * 1e-9])
+    inside = [root.real for root in roots
+              if abs(root.imag) < 1e-12 and currents.min() <= root.real <= currents.max()]
+    if len(inside) != 1:
+        raise BenchError(f"the ring's fit does not cross {frequency * 1e-9:.4g} GHz once inside its points")
+    order = np.argsort(currents)
+    if np.any(np.diff(np.array(volts)[order]) <= 0):
+        raise BenchError("tail current does not rise with VCTRL in the fit runs")
+    return float(np.interp(inside[0], currents[order], np.array(volts)[order]))
+
+
 # BEHAVIOURAL LOOP
 def settle_deck(name, header, netlist, code, ring, tclose, lag, stop, vctrl, step=SETTLE_STEP):
     f0, f1, f2 = ring
@@ -555,21 +594,20 @@ def model_passes(header, netlist, folder, code, control, found, needs):
     return passes
 
 
-def fitted_loop(found):
-    """The loop model with the parameters that model_passes measured.
+def fitted_loop(found, tref=TREF):
+    """The loop model with the parameters that model_passes measured, at REF period tref.
 
-    It keeps the DC pump current, because the ten-cycle runs that it is compared with start out of
-    lock, where the detector's incremental gain is near one.
+    The ten-cycle runs that it is compared with start in lock, so the detector and pump act with the
+    gain that the gain deck measures near lock, in place of the DC pump current.
     """
-    missing = [name for name in ("kvco", "pump", "filter", "v2i") if name not in found]
+    missing = [name for name in ("kvco", "pump", "filter", "gain", "v2i") if name not in found]
     if missing:
         raise BenchError("loop model: " + ", ".join(missing) + " not measured")
     kvco, _ = found["kvco"]
-    up, down = found["pump"]
     rz, c1, c2, _ = found["filter"]
     try:
-        return Loop(icp_up=up, icp_down=down, rz=rz, c1=c1, c2=c2, kvco=kvco, ratio=RATIO,
-                    v2i_pole=found["v2i"], delay=sampling_delay(FREF))
+        return Loop(icp_up=found["gain"], icp_down=found["gain"], rz=rz, c1=c1, c2=c2, kvco=kvco, ratio=RATIO,
+                    v2i_pole=found["v2i"], delay=sampling_delay(1 / tref))
     except ModelError as error:
         raise BenchError(f"loop model: {error}") from None
 
@@ -577,14 +615,15 @@ def fitted_loop(found):
 def describe_loop(model, found, volts):
     _, ring = found["kvco"]
     residual = found["filter"][3]
+    icp = sum(found["pump"]) / 2
     figures = model.figures()
     return [
         f"# model at VCTRL {volts:.4f} V: ring {ring * 1e-9:.4f} GHz, KVCO {model.kvco * 1e-9:.4f} GHz/V",
-        f"# model ICP up {model.icp_up * 1e6:.3f} uA down {model.icp_down * 1e6:.3f} uA; held-VCTRL gain deck "
-        f"{found['gain'] * 1e6:.3f} uA per second of error, {found['gain'] / model.icp:.4f} times ICP",
+        f"# model detector and pump gain near lock {model.icp * 1e6:.3f} uA, {model.icp / icp:.4f} times ICP "
+        f"(up {found['pump'][0] * 1e6:.3f} uA, down {found['pump'][1] * 1e6:.3f} uA)",
         f"# model RZ {model.rz * 1e-3:.4f} kohm C1 {model.c1 * 1e12:.3f} pF C2 {model.c2 * 1e12:.4f} pF "
         f"(fit within {residual * 100:.3f} %)",
-        f"# model V2I pole {model.v2i_pole * 1e-6:.3f} MHz, N {model.ratio:g}, delay {model.delay * 1e9:.3f} ns",
+        f"# model V2I pole {model.v2i_pole * 1e-6:.3f} MHz, N {model.ratio:g}, delay {model.delay * 1e9:.4f} ns",
         f"# model bandwidth {figures['bandwidth_mhz']:.4f} MHz, margin {figures['phase_margin_deg']:.2f} deg",
     ]
 
@@ -596,7 +635,7 @@ def edges(data, node, vdd_lv, after=0.0):
 
 # WHOLE LOOP ON TRANSISTORS
 def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref_delay=0.0, vctrl=None,
-              release=True, trigger=None, step=XTOR_STEP, saves=(), offset=0.0):
+              release=True, trigger=None, step=XTOR_STEP, saves=(), offset=0.0, tref=TREF):
     """The coarse start pass when state is None, else a run from a saved state.
 
     The coarse pass stops once IZTC falls below trigger, before the ring runs, because a state saved
@@ -606,7 +645,7 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
     releases PRESET at once and, given first_ref, enables the PFD and drives REF. saves are the
     times at which the run writes its state to NAME_INDEX.ic. A run from such a state is given the
     time of its state as offset, keeps PRESET low, and has its stop and REF and EN edges moved
-    back by it.
+    back by it. REF runs every tref.
     """
     # Restarted from a saved state, trap stopped with "timestep too small" at an npn13G2 in the fine
     # start pass at 20 ps, so that pass uses gear.
@@ -635,7 +674,7 @@ def xtor_deck(name, header, netlist, code, stop, state=None, first_ref=None, ref
             lines += logic("en", "en", False, "vdd_lv") + ["vref ref_in 0 0"]
         else:
             lines += logic_step("en", "en", first_ref - EN_LEAD - offset, True, "vdd_lv")
-            lines += reference(first_ref + ref_delay - offset)
+            lines += reference(first_ref + ref_delay - offset, period=tref)
         lines += [f".include {state}"]
     lines += [
         "xpll ref_in rstn en clr pherr code0 code1 code2 preset strobe sen outen byp lor "
@@ -784,6 +823,55 @@ def started_in_lock(ref, fb, cycles=XTOR_CYCLES, tref=TREF, window=START_LOCK_WI
         raise NotInLock(f"{len(fb)} FB edges in {cycles} REF cycles")
 
 
+def predicted_periods(fb, after, count, taus=HOLD_TAUS):
+    """The next count FB periods after the last edge of fb, from the settling curve a + b exp(-t / tau)
+    fitted by least squares to the periods that start at or after after.
+
+    Returns (periods, tau). tau is chosen from taus; a and b are solved at each.
+    """
+    fb = np.asarray(fb, float)
+    if fb.ndim != 1 or not np.all(np.isfinite(fb)) or np.any(np.diff(fb) <= 0):
+        raise BenchError("FB edges must be rising times")
+    periods = np.diff(fb)
+    middles = (fb[:-1] + fb[1:]) / 2
+    kept = fb[:-1] >= after
+    if kept.sum() < 4:
+        raise BenchError(f"{kept.sum()} FB periods after {after * 1e9:g} ns, fewer than four to fit")
+    periods, middles = periods[kept], middles[kept]
+    best = None
+    for tau in taus:
+        basis = np.vstack([np.ones_like(middles), np.exp(-(middles - middles[-1]) / tau)]).T
+        coefficients = np.linalg.lstsq(basis, periods, rcond=None)[0]
+        residual = float(np.sum((basis @ coefficients - periods) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, tau, coefficients)
+    _, tau, (a, b) = best
+    ahead = fb[-1] + (np.arange(count) + 0.5) * periods[-1] - middles[-1]
+    return a + b * np.exp(-ahead / tau), tau
+
+
+def held_in_lock(ref, fb, tref, static=0.0, cycles=XTOR_CYCLES, period_bound=LOCK_PERIOD, phase_bound=LOCK_PHASE):
+    """Raises NotInLock unless each of the first cycles FB periods is within period_bound of tref and
+    each of the first cycles + 1 FB edges within phase_bound of its REF edge plus static, the loop's
+    static phase error.
+
+    Returns the worst period error and the worst edge from static, signed.
+    """
+    ref, fb = (np.asarray(times, float) for times in (ref, fb))
+    if ref.ndim != 1 or fb.ndim != 1 or not np.all(np.isfinite(ref)) or not np.all(np.isfinite(fb)):
+        raise BenchError("REF and FB edges must be lists of times")
+    if len(ref) < cycles + 1 or len(fb) < cycles + 1:
+        raise NotInLock(f"{len(ref)} REF and {len(fb)} FB edges, fewer than {cycles + 1}")
+    periods = np.diff(fb[: cycles + 1]) - tref
+    phases = fb[: cycles + 1] - ref[: cycles + 1] - static
+    period, phase = periods[np.argmax(np.abs(periods))], phases[np.argmax(np.abs(phases))]
+    if abs(period) > period_bound:
+        raise NotInLock(f"an FB period is {period * 1e12:+.2f} ps from REF's, beyond {period_bound * 1e12:g} ps")
+    if abs(phase) > phase_bound:
+        raise NotInLock(f"an FB edge is {phase * 1e12:+.2f} ps from its static phase, beyond {phase_bound * 1e12:g} ps")
+    return float(period), float(phase)
+
+
 def mean_power(data, start, end, vdd, vdd_lv):
     time = data["time"]
     window = (time >= start) & (time <= end)
@@ -889,9 +977,14 @@ def main():
         lock = f"locked after {figures['settle_time_us']:.3f} us" if found["locked"] else "not locked"
         return f"VCTRL {found['vctrl']:.4f} V, {lock}, phase {figures['settle_phase_ps']:.1f} ps"
 
-    # bias nets solved at the settled VCTRL and the captured code
+    # bias nets solved at the hold's VCTRL and the captured code
+    def hold_vctrl():
+        if "hold_vctrl" not in found:
+            found["hold_vctrl"] = round(hold_control(found["fit"]), 4)
+        return found["hold_vctrl"]
+
     def bias_key():
-        return vco.point_key(code, None, model_control())
+        return vco.point_key(code, None, hold_vctrl())
 
     def bias_done():
         found["bias"] = settled_bias(bias_state(folder, "bias", bias_key()), netlist)
@@ -909,47 +1002,51 @@ def main():
 
     def bias_said():
         return (f"IZTC {found['bias']['xpll.iztc']:.4f} V, VREFSW {found['bias']['xpll.xvco.vrefsw']:.4f} V "
-                f"at VCTRL {model_control():.4f} V")
+                f"at VCTRL {hold_vctrl():.4f} V")
 
-    # FB phase of the whole loop from the saved state, with the filter moved to the settled VCTRL
-    def state_file():
-        if "state" not in found:
-            found["state"] = saved_state(folder, found["start"], found["vctrl"], found["bias"], dropped)
-        return found["state"]
+    # open-loop hold of the whole loop from the start pass's state, with the filter moved to the
+    # hold's VCTRL and the bias nets to their operating point there
+    def hold_build():
+        state = saved_state(folder, found["start"], hold_vctrl(), found["bias"], dropped)
+        return xtor_deck("xtor_hold", header, netlist, code, HOLD_STOP, state, step=TEN_STEP, saves=HOLD_SAVES)
 
-    def phase_done():
-        fb = edges(columns(folder, "xtor_phase", PHASE_STOP), "v(fb)", vdd_lv, FIRST_FB_AFTER)
-        if len(fb) < 2:
-            raise BenchError(f"{len(fb)} FB edges after the restart of the whole loop")
-        found["first"] = float(fb[0])
-        found["stop"] = found["first"] + XTOR_CYCLES * TREF + TREF / 4
-        period = float(fb[1] - fb[0])
-        found["period"] = period
-        print(f"# first FB edge {found['first'] * 1e9:.4f} ns, first period {period * 1e9:.4f} ns", file=sys.stderr)
-        # Beyond the window the PFD flags PHERR in the first cycle, so the ten-cycle runs would
-        # start out of lock and give no figure.
-        if abs(period - TREF) > START_LOCK_WINDOW:
-            found["out_of_lock"] = f"the first FB period is {period * 1e9:.3f} ns against REF's {TREF * 1e9:.3f} ns"
-        found["offset"], found["ten_state"] = 0.0, None
-        for index, _ in enumerate(PHASE_SAVES):
-            path = folder / f"xtor_phase_{index}.ic"
+    def hold_done():
+        fb = edges(columns(folder, "xtor_hold", HOLD_STOP), "v(fb)", vdd_lv, FIRST_FB_AFTER)
+        if len(fb) < 2 or fb[-1] < HOLD_SAVES[0] + RESTART_LEAD:
+            raise BenchError(f"xtor_hold: {len(fb)} FB edges, none in its last {HOLD_STOP - HOLD_SAVES[0]:.3g} s")
+        # REF's first edge falls at the loop's static phase from the hold's last FB edge, and REF's
+        # period is the middle of the FB periods that the hold's settling curve gives over the ten
+        # cycles.
+        ahead, tau = predicted_periods(fb, HOLD_FIT_FROM, XTOR_CYCLES)
+        tref = float((ahead.max() + ahead.min()) / 2)
+        found.update(first=float(fb[-1]), tref=tref, tau=tau, ahead=ahead, period=float(fb[-1] - fb[-2]))
+        found["stop"] = found["first"] + XTOR_CYCLES * tref + tref / 4
+        print(f"# hold: last FB edge {found['first'] * 1e9:.4f} ns, last FB period {found['period'] * 1e9:.5f} ns, "
+              f"settling time constant {tau * 1e9:.1f} ns; FB periods ahead, ps from 12.8 ns: "
+              + " ".join(f"{(value - TREF) * 1e12:.2f}" for value in ahead), file=sys.stderr)
+        if abs(tref - TREF) > REF_SLACK * TREF:
+            found["out_of_lock"] = (f"the held ring's FB period {tref * 1e9:.4f} ns is more than "
+                                    f"{REF_SLACK * 100:g} % from {TREF * 1e9:.1f} ns")
+        found["offset"], found["ten_state"] = None, None
+        for index, _ in enumerate(HOLD_SAVES):
+            path = folder / f"xtor_hold_{index}.ic"
             if not path.is_file():
-                raise BenchError(f"xtor_phase: no state {path.name}")
-            if state_time(path) > found["first"] - EN_LEAD - EN_MARGIN:
+                raise BenchError(f"xtor_hold: no state {path.name}")
+            if state_time(path) > found["first"] - RESTART_LEAD:
                 break
-            found["offset"], found["ten_state"] = state_time(path), f"xtor_phase_{index}"
-        print(f"# ten-cycle runs start from {found['ten_state'] or found['start']} at {found['offset'] * 1e9:.4g} ns",
-              file=sys.stderr)
+            found["offset"], found["ten_state"] = state_time(path), f"xtor_hold_{index}"
+        if found["ten_state"] is None:
+            raise BenchError(f"xtor_hold: no state {RESTART_LEAD * 1e9:g} ns before REF's first edge")
+        print(f"# ten-cycle runs start from {found['ten_state']} at {found['offset'] * 1e9:.4g} ns, "
+              f"REF every {tref * 1e9:.5f} ns", file=sys.stderr)
 
     def ten_state():
-        if found["ten_state"] is None:
-            return state_file()
         if "ten_file" not in found:
             found["ten_file"] = saved_state(folder, found["ten_state"], dropped=dropped)
         return found["ten_file"]
 
     def ten_columns(name):
-        """The run's waveforms on the phase pass's time scale."""
+        """The run's waveforms on the hold's time scale."""
         data = columns(folder, name, found["stop"] - found["offset"])
         data["time"] = data["time"] + found["offset"]
         return data
@@ -973,36 +1070,38 @@ def main():
     def model_control():
         return round(found["vctrl"], 4)
 
+    def static():
+        """The settling run's static phase error, FB minus REF, in seconds."""
+        return figures["settle_phase_ps"] * 1e-12
+
     def ten(name, delay, step=TEN_STEP):
-        return xtor_deck(name, header, netlist, code, found["stop"], ten_state(), found["first"], delay, step=step,
-                         offset=found["offset"])
+        return xtor_deck(name, header, netlist, code, found["stop"], ten_state(), found["first"], delay - static(),
+                         step=step, offset=found["offset"], tref=found["tref"])
 
     passes = [
         Pass("fit", [], fit_build(not cold), fit_done, guessed=fit_build(cold), said=fit_said),
         Pass("xtor_coarse", [], lambda: xtor_deck("xtor_coarse", header, netlist, code, COARSE_STOP,
                                                   vctrl=PRESET_FRACTION * vdd, trigger=vdd - START_DROP),
              coarse_done, said=lambda: f"ptat_bias started by {found['coarse'] * 1e9:.4g} ns"),
-        Pass("settle", ["fit"], lambda: settle(SETTLE_STEP), settle_done,
-             [lambda: settle(SETTLE_STEP / 2), lambda: settle(SETTLE_STEP / 4)], said=settle_said),
         *bias_passes(header, netlist, folder, "start_bias", start_bias_key, [], start_bias_done,
                      lambda: f"IZTC {found['start_bias']['xpll.iztc']:.4f} V at VPRE"),
         Pass("xtor_start", ["xtor_coarse", "start_bias"], start_build, start_done, said=lambda: found["start_said"]),
-        *bias_passes(header, netlist, folder, "bias", bias_key, ["settle"], bias_done, bias_said),
-        Pass("xtor_phase", ["xtor_start", "settle", "bias"],
-             lambda: xtor_deck("xtor_phase", header, netlist, code, PHASE_STOP, state_file(), saves=PHASE_SAVES),
-             phase_done,
-             said=lambda: f"first FB edge {found['first'] * 1e9:.4f} ns, first FB period {found['period'] * 1e9:.4f} ns"),
-        Pass("xtor_plain", ["xtor_phase"], lambda: ten("xtor_plain", 0.0),
+        *bias_passes(header, netlist, folder, "bias", bias_key, ["fit"], bias_done, bias_said),
+        Pass("settle", ["fit"], lambda: settle(SETTLE_STEP), settle_done,
+             [lambda: settle(SETTLE_STEP / 2), lambda: settle(SETTLE_STEP / 4)], said=settle_said),
+        Pass("xtor_hold", ["xtor_start", "bias"], hold_build, hold_done,
+             said=lambda: f"last FB period {found['period'] * 1e9:.5f} ns, REF every {found['tref'] * 1e9:.5f} ns"),
+        Pass("xtor_plain", ["xtor_hold", "settle"], lambda: ten("xtor_plain", 0.0),
              finer=[lambda: ten("xtor_plain", 0.0, TEN_STEP * 3 / 4), lambda: ten("xtor_plain", 0.0, TEN_STEP / 2)],
              wanted=in_lock, said=ten_said("xtor_plain")),
-        Pass("xtor_step", ["xtor_phase"], lambda: ten("xtor_step", PHASE_STEP),
+        Pass("xtor_step", ["xtor_hold", "settle"], lambda: ten("xtor_step", PHASE_STEP),
              finer=[lambda: ten("xtor_step", PHASE_STEP, TEN_STEP * 3 / 4),
                     lambda: ten("xtor_step", PHASE_STEP, TEN_STEP / 2)],
              wanted=in_lock, said=ten_said("xtor_step")),
     ]
     passes += model_passes(header, netlist, folder, code, model_control, found, ["settle"])
     cpu, wall = run(passes, folder)
-    fitted = fitted_loop(found)
+    fitted = fitted_loop(found, found["tref"])
     for line in describe_loop(fitted, found, model_control()):
         print(line, file=sys.stderr, flush=True)
     try:
@@ -1017,14 +1116,22 @@ def main():
         if not found["locked"]:
             raise BenchError("the settling run did not lock, so settle_time_us is missing")
         return
-    first, stop = found["first"], found["stop"]
+    first, tref = found["first"], found["tref"]
     runs = {name: ten_columns(name) for name in ("xtor_plain", "xtor_step")}
 
     plain, step = runs["xtor_plain"], runs["xtor_step"]
-    after = first - TREF / 4
+    after = first - tref / 4
     for name, data in runs.items():
+        ref, fb = edges(data, "v(ref_in)", vdd_lv), edges(data, "v(fb)", vdd_lv, after)
         try:
-            started_in_lock(edges(data, "v(ref_in)", vdd_lv), edges(data, "v(fb)", vdd_lv, after))
+            # The run without the step starts and stays in lock; the stepped run starts as it does.
+            if name == "xtor_plain":
+                period, phase = held_in_lock(ref, fb, tref, static())
+                print(f"# xtor_plain in lock: worst FB period {period * 1e12:+.2f} ps from REF's, worst FB edge "
+                      f"{phase * 1e12:+.2f} ps from the static phase error {static() * 1e12:+.2f} ps",
+                      file=sys.stderr, flush=True)
+            else:
+                started_in_lock(ref, fb, tref=tref)
         except NotInLock as error:
             # The settling run's figures stand, and the ten-cycle rows have no figure, so signoff
             # fails them.
@@ -1046,7 +1153,7 @@ def main():
     print("# response ps xtor " + " ".join(f"{r * 1e12:.1f}" for r in xtor), file=sys.stderr)
     print("# response ps model " + " ".join(f"{r * 1e12:.1f}" for r in model), file=sys.stderr)
     figures["xtor_sign_ok"] = int(lockcheck.sign_ok(xtor, PHASE_STEP))
-    figures["xtor_power_mw"] = mean_power(plain, first, first + XTOR_CYCLES * TREF, vdd, vdd_lv) * 1e3
+    figures["xtor_power_mw"] = mean_power(plain, first, first + XTOR_CYCLES * tref, vdd, vdd_lv) * 1e3
     figures["step_err_pct"] = lockcheck.step_err_pct(model, xtor)
     figures["xtor_cpu_ms_per_ring_cycle"] = cpu["xtor_plain"] / len(ring_edges) * 1e3
     report(figures)

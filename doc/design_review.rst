@@ -366,8 +366,7 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
      - The clean-clone CI run takes 260 to 300 CPU-minutes, too long for a two-core machine.
      - Partly done. The spur bench's search and ripple deck, the outgate deck on KLU, the model
        bench's steps, the pfd deck's unread cases and the vco bench's unread points were cut. The
-       loop bench's start is shorter, its settling run needs no rerun, and its ten-cycle runs use
-       trap at 8 ps from the phase pass's state.
+       loop bench's start is shorter and its settling run needs no rerun.
      - Open: the clean-clone run of 412e939, alone on the machine, gave 343.0 CPU-minutes (CI
        time in the README).
    * - R33
@@ -381,10 +380,9 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
    * - R34
      - high
      - The ten-cycle runs do not start in lock, which hides the detector's gain near lock.
-     - Open. Gear slowed the ring even at 4 ps, so the runs moved to trap at 8 ps (loop notes,
-       reference runs at 4 ps). A start that corrects VCTRL from the phase pass's ring frequency
-       and puts REF 20 ns after the restart was tried and not merged (loop notes).
-     - The loop bench's start check still allows 0.5 ns on the first period.
+     - A 200 ns open-loop hold; REF at the held ring's fitted period and the static phase; runs
+       at 7 ps; model with the gain near lock.
+     - step_err_pct 12.74, 7.96, 7.43 for a 10 ps step, every period within 0.8 ps (loop notes).
    * - R35
      - high
      - At ss, -40 C and VDDD 1.14 V the d2s gives CKV 0.18 to 0.79 V and no CLKOUT.

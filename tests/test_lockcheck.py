@@ -275,26 +275,39 @@ def test_whole_loop_decks(tmp_path):
     assert ".option method=trap klu" in run
 
 
-def test_phase_saves_and_later_start(tmp_path):
+def test_hold_saves_and_later_start(tmp_path):
     import loop
     header, netlist, state = tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "s.spice"
-    phase = loop.xtor_deck("xtor_phase", header, netlist, 4, 30e-9, state, saves=(1e-9, 2e-9)).splitlines()
-    body = phase[phase.index("stop when time gt 1e-09"):]
-    assert body[:9] == ["stop when time gt 1e-09", "tran 8e-12 3e-08 0 8e-12", "wrnodev xtor_phase_0.ic", "delete all",
-                        "stop when time gt 2e-09", "resume", "wrnodev xtor_phase_1.ic", "delete all", "resume"]
-    assert body[9].startswith("wrdata xtor_phase.dat ")
-    later = loop.xtor_deck("xtor_step", header, netlist, 4, 150e-9, state, 10e-9, 40e-12, offset=4e-9).splitlines()
+    hold = loop.xtor_deck("xtor_hold", header, netlist, 4, 30e-9, state, saves=(1e-9, 2e-9), step=6e-12).splitlines()
+    body = hold[hold.index("stop when time gt 1e-09"):]
+    assert body[:9] == ["stop when time gt 1e-09", "tran 6e-12 3e-08 0 6e-12", "wrnodev xtor_hold_0.ic", "delete all",
+                        "stop when time gt 2e-09", "resume", "wrnodev xtor_hold_1.ic", "delete all", "resume"]
+    assert body[9].startswith("wrdata xtor_hold.dat ")
+    assert "ven en_src 0 0" in hold and "vref ref_in 0 0" in hold
+    later = loop.xtor_deck("xtor_step", header, netlist, 4, 150e-9, state, 10e-9, 40e-12, offset=4e-9,
+                           step=loop.TEN_STEP, tref=12.81e-9).splitlines()
     assert "vpreset preset_src 0 0" in later
-    ref = next(line for line in later if line.startswith("vref "))
-    assert ref.split()[5] == f"{10e-9 + 40e-12 - 4e-9 - loop.EDGE / 2:.6g}"
+    ref = next(line for line in later if line.startswith("vref ")).split()
+    assert ref[5] == f"{10e-9 + 40e-12 - 4e-9 - loop.EDGE / 2:.6g}"
+    assert ref[8] == f"{12.81e-9 / 2 - loop.EDGE:.6g}" and ref[9] == "1.281e-08)"
     en = next(line for line in later if line.startswith("ven "))
     assert f" {10e-9 - loop.EN_LEAD - 4e-9:.6g} 0 " in en
     assert f"tran {loop.TEN_STEP:g} {146e-9:.6g} 0 {loop.TEN_STEP:g}" in later
 
 
+def test_hold_saves_hold_an_fb_edge_after_a_state():
+    import loop
+    saves = loop.HOLD_SAVES
+    assert all(b - a == pytest.approx(1e-9) for a, b in zip(saves, saves[1:]))
+    # the last FB edge lies within a period of the end, and a state must come RESTART_LEAD before it
+    assert saves[-1] <= loop.HOLD_STOP - loop.RESTART_LEAD
+    assert saves[0] <= loop.HOLD_STOP - loop.TREF * 1.01 - loop.RESTART_LEAD
+    assert loop.RESTART_LEAD > loop.EN_LEAD + loop.EN_MARGIN
+
+
 def test_state_time(tmp_path):
     import loop
-    path = tmp_path / "xtor_phase_3.ic"
+    path = tmp_path / "xtor_hold_3.ic"
     path.write_text("* Intermediate Transient Solution\n* Circuit: * atrevo_pll\n"
                     "* Recorded at simulation time: 4.008e-09\n.ic v(fb) = 0.1\n")
     assert loop.state_time(path) == pytest.approx(4.008e-9)

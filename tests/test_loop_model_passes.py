@@ -16,16 +16,24 @@ MEASURED = {
     "kvco": (1.5e9, 2.5e9),
     "pump": (33e-6, 32e-6),
     "filter": (4.7e3, 120e-12, 4.8e-12, 1e-4),
+    "gain": 60e-6,
     "v2i": 20e6,
 }
 
 
 def test_fitted_loop_takes_each_measurement_in_its_place(bench):
     model = bench.fitted_loop(MEASURED)
-    assert (model.kvco, model.icp_up, model.icp_down) == (1.5e9, 33e-6, 32e-6)
+    # the detector and pump act with the gain near lock, not the DC current
+    assert (model.kvco, model.icp_up, model.icp_down) == (1.5e9, 60e-6, 60e-6)
     assert (model.rz, model.c1, model.c2, model.v2i_pole) == (4.7e3, 120e-12, 4.8e-12, 20e6)
     assert model.ratio == 32
     assert model.delay == pytest.approx(6.4e-9)
+    assert bench.fitted_loop(MEASURED, 12.9e-9).delay == pytest.approx(6.45e-9)
+
+
+def test_loop_description_names_the_gain_against_the_dc_current(bench):
+    lines = bench.describe_loop(bench.fitted_loop(MEASURED), MEASURED, 1.4)
+    assert "gain near lock 60.000 uA, 1.8462 times ICP (up 33.000 uA, down 32.000 uA)" in lines[1]
 
 
 @pytest.mark.parametrize("missing", list(MEASURED))
@@ -35,7 +43,7 @@ def test_missing_measurement_fails_the_bench(bench, missing):
         bench.fitted_loop(found)
 
 
-@pytest.mark.parametrize("name, value", [("kvco", (0.0, 2.5e9)), ("pump", (math.nan, 32e-6)),
+@pytest.mark.parametrize("name, value", [("kvco", (0.0, 2.5e9)), ("gain", math.nan), ("gain", -60e-6),
                                          ("filter", (4.7e3, -1e-12, 4.8e-12, 0.0)), ("v2i", "20e6")])
 def test_garbled_measurement_fails_the_bench(bench, name, value):
     with pytest.raises(bench.BenchError):
@@ -140,6 +148,106 @@ def test_short_or_garbled_run_is_refused(bench):
     with pytest.raises(bench.BenchError) as raised:
         bench.started_in_lock(ref, fb)
     assert not isinstance(raised.value, bench.NotInLock)
+
+
+# HELD IN LOCK
+def test_held_run_passes_and_gives_its_worst_signed(bench):
+    tref = 12.81e-9
+    ref = [20e-9 + k * tref for k in range(11)]
+    fb = [r + e * 1e-12 for r, e in zip(ref, [0, 1, 2.5, 4, 5, 5.5, 5, 3.5, 1.6, -0.3, -2.2])]
+    period, phase = bench.held_in_lock(ref, fb, tref)
+    assert period == pytest.approx(-1.9e-12) and phase == pytest.approx(5.5e-12)
+    mirrored = [2 * r - f for r, f in zip(ref, fb)]
+    period, phase = bench.held_in_lock(ref, mirrored, tref)
+    assert period == pytest.approx(1.9e-12) and phase == pytest.approx(-5.5e-12)
+    # one edge 3 ps early leaves every edge within 10 ps but two periods 3 ps off
+    fb = [r + 1e-12 for r in ref]
+    fb[4] -= 3e-12
+    with pytest.raises(bench.NotInLock, match="period is -3.00 ps"):
+        bench.held_in_lock(ref, fb, tref)
+
+
+@pytest.mark.parametrize("errors, what", [([0, 1.8, 3.6, 5.4, 7.2, 9, 10.5, 10, 9, 8, 7], "edge"),
+                                          ([0, -1, -3, -5.5, -7, -8, -9, -9.5, -10, -10.5, -10], "period"),
+                                          ([0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 2.1], "period")])
+def test_held_run_out_of_lock_is_refused(bench, errors, what):
+    tref = 12.8e-9
+    ref = [5e-9 + k * tref for k in range(11)]
+    fb = [r + e * 1e-12 for r, e in zip(ref, errors)]
+    with pytest.raises(bench.NotInLock, match=what):
+        bench.held_in_lock(ref, fb, tref)
+
+
+def test_held_run_is_judged_from_its_static_phase(bench):
+    tref = 12.8e-9
+    ref = [5e-9 + k * tref for k in range(11)]
+    fb = [r + e * 1e-12 for r, e in zip(ref, [-18, -19.9, -19.5, -19, -18.7, -18.5, -18.5, -18.6, -18.8, -19.1, -19.6])]
+    period, phase = bench.held_in_lock(ref, fb, tref, -19.1e-12)
+    assert period == pytest.approx(-1.9e-12) and phase == pytest.approx(1.1e-12)
+    with pytest.raises(bench.NotInLock, match="static phase"):
+        bench.held_in_lock(ref, fb, tref)
+    with pytest.raises(bench.NotInLock, match="static phase"):
+        bench.held_in_lock(ref, fb, tref, 19.1e-12)
+
+
+def test_held_run_short_or_garbled_is_refused(bench):
+    tref = 12.8e-9
+    ref = [5e-9 + k * tref for k in range(11)]
+    with pytest.raises(bench.NotInLock):
+        bench.held_in_lock(ref, ref[:10], tref)
+    broken = list(ref)
+    broken[5] = math.nan
+    with pytest.raises(bench.BenchError) as raised:
+        bench.held_in_lock(ref, broken, tref)
+    assert not isinstance(raised.value, bench.NotInLock)
+
+
+# SETTLING OF THE HELD RING
+def settling_edges(first, count, base, step, tau):
+    edges = [first]
+    for _ in range(count):
+        middle = edges[-1] + base / 2
+        edges.append(edges[-1] + base + step * math.exp(-middle / tau))
+    return edges
+
+
+def test_predicted_periods_follow_the_settling_curve(bench):
+    fb = settling_edges(3e-9, 15, 12.82e-9, 10e-12, 70e-9)
+    ahead, tau = bench.predicted_periods(fb, 40e-9, 10)
+    assert tau == pytest.approx(70e-9, rel=0.03)
+    expected = [12.82e-9 + 10e-12 * math.exp(-(fb[-1] + (k + 0.5) * 12.82e-9) / 70e-9) for k in range(10)]
+    assert ahead == pytest.approx(expected, abs=0.02e-12)
+    # a ring that speeds up instead: the sign of the drift is kept
+    falling = settling_edges(3e-9, 15, 12.82e-9, -10e-12, 70e-9)
+    ahead_falling, _ = bench.predicted_periods(falling, 40e-9, 10)
+    assert all(a > b for a, b in zip(ahead, ahead_falling))
+    assert ahead_falling[0] < 12.82e-9 < ahead[0]
+
+
+def test_predicted_periods_refuse_too_few_or_garbled_edges(bench):
+    fb = settling_edges(3e-9, 15, 12.82e-9, 10e-12, 70e-9)
+    with pytest.raises(bench.BenchError, match="fewer than four"):
+        bench.predicted_periods(fb[:5], 40e-9, 10)
+    with pytest.raises(bench.BenchError):
+        bench.predicted_periods(fb[:8] + [math.nan] + fb[9:], 40e-9, 10)
+    with pytest.raises(bench.BenchError):
+        bench.predicted_periods(list(reversed(fb)), 40e-9, 10)
+
+
+# VCTRL OF THE HOLD
+def test_hold_control_inverts_the_fit(bench):
+    volts = [1.0, 1.25, 1.5, 1.75]
+    currents = [0.15e-3, 0.19e-3, 0.23e-3, 0.27e-3]  # 0.16 mA a volt
+    points = [(c, (0.4 + 9.0 * c * 1e3) * 1e9) for c in currents]  # 2.5 GHz at 0.2333 mA
+    assert bench.hold_control(points, volts) == pytest.approx(1.0 + (0.7 / 3 - 0.15) / 0.16, abs=1e-6)
+    assert bench.hold_control(list(reversed(points)), list(reversed(volts))) == pytest.approx(
+        bench.hold_control(points, volts))
+    with pytest.raises(bench.BenchError, match="once inside"):
+        bench.hold_control(points, volts, 3.5e9)
+    with pytest.raises(bench.BenchError):
+        bench.hold_control(points[:3], volts)
+    with pytest.raises(bench.BenchError):
+        bench.hold_control(points, list(reversed(volts)))
 
 
 # PROGRESS LINES

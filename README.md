@@ -123,28 +123,35 @@ transient on KLU. The rows bw_*_lock and pm_*_lock read the same loop as bw_* an
 fault draws the filter's zero resistor at a third of its length (tests/faults/), and signoff's
 fault run checks that bw_2g8 misses with it (doc/notes/model.md, fault on a model row).
 
-**loop bench** (`signoff sim ... loop` on the cells of 7983402, the three corners side by side)
+**loop bench** (`signoff sim ... loop` on the cells of 71ffc5a with this bench, the three corners side by side)
 
 The settling run keeps pfd, the two lvlshift, cp, lpf, v2i and ring_bias on transistors and
 replaces the ring and dividers by a phase integrator fitted at the same corner to settled vco_core
-points. The ten-cycle runs hold the whole atrevo_pll on transistors and run with and without a
-40 ps reference phase step. They restart from one saved state, with the filter at the settled
-VCTRL and every bias net taken from a DC operating point there, and the bench checks that FB's
-first period is within 0.5 ns of REF's before it runs them. The project's loop model is fitted at
-the settled VCTRL with the model bench's measurements and given the same step. It keeps the DC
-pump current, because these runs start out of lock, where the detector's gain is near one.
+points. The ten-cycle runs hold the whole atrevo_pll on transistors and start in lock. A 200 ns
+open-loop hold at the VCTRL where the ring's fit runs at 2.5 GHz, with every bias net from a DC
+operating point there, lets the ring settle after its restart. REF then runs at the FB period that
+a settling curve fitted to the hold gives for the next ten cycles (within 0.5 % of 12.8 ns), and
+its first edge falls at the settling run's static phase error, where the pump's net charge is
+zero. The run without the step must keep every FB period within 2 ps of REF's and every FB edge
+within 10 ps of that phase; the other run takes a 10 ps reference phase step. The hold and both
+runs share one step, 7 ps. The project's loop model is fitted at the settled VCTRL with the model
+bench's measurements, takes the detector-and-pump charge near lock in place of the DC current, and
+is given the same step.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | code, locked | 3, 1 | 5, 1 | 1, 1 | locked |
 | settle_time_us, settle_vctrl_v | 0.422, 1.395 | 2.522, 1.310 | 2.483, 1.565 | |
-| first FB period after the restart, ns | 12.834 | 12.831 | 12.888 | 12.8 +- 0.5 |
+| static phase error of the settling run, ps | -19.08 | +1.66 | -20.85 | |
+| REF's period in the ten-cycle runs, ns | 12.81330 | 12.80911 | 12.77062 | within 0.5 % of 12.8 |
+| run without the step: worst FB period, worst edge from the static phase, ps | +0.55, +1.23 | +0.79, +3.18 | -0.80, -3.66 | 2, 10 |
 | 32 ring cycles in each REF cycle, both runs | yes | yes | yes | yes |
-| step response after 1 and 10 cycles, ps (transistors) | -40.1, -20.9 | -40.1, -21.5 | -40.1, -19.4 | right sign |
-| step response after 1 and 10 cycles, ps (loop model) | -39.3, -24.2 | -39.5, -26.1 | -38.8, -23.2 | |
-| xtor_power_mw | 20.52 | 20.71 | 21.80 | at most 30 (tt) |
-| step_err_pct | 8.24 | 11.58 | 10.69 | at most 20 |
-| CPU s, wall s (beside the model, pfd and spur benches) | 1876, 1171 | 2697, 1618 | 2645, 1709 | |
+| step response after 1 and 10 cycles, ps (transistors) | -10.0, -4.8 | -10.1, -4.3 | -9.5, -3.0 | right sign |
+| step response after 1 and 10 cycles, ps (loop model) | -9.7, -3.5 | -9.8, -4.0 | -9.5, -3.7 | |
+| gain near lock in the model, times ICP | 1.874 | 1.929 | 1.721 | |
+| xtor_power_mw | 20.49 | 20.74 | 21.72 | at most 30 (tt) |
+| step_err_pct | 12.74 | 7.96 | 7.43 | at most 20 |
+| CPU s, wall s (the three corners side by side) | 3412, 2086 | 3266, 1975 | 4306, 2467 | |
 
 Every loop row is met at every corner. At tt the power was 20.19 mW on f23ff21 (loop notes), and
 the d2s's design deck puts the tapered cells' share of the rise at up to 0.42 mW.
@@ -230,15 +237,14 @@ schematic (it now starts again from its state solved with self-heating off).
 The cuts since 4faa9f3, each measured on a single bench run with its figures kept (doc/notes/loop.md,
 vco_bench.md, pump.md, spur.md):
 - The loop bench solves its start bias at VPRE, starts the ring in 60 ns, and settles at 100 ps,
-  which needs no rerun at fast. Its ten-cycle runs use trap at 8 ps from the phase pass's state. At
-  tt it fell from 2811 to 1936 s of CPU on a shared machine.
+  which needs no rerun at fast. At tt it fell from 2811 to 1936 s of CPU on a shared machine.
 - The pfd deck drops the charge cases that no row reads (265 to 118 s at tt).
 - The vco bench no longer searches 1.6 and 2.8 GHz, and a mismatch sample tries the cool start
   first (eight samples from about 1010 to 622 s).
 
-The loop bench's two ten-cycle runs are still its largest cost. They now run on trap at 8 ps from
-the phase pass's own state, since gear slowed the ring even at 4 ps, and the start solves its bias
-at VPRE and runs 60 ns (doc/notes/loop.md, start from a solved bias). The spur bench's search and ripple deck, the outgate deck on KLU and
+The loop bench's open-loop hold and its two ten-cycle runs are its largest cost, about 1000 to
+1200 s and 700 to 900 s of CPU each a corner, on trap at 7 ps (doc/notes/loop.md, ten-cycle runs
+started in lock); the start solves its bias at VPRE and runs 60 ns. The spur bench's search and ripple deck, the outgate deck on KLU and
 the model bench's tuning points at 50 steps a cycle were cut with their figures kept.
 
 The open rows, with their figures, are in signoff/pending, which CI prints. The output-path bench,

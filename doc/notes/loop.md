@@ -1,11 +1,11 @@
 # loop bench bring-up
 
 The loop bench (benches/loop.py) runs per corner the sensor capture, a fit of the ring frequency
-against its tail current, a 320-cycle settling run with the ring and dividers replaced by the
-behavioural phase integrator, ten REF cycles of the whole atrevo_pll on transistors with and
-without a 40 ps reference phase step, and the measurements that fit the loop model at the settled
-VCTRL, whose response to the same step gives step_err_pct. Every deck takes IZTC from the real
-ptat_bias.
+against its tail current, a 400-cycle settling run with the ring and dividers replaced by the
+behavioural phase integrator, a 200 ns open-loop hold of the whole atrevo_pll on transistors, ten
+REF cycles of it in lock with and without a 10 ps reference phase step, and the measurements that
+fit the loop model at the settled VCTRL, whose response to the same step gives step_err_pct. Every
+deck takes IZTC from the real ptat_bias.
 
 ## Whole loop on transistors
 
@@ -16,8 +16,8 @@ four passes.
 |---|---|---|---|
 | xtor_coarse | 20 ns supply ramp, uic, filter nodes at VPRE | PRESET high, EN low, REF low, until ptat_bias starts (400 ns at most) | 500 ps |
 | xtor_start | coarse state as .ic with the bias nets solved at VPRE, no uic | the same, 60 ns, then 100 ns at a time (twice at most) until the ring runs | 10 ps, gear |
-| xtor_phase | start state as .ic, no uic, filter and bias nets at the settled VCTRL | PRESET falls at 0.5 ns, EN low, state written every ns from 1 to 13 ns | 8 ps, trap |
-| xtor_plain, xtor_step | the phase pass's last state before EN rises | REF edges on FB's, EN 2 ns ahead | 8 ps, trap (6, then 4 ps on a rerun) |
+| xtor_hold | start state as .ic, no uic, filter and bias nets at the VCTRL of 2.5 GHz on the fit | PRESET falls at 0.5 ns, EN low, REF low, 200 ns, state written every ns from 174 to 188 ns | 7 ps, trap |
+| xtor_plain, xtor_step | the hold's last state at least 12 ns before REF's first edge | REF at the held ring's period from the settling run's static phase after the hold's last FB edge, EN 2 ns ahead | 7 ps, trap (5.25, then 3.5 ps on a rerun) |
 
 The coarse pass covers the wait for ptat_bias, which took some 8000 of the 15023 points of the
 former single 300 ns start pass at 20 ps. It stops once IZTC has fallen 0.4 V below VDDA, which
@@ -27,12 +27,22 @@ point of the vco bench's start deck at VPRE and the captured code (start_bias), 
 PRESET holds the filter, so the ring runs from the first nanosecond. It must show the ring running
 and FB at ring/32 over its last 48 ns, three FB periods down to a 2 GHz ring. If it does not, the pass is continued from its own saved state (xtor_start1,
 xtor_start2), and the bench fails if the last continuation still does not show it. Every start
-pass saves every node with `wrnodev`. The phase pass
-finds the first FB edge after 3 ns, on which REF's first edge is placed in both ten-cycle runs. It
-also writes its state at every nanosecond from 1 to 13 ns, and both ten-cycle runs start from the
-last of these states that lies at least 0.2 ns before their EN edge, with their sources and stop
-moved back by its time. So both runs share one state and one phase and do not repeat the phase
-pass's open-loop part.
+pass saves every node with `wrnodev`.
+
+The hold restarts the whole loop from the start pass's state with the filter at the VCTRL where the
+ring's fit runs at 2.5 GHz (the fit's tail current for 2.5 GHz, and VCTRL between the fit runs' tail
+currents) and every bias net from a DC operating point there (bias). After that restart the
+open-loop ring settles for hundreds of nanoseconds, so the hold runs 200 ns with EN low. A curve
+a + b exp(-t / tau) fitted to its FB periods from 60 ns on gives the FB periods of the next ten
+cycles, and REF runs at the middle of their range, within 0.5 % of 12.8 ns or the ten-cycle rows get
+no figure. REF's first edge falls after the hold's last FB edge by the settling run's static phase
+error (settle_phase_ps), where the pump's net charge is zero, and EN rises 2 ns before it. Both
+ten-cycle runs start from the hold's last state at least 12 ns before that edge, because a run
+restarted from a saved state runs its ring fast for some 10 ns. The run without the step must keep
+every FB period within 2 ps of REF's and every FB edge within 10 ps of REF's plus the static phase
+error, or the ten-cycle rows get no figure. The hold and both runs share one step, 7 ps, because
+the ring's period moves with the step. The loop model takes the gain deck's charge near lock in
+place of the DC pump current and REF's period.
 
 ## Ring fit
 
@@ -54,21 +64,23 @@ preference:
 | pass | needs |
 |---|---|
 | fit, xtor_coarse, start_bias | sensor code |
+| bias | fit |
 | settle | fit |
 | xtor_start | xtor_coarse, start_bias |
-| xtor_phase | xtor_start, settle |
-| xtor_plain, xtor_step | xtor_phase |
-| kvco, pump, filter, v2i | settle |
+| xtor_hold | xtor_start, bias |
+| xtor_plain, xtor_step | xtor_hold, settle |
+| kvco, pump, filter, gain, v2i | settle |
 
-The fit and settling run therefore run beside the two start passes, and the loop model's
-measurements fill the slot that the phase pass leaves free. The bench prints the CPU and wall time of every pass to
+The fit, bias and settling runs therefore run beside the two start passes and the hold, and the
+loop model's measurements fill the slot that the settling run leaves free. The bench prints the CPU and wall time of every pass to
 stderr (`# pass`), and once the pass has been checked, a line with its minutes and the figure that it
 settled (`# loop settle 4.2 min: VCTRL 1.4002 V, locked after 0.627 us, phase -12.1 ps`). `make main`
 follows the bench's command.log while signoff runs and shows these lines. A figure that cannot be read
 for that line is named as such and changes nothing that the bench judges.
 
 A pass that stops with "timestep too small" is rerun at a smaller maximum step before the bench
-gives up: the settling run at 50 and then 25 ps, the ten-cycle runs at 6 and then 4 ps. The
+gives up: the settling run at 50 and then 25 ps, the ten-cycle runs at 5.25 and then 3.5 ps, where
+their ring no longer runs at the hold's period. The
 stopped log is kept as NAME_stopped1.log (and 2). The fit's reruns and the start's
 continuations run at once, outside the two slots, while their pass's slot is free.
 
@@ -1016,6 +1028,96 @@ step again; they and fast were stopped by hand before they ended.
   phase pass that they replace, so the bench costs about 1300 to 2000 s more a corner.
 - The change was not merged: at slow the trims and the ten-cycle runs need one time step, 6 ps
   there, so that the trimmed period holds in the runs that it was trimmed for.
+
+## Ten-cycle runs started in lock: fifth attempt
+
+The fourth attempt's trims cost 225 to 262 s of CPU each and still missed at slow, where the trims
+and the runs used different steps. Two changes replace them:
+- The hold, the trims' place and the ten-cycle runs share one step, 6 ps. In the clean-clone run of
+  412e939 the ten-cycle runs at slow stopped at 8 ps and ran at 6 ps, where their mean step was
+  5.97 ps against the phase pass's 8.00 ps, and the ring ran 0.42 ps a cycle (13 ps of FB period)
+  faster from the same state with VCTRL within 0.1 mV. That was the step, not the pump.
+- REF's period is the held ring's FB period in place of a trim of VCTRL. A curve
+  a + b exp(-t / tau) fitted to the hold's FB periods from 40 ns gives the next ten, and REF runs at
+  the middle of their range. From the third attempt's table at tt the same curve, fitted up to
+  157 ns, gave 20.30, 19.49 and 19.16 ps at 208, 259 and 298 ns against 20.68, 20.04 and 19.54.
+The hold starts at the fit's VCTRL for 2.5 GHz, so it runs beside the settling run. From the fit of
+the clean-clone run of 412e939 that VCTRL is 1.39456, 1.31117 and 1.56492 V at tt, slow and fast,
+within 1.2 mV of the settled VCTRL.
+
+`signoff sim signoff/atrevo.toml loop --corner tt,slow,fast -j 3` on the cells of 71ffc5a with
+REF's first edge on the hold's last FB edge:
+
+| corner | hold's FB periods from 12.8 ns, ps, near 15, 53, 105, 156 and 194 ns | tau | REF's period | plain run, worst period and edge |
+|---|---|---|---|---|
+| tt | 20.29, 19.02, 11.25, 8.27, 7.43 | 52.8 ns | 12.80684 ns | -1.66 ps, -10.90 ps |
+| slow | 11.08, 12.08, 8.54, 5.83, 4.76 | 88.3 ns | 12.80372 ns | -0.54 ps, +2.18 ps |
+| fast | 13.39, -16.33, -31.40, -34.70, -36.20 | 33.5 ns | 12.76428 ns | -2.30 ps, -16.57 ps |
+
+At slow the plain run stayed in lock and step_err_pct was 8.13. At tt and fast two things moved it:
+- Restart. The first FB period was 1.4 to 2.2 ps shorter than the hold's. A run by hand from the
+  same state with EN low and REF off gave the same first period to 0.1 ps (12.8052 ns at tt,
+  12.7623 ns at fast): a run restarted from a saved state runs its ring 0.16 ps (tt) and 0.24 ps
+  (fast) a cycle fast at first, and that fades over some 10 ns. The state holds no internal node of
+  the HBTs, which the restart's operating point solves at DC.
+- Static phase. At tt VCTRL rose by 0.11 mV in the first cycle and the phase ran from +1.0 to
+  -10.9 ps, still falling by 1.56 ps a cycle. The settling run at tt locks at -19.08 ps
+  (settle_phase_ps), where the pump's net charge is zero, and -20.85 ps at fast, against +1.66 ps at
+  slow. The same deck by hand with REF 19.08 ps later held every FB edge within 1.5 ps of
+  -19.08 ps and every period after the first within 0.45 ps of REF's (first period -1.79 ps).
+
+The bench therefore starts the ten-cycle runs from a state at least 20 ns before REF's first edge,
+and puts that edge after the hold's last FB edge by the settling run's static phase error, from
+which the run's edges are judged. `signoff sim signoff/atrevo.toml loop --corner tt,slow,fast -j 3`
+with that change (6 ps, 200 ns hold):
+
+| corner | static phase | REF's period | plain run, worst period and edge from the static phase | step_err_pct | power | CPU, wall |
+|---|---|---|---|---|---|---|
+| tt | -19.08 ps | 12.80675 ns | +0.43 ps, +0.85 ps | 10.19 | 20.49 mW | 4170 s, 2589 s |
+| slow | +1.66 ps | 12.80371 ns | +0.68 ps, +1.85 ps | 7.53 | 20.74 mW | 3830 s, 2338 s |
+| fast | -20.85 ps | 12.76436 ns | -1.01 ps, -7.67 ps | 2.17 | 21.72 mW | 4988 s, 2946 s |
+
+Every row of the loop bench was met at every corner, with 32 ring cycles in every REF cycle and the
+right sign. Two things kept it from being merged as it stood:
+- At fast the ring ran 0.5 to 1 ps of FB period faster through the ten cycles than the hold's curve
+  gave, so the phase ran to 7.67 ps from the static phase. Fitted from 80 ns, the curve of the same
+  hold gives -36.13 to -37.04 ps from 12.8 ns against -35.55 to -35.73 ps from 40 ns; at tt the two
+  differ by less than 0.1 ps.
+- The bench took 2946 s of wall time at fast, the hold 1454 s and each ten-cycle run about 1090 s
+  of it. In the clean-clone run of 412e939 the start pass at fast took 436 s of wall time for
+  348 s of CPU, so beside CI's other benches the bench would come close to its 60-minute time-out.
+
+The next run took 7 ps for the hold and both runs (14 % fewer points than 6 ps), a 180 ns hold
+fitted from 80 ns, and a restart 12 ns before REF's first edge; the ring's fast start after a
+restart fades over some 10 ns (0.236, 0.164, 0.142, 0.081 and 0.043 ps a cycle short in the idle
+run at fast, 1.6 ns at a time). At 7 ps the held ring runs slower than at 6 ps (FB period
++13.8 ps at tt against +7.1 ps).
+
+| corner | tau | REF's period | plain run's FB periods from REF's, ps | worst edge from the static phase | step_err_pct | CPU, wall |
+|---|---|---|---|---|---|---|
+| tt | 103.5 ns | 12.81210 ns | 2.05, 2.21, 2.10, 1.88 falling to 0.37 | | no figure | |
+| slow | 131.2 ns | 12.80901 ns | 1.27, 1.33 falling to -0.48 | +5.54 ps | 7.26 | 2982 s, 1773 s |
+| fast | 69.6 ns | 12.77008 ns | 0.91, 1.17 falling to -0.52 | +3.28 ps | 2.14 | 3910 s, 2194 s |
+
+At every corner the first periods were 1 to 2 ps long and fell as the loop pulled the phase: fitted
+on seven periods from 80 ns, the curve gave more drift than the ring had, and REF ran short. At tt
+the second period was 2.21 ps long, beyond the 2 ps bound, so the ten-cycle rows had no figure
+there. The bench took 1773 and 2194 s of wall time at slow and fast, the hold at tt 900 s of CPU
+and each ten-cycle run about 670 s.
+
+The bench then went to a 200 ns hold fitted from 60 ns, at 7 ps with the 12 ns restart.
+`signoff sim signoff/atrevo.toml loop --corner tt,slow,fast -j 3` on the cells of 71ffc5a:
+
+| corner | tau | REF's period | plain run, worst period and edge from the static phase | response after 1 and 10 cycles, transistors and model | step_err_pct | power | CPU, wall |
+|---|---|---|---|---|---|---|---|
+| tt | 56.0 ns | 12.81330 ns | +0.55 ps, +1.23 ps | -10.0, -4.8; -9.7, -3.5 ps | 12.74 | 20.49 mW | 3412 s, 2086 s |
+| slow | 93.7 ns | 12.80911 ns | +0.79 ps, +3.18 ps | -10.1, -4.3; -9.8, -4.0 ps | 7.96 | 20.74 mW | 3266 s, 1975 s |
+| fast | 48.8 ns | 12.77062 ns | -0.80 ps, -3.66 ps | -9.5, -3.0; -9.5, -3.7 ps | 7.43 | 21.72 mW | 4306 s, 2467 s |
+
+The ten-cycle runs start in lock at every corner, 32 ring cycles in each REF cycle with the right
+sign, and the model with the gain near lock (1.874, 1.929 and 1.721 times ICP) agrees within 20 %.
+This is the bench as merged. At fast it took 2467 s of wall time (the hold 1190 s and each ten-cycle
+run about 880 s of CPU), against 2342 s for the former bench in the clean-clone run of 412e939.
 
 ## Settling run at slow in the clean-clone run of 8091407
 

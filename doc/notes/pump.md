@@ -148,11 +148,12 @@ follow it. At tt the response after 1 to 10 cycles was -40.2, -39.5, -36.9, -35.
 20.8 at slow). The same model with the DC current gives -39.5 to -23.7 ps, within 1 ps of the
 transistors. The filter went back to 4.7 kΩ, 120 pF and 4.8 pF.
 
-Those ten-cycle runs do not start in lock. Their first FB period after the restart is 30 to
-200 ps off REF's in the runs so far, so the phase error grows through the run and the detector works where its
-incremental gain is close to one. That is why they follow the DC current, and it says nothing of
+Those ten-cycle runs did not start in lock. Their first FB period after the restart was 30 to
+200 ps off REF's, so the phase error grew through the run and the detector worked where its
+incremental gain is close to one. That is why they followed the DC current, and it said nothing of
 the gain in lock. In lock the detector and pump deliver the 1.8 to 1.9 times ICP of the gain deck,
 so the loop is now placed for that gain with half the pump current and half of C2 (model notes,
 the loop placed for the gain near lock). The loop model and the jitter estimate carry the gain near
-lock. The real-number pump and the loop bench's step model keep the DC current until the ten-cycle
-runs start in lock.
+lock. The ten-cycle runs now start in lock with a 10 ps step, and the loop bench's step model takes
+the gain near lock: step_err_pct 12.74, 7.96 and 7.43 at tt, slow and fast (loop notes, ten-cycle runs started
+in lock). The real-number pump keeps the DC current.
