@@ -222,12 +222,14 @@ period at tt, slow and fast, since the gating NAND became a nand2_2 behind two b
 kit flops on CKV no longer retime the enable, so some EN phases make a short first pulse in a design
 deck (doc/notes/outgate.md), which the output-path bench will judge.
 
-**CI time.** The clean-clone CI run of 412e939 (empty HOME, `.ci/run`, nothing else running on
-the machine) took 65.2 minutes of wall time and 343.0 CPU-minutes, so on a two-core machine it
+**CI time.** The clean-clone CI run of f3b7f69 (empty HOME, `.ci/run`, nothing else running on
+the machine) took 68.0 minutes of wall time and 348.7 CPU-minutes, so on a two-core machine it
 would not finish within CI's 120 minutes. It ended in SIGNOFF OPEN for both configurations, with
-all five faults caught, and 611 tests passed. Its loop bench took 2364, 3230 and 3213 s of CPU at
-tt, slow and fast and its model bench 444, 638 and 508 s of ngspice CPU. The run of 8309a48 before
-it, before the loop was placed for the gain near lock, took 50.7 minutes and 277.7 CPU-minutes, and
+all five faults caught, and 624 tests passed. Its loop bench took 3004, 2969 and 3936 s of CPU and
+2124, 2033 and 2486 s of wall time (of its 60 minutes) at tt, slow and fast, and its model bench
+414, 597 and 474 s of ngspice CPU. The run of 412e939 before it, with the former ten-cycle runs,
+took 65.2 minutes and 343.0 CPU-minutes. The run of 8309a48 before
+that, before the loop was placed for the gain near lock, took 50.7 minutes and 277.7 CPU-minutes, and
 the run of 515d2c0 before that 61.6 minutes and 342.3 CPU-minutes. The run of d3d78f9 before
 that took 69.1 minutes and 380.9 CPU-minutes, with up to four other bench runs beside it in its last 11 minutes, and failed at fast on two starts that 8809219 mends: a note on standard error
 written into the middle of a marker of the v2i bench's code table (ngspice now runs with its output
