@@ -92,7 +92,6 @@ HOLD_TAUS = tuple(5e-9 * 1.02 ** index for index in range(390))  # 5 ns to about
 RESTART_LEAD = 12e-9
 HOLD_SAVES = tuple(HOLD_STOP - RESTART_LEAD - (14 - index) * 1e-9 for index in range(15))
 REF_SLACK = 0.005  # REF's period in the ten-cycle runs within this fraction of 12.8 ns
-EN_MARGIN = 0.2e-9
 XTOR_CYCLES = 10
 XTOR_STEP = 8e-12  # 50 steps per ring cycle at 2.5 GHz
 # Gear's error slows the ring, and from one state at tt the first FB period was 12.944 ns with gear
@@ -805,14 +804,20 @@ def start_check(data, vdd_lv, stop):
     return ring_frequency, fb_frequency
 
 
+def edge_times(ref, fb):
+    """REF and FB edges as arrays of times; raises unless each is a list of finite numbers."""
+    ref, fb = (np.asarray(times, float) for times in (ref, fb))
+    if ref.ndim != 1 or fb.ndim != 1 or not np.all(np.isfinite(ref)) or not np.all(np.isfinite(fb)):
+        raise BenchError("REF and FB edges must be lists of times")
+    return ref, fb
+
+
 def started_in_lock(ref, fb, cycles=XTOR_CYCLES, tref=TREF, window=START_LOCK_WINDOW):
     """Raises NotInLock unless FB's first edge and its first period are within window of REF's.
 
     Beyond the window the PFD flags PHERR in the first cycle, so the run starts out of lock.
     """
-    ref, fb = (np.asarray(times, float) for times in (ref, fb))
-    if ref.ndim != 1 or fb.ndim != 1 or not np.all(np.isfinite(ref)) or not np.all(np.isfinite(fb)):
-        raise BenchError("REF and FB edges must be lists of times")
+    ref, fb = edge_times(ref, fb)
     if len(ref) < 1 or len(fb) < 2:
         raise NotInLock(f"{len(ref)} REF and {len(fb)} FB edges")
     if abs(fb[0] - ref[0]) > window:
@@ -857,9 +862,7 @@ def held_in_lock(ref, fb, tref, static=0.0, cycles=XTOR_CYCLES, period_bound=LOC
 
     Returns the worst period error and the worst edge from static, signed.
     """
-    ref, fb = (np.asarray(times, float) for times in (ref, fb))
-    if ref.ndim != 1 or fb.ndim != 1 or not np.all(np.isfinite(ref)) or not np.all(np.isfinite(fb)):
-        raise BenchError("REF and FB edges must be lists of times")
+    ref, fb = edge_times(ref, fb)
     if len(ref) < cycles + 1 or len(fb) < cycles + 1:
         raise NotInLock(f"{len(ref)} REF and {len(fb)} FB edges, fewer than {cycles + 1}")
     periods = np.diff(fb[: cycles + 1]) - tref
@@ -1019,7 +1022,7 @@ def main():
         # cycles.
         ahead, tau = predicted_periods(fb, HOLD_FIT_FROM, XTOR_CYCLES)
         tref = float((ahead.max() + ahead.min()) / 2)
-        found.update(first=float(fb[-1]), tref=tref, tau=tau, ahead=ahead, period=float(fb[-1] - fb[-2]))
+        found.update(first=float(fb[-1]), tref=tref, period=float(fb[-1] - fb[-2]))
         found["stop"] = found["first"] + XTOR_CYCLES * tref + tref / 4
         print(f"# hold: last FB edge {found['first'] * 1e9:.4f} ns, last FB period {found['period'] * 1e9:.5f} ns, "
               f"settling time constant {tau * 1e9:.1f} ns; FB periods ahead, ps from 12.8 ns: "

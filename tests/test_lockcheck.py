@@ -302,7 +302,7 @@ def test_hold_saves_hold_an_fb_edge_after_a_state():
     # the last FB edge lies within a period of the end, and a state must come RESTART_LEAD before it
     assert saves[-1] <= loop.HOLD_STOP - loop.RESTART_LEAD
     assert saves[0] <= loop.HOLD_STOP - loop.TREF * 1.01 - loop.RESTART_LEAD
-    assert loop.RESTART_LEAD > loop.EN_LEAD + loop.EN_MARGIN
+    assert loop.RESTART_LEAD > loop.EN_LEAD + 0.2e-9  # the state comes before EN's edge
 
 
 def test_state_time(tmp_path):
