@@ -123,7 +123,7 @@ transient on KLU. The rows bw_*_lock and pm_*_lock read the same loop as bw_* an
 fault draws the filter's zero resistor at a third of its length (tests/faults/), and signoff's
 fault run checks that bw_2g8 misses with it (doc/notes/model.md, fault on a model row).
 
-**loop bench** (`signoff sim ... loop` on the cells of 71ffc5a with this bench, the three corners side by side)
+**loop bench** (`signoff sim ... loop` on the schematic cells of 71ffc5a with the bench of f3b7f69, the three corners side by side; the clean-clone CI run of f3b7f69 gave the same figures)
 
 The settling run keeps pfd, the two lvlshift, cp, lpf, v2i and ring_bias on transistors and
 replaces the ring and dividers by a phase integrator fitted at the same corner to settled vco_core
