@@ -382,7 +382,8 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
      - The ten-cycle runs do not start in lock, which hides the detector's gain near lock.
      - A 200 ns open-loop hold; REF at the held ring's fitted period and the static phase; runs
        at 7 ps; model with the gain near lock.
-     - step_err_pct 12.74, 7.96, 7.43 for a 10 ps step, every period within 0.8 ps (loop notes).
+     - step_err_pct 12.74, 7.96, 7.43 for a 10 ps step, every period within 0.8 ps (loop bench,
+       clean-clone CI run of f3b7f69; loop notes).
    * - R35
      - high
      - At ss, -40 C and VDDD 1.14 V the d2s gives CKV 0.18 to 0.79 V and no CLKOUT.

@@ -227,7 +227,8 @@ the machine) took 68.0 minutes of wall time and 348.7 CPU-minutes, so on a two-c
 would not finish within CI's 120 minutes. It ended in SIGNOFF OPEN for both configurations, with
 all five faults caught, and 624 tests passed. Its loop bench took 3004, 2969 and 3936 s of CPU and
 2124, 2033 and 2486 s of wall time (of its 60 minutes) at tt, slow and fast, and its model bench
-414, 597 and 474 s of ngspice CPU. The run of 412e939 before it, with the former ten-cycle runs,
+414, 597 and 474 s of ngspice CPU. At fast the loop bench used 69 % of its time-out, more than the
+two thirds kept as margin; the other benches print no wall time, and theirs were not read. The run of 412e939 before it, with the former ten-cycle runs,
 took 65.2 minutes and 343.0 CPU-minutes. The run of 8309a48 before
 that, before the loop was placed for the gain near lock, took 50.7 minutes and 277.7 CPU-minutes, and
 the run of 515d2c0 before that 61.6 minutes and 342.3 CPU-minutes. The run of d3d78f9 before
