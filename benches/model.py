@@ -296,7 +296,7 @@ def divider_delays(header, netlist, folder, code, control, frequency):
 
 # REPORT
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"model bench: {', '.join(missing)} not set")
@@ -306,7 +306,12 @@ def environment():
             raise SystemExit(f"model bench: {path} is missing")
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    return header, netlist, folder, os.environ["SIGNOFF_CORNER"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    try:
+        own = vco.corner_run(corner, float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_SEED"), folder)
+    except (ValueError, vco.BenchError) as error:
+        raise SystemExit(f"model bench: {error}") from None
+    return header, netlist, folder, corner, own
 
 
 def show(name, value, digits=5):
@@ -314,8 +319,13 @@ def show(name, value, digits=5):
 
 
 def main():
-    header, netlist, folder, corner = environment()
+    header, netlist, folder, corner, own = environment()
     record = {"corner": corner, "ratio": RATIO, "points": {}}
+    if not own:
+        # The loop rows at the temperature ends judge the loop model alone, so such a run leaves
+        # out what only the corner's own rows read.
+        print("temperature end: the divider latencies, the jitter estimate and the real-number loop "
+              "run only in the corner's own run", flush=True)
     fits_file = folder / "model_fits.json"
     failed = []
 
@@ -406,7 +416,7 @@ def main():
                 show(f"ring_undershoot_{name}", found["undershoot"], 3)
             except FAILURES as error:
                 failure(f"ring lag at {name}", error)
-        for name, volts in zip(names, controls):
+        for name, volts in zip(names, controls if own else []):
             try:
                 found = divider_delays(header, netlist, folder / f"divider_{name}", code, volts, OUTPUTS[name])
                 record["points"][name].update(fb_delay=found["fb_delay_ps"] * 1e-12,
@@ -458,19 +468,21 @@ def main():
         show("ring_undershoot_2g5", lag["undershoot"], 3)
         return {"kpd": found["kpd"], "ring_tau": lag["tau"], "ring_undershoot": lag["undershoot"]}
 
-    failed += jitter.report(header, netlist, folder / "jitter", corner, code, sweep, measure_filter, near_lock)
+    if own:
+        failed += jitter.report(header, netlist, folder / "jitter", corner, code, sweep, measure_filter, near_lock)
 
     # REAL-NUMBER LOOP WITH THE LOGIC
     try:
-        figures = rnm_loop.loop_figures(record, folder / "rnm")
-        record["rnm"] = figures
-        for name in ("lock_us", "lor_periods", "relock_us"):
-            # A case that ran and failed its scenario is the loop's miss, not the bench's: its
-            # figure is left out, and signoff fails the row that lacks it.
-            if isinstance(figures[name], rnm_loop.CaseFailed):
-                print(f"{name}: no figure, {figures[name]}", flush=True)
-            else:
-                show(name, figures[name])
+        if own:
+            figures = rnm_loop.loop_figures(record, folder / "rnm")
+            record["rnm"] = figures
+            for name in ("lock_us", "lor_periods", "relock_us"):
+                # A case that ran and failed its scenario is the loop's miss, not the bench's: its
+                # figure is left out, and signoff fails the row that lacks it.
+                if isinstance(figures[name], rnm_loop.CaseFailed):
+                    print(f"{name}: no figure, {figures[name]}", flush=True)
+                else:
+                    show(name, figures[name])
     except rnm_loop.LoopError as error:
         failure("real-number loop", error)
 

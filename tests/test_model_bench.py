@@ -58,7 +58,7 @@ def test_references_of_the_two_points(bench):
 def fake_blocks(bench, monkeypatch, tmp_path, low_point):
     for name, value in (("SIGNOFF_HEADER", CASES / "vco_header_slow.spice"),
                         ("SIGNOFF_NETLIST", CASES / "vco_header_slow.spice"),
-                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_CORNER", "fast")):
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_CORNER", "fast"), ("SIGNOFF_TEMP", "-40")):
         monkeypatch.setenv(name, str(value))
 
     class Sweep:
@@ -117,6 +117,40 @@ def test_real_number_loop_that_failed_to_run_fails_the_bench(bench, monkeypatch,
     assert bench.main() == 1
     printed = capsys.readouterr().out
     assert "missing: real-number loop" in printed and "lock_us =" not in printed
+
+
+def test_temperature_end_runs_the_loop_model_alone(bench, monkeypatch, tmp_path, capsys):
+    end = tmp_path / "fast_temp_125"
+    fake_blocks(bench, monkeypatch, end, (0.7, 1.66e9))
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+
+    def refused(*args):
+        raise AssertionError("run at a temperature end")
+    for module, name in ((bench, "divider_delays"), (bench.jitter, "report"), (bench.rnm_loop, "loop_figures")):
+        monkeypatch.setattr(module, name, refused)
+    assert bench.main() == 0
+    figures = printed_figures(capsys.readouterr().out)
+    # the fakes hold one point, the first
+    assert {"bw_1g6_mhz", "pm_1g6_deg", "detector_gain_1g6", "ring_tau_1g6_ns"} <= set(figures)
+    assert "lock_us" not in figures and "fb_delay_2g8_ps" not in figures
+
+
+def test_corner_s_own_temperature_in_a_temperature_end_folder_is_an_end(bench, monkeypatch, tmp_path, capsys):
+    fake_blocks(bench, monkeypatch, tmp_path / "fast_temp_-40", (0.7, 1.66e9))
+    monkeypatch.setattr(bench.rnm_loop, "loop_figures", lambda *args: pytest.fail("real-number loop ran"))
+    assert bench.main() == 0
+    assert "temperature end:" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("temp", [None, "hot"])
+def test_bench_without_a_temperature_stops(bench, monkeypatch, tmp_path, temp):
+    fake_blocks(bench, monkeypatch, tmp_path, (0.7, 1.66e9))
+    if temp is None:
+        monkeypatch.delenv("SIGNOFF_TEMP")
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    with pytest.raises(SystemExit):
+        bench.main()
 
 
 def test_point_that_failed_to_run_fails_the_bench(bench, monkeypatch, tmp_path, capsys):

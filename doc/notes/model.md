@@ -382,3 +382,43 @@ corner, with step_err_pct 8.24, 11.58 and 10.69 at tt, slow and fast against the
 current, which its ten-cycle runs follow because they do not start in lock. The settling run
 locked after 0.42, 2.52 and 2.48 us.
 
+
+## Loop rows at the temperature ends
+
+The bandwidth and margin rows hold at every corner, and silicon does not tie the process to a
+temperature, so bw_1g6, bw_2g8, pm_1g6 and pm_2g8 are also judged at -40 and 125 C of every corner
+(the *_temperature_ends rows), each with the code captured there. signoff runs the model bench in a
+folder CORNER_temp_T for each end, the corner's own temperature included, and the bench tells such
+a run by its folder as the vco bench does. There it runs the capture, the tuning search and the
+pump, gain, filter, V2I and ring-lag decks at both points and the loop model, and leaves out the
+divider latencies, the jitter estimate and the real-number loop, which only the corner's own rows
+read. The six ends took 5.1 minutes of wall and 22.8 CPU-minutes side by side (172 to 305 s of
+ngspice CPU each).
+
+`signoff sim signoff/atrevo.toml model --at temp=-40,125` on the cells of 05fcc9a, and tt 27 C from
+`signoff sim signoff/atrevo.toml model --corner tt` on the same cells. Each point gives KVCO in GHz/V,
+ICP in uA, the detector gain near lock in times ICP, the bandwidth in MHz and the margin in degrees:
+
+| corner, temperature | code | 1.6 GHz | 2.8 GHz |
+|---|---|---|---|
+| tt -40 C | 3 | 1.458, 16.4, 1.56, 1.362, 61.05 | 1.621, 16.4, 1.74, 1.695, 62.44 |
+| tt 27 C | 3 | 1.445, 16.5, 1.78, 1.586, 61.43 | 1.436, 16.5, 1.86, 1.660, 61.61 |
+| tt 125 C | 4 | 1.614, 16.6, 1.81, 1.933, 60.29 | 1.415, 16.6, 2.00, 1.868, 60.32 |
+| slow -40 C | 4 | 1.699, 14.9, 1.69, 1.866, 60.12 | 1.369, 14.9, 1.77, 1.508, 60.96 |
+| slow 125 C | 5 | 1.664, 15.2, 1.78, 2.066, 59.35 | 1.262, 15.1, 1.91, 1.662, 58.49 |
+| fast -40 C | 1 | no point | 1.555, 18.2, 1.86, 1.703, 62.23 |
+| fast 125 C | 2 | **0.860**, 18.4, 1.89, **1.085**, **54.57** | 1.338, 18.4, 2.08, 1.776, 60.38 |
+
+Fast 125 C misses both 1.6 GHz rows. Its 1.6 GHz point sits low on code 2's curve (VCTRL 0.816 V),
+where KVCO is half of the other points', and the crossover (0.70 MHz) lies at only twice the
+filter's zero (0.34 MHz), so the margin falls with the bandwidth. The ring's lag there is a slow
+16.0 ns with almost no undershoot (-0.026).
+
+At tt -40 C the capture gives code 3, which meets both rows. A part can capture code 2 there,
+since the detector sits 0.08 code above that threshold (sensor notes). A hand run of the bench at
+tt -40 C with the captured code replaced by 2 (same cells) put 1.6 GHz at VCTRL 1.002 V with KVCO
+1.222 GHz/V and a gain near lock of 1.58 times ICP; 2.8 GHz lies above code 2's curve (2.744 GHz at
+1.8 V), and the V2I pole was not fitted, because the V2I's response leads by 0.58 degrees at 2 MHz
+there. The model with that point's fits and the V2I pole of code 3 (155 MHz) or none gives 1.158 or
+1.151 MHz and about 60 degrees, so code 2 misses bw_1g6 at tt -40 C too. Such a part also misses
+range_high, which waits for the 4-bit code (kvco_temperature_ends).
