@@ -26,13 +26,13 @@ CODE_STEP = 1.08
 VCTRL_POINTS = [0.0] + [round(0.2 * k, 1) for k in range(1, 13)] + [2.5]
 MODEL_RUN = "signoff sim model --corner tt on the cells of 65f7362"
 DESIGN_TABLE = {  # value, where it comes from
-    "cp.icp_up": (33e-6, "cp design, MPA takes 3.4 units of the IZTC line"),
-    "cp.icp_dn": (33e-6, "cp design, as cp.icp_up"),
+    "cp.icp_up": (16.5e-6, "cp design, MPS at half of the 33 uA bias branch that MPA sets"),
+    "cp.icp_dn": (16.5e-6, "cp design, MNS at half of MNA"),
     "cp.rout": (3.91e3, f"buffer_rout_kohm of {MODEL_RUN}"),
     "cp.vpre": (1.397, f"vpre_v of {MODEL_RUN}"),
-    "lpf.rz": (4.7e3, "lpf design, the zero resistor"),
-    "lpf.c1": (120e-12, "lpf design, the main capacitor"),
-    "lpf.c2": (4.8e-12, "lpf design, the ripple capacitor"),
+    "lpf.rz": (5.97e3, "lpf design, the zero resistor"),
+    "lpf.c1": (109.2e-12, "lpf design, the main capacitor"),
+    "lpf.c2": (1.21e-12, "lpf design, the ripple capacitor"),
     "lpf.v_start": (0.0, "VCTRL at power-up, before PRESET charges the filter"),
     "div.fb_delay": (1005e-12, f"mean of fb_delay_1g6_ps and fb_delay_2g8_ps of {MODEL_RUN}"),
     "div.vco8_delay": (736e-12, f"mean of vco8_delay_1g6_ps and vco8_delay_2g8_ps of {MODEL_RUN}"),

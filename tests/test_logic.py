@@ -113,8 +113,8 @@ def test_parameter_file(tmp_path):
     path = tmp_path / "params.txt"
     logic.write_params(path, 6, 6.0, word=5)
     values = dict(line.split() for line in path.read_text().splitlines())
-    assert float(values["cp.icp_up"]) == 33e-6
-    assert float(values["lpf.c1"]) == 120e-12 and float(values["lpf.c2"]) == 4.8e-12
+    assert float(values["cp.icp_up"]) == 16.5e-6
+    assert float(values["lpf.c1"]) == 109.2e-12 and float(values["lpf.c2"]) == 1.21e-12
     assert int(values["sensor.word"]) == 5
     assert float(values[f"vco.f.6.{logic.VCTRL_POINTS.index(1.4)}"]) == pytest.approx(2.5e9)
     assert int(values["vco.points"]) == len(logic.VCTRL_POINTS)

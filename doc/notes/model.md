@@ -179,7 +179,8 @@ divider RP1 and RP2 of cp sets it.
 
 ## Fault on a model row
 
-The planted fault lpf_zero_resistor_third draws the zero resistor RZ of lpf at 12 instead of 36 um.
+The planted fault lpf_zero_resistor_third draws the zero resistor RZ of lpf at a third of its
+length (12 instead of 36 um on the filter of its first runs).
 RZ falls to a third of its value, and with it the loop's damping, while ICP, KVCO and C1 stay as
 they are. The margin falls by about 30 degrees and the bandwidth by 40 to 50 % at every corner.
 Its entry in signoff/atrevo.toml judges bw_2g8, the bandwidth row with a figure at every corner
@@ -204,6 +205,21 @@ At fast the real-number case rnm_ref_stop_50m found LOR after 4.03 REF periods b
 again within 20 us of REF's return at 50 MHz, so the case failed and lor_periods has no figure.
 Before the bench left out only that figure, the whole bench exited with 1 there, bw_2g8 had no
 figure at fast and the fault check failed in the clean-clone run of cf64a0f.
+
+With the filter placed for the temperature ends (below) the patch draws RZ at 15.3 instead of
+45.8 um. Its runs cloned the commit before that filter, copied the new lpf source, schematic and
+patch into the clone, ran `make cells`, applied the patch, ran `make cells` again and then
+`signoff sim signoff/atrevo.toml model -j 2`, stopped once the three corners had their loop
+figures (fast before its real-number loop):
+
+| figure | tt, fault | slow, fault | fast, fault | limit |
+|---|---|---|---|---|
+| rz_2g8_kohm | 2.012 | 2.251 | 1.800 | |
+| bw_2g8_mhz | 1.032 | 0.931 | 1.151 | 1.2 to 3.0 |
+| pm_2g8_deg | 35.79 | 35.73 | 34.30 | at least 55 |
+| bw_1g6_mhz, pm_1g6_deg | 1.004, 35.12 | 1.064, 39.74 | no point | |
+| closed-loop peaking at 2.8 GHz, dB | 5.43 | 5.39 | 5.73 | |
+| lock_us, lor_periods, relock_us | 9.83, 4.09, 5.99 | 6.81, 4.11, 5.76 | not run | |
 
 ## Bench cost
 
@@ -422,3 +438,64 @@ tt -40 C with the captured code replaced by 2 (same cells) put 1.6 GHz at VCTRL 
 there. The model with that point's fits and the V2I pole of code 3 (155 MHz) or none gives 1.158 or
 1.151 MHz and about 60 degrees, so code 2 misses bw_1g6 at tt -40 C too. Such a part also misses
 range_high, which waits for the 4-bit code (kvco_temperature_ends).
+
+## The filter placed for the temperature ends
+
+Across the points that the rows name, KVCO at 1.6 GHz runs from 0.860 GHz/V (fast 125 C, code 2)
+to 1.699 (slow -40 C) and the gain near lock from 1.56 to 2.08 times ICP, so the bandwidth spreads
+by a factor of 1.9 against the rows' 2.5. The 16.5 uA pump and its filter put the whole spread
+low, 1.085 to 2.066 MHz. The filter was placed again from the fits of the seven runs above (the six
+ends and tt 27 C), scaling the near-lock pump current, RZ, C1 and C2 on a grid in the loop model and
+taking the sizes whose worst point lies furthest inside its bounds, each bound as a fraction of its
+limit:
+
+| scaled | best worst slack | bandwidth, MHz | least margin, deg |
+|---|---|---|---|
+| RZ 1.27, C1 112 of 128 units, C2 2 of 4 units | 8.6 % | 1.308 to 2.741 | 59.7 |
+| RZ 1.27, C1 116 units, C2 2 units (drawn) | 8.2 % | 1.299 to 2.736 | 60.0 |
+| ICP 1.20, RZ 1.075, C2 at 0.375 | 9.1 % | 1.326 to 2.725 | 60.0 |
+| ICP 1.15, RZ 1.10, C2 at 0.5 | 8.5 % | 1.302 to 2.701 | 59.8 |
+| ICP 1.30, C2 at 0.5 | 6.3 % | 1.362 to 2.803 | 58.5 |
+
+Every choice leaves about 8 to 9 % at both ends of the window, since the spread of KVCO times the
+gain sets it. Raising RZ keeps the pump, whose current the icp rows and the detector's gain near
+lock were placed at, and costs no area; C2 at 2 units moves the filter's pole from 14 to 22 MHz at
+tt, which pays for the margin that the higher crossover loses to the ring's lag and the sampling
+delay. RZ is drawn 45.8 um long (5.95 kohm fitted at tt), C1 116 units (109.2 pF) and C2 2 units
+(1.21 pF).
+
+`signoff sim signoff/atrevo.toml model` on the drawn sizes, every corner and both ends (KVCO in
+GHz/V, gain near lock in times ICP, bandwidth in MHz, margin in degrees):
+
+| corner, temperature | code | 1.6 GHz | 2.8 GHz |
+|---|---|---|---|
+| tt -40 C | 3 | 1.458, 1.56, 1.685, 65.07 | 1.621, 1.74, 2.137, 65.50 |
+| tt 27 C | 3 | 1.445, 1.78, 1.996, 64.63 | 1.436, 1.86, 2.100, 64.60 |
+| tt 125 C | 4 | 1.614, 1.81, 2.507, 62.28 | 1.415, 2.00, 2.411, 62.47 |
+| slow -40 C | 4 | 1.699, 1.69, 2.453, 61.58 | 1.369, 1.77, 1.935, 63.45 |
+| slow 125 C | 5 | 1.664, 1.78, 2.738, 60.20 | 1.262, 1.91, 2.166, 60.03 |
+| fast -40 C | 1 | no point | 1.555, 1.86, 2.098, 66.33 |
+| fast 125 C | 2 | 0.860, 1.89, 1.299, 60.37 | 1.338, 2.08, 2.228, 63.84 |
+
+The model met its grid's prediction at both ends (1.299 and 2.738 MHz). Every bandwidth and margin
+row is met where its point exists; fast -40 C still has no 1.6 GHz point (range_low). The crossover
+runs from 0.85 MHz (fast 125 C, 1.6 GHz) to 1.46 MHz, against the zero at 0.20 to 0.30 MHz and the
+pole at 18 to 28 MHz. In the same run the real-number loop gives lock, LOR and relock of 7.80, 4.22
+and 4.17 at tt, 8.32, 4.30 and 3.08 at slow and 7.64, 4.10 and 4.08 at fast (us, periods, us), and
+the random-jitter estimate at slow is 35.8 ps (swing reference 34.5, V2I and bias 7.7, ring 5.7,
+RZ 1.3, pump 0.3). The 2.5 GHz loop of the jitter estimate runs at 2.29, 2.39 and 1.95 MHz.
+
+Checked by hand on the same cells, outside the bench:
+
+- **Code 2 at tt -40 C.** The forced-code run of the section above, repeated, gives the model with
+  that point's fits and code 3's V2I pole (or none) 1.408 (1.397) MHz and 64.8 (65.2) degrees at
+  1.6 GHz, against about 1.15 MHz before.
+- **Relock at 50 MHz.** The real-number loop at fast's fits, with a 50 MHz REF that stops for 10 us
+  and returns at the long-loss case's phase (a script around benches/rnm_loop.py that replaces its
+  cases with that one), locked 14.98 us after REF's return, and 17.62 us with the former filter put
+  back into the same fits (RZ scaled by 0.787, C1 by 128/116, C2 by 1.995). The relock row's case
+  runs at 78.125 MHz after a 40 us loss.
+
+The spur bench on the same cells (`signoff sim signoff/atrevo.toml spur`) gives -73.92 dBc at slow
+(-79.4 before) and -72.95 to -60.36 dBc over its eight mismatch samples (-78.49 to -65.9), since
+half of C2 passes more of the pump's ripple to VCTRL; the row allows -35.

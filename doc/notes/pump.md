@@ -157,3 +157,8 @@ the loop placed for the gain near lock). The loop model and the jitter estimate 
 lock. The ten-cycle runs now start in lock with a 10 ps step, and the loop bench's step model takes
 the gain near lock: step_err_pct 12.74, 7.96 and 7.43 at tt, slow and fast (loop notes, ten-cycle runs started
 in lock). The real-number pump keeps the DC current.
+
+With half the pump current the loop at fast 125 C and 1.6 GHz, where KVCO is lowest, ran at 1.085
+MHz with 54.6 degrees, under the bandwidth and margin rows at the temperature ends. The pump stays
+at 16.5 uA, and the filter was placed again for the whole spread, RZ 5.97 kohm, C1 109.2 pF and C2
+1.21 pF (model notes, the filter placed for the temperature ends).
