@@ -340,8 +340,8 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
      - No planted fault moves a row of the loop model.
      - A planted fault draws the filter's zero resistor at a third of its length, judged on
        bw_2g8.
-     - The fault lpf_zero_resistor_third: bw_2g8 0.936, 0.835 and 1.052 MHz at tt, slow and fast
-       with it, against 1.660, 1.662 and 1.703 MHz without it (model notes, fault on a model row).
+     - The fault lpf_zero_resistor_third: bw_2g8 1.032, 0.931 and 1.151 MHz at tt, slow and fast
+       with it, against 2.100, 2.166 and 2.098 MHz without it (model notes, fault on a model row).
    * - R30
      - high
      - On its drawn wiring the ring does not cover the range, and at fast and -40 C it has no
@@ -393,4 +393,9 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
      - high
      - Near lock the loop ran at 3.5 to 4.2 MHz with 39 to 55 degrees of margin.
      - Pump output and C2 at half, model in lock.
-     - bw and pm rows, 1.59 to 2.07 MHz and 58.5 to 62.2 degrees (7983402).
+     - bw and pm rows at every corner and temperature end (R37).
+   * - R37
+     - high
+     - Fast 125 C, 1.6 GHz: the halved pump gave 1.085 MHz, 54.6 degrees; no row judged it.
+     - Rows at both ends; RZ 5.97 kohm, C1 109 pF, C2 1.21 pF.
+     - 1.30 to 2.74 MHz, at least 60.0 degrees (181b97d).

@@ -84,28 +84,38 @@ detector and pump deliver 1.8 to 1.9 times ICP (pfd bench below).
 Away from 1.4 V the compensated V2I still peaks 6.96 dB at tt at the 1.6 GHz point (0.83 V),
 which no row judges yet.
 
-**model bench** (model, `signoff sim ... model` on the cells of 7983402)
+**model bench** (model, `signoff sim ... model` on the cells of 181b97d, every corner and both temperature ends)
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| bandwidth at 1.6 and 2.8 GHz, MHz | 1.586, 1.660 | 2.066, 1.662 | none, 1.703 | 1.2 to 3.0 |
-| phase margin at 1.6 and 2.8 GHz, deg | 61.4, 61.6 | 59.3, 58.5 | none, 62.2 | at least 55 |
-| lock, real-number loop with atrevo_ctrl, us | 7.83 | 8.23 | 8.55 | at most 40 |
-| LOR after the last REF edge at 50 MHz, periods | 4.16 | 4.21 | 4.07 | at most 8 |
-| relock after a long loss, us | 4.16 | 4.34 | 4.84 | at most 20 |
-| random jitter 10 kHz to 20 MHz, ps rms (estimate) | | **41.1** | | at most 8 (slow) |
-| supply jitter, 20 mV on VDDA, ps peak to peak | **64.8** | **288** | **36.2** | at most 5 (stretch) |
+| bandwidth at 1.6 and 2.8 GHz, MHz | 1.996, 2.100 | 2.738, 2.166 | none, 2.098 | 1.2 to 3.0 |
+| phase margin at 1.6 and 2.8 GHz, deg | 64.6, 64.6 | 60.2, 60.0 | none, 66.3 | at least 55 |
+| lock, real-number loop with atrevo_ctrl, us | 7.80 | 8.32 | 7.64 | at most 40 |
+| LOR after the last REF edge at 50 MHz, periods | 4.22 | 4.30 | 4.10 | at most 8 |
+| relock after a long loss, us | 4.17 | 3.08 | 4.08 | at most 20 |
+| random jitter 10 kHz to 20 MHz, ps rms (estimate) | | **35.8** | | at most 8 (slow) |
+| supply jitter, 20 mV on VDDA, ps peak to peak | **49.7** | **221** | **27.8** | at most 5 (stretch) |
+
+| temperature ends | tt -40 C | tt 125 C | slow -40 C | slow 125 C | fast -40 C | fast 125 C |
+|---|---|---|---|---|---|---|
+| code | 3 | 4 | 4 | 5 | 1 | 2 |
+| bandwidth at 1.6 and 2.8 GHz, MHz | 1.685, 2.137 | 2.507, 2.411 | 2.453, 1.935 | 2.738, 2.166 | none, 2.098 | 1.299, 2.228 |
+| phase margin at 1.6 and 2.8 GHz, deg | 65.1, 65.5 | 62.3, 62.5 | 61.6, 63.5 | 60.2, 60.0 | none, 66.3 | 60.4, 63.8 |
 
 The loop model is the loop in lock. It takes the detector-and-pump charge per REF cycle per second
-of phase error measured near lock at each point (1.78 to 1.91 times ICP) in place of the DC pump
+of phase error measured near lock at each point (1.56 to 2.08 times ICP) in place of the DC pump
 current, and the ring's lag behind its tail current, fitted to a 10 uA tail step as
 (1 - b s tau) / (1 + s tau) (tau 4.1 to 17.2 ns). The bench prints the same loop with the DC current
-and no lag, and with each cause alone (doc/notes/model.md, the loop placed for the gain near lock).
+and no lag, and with each cause alone (doc/notes/model.md, loop near lock). The temperature ends
+run the loop model alone, at the code captured there, and their KVCO at 1.6 GHz spans 0.860 GHz/V
+(fast 125 C, code 2) to 1.699 GHz/V (slow -40 C). The filter is placed for that spread: RZ 5.97
+kohm, C1 109.2 pF and C2 1.21 pF with the 16.5 uA pump (doc/notes/model.md, the filter placed for
+the temperature ends).
 
 The real-number loop runs with every block figure that the bench fits at the corner: the tuning
 curve at the captured code, the pump currents, the filter, VPRE and the replica buffer's output
 resistance (1.397, 1.327 and 1.467 V through 3.91, 5.52 and 2.94 kohm at tt, slow and fast), the
-detector's reset width (191, 255, 144 ps) and offset (-0.57, 5.90, -6.53 ps), and the divider's FB
+detector's reset width (191, 255, 144 ps) and offset (-5.09, 0.50, -11.78 ps), and the divider's FB
 and VCO/8 latencies (doc/notes/model.md, fits at each corner). The real-number pump keeps the DC
 current.
 
@@ -114,8 +124,8 @@ figure. The real-number loop's runt check now judges each CLKOUT pulse by the CK
 behind the gate (doc/notes/rnm.md), and with it the tt and slow fits of 9da8c3b give the same
 loop figures. The random
 jitter is an estimate from `.noise` at the cycle's bias points and the ring's impulse sensitivity
-from charge kicks (doc/notes/jitter.md). Of its 41.1 ps the swing reference gives 39.6, the V2I and
-bias 8.7, the ring 6.3, RZ 1.3 and the pump 0.2 (the architecture's budget is 3 ps in all). Its
+from charge kicks (doc/notes/jitter.md). Of its 35.8 ps the swing reference gives 34.5, the V2I and
+bias 7.7, the ring 5.7, RZ 1.3 and the pump 0.3 (the architecture's budget is 3 ps in all). Its
 2.5 GHz loop takes the gain near lock and the ring's lag measured at its own VCTRL.
 
 The model bench's tuning points run at 50 steps a cycle of their predicted frequency and its kick
@@ -123,7 +133,7 @@ transient on KLU. The rows bw_*_lock and pm_*_lock read the same loop as bw_* an
 fault draws the filter's zero resistor at a third of its length (tests/faults/), and signoff's
 fault run checks that bw_2g8 misses with it (doc/notes/model.md, fault on a model row).
 
-**loop bench** (`signoff sim ... loop` on the schematic cells of 71ffc5a with the bench of f3b7f69, the three corners side by side; the clean-clone CI run of f3b7f69 gave the same figures)
+**loop bench** (`signoff sim ... loop` on the schematic cells of 181b97d, the three corners side by side)
 
 The settling run keeps pfd, the two lvlshift, cp, lpf, v2i and ring_bias on transistors and
 replaces the ring and dividers by a phase integrator fitted at the same corner to settled vco_core
@@ -141,17 +151,17 @@ is given the same step.
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | code, locked | 3, 1 | 5, 1 | 1, 1 | locked |
-| settle_time_us, settle_vctrl_v | 0.422, 1.395 | 2.522, 1.310 | 2.483, 1.565 | |
-| static phase error of the settling run, ps | -19.08 | +1.66 | -20.85 | |
-| REF's period in the ten-cycle runs, ns | 12.81330 | 12.80911 | 12.77062 | within 0.5 % of 12.8 |
-| run without the step: worst FB period, worst edge from the static phase, ps | +0.55, +1.23 | +0.79, +3.18 | -0.80, -3.66 | 2, 10 |
+| settle_time_us, settle_vctrl_v | 0.333, 1.395 | 2.675, 1.310 | 1.664, 1.565 | |
+| static phase error of the settling run, ps | -19.14 | -2.35 | -22.16 | |
+| REF's period in the ten-cycle runs, ns | 12.81339 | 12.80931 | 12.77004 | within 0.5 % of 12.8 |
+| run without the step: worst FB period, worst edge from the static phase, ps | +0.71, +1.72 | +0.75, +3.35 | +1.17, +2.85 | 2, 10 |
 | 32 ring cycles in each REF cycle, both runs | yes | yes | yes | yes |
-| step response after 1 and 10 cycles, ps (transistors) | -10.0, -4.8 | -10.1, -4.3 | -9.5, -3.0 | right sign |
-| step response after 1 and 10 cycles, ps (loop model) | -9.7, -3.5 | -9.8, -4.0 | -9.5, -3.7 | |
+| step response after 1 and 10 cycles, ps (transistors) | -10.0, -3.6 | -10.0, -3.1 | -9.4, -2.6 | right sign |
+| step response after 1 and 10 cycles, ps (loop model) | -9.4, -2.5 | -9.6, -2.9 | -9.2, -2.7 | |
 | gain near lock in the model, times ICP | 1.874 | 1.929 | 1.721 | |
 | xtor_power_mw | 20.49 | 20.74 | 21.72 | at most 30 (tt) |
-| step_err_pct | 12.74 | 7.96 | 7.43 | at most 20 |
-| CPU s, wall s (the three corners side by side) | 3412, 2086 | 3266, 1975 | 4306, 2467 | |
+| step_err_pct | 12.98 | 10.81 | 2.16 | at most 20 |
+| CPU s, wall s (the three corners side by side) | 3036, 1970 | 2971, 1867 | 3688, 2357 | |
 
 Every loop row is met at every corner. At tt the power was 20.19 mW on f23ff21 (loop notes), and
 the d2s's design deck puts the tapered cells' share of the rise at up to 0.42 mW.
@@ -160,7 +170,7 @@ waveforms and cut the bench's CPU by about a third (the restart passes about twi
 ten-cycle runs 1.2 to 1.5 times), and leave out the initial condition on the two nets that only
 kit resistors touch (doc/notes/loop.md).
 
-**logic bench** (`signoff sim ... logic` on 74e5b0b): 20 cases, 0 failures, 0 outputs unknown
+**logic bench** (`signoff sim ... logic` on 181b97d): 20 cases, 0 failures, 0 outputs unknown
 after reset. atrevo_ctrl lints clean in Verilator and synthesises to 587 sg13g2_stdcell cells (CI
 run of fbec78b).
 
@@ -188,11 +198,11 @@ because outgate's nand2_2 output drives the bench's 23.7 fF through a 179 ps hal
 so clock_out_runs, which asks for both rails within 10 % of VDDD, stays open at slow
 (doc/notes/clock_output.md).
 
-**spur bench** (`signoff sim ... spur` on the cells of 7983402, schematic): pfd, both lvlshift,
+**spur bench** (`signoff sim ... spur` on the cells of 181b97d, schematic): pfd, both lvlshift,
 cp and lpf run in lock at 78.125 MHz with FB at the phase error where the pump's net charge is
 zero, and the ripple on VCTRL at the reference frequency, with the KVCO of the vco bench's method at
-the same corner, gives -79.4 dBc (at most -35). Eight mismatch samples at slow give -78.49 to
--65.9 dBc (doc/notes/spur.md).
+the same corner, gives -73.92 dBc (at most -35). Eight mismatch samples at slow give -72.95 to
+-60.36 dBc (doc/notes/spur.md).
 
 **layout** (signoff/vco_core.toml, kind analog): vco_core, the V2I, ring_bias, swing_replica and
 the four ring stages, is drawn by Magic scripts (layout/), 554.0 by 128.8 um, with zero DRC errors

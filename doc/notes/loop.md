@@ -1134,3 +1134,23 @@ it locked after 2.125 us, count and sign were ok, power was 20.50 mW and step_er
 took 2651 s of CPU and 1500 s of wall time. Both ten-cycle runs stopped on their time step at 8 ps
 with trap and were rerun at 6 ps, which cost about 560 s of CPU. A step that holds at slow the first
 time is still needed.
+
+## With the filter placed for the temperature ends
+
+The filter of 181b97d (RZ 5.97 kohm, C1 109.2 pF, C2 1.21 pF; model notes) raises the loop's
+bandwidth. The bench's step model, fitted at the settled VCTRL, gives 2.01, 1.93 and 1.81 MHz with
+69.3, 68.7 and 69.5 degrees at tt, slow and fast. `signoff sim signoff/atrevo.toml loop -j 3`
+on the cells of 181b97d, with the model and spur benches and a fault run of the model bench beside
+it for its first 20 minutes:
+
+| corner | tau | REF's period | plain run, worst period and edge from the static phase | response after 1 and 10 cycles, transistors and model | step_err_pct | power | CPU, wall |
+|---|---|---|---|---|---|---|---|
+| tt | 53.8 ns | 12.81339 ns | +0.71 ps, +1.72 ps | -10.0, -3.6; -9.4, -2.5 ps | 12.98 | 20.49 mW | 3036 s, 1970 s |
+| slow | 84.9 ns | 12.80931 ns | +0.75 ps, +3.35 ps | -10.0, -3.1; -9.6, -2.9 ps | 10.81 | 20.74 mW | 2971 s, 1867 s |
+| fast | 58.3 ns | 12.77004 ns | +1.17 ps, +2.85 ps | -9.4, -2.6; -9.2, -2.7 ps | 2.16 | 21.72 mW | 3688 s, 2357 s |
+
+Every loop row is met at every corner. The settling run locked after 0.333, 2.675 and 1.664 us at a
+static phase error of -19.14, -2.35 and -22.16 ps. The step decays faster than before in both the
+transistors and the model (-3.6 against -4.8 ps after ten cycles at tt), and at tt the model runs
+ahead of the transistors by 0.6 to 1.3 ps a cycle. At fast the bench took 65 % of its 60-minute
+time-out.
