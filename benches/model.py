@@ -416,6 +416,7 @@ def main():
                 show(f"ring_undershoot_{name}", found["undershoot"], 3)
             except FAILURES as error:
                 failure(f"ring lag at {name}", error)
+        # the real-number loop alone reads the divider latencies
         for name, volts in zip(names, controls if own else []):
             try:
                 found = divider_delays(header, netlist, folder / f"divider_{name}", code, volts, OUTPUTS[name])
@@ -472,8 +473,8 @@ def main():
         failed += jitter.report(header, netlist, folder / "jitter", corner, code, sweep, measure_filter, near_lock)
 
     # REAL-NUMBER LOOP WITH THE LOGIC
-    try:
-        if own:
+    if own:
+        try:
             figures = rnm_loop.loop_figures(record, folder / "rnm")
             record["rnm"] = figures
             for name in ("lock_us", "lor_periods", "relock_us"):
@@ -483,8 +484,8 @@ def main():
                     print(f"{name}: no figure, {figures[name]}", flush=True)
                 else:
                     show(name, figures[name])
-    except rnm_loop.LoopError as error:
-        failure("real-number loop", error)
+        except rnm_loop.LoopError as error:
+            failure("real-number loop", error)
 
     fits_file.write_text(json.dumps(record, indent=2, default=str) + "\n")
     print(f"fits written to {fits_file}")
