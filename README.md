@@ -238,8 +238,11 @@ would not finish within CI's 120 minutes. It ended in SIGNOFF OPEN for both conf
 all five faults caught, and 628 tests passed; its figures are those of the runs on 181b97d above.
 Its loop bench took 2712, 2615 and 3190 s of CPU and 1850, 1755 and 2144 s of wall time (of its 60
 minutes) at tt, slow and fast, 60 % of the time-out at fast, and its model bench 353, 490 and 386 s
-of ngspice CPU at the corners and 191 to 348 s at each of the six temperature ends; the other
-benches print no wall time, and theirs were not read. The run of f3b7f69 before it took 68.0
+of ngspice CPU at the corners and 191 to 348 s at each of the six temperature ends. The other
+benches print no wall time; from the times of each run folder's first and last files, the longest
+run of each took 553 s of the model bench's 30 minutes, 400 s of the divider's 30, 301 s of the
+vco's 30, 248 s for the outgate deck, 170 s for the pfd deck, 133 s of the spur's 15, 52 s of the
+v2i's 10 and 3 s of the pump's 5, each under a third of its time-out. The run of f3b7f69 before it took 68.0
 minutes and 348.7 CPU-minutes, with the loop bench at fast at 69 % of its time-out. The run of 412e939 before it, with the former ten-cycle runs,
 took 65.2 minutes and 343.0 CPU-minutes. The run of 8309a48 before
 that, before the loop was placed for the gain near lock, took 50.7 minutes and 277.7 CPU-minutes, and
