@@ -367,7 +367,7 @@ runs of the pump and phase detector, the V2I, the divider and vco_core at the co
      - Partly done. The spur bench's search and ripple deck, the outgate deck on KLU, the model
        bench's steps, the pfd deck's unread cases and the vco bench's unread points were cut. The
        loop bench's start is shorter and its settling run needs no rerun.
-     - Open: the clean-clone run of 91b2ab7, alone on the machine, gave 314.9 CPU-minutes (CI
+     - Open: the clean-clone run of 5be1369, alone on the machine, gave 328.7 CPU-minutes (CI
        time in the README).
    * - R33
      - medium

@@ -30,7 +30,7 @@ V2I, detector and comparator bank move to 4 bits in later work (review item R12)
 
 ## Results
 
-The last clean-clone CI run, of 91b2ab7, passed with every failed item on signoff/pending (CI time,
+The last clean-clone CI run, of 5be1369, passed with every failed item on signoff/pending (CI time,
 below). The project has five planted faults,
 one of them on a model row. The figures below name their runs. All are on the schematic with the estimated wire
 loads. Those marked model come from the Python loop model or the real-number loop fitted to
@@ -232,17 +232,17 @@ period at tt, slow and fast, since the gating NAND became a nand2_2 behind two b
 kit flops on CKV no longer retime the enable, so some EN phases make a short first pulse in a design
 deck (doc/notes/outgate.md), which the output-path bench will judge.
 
-**CI time.** The clean-clone CI run of 91b2ab7 (empty HOME, `.ci/run`, nothing else running on
-the machine) took 62.0 minutes of wall time and 314.9 CPU-minutes, so on a two-core machine it
+**CI time.** The clean-clone CI run of 5be1369 (empty HOME, `.ci/run`, nothing else running on
+the machine) took 62.8 minutes of wall time and 328.7 CPU-minutes, so on a two-core machine it
 would not finish within CI's 120 minutes. It ended in SIGNOFF OPEN for both configurations, with
 all five faults caught, and 628 tests passed; its figures are those of the runs on 181b97d above.
-Its loop bench took 2712, 2615 and 3190 s of CPU and 1850, 1755 and 2144 s of wall time (of its 60
-minutes) at tt, slow and fast, 60 % of the time-out at fast, and its model bench 353, 490 and 386 s
-of ngspice CPU at the corners and 191 to 348 s at each of the six temperature ends. The other
-benches print no wall time; from the times of each run folder's first and last files, the longest
-run of each took 553 s of the model bench's 30 minutes, 400 s of the divider's 30, 301 s of the
-vco's 30, 248 s for the outgate deck, 170 s for the pfd deck, 133 s of the spur's 15, 52 s of the
-v2i's 10 and 3 s of the pump's 5, each under a third of its time-out. The run of f3b7f69 before it took 68.0
+Its loop bench took 2827, 2741 and 3321 s of CPU and 1963, 1886 and 2280 s of wall time (of its 60
+minutes) at tt, slow and fast, 63 % of the time-out at fast. The other benches print no wall time;
+from the times of each run folder's first and last files, the longest run of each took 607 s of the
+model bench's 30 minutes, 477 s of the divider's 30, 302 s of the vco's 30, 265 s for the outgate
+deck and 180 s for the pfd deck (30 minutes each), 131 s of the spur's 15, 77 s of the v2i's 10 and
+7 s of the pump's 5, each under a third of its time-out. The run of 91b2ab7 before it, with the
+same figures, took 62.0 minutes and 314.9 CPU-minutes. The run of f3b7f69 before it took 68.0
 minutes and 348.7 CPU-minutes, with the loop bench at fast at 69 % of its time-out. The run of 412e939 before it, with the former ten-cycle runs,
 took 65.2 minutes and 343.0 CPU-minutes. The run of 8309a48 before
 that, before the loop was placed for the gain near lock, took 50.7 minutes and 277.7 CPU-minutes, and
